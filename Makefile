@@ -1,0 +1,34 @@
+# lirampclock: `make` runs the main job (the macro at typical), `make test` runs what CI runs.
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN_CODE ?= 26
+AT_TT := --at temp=27 --at vbat=3.7 --at vdd=1.8
+
+.PHONY: all main test signoff pending plots clean
+
+all: main
+
+# The macro at the typical corner: the power bench finds the code nearest 10 MHz and its power; the wave bench
+# runs that code and prints frequency, duty and power, and CLK and both ramps go to docs/img/main_tt.png.
+main:
+	$(SIGNOFF) sim signoff/lirampclock.toml power --corner tt
+	$(SIGNOFF) sim signoff/lirampclock.toml wave --corner tt --at code=$(MAIN_CODE) $(AT_TT)
+	python3 bench/plot_wave.py build/signoff/lirampclock.sim.wave docs/img/main_tt.png
+
+# What CI runs: signoff, whole, on every configuration in signoff/, then the open list.
+test: pending signoff
+
+signoff:
+	@pass=0; fail=0; for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  if $(SIGNOFF) run $$c; then pass=$$((pass+1)); else fail=$$((fail+1)); fi; \
+	done; \
+	echo "configurations: $$pass passed, $$fail failed"; \
+	test $$fail -eq 0
+
+pending:
+	@echo "== signoff/pending: what is open, each with its reason"
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,82 @@
+lrc_phase bench: latch delays, discharge delay tau_d, release, PD/RDY hold
+* OUTA/OUTB come as comparator-like pulses (0.3 ns edges) through 1 kOhm; PD and RDY through 1 kOhm with
+* 0.2 ns edges. Loads: DISA and DISB each drive the DIS gate of an lrc_capdac (code 31, its ramp charged by
+* a bench 8 uA source, the macro's ramp current); CLK drives a kit sky130_fd_sc_hd__buf_2 plus 20 fF.
+* Timeline: 0-20 ns RDY = 0 with an OUTA pulse at 5 ns (must be ignored); RDY rises at 20 ns; OUTA at 30 ns
+* sets CLK; OUTB at 80 ns resets it; OUTA at 130 ns sets it again; PD rises at 140 ns while CLK = 1; an
+* OUTA pulse at 155 ns during PD (must be ignored). The block has its own supply source to read its PD current.
+.option rshunt=1e12
+Vdd vdd 0 {vdd}
+Vddp vddp 0 {vdd}
+Vpd  pd0  0 pwl(0 0 140n 0 140.2n {vdd})
+Rpd  pd0 pd 1k
+Vrdy rdy0 0 pwl(0 0 20n 0 20.2n {vdd})
+Rrdy rdy0 rdy 1k
+Va outa0 0 pwl(0 0 5n 0 5.3n {vdd} 11n {vdd} 11.3n 0 30n 0 30.3n {vdd} 36n {vdd} 36.3n 0
++ 130n 0 130.3n {vdd} 136n {vdd} 136.3n 0 155n 0 155.3n {vdd} 161n {vdd} 161.3n 0)
+Ra outa0 outa 1k
+Vb outb0 0 pwl(0 0 80n 0 80.3n {vdd} 86n {vdd} 86.3n 0)
+Rb outb0 outb 1k
+
+X1 vddp 0 pd rdy outa outb disa disb clk lrc_phase
+
+* loads: the two discharge switches (code 31 capdacs), the clock buffer
+XA ra vdd 0 disa dh dh dh dh dh 0 lrc_capdac
+XB rb vdd 0 disb dh dh dh dh dh 0 lrc_capdac
+Rdh dh vdd 1k
+Ira 0 ra 8u
+Irb 0 rb 8u
+XBUF clk 0 0 vdd vdd clkout sky130_fd_sc_hd__buf_2
+Cclk clk 0 20f
+Cout clkout 0 5f
+
+.control
+set num_threads=1
+save v(vdd) v(clk) v(disa) v(disb) v(outa) v(outb) v(pd) v(ra) i(vddp)
+tran 20p 170n
+let vh = 0.5*v(vdd)[0]
+let vlo = 0.1*v(vdd)[0]
+let vhi = 0.9*v(vdd)[0]
+meas tran tda trig v(outa) val=$&vh rise=1 td=25n targ v(clk) val=$&vh rise=1 td=25n
+meas tran tdb trig v(outb) val=$&vh rise=1 td=75n targ v(clk) val=$&vh fall=1 td=75n
+meas tran tau_a trig v(clk) val=$&vh rise=1 td=25n targ v(disa) val=$&vh rise=1 td=25n
+meas tran tau_b trig v(clk) val=$&vh fall=1 td=75n targ v(disb) val=$&vh rise=1 td=75n
+meas tran trel_b trig v(clk) val=$&vh rise=1 td=25n targ v(disb) val=$&vh fall=1 td=25n
+meas tran trel_a trig v(clk) val=$&vh fall=1 td=75n targ v(disa) val=$&vh fall=1 td=75n
+meas tran tlow trig v(clk) val=$&vh rise=1 td=125n targ v(ra) val=0.02 fall=1 td=125n
+meas tran vra find v(ra) at=130n
+meas tran tpd trig v(pd) val=$&vh rise=1 targ v(clk) val=$&vh fall=1 td=138n
+* hold: RDY = 0 (1-19 ns, OUTA pulse inside) and PD = 1 (145-170 ns, OUTA pulse inside)
+meas tran clk1 max v(clk) from=1n to=19n
+meas tran disa1 min v(disa) from=1n to=19n
+meas tran disb1 min v(disb) from=1n to=19n
+meas tran clk2 max v(clk) from=145n to=170n
+meas tran disa2 min v(disa) from=145n to=170n
+meas tran disb2 min v(disb) from=145n to=170n
+meas tran ipd avg i(vddp) from=165n to=170n
+let pd_hold_ok = 0
+if (clk1 < vlo) & (clk2 < vlo) & (disa1 > vhi) & (disb1 > vhi) & (disa2 > vhi) & (disb2 > vhi)
+  let pd_hold_ok = 1
+end
+let tau_d_ns = tau_a*1e9
+let tau_d_b_ns = tau_b*1e9
+let outa_clk_ns = tda*1e9
+let outb_clk_ns = tdb*1e9
+let release_a_ns = trel_a*1e9
+let release_b_ns = trel_b*1e9
+let ramp_low_ns = tlow*1e9
+let pd_clk_ns = tpd*1e9
+let ipd_na = -ipd*1e9
+echo "tau_d_ns = $&tau_d_ns"
+echo "tau_d_b_ns = $&tau_d_b_ns"
+echo "outa_clk_ns = $&outa_clk_ns"
+echo "outb_clk_ns = $&outb_clk_ns"
+echo "release_a_ns = $&release_a_ns"
+echo "release_b_ns = $&release_b_ns"
+echo "ramp_at_set_v = $&vra"
+echo "ramp_low_ns = $&ramp_low_ns"
+echo "pd_clk_ns = $&pd_clk_ns"
+echo "pd_hold_ok = $&pd_hold_ok"
+echo "ipd_na = $&ipd_na"
+.endc
+.end

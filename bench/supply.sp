@@ -1,0 +1,49 @@
+lirampclock supply: frequency change at code 32 as VBAT moves over 3.0, 3.7 and 4.1 V
+* The whole macro on transistors, three transients; each frequency is measured as in the osc bench
+* (rising mid-rail CLK crossings from 3 to 4 us after power-down release).
+*   shift_pct = (fmax - fmin) / fmin * 100
+.param code=32
+.include $ROOT/cells/lirampclock.spice
+.include $ROOT/bench/harness.spice
+.csparam vddp={vdd}
+.csparam vbatp={vbat}
+Vbat vbat_s 0 {vbat}
+Rbat vbat_s vbat 1
+Vdd vdd_s 0 {vdd}
+Rdd vdd_s vdd 1
+Vpd pd_s 0 PWL(0 {vdd} 50n {vdd} 51n 0)
+Rpd pd_s pd 500
+Xcode c0 c1 c2 c3 c4 c5 0 lrc_tb_code code={code} lvl={vdd}
+Xdut vbat vdd 0 pd c0 c1 c2 c3 c4 c5 clk lirampclock
+Vddl vddl 0 {vdd}
+Xload clk vddl 0 lrc_tb_clkload
+.control
+set num_threads=1
+save v(clk)
+let vm = 0.5*vddp
+let f = vector(3)
+let vb = vector(3)
+let vb[0] = 3.0
+let vb[1] = 3.7
+let vb[2] = 4.1
+let k = 0
+while k lt 3
+  let v_now = vb[k]
+  alter vbat dc = $&v_now
+  tran 1n 4.05u
+  meas tran tfirst when v(clk)=$&vm rise=1 from=3.05u
+  meas tran tlast when v(clk)=$&vm rise=6 from=3.05u
+  let f[k] = 5/(tlast-tfirst)/1e6
+  let k = k + 1
+end
+let f_3v0 = f[0]
+let f_3v7 = f[1]
+let f_4v1 = f[2]
+echo "freq_mhz_vbat_3v0 = $&f_3v0"
+echo "freq_mhz_vbat_3v7 = $&f_3v7"
+echo "freq_mhz_vbat_4v1 = $&f_4v1"
+let shift_pct = (vecmax(f) - vecmin(f))/vecmin(f)*100
+echo "vbat_corner = $&vbatp"
+echo "shift_pct = $&shift_pct"
+.endc
+.end

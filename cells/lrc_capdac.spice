@@ -1,0 +1,99 @@
+* lrc_capdac: ramp capacitor C(D) = C0*(D + Dc), D = D5..D0, for one ramp of lirampclock.
+* Every weight and Coff is the same 4 um x 4 um sky130_fd_pr__cap_mim_m3_1 plate (about 34.6 fF at tt), so
+* the ratios do not move with the MIM corner (design review F1, F5). Separate instances, no m=.
+* Plate orientation: c1 is the met3 bottom plate (faces the substrate, about 1.0 fF to it), c0 the capm/met4
+* top plate (about 0.3 fF): the kit's Magic extraction names the device '*mimcap *m3', top plate first.
+* The strays are plain capacitors to VSS (wire-load / parasitic estimates):
+*   CB 1.0 fF = met3 plate 4.4 um square (capm + 0.2 um bottom surround of the kit's Magic device) over
+*               field, 12.37 aF/um2 area and 40.99 aF/um fringe (sky130A.tech, extract style ngspice,
+*               allm3 defaultareacap/defaultperimeter): 0.96 fF, + 0.04 fF met3 link
+*   CT 0.3 fF = capm/met4 top plate (shielded by its own met3) + about 5 um of met4 link at 36.68 aF/um
+*               fringe and 8.42 aF/um2 (allm4 defaultperimeter/areacap)
+*   0.1 fF    = li/met1 link to each bottom-plate switch (its junction is in the transistor's ad/pd)
+* Series strings lose weight to their inner-node strays (design review, stray case); string lengths and
+* orientations are chosen with bench/capdac_strays.py --search so that every step is binary to within 0.33 LSB
+* at cap nom/high/low (worst DNL over all 63 steps, that script's DESIGN table): bit 0 = 5 plates
+* (orientation bbtbt), bit 1 = 3 plates (bbt), bit 2 = 2 plates (tt), bits 3/4/5 = 1/2/4 single plates
+* each with its own switch and its met3 plate to the switch ('b': 1.1 fF + a 0.84 um switch, so the unit
+* loses about the fraction the strings lose at every cap corner). Coff = 6 plates: the comparator's
+* inputs, lrc_rampsrc's output and the route add about 9 LSB to the ramp, so that the whole macro's Dc is
+* about 66 (the controller's arithmetic wants D + Dc >= 64; architecture, Budgets). With 7 plates the
+* macro's offset Dt came out near 80 (whole macro at tt, codes 0 and 63, osc bench).
+* Notation below: b = c1 (met3) faces the switch end, t = c0 (capm) faces the switch end.
+* Measured (signoff sim build/dev/h3.toml capdac --corner tt|ss|ff): C0 4.09 / 4.81 / 3.44 fF, Dc 66.4 /
+* 65.0 / 68.1, DNL at the 7/8, 15/16 and 31/32 carries +0.14 / -0.02 / +0.32 LSB (the plan's 8-4-2 strings:
+* +1.4 to +1.7 LSB by the same script).
+* Bit = 1 ties the bit's switch node to VSS. Off-state switch nodes and string nodes have no DC path
+* (a deck may set .option rshunt).
+.subckt lrc_capdac RAMP VDD VSS DIS D0 D1 D2 D3 D4 D5
+
+* ---- Coff: 6 plates, met3 plate on VSS (its substrate stray shorted), capm on RAMP
+XCoff1 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCoff2 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCoff3 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCoff4 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCoff5 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCoff6 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* strays on RAMP: capm sides 0.3 (bit 0) + 0.3 (bit 1) + 7 x 0.3 (units) + 6 x 0.3 (Coff), met3 side
+* 1.0 (bit 2), about 1.0 fF of met2 RAMP bus inside the block: 6.5 fF (estimate)
+CsRAMP RAMP VSS 6.5f
+
+* ---- bit 0: 5 plates in series, orientation b b t b t (RAMP -> B0)
+XC0a RAMP n0a sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC0b n0a  n0b sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC0c n0c  n0b sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC0d n0c  n0d sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC0e B0   n0d sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+Cs0a n0a VSS 1.3f   $ CB (C0a met3) + CT (C0b capm)
+Cs0b n0b VSS 2.0f   $ CB (C0b met3) + CB (C0c met3)
+Cs0c n0c VSS 0.6f   $ CT (C0c capm) + CT (C0d capm)
+Cs0d n0d VSS 2.0f   $ CB (C0d met3) + CB (C0e met3)
+Cs0e B0  VSS 0.4f   $ CT (C0e capm) + 0.1 link
+XM0 B0 D0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: on-R irrelevant (ps), off junction small
+
+* ---- bit 1: 3 plates in series, orientation b b t
+XC1a RAMP n1a sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC1b n1a  n1b sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC1c B1   n1b sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+Cs1a n1a VSS 1.3f   $ CB (C1a met3) + CT (C1b capm)
+Cs1b n1b VSS 2.0f   $ CB (C1b met3) + CB (C1c met3)
+Cs1c B1  VSS 0.4f   $ CT (C1c capm) + 0.1 link
+XM1 B1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as bit 0
+
+* ---- bit 2: 2 plates in series, orientation t t
+XC2a n2a RAMP sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC2b B2  n2a  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+Cs2a n2a VSS 1.3f   $ CT (C2a capm) + CB (C2b met3)
+Cs2b B2  VSS 0.4f   $ CT (C2b capm) + 0.1 link
+XM2 B2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as bit 0
+
+* ---- bits 3-5: unit cells (plate capm on RAMP, met3 on its own switch); 0.84 um switch sets the off-state
+* node (1.1 fF + junction) so the unit's loss tracks the strings' over the cap corners
+XC3  RAMP B3  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+Cs3  B3  VSS 1.1f   $ CB + 0.1 link
+XM3  B3  D3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XC4a RAMP B4a sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+Cs4a B4a VSS 1.1f   $ CB + 0.1 link
+XM4a B4a D4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XC4b RAMP B4b sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+Cs4b B4b VSS 1.1f   $ CB + 0.1 link
+XM4b B4b D4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XC5a RAMP B5a sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+Cs5a B5a VSS 1.1f   $ CB + 0.1 link
+XM5a B5a D5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XC5b RAMP B5b sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+Cs5b B5b VSS 1.1f   $ CB + 0.1 link
+XM5b B5b D5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XC5c RAMP B5c sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+Cs5c B5c VSS 1.1f   $ CB + 0.1 link
+XM5c B5c D5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XC5d RAMP B5d sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+Cs5d B5d VSS 1.1f   $ CB + 0.1 link
+XM5d B5d D5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ---- discharge switch: RAMP from 1.15 V to under 20 mV within 15 ns at ss, -40 C, 1.62 V with about
+* 570 fF and 8 uA still flowing in. w = 2 um: 1.8 ns at ss with 645 fF from 1.2 V, 2.6 ns at ss 125 C
+* (capdac bench, dis_ns); the 8 uA leaves a few mV across it.
+XMdis RAMP DIS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VDD unused inside (bit and DIS drivers are outside); kept for the fixed port list
+.ends lrc_capdac
