@@ -3,14 +3,15 @@ lirampclock ceiling bench: highest ramp voltage with VBAT first, VDD late with t
 * creep) and the comparator inputs (lrc_comppair). Route loads as in the top (wire-load estimates).
 * One transient, three states (the architecture, Modes and Benches; design review F3, F8):
 *   A  0-1.2 us: VBAT ramps 0 -> vbat over 0.1-0.4 us while VDD is absent (PD unreadable, DIS dead).
-*   C  1.2-4.2 us: VDD rises late (1.2-1.4 us) with PD = 0 and DIS held at 0: the bias starts and each ramp
+*   C  1.2-12.2 us: VDD rises late (1.2-1.4 us) with PD = 0 and DIS held at 0: the bias starts and each ramp
 *      charges with the discharge never asserted until it stops at the stuck level (clamp and bleed).
-*   B  4.2-5.0 us: PD = 1; DIS = 1 as lrc_phase holds it in power-down; max taken from 4.3 us.
+*   B  12.2-13.0 us: PD = 1; DIS = 1 as lrc_phase holds it in power-down; max taken from 12.3 us.
 *   R  a second transient of 2 us: the whole macro (cells/lirampclock.spice, in power-down during the first
 *      transient) running at code 0, the fastest ramp and so the largest overshoot past VREF, PD released at
 *      50 ns; max of both ramps over the run (its RDY and first periods come within 1.5 us).
-* ramp_max_v is printed for each state (both ramps); stuck_v is each ramp at 4.2 us, and rise_mv its rise
-* over the last 0.5 us of state C (the ramp has stopped rising when this is a few mV).
+* ramp_max_v is printed for each state (both ramps); stuck_v is each ramp at 12.2 us, and rise_mv its rise
+* over the last 1 us of state C (11 us with the discharge held off: the ramp has stopped rising when this is
+* well under a mV).
 * Inputs come through 1 kOhm with 2 ns edges. String-capacitor inner nodes get a DC path by rshunt (1e12 Ohm).
 .option rshunt=1e12
 .csparam vddp={vdd}
@@ -18,9 +19,9 @@ lirampclock ceiling bench: highest ramp voltage with VBAT first, VDD late with t
 .param tr=2n
 Vbat vbat 0 PWL(0 0 0.1u 0 0.4u {vbat})
 Vdd vdd 0 PWL(0 0 1.2u 0 1.4u {vdd})
-Vpd pds 0 PWL(0 0 4.2u 0 {4.2u+tr} {vdd})
+Vpd pds 0 PWL(0 0 12.2u 0 {12.2u+tr} {vdd})
 Rpd pds pd 1k
-Vdis diss 0 PWL(0 0 4.2u 0 {4.2u+tr} {vdd})
+Vdis diss 0 PWL(0 0 12.2u 0 {12.2u+tr} {vdd})
 Rdisa diss disa 1k
 Rdisb diss disb 1k
 Xbias vbat vdd 0 pd vbp vbpc vbc vcl ifla iflb rdy lrc_bias
@@ -47,7 +48,7 @@ Cw_rdy rdy 0 6f
 .include $ROOT/bench/harness.spice
 Vbr vbr 0 {vbat}
 Vdr vdr 0 {vdd}
-Vpdr pdr_s 0 PWL(0 {vdd} 10u {vdd})
+Vpdr pdr_s 0 PWL(0 {vdd} 20u {vdd})
 Rpdr pdr_s pdr 500
 Xcoder r0 r1 r2 r3 r4 r5 0 lrc_tb_code code=0 lvl={vdd}
 Xrun vbr vdr 0 pdr r0 r1 r2 r3 r4 r5 clkr lirampclock
@@ -55,17 +56,17 @@ Xloadr clkr vdr 0 lrc_tb_clkload
 .control
 set num_threads=1
 save v(rampa) v(rampb) v(xrun.rampa) v(xrun.rampb)
-tran 2n 5u 0 5n
+tran 2n 13u 0 5n
 meas tran mAa max v(rampa) from=0 to=1.2u
 meas tran mAb max v(rampb) from=0 to=1.2u
-meas tran mCa max v(rampa) from=1.2u to=4.2u
-meas tran mCb max v(rampb) from=1.2u to=4.2u
-meas tran mBa max v(rampa) from=4.3u to=5u
-meas tran mBb max v(rampb) from=4.3u to=5u
-meas tran sa find v(rampa) at=4.2u
-meas tran sb find v(rampb) at=4.2u
-meas tran pa find v(rampa) at=3.7u
-meas tran pb find v(rampb) at=3.7u
+meas tran mCa max v(rampa) from=1.2u to=12.2u
+meas tran mCb max v(rampb) from=1.2u to=12.2u
+meas tran mBa max v(rampa) from=12.3u to=13u
+meas tran mBb max v(rampb) from=12.3u to=13u
+meas tran sa find v(rampa) at=12.2u
+meas tran sb find v(rampb) at=12.2u
+meas tran pa find v(rampa) at=11.2u
+meas tran pb find v(rampb) at=11.2u
 let vbat_up = max(mAa, mAb)
 let vdd_late_stuck = max(mCa, mCb)
 let pdown = max(mBa, mBb)

@@ -80,3 +80,49 @@ codes instead of about 69, which shrinks the code range below the corner spread 
 review F1, F6). Run: a copy of the osc deck at tt, code 0, with the ramp, VREF and CLK written out.
 Cause: lrc_rampsrc's eight-finger thick-oxide clamp (gate-source capacitance on the ramp) and the W = 36 um
 cascode whose drain follows the ramp.
+Fix: a one-finger W = 1 L = 0.5 clamp (its replica in lrc_bias rescaled), a W = 6 L = 0.6 cascode and a
+narrower bleed: lrc_rampsrc now adds 10.9-11.9 fF to a ramp (ramp_node_cap_ff, `signoff sim
+build/dev/h1.toml startup`, every corner and end), and Coff went from 7 plates to 6, so that the macro's offset
+is about 71 codes at tt (codes 0 and 63 at 14.55 and 7.72 MHz, a copy of the osc deck run by ngspice
+directly; 71.2 from the rows tt_code2_mhz and tt_code61_mhz of the CI run after the centring trim).
+
+## lrc_rampsrc, lrc_bias: second round
+- Cascode pfet_g5v0d10v5 at L = 0.5: its drain current rose with Vsd (+4 uA at ff, 125 C with the ramp at
+  0 V), so the ramp was not linear. Fix: L = 0.6.
+- A narrow cascode at L = 1 left the mirror units 0.15 V of Vsd and cut I_VREF and VREF by 7 %. Fix: W = 6
+  L = 0.6 in both mirrors.
+- The one-finger clamp with the old replica: stuck level 1.93 V and a 2.19 V peak at tt as VCL overshot.
+  Fix: replica W = 0.5 L = 2, its resistor 17 units, its MIM 8 x 8 um.
+- With the narrower cascodes VBPC lost its gate load and the start-up ran away at ss, -40 C, 3.0 V. Fix: a
+  150 fF MIM from VBPC to VBAT.
+- The ramp-capacitance probe's operating point fell into the zero-current state at ss, 125 C, 4.1 V. Fix: a
+  .nodeset on the bias gates and a printed check of the probe's ramp current.
+- Halving the PTAT core for power pushed RDY to 1.42 us and the VREF error at RDY to 0.76 %. Fix: reverted;
+  only the VBPC driver was halved.
+
+## Whole macro: the code range sat off centre
+Failed: with the ramp node fixed, code 2 ran at 11.0-11.4 MHz at ss and code 61 at 10.1-10.3 MHz at ff
+(`signoff sim signoff/lirampclock.toml osc --corner ss|ff --at code=2|61`): the code61_mhz row missed at ff.
+Cause: the period law's scale k sat about 6 % short of the centre between the two ends of the corner spread.
+Fix: a 0.18-unit trim of res_high_po in lrc_vref's R0/3 leg raises R, VREF and the period by 6 % with R's
+own TC: code 2 at 10.41 MHz (ss, 125 C) and code 61 at 9.70 MHz (ff, -40 C), the worst of each.
+
+## lrc_comppair: power-down leakage
+Failed: the pd bench read 5.2 uA at ff, 125 C, 4.1 V, 1.98 V (row: 2 uA); 4.6 uA of it was lrc_comppair
+(a copy of the pd deck with a VDD source per block, run through signoff sim).
+Cause: with the floors at zero and the ramps low, the stages' pfet loads are on and their lvt pairs and
+tails leak at ff, 125 C.
+Fix: a pfet_01v8_hvt rail switch (W = 12 um) per comparator, off while RDY = 0, with the output NOR on VDD so
+that OUTA and OUTB stay driven low: 0.84 uA for the macro (pd bench, ff).
+
+## Benches
+- wake: the counts of CLK edges came from sums of 0/1 vectors and the count of falls could exceed the
+  falls that meas finds at the end of the run (tt, code 63: "upper limit 28 should be 27"). Fix: the count
+  is rounded, and only the nr - 1 falls between the rises are measured.
+- comp: the ramp slope was taken between fixed levels 0.6 and 0.85 V; a mismatch sample with VREF at
+  0.79 V never reached 0.85 V and the run was void. Fix: the levels are VREF - 0.3 V and VREF - 0.05 V.
+- ceiling: the running macro beside the block states made each run take up to 5 minutes (gear with 5 ns
+  steps over 5 us). Fix: the macro sits in power-down through the first transient and runs in a second
+  one of 2 us: about 1 minute at ff, 125 C, 4.1 V, same figures.
+- pd: the first deck started from an operating point with the rails up; a failed operating point leaves
+  latches anywhere. Fix: the rails ramp up with PD held at 1, so the states come from the circuit's reset.
