@@ -38,7 +38,49 @@ Every block is a hand-written SPICE subcircuit on the kit's devices (cells/), si
 | cells/lirampclock.spice | the top, with estimated route loads (benches include it) |
 
 ## Results
-The results table is written from the CI run of this landing (see docs/review.md).
+Every figure below is from `signoff run signoff/lirampclock.toml`, whole, in the CI run of commit 6b499d8
+(a clean clone, `bash .ci/run` with an empty HOME), which ended `SIGNOFF OPEN`: what fails stands in
+signoff/pending. "Where" is the corner (tt, ss, ff as the locked limits define them) and the row's
+parameters at the worst value; every figure is from the schematic (nothing is drawn yet) on transistors.
+The model, the controller and its flow are not built yet, so their rows are not measured.
+
+| row | limit | worst | where (corner and parameters) | netlist, status |
+|---|---|---|---|---|
+| tt_code2_mhz | at least 10 MHz | 13.331 MHz | tt code=2 | met on the schematic |
+| tt_code61_mhz | at most 10 MHz | 7.3832 MHz | tt code=61 | met on the schematic |
+| oscillates | at least 3  | 5 | ss code=63 temp=-40 vbat=3.0 vdd=1.62 | met on the schematic |
+| code2_mhz | at least 10 MHz | 10.412 MHz | ss code=2 temp=125 vbat=3.0 vdd=1.62 | met on the schematic |
+| code61_mhz | at most 10 MHz | 9.7035 MHz | ff code=61 temp=-40 vbat=4.1 vdd=1.98 | met on the schematic |
+| ramp_ceiling_v | at most 1.98 V | 1.8592 V | ff temp=125 vbat=4.1 | met on the schematic |
+| vbat_shift_pct | at most 1.5 % | 0.12716 % | ff | met on the schematic |
+| wake_first_edge_us | at most 3 us | 1.4773 us | ss code=63 | met on the schematic |
+| wake_settle_pct | at most 1 % | 0.10193 % | tt code=63 | met on the schematic |
+| wake_min_pulse_pct | at least 40 % | 49.616 % | ss code=0 | met on the schematic |
+| wake_min_pulse_mismatch_pct | at least 40 % | 48.978 % | tt code=0 sample 1 | met on the schematic |
+| comp_delay_ns | at most 5 ns | 2.21 ns | ss temp=125 | met on the schematic |
+| comp_delay_mismatch_ns | at most 5 ns | 2.946 ns | ss temp=125 sample 2 | met on the schematic |
+| cmfb_pm_deg | at least 45 deg | 55.225 deg | ss temp=125 | met on the schematic |
+| bias_start_us | at most 1 us | 0.84376 us | ss temp=-40 vbat=3.0 | met on the schematic |
+| power_uw | at most 200 uW | 168.24 uW | tt | met on the schematic |
+| pd_current_ua | at most 2 uA | 0.83698 uA | ff | met on the schematic |
+| cal_err_pct | at most 2 % | - | - | not measured |
+| model_agree_pct | at most 1.5 % | - | - | not measured |
+| cal_bench_failures | at most 0  | - | - | not measured |
+| cal_reset_unknown | at most 0  | - | - | not measured |
+| flow_setup_slack_ns | at least 0 ns | - | - | not measured |
+| flow_hold_slack_ns | at least 0 ns | - | - | not measured |
+| flow_violations | at most 0  | - | - | not measured |
+| temp_drift_pct | at most 2 % | 1.8738 % | tt | met on the schematic (stretch) |
+| adaptive_ratio_pct | at most 40 % | 14.863 % | tt | met on the schematic (stretch) |
+| jitter_rms_ps | no limit ps | 132.42 ps | tt | measured on the schematic (stretch) |
+| cal_leakage_nw | no limit nW | - | - | not measured (stretch) |
+| comp_pair_area_um2 | no limit um2 | - | - | not measured (stretch) |
+
+The corner table of T(2) and T(61), every row by corner, and what answers each design-review finding are in
+docs/review.md; the datasheet is docs/datasheet.md; design failures and their fixes are in docs/failures.md.
+Some comments in cells/ and bench/ name `build/dev/h1.toml`, `h2.toml` or `h3.toml`: development
+configurations with the same corners and benches as signoff/lirampclock.toml but without its [spice]
+options, not kept in the repository; the figures they name are those runs'.
 
 ## Commands
 - `make` runs the main job: the macro at typical (tt, 27 C, VBAT 3.7 V, VDD 1.8 V) on transistors:

@@ -27,7 +27,31 @@ calibration controller are not built yet (signoff/pending).
 - If a discharge is never asserted, the clamp and bleed hold that ramp at 1.5-1.9 V.
 
 ## Characteristics
-DATASHEET_TABLE
+All figures: `signoff run signoff/lirampclock.toml`, CI run of commit 6b499d8, schematic on transistors.
+Conditions: every corner (tt: 1.8 V, 27 C, VBAT 3.7 V; ss: 1.62 V, -40 C, VBAT 3.0 V, res and cap high;
+ff: 1.98 V, 125 C, VBAT 4.1 V, res and cap low), with the temperature, VBAT and VDD ends each row names.
+
+| parameter | conditions | min | typ | max | unit |
+|---|---|---|---|---|---|
+| frequency, code 2 | all corners, -40/125 C, both rail ends | 10.41 | 13.33 (tt) | 17.25 | MHz |
+| frequency, code 61 | all corners, -40/125 C, both rail ends | 5.70 | 7.38 (tt) | 9.70 | MHz |
+| code nearest 10 MHz | tt | | 26 (10.02 MHz) | | |
+| period slope k, offset Dt | tt, from codes 2 and 61 | | 1.024 ns a code, 71.2 | | |
+| CLK duty cycle | tt, code 26 (wave bench, `make`) | | 49.8 | | % |
+| frequency change over VBAT 3.0-4.1 V | code 32, each corner | | 0.07-0.13 | 1.5 (limit) | % |
+| frequency change over -40..125 C | code 32, tt | | 1.87 | | % |
+| first CLK edge after PD falls | codes 0 and 63 | 0.81 | | 1.48 | us |
+| period error from the eighth edge | codes 0 and 63 | | | 0.10 | % |
+| shortest CLK pulse after wake | codes 0 and 63; 10 mismatch samples at tt | 48.98 | | | % of period |
+| comparator delay | ss, 1.62 V, -40/125 C, codes 0 and 63 | 1.77 | | 2.21 | ns |
+| comparator delay, mismatch | ss, 16 samples at each end | 0.65 | | 2.95 | ns |
+| CMFB phase margin | every corner, -40/125 C | 55.2 | | | deg |
+| bias start-up (1 %) | PD release, VBAT ramp, VDD late | | | 0.84 | us |
+| highest ramp voltage, any state | every corner, -40/125 C, both VBAT ends | | | 1.86 | V |
+| total power | tt, code 26: VBAT 115.9 uW, VDD 52.3 uW | | 168.2 | 200 (limit) | uW |
+| power-down current, both rails | ff, 125 C, 4.1 V, 1.98 V | | 0.84 | 2 (limit) | uA |
+| comparator current, adaptive against fixed bias | tt, equal delay (1.48 ns) | | 14.9 | | % |
+| period jitter, rms (estimate from .noise) | tt, 10 MHz | | 132 | | ps |
 
 ## Curves
 ![CLK (black), ramp A (blue), ramp B (red) and VREF (grey) at tt, 27 C, 3.7 V, 1.8 V, code 26; 0-2 V in

@@ -2,19 +2,19 @@
 
 Each finding of the design review of the plan (the design review, F1 to F10) and each case of the second
 review, with what the design does about it and the run that answers it. Unless a line names another run,
-every figure is from `signoff run signoff/lirampclock.toml` in the CI run of commit d2e7a1b (a clean clone, `bash .ci/run`), schematic netlists; each row of that run is listed with its corner in the last table.
+every figure is from `signoff run signoff/lirampclock.toml` in the CI run of commit 6b499d8 (a clean clone, `bash .ci/run`), schematic netlists; each row of that run is listed with its corner in the last table.
 
 | finding | what the design does | run that answers it | figure |
 |---|---|---|---|
 | F1 code range cannot bracket 10 MHz | every weight and Coff from one 4 x 4 um cap_mim_m3_1 plate (lrc_capdac); R of res_high_po 0.35 um wide; R's TC cancelled by the PTAT/CTAT mix of I_VREF against I_RAMP (lrc_vref, lrc_rampsrc); ramp node kept light (lrc_rampsrc adds 11 fF), Coff 6 plates, a 0.18-unit trim in R to centre the range | osc: rows code2_mhz and code61_mhz at every corner, rail and temperature end; the corner table below | code 2: 10.41 MHz at worst (ss, 125 C, 3.0 V, 1.62 V); code 61: 9.70 MHz at worst (ff, -40 C, 4.1 V, 1.98 V); met |
 | F2 PTAT VREF starves the ramp-gated tail cold | CTAT leg in lrc_bias; VREF flat over temperature; lvt tail sized at ss, -40 C, 1.62 V | comp (rows comp_delay_ns, comp_delay_mismatch_ns, ss, both ends); startup prints vref_v at every corner and both ends | delay 2.21 ns nominal, 2.95 ns over 16 mismatch samples (limit 5); VREF 0.946-1.010 V (see the deviations below) |
-| F3 clamp knee and stuck ceiling | one-finger clamp gated by VCL from a replica in lrc_bias, ratioed bleed of I_RAMP/25 | ceiling (row ramp_ceiling_v, every corner, -40/125 C, VBAT 3.0/4.1): running, discharge held off until the ramp stops rising, power-down, VBAT first, VDD late | 1.859 V at worst (stuck, ff, 125 C, 4.1 V; it rises under 0.2 mV over the last 0.5 us); running 1.129 V; met |
+| F3 clamp knee and stuck ceiling | one-finger clamp gated by VCL from a replica in lrc_bias, ratioed bleed of I_RAMP/25 | ceiling (row ramp_ceiling_v, every corner, -40/125 C, VBAT 3.0/4.1): running, discharge held off until the ramp stops rising, power-down, VBAT first, VDD late | 1.859 V at worst (stuck, ff, 125 C, 4.1 V); after 11 us with the discharge held off each stuck ramp rises by under 0.2 mV in the last 1 us at every corner; running 1.129 V; met |
 | F4 VREF is a bare high-impedance node | 1 pF MIM on VREF driven by R0/4 (115 kOhm) with four times the current; small input pair gates | comp at codes 0 and 63 with both comparators on the real VREF (prints kick_code0_mv, kick_code63_mv); agree at codes 0, 32, 63 | kick -1.9 to +0.44 mV over nominal and 32 mismatch runs (0.19 % of VREF; budget 0.5 %); agree: not built (signoff/pending) |
 | F5 plates of different sizes break binary weights | identical plates for every weight; strings of 5, 3 and 2 plates with their orientation chosen for binary steps (second review, case 1) | capdac bench: DNL at the 7/8, 15/16 and 31/32 carries (`signoff sim signoff/lirampclock.toml capdac --corner tt|ss|ff`); agree | DNL +0.14 / -0.02 / +0.32 LSB (tt / ss / ff); C0 4.09 / 4.81 / 3.44 fF; agree: not built |
 | F6 the bracket sees Dt, not Doff | the bracket is taken from T(2) at the slow end and T(61) at the fast end with tau included, from transistor runs | as F1 | T(2) 96.0 ns at worst (ss, 125 C), T(61) 103.1 ns at least (ff, -40 C); Dt = 71.2 at tt from T(2) = 75.0 ns and T(61) = 135.4 ns (rows tt_code2_mhz, tt_code61_mhz: k = 1.024 ns a code) |
 | F7 wake-up into an unbiased comparator | RDY from lrc_bias (a bias-current timer, held while the start-up runs); ramps discharged, latch reset, OUTA = OUTB = 0 until RDY; a pre-RDY clamp on VREF; comparators' rail switch off until RDY | wake at codes 0 and 63, every corner; its mismatch row (10 samples); startup prints rdy_us and vref_err_at_rdy_pct | first edge 1.48 us at worst; settle 0.10 % from the eighth edge; shortest pulse 49.6 % (48.98 % over mismatch); RDY 0.69-1.42 us; VREF at RDY within -1.11 to +0.25 % (budget 1 %: missed at ss by 0.1 %, see the deviations) |
 | F8 VBAT up with VDD absent | PD shifter pulled to power-down while VDD is absent; VCL to VSS in power-down and during the start-up | ceiling and startup with VBAT first and VDD late | ramps at most 6 mV with VDD absent; bias settles within 0.84 us of every event (row bias_start_us, limit 1 us) |
-| F9 CI budget | 1 ns step limit with reltol 1e-4 (a quarter of the time of 0.1 ns steps for 0.04 % on the period); ceiling's running macro in a 2 us transient of its own; the planted fault aimed at the one-run pd row | the CI log of this run and its run folders' file times | whole `signoff run`: 1024 s of spec checks; per bench (wall time, 8 runs at once): osc 625 s (122 runs), wake 221 s (16), supply 141 s (3), ceiling 121 s (12), power 103 s, tempco 103 s, comp 90 s (34), noise 67 s, adaptive 31 s, startup 18 s (12), pd 4 s, cmfb 2 s (6); the top deck runs about 8 s of CPU per simulated microsecond (osc at tt: 4.05 us in about 33 s) |
+| F9 CI budget | 1 ns step limit with reltol 1e-4 (a quarter of the time of 0.1 ns steps for 0.04 % on the period); ceiling's running macro in a 2 us transient of its own; the planted fault aimed at the one-run pd row | the CI log of this run and its run folders' file times | the whole CI run took 20 minutes, 1209 s of it the spec checks and 5 s the planted fault; per bench (wall time, 8 runs at once): osc 783 s (122 runs), wake 241 s (16), supply 143 s (3), ceiling 137 s (12), tempco 107 s, power 105 s, comp 96 s (34), noise 70 s, adaptive 34 s, startup 17 s (12), pd 6 s, cmfb 3 s (6); the top deck runs about 9 s per simulated microsecond on one core (osc at tt, code 26, alone under `signoff sim`: 4.05 us in 36 s) |
 | F10 code 63 at ss, 125 C near the count limit | the row counts full-swing cycles from 3 to 4 us; frequency rows carry the bracket | osc, row oscillates | 5 cycles at worst (ss, code 63, -40 C; limit 3); met |
 
 ## Second review of the plan
@@ -87,9 +87,9 @@ every figure is from `signoff run signoff/lirampclock.toml` in the CI run of com
 | oscillates | tt | 7 | 14 | 24 | schematic |
 | pd_current_ua | ff | 0.837 | 0.837 | 1 | schematic |
 | power_uw | tt | 168.2 | 168.2 | 1 | schematic |
-| ramp_ceiling_v | ff | -7.108e-08 | 1.859 | 16 | schematic |
-| ramp_ceiling_v | ss | -2.486e-07 | 1.77 | 16 | schematic |
-| ramp_ceiling_v | tt | -2.13e-07 | 1.792 | 16 | schematic |
+| ramp_ceiling_v | ff | -7.097e-08 | 1.859 | 16 | schematic |
+| ramp_ceiling_v | ss | -2.395e-07 | 1.775 | 16 | schematic |
+| ramp_ceiling_v | tt | -1.939e-07 | 1.792 | 16 | schematic |
 | temp_drift_pct | tt | 1.874 | 1.874 | 1 | schematic |
 | tt_code2_mhz | tt | 13.33 | 13.33 | 1 | schematic |
 | tt_code61_mhz | tt | 7.383 | 7.383 | 1 | schematic |
