@@ -1,7 +1,8 @@
-lirampclock ceiling bench: highest ramp voltage with VBAT first, VDD late with the discharge never asserted, and in power-down
+lirampclock ceiling bench: highest ramp voltage running, with VBAT first, with VDD late and the discharge never asserted, and in power-down
 * Blocks: lrc_bias, lrc_vref, lrc_rampsrc; each ramp loaded by its lrc_capdac (code 0: the fastest ramp and
 * creep) and the comparator inputs (lrc_comppair). Route loads as in the top (wire-load estimates).
-* One transient, three states (the architecture, Modes and Benches; design review F3, F8):
+* Two transients: states A, C and B in the first, state R in the second (the architecture, Modes and
+* Benches; design review F3, F8):
 *   A  0-1.2 us: VBAT ramps 0 -> vbat over 0.1-0.4 us while VDD is absent (PD unreadable, DIS dead).
 *   C  1.2-12.2 us: VDD rises late (1.2-1.4 us) with PD = 0 and DIS held at 0: the bias starts and each ramp
 *      charges with the discharge never asserted until it stops at the stuck level (clamp and bleed).
