@@ -13,7 +13,7 @@ every figure is from `signoff run signoff/lirampclock.toml` in the CI run of com
 | F5 plates of different sizes break binary weights | identical plates for every weight; strings of 5, 3 and 2 plates with their orientation chosen for binary steps (second review, case 1) | capdac bench: DNL at the 7/8, 15/16 and 31/32 carries (`signoff sim signoff/lirampclock.toml capdac --corner tt|ss|ff`); agree | DNL +0.14 / -0.02 / +0.32 LSB (tt / ss / ff); C0 4.09 / 4.81 / 3.44 fF; agree: not built |
 | F6 the bracket sees Dt, not Doff | the bracket is taken from T(2) at the slow end and T(61) at the fast end with tau included, from transistor runs | as F1 | T(2) 96.0 ns at worst (ss, 125 C), T(61) 103.1 ns at least (ff, -40 C); Dt = 71.2 at tt from T(2) = 75.0 ns and T(61) = 135.4 ns (rows tt_code2_mhz, tt_code61_mhz: k = 1.024 ns a code) |
 | F7 wake-up into an unbiased comparator | RDY from lrc_bias (a bias-current timer, held while the start-up runs); ramps discharged, latch reset, OUTA = OUTB = 0 until RDY; a pre-RDY clamp on VREF; comparators' rail switch off until RDY | wake at codes 0 and 63, every corner; its mismatch row (10 samples); startup prints rdy_us and vref_err_at_rdy_pct | first edge 1.48 us at worst; settle 0.10 % from the eighth edge; shortest pulse 49.6 % (48.98 % over mismatch); RDY 0.69-1.42 us; VREF at RDY within -1.11 to +0.25 % (budget 1 %: missed at ss by 0.1 %, see the deviations) |
-| F8 VBAT up with VDD absent | PD shifter pulled to power-down while VDD is absent; VCL to VSS in power-down and during the start-up | ceiling and startup with VBAT first and VDD late | ramps at most 6 mV with VDD absent; bias settles within 0.84 us of every event (row bias_start_us, limit 1 us) |
+| F8 VBAT up with VDD absent | PD shifter pulled to power-down while VDD is absent; VCL to VSS in power-down and during the start-up | ceiling and startup with VBAT first and VDD late | ramps at most 6.3 mV with VDD absent (ff, 125 C, 4.1 V); bias settles within 0.84 us of every event (row bias_start_us, limit 1 us) |
 | F9 CI budget | 1 ns step limit with reltol 1e-4 (a quarter of the time of 0.1 ns steps for 0.04 % on the period); ceiling's running macro in a 2 us transient of its own; the planted fault aimed at the one-run pd row | the CI log of this run and its run folders' file times | the whole CI run took 20 minutes, 1209 s of it the spec checks and 5 s the planted fault; per bench (wall time, 8 runs at once): osc 783 s (122 runs), wake 241 s (16), supply 143 s (3), ceiling 137 s (12), tempco 107 s, power 105 s, comp 96 s (34), noise 70 s, adaptive 34 s, startup 17 s (12), pd 6 s, cmfb 3 s (6); the top deck runs about 9 s per simulated microsecond on one core (osc at tt, code 26, alone under `signoff sim`: 4.05 us in 36 s) |
 | F10 code 63 at ss, 125 C near the count limit | the row counts full-swing cycles from 3 to 4 us; frequency rows carry the bracket | osc, row oscillates | 5 cycles at worst (ss, code 63, -40 C; limit 3); met |
 
