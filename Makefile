@@ -4,16 +4,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CODE ?= 26
 AT_TT := --at temp=27 --at vbat=3.7 --at vdd=1.8
 
-.PHONY: all main test signoff pending plots clean
+.PHONY: all main test signoff pending plots clean crossings
 
 all: main
 
 # The macro at the typical corner: the power bench finds the code nearest 10 MHz and its power; the wave bench
-# runs that code and prints frequency, duty and power, and CLK and both ramps go to docs/img/main_tt.png.
+# runs that code and prints frequency, duty and power, and CLK and both ramps go to doc/img/main_tt.png.
 main:
 	$(SIGNOFF) sim signoff/lirampclock.toml power --corner tt
 	$(SIGNOFF) sim signoff/lirampclock.toml wave --corner tt --at code=$(MAIN_CODE) $(AT_TT)
-	python3 bench/plot_wave.py build/signoff/lirampclock.sim.wave docs/img/main_tt.png
+	python3 bench/plot_wave.py build/signoff/lirampclock.sim.wave doc/img/main_tt.png
 
 # What CI runs: signoff, whole, on every configuration in signoff/, then the open list.
 test: pending signoff
@@ -25,6 +25,10 @@ signoff:
 	done; \
 	echo "configurations: $$pass passed, $$fail failed"; \
 	test $$fail -eq 0
+
+# Outside CI: each block's shortest bench once at every process crossing (build/crossings/sweep.log)
+crossings:
+	SIGNOFF=$(SIGNOFF) bash bench/crossings.sh
 
 pending:
 	@echo "== signoff/pending: what is open, each with its reason"

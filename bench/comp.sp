@@ -7,6 +7,8 @@ lirampclock comp: comparator delay from the ramp's VREF crossing to the buffered
 * 1.5 us), A then B:
 *   delay_ns = t(OUT mid-rail, rising) - t(ramp = VREF, rising), each comparator (A at code 0, B at code 63)
 *   slope    = ramp slope from VREF - 0.3 V to VREF - 0.05 V (mV/ns), kick = VREF(crossing) - VREF(15 ns earlier) (mV)
+*   wake_glitch_v = highest OUTA before ramp A's first crossing and OUTB before ramp B's first, from RDY's rise
+*                   on (a comparator that fires as its rail switch opens; 0 V is clean)
 .include $ROOT/bench/harness.spice
 .csparam vddp={vdd}
 Vbat vbat_s 0 {vbat}
@@ -43,7 +45,7 @@ Cw_clk clk 0 6f
 Xload clk vdd 0 lrc_tb_clkload
 .control
 set num_threads=1
-save v(rampa) v(rampb) v(vref) v(outa) v(outb)
+save v(rampa) v(rampb) v(vref) v(outa) v(outb) v(rdy)
 tran 0.05n 2.2u 0 0.5n
 let vm = 0.5*vddp
 meas tran txa when v(rampa)=v(vref) rise=1 td=1.9u
@@ -81,5 +83,18 @@ let kb = (vxb-vpb)*1e3
 echo "kick_code0_mv = $&ka"
 echo "kick_code63_mv = $&kb"
 echo "vref_v = $&vxa"
+* outputs between RDY's rise and each ramp's first crossing
+meas tran trdy when v(rdy)=$&vm rise=1
+meas tran txa1 when v(rampa)=v(vref) rise=1
+meas tran txb1 when v(rampb)=v(vref) rise=1
+let tea = txa1 - 1n
+let teb = txb1 - 1n
+meas tran gla max v(outa) from=$&trdy to=$&tea
+meas tran glb max v(outb) from=$&trdy to=$&teb
+let wake_glitch_v = gla
+if glb gt gla
+  let wake_glitch_v = glb
+end
+echo "wake_glitch_v = $&wake_glitch_v"
 .endc
 .end

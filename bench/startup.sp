@@ -61,7 +61,7 @@ Cw_iflb iflb 0 6f
 Cw_rdy rdy 0 6f
 .control
 set num_threads=1
-save @r.xbias.xrb3.rbody[i] @r.xbias.xrb6.rbody[i] @r.xbias.xrc17.rbody[i] v(vbat) v(vdd) v(pd) v(rdy) v(vref) i(Vfla) i(Vra) @r.xvref.xr06.rbody[i] @r.xvref.xrp2.rbody[i]
+save @r.xbias.xc.xrb3.rbody[i] @r.xbias.xc.xrb6.rbody[i] @r.xbias.xc.xrc17.rbody[i] v(vbat) v(vdd) v(pd) v(rdy) v(vref) i(Vfla) i(Vra) @r.xvref.xr06.rbody[i] @r.xvref.xrp2.rbody[i]
 tran 1n 6.3u 0 2n
 meas tran vbmax max v(vbat)
 meas tran vdmax max v(vdd)
@@ -71,8 +71,8 @@ let vhd9 = 0.9*vdmax
 meas tran tA when v(vbat)=vh rise=1
 meas tran tB when v(pd)=vhd fall=1
 meas tran tC when v(vdd)=vhd9 rise=1 td=4.5u
-let ip = @r.xbias.xrb3.rbody[i] + @r.xbias.xrb6.rbody[i]
-let ic = @r.xbias.xrc17.rbody[i]
+let ip = @r.xbias.xc.xrb3.rbody[i] + @r.xbias.xc.xrb6.rbody[i]
+let ic = @r.xbias.xc.xrc17.rbody[i]
 meas tran pA avg ip from=1.9u to=2.0u
 meas tran pB avg ip from=3.9u to=4.0u
 meas tran pC avg ip from=6.2u to=6.3u

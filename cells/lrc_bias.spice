@@ -16,7 +16,9 @@
 * 1.98): the core currents settle to 1 % within 0.14-0.85 us of each event; RDY rises 0.70-1.42 us after PD
 * falls (1.37 us at ss, -40 C; 1.42 us at ss, 125 C, 1.62 V), with VREF within 0.3 % of its final value.
 *
-.subckt lrc_bias VBAT VDD VSS PD VBP VBPC VBC VCL IFLA IFLB RDY
+* The block is lrc_bias_core with C1 and C1G joined (the wrapper at the end). C1G is the gate of Mc2, where the
+* CTAT loop is opened by its stability bench; in the block they are one net.
+.subckt lrc_bias_core VBAT VDD VSS PD VBP VBPC VBC VCL IFLA IFLB RDY C1 C1G
 *
 * ---------------------------------------------------------------- PD shifter, VDD -> VBAT
 * VDD-domain inverter: pdb_lv = !PD (0 while VDD is absent).
@@ -104,7 +106,7 @@ XMpc1c c1 VBPC c1i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 XMc1 c1 vr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 XMpc2 c2i VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XMpc2c VBC VBPC c2i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
-XMc2 VBC c1 vr VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
+XMc2 VBC C1G vr VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 XCcc c1 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * Rc: 17 units in series (I_C about 0.64 uA at 27 C; with it equal P and C units are flat in I*R (VREF)
 * and 10 P + 7 C units flat in I (I_RAMP))
@@ -227,4 +229,8 @@ XB1p rdyb rdy0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=
 XB1n rdyb rdy0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 XB2p RDY rdyb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=1 as=1 pd=5 ps=5
 XB2n RDY rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3
+.ends lrc_bias_core
+
+.subckt lrc_bias VBAT VDD VSS PD VBP VBPC VBC VCL IFLA IFLB RDY
+Xc VBAT VDD VSS PD VBP VBPC VBC VCL IFLA IFLB RDY c1 c1 lrc_bias_core
 .ends lrc_bias

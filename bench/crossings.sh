@@ -1,0 +1,47 @@
+#!/usr/bin/env bash
+# Crossing sweep: each block's shortest bench once at every process crossing
+# The crossings are the corners of bench/dev.toml that the specification's ranges allow beyond the locked
+# tt, ss and ff: sf and fs with res and cap low and high at both temperature ends, ss with res and cap low,
+# ff with res and cap high, and ff at 125 C with the low rails. Each line of signoff's output goes to
+# build/crossings/sweep.log; a bench that fails to run stops the sweep with its exit code.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+SIGNOFF=${SIGNOFF:-signoff}
+out=build/crossings
+mkdir -p "$out"
+log=$out/sweep.log
+: > "$log"
+
+# corner  temperatures  rails (vdd,vbat: the corner's own when empty)
+cases=(
+  "sf_lo -40,125 "
+  "sf_hi -40,125 "
+  "fs_lo -40,125 "
+  "fs_hi -40,125 "
+  "ss_lo -40,125 "
+  "ff_hi -40,125 "
+  "ff 125 1.62,3.0"
+)
+
+run() {
+  echo "== signoff sim bench/dev.toml $*" | tee -a "$log"
+  "$SIGNOFF" sim bench/dev.toml "$@" 2>&1 | tee -a "$log"
+}
+
+for c in "${cases[@]}"; do
+  read -r corner temps rails <<<"$c"
+  at=(--at "temp=$temps")
+  if [ -n "${rails:-}" ]; then
+    at+=(--at "vdd=${rails%,*}" --at "vbat=${rails#*,}")
+  fi
+  # whole macro: the bracket's two codes, and the shortest wake-up pulse at code 0
+  run osc --corner "$corner" --at code=2,61 "${at[@]}"
+  run wake --corner "$corner" --at code=0 "${at[@]}"
+  # blocks: bias start-up and VREF, comparator delay, capacitor array, phase logic, power-down current
+  run startup --corner "$corner" "${at[@]}"
+  run comp --corner "$corner" "${at[@]}"
+  run capdac --corner "$corner" "${at[@]}"
+  run phase --corner "$corner" "${at[@]}"
+  run pd --corner "$corner" "${at[@]}"
+done
+echo "crossings: sweep done, $(grep -c '^== ' "$log") bench calls; log in $log"
