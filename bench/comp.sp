@@ -85,8 +85,8 @@ echo "kick_code63_mv = $&kb"
 echo "vref_v = $&vxa"
 * outputs between RDY's rise and each ramp's first crossing
 meas tran trdy when v(rdy)=$&vm rise=1
-meas tran txa1 when v(rampa)=v(vref) rise=1
-meas tran txb1 when v(rampb)=v(vref) rise=1
+meas tran txa1 when v(rampa)=v(vref) rise=1 td=$&trdy
+meas tran txb1 when v(rampb)=v(vref) rise=1 td=$&trdy
 let tea = txa1 - 1n
 let teb = txb1 - 1n
 meas tran gla max v(outa) from=$&trdy to=$&tea

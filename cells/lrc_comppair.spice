@@ -3,18 +3,17 @@
 *   lrc_comp_st1, lrc_comp_st2: nfet_01v8_lvt pair; pfet_01v8 loads whose gates G are set by the resistive
 *     CMFB (res_high_po from each output to a midpoint); tail = nfet_01v8_lvt gated by the ramp, in parallel
 *     with a floor mirrored from IFL, so a stage draws its full current only as the ramp nears VREF
-*     (a comparator draws 10.1 uA on average over a 10 MHz cycle at tt, 27 C, against 68.4 uA for a fixed-bias
-*     copy of equal delay: signoff sim build/dev/h2.toml adaptive --corner tt).
+*     (a comparator draws 10.0 uA on average over a 10 MHz cycle at tt, 27 C, against 67.6 uA for a fixed-bias
+*     copy of equal delay: signoff sim bench/dev.toml adaptive --corner tt).
 *     FB (the CMFB network's output) and G are one net in lrc_comp; they are separate ports only so that
 *     the CMFB loop can be opened there by the stability bench.
 *   lrc_comp_out: pfets like stage 2's loads on both outputs, compared by an nfet mirror (a threshold that
 *     tracks the loads' Vsg at every corner), an inverter, and a NOR with RDYB for the full-swing output.
 * Junction areas: ad = as = 0.29*W, pd = ps = 2*(W + 0.29) (one finger, 0.29 um source/drain strip).
 * Currents below are at the crossing (ramp = VREF = 0.9 V), ss, -40 C, 1.62 V unless named otherwise.
-* Figures in these comments come from signoff sim build/dev/h2.toml comp (real blocks), compdev (a ramp source
-* of the ss slopes), cmfb and adaptive at the corner named, and single-device operating points and their
-* mismatch (the same configuration's probe deck); delay at ss, 1.62 V: 1.96 / 2.16 ns (codes 0 / 63) at
-* -40 C, 2.25 / 2.54 ns at 125 C (comp --corner ss --at temp=-40,125).
+* Delays and slopes are from the comp bench (signoff sim bench/dev.toml comp --corner ss --at temp=-40,125),
+* margins from the cmfb bench, currents from the adaptive bench; per-device figures (Vgs spreads, currents at
+* the crossing) were read from operating points of single devices while sizing, in decks not kept.
 
 * ---------------------------------------------------------------- stage 1: ramp against VREF
 * OUTP rises with INP. The CMFB midpoint cm sits I_ls*(R_ls + R/2) above the loads' gate (0.12-0.2 V): at ss,
@@ -67,7 +66,7 @@ XRb OUTN FB VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * OUT = 1 when INP > INN (and RDYB = 0). Mpx and Mpy are quarter copies of stage 2's loads; the mirror gives
 * Mnx 3 times Mnd, so x stays low until INN is about 30 mV below INP (under 1 mV at the comparator's input)
 * and x is held low while the ramp is low against the quarter pfets' and the mirror's mismatch (at 1.5 times,
-* with 0.25 uA floors, 5 of 16 comparators were high before the ramp: compdev --samples 8, ss). Its current
+* with 0.25 uA floors, 5 of 16 comparators were high before the ramp at ss, in a sizing deck not kept). Its current
 * scales with stage 2's, so it is adaptive as well.
 * Small, short mirror and inverter: x is the slowest node after stage 2 (0.2 ns saved at ss against
 * W 1/1.5 L 0.5 and a 1/0.5 inverter).
