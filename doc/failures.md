@@ -1,6 +1,9 @@
 # Design failures
 
 Each failure met while designing lirampclock: what failed, its cause, and the fix. Figures name the run.
+Figures of the first cut marked "first-cut development runs" came from a development configuration with the
+same corners and benches as signoff/lirampclock.toml but without its [spice] options, which was not kept; the
+design they describe has since changed. bench/dev.toml is the development configuration kept from then on.
 
 ## lrc_capdac: series strings lost their binary weight
 Failed: with the plan's 8, 4 and 2 plate strings for bits 0-2, the 7-to-8 step was about 2.5 LSB
@@ -9,8 +12,8 @@ Cause: each inner node of a series string carries about 0.6-2.0 fF to substrate 
 and an off bit's floating switch node still loads the ramp; the strays stay fixed while the MIM moves +-15 %.
 Fix: strings of 5, 3 and 2 plates with the plate orientation (met3 or capm towards the switch) chosen by the
 script's search, and the unit plates of bits 3-5 turned met3-to-switch so they lose the same fraction; worst
-DNL 0.33 LSB over all 63 steps at cap nom, high and low (`signoff sim build/dev/h3.toml capdac --corner
-tt|ss|ff`: +0.14 / -0.02 / +0.32 LSB at the carries).
+DNL 0.33 LSB over all 63 steps at cap nom, high and low (first-cut development runs of the capdac bench at tt, ss
+and ff: +0.14 / -0.02 / +0.32 LSB at the carries).
 
 ## lrc_phase: power-down leakage of short pfets
 Failed: the first lrc_phase drew 0.9 uA in power-down at ff, 125 C (`bench/phase.sp` at ff).
@@ -21,7 +24,7 @@ Fix: every pfet at l = 0.25 um; 6.3 nA at ff, 125 C.
 Failed: a delay stage whose slow edge was a pfet varied by 2.1 times over corners.
 Cause: the pfet is weakest at ss, -40 C.
 Fix: both edges are delayed by nfet-discharge stages (l = 1.9 um into a 2 x 2 um gate load); tau_d
-1.78-4.44 ns over corners and temperature ends (`signoff sim build/dev/h3.toml phase`).
+1.78-4.44 ns over corners and temperature ends (first-cut development runs of the phase bench).
 
 ## Whole-macro benches: period moved with the simulator's step
 Failed: the osc bench at tt, code 29 gave 7.515 MHz with 0.1 ns steps and 7.602 MHz with 1 ns steps at
@@ -81,8 +84,8 @@ review F1, F6). Run: a copy of the osc deck at tt, code 0, with the ramp, VREF a
 Cause: lrc_rampsrc's eight-finger thick-oxide clamp (gate-source capacitance on the ramp) and the W = 36 um
 cascode whose drain follows the ramp.
 Fix: a one-finger W = 1 L = 0.5 clamp (its replica in lrc_bias rescaled), a W = 6 L = 0.6 cascode and a
-narrower bleed: lrc_rampsrc now adds 10.9-11.9 fF to a ramp (ramp_node_cap_ff, `signoff sim
-build/dev/h1.toml startup`, every corner and end), and Coff went from 7 plates to 6, so that the macro's offset
+narrower bleed: lrc_rampsrc now adds 10.9-11.9 fF to a ramp (ramp_node_cap_ff, first-cut
+development runs of the startup bench, every corner and end), and Coff went from 7 plates to 6, so that the macro's offset
 is about 71 codes at tt (codes 0 and 63 at 14.55 and 7.72 MHz, a copy of the osc deck run by ngspice
 directly; 71.2 from the rows tt_code2_mhz and tt_code61_mhz of the CI run after the centring trim).
 
