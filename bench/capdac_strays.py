@@ -17,12 +17,15 @@ Figures (fF), each a wire-load estimate:
        36.68 aF/um fringe (allm4 defaultperimeter) and 8.42 aF/um2 area.
   CJ = 0.40 + 0.1: drain of an off nfet_01v8 0.42/0.15 with ad 0.12 um2, pd 1.42 um, gate at VSS, at 0 V
        (an ngspice AC probe on the tt models), plus 0.1 fF of met1/li link. The transistor bench agrees:
-       DNL at the carries +0.137 / -0.012 / +0.330 LSB here, +0.142 / -0.016 / +0.325 from
-       signoff sim build/dev/h3.toml capdac --corner tt / ss / ff.
+       DNL at every carry +0.137 / -0.012 / +0.330 LSB here at cap nom / high / low, +0.142 / -0.016 / +0.325
+       from signoff sim signoff/lirampclock.toml capdac --corner tt / ss / ff.
 Orientation search (--search): every string length and c0/c1 order of bits 0-2 is tried and the set with
 the smallest worst DNL over all 63 steps at cap nom/high/low is kept (DESIGN below). The strays are fixed while the MIM
 moves +-15 %, so a string's loss moves with the cap corner; the unit plates are turned with their met3
 bottom plate to the switch (1.1 fF + a 0.84 um switch) so that they lose about the same fraction.
+Coff (coff below): 5 whole plates and a fine step of one plate (capm on RAMP) in series with three in
+parallel (capm on the inner node, met3 on VSS); the inner node carries CB + 3 CT + 0.1 fF of link, so the
+step is a little over 3/4 of a plate.
 Run: python3 bench/capdac_strays.py [--search]
 """
 import itertools
@@ -145,8 +148,20 @@ def search():
     print(f"search: best strings {best[1]}, {best[2]}, {best[3]}: worst |DNL| {best[0]:.3f} LSB")
 
 
+def coff(cp):
+    """Coff at RAMP (fF): whole plates (met3 on VSS) plus the fine step, the plate's strays on RAMP excluded."""
+    inner = 3 * cp + CB + 3 * CT + 0.1
+    return 5 * cp + series(cp, inner)
+
+
 if __name__ == "__main__":
     if "--search" in sys.argv:
         search()
     report("plan: strings of 8, 4, 2 plates", PLAN)
     report("design: strings of 5, 3, 2 plates, oriented bbtbt, bbt, tt; units b", DESIGN)
+    for corner in ("nom", "high", "low"):
+        cp = plate(corner)
+        lsb = dac(cp, DESIGN)[2]
+        c = coff(cp)
+        print(f"Coff at cap {corner}: {c:.2f} fF = {c / lsb:.2f} C0 (fine step {c - 5 * cp:.2f} fF,"
+              f" {(c - 5 * cp) / cp:.3f} plate; 6 plates {6 * cp / lsb:.2f} C0)")

@@ -5,6 +5,9 @@ lrc_phase bench: latch delays, discharge delay tau_d, release, PD/RDY hold
 * Timeline: 0-20 ns RDY = 0 with an OUTA pulse at 5 ns (must be ignored); RDY rises at 20 ns; OUTA at 30 ns
 * sets CLK; OUTB at 80 ns resets it; OUTA at 130 ns sets it again; PD rises at 140 ns while CLK = 1; an
 * OUTA pulse at 155 ns during PD (must be ignored). The block has its own supply source to read its PD current.
+* Release: outa_release_ns = OUTA to DISB falling, outb_release_ns = OUTB to DISA falling (the block's part of
+* tau); release_a_ns and release_b_ns are taken from CLK and come out negative, as the release edge leaves the
+* latch before the CLK buffer.
 .option rshunt=1e12
 Vdd vdd 0 {vdd}
 Vddp vddp 0 {vdd}
@@ -43,6 +46,9 @@ meas tran tau_a trig v(clk) val=$&vh rise=1 td=25n targ v(disa) val=$&vh rise=1 
 meas tran tau_b trig v(clk) val=$&vh fall=1 td=75n targ v(disb) val=$&vh rise=1 td=75n
 meas tran trel_b trig v(clk) val=$&vh rise=1 td=25n targ v(disb) val=$&vh fall=1 td=25n
 meas tran trel_a trig v(clk) val=$&vh fall=1 td=75n targ v(disa) val=$&vh fall=1 td=75n
+* the block's part of tau: comparator output to the other ramp's release
+meas tran tsb trig v(outa) val=$&vh rise=1 td=25n targ v(disb) val=$&vh fall=1 td=25n
+meas tran tsa trig v(outb) val=$&vh rise=1 td=75n targ v(disa) val=$&vh fall=1 td=75n
 meas tran tlow trig v(clk) val=$&vh rise=1 td=125n targ v(ra) val=0.02 fall=1 td=125n
 meas tran vra find v(ra) at=130n
 meas tran tpd trig v(pd) val=$&vh rise=1 targ v(clk) val=$&vh fall=1 td=138n
@@ -64,6 +70,8 @@ let outa_clk_ns = tda*1e9
 let outb_clk_ns = tdb*1e9
 let release_a_ns = trel_a*1e9
 let release_b_ns = trel_b*1e9
+let outa_release_ns = tsb*1e9
+let outb_release_ns = tsa*1e9
 let ramp_low_ns = tlow*1e9
 let pd_clk_ns = tpd*1e9
 let ipd_na = -ipd*1e9
@@ -73,6 +81,8 @@ echo "outa_clk_ns = $&outa_clk_ns"
 echo "outb_clk_ns = $&outb_clk_ns"
 echo "release_a_ns = $&release_a_ns"
 echo "release_b_ns = $&release_b_ns"
+echo "outa_release_ns = $&outa_release_ns"
+echo "outb_release_ns = $&outb_release_ns"
 echo "ramp_at_set_v = $&vra"
 echo "ramp_low_ns = $&ramp_low_ns"
 echo "pd_clk_ns = $&pd_clk_ns"

@@ -15,26 +15,37 @@
 * at cap nom/high/low (worst DNL over all 63 steps, that script's DESIGN table): bit 0 = 5 plates
 * (orientation bbtbt), bit 1 = 3 plates (bbt), bit 2 = 2 plates (tt), bits 3/4/5 = 1/2/4 single plates
 * each with its own switch and its met3 plate to the switch ('b': 1.1 fF + a 0.84 um switch, so the unit
-* loses about the fraction the strings lose at every cap corner). Coff = 6 plates: the comparator's
-* inputs, lrc_rampsrc's output and the route add about 9 LSB to the ramp, so that the whole macro's Dc is
-* about 66 (the controller's arithmetic wants D + Dc >= 64; architecture, Budgets). With 7 plates the
-* macro's offset Dt came out near 80 (whole macro at tt, codes 0 and 63, osc bench).
+* loses about the fraction the strings lose at every cap corner).
+* Coff = 5 plates and a fine step of one plate in series with three in parallel (3/4 of a plate, 26 fF at
+* tt; bench/capdac_strays.py prints it): the comparator's inputs, lrc_rampsrc's output and the route add about
+* 9 LSB to the ramp, so that the macro's Dc is about 64.7 at tt; the calibration's truncating update wants
+* D + Doff >= 64 at every code, Doff being Dc at tt (architecture, Budgets). Six whole plates gave 66.9 and
+* five would give about 58.4: whole plates step Dc by 8.5 LSB (design review F19).
 * Notation below: b = c1 (met3) faces the switch end, t = c0 (capm) faces the switch end.
-* Measured (signoff sim build/dev/h3.toml capdac --corner tt|ss|ff): C0 4.09 / 4.81 / 3.44 fF, Dc 66.4 /
-* 65.0 / 68.1, DNL at the 7/8, 15/16 and 31/32 carries +0.14 / -0.02 / +0.32 LSB (the plan's 8-4-2 strings:
-* +1.4 to +1.7 LSB by the same script).
+* Measured, the array alone (signoff sim signoff/lirampclock.toml capdac --corner tt|ss|ff): C0 4.09 / 4.81 /
+* 3.44 fF, Dc 55.7 / 54.4 / 57.2, DNL at every carry (7/8, 15/16, 31/32) +0.14 / -0.02 / +0.32 LSB (the plan's
+* 8-4-2 strings: +1.4 to +1.7 LSB by the same script).
+* Measured with the ramp node's real load (lrc_rampsrc, the comparator pair, route; dc_ramp of
+* signoff sim bench/dev.toml tau --corner tt|ss|ff): Dc 64.7 / 61.8 / 68.4; 62.3 at fs_hi (res and cap high,
+* 125 C). Six whole plates: 66.9 at tt.
 * Bit = 1 ties the bit's switch node to VSS. Off-state switch nodes and string nodes have no DC path
 * (a deck may set .option rshunt).
 .subckt lrc_capdac RAMP VDD VSS DIS D0 D1 D2 D3 D4 D5
 
-* ---- Coff: 6 plates, met3 plate on VSS (its substrate stray shorted), capm on RAMP
+* ---- Coff: 5 plates, met3 plate on VSS (its substrate stray shorted), capm on RAMP
 XCoff1 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCoff2 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCoff3 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCoff4 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCoff5 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCoff6 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-* strays on RAMP: capm sides 0.3 (bit 0) + 0.3 (bit 1) + 7 x 0.3 (units) + 6 x 0.3 (Coff), met3 side
+* ---- Coff's fine step: one plate (capm on RAMP) in series with three in parallel (capm on the inner node
+* nf, met3 on VSS): 3/4 of a plate, the step below 6 plates that lands Dc at about 64.7
+XCf1 RAMP nf  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCf2 nf   VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCf3 nf   VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCf4 nf   VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+Csf  nf  VSS 2.0f   $ CB (Cf1 met3) + 3 x CT (Cf2-Cf4 capm) + 0.1 link
+* strays on RAMP: capm sides 0.3 (bit 0) + 0.3 (bit 1) + 7 x 0.3 (units) + 6 x 0.3 (Coff and Cf1), met3 side
 * 1.0 (bit 2), about 1.0 fF of met2 RAMP bus inside the block: 6.5 fF (estimate)
 CsRAMP RAMP VSS 6.5f
 
@@ -91,9 +102,12 @@ XC5d RAMP B5d sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 Cs5d B5d VSS 1.1f   $ CB + 0.1 link
 XM5d B5d D5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ---- discharge switch: RAMP from 1.15 V to under 20 mV within 15 ns at ss, -40 C, 1.62 V with about
-* 570 fF and 8 uA still flowing in. w = 2 um: 1.8 ns at ss with 645 fF from 1.2 V, 2.6 ns at ss 125 C
-* (capdac bench, dis_ns); the 8 uA leaves a few mV across it.
-XMdis RAMP DIS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- discharge switch: RAMP from 1.15 V to under 20 mV within 15 ns of CLK, tau_d included, with 8 uA still
+* flowing in. w = 1 um: half the gate load and channel charge of 2 um, so it turns off sooner after DIS falls
+* and kicks the ramp less (0.13 ns off tau to the ramp's 20 mV rise at tt, tau bench). dis_ns 3.1 / 3.8 /
+* 2.7 ns tt / ss / ff with 443-594 fF from 1.3-1.8 V (signoff sim signoff/lirampclock.toml capdac --corner
+* tt|ss|ff); CLK to the ramp under 20 mV 8.3 ns at ss 125 C (signoff sim bench/dev.toml phase --corner ss
+* --at temp=125 --at vdd=1.62, ramp_low_ns); the 8 uA leaves 6-9 mV across it while held (tau bench).
+XMdis RAMP DIS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * VDD unused inside (bit and DIS drivers are outside); kept for the fixed port list
 .ends lrc_capdac
