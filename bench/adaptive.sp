@@ -1,8 +1,8 @@
 lirampclock adaptive: average 1.8 V current of the adaptive comparator against a fixed-bias copy of equal delay
-* Two identical stimulus networks, one for the pair (lrc_comppair) and one for a fixed-bias pair built in this
-* file from the product's own stage subcircuits, with each tail's gate on a fixed voltage VFIX instead of the
-* ramp. Each network: VREF from 0.9 V through 460 kOhm with 1 pF; IFL about 1 uA from VBAT through 2.4 MOhm;
-* each ramp an 8 uA source (50 MOhm, 1 ns edges) into the 10 MHz code's capacitance (417 fF, code 28), discharged
+* Run by bench/pairvariant.py on the extracted pair. Two identical stimulus networks, one for the drawn pair
+* (lrc_comppair) and one for its fixed-bias variant (lrc_comppair_fixed: the same extracted netlist with each
+* lvt tail's gate on a fixed voltage VFIX instead of its ramp). Each network: VREF from 0.9 V through 460 kOhm with 1 pF; IFL about 1 uA from VBAT through 2.4 MOhm;
+* each ramp an 8 uA source (50 MOhm, 1 ns edges) into the 10 MHz code's capacitance (360 fF beside the pair's own input and wiring, about 410 fF in all, code 28), discharged
 * by an nfet_01v8 switch driven through 500 Ohm with 1 ns edges, in the oscillator's phase order: A released at
 * 10 ns, tripping near 57 ns, where B is released; each ramp discharged 5 ns after its trip; period 100 ns.
 * Outputs loaded by 6 fF (lrc_phase's latch input and route). Each pair has its own 1.8 V source.
@@ -13,8 +13,6 @@ lirampclock adaptive: average 1.8 V current of the adaptive comparator against a
 Vbt vbat 0 {vbat}
 Vrdy rdy_s 0 {vdd}
 Rrdy rdy_s rdy 500
-Vrdb rdyb_s 0 0
-Rrdb rdyb_s rdyb 500
 Vdis1 dsa_s 0 PWL(0 {vdd} 10n {vdd} 11n 0 62n 0 63n {vdd} 110n {vdd} 111n 0 162n 0 163n {vdd} 210n {vdd} 211n 0 262n 0 263n {vdd} 310n {vdd})
 Vdis2 dsb_s 0 PWL(0 {vdd} 57n {vdd} 58n 0 112n 0 113n {vdd} 157n {vdd} 158n 0 212n 0 213n {vdd} 257n {vdd} 258n 0 312n 0 313n {vdd})
 Vis ion 0 PWL(0 0 1n 8u)
@@ -28,24 +26,18 @@ Rfa1 vbat ifla1 2.4meg
 Rfb1 vbat iflb1 2.4meg
 Ga1 0 rampa1 ion 0 1
 Ra1 rampa1 0 50meg
-Ca1 rampa1 0 417f
+Ca1 rampa1 0 360f
 Rsa1 dsa_s dsa1 500
 XMsa1 rampa1 dsa1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Gb1 0 rampb1 ion 0 1
 Rb1 rampb1 0 50meg
-Cb1 rampb1 0 417f
+Cb1 rampb1 0 360f
 Rsb1 dsb_s dsb1 500
 XMsb1 rampb1 dsb1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpair vdda 0 vref1 rampa1 rampb1 ifla1 iflb1 rdy outa1 outb1 lrc_comppair
 Coa1 outa1 0 6f
 Cob1 outb1 0 6f
-* ---- network 2: the fixed-bias copy
-.subckt lrc_comp_fixed VDD VSS INP INN IFL RDYB OUT VFIX
-XMfd IFL IFL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-X1 VDD VSS INP INN VFIX IFL o1p o1n g1 g1 lrc_comp_st1
-X2 VDD VSS o1p o1n VFIX IFL o2p o2n g2 g2 lrc_comp_st2
-X3 VDD VDD VSS o2p o2n IFL RDYB OUT lrc_comp_out
-.ends lrc_comp_fixed
+* ---- network 2: the fixed-bias variant
 Vddf vddf_s 0 {vdd}
 Rddf vddf_s vddf 1
 Vfx vfix_s 0 {vfix}
@@ -57,16 +49,15 @@ Rfa2 vbat ifla2 2.4meg
 Rfb2 vbat iflb2 2.4meg
 Ga2 0 rampa2 ion 0 1
 Ra2 rampa2 0 50meg
-Ca2 rampa2 0 417f
+Ca2 rampa2 0 360f
 Rsa2 dsa_s dsa2 500
 XMsa2 rampa2 dsa2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Gb2 0 rampb2 ion 0 1
 Rb2 rampb2 0 50meg
-Cb2 rampb2 0 417f
+Cb2 rampb2 0 360f
 Rsb2 dsb_s dsb2 500
 XMsb2 rampb2 dsb2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XfA vddf 0 rampa2 vref2 ifla2 rdyb outa2 vfix lrc_comp_fixed
-XfB vddf 0 rampb2 vref2 iflb2 rdyb outb2 vfix lrc_comp_fixed
+Xfix vddf 0 vref2 rampa2 rampb2 ifla2 iflb2 rdy outa2 outb2 vfix lrc_comppair_fixed
 Coa2 outa2 0 6f
 Cob2 outb2 0 6f
 .control

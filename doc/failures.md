@@ -129,3 +129,43 @@ that OUTA and OUTB stay driven low: 0.84 uA for the macro (pd bench, ff).
   one of 2 us: about 1 minute at ff, 125 C, 4.1 V, same figures.
 - pd: the first deck started from an operating point with the rails up; a failed operating point leaves
   latches anywhere. Fix: the rails ramp up with PD held at 1, so the states come from the circuit's reset.
+
+## lrc_phase: discharge delay under its window at ff, -40 C
+Failed: tau_d (CLK to the tripped ramp's DIS) was 1.778 / 1.770 ns at ff, -40 C, 1.98 V against its
+1.8-4.5 ns window, already in the first cut (`signoff sim bench/dev.toml phase --corner ff --at temp=-40
+--at vdd=1.98`).
+Cause: the starved nfet stage spreads about 2.6 times between ff, -40 C and ss, 125 C; the window allows 2.5.
+Fix: starved stages at l = 1.83 um and slow DIS pull-ups (w 0.42, l 0.42) whose edge spreads about 1.8 times:
+1.82 ns at ff, -40 C and 4.49 ns at ss, 125 C (same bench). The margin at both ends is under 0.02 ns.
+
+## lrc_phase: release through CLK was half of tau's logic part
+Failed: from a comparator's output to the other ramp's release the signal went through the latch, the CLK
+buffer and two NAND stages, five gates (0.54 / 0.51 ns at tt; tau 1.76 / 1.95 ns at tt, 2.38 / 2.72 ns at
+fs, res and cap high, 125 C, 1.62 V: `signoff sim bench/dev.toml tau`).
+Cause: the release waited for CLK, which is sized for its load outside.
+Fix: DISB's gate takes Qb and DISA's Q, straight from the latch (three gates): 0.16 ns at tt, 0.22 ns at ss;
+tau 1.36 / 1.56 ns at tt and 1.89 / 2.24 ns at the slow crossing (same bench). A stack swap tried on the way
+pushed tau_d to 4.53 ns at ss, 125 C and was reverted. While held, Qb follows OUTA and DISB dips by up to
+0.1 V by coupling (1.525 V of 1.62 V at ss, -40 C); it stays above 0.9 VDD and the hold holds (pd_hold_ok).
+
+## lrc_capdac: whole Coff plates left Dc at 66.9
+Failed: with six whole Coff plates the ramp-node offset Dc (the array with the comparator inputs, ramp source
+and route, `dc_ramp` of the tau bench) was 66.9 at tt, so Dt = 71 and the code range could not bracket
+10 MHz at the process crossings (design review F11, F19).
+Cause: one plate steps Dc by about 8.5 codes.
+Fix: five plates and a fine step of one plate in series with three in parallel (about 0.75 of a plate), and
+a 1 um discharge switch: Dc 64.67 at tt (61.84 ss, 68.35 ff), Dt 68.0 (`signoff sim bench/dev.toml tau`,
+osc at codes 2 and 61 at tt).
+
+## Mirror units: longer units broke the bias start-up
+Failed: to cut the period's mismatch (I_VREF/I_RAMP sigma 1.96 % over 12 samples at sf, res and cap low,
+`signoff sim bench/dev.toml startup --corner sf_lo --samples 12`), every device on VBP and VBC was tried at
+W=1.5 L=20, W=2 L=6, W=2 L=4, W=2 L=3 and at W/L below 1 with equal area (startup bench at tt, ss and ff with
+the cells patched, runs not kept). L=20: settle 1.31-1.52 us, RDY never rose; L=6: settle 1.03-1.35 us and
+VREF 31.7 % off at RDY at ff, 125 C, 4.1 V; L=4: 1.05 us; W/L below 1: 1.04-1.18 us; L=3: sigma only 1.37 %,
+RDY at 1.47 us at ss, -40 C and not at all at ss, 125 C.
+Cause: the kit puts mismatch on Vth only (12 mV um for pfet_g5v0d10v5), so a unit's current sigma goes as
+gm/Id / sqrt(WL), while the gate lines' settling goes as their capacitance over the diode's gm: both grow
+together when the units are enlarged on lines driven by the core's one or two diode units.
+Fix: none in the units alone; the next attempt gives the mismatch-critical mirrors their own buffered
+long-unit lines (design review table, F16).
