@@ -70,8 +70,10 @@ XRb OUTN FB VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * scales with stage 2's, so it is adaptive as well.
 * Small, short mirror and inverter: x is the slowest node after stage 2 (0.2 ns saved at ss against
 * W 1/1.5 L 0.5 and a 1/0.5 inverter).
-* VDDS is the comparator's switched rail (stages, converter and inverter); the NOR stays on VDD so that OUT
-* is driven low while the switched rail is off.
+* VDDS is the comparator's switched rail (stages, converter, inverter and the NOR's pull-up); the NOR's
+* pull-downs drive OUT low while the switched rail is off. The pull-up is on VDDS so that OUT can't rise as
+* RDY opens the rail: y rises with VDDS, while with the pull-up on VDD, RDYB fell before y rose and OUT
+* pulsed to 0.63 V at ff, 125 C (0.51 V at ss, 125 C) over 16 samples (comp bench, wake_glitch_v).
 .subckt lrc_comp_out VDD VDDS VSS INP INN IFL RDYB OUT
 XMpx x INN VDDS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpy nd INP VDDS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -84,7 +86,7 @@ XMfx x IFL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=
 * inverter, then NOR with RDYB (OUT parked at 0 before RDY, design review F7); OUT drives lrc_phase's latch
 XMpi y x VDDS VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMni y x VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMpo1 no1 RDYB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpo1 no1 RDYB VDDS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpo2 OUT y no1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMno1 OUT y VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMno2 OUT RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
