@@ -1,0 +1,450 @@
+"""lrc_comppair layout: the comparator pair of cells/lrc_comppair.spice, written to build/gds/lrc_comppair.gds.
+
+Two comparator columns mirrored about the VREF spine; each column runs from its rail switch at the VDD edge
+down through stage 1, stage 2 and the output stage. Devices are placed by coordinates; every terminal rises
+on metal 1 to a metal-2 track in the channel beside its row, and nets that span rows take a metal-3 trunk
+at the column's outer side. Units are um.
+"""
+import os
+import klayout.db as db
+
+# ---------------------------------------------------------------- layers (GDS layer, datatype)
+NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
+LI, MCON, M1, VIA1, M2, VIA2, M3, VIA3, M4 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), \
+    (70, 20), (70, 44), (71, 20)
+NSDM, PSDM, LVTN, HVTP, NPC = (93, 44), (94, 20), (125, 44), (78, 44), (95, 20)
+RPM, POLYRES, CAPM = (86, 20), (66, 13), (89, 44)
+
+SDW = 0.36          # source/drain strip: licon 0.17 with 0.095 to each gate
+TRACK = 0.6         # metal-2 track pitch in a channel
+TRUNK = 0.9         # metal-3 trunk pitch
+RPITCH = 0.83       # poly resistor strip pitch (0.35 wide, 0.48 apart)
+RSEG = 25.0         # resistor strip body length
+
+
+class Block:
+    """Shapes of one cell, with the terminals that still need wiring."""
+
+    def __init__(self, layout, name=None, cell=None):
+        self.ly = layout
+        self.cell = cell if cell is not None else layout.create_cell(name)
+        self.rid = ""
+        self.chan = {}      # channel id -> list of (net, x, y)
+        self.li_up = []     # (x, y, width) li strips still to reach the ring above
+        self.li_dn = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        li = self.ly.layer(*layer)
+        f = lambda v: int(round(v * 1000))
+        self.cell.shapes(li).insert(db.Box(f(min(x1, x2)), f(min(y1, y2)), f(max(x1, x2)), f(max(y1, y2))))
+
+    def sq(self, layer, x, y, a):
+        self.box(layer, x - a / 2, y - a / 2, x + a / 2, y + a / 2)
+
+    # ------------------------------------------------------------ via stack from li up to a metal
+    def vias(self, x, y, lo, hi):
+        """Contacts and pads at (x, y) from layer lo ('li', 'm1', 'm2') up to hi ('m1', 'm2', 'm3')."""
+        order = ["li", "m1", "m2", "m3"]
+        for k in range(order.index(lo), order.index(hi)):
+            if order[k] == "li":
+                self.sq(MCON, x, y, 0.17)
+                self.box(LI, x - 0.085, y - 0.205, x + 0.085, y + 0.205)
+                self.box(M1, x - 0.13, y - 0.205, x + 0.13, y + 0.205)
+            elif order[k] == "m1":
+                self.sq(VIA1, x, y, 0.15)
+                self.box(M1, x - 0.13, y - 0.205, x + 0.13, y + 0.205)
+                self.box(M2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+            else:
+                self.sq(VIA2, x, y, 0.2)
+                self.box(M2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+                self.box(M3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def term(self, chan, net, x, y):
+        self.chan.setdefault(chan, []).append((net, x, y))
+
+    # ------------------------------------------------------------ MOS finger row
+    def mos(self, x0, ytop, w, l, sd, g, kind, vt=None, up="u", dn="d"):
+        """One diffusion strip: len(g) fingers of width w and length l; sd[i] and g[i] are nets. A net
+        starting with '@' is the row's ring net, reached on li (sources, and the gates of dummies); a gate '='
+        is tied to the outer strip beside it."""
+        n = len(g)
+        xr = x0 + (n + 1) * SDW + n * l
+        yb = ytop - w
+        self.box(DIFF, x0, yb, xr, ytop)
+        self.box(NSDM if kind == "n" else PSDM, x0 - 0.125, yb - 0.125, xr + 0.125, ytop + 0.125)
+        if vt:
+            self.box(vt, x0 + SDW - 0.18, yb - 0.18, xr - SDW + 0.18, ytop + 0.18)
+        ncon = max(1, int((w - 0.33) / 0.34 + 1e-9) + 1)
+        nmc = max(1, int((w - 0.29) / 0.36 + 1e-9) + 1)
+        for i, net in enumerate(sd):
+            sx = x0 + i * (SDW + l) + SDW / 2
+            y0 = yb + (w - (ncon * 0.34 - 0.17)) / 2
+            for k in range(ncon):
+                self.box(LICON, sx - 0.085, y0 + k * 0.34, sx + 0.085, y0 + k * 0.34 + 0.17)
+            self.box(LI, sx - 0.085, yb, sx + 0.085, ytop)
+            if net.startswith("@"):
+                self.li_up.append((sx, ytop, 0.17))
+                continue
+            m0 = yb + (w - (nmc * 0.36 - 0.19)) / 2
+            for k in range(nmc):
+                self.box(MCON, sx - 0.085, m0 + k * 0.36, sx + 0.085, m0 + k * 0.36 + 0.17)
+            self.box(M1, sx - 0.13, m0 - 0.06, sx + 0.13, ytop)
+            self.term(up, net, sx, ytop)
+        lic = []
+        for i, net in enumerate(g):
+            gx = x0 + SDW + i * (SDW + l) + l / 2
+            lvl = i % 2 if l < 0.33 else 0
+            ptop = yb - 0.35 - lvl * 0.58
+            cy = ptop - 0.165
+            pw = max(l, 0.33)
+            self.box(POLY, gx - l / 2, ptop, gx + l / 2, ytop + 0.13)
+            self.box(POLY, gx - pw / 2, ptop - 0.33, gx + pw / 2, ptop)
+            self.sq(LICON, gx, cy, 0.17)
+            lic.append((gx, cy))
+            self.box(LI, gx - 0.085, cy - 0.205, gx + 0.085, cy + 0.205)
+            if net.startswith("@"):
+                self.li_dn.append((gx, cy - 0.205, 0.17))
+                continue
+            if net == "=":
+                # a dummy's gate on its own outer strip, on li: gate, drain and source one net
+                sx = x0 + SDW / 2 if i == 0 else xr - SDW / 2
+                self.box(LI, sx - 0.085, cy - 0.085, sx + 0.085, yb)
+                self.box(LI, min(sx, gx) - 0.085, cy - 0.085, max(sx, gx) + 0.085, cy + 0.085)
+                continue
+            self.sq(MCON, gx, cy, 0.17)
+            self.box(M1, gx - 0.13, cy - 0.205, gx + 0.13, cy + 0.205)
+            self.term(dn, net, gx, cy - 0.205)
+        xs = [p[0] for p in lic]
+        ys = [p[1] for p in lic]
+        self.box(NPC, min(xs) - 0.185, min(ys) - 0.185, max(xs) + 0.185, max(ys) + 0.185)
+        return xr, min(ys) - 0.165
+
+    # ------------------------------------------------------------ tap ring
+    def ring(self, x1, y1, x2, y2, kind):
+        """Tap ring with outer edges x1..x2, y1..y2 (0.17 wide), li on top; returns the inner box."""
+        t = 0.17
+        for (a, b, c, d) in ((x1, y1, x2, y1 + t), (x1, y2 - t, x2, y2), (x1, y1, x1 + t, y2), (x2 - t, y1, x2, y2)):
+            self.box(TAP, a, b, c, d)
+            self.box(LI, a, b, c, d)
+            self.box(PSDM if kind == "p" else NSDM, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+        for (xa, xb, yc) in ((x1, x2, y1 + t / 2), (x1, x2, y2 - t / 2)):
+            k = int((xb - xa - 0.6) / 0.34)
+            for i in range(k):
+                self.sq(LICON, xa + 0.3 + 0.085 + i * 0.34 + ((xb - xa - 0.6) - k * 0.34) / 2, yc, 0.17)
+        for (ya, yb, xc) in ((y1, y2, x1 + t / 2), (y1, y2, x2 - t / 2)):
+            k = int((yb - ya - 0.6) / 0.34)
+            for i in range(k):
+                self.sq(LICON, xc, ya + 0.3 + 0.085 + i * 0.34 + ((yb - ya - 0.6) - k * 0.34) / 2, 0.17)
+        return x1 + t, y1 + t, x2 - t, y2 - t
+
+    def tie_li(self, ylo, yhi):
+        """Run the pending li strips to the ring's inner edges at ylo (below) and yhi (above)."""
+        for (x, y, wd) in self.li_up:
+            self.box(LI, x - wd / 2, y, x + wd / 2, yhi)
+        for (x, y, wd) in self.li_dn:
+            self.box(LI, x - wd / 2, ylo, x + wd / 2, y)
+        self.li_up, self.li_dn = [], []
+
+    # ------------------------------------------------------------ straight poly resistor strip
+    def rstrip(self, xc, y0, y1, top, bot, jumpers):
+        """res_high_po, W = 0.35, body y0..y1, with its 2 um licon heads; top and bot are the heads' nets."""
+        self.box(POLY, xc - 0.175, y0 - 2.08, xc + 0.175, y1 + 2.08)
+        self.box(POLYRES, xc - 0.175, y0, xc + 0.175, y1)
+        self.box(NPC, xc - 0.27, y0 - 2.175, xc + 0.27, y1 + 2.175)
+        for (ya, yb, net, side) in ((y1, y1 + 2.0, top, "u"), (y0 - 2.0, y0, bot, "d")):
+            self.box(LICON, xc - 0.095, ya, xc + 0.095, yb)
+            self.box(LI, xc - 0.175, ya - 0.08, xc + 0.175, yb + 0.08)
+            if net.startswith("@"):
+                (self.li_up if side == "u" else self.li_dn).append((xc, yb + 0.08 if side == "u" else ya - 0.08, 0.35))
+            elif net.startswith("~"):
+                jumpers.setdefault(net, []).append((xc, ya, yb))
+            else:
+                for k in range(5):
+                    self.sq(MCON, xc, ya + 0.165 + k * 0.4, 0.17)
+                self.box(M1, xc - 0.13, ya + 0.02, xc + 0.13, yb - 0.02)
+                self.term(self.rid + side, net, xc, yb - 0.02 if side == "u" else ya + 0.02)
+
+    # ------------------------------------------------------------ MIM plate
+    def mim(self, cx, cy, top, bot, chan):
+        """cap_mim_m3_1, 3 x 3 um: top plate (met4) reached left of the bottom plate (met3)."""
+        self.box(CAPM, cx - 1.5, cy - 1.5, cx + 1.5, cy + 1.5)
+        self.box(M3, cx - 1.7, cy - 1.7, cx + 2.6, cy + 1.7)
+        for i in range(6):
+            for j in range(6):
+                self.sq(VIA3, cx - 1.0 + i * 0.4, cy - 1.0 + j * 0.4, 0.2)
+        self.box(M4, cx - 3.3, cy - 1.3, cx + 1.3, cy + 1.3)
+        # top plate down to metal 1
+        self.box(M3, cx - 3.3, cy - 0.6, cx - 2.5, cy + 1.3)
+        for j in range(3):
+            self.sq(VIA3, cx - 2.9, cy - 0.3 + j * 0.5, 0.2)
+        self.vias(cx - 2.9, cy + 1.0, "m2", "m3")
+        self.vias(cx - 2.9, cy + 1.0, "m1", "m2")
+        self.box(M1, cx - 3.03, cy + 1.0, cx - 2.77, cy + 2.1)
+        self.term(chan, top, cx - 2.9, cy + 2.1)
+        # bottom plate down to metal 1
+        self.vias(cx + 2.2, cy + 1.0, "m2", "m3")
+        self.vias(cx + 2.2, cy + 1.0, "m1", "m2")
+        self.box(M1, cx + 2.07, cy + 1.0, cx + 2.33, cy + 2.1)
+        self.term(chan, bot, cx + 2.2, cy + 2.1)
+
+
+# ---------------------------------------------------------------- one comparator column
+def column(ly, name, with_rdy, floor=None):
+    """Comparator column, inner edge (towards the spine) at x = 0, top (VDD edge) at y = 0, growing to +x, -y."""
+    b = Block(ly, name)
+    X0 = 2.0
+    rows = []
+    # (row id, kind, ring net, islands: (w, l, sd, g, vt)); '@' = the ring's net, on li
+    rows.append(("hdr", "p", "VDD", [(3, 0.15, ["@", "vdds", "@", "vdds", "@"], ["rdyb"] * 4, HVTP)]))
+    # stage 1: input pair and loads as A A B B B B A A (W = 2 fingers), a dummy at each end whose gate, drain
+    # and source share one net
+    rows.append(("p1", "p", "vdds", [(2, 0.15, ["@", "@", "o1p", "@", "o1n", "@", "o1n", "@", "o1p", "@", "@"],
+                                      ["@"] + ["g1"] * 8 + ["@"], None)]))
+    rows.append(("n1", "n", "VSS", [(2, 0.5, ["s1", "s1", "o1n", "s1", "o1p", "s1", "o1p", "s1", "o1n", "s1", "s1"],
+                                     ["=", "RAMP", "RAMP", "VREF", "VREF", "VREF", "VREF", "RAMP", "RAMP", "="],
+                                     LVTN)]))
+    rows.append(("b1", "n", "VSS", [(0.84, 1, ["s1", "@"], ["RAMP"], LVTN), (1, 4, ["s1", "@"], ["IFL"], None),
+                                     (1, 4, ["g1", "@"], ["IFL"], None)]))
+    rows.append(("r1", "r", "VSS", None))
+    rows.append(("p2", "p", "vdds", [(4, 0.15, ["o2p", "@", "o2n"], ["g2", "g2"], None)]))
+    rows.append(("n2", "n", "VSS", [(2, 0.15, ["o2n", "s2", "o2p"], ["o1p", "o1n"], LVTN)]))
+    rows.append(("b2", "n", "VSS", [(0.84, 1, ["s2", "@"], ["RAMP"], LVTN), (1, 4, ["s2", "@"], ["IFL"], None)]))
+    rows.append(("r2", "r", "VSS", None))
+    po = [(1, 0.15, ["x", "vdds", "nd"], ["o2n", "o2p"], None), (0.84, 0.15, ["y", "vdds"], ["x"], None),
+          (2, 0.15, ["@", "no1", "OUT"], ["rdyb", "y"], None)]
+    no = [(0.5, 0.25, ["nd", "@"], ["nd"], None), (1.5, 0.25, ["x", "@"], ["nd"], None),
+          (0.5, 4, ["x", "@"], ["IFL"], None), (0.42, 0.15, ["y", "@"], ["x"], None),
+          (0.5, 0.15, ["@", "OUT", "@"], ["y", "rdyb"], None), (2, 4, ["IFL", "@"], ["IFL"], None)]
+    if with_rdy:
+        po.append((1, 0.15, ["rdyb", "@"], ["RDY"], None))
+        no.append((0.5, 0.15, ["rdyb", "@"], ["RDY"], None))
+    rows.append(("po", "p", "VDD", po))
+    rows.append(("no", "n", "VSS", no))
+
+    # resistor strips: (top net, bottom net); '~' nets are li jumpers between neighbours, '@' dummies to VSS
+    def cmfb(p, n, mid, k):
+        a = [("@", "@"), (p, k + "a0"), (n, "~" + k + "b0"), (k + "b1", "~" + k + "b0"), ("~" + k + "a1", k + "a0"),
+             ("~" + k + "a1", k + "a2"), (k + "b1", "~" + k + "b2"), (mid, "~" + k + "b2"), (mid, k + "a2"), ("@", "@")]
+        return a
+    r1 = cmfb("o1p", "o1n", "cm1", "r1")
+    # the level-shift resistor: 18 strips in series, joined alternately at the bottom and the top
+    nls = 18
+    for i in range(nls):
+        bo = "~ls%d" % (i if i % 2 == 0 else i - 1)
+        if i % 2 == 0:
+            t = "cm1" if i == 0 else "~ls%d" % (i - 1)
+        else:
+            t = "~ls%d" % i if i < nls - 1 else "g1"
+        r1.append((t, bo))
+    r2 = cmfb("o2p", "o2n", "g2", "r2")
+
+    y = -1.0
+    right = 0
+    for rid, kind, rnet, isl in rows:
+        up, dn = rid + "u", rid + "d"
+        b.chan[up] = []
+        b.chan[dn] = []
+        if kind == "r":
+            strips = r1 if rid == "r1" else r2
+            xs0 = X0 + (9.0 if rid == "r1" else 0.0)
+            ringx1, ringx2 = xs0 - 0.175 - 0.48 - 0.17, xs0 + (len(strips) - 1) * RPITCH + 0.175 + 0.48 + 0.17
+            entry = dict(rid=rid, kind=kind, rnet=rnet, strips=strips, xs0=xs0, rx=(ringx1, ringx2))
+            right = max(right, ringx2)
+        else:
+            entry = dict(rid=rid, kind=kind, rnet=rnet, isl=isl)
+            x = X0
+            for (w, l, sd, g, vt) in isl:
+                x = x + (len(g) + 1) * SDW + len(g) * l + 1.0
+            right = max(right, x + 0.6)
+        rows[rows.index((rid, kind, rnet, isl))] = entry
+    # the nets of each row's channels: above (sources, drains, heads, ring) and below (gates, heads)
+    counts = {}
+    for e in rows:
+        if e["kind"] == "r":
+            ups = {t for (t, bo) in e["strips"] if t and t[0] not in "@~"} | {"VSS"}
+            dns = {bo for (t, bo) in e["strips"] if bo[0] not in "@~"}
+            if e["rid"] == "r1":
+                ups |= {"cm1", "g1"}
+        else:
+            ups = {n for isl in e["isl"] for n in isl[2] if n[0] != "@"} | {e["rnet"]}
+            dns = {n for isl in e["isl"] for n in isl[3] if n[0] != "@"}
+        counts[e["rid"]] = (sorted(ups), sorted(dns))
+
+    track_y = {}    # (chan, net) -> y
+    ring_right = right + 0.3
+    for e in rows:
+        rid = e["rid"]
+        b.rid = rid
+        ups, dns = counts[rid]
+        y -= 0.3
+        for k, n in enumerate(ups):
+            track_y[(rid + "u", n)] = y - k * TRACK
+        y -= len(ups) * TRACK + 0.3
+        if e["kind"] == "r":
+            n = len(e["strips"])
+            top_out = y - 0.3
+            inner_top = top_out - 0.17
+            y1 = inner_top - 0.48 - 2.08
+            y0 = y1 - RSEG
+            x1r, x2r = e["rx"]
+            b.box(PSDM, x1r - 0.125, y0 - 2.08 - 0.48 - 0.17 - 0.125, x2r + 0.125, top_out + 0.125)
+            b.box(RPM, e["xs0"] - 0.635, y0 - 2.28, e["xs0"] + (n - 1) * RPITCH + 0.635, y1 + 2.28)
+            jumpers = {}
+            for i, (t, bo) in enumerate(e["strips"]):
+                b.rstrip(e["xs0"] + i * RPITCH, y0, y1, t, bo, jumpers)
+            for net, hs in jumpers.items():
+                xa, xb = min(h[0] for h in hs), max(h[0] for h in hs)
+                b.box(LI, xa, hs[0][1] + 0.3, xb, hs[0][2] - 0.3)
+            ring_bot = y0 - 2.08 - 0.48 - 0.17
+            ix1, iy1, ix2, iy2 = b.ring(x1r, ring_bot, x2r, top_out, "p")
+            b.tie_li(iy1, iy2)
+            b.vias(x2r - 0.3, top_out - 0.085, "li", "m1")
+            b.box(M1, x2r - 0.43, top_out - 0.085, x2r - 0.17, top_out + 0.3)
+            b.term(rid + "u", "VSS", x2r - 0.3, top_out + 0.3)
+            if rid == "r1":
+                b.mim(X0 + 4.0, y1 - 1.5, "cm1", "g1", rid + "u")
+            y = ring_bot - 0.3
+        else:
+            well = e["kind"] == "p"
+            top_out = y - (0.48 if well else 0.3)
+            inner_top = top_out - 0.17
+            ytop = inner_top - 0.5
+            x = X0
+            lowest = ytop
+            for (w, l, sd, g, vt) in e["isl"]:
+                sd = ["@" + e["rnet"] if s == "@" else s for s in sd]
+                g = ["@" + e["rnet"] if s == "@" else s for s in g]
+                xr, low = b.mos(x, ytop, w, l, sd, g, e["kind"], vt, rid + "u", rid + "d")
+                lowest = min(lowest, low)
+                x = xr + 1.0
+            ring_bot = lowest - 0.4 - 0.17
+            rx1 = X0 - 0.5 - 0.17
+            ix1, iy1, ix2, iy2 = b.ring(rx1, ring_bot, ring_right, top_out, "n" if well else "p")
+            if well:
+                b.box(NWELL, rx1 - 0.18, ring_bot - 0.18, ring_right + 0.18, top_out + 0.18)
+            b.tie_li(iy1, iy2)
+            b.vias(ring_right - 0.4, top_out - 0.085, "li", "m1")
+            b.box(M1, ring_right - 0.53, top_out - 0.085, ring_right - 0.27, top_out + 0.3)
+            b.term(rid + "u", e["rnet"], ring_right - 0.4, top_out + 0.3)
+            y = ring_bot - (0.48 if well else 0.3)
+        y -= 0.3
+        for k, n in enumerate(dns):
+            track_y[(rid + "d", n)] = y - k * TRACK
+        y -= max(len(dns), 0) * TRACK + 0.3
+    ybottom = y
+    if floor is not None:
+        ybottom = floor + 3.0
+
+    # ------------------------------------------------------------ trunks: one metal-3 line for each net that
+    # spans channels; nets whose spans do not overlap share a line
+    span = {}
+    for (ch, n), ty in track_y.items():
+        lo, hi = span.get(n, (ty, ty))
+        span[n] = (min(lo, ty), max(hi, ty))
+    edge_top = {"VDD"}
+    edge_bot = {"VSS", "OUT", "IFL", "rdyb", "RDY"}
+    trunks = {}
+    for n, (lo, hi) in span.items():
+        chans = {ch for (ch, m) in track_y if m == n}
+        if len(chans) > 1 or n in edge_top | edge_bot or n == "RAMP":
+            trunks[n] = [lo, hi]
+    for n in edge_top & trunks.keys():
+        trunks[n][1] = 1.5
+    for n in edge_bot & trunks.keys():
+        trunks[n][0] = ybottom - 3.0
+    slots = []      # per slot: lowest y used
+    xslot = {}
+    for n in sorted((m for m in trunks if m != "RAMP"), key=lambda m: -trunks[m][1]):
+        lo, hi = trunks[n]
+        for s, last in enumerate(slots):
+            if hi < last - 1.0:
+                slots[s] = lo
+                xslot[n] = s
+                break
+        else:
+            slots.append(lo)
+            xslot[n] = len(slots) - 1
+    xslot["RAMP"] = len(slots)
+    xt0 = ring_right + 1.5
+    tx = {n: xt0 + s * TRUNK for n, s in xslot.items()}
+    for n, (lo, hi) in trunks.items():
+        b.box(M3, tx[n] - 0.2, lo - 0.3, tx[n] + 0.2, hi + 0.3)
+
+    # ------------------------------------------------------------ channels: stubs, tracks and via2 to trunks
+    for ch, terms in b.chan.items():
+        nets = {t[0] for t in terms}
+        for n in nets:
+            pts = [t for t in terms if t[0] == n]
+            if len(pts) == 1 and n not in trunks and n != "VREF":
+                continue    # a node inside one diffusion strip (the NOR's series node)
+            ty = track_y[(ch, n)]
+            xs = [p[1] for p in pts]
+            for (_, px, py) in pts:
+                b.box(M1, px - 0.13, min(py, ty - 0.16), px + 0.13, max(py, ty + 0.16))
+                b.sq(VIA1, px, ty, 0.15)
+            xa, xb = min(xs) - 0.2, max(xs) + 0.2
+            if n in trunks:
+                xb = tx[n] + 0.25
+                b.sq(VIA2, tx[n], ty, 0.2)
+            if n == "VREF":
+                xa = -1.0
+            b.box(M2, xa, ty - 0.15, xb, ty + 0.15)
+
+    # ------------------------------------------------------------ the column's own p-tap ring, tied to VSS
+    width = xt0 + len(xslot) * TRUNK + 0.5
+    b.ring(0, ybottom - 1.0, width, -0.3, "p")
+    yv = ybottom - 1.0 + 0.085
+    b.vias(tx["VSS"], yv, "li", "m1")
+    b.vias(tx["VSS"], yv, "m1", "m2")
+    b.vias(tx["VSS"], yv, "m2", "m3")
+    vref_y = track_y[("n1d", "VREF")]
+    return b.cell, dict(width=width, bottom=ybottom - 3.0, tx=tx, vref_y=vref_y)
+
+
+def main():
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("lrc_comppair")
+    # column B holds the RDY inverter and is the taller: both columns take its bottom edge
+    floor = column(db.Layout(), "scratch", True)[1]["bottom"]
+    ca, ia = column(ly, "lrc_comppair_a", False, floor)
+    cb, ib = column(ly, "lrc_comppair_b", True, floor)
+    g = 1.0     # half the gap between the columns, around the VREF spine
+    top.insert(db.CellInstArray(cb.cell_index(), db.Trans(db.Trans.R0, int(g * 1000), 0)))
+    top.insert(db.CellInstArray(ca.cell_index(), db.Trans(db.Trans.M90, int(-g * 1000), 0)))
+    t = Block(ly, cell=top)
+    xa = lambda n: -(g + ia["tx"][n])
+    xb = lambda n: g + ib["tx"][n]
+    ybot = min(ia["bottom"], ib["bottom"])
+    W = g + max(ia["width"], ib["width"])
+    # VREF: the spine and the track joining both stage-1 pairs
+    vy = ib["vref_y"]
+    t.box(M2, -g - 1.2, vy - 0.15, g + 1.2, vy + 0.15)
+    t.box(M3, -0.2, vy - 0.3, 0.2, 1.8)
+    t.sq(VIA2, 0, vy, 0.2)
+    # VDD rail along the top edge
+    t.box(M2, -W, 1.2, W, 1.8)
+    for x in (xa("VDD"), xb("VDD")):
+        t.sq(VIA2, x, 1.5, 0.2)
+    # rdyb joins both columns below them; VSS rail along the bottom edge
+    t.box(M2, xa("rdyb") - 0.25, ybot + 1.35, xb("rdyb") + 0.25, ybot + 1.65)
+    for x in (xa("rdyb"), xb("rdyb")):
+        t.sq(VIA2, x, ybot + 1.5, 0.2)
+    t.box(M2, -W, ybot, W, ybot + 0.6)
+    for x in (xa("VSS"), xb("VSS")):
+        t.sq(VIA2, x, ybot + 0.3, 0.2)
+        t.box(M3, x - 0.2, ybot, x + 0.2, ybot + 0.6)
+    # port labels, on metal in the top cell
+    lab = [("VDD", M2, 0, 1.5), ("VREF", M3, 0, 1.6), ("VSS", M2, 0, ybot + 0.3),
+           ("RAMPA", M3, xa("RAMP"), ia["vref_y"]), ("RAMPB", M3, xb("RAMP"), ib["vref_y"]),
+           ("IFLA", M3, xa("IFL"), ybot + 0.8), ("IFLB", M3, xb("IFL"), ybot + 0.8),
+           ("OUTA", M3, xa("OUT"), ybot + 0.8), ("OUTB", M3, xb("OUT"), ybot + 0.8),
+           ("RDY", M3, xb("RDY"), ybot + 0.8)]
+    for (text, layer, x, y) in lab:
+        top.shapes(ly.layer(*layer)).insert(db.Text(text, db.Trans(int(round(x * 1000)), int(round(y * 1000)))))
+    os.makedirs("build/gds", exist_ok=True)
+    ly.write("build/gds/lrc_comppair.gds")
+
+
+if __name__ == "__main__":
+    main()
