@@ -22,6 +22,11 @@ RPITCH = 0.83       # poly resistor strip pitch (0.35 wide, 0.48 apart)
 RSEG = 25.0         # resistor strip body length
 
 
+def grid(v):
+    """v on the 5 nm grid."""
+    return round(v * 200) / 200
+
+
 class Block:
     """Shapes of one cell, with the terminals that still need wiring."""
 
@@ -35,7 +40,7 @@ class Block:
 
     def box(self, layer, x1, y1, x2, y2):
         li = self.ly.layer(*layer)
-        f = lambda v: int(round(v * 1000))
+        f = lambda v: 5 * int(round(v * 200))     # the 5 nm grid
         self.cell.shapes(li).insert(db.Box(f(min(x1, x2)), f(min(y1, y2)), f(max(x1, x2)), f(max(y1, y2))))
 
     def sq(self, layer, x, y, a):
@@ -130,11 +135,11 @@ class Block:
         for (xa, xb, yc) in ((x1, x2, y1 + t / 2), (x1, x2, y2 - t / 2)):
             k = int((xb - xa - 0.6) / 0.34)
             for i in range(k):
-                self.sq(LICON, xa + 0.3 + 0.085 + i * 0.34 + ((xb - xa - 0.6) - k * 0.34) / 2, yc, 0.17)
+                self.sq(LICON, grid(xa + 0.385 + i * 0.34), yc, 0.17)
         for (ya, yb, xc) in ((y1, y2, x1 + t / 2), (y1, y2, x2 - t / 2)):
             k = int((yb - ya - 0.6) / 0.34)
             for i in range(k):
-                self.sq(LICON, xc, ya + 0.3 + 0.085 + i * 0.34 + ((yb - ya - 0.6) - k * 0.34) / 2, 0.17)
+                self.sq(LICON, xc, grid(ya + 0.385 + i * 0.34), 0.17)
         return x1 + t, y1 + t, x2 - t, y2 - t
 
     def tie_li(self, ylo, yhi):
@@ -172,15 +177,15 @@ class Block:
         for i in range(6):
             for j in range(6):
                 self.sq(VIA3, cx - 1.0 + i * 0.4, cy - 1.0 + j * 0.4, 0.2)
-        self.box(M4, cx - 3.3, cy - 1.3, cx + 1.3, cy + 1.3)
-        # top plate down to metal 1
-        self.box(M3, cx - 3.3, cy - 0.6, cx - 2.5, cy + 1.3)
+        self.box(M4, cx - 4.3, cy - 1.3, cx + 1.3, cy + 1.3)
+        # top plate down to metal 1, through a metal-3 island clear of the bottom plate
+        self.box(M3, cx - 4.3, cy - 0.6, cx - 3.5, cy + 1.3)
         for j in range(3):
-            self.sq(VIA3, cx - 2.9, cy - 0.3 + j * 0.5, 0.2)
-        self.vias(cx - 2.9, cy + 1.0, "m2", "m3")
-        self.vias(cx - 2.9, cy + 1.0, "m1", "m2")
-        self.box(M1, cx - 3.03, cy + 1.0, cx - 2.77, cy + 2.1)
-        self.term(chan, top, cx - 2.9, cy + 2.1)
+            self.sq(VIA3, cx - 3.9, cy - 0.3 + j * 0.5, 0.2)
+        self.vias(cx - 3.9, cy + 1.0, "m2", "m3")
+        self.vias(cx - 3.9, cy + 1.0, "m1", "m2")
+        self.box(M1, cx - 4.03, cy + 1.0, cx - 3.77, cy + 2.1)
+        self.term(chan, top, cx - 3.9, cy + 2.1)
         # bottom plate down to metal 1
         self.vias(cx + 2.2, cy + 1.0, "m2", "m3")
         self.vias(cx + 2.2, cy + 1.0, "m1", "m2")
@@ -298,11 +303,11 @@ def column(ly, name, with_rdy, floor=None):
             ring_bot = y0 - 2.08 - 0.48 - 0.17
             ix1, iy1, ix2, iy2 = b.ring(x1r, ring_bot, x2r, top_out, "p")
             b.tie_li(iy1, iy2)
-            b.vias(x2r - 0.3, top_out - 0.085, "li", "m1")
-            b.box(M1, x2r - 0.43, top_out - 0.085, x2r - 0.17, top_out + 0.3)
-            b.term(rid + "u", "VSS", x2r - 0.3, top_out + 0.3)
+            b.vias(x1r + 0.6, top_out - 0.085, "li", "m1")
+            b.box(M1, x1r + 0.47, top_out - 0.085, x1r + 0.73, top_out + 0.3)
+            b.term(rid + "u", "VSS", x1r + 0.6, top_out + 0.3)
             if rid == "r1":
-                b.mim(X0 + 4.0, y1 - 1.5, "cm1", "g1", rid + "u")
+                b.mim(X0 + 4.5, y1 - 1.5, "cm1", "g1", rid + "u")
             y = ring_bot - 0.3
         else:
             well = e["kind"] == "p"
@@ -323,9 +328,9 @@ def column(ly, name, with_rdy, floor=None):
             if well:
                 b.box(NWELL, rx1 - 0.18, ring_bot - 0.18, ring_right + 0.18, top_out + 0.18)
             b.tie_li(iy1, iy2)
-            b.vias(ring_right - 0.4, top_out - 0.085, "li", "m1")
-            b.box(M1, ring_right - 0.53, top_out - 0.085, ring_right - 0.27, top_out + 0.3)
-            b.term(rid + "u", e["rnet"], ring_right - 0.4, top_out + 0.3)
+            b.vias(ring_right - 0.6, top_out - 0.085, "li", "m1")
+            b.box(M1, ring_right - 0.73, top_out - 0.085, ring_right - 0.47, top_out + 0.3)
+            b.term(rid + "u", e["rnet"], ring_right - 0.6, top_out + 0.3)
             y = ring_bot - (0.48 if well else 0.3)
         y -= 0.3
         for k, n in enumerate(dns):
