@@ -17,7 +17,7 @@ RPM, POLYRES, CAPM = (86, 20), (66, 13), (89, 44)
 
 SDW = 0.36          # source/drain strip: licon 0.17 with 0.095 to each gate
 TRACK = 0.6         # metal-2 track pitch in a channel
-TRUNK = 0.9         # metal-3 trunk pitch
+TRUNK = 1.6         # metal-3 trunk pitch
 RPITCH = 0.83       # poly resistor strip pitch (0.35 wide, 0.48 apart)
 RSEG = 25.0         # resistor strip body length
 
@@ -179,42 +179,59 @@ class Block:
                 self.sq(VIA3, cx - 1.0 + i * 0.4, cy - 1.0 + j * 0.4, 0.2)
         self.box(M4, cx - 4.3, cy - 1.3, cx + 1.3, cy + 1.3)
         # top plate down to metal 1, through a metal-3 island clear of the bottom plate
-        self.box(M3, cx - 4.3, cy - 0.6, cx - 3.5, cy + 1.3)
+        self.box(M3, cx - 4.3, cy - 1.3, cx - 3.5, cy + 0.6)
         for j in range(3):
-            self.sq(VIA3, cx - 3.9, cy - 0.3 + j * 0.5, 0.2)
-        self.vias(cx - 3.9, cy + 1.0, "m2", "m3")
-        self.vias(cx - 3.9, cy + 1.0, "m1", "m2")
-        self.box(M1, cx - 4.03, cy + 1.0, cx - 3.77, cy + 2.1)
-        self.term(chan, top, cx - 3.9, cy + 2.1)
+            self.sq(VIA3, cx - 3.9, cy + 0.3 - j * 0.5, 0.2)
+        self.vias(cx - 3.9, cy - 1.0, "m2", "m3")
+        self.vias(cx - 3.9, cy - 1.0, "m1", "m2")
+        self.box(M1, cx - 4.03, cy - 2.1, cx - 3.77, cy - 1.0)
+        self.term(chan, top, cx - 3.9, cy - 2.1)
         # bottom plate down to metal 1
-        self.vias(cx + 2.2, cy + 1.0, "m2", "m3")
-        self.vias(cx + 2.2, cy + 1.0, "m1", "m2")
-        self.box(M1, cx + 2.07, cy + 1.0, cx + 2.33, cy + 2.1)
-        self.term(chan, bot, cx + 2.2, cy + 2.1)
+        self.vias(cx + 2.2, cy - 1.0, "m2", "m3")
+        self.vias(cx + 2.2, cy - 1.0, "m1", "m2")
+        self.box(M1, cx + 2.07, cy - 2.1, cx + 2.33, cy - 1.0)
+        self.term(chan, bot, cx + 2.2, cy - 2.1)
+
+
+# the high-impedance signal nets: kept apart from each other, with quiet nets between them
+CRIT = ["o1p", "o1n", "o2p", "o2n", "x", "y", "nd", "OUT"]
+
+
+def spread(nets):
+    """Track order for a channel: critical nets alternate with quiet ones."""
+    crit = [n for n in CRIT if n in nets]
+    quiet = sorted(n for n in nets if n not in CRIT)
+    order = []
+    while crit or quiet:
+        if crit:
+            order.append(crit.pop(0))
+        if quiet:
+            order.append(quiet.pop(0))
+    return order
 
 
 # ---------------------------------------------------------------- one comparator column
-def column(ly, name, with_rdy, floor=None):
+def column(ly, name, with_rdy, floor=None, X0=2.0):
     """Comparator column, inner edge (towards the spine) at x = 0, top (VDD edge) at y = 0, growing to +x, -y."""
     b = Block(ly, name)
-    X0 = 2.0
     rows = []
     # (row id, kind, ring net, islands: (w, l, sd, g, vt)); '@' = the ring's net, on li
     rows.append(("hdr", "p", "VDD", [(3, 0.15, ["@", "vdds", "@", "vdds", "@"], ["rdyb"] * 4, HVTP)]))
-    # stage 1: input pair and loads as A A B B B B A A (W = 2 fingers), a dummy at each end whose gate, drain
-    # and source share one net
-    rows.append(("p1", "p", "vdds", [(2, 0.15, ["@", "@", "o1p", "@", "o1n", "@", "o1n", "@", "o1p", "@", "@"],
-                                      ["@"] + ["g1"] * 8 + ["@"], None)]))
-    rows.append(("n1", "n", "VSS", [(2, 0.5, ["s1", "s1", "o1n", "s1", "o1p", "s1", "o1p", "s1", "o1n", "s1", "s1"],
+    # the CMFB and level-shift resistors of both stages, their signal ends facing the stages below
+    rows.append(("r", "r", "VSS", None))
+    # loads of both stages in one well; stage 1's, like its input pair below, as A A B B B B A A (W = 2
+    # fingers) with a dummy at each end whose gate, drain and source share one net
+    rows.append(("ld", "p", "vdds", [(2, 0.15, ["@", "@", "o1p", "@", "o1n", "@", "o1n", "@", "o1p", "@", "@"],
+                                      ["@"] + ["g1"] * 8 + ["@"], None),
+                                     (4, 0.15, ["o2p", "@", "o2n"], ["g2", "g2"], None)]))
+    rows.append(("pr", "n", "VSS", [(2, 0.5, ["s1", "s1", "o1n", "s1", "o1p", "s1", "o1p", "s1", "o1n", "s1", "s1"],
                                      ["=", "RAMP", "RAMP", "VREF", "VREF", "VREF", "VREF", "RAMP", "RAMP", "="],
-                                     LVTN)]))
-    rows.append(("b1", "n", "VSS", [(0.84, 1, ["s1", "@"], ["RAMP"], LVTN), (1, 4, ["s1", "@"], ["IFL"], None),
-                                     (1, 4, ["g1", "@"], ["IFL"], None)]))
-    rows.append(("r1", "r", "VSS", None))
-    rows.append(("p2", "p", "vdds", [(4, 0.15, ["o2p", "@", "o2n"], ["g2", "g2"], None)]))
-    rows.append(("n2", "n", "VSS", [(2, 0.15, ["o2n", "s2", "o2p"], ["o1p", "o1n"], LVTN)]))
-    rows.append(("b2", "n", "VSS", [(0.84, 1, ["s2", "@"], ["RAMP"], LVTN), (1, 4, ["s2", "@"], ["IFL"], None)]))
-    rows.append(("r2", "r", "VSS", None))
+                                     LVTN),
+                                    (2, 0.15, ["o2n", "s2", "o2p"], ["o1p", "o1n"], LVTN)]))
+    # tails and floors of both stages
+    rows.append(("bs", "n", "VSS", [(0.84, 1, ["s1", "@"], ["RAMP"], LVTN), (1, 4, ["s1", "@"], ["IFL"], None),
+                                     (1, 4, ["g1", "@"], ["IFL"], None), (0.84, 1, ["s2", "@"], ["RAMP"], LVTN),
+                                     (1, 4, ["s2", "@"], ["IFL"], None)]))
     po = [(1, 0.15, ["x", "vdds", "nd"], ["o2n", "o2p"], None), (0.84, 0.15, ["y", "vdds"], ["x"], None),
           (2, 0.15, ["@", "no1", "OUT"], ["rdyb", "y"], None)]
     no = [(0.5, 0.25, ["nd", "@"], ["nd"], None), (1.5, 0.25, ["x", "@"], ["nd"], None),
@@ -242,6 +259,8 @@ def column(ly, name, with_rdy, floor=None):
             t = "~ls%d" % i if i < nls - 1 else "g1"
         r1.append((t, bo))
     r2 = cmfb("o2p", "o2n", "g2", "r2")
+    # stage 2's pair nearest the trunks, then stage 1's, then the level shift (its MIM beyond it)
+    rstrips = [(bo, t) for (t, bo) in r2 + r1]
 
     y = -1.0
     right = 0
@@ -250,11 +269,11 @@ def column(ly, name, with_rdy, floor=None):
         b.chan[up] = []
         b.chan[dn] = []
         if kind == "r":
-            strips = r1 if rid == "r1" else r2
-            xs0 = X0 + (9.0 if rid == "r1" else 0.0)
+            strips = rstrips
+            xs0 = X0 + 1.0
             ringx1, ringx2 = xs0 - 0.175 - 0.48 - 0.17, xs0 + (len(strips) - 1) * RPITCH + 0.175 + 0.48 + 0.17
             entry = dict(rid=rid, kind=kind, rnet=rnet, strips=strips, xs0=xs0, rx=(ringx1, ringx2))
-            right = max(right, ringx2)
+            right = max(right, ringx2 + 9.0)
         else:
             entry = dict(rid=rid, kind=kind, rnet=rnet, isl=isl)
             x = X0
@@ -266,14 +285,13 @@ def column(ly, name, with_rdy, floor=None):
     counts = {}
     for e in rows:
         if e["kind"] == "r":
-            ups = {t for (t, bo) in e["strips"] if t and t[0] not in "@~"} | {"VSS"}
-            dns = {bo for (t, bo) in e["strips"] if bo[0] not in "@~"}
-            if e["rid"] == "r1":
-                ups |= {"cm1", "g1"}
+            ups = {t for (t, bo) in e["strips"] if t[0] not in "@~"} | {"VSS"}
+            dns = {bo for (t, bo) in e["strips"] if bo[0] not in "@~"} | {"cm1", "g1"}
         else:
             ups = {n for isl in e["isl"] for n in isl[2] if n[0] != "@"} | {e["rnet"]}
             dns = {n for isl in e["isl"] for n in isl[3] if n[0] != "@"}
-        counts[e["rid"]] = (sorted(ups), sorted(dns))
+        # signal tracks nearest the row: last in the channel above, first in the one below
+        counts[e["rid"]] = (spread(ups)[::-1], spread(dns))
 
     track_y = {}    # (chan, net) -> y
     ring_right = right + 0.3
@@ -306,8 +324,7 @@ def column(ly, name, with_rdy, floor=None):
             b.vias(x1r + 0.6, top_out - 0.085, "li", "m1")
             b.box(M1, x1r + 0.47, top_out - 0.085, x1r + 0.73, top_out + 0.3)
             b.term(rid + "u", "VSS", x1r + 0.6, top_out + 0.3)
-            if rid == "r1":
-                b.mim(X0 + 4.5, y1 - 1.5, "cm1", "g1", rid + "u")
+            b.mim(x2r + 5.5, y0 + 1.5, "cm1", "g1", rid + "d")
             y = ring_bot - 0.3
         else:
             well = e["kind"] == "p"
@@ -357,21 +374,28 @@ def column(ly, name, with_rdy, floor=None):
         trunks[n][1] = 1.5
     for n in edge_bot & trunks.keys():
         trunks[n][0] = ybottom - 3.0
-    slots = []      # per slot: lowest y used
-    xslot = {}
-    for n in sorted((m for m in trunks if m != "RAMP"), key=lambda m: -trunks[m][1]):
-        lo, hi = trunks[n]
-        for s, last in enumerate(slots):
-            if hi < last - 1.0:
-                slots[s] = lo
-                xslot[n] = s
-                break
-        else:
-            slots.append(lo)
-            xslot[n] = len(slots) - 1
-    xslot["RAMP"] = len(slots)
-    xt0 = ring_right + 1.5
-    tx = {n: xt0 + s * TRUNK for n, s in xslot.items()}
+    def pack(names, fixed=None):
+        """Interval packing: nets whose spans do not overlap share a line; returns net -> line index."""
+        at = dict(fixed or {})
+        lines = {}
+        for n, c in at.items():
+            lines.setdefault(c, []).append(tuple(trunks[n]))
+        for n in sorted((m for m in names if m not in at), key=lambda m: -trunks[m][1]):
+            lo, hi = trunks[n]
+            c = 0
+            while not all(hi < a - 1.0 or lo > bb + 1.0 for (a, bb) in lines.get(c, [])):
+                c += 1
+            lines.setdefault(c, []).append((lo, hi))
+            at[n] = c
+        return at, max(lines) + 1 if lines else 0
+    # trunks between the spine side and the devices: the signal nets nearest (1 um pitch), each stage's
+    # outputs beside the other stage's output that moves the same way and a line away from their complements;
+    # the quiet nets beyond them (1.6 um), so that the signal tracks stay short; RAMP at the outer side
+    crit, ncrit = pack([m for m in trunks if m in CRIT], {"o1p": 0, "o2p": 1, "o1n": 3, "o2n": 4})
+    quiet, nquiet = pack([m for m in trunks if m not in CRIT and m != "RAMP"])
+    tx = {n: X0 - 1.2 - c * 1.0 for n, c in crit.items()}
+    tx.update({n: X0 - 1.2 - ncrit * 1.0 - 0.6 - c * TRUNK for n, c in quiet.items()})
+    tx["RAMP"] = ring_right + 1.5
     for n, (lo, hi) in trunks.items():
         b.box(M3, tx[n] - 0.2, lo - 0.3, tx[n] + 0.2, hi + 0.3)
 
@@ -389,21 +413,21 @@ def column(ly, name, with_rdy, floor=None):
                 b.sq(VIA1, px, ty, 0.15)
             xa, xb = min(xs) - 0.2, max(xs) + 0.2
             if n in trunks:
-                xb = tx[n] + 0.25
+                xa, xb = min(xa, tx[n] - 0.25), max(xb, tx[n] + 0.25)
                 b.sq(VIA2, tx[n], ty, 0.2)
             if n == "VREF":
                 xa = -1.0
             b.box(M2, xa, ty - 0.15, xb, ty + 0.15)
 
     # ------------------------------------------------------------ the column's own p-tap ring, tied to VSS
-    width = xt0 + len(xslot) * TRUNK + 0.5
+    width = ring_right + 2.5
     b.ring(0, ybottom - 1.0, width, -0.3, "p")
     yv = ybottom - 1.0 + 0.085
     b.vias(tx["VSS"], yv, "li", "m1")
     b.vias(tx["VSS"], yv, "m1", "m2")
     b.vias(tx["VSS"], yv, "m2", "m3")
-    vref_y = track_y[("n1d", "VREF")]
-    return b.cell, dict(width=width, bottom=ybottom - 3.0, tx=tx, vref_y=vref_y)
+    vref_y = track_y[("prd", "VREF")]
+    return b.cell, dict(width=width, bottom=ybottom - 3.0, tx=tx, vref_y=vref_y, span=1.8 + ncrit * 1.0 + nquiet * TRUNK)
 
 
 def main():
@@ -411,9 +435,11 @@ def main():
     ly.dbu = 0.001
     top = ly.create_cell("lrc_comppair")
     # column B holds the RDY inverter and is the taller: both columns take its bottom edge
-    floor = column(db.Layout(), "scratch", True)[1]["bottom"]
-    ca, ia = column(ly, "lrc_comppair_a", False, floor)
-    cb, ib = column(ly, "lrc_comppair_b", True, floor)
+    # and as many trunk slots as it needs
+    info = column(db.Layout(), "scratch", True)[1]
+    floor, X0 = info["bottom"], 1.0 + info["span"]
+    ca, ia = column(ly, "lrc_comppair_a", False, floor, X0)
+    cb, ib = column(ly, "lrc_comppair_b", True, floor, X0)
     g = 1.0     # half the gap between the columns, around the VREF spine
     top.insert(db.CellInstArray(cb.cell_index(), db.Trans(db.Trans.R0, int(g * 1000), 0)))
     top.insert(db.CellInstArray(ca.cell_index(), db.Trans(db.Trans.M90, int(-g * 1000), 0)))
