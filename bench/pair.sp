@@ -1,8 +1,11 @@
 lirampclock pair: the drawn comparator pair alone, delay from each ramp's VREF crossing to its output's mid-rail
 * The pair (its extracted netlist under signoff/lrc_comppair.toml) with bench sources in place of the blocks
 * around it:
-*   VREF: 8 uA from VBAT into R0/4 of res_high_po as in lrc_vref (six W=0.35 L=76 units in series, in parallel
-*     with two units and a 0.35 x 13 um piece) with 1 pF of cap_mim_m3_1 (22 x 22 um);
+*   VREF: about 8 uA from VBAT into R0/4 of res_high_po as in lrc_vref (six W=0.35 L=76 units in series, in
+*     parallel with two units and a 0.35 x 13 um piece) with 1 pF of cap_mim_m3_1 (22 x 22 um). The current is
+*     0.6 V over one such unit (7.8 uA at tt, 27 C), so that it scales as 1/R like lrc_bias's and VREF stays
+*     near 0.96 V at every corner and temperature, as lrc_vref's does (0.946-1.010 V); a fixed 8 uA would put
+*     VREF at 1.05-1.15 V at ss and the tail's overdrive too high;
 *   ramps: 8 uA from VBAT into each ramp's MIM plate, held discharged by an nfet_01v8 (W=2, L=0.15, as
 *     lrc_capdac's) until the release at 1.2 us, and discharged again after the crossing as lrc_phase would;
 *     A carries the code-0 load (about 300 fF, 27 mV/ns at tt) and B the code-63 load (about 560 fF, 14 mV/ns);
@@ -28,7 +31,9 @@ Vdisb disb_s 0 PWL(0 {vdd} 1.2u {vdd} 1.201u 0 1.31u 0 1.311u {vdd})
 Rdisb disb_s disb 500
 
 * ---- VREF
-Ivref vbat vref 8u
+Vsns vsns 0 0.6
+XRsns vsns 0 0 sky130_fd_pr__res_high_po w=0.35 l=76
+Fvref vbat vref Vsns -1
 XR01 vref r01 0 sky130_fd_pr__res_high_po w=0.35 l=76
 XR02 r01 r02 0 sky130_fd_pr__res_high_po w=0.35 l=76
 XR03 r02 r03 0 sky130_fd_pr__res_high_po w=0.35 l=76
@@ -42,7 +47,7 @@ XCv vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ---- ramps
 Ira vbat rampa 8u
-XCra rampa 0 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+XCra rampa 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XMda rampa disa 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Irb vbat rampb 8u
 XCrb rampb 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16

@@ -227,15 +227,16 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
     rows.append(("pr", "n", "VSS", [(2, 0.5, ["s1", "s1", "o1n", "s1", "o1p", "s1", "o1p", "s1", "o1n", "s1", "s1"],
                                      ["=", "RAMP", "RAMP", "VREF", "VREF", "VREF", "VREF", "RAMP", "RAMP", "="],
                                      LVTN),
-                                    (2, 0.15, ["o2n", "s2", "o2p"], ["o1p", "o1n"], LVTN)]))
-    # tails and floors of both stages
-    rows.append(("bs", "n", "VSS", [(0.84, 1, ["s1", "@"], ["RAMP"], LVTN), (1, 4, ["s1", "@"], ["IFL"], None),
-                                     (1, 4, ["g1", "@"], ["IFL"], None), (0.84, 1, ["s2", "@"], ["RAMP"], LVTN),
-                                     (1, 4, ["s2", "@"], ["IFL"], None)]))
+                                    (2, 0.15, ["o2n", "s2", "o2p"], ["o1p", "o1n"], LVTN),
+                                    # tails and floors of both stages, beside the pairs
+                                    (0.84, 1, ["s1", "@"], ["RAMP"], LVTN), (1, 4, ["s1", "@"], ["IFL"], None),
+                                    (1, 4, ["g1", "@"], ["IFL"], None), (0.84, 1, ["s2", "@"], ["RAMP"], LVTN),
+                                    (1, 4, ["s2", "@"], ["IFL"], None)]))
     po = [(1, 0.15, ["x", "vdds", "nd"], ["o2n", "o2p"], None), (0.84, 0.15, ["y", "vdds"], ["x"], None),
           (2, 0.15, ["@", "no1", "OUT"], ["rdyb", "y"], None)]
-    no = [(0.5, 0.25, ["nd", "@"], ["nd"], None), (1.5, 0.25, ["x", "@"], ["nd"], None),
-          (0.5, 4, ["x", "@"], ["IFL"], None), (0.42, 0.15, ["y", "@"], ["x"], None),
+    # output nfets: those on x first, nearest the trunks; their drains share the channel of the pfets' gates
+    no = [(1.5, 0.25, ["x", "@"], ["nd"], None), (0.5, 4, ["x", "@"], ["IFL"], None),
+          (0.42, 0.15, ["y", "@"], ["x"], None), (0.5, 0.25, ["nd", "@"], ["nd"], None),
           (0.5, 0.15, ["@", "OUT", "@"], ["y", "rdyb"], None), (2, 4, ["IFL", "@"], ["IFL"], None)]
     if with_rdy:
         po.append((1, 0.15, ["rdyb", "@"], ["RDY"], None))
@@ -292,6 +293,14 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
             dns = {n for isl in e["isl"] for n in isl[3] if n[0] != "@"}
         # signal tracks nearest the row: last in the channel above, first in the one below
         counts[e["rid"]] = (spread(ups)[::-1], spread(dns))
+        if e["rid"] == "no":
+            # one channel between the output pfets and nfets: nets from above only, then shared, then from below
+            above = counts["po"][1]
+            both = [n for n in above if n in ups]
+            order = [n for n in above if n not in ups] + both + [n for n in spread(ups)[::-1] if n not in both]
+            counts["po"] = (counts["po"][0], order)
+            counts["no"] = ([], spread(dns))
+    upch = {"no": "pod"}
 
     track_y = {}    # (chan, net) -> y
     ring_right = right + 0.3
@@ -299,10 +308,10 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
         rid = e["rid"]
         b.rid = rid
         ups, dns = counts[rid]
-        y -= 0.3
+        y -= 0.3 if ups else 0.0
         for k, n in enumerate(ups):
             track_y[(rid + "u", n)] = y - k * TRACK
-        y -= len(ups) * TRACK + 0.3
+        y -= len(ups) * TRACK + (0.3 if ups else 0.0)
         if e["kind"] == "r":
             n = len(e["strips"])
             top_out = y - 0.3
@@ -336,7 +345,7 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
             for (w, l, sd, g, vt) in e["isl"]:
                 sd = ["@" + e["rnet"] if s == "@" else s for s in sd]
                 g = ["@" + e["rnet"] if s == "@" else s for s in g]
-                xr, low = b.mos(x, ytop, w, l, sd, g, e["kind"], vt, rid + "u", rid + "d")
+                xr, low = b.mos(x, ytop, w, l, sd, g, e["kind"], vt, upch.get(rid, rid + "u"), rid + "d")
                 lowest = min(lowest, low)
                 x = xr + 1.0
             ring_bot = lowest - 0.4 - 0.17
@@ -347,7 +356,7 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
             b.tie_li(iy1, iy2)
             b.vias(ring_right - 0.6, top_out - 0.085, "li", "m1")
             b.box(M1, ring_right - 0.73, top_out - 0.085, ring_right - 0.47, top_out + 0.3)
-            b.term(rid + "u", e["rnet"], ring_right - 0.6, top_out + 0.3)
+            b.term(upch.get(rid, rid + "u"), e["rnet"], ring_right - 0.6, top_out + 0.3)
             y = ring_bot - (0.48 if well else 0.3)
         y -= 0.3
         for k, n in enumerate(dns):
@@ -400,6 +409,7 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
         b.box(M3, tx[n] - 0.2, lo - 0.3, tx[n] + 0.2, hi + 0.3)
 
     # ------------------------------------------------------------ channels: stubs, tracks and via2 to trunks
+    stubs = []
     for ch, terms in b.chan.items():
         nets = {t[0] for t in terms}
         for n in nets:
@@ -410,6 +420,7 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
             xs = [p[1] for p in pts]
             for (_, px, py) in pts:
                 b.box(M1, px - 0.13, min(py, ty - 0.16), px + 0.13, max(py, ty + 0.16))
+                stubs.append((n, px, min(py, ty - 0.16), max(py, ty + 0.16)))
                 b.sq(VIA1, px, ty, 0.15)
             xa, xb = min(xs) - 0.2, max(xs) + 0.2
             if n in trunks:
@@ -419,6 +430,10 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
                 xa = -1.0
             b.box(M2, xa, ty - 0.15, xb, ty + 0.15)
 
+    for i, (n1, x1, a1, b1) in enumerate(stubs):
+        for (n2, x2, a2, b2) in stubs[i + 1:]:
+            assert n1 == n2 or abs(x1 - x2) > 0.41 or a1 > b2 + 0.14 or a2 > b1 + 0.14, (name, n1, n2, x1, x2)
+
     # ------------------------------------------------------------ the column's own p-tap ring, tied to VSS
     width = ring_right + 2.5
     b.ring(0, ybottom - 1.0, width, -0.3, "p")
@@ -427,7 +442,7 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
     b.vias(tx["VSS"], yv, "m1", "m2")
     b.vias(tx["VSS"], yv, "m2", "m3")
     vref_y = track_y[("prd", "VREF")]
-    return b.cell, dict(width=width, bottom=ybottom - 3.0, tx=tx, vref_y=vref_y, span=1.8 + ncrit * 1.0 + nquiet * TRUNK)
+    return b.cell, dict(width=width, bottom=ybottom - 3.0, tx=tx, vref_y=vref_y, ramp_y=track_y[("prd", "RAMP")], span=1.8 + ncrit * 1.0 + nquiet * TRUNK)
 
 
 def main():
@@ -467,7 +482,7 @@ def main():
         t.box(M3, x - 0.2, ybot, x + 0.2, ybot + 0.6)
     # port labels, on metal in the top cell
     lab = [("VDD", M2, 0, 1.5), ("VREF", M3, 0, 1.6), ("VSS", M2, 0, ybot + 0.3),
-           ("RAMPA", M3, xa("RAMP"), ia["vref_y"]), ("RAMPB", M3, xb("RAMP"), ib["vref_y"]),
+           ("RAMPA", M3, xa("RAMP"), ia["ramp_y"]), ("RAMPB", M3, xb("RAMP"), ib["ramp_y"]),
            ("IFLA", M3, xa("IFL"), ybot + 0.8), ("IFLB", M3, xb("IFL"), ybot + 0.8),
            ("OUTA", M3, xa("OUT"), ybot + 0.8), ("OUTB", M3, xb("OUT"), ybot + 0.8),
            ("RDY", M3, xb("RDY"), ybot + 0.8)]
