@@ -34,6 +34,7 @@ class Block:
         self.ly = layout
         self.cell = cell if cell is not None else layout.create_cell(name)
         self.rid = ""
+        self.fy = None      # while set, shapes are mirrored: y -> fy - y
         self.chan = {}      # channel id -> list of (net, x, y)
         self.li_up = []     # (x, y, width) li strips still to reach the ring above
         self.li_dn = []
@@ -41,6 +42,8 @@ class Block:
     def box(self, layer, x1, y1, x2, y2):
         li = self.ly.layer(*layer)
         f = lambda v: 5 * int(round(v * 200))     # the 5 nm grid
+        if self.fy is not None:
+            y1, y2 = self.fy - y1, self.fy - y2
         self.cell.shapes(li).insert(db.Box(f(min(x1, x2)), f(min(y1, y2)), f(max(x1, x2)), f(max(y1, y2))))
 
     def sq(self, layer, x, y, a):
@@ -68,11 +71,18 @@ class Block:
         self.chan.setdefault(chan, []).append((net, x, y))
 
     # ------------------------------------------------------------ MOS finger row
-    def mos(self, x0, ytop, w, l, sd, g, kind, vt=None, up="u", dn="d"):
+    def mos(self, x0, ytop, w, l, sd, g, kind, vt=None, up="u", dn="d", flip=False):
         """One diffusion strip: len(g) fingers of width w and length l; sd[i] and g[i] are nets. A net
         starting with '@' is the row's ring net, reached on li (sources, and the gates of dummies); a gate '='
-        is tied to the outer strip beside it."""
+        is tied to the outer strip beside it. flip draws it upside down: gates to the channel above,
+        sources and drains to the one below."""
         n = len(g)
+        if flip:
+            self.fy = 2 * ytop - w
+            up, dn = dn, up
+            self.li_up, self.li_dn = self.li_dn, self.li_up
+        fy = self.fy if flip else None
+        Y = (lambda v: fy - v) if flip else (lambda v: v)
         xr = x0 + (n + 1) * SDW + n * l
         yb = ytop - w
         self.box(DIFF, x0, yb, xr, ytop)
@@ -88,13 +98,13 @@ class Block:
                 self.box(LICON, sx - 0.085, y0 + k * 0.34, sx + 0.085, y0 + k * 0.34 + 0.17)
             self.box(LI, sx - 0.085, yb, sx + 0.085, ytop)
             if net.startswith("@"):
-                self.li_up.append((sx, ytop, 0.17))
+                self.li_up.append((sx, Y(ytop), 0.17))
                 continue
             m0 = yb + (w - (nmc * 0.36 - 0.19)) / 2
             for k in range(nmc):
                 self.box(MCON, sx - 0.085, m0 + k * 0.36, sx + 0.085, m0 + k * 0.36 + 0.17)
             self.box(M1, sx - 0.13, m0 - 0.06, sx + 0.13, ytop)
-            self.term(up, net, sx, ytop)
+            self.term(up, net, sx, Y(ytop))
         lic = []
         for i, net in enumerate(g):
             gx = x0 + SDW + i * (SDW + l) + l / 2
@@ -108,7 +118,7 @@ class Block:
             lic.append((gx, cy))
             self.box(LI, gx - 0.085, cy - 0.205, gx + 0.085, cy + 0.205)
             if net.startswith("@"):
-                self.li_dn.append((gx, cy - 0.205, 0.17))
+                self.li_dn.append((gx, Y(cy - 0.205), 0.17))
                 continue
             if net == "=":
                 # a dummy's gate on its own outer strip, on li: gate, drain and source one net
@@ -118,10 +128,14 @@ class Block:
                 continue
             self.sq(MCON, gx, cy, 0.17)
             self.box(M1, gx - 0.13, cy - 0.205, gx + 0.13, cy + 0.205)
-            self.term(dn, net, gx, cy - 0.205)
+            self.term(dn, net, gx, Y(cy - 0.205))
         xs = [p[0] for p in lic]
         ys = [p[1] for p in lic]
         self.box(NPC, min(xs) - 0.185, min(ys) - 0.185, max(xs) + 0.185, max(ys) + 0.185)
+        if flip:
+            self.fy = None
+            self.li_up, self.li_dn = self.li_dn, self.li_up
+            return xr, ytop - w
         return xr, min(ys) - 0.165
 
     # ------------------------------------------------------------ tap ring
@@ -232,12 +246,14 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
                                     (0.84, 1, ["s1", "@"], ["RAMP"], LVTN), (1, 4, ["s1", "@"], ["IFL"], None),
                                     (1, 4, ["g1", "@"], ["IFL"], None), (0.84, 1, ["s2", "@"], ["RAMP"], LVTN),
                                     (1, 4, ["s2", "@"], ["IFL"], None)]))
-    po = [(1, 0.15, ["x", "vdds", "nd"], ["o2n", "o2p"], None), (0.84, 0.15, ["y", "vdds"], ["x"], None),
+    # output stage: x, the slowest node, stays in the one channel between the pfets and the nfets (the
+    # converter pfets and the inverter's nfet drawn upside down)
+    po = [(1, 0.15, ["x", "vdds", "nd"], ["o2n", "o2p"], None, True), (0.84, 0.15, ["y", "vdds"], ["x"], None),
           (2, 0.15, ["@", "no1", "OUT"], ["rdyb", "y"], None)]
     # output nfets: those on x first, nearest the trunks; their drains share the channel of the pfets' gates
     no = [(1.5, 0.25, ["x", "@"], ["nd"], None), (0.5, 4, ["x", "@"], ["IFL"], None),
-          (0.42, 0.15, ["y", "@"], ["x"], None), (0.5, 0.25, ["nd", "@"], ["nd"], None),
-          (0.5, 0.15, ["@", "OUT", "@"], ["y", "rdyb"], None), (2, 4, ["IFL", "@"], ["IFL"], None)]
+          (0.42, 0.15, ["y", "@"], ["x"], None, True), (0.5, 0.25, ["nd", "@"], ["nd"], None),
+          (0.5, 0.15, ["@", "OUT", "@"], ["y", "rdyb"], None, True), (2, 4, ["IFL", "@"], ["IFL"], None)]
     if with_rdy:
         po.append((1, 0.15, ["rdyb", "@"], ["RDY"], None))
         no.append((0.5, 0.15, ["rdyb", "@"], ["RDY"], None))
@@ -278,7 +294,7 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
         else:
             entry = dict(rid=rid, kind=kind, rnet=rnet, isl=isl)
             x = X0
-            for (w, l, sd, g, vt) in isl:
+            for (w, l, sd, g, vt, *fl) in isl:
                 x = x + (len(g) + 1) * SDW + len(g) * l + 1.0
             right = max(right, x + 0.6)
         rows[rows.index((rid, kind, rnet, isl))] = entry
@@ -289,8 +305,9 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
             ups = {t for (t, bo) in e["strips"] if t[0] not in "@~"} | {"VSS"}
             dns = {bo for (t, bo) in e["strips"] if bo[0] not in "@~"} | {"cm1", "g1"}
         else:
-            ups = {n for isl in e["isl"] for n in isl[2] if n[0] != "@"} | {e["rnet"]}
-            dns = {n for isl in e["isl"] for n in isl[3] if n[0] != "@"}
+            fl = lambda i: len(i) > 5 and i[5]
+            ups = {n for i in e["isl"] for n in (i[3] if fl(i) else i[2]) if n[0] not in "@="} | {e["rnet"]}
+            dns = {n for i in e["isl"] for n in (i[2] if fl(i) else i[3]) if n[0] not in "@="}
         # signal tracks nearest the row: last in the channel above, first in the one below
         counts[e["rid"]] = (spread(ups)[::-1], spread(dns))
         if e["rid"] == "no":
@@ -339,13 +356,15 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
             well = e["kind"] == "p"
             top_out = y - (0.48 if well else 0.3)
             inner_top = top_out - 0.17
-            ytop = inner_top - 0.5
+            flipped = any(len(i) > 5 and i[5] for i in e["isl"])
+            ytop = inner_top - (1.7 if flipped else 0.5)
             x = X0
             lowest = ytop
-            for (w, l, sd, g, vt) in e["isl"]:
+            for (w, l, sd, g, vt, *fl) in e["isl"]:
                 sd = ["@" + e["rnet"] if s == "@" else s for s in sd]
                 g = ["@" + e["rnet"] if s == "@" else s for s in g]
-                xr, low = b.mos(x, ytop, w, l, sd, g, e["kind"], vt, upch.get(rid, rid + "u"), rid + "d")
+                xr, low = b.mos(x, ytop, w, l, sd, g, e["kind"], vt, upch.get(rid, rid + "u"), rid + "d",
+                                bool(fl and fl[0]))
                 lowest = min(lowest, low)
                 x = xr + 1.0
             ring_bot = lowest - 0.4 - 0.17
