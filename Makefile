@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CODE ?= 26
 AT_TT := --at temp=27 --at vbat=3.7 --at vdd=1.8
 
-.PHONY: all main test signoff pending plots clean
+.PHONY: all main test signoff pending plots clean gds
 
 all: main
 
@@ -25,6 +25,10 @@ signoff:
 	done; \
 	echo "configurations: $$pass passed, $$fail failed"; \
 	test $$fail -eq 0
+
+# The comparator pair's layout (never committed): build/gds/lrc_comppair.gds.
+gds:
+	$(PYTHON_EXE) layout/lrc_comppair.py
 
 pending:
 	@echo "== signoff/pending: what is open, each with its reason"
