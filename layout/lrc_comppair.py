@@ -1,9 +1,10 @@
-"""lrc_comppair layout: the comparator pair of cells/lrc_comppair.spice, written to build/gds/lrc_comppair.gds.
+"""lrc_comppair layout: the comparator pair, written to build/gds/lrc_comppair.gds.
 
-Two comparator columns mirrored about the VREF spine; each column runs from its rail switch at the VDD edge
-down through stage 1, stage 2 and the output stage. Devices are placed by coordinates; every terminal rises
-on metal 1 to a metal-2 track in the channel beside its row, and nets that span rows take a metal-3 trunk
-at the column's outer side. Units are um.
+Two comparator columns mirrored about the VREF spine. Each column runs from its rail switch at the VDD edge
+down through the CMFB resistors, the loads, input pairs and tails of both stages, and the output stage.
+Devices are placed by coordinates; every terminal rises on metal 1 to a metal-2 track in the channel beside
+its row, and nets that span rows take a metal-3 trunk between the spine and the devices (RAMP at the
+outer side). Units are um.
 """
 import os
 import klayout.db as db
