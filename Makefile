@@ -3,8 +3,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CODE ?= 26
 AT_TT := --at temp=27 --at vbat=3.7 --at vdd=1.8
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all main test signoff pending plots clean crossings
+.PHONY: all main test signoff pending plots clean crossings gds
 
 all: main
 
@@ -15,8 +16,9 @@ main:
 	$(SIGNOFF) sim signoff/lirampclock.toml wave --corner tt --at code=$(MAIN_CODE) $(AT_TT)
 	python3 bench/plot_wave.py build/signoff/lirampclock.sim.wave doc/img/main_tt.png
 
-# What CI runs: signoff, whole, on every configuration in signoff/, then the open list.
-test: pending signoff
+# What CI runs: the open list, the comparator pair's layout from its script, then signoff, whole, on every
+# configuration in signoff/.
+test: pending gds signoff
 
 signoff:
 	@pass=0; fail=0; for c in $(CONFIGS); do \
@@ -29,6 +31,10 @@ signoff:
 # Outside CI: each block's shortest bench once at every process crossing (build/crossings/sweep.log)
 crossings:
 	SIGNOFF=$(SIGNOFF) bash bench/crossings.sh
+
+# The comparator pair's layout (never committed): build/gds/lrc_comppair.gds.
+gds:
+	$(PYTHON_EXE) layout/lrc_comppair.py
 
 pending:
 	@echo "== signoff/pending: what is open, each with its reason"
