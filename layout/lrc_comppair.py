@@ -250,7 +250,7 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
     # output stage: x, the slowest node, stays in the one channel between the pfets and the nfets (the
     # converter pfets and the inverter's nfet drawn upside down)
     po = [(1, 0.15, ["x", "vdds", "nd"], ["o2n", "o2p"], None, True), (0.84, 0.15, ["y", "vdds"], ["x"], None),
-          (2, 0.15, ["@", "no1", "OUT"], ["rdyb", "y"], None)]
+          (2, 0.15, ["vdds", "no1", "OUT"], ["rdyb", "y"], None)]
     # output nfets: those on x first, nearest the trunks; their drains share the channel of the pfets' gates
     no = [(1.5, 0.25, ["x", "@"], ["nd"], None), (0.5, 4, ["x", "@"], ["IFL"], None),
           (0.42, 0.15, ["y", "@"], ["x"], None, True), (0.5, 0.25, ["nd", "@"], ["nd"], None),
