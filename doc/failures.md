@@ -169,3 +169,21 @@ gm/Id / sqrt(WL), while the gate lines' settling goes as their capacitance over 
 together when the units are enlarged on lines driven by the core's one or two diode units.
 Fix: none in the units alone; the next attempt gives the mismatch-critical mirrors their own buffered
 long-unit lines (design review table, F16).
+
+## Mirror lines: buffered long units settle too late for RDY
+Failed: the third attempt at the period's mismatch gave the mirrors of I_VREF and I_RAMP their own lines of
+W=1.5 L=20 units, each driven by a buffered diode (a native nfet follower up, a level-shifted pfet follower
+down, the reference units' drain loaded by copies of the core's own currents). I_VREF/I_RAMP's sigma fell from
+1.96 % to 0.40 % over 12 samples at sf, res and cap low, and the period's from 1.47 % to 0.80 % over 8 samples
+at the fastest crossing (code 61: 10.174-10.393 MHz), but VREF was 2 % off at RDY at ss and 5 % off at ff
+(1 % budget), the samples at sf were 23-61 % off at RDY, and power rose to 196 uW at tt (`signoff sim
+bench/dev.toml startup`, `power`, and the crossing configuration's osc, with the attempt's patch applied).
+Cause: the P line must fall about 1.5 V from VBAT after the release, and the reference drain slews only at
+the copied current (0.5-0.7 uA) into the capacitance its loop's stability needs (about 0.25 pF); a stronger
+follower bias with smaller capacitors lost phase margin (42 degrees at ff, -40 C) and settled worse.
+On the way: a pfet source follower left 0.1-0.3 V of headroom at VBAT 3.0 V (a native follower fixed it);
+driver sinks gated on vr coupled the lines' fall into the CTAT loop and stopped it (a separate bias diode fixed
+it); copies on vbn stretched the core's settling to 1.34 us (their own diode vbn2 fixed it); a 6 x 6 um
+compensation MIM left 37 degrees (8 x 8 um gave 49).
+Fix: none merged; the attempt is kept as doc/attempts/f16_buffered_lines.patch, and the bracket over mismatch
+at the crossings stays pending (design review table, F16).
