@@ -3,8 +3,9 @@
 Two comparator columns mirrored about the VREF spine. Each column runs from its rail switch at the VDD edge
 down through the CMFB resistors, the loads, input pairs and tails of both stages, and the output stage.
 Devices are placed by coordinates; every terminal rises on metal 1 to a metal-2 track in the channel beside
-its row, and nets that span rows take a metal-3 trunk between the spine and the devices (RAMP at the
-outer side). Units are um.
+its row (nets whose tracks do not overlap share one), and nets that span rows take a metal-3 trunk: the
+signal nets over the devices, each where its tracks are shortest, the quiet ones between the spine and the
+devices. RAMP stays on its one track. Units are um.
 """
 import os
 import klayout.db as db
@@ -19,6 +20,8 @@ RPM, POLYRES, CAPM = (86, 20), (66, 13), (89, 44)
 SDW = 0.36          # source/drain strip: licon 0.17 with 0.095 to each gate
 TRACK = 0.6         # metal-2 track pitch in a channel
 TRUNK = 1.6         # metal-3 trunk pitch
+CPITCH = 3.0        # least pitch of the signal trunks
+OGAP = 9.0          # the output stage's offset from the column's inner edge
 RPITCH = 0.83       # poly resistor strip pitch (0.35 wide, 0.48 apart)
 RSEG = 25.0         # resistor strip body length
 
@@ -226,8 +229,19 @@ def spread(nets):
 
 
 # ---------------------------------------------------------------- one comparator column
-def column(ly, name, with_rdy, floor=None, X0=2.0):
-    """Comparator column, inner edge (towards the spine) at x = 0, top (VDD edge) at y = 0, growing to +x, -y."""
+def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
+    """Comparator column, inner edge (towards the spine) at x = 0, top (VDD edge) at y = 0, growing to +x, -y.
+    ext: each track's x extent, (channel, net) -> (x1, x2), from a first pass; nets whose extents do not
+    overlap share a track."""
+    if ext is None:
+        # the extents depend on the trunks' places and these on the tracks: repeat until they settle
+        ext = {}
+        for k in range(8):
+            new = column(db.Layout(), "scratch", with_rdy, floor, X0, ext, True)[1]["ext"]
+            if new == ext:
+                break
+            ext = new
+        assert new == ext, name
     b = Block(ly, name)
     rows = []
     # (row id, kind, ring net, islands: (w, l, sd, g, vt)); '@' = the ring's net, on li
@@ -238,28 +252,31 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
     # fingers) with a dummy at each end whose gate, drain and source share one net
     rows.append(("ld", "p", "vdds", [(2, 0.15, ["@", "@", "o1p", "@", "o1n", "@", "o1n", "@", "o1p", "@", "@"],
                                       ["@"] + ["g1"] * 8 + ["@"], None),
-                                     (4, 0.15, ["o2p", "@", "o2n"], ["g2", "g2"], None)]))
+                                     # stage 2's loads above its pair
+                                     3.5, (4, 0.15, ["o2p", "@", "o2n"], ["g2", "g2"], None)]))
     rows.append(("pr", "n", "VSS", [(2, 0.5, ["s1", "s1", "o1n", "s1", "o1p", "s1", "o1p", "s1", "o1n", "s1", "s1"],
                                      ["=", "RAMP", "RAMP", "VREF", "VREF", "VREF", "VREF", "RAMP", "RAMP", "="],
                                      LVTN),
-                                    (2, 0.15, ["o2n", "s2", "o2p"], ["o1p", "o1n"], LVTN),
-                                    # tails and floors of both stages, beside the pairs
-                                    (0.84, 1, ["s1", "@"], ["RAMP"], LVTN), (1, 4, ["s1", "@"], ["IFL"], None),
-                                    (1, 4, ["g1", "@"], ["IFL"], None), (0.84, 1, ["s2", "@"], ["RAMP"], LVTN),
-                                    (1, 4, ["s2", "@"], ["IFL"], None)]))
+                                    # stage 2's pair upside down: its gates in the channel of stage 1's drains
+                                    (2, 0.15, ["o2n", "s2", "o2p"], ["o1p", "o1n"], LVTN, True),
+                                    # the tails next: RAMP's track ends before the floors
+                                    (0.84, 1, ["s1", "@"], ["RAMP"], LVTN), (0.84, 1, ["s2", "@"], ["RAMP"], LVTN),
+                                    (1, 4, ["s2", "@"], ["IFL"], None), (1, 4, ["s1", "@"], ["IFL"], None),
+                                    (1, 4, ["g1", "@"], ["IFL"], None)]))
     # output stage: x, the slowest node, stays in the one channel between the pfets and the nfets (the
     # converter pfets and the inverter's nfet drawn upside down)
     po = [(1, 0.15, ["x", "vdds", "nd"], ["o2n", "o2p"], None, True), (0.84, 0.15, ["y", "vdds"], ["x"], None),
           (2, 0.15, ["vdds", "no1", "OUT"], ["rdyb", "y"], None)]
-    # output nfets: those on x first, nearest the trunks; their drains share the channel of the pfets' gates
-    no = [(1.5, 0.25, ["x", "@"], ["nd"], None), (0.5, 4, ["x", "@"], ["IFL"], None),
-          (0.42, 0.15, ["y", "@"], ["x"], None, True), (0.5, 0.25, ["nd", "@"], ["nd"], None),
+    # output nfets: those on x first, side by side; their drains share the channel of the pfets' gates
+    no = [(1.5, 0.25, ["x", "@"], ["nd"], None), (0.42, 0.15, ["y", "@"], ["x"], None, True),
+          (0.5, 4, ["x", "@"], ["IFL"], None), (0.5, 0.25, ["nd", "@"], ["nd"], None),
           (0.5, 0.15, ["@", "OUT", "@"], ["y", "rdyb"], None, True), (2, 4, ["IFL", "@"], ["IFL"], None)]
     if with_rdy:
         po.append((1, 0.15, ["rdyb", "@"], ["RDY"], None))
         no.append((0.5, 0.15, ["rdyb", "@"], ["RDY"], None))
-    rows.append(("po", "p", "VDD", po))
-    rows.append(("no", "n", "VSS", no))
+    # the output stage under stage 2, its converter's gates below stage 2's outputs
+    rows.append(("po", "p", "VDD", [OGAP] + po))
+    rows.append(("no", "n", "VSS", [OGAP] + no))
 
     # resistor strips: (top net, bottom net); '~' nets are li jumpers between neighbours, '@' dummies to VSS
     def cmfb(p, n, mid, k):
@@ -277,8 +294,8 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
             t = "~ls%d" % i if i < nls - 1 else "g1"
         r1.append((t, bo))
     r2 = cmfb("o2p", "o2n", "g2", "r2")
-    # stage 2's pair nearest the trunks, then stage 1's, then the level shift (its MIM beyond it)
-    rstrips = [(bo, t) for (t, bo) in r2 + r1]
+    # stage 1's pair above its loads, then stage 2's, then the level shift (its MIM beyond it)
+    rstrips = [(bo, t) for (t, bo) in r1[:10] + r2 + r1[10:]]
 
     y = -1.0
     right = 0
@@ -293,10 +310,17 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
             entry = dict(rid=rid, kind=kind, rnet=rnet, strips=strips, xs0=xs0, rx=(ringx1, ringx2))
             right = max(right, ringx2 + 9.0)
         else:
-            entry = dict(rid=rid, kind=kind, rnet=rnet, isl=isl)
+            # a number in a row's list is a gap (um) before the next island
+            devs, xs = [], []
             x = X0
-            for (w, l, sd, g, vt, *fl) in isl:
-                x = x + (len(g) + 1) * SDW + len(g) * l + 1.0
+            for it in isl:
+                if isinstance(it, float):
+                    x += it
+                    continue
+                devs.append(it)
+                xs.append(x)
+                x = x + (len(it[3]) + 1) * SDW + len(it[3]) * it[1] + 1.0
+            entry = dict(rid=rid, kind=kind, rnet=rnet, isl=devs, xs=xs, left=xs[0], right=x + 0.9)
             right = max(right, x + 0.6)
         rows[rows.index((rid, kind, rnet, isl))] = entry
     # the nets of each row's channels: above (sources, drains, heads, ring) and below (gates, heads)
@@ -311,14 +335,41 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
             dns = {n for i in e["isl"] for n in (i[2] if fl(i) else i[3]) if n[0] not in "@="}
         # signal tracks nearest the row: last in the channel above, first in the one below
         counts[e["rid"]] = (spread(ups)[::-1], spread(dns))
+        if e["rid"] == "pr":
+            # RAMP nearest the row, VREF beside it, IFL two signal tracks away
+            counts["pr"] = (counts["pr"][0], ["RAMP", "VREF", "o2p", "IFL", "o2n", "s2"])
+            assert set(counts["pr"][1]) == dns
         if e["rid"] == "no":
             # one channel between the output pfets and nfets: nets from above only, then shared, then from below
             above = counts["po"][1]
             both = [n for n in above if n in ups]
-            order = [n for n in above if n not in ups] + both + [n for n in spread(ups)[::-1] if n not in both]
-            counts["po"] = (counts["po"][0], order)
+            groups = ([n for n in above if n not in ups], both, [n for n in spread(ups)[::-1] if n not in both])
+            counts["po"] = (counts["po"][0], sum(groups, []))
             counts["no"] = ([], spread(dns))
     upch = {"no": "pod"}
+
+    def share(order, ch):
+        """Tracks for nets in order of precedence (nearest the row first): a net joins the first track
+        whose nets its extent clears by 0.4 um."""
+        def clear(n, m):
+            if not ext:
+                return False
+            a, bb = ext.get((ch, n), (1e9, -1e9))
+            c, d = ext.get((ch, m), (1e9, -1e9))
+            return bb + 0.4 < c or d + 0.4 < a
+        tracks = []
+        for n in order:
+            for t in tracks:
+                if all(clear(n, m) for m in t):
+                    t.append(n)
+                    break
+            else:
+                tracks.append([n])
+        return tracks
+    for rid, (ups, dns) in list(counts.items()):
+        counts[rid] = (share(ups[::-1], rid + "u")[::-1], share(dns, rid + "d"))
+    # the channel under the output pfets: each group packed on its own
+    counts["po"] = (counts["po"][0], sum((share(gr, "pod") for gr in groups), []))
 
     track_y = {}    # (chan, net) -> y
     ring_right = right + 0.3
@@ -327,8 +378,9 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
         b.rid = rid
         ups, dns = counts[rid]
         y -= 0.3 if ups else 0.0
-        for k, n in enumerate(ups):
-            track_y[(rid + "u", n)] = y - k * TRACK
+        for k, t in enumerate(ups):
+            for n in t:
+                track_y[(rid + "u", n)] = y - k * TRACK
         y -= len(ups) * TRACK + (0.3 if ups else 0.0)
         if e["kind"] == "r":
             n = len(e["strips"])
@@ -359,28 +411,31 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
             inner_top = top_out - 0.17
             flipped = any(len(i) > 5 and i[5] for i in e["isl"])
             ytop = inner_top - (1.7 if flipped else 0.5)
-            x = X0
             lowest = ytop
-            for (w, l, sd, g, vt, *fl) in e["isl"]:
+            for x, (w, l, sd, g, vt, *fl) in zip(e["xs"], e["isl"]):
                 sd = ["@" + e["rnet"] if s == "@" else s for s in sd]
                 g = ["@" + e["rnet"] if s == "@" else s for s in g]
                 xr, low = b.mos(x, ytop, w, l, sd, g, e["kind"], vt, upch.get(rid, rid + "u"), rid + "d",
                                 bool(fl and fl[0]))
                 lowest = min(lowest, low)
-                x = xr + 1.0
             ring_bot = lowest - 0.4 - 0.17
-            rx1 = X0 - 0.5 - 0.17
-            ix1, iy1, ix2, iy2 = b.ring(rx1, ring_bot, ring_right, top_out, "n" if well else "p")
+            rx1 = e["left"] - 0.5 - 0.17
+            # each row's ring and well only as wide as its own devices
+            rr = e["right"]
+            ix1, iy1, ix2, iy2 = b.ring(rx1, ring_bot, rr, top_out, "n" if well else "p")
             if well:
-                b.box(NWELL, rx1 - 0.18, ring_bot - 0.18, ring_right + 0.18, top_out + 0.18)
+                b.box(NWELL, rx1 - 0.18, ring_bot - 0.18, rr + 0.18, top_out + 0.18)
             b.tie_li(iy1, iy2)
-            b.vias(ring_right - 0.6, top_out - 0.085, "li", "m1")
-            b.box(M1, ring_right - 0.73, top_out - 0.085, ring_right - 0.47, top_out + 0.3)
-            b.term(upch.get(rid, rid + "u"), e["rnet"], ring_right - 0.6, top_out + 0.3)
+            # the ring's tap at its inner end, next to the trunks
+            tq = e["left"] - 0.45
+            b.vias(tq, top_out - 0.085, "li", "m1")
+            b.box(M1, tq - 0.13, top_out - 0.085, tq + 0.13, top_out + 0.3)
+            b.term(upch.get(rid, rid + "u"), e["rnet"], tq, top_out + 0.3)
             y = ring_bot - (0.48 if well else 0.3)
         y -= 0.3
-        for k, n in enumerate(dns):
-            track_y[(rid + "d", n)] = y - k * TRACK
+        for k, t in enumerate(dns):
+            for n in t:
+                track_y[(rid + "d", n)] = y - k * TRACK
         y -= max(len(dns), 0) * TRACK + 0.3
     ybottom = y
     if floor is not None:
@@ -397,7 +452,7 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
     trunks = {}
     for n, (lo, hi) in span.items():
         chans = {ch for (ch, m) in track_y if m == n}
-        if len(chans) > 1 or n in edge_top | edge_bot or n == "RAMP":
+        if len(chans) > 1 or n in edge_top | edge_bot:
             trunks[n] = [lo, hi]
     for n in edge_top & trunks.keys():
         trunks[n][1] = 1.5
@@ -417,19 +472,35 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
             lines.setdefault(c, []).append((lo, hi))
             at[n] = c
         return at, max(lines) + 1 if lines else 0
-    # trunks between the spine side and the devices: the signal nets nearest (1 um pitch), each stage's
-    # outputs beside the other stage's output that moves the same way and a line away from their complements;
-    # the quiet nets beyond them (1.6 um), so that the signal tracks stay short; RAMP at the outer side
-    crit, ncrit = pack([m for m in trunks if m in CRIT], {"o1p": 0, "o2p": 1, "o1n": 3, "o2n": 4})
-    quiet, nquiet = pack([m for m in trunks if m not in CRIT and m != "RAMP"])
-    tx = {n: X0 - 1.2 - c * 1.0 for n, c in crit.items()}
-    tx.update({n: X0 - 1.2 - ncrit * 1.0 - 0.6 - c * TRUNK for n, c in quiet.items()})
-    tx["RAMP"] = ring_right + 1.5
+    # the quiet nets' trunks between the spine side and the devices
+    near = CRIT + ["g1", "g2", "IFL", "s2"]
+    quiet, nquiet = pack([m for m in trunks if m not in near])
+    tx = {n: X0 - 1.2 - c * TRUNK for n, c in quiet.items()}
+    # the signal nets' trunks run over the devices, each at the x where its tracks are shortest, at least
+    # CPITCH from any other signal trunk beside it
+    placed = []
+    for n in [m for m in near if m in trunks]:
+        chx = {}
+        for ch, terms in b.chan.items():
+            for (m, px, py) in terms:
+                if m == n:
+                    chx.setdefault(ch, []).append(px)
+        cost = lambda t: sum(max(max(v), t) - min(min(v), t) for v in chx.values())
+        lo, hi = trunks[n]
+        cands = sorted((grid(X0 + 0.05 * k) for k in range(int((right - X0) / 0.05))), key=lambda t: (cost(t), t))
+        for t in cands:
+            if all(abs(t - t2) >= CPITCH for (t2, lo2, hi2) in placed if not (hi < lo2 - 1.0 or lo > hi2 + 1.0)):
+                break
+        tx[n] = t
+        placed.append((t, lo, hi))
     for n, (lo, hi) in trunks.items():
         b.box(M3, tx[n] - 0.2, lo - 0.3, tx[n] + 0.2, hi + 0.3)
 
     # ------------------------------------------------------------ channels: stubs, tracks and via2 to trunks
     stubs = []
+    segs = []
+    ramp = None
+    ext = {}
     for ch, terms in b.chan.items():
         nets = {t[0] for t in terms}
         for n in nets:
@@ -448,8 +519,15 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
                 b.sq(VIA2, tx[n], ty, 0.2)
             if n == "VREF":
                 xa = -1.0
+            if n == "RAMP":
+                ramp = ((xa + xb) / 2, ty)
             b.box(M2, xa, ty - 0.15, xb, ty + 0.15)
+            ext[(ch, n)] = (-1e9 if xa < X0 - 0.5 else xa, xb)
+            segs.append((n, ty, xa, xb))
 
+    for i, (n1, y1, a1, b1) in enumerate(segs):
+        for (n2, y2, a2, b2) in segs[i + 1:]:
+            assert trial or n1 == n2 or abs(y1 - y2) > 0.4 or a1 > b2 + 0.3 or a2 > b1 + 0.3, (name, n1, n2, y1)
     for i, (n1, x1, a1, b1) in enumerate(stubs):
         for (n2, x2, a2, b2) in stubs[i + 1:]:
             assert n1 == n2 or abs(x1 - x2) > 0.41 or a1 > b2 + 0.14 or a2 > b1 + 0.14, (name, n1, n2, x1, x2)
@@ -462,7 +540,8 @@ def column(ly, name, with_rdy, floor=None, X0=2.0):
     b.vias(tx["VSS"], yv, "m1", "m2")
     b.vias(tx["VSS"], yv, "m2", "m3")
     vref_y = track_y[("prd", "VREF")]
-    return b.cell, dict(width=width, bottom=ybottom - 3.0, tx=tx, vref_y=vref_y, ramp_y=track_y[("prd", "RAMP")], span=1.8 + ncrit * 1.0 + nquiet * TRUNK)
+    return b.cell, dict(width=width, bottom=ybottom - 3.0, tx=tx, vref_y=vref_y, ramp=ramp, ext=ext,
+                        span=1.8 + nquiet * TRUNK)
 
 
 def main():
@@ -502,7 +581,7 @@ def main():
         t.box(M3, x - 0.2, ybot, x + 0.2, ybot + 0.6)
     # port labels, on metal in the top cell
     lab = [("VDD", M2, 0, 1.5), ("VREF", M3, 0, 1.6), ("VSS", M2, 0, ybot + 0.3),
-           ("RAMPA", M3, xa("RAMP"), ia["ramp_y"]), ("RAMPB", M3, xb("RAMP"), ib["ramp_y"]),
+           ("RAMPA", M2, -(g + ia["ramp"][0]), ia["ramp"][1]), ("RAMPB", M2, g + ib["ramp"][0], ib["ramp"][1]),
            ("IFLA", M3, xa("IFL"), ybot + 0.8), ("IFLB", M3, xb("IFL"), ybot + 0.8),
            ("OUTA", M3, xa("OUT"), ybot + 0.8), ("OUTB", M3, xb("OUT"), ybot + 0.8),
            ("RDY", M3, xb("RDY"), ybot + 0.8)]
