@@ -211,6 +211,8 @@ class Block:
         self.term(chan, bot, cx + 2.2, cy - 2.1)
 
 
+# complementary nets: no track of one runs beside a track of the other
+COMP = {"o1p": "o1n", "o1n": "o1p", "o2p": "o2n", "o2n": "o2p"}
 # the high-impedance signal nets: kept apart from each other, with quiet nets between them
 CRIT = ["o1p", "o1n", "o2p", "o2n", "x", "y", "nd", "OUT"]
 
@@ -357,19 +359,25 @@ def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
             a, bb = ext.get((ch, n), (1e9, -1e9))
             c, d = ext.get((ch, m), (1e9, -1e9))
             return bb + 0.4 < c or d + 0.4 < a
+        def beside(n, k):
+            """The complement of n runs alongside in a track next to track k."""
+            c = COMP.get(n)
+            return any(c in tracks[j] and not clear(n, c) for j in (k - 1, k + 1) if 0 <= j < len(tracks))
         tracks = []
         for n in order:
-            for t in tracks:
-                if all(clear(n, m) for m in t):
+            for k, t in enumerate(tracks):
+                if all(clear(n, m) for m in t) and not beside(n, k):
                     t.append(n)
                     break
             else:
+                if beside(n, len(tracks)):
+                    tracks.append([])
                 tracks.append([n])
         return tracks
     for rid, (ups, dns) in list(counts.items()):
         counts[rid] = (share(ups[::-1], rid + "u")[::-1], share(dns, rid + "d"))
     # the channel under the output pfets: each group packed on its own
-    counts["po"] = (counts["po"][0], sum((share(gr, "pod") for gr in groups), []))
+    counts["po"] = (counts["po"][0], share(sum(groups, []), "pod"))
 
     track_y = {}    # (chan, net) -> y
     ring_right = right + 0.3
