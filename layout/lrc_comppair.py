@@ -502,7 +502,8 @@ def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
         tx[n] = t
         placed.append((t, lo, hi))
     for n, (lo, hi) in trunks.items():
-        b.box(M3, tx[n] - 0.2, lo - 0.3, tx[n] + 0.2, hi + 0.3)
+        hw = 0.15 if n in near else 0.2
+        b.box(M3, tx[n] - hw, lo - 0.3, tx[n] + hw, hi + 0.3)
 
     # ------------------------------------------------------------ channels: stubs, tracks and via2 to trunks
     stubs = []
@@ -525,11 +526,13 @@ def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
             if n in trunks:
                 xa, xb = min(xa, tx[n] - 0.25), max(xb, tx[n] + 0.25)
                 b.sq(VIA2, tx[n], ty, 0.2)
+                b.sq(M2, tx[n], ty, 0.4)
+                b.sq(M3, tx[n], ty, 0.4)
             if n == "VREF":
                 xa = -1.0
             if n == "RAMP":
                 ramp = ((xa + xb) / 2, ty)
-            b.box(M2, xa, ty - 0.15, xb, ty + 0.15)
+            b.box(M2, xa, ty - 0.13, xb, ty + 0.13)
             ext[(ch, n)] = (-1e9 if xa < X0 - 0.5 else xa, xb)
             segs.append((n, ty, xa, xb))
 
