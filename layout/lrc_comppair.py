@@ -519,7 +519,9 @@ def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
             ty = track_y[(ch, n)]
             xs = [p[1] for p in pts]
             for (_, px, py) in pts:
-                b.box(M1, px - 0.13, min(py, ty - 0.16), px + 0.13, max(py, ty + 0.16))
+                # the stub at minimum width, full width at its via
+                b.box(M1, px - 0.07, min(py, ty - 0.16), px + 0.07, max(py, ty + 0.16))
+                b.box(M1, px - 0.13, ty - 0.16, px + 0.13, ty + 0.16)
                 stubs.append((n, px, min(py, ty - 0.16), max(py, ty + 0.16)))
                 b.sq(VIA1, px, ty, 0.15)
             xa, xb = min(xs) - 0.2, max(xs) + 0.2
