@@ -296,7 +296,7 @@ def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
             t = "~ls%d" % i if i < nls - 1 else "g1"
         r1.append((t, bo))
     r2 = cmfb("o2p", "o2n", "g2", "r2")
-    # stage 1's pair above its loads, then stage 2's, then the level shift (its MIM beyond it)
+    # stage 1's CMFB pair above its loads, then stage 2's, then the level shift (its MIM beyond it)
     rstrips = [(bo, t) for (t, bo) in r1[:10] + r2 + r1[10:]]
 
     y = -1.0
@@ -338,7 +338,7 @@ def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
         # signal tracks nearest the row: last in the channel above, first in the one below
         counts[e["rid"]] = (spread(ups)[::-1], spread(dns))
         if e["rid"] == "pr":
-            # RAMP nearest the row, VREF beside it, IFL two signal tracks away
+            # RAMP nearest the row, then VREF; no signal track beside RAMP's
             counts["pr"] = (counts["pr"][0], ["RAMP", "VREF", "o2p", "IFL", "o2n", "s2"])
             assert set(counts["pr"][1]) == dns
         if e["rid"] == "no":
@@ -376,7 +376,7 @@ def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
         return tracks
     for rid, (ups, dns) in list(counts.items()):
         counts[rid] = (share(ups[::-1], rid + "u")[::-1], share(dns, rid + "d"))
-    # the channel under the output pfets: each group packed on its own
+    # the channel under the output pfets: nets from above only, shared, from below, in one packing
     counts["po"] = (counts["po"][0], share(sum(groups, []), "pod"))
 
     track_y = {}    # (chan, net) -> y
