@@ -338,7 +338,7 @@ def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
         # signal tracks nearest the row: last in the channel above, first in the one below
         counts[e["rid"]] = (spread(ups)[::-1], spread(dns))
         if e["rid"] == "pr":
-            # RAMP nearest the row, then VREF; no signal track beside RAMP's
+            # RAMP nearest the row, then VREF
             counts["pr"] = (counts["pr"][0], ["RAMP", "VREF", "o2p", "IFL", "o2n", "s2"])
             assert set(counts["pr"][1]) == dns
         if e["rid"] == "no":
