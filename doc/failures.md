@@ -187,3 +187,36 @@ it); copies on vbn stretched the core's settling to 1.34 us (their own diode vbn
 compensation MIM left 37 degrees (8 x 8 um gave 49).
 Fix: none merged; the attempt is kept as doc/attempts/f16_buffered_lines.patch, and the bracket over mismatch
 at the crossings stays pending (design review table, F16).
+
+## lrc_comppair layout: first cut
+Each was caught by `signoff extract signoff/lrc_comppair.toml` or `signoff run signoff/lrc_comppair.toml`.
+- Dummies with their gate tied off and drain equal to source were kept by LVS (14 lvt devices against 12):
+  only a device whose gate, drain and source are one net is dropped. Fix: each dummy's gate on its own outer
+  strip (stage-1 pair on the tail node, loads on the switched rail).
+- IFLA and OUTA were open in LVS: column B is taller (it holds the RDY inverter) and A's trunks ended above
+  the shared labels. Fix: both columns take B's bottom edge.
+- 16,144 off-grid licon vertices and 90 licon.2 errors: ring contacts centred by a free offset. Fix: every
+  shape on the 5 nm grid.
+- li.3 errors: a ring's tie pad too close to the ring's side strip. Fix: pad 0.6 um in from the corner.
+- capm.2b and capm.11 errors: the MIM top plate's met3 island 0.8 um from the bottom plate. Fix: 1.8 um.
+- g1 shorted to VSS: the resistor ring's met1 tie overlapped the last level-shift head's stub. Fix: tie at
+  the dummy end.
+- The RAMP gates came loose after the tails moved into the pair row: the RAMP label sat at the VREF track's
+  height on a shortened trunk. Fix: label at the RAMP track.
+
+## lrc_comppair layout: extracted delay twice the schematic's
+Failed: the first drawn pair gave 5.6-7.1 ns at tt against 1.2-1.4 ns for the schematic, then 4.33-4.67 ns at
+ss (limit 5 ns) after a first compaction (`signoff sim signoff/lrc_comppair.toml pair --corner tt|ss`, with
+and without --schematic); in the macro, the slow crossing's code 2 fell from 10.62 MHz (schematic pair) to
+9.90 MHz and the ramp carried 10.6 fF more (Dc 67.3 instead of 64.7, tau bench at tt).
+Cause: wiring capacitance on the high-impedance nodes: 40 fF on each stage output, 28 fF on the converter
+node, 27 fF on each ramp (7 fF of it to IFLA), o1p-o1n coupling of 19 fF: long tracks to trunks at the far side.
+Fix: signal trunks over the devices where their tracks are shortest, tracks shared where their spans don't
+overlap, no complement beside an overlapping complement, CMFB resistor heads above the loads, stage 2's pair
+upside down beside stage 1's drains, the output stage under stage 2, rings as wide as their rows, RAMP on one
+metal-2 track: 7-9 fF on the stage outputs, 4-6 fF on the converter nodes, 5.3 fF on each ramp, 3.36-3.74 ns at
+ss and 2.16-2.45 ns at tt (same bench). With every wire removed the pair gives 1.84-2.11 ns at ss, 125 C;
+a side-by-side placement of the stages with resistor heads at the drains would be the next step.
+On the way: sharing tracks by a first pass's spans shorted y to OUT (spans are now iterated until they settle
+and asserted apart); 1.8 um trunk pitch raised o1p-o1n to 2.98 fF (3.0 um pitch); narrow tracks without via2
+pads broke via2.4 and m3.4 (0.4 um pads at every via2).
