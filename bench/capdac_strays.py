@@ -23,9 +23,9 @@ Orientation search (--search): every string length and c0/c1 order of bits 0-2 i
 the smallest worst DNL over all 63 steps at cap nom/high/low is kept (DESIGN below). The strays are fixed while the MIM
 moves +-15 %, so a string's loss moves with the cap corner; the unit plates are turned with their met3
 bottom plate to the switch (1.1 fF + a 0.84 um switch) so that they lose about the same fraction.
-Coff (coff below): 5 whole plates and a fine step of one plate (capm on RAMP) in series with three in
-parallel (capm on the inner node, met3 on VSS); the inner node carries CB + 3 CT + 0.1 fF of link, so the
-step is a little over 3/4 of a plate.
+Coff (coff below): 5 whole plates and a fine step of one plate (met3 on RAMP) in series with one (capm on
+the inner node, met3 on VSS); the inner node carries 2 CT + 0.1 fF of link, so the step is a little over
+half a plate, and RAMP carries the first plate's CB (in lrc_capdac's RAMP stray, not here).
 Run: python3 bench/capdac_strays.py [--search]
 """
 import itertools
@@ -150,7 +150,7 @@ def search():
 
 def coff(cp):
     """Coff at RAMP (fF): whole plates (met3 on VSS) plus the fine step, the plate's strays on RAMP excluded."""
-    inner = 3 * cp + CB + 3 * CT + 0.1
+    inner = cp + 2 * CT + 0.1
     return 5 * cp + series(cp, inner)
 
 

@@ -16,18 +16,17 @@
 * (orientation bbtbt), bit 1 = 3 plates (bbt), bit 2 = 2 plates (tt), bits 3/4/5 = 1/2/4 single plates
 * each with its own switch and its met3 plate to the switch ('b': 1.1 fF + a 0.84 um switch, so the unit
 * loses about the fraction the strings lose at every cap corner).
-* Coff = 5 plates and a fine step of one plate in series with three in parallel (3/4 of a plate, 26 fF at
-* tt; bench/capdac_strays.py prints it): the comparator's inputs, lrc_rampsrc's output and the route add about
-* 9 LSB to the ramp, so that the macro's Dc is about 64.7 at tt; the calibration's truncating update wants
-* D + Doff >= 64 at every code, Doff being Dc at tt (architecture, Budgets). Six whole plates gave 66.9 and
-* five would give about 58.4: whole plates step Dc by 8.5 LSB (design review F19).
+* Coff = 5 plates and a fine step of one plate in series with one (about half a plate, 17.5 fF at tt;
+* bench/capdac_strays.py prints it): the comparator's inputs and wiring, lrc_rampsrc's output and the route add
+* about 11 LSB to the ramp, so that the macro's Dc is 64.1 at tt with the drawn pair extracted; the calibration's
+* truncating update wants D + Doff >= 64 at every code, Doff being Dc at tt (architecture, Budgets). Six whole
+* plates gave 66.9 with the schematic pair: whole plates step Dc by 8.5 LSB (design review F19).
 * Notation below: b = c1 (met3) faces the switch end, t = c0 (capm) faces the switch end.
-* Measured, the array alone (signoff sim signoff/lirampclock.toml capdac --corner tt|ss|ff): C0 4.09 / 4.81 /
-* 3.44 fF, Dc 55.7 / 54.4 / 57.2, DNL at every carry (7/8, 15/16, 31/32) +0.14 / -0.02 / +0.32 LSB (the plan's
-* 8-4-2 strings: +1.4 to +1.7 LSB by the same script).
-* Measured with the ramp node's real load (lrc_rampsrc, the comparator pair, route; dc_ramp of
-* signoff sim bench/dev.toml tau --corner tt|ss|ff): Dc 64.7 / 61.8 / 68.4; 62.3 at fs_hi (res and cap high,
-* 125 C). Six whole plates: 66.9 at tt.
+* Measured, the array alone (signoff sim signoff/lirampclock.toml capdac --corner tt|ss|ff, with 3/4 of a plate
+* in Coff's step): C0 4.09 / 4.81 / 3.44 fF, DNL at every carry (7/8, 15/16, 31/32) +0.14 / -0.02 / +0.32 LSB
+* (the plan's 8-4-2 strings: +1.4 to +1.7 LSB by the same script); the step does not move C0 or the DNL.
+* Measured with the ramp node's real load (lrc_rampsrc, the drawn pair extracted, route; dc_ramp of
+* signoff sim bench/dev.toml tau --corner tt --at temp=27): Dc 64.1.
 * Bit = 1 ties the bit's switch node to VSS. Off-state switch nodes and string nodes have no DC path
 * (a deck may set .option rshunt).
 .subckt lrc_capdac RAMP VDD VSS DIS D0 D1 D2 D3 D4 D5
@@ -38,16 +37,16 @@ XCoff2 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCoff3 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCoff4 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCoff5 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-* ---- Coff's fine step: one plate (capm on RAMP) in series with three in parallel (capm on the inner node
-* nf, met3 on VSS): 3/4 of a plate, the step below 6 plates that lands Dc at about 64.7
-XCf1 RAMP nf  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* ---- Coff's fine step: one plate (met3 on RAMP) in series with one (capm on the inner node nf, met3 on VSS):
+* about half a plate, the step that lands Dc just above 64 with the drawn pair's ramp wiring (3/4 of a plate
+* gave 66.2, 2/3 gave 65.5, half a plate with its capm on RAMP 63.98: signoff sim bench/dev.toml tau
+* --corner tt --at temp=27, dc_ramp); turning Cf1 puts its met3 stray on RAMP (about +0.15 LSB)
+XCf1 nf   RAMP sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCf2 nf   VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCf3 nf   VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCf4 nf   VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-Csf  nf  VSS 2.0f   $ CB (Cf1 met3) + 3 x CT (Cf2-Cf4 capm) + 0.1 link
-* strays on RAMP: capm sides 0.3 (bit 0) + 0.3 (bit 1) + 7 x 0.3 (units) + 6 x 0.3 (Coff and Cf1), met3 side
-* 1.0 (bit 2), about 1.0 fF of met2 RAMP bus inside the block: 6.5 fF (estimate)
-CsRAMP RAMP VSS 6.5f
+Csf  nf  VSS 0.7f   $ CT (Cf1 capm) + CT (Cf2 capm) + 0.1 link
+* strays on RAMP: capm sides 0.3 (bit 0) + 0.3 (bit 1) + 7 x 0.3 (units) + 5 x 0.3 (Coff), met3 sides
+* 1.0 (bit 2) + 1.0 (Cf1), about 1.0 fF of met2 RAMP bus inside the block: 7.2 fF (estimate)
+CsRAMP RAMP VSS 7.2f
 
 * ---- bit 0: 5 plates in series, orientation b b t b t (RAMP -> B0)
 XC0a RAMP n0a sky130_fd_pr__cap_mim_m3_1 w=4 l=4
