@@ -64,10 +64,13 @@ XRb OUTN FB VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
 * ---------------------------------------------------------------- converter and buffer
 * OUT = 1 when INP > INN (and RDYB = 0). Mpx and Mpy are quarter copies of stage 2's loads; the mirror gives
-* Mnx 3 times Mnd, so x stays low until INN is about 30 mV below INP (under 1 mV at the comparator's input)
-* and x is held low while the ramp is low against the quarter pfets' and the mirror's mismatch (at 1.5 times,
-* with 0.25 uA floors, 5 of 16 comparators were high before the ramp at ss, in a sizing deck not kept). Its current
-* scales with stage 2's, so it is adaptive as well.
+* Mnx 6 times Mnd, so x stays low until INN is about 50 mV below INP (under 2 mV at the comparator's input)
+* and x is held low while the ramp is low against the quarter pfets' and the mirror's mismatch. At 1.5 times,
+* with 0.25 uA floors, 5 of 16 comparators were high before the ramp at ss (a sizing deck not kept); at 3
+* times, at sf, -40 C, 1.98 V (fast pfets, slow nfets) one of 8 samples of the drawn pair held x mid-rail
+* while its ramp was low and fired at a ramp of 0.59 V (signoff sim signoff/lirampclock_crossings.toml osc
+* --corner sf_fast --at code=61, sample 2: 10.77 MHz; 9.74 MHz at 6 times). Its current scales with stage
+* 2's, so it is adaptive as well.
 * Small, short mirror and inverter: x is the slowest node after stage 2 (0.2 ns saved at ss against
 * W 1/1.5 L 0.5 and a 1/0.5 inverter).
 * VDDS is the comparator's switched rail (stages, converter, inverter and the NOR's pull-up); the NOR's
@@ -78,7 +81,7 @@ XRb OUTN FB VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XMpx x INN VDDS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpy nd INP VDDS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnd nd nd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMnx x nd VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMnx x nd VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * floor pull-down, a quarter of IFL (0.25 uA): while the ramp is low the pfets above carry tens of nA and
 * their mismatch (25 mV sigma at this size) outweighs the 20-40 mV that stage 2 gives them, so x flipped high
 * (1 of 8 comparators, ss, -40 C, real blocks); near the crossing they carry 1.5-3 uA and this is a small shift

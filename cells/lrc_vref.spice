@@ -51,12 +51,13 @@ XR05 r04 r05 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XR06 r05 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRp1 VREF rp1 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRp2 rp1 rp2 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-* centring trim: 0.28 of a unit in the R0/3 leg raises R (and VREF, and the period's RC part) by 10.4 %, so
-* that the code range's two ends sit symmetrically about 10 MHz at the slowest and fastest crossings; the same
-* material keeps R's TC. With 0.17 of a unit, code 2 ran at 10.48 MHz at the slowest crossing and code 61 at
-* 10.17 MHz at the fastest (signoff sim signoff/lirampclock_crossings.toml osc --corner fs_slow --at code=2,
-* and --corner sf_fast --at code=61, drawn pair extracted); L = 21 um raises R by 3.5 %.
-XRp3 rp2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=21
+* centring trim: 0.26 of a unit in the R0/3 leg raises R (and VREF, and the period's RC part) by 9.6 %, so
+* that the code range's two ends sit symmetrically about 10 MHz at the slowest and fastest crossings, where
+* the code range is tightest; the same material keeps R's TC. With L = 21 um, code 2 ran at 10.10 MHz (9.98 to
+* 10.44 over 8 samples) at the slowest crossing and code 61 at 9.82 MHz (9.67 to 10.17) at the fastest
+* (signoff sim signoff/lirampclock_crossings.toml osc --corner fs_slow --at code=2, and --corner sf_fast
+* --at code=61, drawn pair extracted); L = 19.5 um lowers R by 0.7 %.
+XRp3 rp2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.5
 * pre-RDY clamp: off once RDY = 1; L=0.6 (at L=0.5 the kit's thick pfet leaks from its drain at high Vds)
 XVq VSS RDY VREF VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.6 ad=2 as=2 pd=9 ps=9
 * bypass

@@ -270,7 +270,7 @@ def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
     po = [(1, 0.15, ["x", "vdds", "nd"], ["o2n", "o2p"], None, True), (0.84, 0.15, ["y", "vdds"], ["x"], None),
           (2, 0.15, ["vdds", "no1", "OUT"], ["rdyb", "y"], None)]
     # output nfets: those on x first, side by side; their drains share the channel of the pfets' gates
-    no = [(1.5, 0.25, ["x", "@"], ["nd"], None), (0.42, 0.15, ["y", "@"], ["x"], None, True),
+    no = [(3, 0.25, ["x", "@"], ["nd"], None), (0.42, 0.15, ["y", "@"], ["x"], None, True),
           (0.5, 4, ["x", "@"], ["IFL"], None), (0.5, 0.25, ["nd", "@"], ["nd"], None),
           (0.5, 0.15, ["@", "OUT", "@"], ["y", "rdyb"], None, True), (2, 4, ["IFL", "@"], ["IFL"], None)]
     if with_rdy:

@@ -30,12 +30,13 @@ Every block is a hand-written SPICE subcircuit on the kit's devices (cells/), si
 | file | block |
 |---|---|
 | cells/lrc_bias.spice | constant-Gm PTAT core and CTAT leg (g5v0d10v5 on VBAT), start-up, PD level shifter, clamp gate VCL, floor currents, RDY |
-| cells/lrc_vref.spice | I_VREF (PTAT + CTAT mix) into R0/4 of res_high_po, 1 pF MIM, pre-RDY clamp |
+| cells/lrc_vref.spice | I_VREF (PTAT + CTAT mix) into R0/4 of res_high_po with a centring trim, 1 pF MIM, pre-RDY clamp |
 | cells/lrc_rampsrc.spice | two cascoded ramp currents with the TC-cancelling mix, clamp and bleed |
-| cells/lrc_capdac.spice | 6-bit ramp capacitor from one 4 um x 4 um cap_mim_m3_1 plate, bit and discharge switches |
-| cells/lrc_comppair.spice | the two adaptively biased comparators (two stages, resistive CMFB, buffer, rail switch) |
-| cells/lrc_phase.spice | SR latch, discharge delay, power-down and RDY hold |
-| cells/lirampclock.spice | the top, with estimated route loads (benches include it) |
+| cells/lrc_capdac.spice | 6-bit ramp capacitor from one 4 um x 4 um cap_mim_m3_1 plate, Coff of whole plates and a series step, bit and discharge switches |
+| cells/lrc_comppair.spice | the two adaptively biased comparators (two stages, resistive CMFB, buffer, rail switch); drawn |
+| layout/lrc_comppair.py | the comparator pair's layout, a klayout.db script that writes build/gds/lrc_comppair.gds |
+| cells/lrc_phase.spice | SR latch, discharge release from the latch, discharge delay, power-down and RDY hold |
+| cells/lirampclock.spice | the top, with estimated route loads between the blocks (benches include it) |
 
 ## Results
 Every figure below is from `signoff run signoff/lirampclock.toml`, whole, in the CI run of commit 6b499d8
@@ -83,21 +84,32 @@ configurations with the same corners and benches as signoff/lirampclock.toml but
 options, not kept in the repository; the figures they name are those runs'.
 
 ## Commands
-- `make` runs the main job: the macro at typical (tt, 27 C, VBAT 3.7 V, VDD 1.8 V) on transistors:
-  frequency and full-swing cycles at code 29, total power at the code nearest 10 MHz, and a PNG of CLK
-  (black), both ramps (blue, red) and VREF (grey) in docs/img/main_tt.png.
-- `make test` runs what CI runs: `signoff run` on every configuration in signoff/, whole, after printing
-  signoff/pending, the list of what is open.
+- `make` runs the main job: the macro at typical (tt, 27 C, VBAT 3.7 V, VDD 1.8 V) on transistors with the
+  comparator pair extracted: total power at the code nearest 10 MHz, then frequency and duty at code 26
+  (MAIN_CODE) and a PNG of CLK (black), both ramps (blue, red) and VREF (grey) in doc/img/main_tt.png. It
+  needs build/gds/lrc_comppair.gds: run `make gds` first.
+- `make test` runs what CI runs: it prints signoff/pending (the list of what is open), builds the comparator
+  pair's layout from layout/lrc_comppair.py, then runs `signoff run` whole on every configuration in
+  signoff/: lirampclock.toml (the macro, kind models: every locked row, the pair extracted, the other blocks
+  their schematics), lirampclock_crossings.toml (the bracket at the slowest and fastest process crossings,
+  nominal and over 8 mismatch samples) and lrc_comppair.toml (the drawn pair alone, kind analog: DRC, LVS,
+  extraction and its delay row).
+- `make gds` builds the comparator pair's GDS; `make crossings` runs each block's shortest bench once at
+  every process crossing that the specification's ranges allow (bench/crossings.sh, outside CI, about 15
+  minutes on 8 cores; its log is build/crossings/sweep.log).
+- While designing: `signoff sim bench/dev.toml BENCH --corner NAME --at ...` runs one bench at one corner
+  (bench/dev.toml has the locked corners and every crossing, and no rows).
 
 ## Tools this project needs
 - `signoff`, the project's sign-off. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
   that everything that failed stands in signoff/pending, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI.
-- ngspice (45), the SKY130 kit under `$PDK_ROOT` (sky130A), GNU make and Python 3. The logic and layout
-  steps to come use Icarus, Verilator, Yosys, OpenROAD with ORFS, Magic, netgen and KLayout, which CI
-  checks for.
+- ngspice (45), the SKY130 kit under `$PDK_ROOT` (sky130A), KLayout's Python module (on `$PYTHON_EXE`),
+  Magic and netgen (which signoff runs for DRC, LVS and extraction), GNU make and Python 3. The logic steps
+  to come use Icarus, Verilator, Yosys and OpenROAD with ORFS, which CI checks for.
 
 ## Layout of the project
-cells/ (one block a file), bench/ (ngspice decks and their helpers), signoff/ (configuration, the locked
-limits copy, pending), docs/ (datasheet, review table, failures), tests/ (cases, fixtures, faults),
-.ci/run (CI). rtl/, model/, tb/, flow/ and layout/ are for the calibration controller, the model and the
-comparator pair's layout, which are not built yet (signoff/pending).
+cells/ (one block a file), layout/ (the comparator pair's klayout.db script and its plot), bench/ (ngspice
+decks, command benches and bench/dev.toml), signoff/ (configurations, the locked limits copies, pending),
+doc/ (datasheet.md, design_review.rst, failures.md, img/, attempts/ with a design attempt not merged),
+tests/faults/ (planted-bug patches), .ci/run (CI). rtl/, model/, tb/ and flow/ are for the calibration
+controller and the model, which are not built yet (signoff/pending).

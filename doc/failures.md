@@ -220,3 +220,14 @@ a side-by-side placement of the stages with resistor heads at the drains would b
 On the way: sharing tracks by a first pass's spans shorted y to OUT (spans are now iterated until they settle
 and asserted apart); 1.8 um trunk pitch raised o1p-o1n to 2.98 fF (3.0 um pitch); narrow tracks without via2
 pads broke via2.4 and m3.4 (0.4 um pads at every via2).
+
+## lrc_comppair: a false trip at the fastest crossing
+Failed: at sf, res and cap low, -40 C, 1.98 V, code 61, one of 8 mismatch samples of the drawn pair ran at
+10.77 MHz against 9.85 MHz nominal (`signoff sim signoff/lirampclock_crossings.toml osc --corner sf_fast
+--at code=61`, sample 2). Its comparator A fired while its ramp was at 0.59 V, below VREF (0.90 V): the run
+deck of that sample, with ramp, VREF, OUTA and the converter nodes written out.
+Cause: while a ramp is low, its comparator's tails are off and stage 2's outputs sit equal, so the
+converter's quarter pfets (Mpx, Mpy) decide x by their mismatch alone; at sf, -40 C, 1.98 V the pfets carry
+microamps there against the 0.25 uA floor, and a 3 times mirror (Mnx to Mnd) left x mid-rail and OUT high.
+Fix: Mnx W = 3 um (6 times Mnd): sample 2 ran at 9.74 MHz and the samples at 9.67-10.17 MHz (same command,
+schematic and layout both changed); the pair's delay row is run again by CI.
