@@ -83,7 +83,7 @@ module lrc_calctrl #(
       code <= code_init;
       nwin <= '0;
       done <= 1'b0;
-    end else if (mode == M_CAL && phase == P_UPDATE && !pd) begin
+    end else if (mode == M_CAL && phase == P_UPDATE) begin
       code <= next_code;
       nwin <= nwin + 3'd1;
       if (next_code == code || nwin == 3'd3) begin
