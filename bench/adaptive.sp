@@ -1,10 +1,12 @@
 lirampclock adaptive: average 1.8 V current of the adaptive comparator against a fixed-bias copy of equal delay
 * Run by bench/pairvariant.py on the extracted pair. Two identical stimulus networks, one for the drawn pair
 * (lrc_comppair) and one for its fixed-bias variant (lrc_comppair_fixed: the same extracted netlist with each
-* lvt tail's gate on a fixed voltage VFIX instead of its ramp). Each network: VREF from 0.9 V through 460 kOhm with 1 pF; IFL about 1 uA from VBAT through 2.4 MOhm;
-* each ramp an 8 uA source (50 MOhm, 1 ns edges) into the 10 MHz code's capacitance (360 fF beside the pair's own input and wiring, about 410 fF in all, code 28), discharged
-* by an nfet_01v8 switch driven through 500 Ohm with 1 ns edges, in the oscillator's phase order: A released at
-* 10 ns, tripping near 57 ns, where B is released; each ramp discharged 5 ns after its trip; period 100 ns.
+* lvt tail's gate on a fixed voltage VFIX instead of its ramp). Each network: VREF from 0.9 V through
+* 460 kOhm with 1 pF; IFL about 1 uA from VBAT through 2.4 MOhm; each ramp an 8 uA source (50 MOhm, 1 ns
+* edges) into the 10 MHz code's capacitance (360 fF beside the pair's own input and wiring, about 410 fF in
+* all, code 28), discharged by an nfet_01v8 switch driven through 500 Ohm with 1 ns edges, in the
+* oscillator's phase order: A released at 10 ns, tripping near 57 ns, where B is released; each ramp
+* discharged 5 ns after its trip; period 100 ns.
 * Outputs loaded by 6 fF (lrc_phase's latch input and route). Each pair has its own 1.8 V source.
 * VFIX is trimmed by bisection so that the fixed copy's delay equals the adaptive one's (A, third cycle);
 * currents are averaged over that cycle (200-300 ns), per comparator (pair current / 2).

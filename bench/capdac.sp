@@ -5,9 +5,8 @@ lrc_capdac bench: capacitance on RAMP per code from a constant-current ramp, and
 * through 1 kOhm from VDD or VSS. Strings' inner nodes have no DC path: rshunt 1e12 Ohm (35 ms on a plate).
 * The last instance (code 63 plus 30 fF for the comparator input and source output, estimate) is charged
 * past 1.15 V and then discharged with the 8 uA still flowing in: dis_ns = DIS at half VDD to RAMP < 20 mV.
-* dc is the array's own offset, Coff and the off bits (55.7 at tt); the ramp node's load in the macro (the
-* comparator's inputs, lrc_rampsrc's output, the route) adds about 9 LSB: the tau bench's dc_ramp gives Dc
-* with that load (64.7 at tt).
+* dc is the array's own offset, Coff and the off bits; the ramp node's load in the macro (the comparator's
+* inputs, lrc_rampsrc's output, the route) adds to it: the tau bench's dc_ramp gives Dc with that load.
 .option rshunt=1e12
 Vdd vdd 0 {vdd}
 Vdis disb 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""lrc_capdac: on-minus-off step of every bit with plate-to-substrate and switch junction strays.
+"""lrc_capdac strays
 
-Answers the design review's stray-capacitance case: a series string of MIM plates loses weight to the
-capacitance of its inner nodes to substrate, and a floating (off) bottom node still loads the ramp.
+On-minus-off step of every bit with plate-to-substrate and switch junction strays: a series string of MIM
+plates loses weight to the capacitance of its inner nodes to substrate, and a floating (off) bottom node still
+loads the ramp.
 Every string is a ladder from RAMP down to its switch node; the input capacitance is folded from the
 switch end up. Orientation: 'b' = the plate's met3 bottom plate (kit terminal c1) faces the switch end,
 't' = its capm/met4 top plate (c0) faces the switch end.
@@ -75,7 +76,7 @@ DESIGN = [
     [("b", 0.84)] * 2,          # bit 4: 2 plates, each its own switch
     [("b", 0.84)] * 4,          # bit 5: 4 plates, each its own switch
 ]
-# the plan's strings, for the review's case (8, 4, 2 plates, one orientation)
+# strings of 8, 4, 2 plates in one orientation, for comparison
 PLAN = [[("tttttttt", 0.42)], [("tttt", 0.42)], [("tt", 0.42)], [("b", 0.84)], [("b", 0.84)] * 2, [("b", 0.84)] * 4]
 
 

@@ -1,8 +1,7 @@
 lirampclock ceiling bench: highest ramp voltage running, with VBAT first, with VDD late and the discharge never asserted, and in power-down
 * Blocks: lrc_bias, lrc_vref, lrc_rampsrc; each ramp loaded by its lrc_capdac (code 0: the fastest ramp and
 * creep) and the comparator inputs (lrc_comppair). Route loads as in the top (wire-load estimates).
-* Two transients: states A, C and B in the first, state R in the second (the architecture, Modes and
-* Benches; design review F3, F8):
+* Two transients: states A, C and B in the first, state R in the second:
 *   A  0-1.2 us: VBAT ramps 0 -> vbat over 0.1-0.4 us while VDD is absent (PD unreadable, DIS dead).
 *   C  1.2-12.2 us: VDD rises late (1.2-1.4 us) with PD = 0 and DIS held at 0: the bias starts and each ramp
 *      charges with the discharge never asserted until it stops at the stuck level (clamp and bleed).
@@ -44,7 +43,7 @@ Cw_vcl vcl 0 8f
 Cw_ifla ifla 0 6f
 Cw_iflb iflb 0 6f
 Cw_rdy rdy 0 6f
-* state R: the running macro, on supplies of its own, CLK loaded as in the architecture
+* state R: the running macro, on supplies of its own, CLK loaded by lrc_tb_clkload
 .include $ROOT/cells/lirampclock.spice
 .include $ROOT/bench/harness.spice
 Vbr vbr 0 {vbat}

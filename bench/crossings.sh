@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
-# Crossing sweep: each block's shortest bench once at every process crossing
-# The crossings are the corners of bench/dev.toml that the specification's ranges allow beyond the locked
-# tt, ss and ff: sf and fs with res and cap low and high at both temperature ends, ss with res and cap low,
-# ff with res and cap high, and ff at 125 C with the low rails. Each line of signoff's output goes to
+# Crossing sweep
+# Each block's shortest bench once at every process crossing, the corners of bench/dev.toml beyond the
+# locked tt, ss and ff: sf and fs with res and cap low and high at both temperature ends, ss with res and cap
+# low, ff with res and cap high, and ff at 125 C with the low rails. Each line of signoff's output goes to
 # build/crossings/sweep.log; a bench that fails to run stops the sweep with its exit code.
 set -euo pipefail
 cd "$(dirname "$0")/.."

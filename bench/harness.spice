@@ -1,4 +1,5 @@
-* Bench harness shared by the whole-macro benches: stimulus and loads only, never part of the product.
+* Bench harness
+* Shared by the whole-macro benches: stimulus and loads only, never part of the product.
 
 * lrc_tb_code: CODE0..CODE5 at the VDD level, each through 500 Ohm (a register's output impedance).
 * Bit k of the parameter code is floor(code/2^k) mod 2.
@@ -17,7 +18,7 @@ Rb4 n4 C4 500
 Rb5 n5 C5 500
 .ends lrc_tb_code
 
-* lrc_tb_clkload: the load the architecture gives CLK, a sky130_fd_sc_hd__buf_2 and 20 fF of route.
+* lrc_tb_clkload: the CLK load, a sky130_fd_sc_hd__buf_2 and 20 fF of route.
 * VDDL feeds the buffer apart from the macro, so that supply currents count the macro alone.
 .subckt lrc_tb_clkload CLK VDDL VSS
 Xb CLK VSS VSS VDDL VDDL CLKO sky130_fd_sc_hd__buf_2

@@ -3,9 +3,9 @@ lirampclock pair: the drawn comparator pair alone, delay from each ramp's VREF c
 * around it:
 *   VREF: about 8 uA from VBAT into R0/4 of res_high_po as in lrc_vref (six W=0.35 L=76 units in series, in
 *     parallel with two units and a 0.35 x 13 um piece) with 1 pF of cap_mim_m3_1 (22 x 22 um). The current is
-*     0.6 V over one such unit (7.8 uA at tt, 27 C), so that it scales as 1/R like lrc_bias's and VREF stays
-*     near 0.96 V at every corner and temperature, as lrc_vref's does (0.946-1.010 V); a fixed 8 uA would put
-*     VREF at 1.05-1.15 V at ss and the tail's overdrive too high;
+*     0.6 V over one such unit (about 7.8 uA at 27 C), so that it scales as 1/R like lrc_bias's and VREF
+*     tracks lrc_vref's over corners and temperature; a fixed 8 uA would put VREF, and the tail's overdrive,
+*     too high at ss;
 *   ramps: 8 uA from VBAT into each ramp's MIM plate, held discharged by an nfet_01v8 (W=2, L=0.15, as
 *     lrc_capdac's) until the release at 1.2 us, and discharged again after the crossing as lrc_phase would;
 *     A carries the code-0 load (about 300 fF, 27 mV/ns at tt) and B the code-63 load (about 560 fF, 14 mV/ns);

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Drawn-pair variants: run a bench deck on copies of the extracted lrc_comppair with one net opened.
+"""Drawn-pair variants
+
+Runs a bench deck on copies of the extracted lrc_comppair with one net opened.
 
 usage: python3 bench/pairvariant.py DECK   (a command bench: signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR)

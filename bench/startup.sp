@@ -2,7 +2,7 @@ lirampclock startup bench: bias start-up after a VBAT power-on ramp, after the P
 * Blocks: lrc_bias, lrc_vref, lrc_rampsrc, each loaded by its next stage: lrc_vref and lrc_rampsrc on the bias
 * gates, two lrc_capdac on the ramps (code 32, discharge held by DIS as lrc_phase holds it before RDY), and
 * lrc_comppair on VREF, the ramps, IFLA/IFLB and RDY. Route loads as in the top (wire-load estimates).
-* One transient, three events (the architecture, Benches; design review F8):
+* One transient, three events:
 *   A  0.1-0.4 us: VBAT ramps 0 -> vbat with VDD present and PD = 0 (power-on); t_A = VBAT at 90 %.
 *   B  PD = 1 from 2.0 us, released at 2.5 us; t_B = PD falling through vdd/2.
 *   C  VDD falls at 4.0 us (VBAT stays, PD = 0, so the macro reads power-down), rises again 4.6-4.8 us;
@@ -12,7 +12,7 @@ lirampclock startup bench: bias start-up after a VBAT power-on ramp, after the P
 * value at the end of that event's window.
 * Also printed: VREF, I_VREF (through R0 and R0/3), I_RAMP (port of ramp A, held at VSS), the floor current,
 * the core currents, rdy_us (RDY's rise after the PD release) and vref_err_at_rdy_pct (VREF at that instant
-* against its value 1.3-1.5 us after the release; design review F7: the first periods after RDY must be right).
+* against its value 1.3-1.5 us after the release: the first periods after RDY must be right).
 * ramp_node_cap_ff: the capacitance that lrc_rampsrc adds to ramp A (the ramp node and the node behind its
 * clamp, which follows it), from an ac admittance at 10 MHz after the transient: the running operating point
 * (the sources' dc values: VBAT up, VDD up, PD = 0), a 1 V ac source in series with ramp A's port (Vra), whose

@@ -1,10 +1,12 @@
-* lirampclock: 10 MHz relaxation-oscillator hard macro (top level; benches include it, it is not a signoff cell)
-* Ports as in the architecture, Macro ports: VBAT (3.0-4.1 V), VDD (1.62-1.98 V), VSS, PD (1 = power-down),
-* CODE0..CODE5 (binary, 0 = fastest, CODE0 the LSB), CLK (full swing, VDD domain).
-* T(D) = 2*(R0*C(D)/M + tau), C(D) = C0*(D + Dc): ramp A and ramp B charge in turn from lrc_rampsrc,
-* each compared with VREF = I_VREF*R0 by its own adaptively biased comparator in lrc_comppair.
-* Route loads: estimated from the floorplan (blocks in one column, about 150 um tall), 0.2 fF/um of met2
-* with its neighbours; they are wire-load estimates, not devices.
+* lirampclock: top level
+* 10 MHz relaxation-oscillator macro. Benches include it; it is not a signoff cell.
+* Ports: VBAT (3.0-4.1 V), VDD (1.62-1.98 V), VSS, PD (1 = power-down), CODE0..CODE5 (binary, 0 = fastest,
+* CODE0 the LSB), CLK (full swing, VDD domain).
+* T(D) = 2*(R*C(D)*I_VREF/I_RAMP + tau), C(D) = C0*(D + Dc): ramps A and B charge in turn from lrc_rampsrc,
+* each compared with VREF = I_VREF*R (R about R0/4, lrc_vref) by its own adaptively biased comparator in
+* lrc_comppair.
+* Route loads are wire-load estimates, not devices: blocks in one column about 150 um tall, 0.2 fF/um of
+* met2 with its neighbours.
 .subckt lirampclock VBAT VDD VSS PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CLK
 xbias VBAT VDD VSS PD VBP VBPC VBC VCL IFLA IFLB RDY lrc_bias
 xvref VBAT VSS VBP VBPC VBC RDY VREF lrc_vref

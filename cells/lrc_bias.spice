@@ -1,23 +1,21 @@
-* lrc_bias: battery-side bias of lirampclock
+* lrc_bias: battery-side bias
 *
-* Wide-swing cascoded constant-Gm core (PTAT unit current I_P, weak-inversion pair 1:8 over Rb) plus a CTAT
+* Wide-swing cascoded constant-Gm core (PTAT unit current I_P, weak-inversion pair 1:8 over Rb) and a CTAT
 * leg (I_C = Vgs(Mc1)/Rc), both in g5v0d10v5 devices on VBAT. VBP and VBC are the gates of the pfet mirror
 * devices that carry I_P and I_C (unit: W=2 L=2; about 0.34 uA and 0.64 uA at tt, 27 C), VBPC the shared
 * pfet cascode gate; lrc_vref and lrc_rampsrc mix their currents from these three gates.
 * Also here: the start-up (a limited pull on VBP, VBPC and VBC from VDD, shut off by the running core), the
 * PD shifter VDD -> VBAT (reads power-down while VDD is absent), the clamp gate VCL from a replica of the
-* ramp clamp (the architecture, lrc_rampsrc; design review F3), the comparator floor currents IFLA and IFLB,
-* and RDY (VDD domain) from a timer whose time constant is Rc * C_T (design review F7).
+* ramp clamp in lrc_rampsrc, the comparator floor currents IFLA and IFLB, and RDY (VDD domain) from a timer
+* whose time constant is Rc*C_T.
 * Power-down (PD = 1, or VDD absent): VBP, VBC, VBPC at VBAT; vbn, c1, VCL, the start-up and the timer at
-* VSS; RDY = 0. Every MOSFET has junction areas (diffusion 0.5 um long each side of the gate).
-* Resistors are strings of one unit, res_high_po W=0.35 L=76 (about 76 kOhm at 30 C, tc1 +514 ppm/C), the
-* same unit as R0 in lrc_vref, so that R0/Rb, R0/Rc and Rkn/R0 are ratios of whole units.
-* Figures (signoff sim build/dev/h1.toml startup, every corner, -40 and 125 C, VBAT 3.0 and 4.1, VDD 1.62 and
-* 1.98): the core currents settle to 1 % within 0.14-0.85 us of each event; RDY rises 0.70-1.42 us after PD
-* falls (1.37 us at ss, -40 C; 1.42 us at ss, 125 C, 1.62 V), with VREF within 0.3 % of its final value.
+* VSS; RDY = 0.
+* Junctions: diffusion 0.5 um long each side of the gate.
+* Resistors: strings of one unit, res_high_po W=0.35 L=76 (about 76 kOhm at 30 C, tc1 +514 ppm/C), the same
+* unit as R0 in lrc_vref, so that R0/Rb, R0/Rc and Rkn/R0 are ratios of whole units.
 *
-* The block is lrc_bias_core with C1 and C1G joined (the wrapper at the end). C1G is the gate of Mc2, where the
-* CTAT loop is opened by its stability bench; in the block they are one net.
+* lrc_bias_core has C1 and C1G apart: C1G is Mc2's gate, where the CTAT loop's stability bench opens it.
+* lrc_bias, at the end, joins them.
 .subckt lrc_bias_core VBAT VDD VSS PD VBP VBPC VBC VCL IFLA IFLB RDY C1 C1G
 *
 * ---------------------------------------------------------------- PD shifter, VDD -> VBAT
@@ -42,15 +40,13 @@ XIh2p pd_h pd_hb VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 
 XIh2n pd_h pd_hb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 *
 * ---------------------------------------------------------------- PTAT core (constant-Gm, weak inversion)
-* Each core branch carries 2 I_P = n*VT*ln(8)/Rb through two units (Mp1a/b, Mp2a/b), so a one-unit mirror
-* device carries I_P (about 0.34 uA at 27 C); the doubled core current doubles the gm that drives VBP, whose
-* load is every P mirror of the macro (about 40 units): the loop settles twice as fast. Mn1 (2 fingers) and
-* Mn2 (16 fingers) are identical separate instances (they must match); W/L = 5 per finger keeps them in weak
-* inversion over every corner, and W=5 L=1 keeps vbn light (18 gates on it: a 1 pF vbn made the loop slew
-* for a microsecond after the start-up's overshoot). The pfet side is a wide-swing cascode
-* (the diode VBP is taken at the top of its cascode); on the nfet side Mn2c, gated at VDD (present whenever
-* the bias runs), holds Mn2's Vds near Mn1's (about 0.9 V against 0.7 V) whatever VBAT is, and needs no bias
-* branch of its own (nothing more to start).
+* each branch carries 2 I_P = n*VT*ln(8)/Rb through two units, so a one-unit mirror device carries I_P;
+* the doubled current doubles the gm that drives VBP, whose load is every P mirror of the macro
+* pfet side: wide-swing cascode, the diode VBP taken at the top of its cascode
+* Mn1 (2 fingers) and Mn2 (16): identical separate instances, so that they match; W/L = 5 a finger keeps them
+* in weak inversion at every corner, and W=5 L=1 keeps vbn's gate load small
+* Mn2c, gated at VDD (present whenever the bias runs), holds Mn2's Vds near Mn1's whatever VBAT is, with no
+* bias branch of its own to start
 XMp1a p1i VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XMp1b p1i VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XMp1ca vbn VBPC p1i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
@@ -78,29 +74,29 @@ XMn2_13 n2i vbn ns2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11
 XMn2_14 n2i vbn ns2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 XMn2_15 n2i vbn ns2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 XMn2_16 n2i vbn ns2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
-* Rb: two strings of 3 units in parallel (1.5 units): each core branch carries 2 I_P, about 0.68 uA at 27 C (sets I_P; R0/Rb is a ratio of units, so VREF's PTAT part has no sheet corner)
+* Rb: two strings of 3 units in parallel (1.5 units); R0/Rb is a ratio of units, so VREF's PTAT part has
+* no sheet corner
 XRb1 ns2 rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRb2 rb1 rb2 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRb3 rb2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRb4 ns2 rb4 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRb5 rb4 rb5 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRb6 rb5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
-* cascode gate VBPC from a long pfet diode (two W=0.42 L=6: Vsg larger than the unit's by about 0.3 V, the
-* mirror devices' Vsd), fed by Mnb, a copy of Mc1 (about 0.64 uA, from the CTAT loop, which settles first:
-* fed from the PTAT loop, VBPC and the PTAT loop pull each other into a slow tail). One copy into two diodes
-* holds the density (and VBPC) of the first cut's two copies into four and saves 0.64 uA from VBAT.
-* Cbpc (MIM, about 150 fF, to VBAT so that VBPC follows VBAT's ramp) stands for the cascode gates that the
-* narrow ramp and VREF cascodes no longer put on VBPC: without it the start-up at ss, -40 C, 3.0 V ran away
-* (VBC kept falling, s rose again and again and Ms3 pulled VBC to 0.1 V; signoff sim build/dev/h1.toml
-* ceiling --corner ss --at temp=-40 --at vbat=3.0).
+* cascode gate VBPC: a long pfet diode (two W=0.42 L=6) whose Vsg exceeds the unit's by the mirror devices'
+* Vsd; fed by Mnb, a copy of Mc1, from the CTAT loop, which settles first (fed from the PTAT loop, VBPC and
+* that loop pull each other into a slow tail); one copy into two diodes sets the density of two into four
+* at half the current
+* Cbpc (MIM, about 150 fF, to VBAT so that VBPC follows VBAT's ramp) stands in for cascode gate load that the
+* narrow ramp and VREF cascodes do not give: without it the start-up ran away at ss, -40 C, VBAT 3.0 V
+* (signoff sim build/dev/h1.toml ceiling --corner ss --at temp=-40 --at vbat=3.0)
 XMpb1 VBPC VBPC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMpb2 VBPC VBPC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMnb1 VBPC vr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 XCbpc VBPC VBAT sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 *
 * ---------------------------------------------------------------- CTAT leg: I_C = Vgs(Mc1)/Rc
-* Mc1 senses vr = I_C*Rc; Mc2 follows and closes the loop; the pfet mirror copies I_C 1:1 into Mc1.
-* Ccc (MIM) on c1, the loop's high-impedance node, makes it the dominant pole.
+* Mc1 senses vr = I_C*Rc; Mc2 follows and closes the loop; the pfet mirror copies I_C 1:1 into Mc1
+* Ccc (MIM) on c1, the loop's high-impedance node: the dominant pole
 XMpc1 c1i VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XMpc1c c1 VBPC c1i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 XMc1 c1 vr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
@@ -108,8 +104,8 @@ XMpc2 c2i VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XMpc2c VBC VBPC c2i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 XMc2 VBC C1G vr VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 XCcc c1 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* Rc: 17 units in series (I_C about 0.64 uA at 27 C; with it equal P and C units are flat in I*R (VREF)
-* and 10 P + 7 C units flat in I (I_RAMP))
+* Rc: 17 units in series (I_C about 0.64 uA at 27 C): with it, equal P and C units are flat in I*R (VREF)
+* and 10 P + 7 C units flat in I (I_RAMP)
 XRc01 vr rc01 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRc02 rc01 rc02 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRc03 rc02 rc03 VSS sky130_fd_pr__res_high_po w=0.35 l=76
@@ -129,12 +125,10 @@ XRc16 rc15 rc16 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRc17 rc16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 *
 * ---------------------------------------------------------------- start-up
-* Start-up: s is pulled up from VDD (present whenever the bias may run) by two long pfet_01v8 in series
-* (about 0.35 uA; the first is off when PD = 1). While s is high, the long nfets Ms1..Ms3 pull VBP, VBPC
-* and VBC down until both loops conduct. The wide series pair Msx (gate vbn) and Msy (gate c1, which rises
-* as soon as the CTAT mirror conducts) then pulls s to VSS and the start-up draws only the string's current
-* from VDD. Msr holds s at VSS in power-down. The timer below is held reset while s is high, so that the
-* start-up's overshoot does not shorten it.
+* s: pulled up from VDD by two long pfet_01v8 in series (about 0.35 uA; the first is off when PD = 1); while
+* s is high the long nfets Ms1..Ms3 pull VBP, VBPC and VBC down until both loops conduct
+* Msx (gate vbn) and Msy (gate c1, up as soon as the CTAT mirror conducts) then pull s to VSS, and the
+* start-up draws only the string's current; Msr holds s at VSS in power-down
 XMsu1 s PD su1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMsu2 su1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMsx s vbn sx VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=41
@@ -142,8 +136,7 @@ XMsy sx c1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
 XMsr s pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XMs1 VBP s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMs2 VBPC s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
-* Mvc: VBPC is not let fall more than a threshold below VBP during the start-up (a follower from VBAT, off
-* in operation, where VBPC sits about 0.37 V below VBP)
+* Mvc: a follower from VBAT that keeps VBPC within a threshold of VBP during the start-up; off in operation
 XMvc VBAT VBP VBPC VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 XMs3 VBC s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
 *
@@ -166,16 +159,13 @@ XFpb fbi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XFcb fbi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XFkb IFLB VBPC fbi VBAT sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 *
-* ---------------------------------------------------------------- clamp gate VCL (design review F3)
-* VCL = I_KN*Rkn + Vgs(Mkr). Mkr is a replica of the ramp clamp (lrc_rampsrc Mcl: one finger W=1 L=0.5 at
-* I_RAMP about 8 uA, W/L = 2) near the same current density (W=0.5 L=2, W/L = 1/4, at I_KN, one P and one C
-* unit, about 1 uA) and at the same body bias, so the clamp leaves full current near the knee
-* V_KN = I_KN*Rkn. The replica's longer L has a higher threshold than the clamp's L=0.5, which lifts the knee;
-* Rkn = 17 units (I_KN has VREF's mix: flat I*R) brings it back. The stuck level sits above the knee by the
-* clamp's Vgs step from I_RAMP down to the bleed current (lrc_rampsrc): 1.57-1.80 V over corners, -40..125 C
-* and VBAT 3.0-4.1 (stuck_v, signoff sim build/dev/h1.toml ceiling). Ckn (MIM, about 130 fF) holds VCL against
-* the clamps' gate kick at each discharge and filters the start-up's current overshoot (with 34 fF VCL rose
-* 0.34 V above its final value and a never-discharged ramp followed it to 2.19 V, tt).
+* ---------------------------------------------------------------- clamp gate VCL
+* VCL = I_KN*Rkn + Vgs(Mkr): the clamp passes full current up to about the knee V_KN = I_KN*Rkn
+* I_KN: one P and one C unit (about 1 uA, VREF's mix, so the knee is flat in I*R)
+* Mkr: replica of the ramp clamp near its current density (W/L = 1/4 at I_KN against 2 at I_RAMP) and at its
+* body bias; its longer L raises its threshold, and Rkn (17 units) sets the knee back
+* Ckn (MIM, about 130 fF) holds VCL against the clamps' gate kick at each discharge and filters the start-up's
+* current overshoot, which a never-discharged ramp would follow
 XKp kni VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XKc kni VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XKk VCL VBPC kni VBAT sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
@@ -199,12 +189,11 @@ XRk15 rk14 rk15 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRk16 rk15 rk16 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRk17 rk16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 *
-* ---------------------------------------------------------------- RDY timer (design review F7)
-* C_T (about 0.31 pF) is charged by I_T = I_C/2 (two C units in series, cascoded) from the release of the
-* start-up (s low); Mt, a copy of Mc1, trips where its current meets x's pull-up, a little below
-* Vgs(Mc1) = I_C*Rc, so the delay is about 2*Rc*C_T*0.9 = 0.7 us at typical, whatever Vgs is: RDY comes about
-* 0.9 us after PD falls at tt (0.58 us at ff, -40 C; 1.34 us at ss, 125 C). C_T is reset in power-down and while the
-* start-up is active, so the start-up's overshoot does not shorten it.
+* ---------------------------------------------------------------- RDY timer
+* C_T (about 0.31 pF) charged by I_T = I_C/2 (two C units in series, cascoded) from the start-up's release
+* (s low); Mt, a copy of Mc1, trips a little below Vgs(Mc1) = I_C*Rc, so the delay is about 1.8*Rc*C_T
+* whatever Vgs is
+* C_T is reset in power-down and while s is high, so that the start-up's overshoot does not shorten it
 XTp1 tm VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XTp2 ti VBC tm VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XTk t VBPC ti VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
@@ -212,9 +201,9 @@ XCt t VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 XTr t pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XTs t s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XMt x t VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
-* VDD side: x is held up by a weak string of long pfets (about 0.15 uA from VDD), so x is 1 (not ready) whenever Mt
-* is off; Cx couples x up with a late-rising VDD (x would otherwise lag VDD and RDY would glitch high);
-* RDY = !(x | PD), buffered by two inverters.
+* x: held up by a weak string of long pfets (about 0.15 uA from VDD), so x = 1 (not ready) whenever Mt is off
+* Cx couples x up with a late-rising VDD, which x would otherwise lag, glitching RDY high
+* RDY = !(x | PD), buffered by two inverters
 XCx VDD x sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XXp1 x VSS xp1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XXp2 xp1 VSS xp2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84

@@ -1,17 +1,14 @@
-* lrc_phase: phase logic of lirampclock
+* lrc_phase: phase logic
 * SR latch set by OUTA, reset by OUTB; CLK = latch (buffered); DLY = CLK delayed by tau_d;
 * DISA = CLK & DLY | HOLD, DISB = !CLK & !DLY | HOLD (release at once, discharge late), HOLD = PD | !RDY.
 * The release edges leave the latch before the CLK buffer: DISB's gate takes Qb (one stage after OUTA), DISA's
-* takes Q (one stage after OUTB), so the block's part of tau is three gates. OUTA to DISB falling and OUTB to
-* DISA falling: 0.16 ns tt, 0.22 ns ss, 0.12 ns ff (first cut through CLK: 0.54 / 0.51 ns tt);
-* signoff sim bench/dev.toml phase --corner tt|ss|ff, figures outa_release_ns, outb_release_ns.
+* takes Q (one stage after OUTB), so the block's part of tau is three gates.
 * HOLD resets the latch through the latch's own NOR (reset dominant), so Q = 0 from the operating point on.
-* In a hold Qb follows OUTA; DISB stays above 0.9 VDD (a dip of up to 0.1 V through the gate's coupling).
-* All static CMOS in 01v8 devices: no static current but leakage; 7.8 nA in power-down at ff 125 C
-* (signoff sim bench/dev.toml phase --corner ff --at temp=125 --at vdd=1.98, figure ipd_na).
+* In a hold Qb follows OUTA; DISB stays above 0.9 VDD.
+* All static CMOS in 01v8 devices: no static current but leakage.
 * Junctions: single-finger devices, ad = as = W*0.29 um, pd = ps = 2*(W + 0.29) um.
-* Every pfet is l >= 0.25 um: an off pfet_01v8 of l = 0.15 leaks tens to hundreds of nA at ff 125 C (the block
-* drew 0.9 uA in power-down with them, phase bench --corner ff --at temp=125), at l = 0.25 well under 1 nA.
+* Every pfet is l >= 0.25 um: an off pfet_01v8 of l = 0.15 leaks far more at ff, 125 C; the block draws
+* 7.8 nA in power-down there (signoff sim bench/dev.toml phase --corner ff --at temp=125 --at vdd=1.98).
 .subckt lrc_phase VDD VSS PD RDY OUTA OUTB DISA DISB CLK
 
 * ---- HOLD = NAND(!PD, RDY), HOLDb = !HOLD; minimum devices (static inputs)
@@ -37,21 +34,17 @@ XMn8 Q   HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMn9 Q   Qb   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- CLK buffer: Qn = !Q, CLK = !Qn, sized for a buf_2 input plus 20 fF outside
-* (OUTA to CLK 0.52 ns tt, 0.85 ns ss: signoff sim bench/dev.toml phase --corner tt|ss)
 XMp10 Qn  Q   VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMn10 Qn  Q   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMp11 CLK Qn  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMn11 CLK Qn  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- delay tau_d: two starved stages whose slow edge is always an nfet_01v8 of l = 1.83 um discharging a
-* MOS gate load (nfet 2 x 2 um, the same Cox as the starving device), so that both CLK edges are delayed by
-* the same kind of edge; the fast pull-up is a minimum pfet. The starved current ~ Cox*(VDD-Vt)^2/L: its fall
-* in mobility with heat offsets the fall in Vt, and the gate load tracks Cox. Each stage's output is squared
-* up by plain inverters (threshold near VDD/2). Stage 1 delays CLK rising, stage 2 CLK falling.
-* tau_d (CLK to DISA / CLK to DISB rising): 2.82 ns tt, 4.06 ns ss, 2.35 ns ff; 1.82 ns ff -40 C, 4.49 ns
-* ss 125 C (signoff sim bench/dev.toml phase --corner tt|ss|ff, pinned at each corner's rail and
-* --at temp=-40|125). The window 1.8-4.5 ns is only 2.5 wide and the starved stage alone spreads more, so
-* l = 1.83 um and the slow DIS pull-ups (l = 0.42) share the delay: their edge spreads less over corners.
+* ---- delay tau_d: two starved stages, each squared up by plain inverters; stage 1 delays CLK rising,
+* stage 2 CLK falling
+* the slow edge is always an nfet_01v8 of l = 1.83 um discharging a MOS gate load of the same Cox, so both
+* CLK edges are delayed by the same kind of edge; the fast pull-up is a minimum pfet
+* l = 1.83 um and the slow DIS pull-ups (l = 0.42) share tau_d: the starved stage alone spreads more over
+* corners
 XMsp1 S1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast release
 XMsn1 S1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.83 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved discharge
 XMsc1 VSS S1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load ~ 36 fF

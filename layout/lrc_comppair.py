@@ -1,11 +1,11 @@
-"""lrc_comppair layout: the comparator pair, written to build/gds/lrc_comppair.gds.
+"""lrc_comppair layout
 
-Two comparator columns mirrored about the VREF spine. Each column runs from its rail switch at the VDD edge
-down through the CMFB resistors, the loads, input pairs and tails of both stages, and the output stage.
-Devices are placed by coordinates; every terminal rises on metal 1 to a metal-2 track in the channel beside
-its row (nets whose tracks do not overlap share one), and nets that span rows take a metal-3 trunk: the
-signal nets over the devices, each where its tracks are shortest, the quiet ones between the spine and the
-devices. RAMP stays on its one track. Units are um.
+The comparator pair, written to build/gds/lrc_comppair.gds: two comparator columns mirrored about the VREF
+spine. Each column runs from its rail switch at the VDD edge down through the CMFB resistors, the loads, input
+pairs and tails of both stages, and the output stage. Devices are placed by coordinates; every terminal rises
+on metal 1 to a metal-2 track in the channel beside its row (nets whose tracks do not overlap share one), and
+nets that span rows take a metal-3 trunk: the signal nets over the devices, each where its tracks are
+shortest, the quiet ones between the spine and the devices. RAMP stays on its one track. Units are um.
 """
 import os
 import klayout.db as db

@@ -1,6 +1,7 @@
-"""Layout plot: doc/img/lrc_comppair_layout.png from build/gds/lrc_comppair.gds (run layout/lrc_comppair.py first).
+"""Layout plot
 
-Drawn layers of the flattened top cell, axes in um. Run from the project root: python3 layout/plot_layout.py
+doc/img/lrc_comppair_layout.png from build/gds/lrc_comppair.gds (run layout/lrc_comppair.py first): the drawn
+layers of the flattened top cell, axes in um. Run from the project root: python3 layout/plot_layout.py
 """
 import os
 import klayout.db as db

@@ -1,0 +1,177 @@
+# lirampclock design notes
+
+The reasoning behind the blocks' sizes, one section a block. The figures from a simulation name the
+configuration and bench that gave them; the rest are design values worked out from the equations.
+
+## Period
+
+Ramps A and B charge in turn, each from its discharged level with the current I_RAMP into the code's
+capacitance C(D), until it crosses VREF = I_VREF*R; the crossing sets the phase latch, which releases the
+other ramp and, after the discharge delay, discharges this one. Each half period is the ramp time plus tau,
+the time from the crossing to the other ramp's release (comparator, latch and discharge gate):
+
+    T(D) = 2*(R*C(D)*I_VREF/I_RAMP + tau),    C(D) = C0*(D + Dc)
+
+I_VREF and I_RAMP are mirrored from the same bias gates, so their ratio holds whatever VBAT and the absolute
+bias current are, and T is linear in the code D.
+
+## Bias
+
+The PTAT core is a constant-Gm loop: a weak-inversion pair of 2 and 16 identical fingers (1:8) with Rb under
+the wide one, so the two gate-source voltages differ by n*VT*ln(8) and each branch carries
+
+    2*I_P = n*VT*ln(8)/Rb.
+
+Each branch runs through two mirror units, so that a one-unit mirror device carries I_P. The doubled core
+current doubles the gm that drives VBP, whose load is the gate of every P mirror unit of the macro (about 40
+units), and the loop settles faster. W/L = 5 a finger keeps the pair in weak inversion at every corner, and
+W = 5, L = 1 keeps the gate load on vbn small: a heavy vbn makes the loop slew after the start-up's overshoot.
+Mn2c, gated at VDD, holds the wide device's Vds near the narrow one's whatever VBAT is, without a bias branch
+of its own that would also need starting.
+
+The CTAT leg sets I_C = Vgs(Mc1)/Rc: Mc1 senses vr = I_C*Rc, Mc2 follows it and closes the loop through the
+pfet mirror, and Ccc on c1, the loop's high-impedance node, makes the dominant pole.
+
+Temperature. I_P rises with temperature and I_C falls. With a_P, a_C and a_R the temperature coefficients of
+I_P, I_C and the resistor unit, a mix of p P units and c C units has the coefficient
+
+    a_mix = (p*I_P*a_P + c*I_C*a_C)/(p*I_P + c*I_C).
+
+VREF = I_VREF*R is flat when I_VREF's mix has a_mix = -a_R; the ramp current is flat when its mix has a_mix of
+zero. Rc (17 units, I_C about 0.64 uA against I_P about 0.34 uA at tt, 27 C) sets I_C/I_P so that equal P and C
+units meet the first condition; 10 P to 7 C units then meet the second, and I_VREF/I_RAMP carries minus R's
+coefficient and R*I_VREF/I_RAMP, hence the period, is flat. Every resistor is a string of one unit of
+res_high_po, the same as R0's, so R0/Rb, R0/Rc and Rkn/R0 are ratios of whole units and VREF's PTAT part has
+no sheet corner.
+
+Cascode gate. VBPC comes from a long pfet diode whose Vsg exceeds the unit's by about the mirror devices'
+Vsd. It is fed by a copy of Mc1 from the CTAT loop, which settles first; fed from the PTAT loop, VBPC and that
+loop pull each other into a slow tail. One copy into two diodes gives the density of two copies into four at
+half the current. Cbpc, to VBAT, makes VBPC follow VBAT's ramp and stands in for gate load that the narrow
+ramp and VREF cascodes do not give; without it the start-up ran away in the ceiling bench at ss, -40 C,
+VBAT 3.0 V.
+
+Start-up. s is pulled up from VDD by two long pfets in series; while s is high, long nfets pull VBP, VBPC and
+VBC down until both loops conduct. A wide series pair gated by vbn and c1 then pulls s to VSS: only when both
+loops run does the start-up let go. VCL and the RDY timer are held at VSS while s is high, so that the
+start-up's overshoot neither reaches the ramps nor shortens the timer.
+
+Clamp gate. The ramp clamp (an nfet from the cascode's drain to the ramp, gate VCL) passes I_RAMP while the
+ramp is below VCL - Vgs(Mcl, I_RAMP). The replica Mkr carries I_KN (one P and one C unit, about 1 uA) through
+Rkn:
+
+    VCL = I_KN*Rkn + Vgs(Mkr),    knee = VCL - Vgs(Mcl) = I_KN*Rkn + (Vgs(Mkr) - Vgs(Mcl)).
+
+Mkr runs at the clamp's current per square (W/L = 1/4 at about 1 uA against W/L = 2 at about 8 uA) and at the
+same body bias, so the two Vgs differ only by the longer replica's higher threshold; Rkn (17 units) sets the
+knee back down. I_KN has VREF's mix, so I_KN*Rkn is as flat as VREF. Ckn holds VCL against the clamps' gate
+kick at each discharge and filters the start-up's current overshoot, which a ramp that is never discharged
+would otherwise follow.
+
+RDY timer. C_T is charged by I_T = I_C/2 (two C units in series) from the start-up's release, and Mt, a copy
+of Mc1, trips at about 0.9*Vgs(Mc1) = 0.9*I_C*Rc, so
+
+    t_RDY = C_T*0.9*I_C*Rc/(I_C/2) = 1.8*Rc*C_T,
+
+whatever I_C and Vgs are: with Rc about 1.3 MOhm and C_T about 0.31 pF, about 0.7 us after the start-up lets
+go.
+
+## VREF
+
+R is R0 (six units in series, about 460 kOhm) in parallel with R0/3 (two units and a trim piece), about R0/4,
+fed with 8 P and 8 C units (about 8 uA, equal to I_RAMP). VREF must be within 1 % of its final value when RDY
+rises, after a start-up whose overshoot drives it well above that value. With 1 pF on VREF the time constant
+is R0*Cv = 460 ns with R0 alone and 115 ns with R0/4; even from an error as large as VREF itself, reaching 1 %
+takes ln(100), about 4.6 time constants: 0.53 us with R0/4, inside the RDY delay, and 2.1 us with R0. The
+quarter impedance also divides the comparators' kickback on VREF by four. The pre-RDY clamp (a thick pfet from
+VREF to VSS, gate RDY, body VBAT) conducts while RDY = 0 once VREF rises above its threshold and cuts the
+overshoot VREF must decay from; once settled it carries no current, so releasing it at RDY steps nothing.
+
+Centring trim. With t the trim piece in units, R/u = 6*(2 + t)/(8 + t) against 1.5 for R0/4: t of about
+0.26 raises R, VREF and the RC part of the period by about 9.6 %, which sets the code range's two ends
+symmetrically about 10 MHz at the slowest and fastest process crossings, where the range is tightest.
+
+## Ramp sources
+
+Each ramp current is 10 P and 7 C units (the flat mix, see Bias) of the same W=2 L=2 unit as every mirror of
+the macro, each a separate instance (the kit's model bins do not scale from one W to another), and ramps A and
+B are separate instances so that they mismatch independently. While the clamp conducts, the node behind it
+follows the ramp, so every device on either node loads the ramp and adds to Dc: the cascode is narrow
+(W=6, at L=0.6 the shortest L whose drain current does not rise with Vsd) and the clamp is one finger at the
+shortest L (in triode below the knee, its whole channel is on the ramp). The bleed sinks about I_RAMP/25 from
+each ramp: a ramp whose discharge is never asserted settles where the clamp's subthreshold current equals
+the bleed, above the knee by the clamp's Vgs step from I_RAMP down to the bleed current.
+
+## Capacitor array strays
+
+A series string of MIM plates loses weight to its inner nodes' capacitance to substrate, and an off bit's
+floating bottom node still loads the ramp. The string's input capacitance is folded from the switch end up:
+with Cp a plate, c_k the stray on inner node k and y the capacitance seen below it,
+
+    y <- series(Cp, y) + c_k,    series(a, b) = a*b/(a + b),
+
+starting from the switch node's junction and plate strays (off) or a short (on). A bit's weight is its on
+value minus its off value. The strays are fixed while the MIM moves with the cap corner, so a string's loss
+moves with the corner; plates are turned (met3 bottom plate or capm top plate towards the switch) so that
+every string loses about the same fraction.
+
+## Comparators
+
+Adaptive bias. Each stage's tail is an nfet_01v8_lvt gated by the stage's own ramp, in parallel with a floor
+mirrored from IFL: the stage draws its full current only as the ramp nears VREF, and the floor keeps it biased
+with its outputs apart while the ramp is low. A comparator draws 10.0 uA on average over a 10 MHz cycle at tt,
+27 C, against 67.6 uA for a fixed-bias copy of equal delay (signoff sim bench/dev.toml adaptive --corner tt).
+
+Stage 1 level shift. The CMFB network holds the loads' gate G where the loads carry the stage current; Mls
+draws I_ls from the midpoint through R_ls, and that current reaches it from the outputs through the two CMFB
+resistors, so the outputs' common mode sits
+
+    V_out,cm = G + I_ls*(R_ls + R/2)
+
+above the gate. At ss, -40 C, 1.62 V the outputs would otherwise sit at VDD - Vsg(pfet), too low for stage 2's
+lvt pair and its tail. Cls bypasses R_ls for the loop: R_ls with the load gates alone makes a pole far too
+slow for the tail's wake-up.
+
+Stage 2 takes stage 1's outputs on a short, wide weak-inversion pair for the lowest Vgs; its offset is divided
+by stage 1's gain.
+
+Converter. Two pfets, quarter copies of stage 2's loads, turn stage 2's outputs into currents; an nfet mirror
+of 6 sets x's threshold. x rises only when the pfet on INN carries six times the pfet on INP's current, so x
+stays low until INN is well below INP, and while the ramp is low, against the quarter pfets' and the mirror's
+mismatch; the threshold tracks the loads' Vsg at every corner. With a ratio of 3, one of 8 mismatch samples of
+the drawn pair fired with its ramp at 0.59 V (signoff sim signoff/lirampclock_crossings.toml osc --corner
+sf_fast --at code=61). A floor pull-down of a quarter of IFL holds x low while the pfets carry only tens of
+nA. The NOR's pull-up is on the comparator's switched rail, so OUT cannot rise as RDY opens the rail: y rises
+with it.
+
+Rail switch. In power-down and before RDY the floors are zero and the ramps low, yet the loads, lvt pairs and
+tails still leak at ff, 125 C; a high-Vt header cuts them, wide enough that its drop stays small at the
+current peak of a crossing.
+
+## Phase logic
+
+The latch's release edges leave it before the CLK buffer: DISB's gate takes Qb (one stage after OUTA) and
+DISA's takes Q (one stage after OUTB), so the block's part of tau is three gates. OUTA to DISB falling and
+OUTB to DISA falling take 0.16 ns at tt, 0.22 ns at ss and 0.12 ns at ff (signoff sim bench/dev.toml phase
+--corner tt|ss|ff, outa_release_ns and outb_release_ns).
+
+Discharge delay. Each of the two starved stages discharges a MOS gate load C_g = Cox*A through an nfet of
+length L = 1.83 um, whose current goes roughly as
+
+    I ~ mu*Cox*(W/L)*(VDD - Vt)^2,    t = C_g*dV/I ~ A*L*dV/(mu*W*(VDD - Vt)^2):
+
+Cox cancels between load and current, and with heat the fall in mobility offsets the fall in Vt. Both CLK
+edges are delayed by the same kind of edge (stage 1 delays CLK rising, stage 2 CLK falling), and the slow DIS
+pull-ups (L = 0.42 um) take a share of tau_d, since their edge spreads less over corners than the starved
+stage alone. tau_d is 2.82 ns at tt, 4.06 ns at ss and 2.35 ns at ff, 1.82 ns at ff, -40 C and 4.49 ns at ss,
+125 C (signoff sim bench/dev.toml phase --corner tt|ss|ff, with --at temp=-40|125).
+
+Leakage. Every pfet is at least 0.25 um long: an off pfet_01v8 of 0.15 um leaks far more at ff, 125 C. The
+block draws 7.8 nA in power-down there (signoff sim bench/dev.toml phase --corner ff --at temp=125 --at
+vdd=1.98, ipd_na).
+
+## Top level
+
+Route loads are wire-load estimates from the floorplan, blocks in one column about 150 um tall, at 0.2 fF/um
+of met2 with its neighbours: 8 fF for a ramp (about 40 um), 12 fF for a bias gate (60 um), 6 fF for a logic
+net (30 um).
