@@ -88,7 +88,7 @@ XRb6 rb5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 * at half the current
 * Cbpc (MIM, about 150 fF, to VBAT so that VBPC follows VBAT's ramp) stands in for cascode gate load that the
 * narrow ramp and VREF cascodes do not give: without it the start-up ran away at ss, -40 C, VBAT 3.0 V
-* (signoff sim build/dev/h1.toml ceiling --corner ss --at temp=-40 --at vbat=3.0)
+* (the ceiling bench at ss, -40 C, VBAT 3.0 V on a copy without Cbpc; that run was not kept)
 XMpb1 VBPC VBPC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMpb2 VBPC VBPC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMnb1 VBPC vr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9

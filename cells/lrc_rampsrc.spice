@@ -7,7 +7,7 @@
 * The 10:7 mix gives I_RAMP a TC near zero, so I_VREF/I_RAMP carries minus R0's TC and the period is flat.
 * The node behind the clamp (ak, bk) follows the ramp while the clamp conducts, so every device on either
 * node loads the ramp: hence a narrow cascode and a one-finger clamp. The block adds about 11 fF to each ramp
-* at 0 V, the worst bias (ramp_node_cap_ff, signoff sim build/dev/h1.toml startup).
+* at 0 V, the worst bias (ramp_node_cap_ff, signoff sim bench/dev.toml startup).
 * Clamp Mcl (gate VCL): passes I_RAMP unchanged while the ramp is below the knee VCL - Vgs(I_RAMP) and stops
 * it above; its replica in lrc_bias (Mkr) runs near the clamp's current density.
 * Bleed Mbl: a sink of about I_RAMP/25 from each ramp; with the discharge never asserted the ramp settles
