@@ -1,77 +1,83 @@
 #!/usr/bin/env python3
-"""Turn the wave bench's wave.txt (time, CLK, RAMPA, RAMPB, VREF) into a small PNG, with no plotting package.
+"""Main job's waveform plot: CLK, both ramps and VREF at typical, from the wave bench.
 
-usage: plot_wave.py RUN_FOLDER OUT.png   (the newest wave.txt under RUN_FOLDER is used)
-Traces: CLK black, RAMPA blue, RAMPB red, VREF grey; y axis 0 to 2 V with 0.5 V grid lines, x axis the
-last 400 ns of the run with 50 ns grid lines.
+usage: plot_wave.py RUN_FOLDER OUT.png
+The run is the Makefile's `main` target's second step,
+    signoff sim signoff/lirampclock.toml wave --corner tt --at code=26 --at temp=27 --at vbat=3.7 --at vdd=1.8
+whose deck (bench/wave.sp) writes wave.txt (time, CLK, RAMPA, RAMPB, VREF) into its run folder under
+RUN_FOLDER (build/signoff/lirampclock.sim.wave); the newest wave.txt there is plotted, and the run folder's
+name (corner and parameters) is the title.
+Traces: CLK black, RAMPA blue, RAMPB red, VREF grey, over the last 400 ns of the run.
 """
 import pathlib
-import struct
 import sys
-import zlib
 
-W, H, M = 800, 320, 30
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+WINDOW_S = 400e-9
 
 
-def read(folder):
+def newest_wave(folder):
     files = sorted(pathlib.Path(folder).rglob("wave.txt"), key=lambda p: p.stat().st_mtime)
     if not files:
         sys.exit(f"plot_wave: no wave.txt under {folder}")
+    return files[-1]
+
+
+def read(path):
     rows = []
-    for line in files[-1].read_text().split("\n"):
+    for line in path.read_text().splitlines():
         parts = line.split()
-        if len(parts) >= 5:
-            try:
-                rows.append([float(x) for x in parts[:5]])
-            except ValueError:
-                continue
+        if len(parts) < 5:
+            continue
+        try:
+            rows.append([float(x) for x in parts[:5]])
+        except ValueError:
+            continue
     if len(rows) < 2:
-        sys.exit(f"plot_wave: {files[-1]} holds no data")
+        sys.exit(f"plot_wave: {path} holds no data")
     return rows
 
 
-def png(path, pix):
-    raw = b"".join(b"\x00" + bytes(v for px in row for v in px) for row in pix)
-    def chunk(tag, data):
-        return struct.pack(">I", len(data)) + tag + data + struct.pack(">I", zlib.crc32(tag + data) & 0xFFFFFFFF)
-    data = b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", struct.pack(">IIBBBBB", W, H, 8, 2, 0, 0, 0))
-    data += chunk(b"IDAT", zlib.compress(raw, 9)) + chunk(b"IEND", b"")
-    pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
-    pathlib.Path(path).write_bytes(data)
+def title(run_dir):
+    # run folders are named CORNER_PARAM_VALUE_..., e.g. tt_code_26.0_temp_27.0_vbat_3.7_vdd_1.8
+    parts = run_dir.name.split("_")
+    words = [parts[0]]
+    names = {"code": ("code ", ""), "temp": ("", " C"), "vbat": ("VBAT ", " V"), "vdd": ("VDD ", " V")}
+    for name, value in zip(parts[1::2], parts[2::2]):
+        pre, unit = names.get(name, (name + " ", ""))
+        v = float(value)
+        words.append(f"{pre}{v:g}{unit}")
+    return "lirampclock wave bench, " + ", ".join(words)
 
 
 def main():
-    rows = read(sys.argv[1])
-    t1 = rows[-1][0]
-    rows = [r for r in rows if r[0] >= t1 - 400e-9]
-    t0 = rows[0][0]
-    pix = [[(255, 255, 255)] * W for _ in range(H)]
-    def xy(t, v):
-        x = M + int((t - t0) / (t1 - t0) * (W - 2 * M))
-        y = H - M - int(v / 2.0 * (H - 2 * M))
-        return min(max(x, 0), W - 1), min(max(y, 0), H - 1)
-    for g in range(5):                       # 0, 0.5, ... 2 V
-        _, y = xy(t0, g * 0.5)
-        for x in range(M, W - M):
-            pix[y][x] = (200, 200, 200)
-    t = t0
-    while t <= t1:
-        x, _ = xy(t, 0)
-        for y in range(M, H - M):
-            pix[y][x] = (220, 220, 220)
-        t += 50e-9
-    colours = {1: (0, 0, 0), 2: (0, 70, 200), 3: (200, 30, 30), 4: (120, 120, 120)}
-    for col, rgb in colours.items():
-        last = None
-        for r in rows:
-            p = xy(r[0], r[col])
-            if last:
-                (xa, ya), (xb, yb) = last, p
-                for s in range(max(abs(xb - xa), abs(yb - ya)) + 1):
-                    f = s / max(abs(xb - xa), abs(yb - ya), 1)
-                    pix[round(ya + f * (yb - ya))][round(xa + f * (xb - xa))] = rgb
-            last = p
-    png(sys.argv[2], pix)
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    path = newest_wave(sys.argv[1])
+    rows = read(path)
+    t_end = rows[-1][0]
+    rows = [r for r in rows if r[0] >= t_end - WINDOW_S]
+    t_us = [r[0] * 1e6 for r in rows]
+    fig, ax = plt.subplots(figsize=(8, 3.4), dpi=100)
+    for col, label, colour in ((4, "VREF", "0.55"), (2, "RAMPA", "tab:blue"), (3, "RAMPB", "tab:red"),
+                               (1, "CLK", "black")):
+        ax.plot(t_us, [r[col] for r in rows], color=colour, linewidth=1.0, label=label)
+    ax.set_xlabel("time (us; power-down released at 0.05 us)")
+    ax.set_ylabel("voltage (V)")
+    ax.set_ylim(-0.1, 2.3)
+    ax.set_xlim(t_us[0], t_us[-1])
+    ax.grid(True, color="0.88", linewidth=0.6)
+    ax.set_title(title(path.parent), fontsize=10)
+    ax.legend(loc="upper right", fontsize=8, ncol=4, framealpha=0.9)
+    fig.tight_layout()
+    out = pathlib.Path(sys.argv[2])
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out)
+    print(f"plot_wave: {path} -> {out}")
 
 
 if __name__ == "__main__":
