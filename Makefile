@@ -5,7 +5,7 @@ MAIN_CODE ?= 26
 AT_TT := --at temp=27 --at vbat=3.7 --at vdd=1.8
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all main test signoff pending plots clean crossings gds
+.PHONY: all main test signoff pending plots clean crossings gds curves
 
 all: main
 
@@ -31,6 +31,11 @@ signoff:
 # Outside CI: each block's shortest bench once at every process crossing (build/crossings/sweep.log)
 crossings:
 	SIGNOFF=$(SIGNOFF) bash bench/crossings.sh
+
+# Outside CI: the datasheet's curves at typical, code 26, one core (about 10 minutes; needs `make gds`):
+# doc/img/f_vs_vbat.png, f_vs_temp.png, wake_tt.png and their points in build/curves/*.csv
+curves:
+	SIGNOFF=$(SIGNOFF) python3 doc/plot_curves.py
 
 # The comparator pair's layout (never committed): build/gds/lrc_comppair.gds.
 gds:
