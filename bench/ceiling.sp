@@ -13,6 +13,8 @@ lirampclock ceiling bench: highest ramp voltage running, with VBAT first, with V
 * over the last 1 us of state C (11 us with the discharge held off: the ramp has stopped rising when this is
 * well under a mV).
 * Inputs come through 1 kOhm with 2 ns edges. String-capacitor inner nodes get a DC path by rshunt (1e12 Ohm).
+* KLU gives the default solver's figures within 0.01 % in about 17 % less time (an osc run at tt, 1.62 V, -40 C).
+.option klu
 .option rshunt=1e12
 .csparam vddp={vdd}
 .option method=gear

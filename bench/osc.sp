@@ -3,6 +3,8 @@ lirampclock osc: frequency and full-swing CLK cycles from 3 to 4 us after power-
 * for both figures is 3.05 to 4.05 us, i.e. 3 to 4 us after the release.
 *   cycles   = full-swing cycles in the window: the lesser of the rises through 90 % and falls through 10 % of VDD
 *   freq_mhz = (N - 1) / (t_N - t_1) over the N rising mid-rail crossings in the window (printed only for N >= 2)
+* KLU gives the default solver's figures within 0.01 % in about 17 % less time (an osc run at tt, 1.62 V, -40 C).
+.option klu
 .param code=32
 .include $ROOT/cells/lirampclock.spice
 .include $ROOT/bench/harness.spice

@@ -5,6 +5,8 @@ lirampclock supply: frequency change at code 32 as VBAT moves over 3.0, 3.7 and 
 * A failed meas keeps the previous run's value, so each run counts its own rising edges in the window from
 * its own waveform, clears both edge times before measuring, and prints them; a run with fewer than six
 * edges, or with an edge time that was not renewed, stops the figure.
+* KLU gives the default solver's figures within 0.01 % in about 17 % less time (an osc run at tt, 1.62 V, -40 C).
+.option klu
 .param code=32
 .include $ROOT/cells/lirampclock.spice
 .include $ROOT/bench/harness.spice

@@ -4,6 +4,8 @@ lirampclock wake: first edge, settling and shortest pulse after power-down relea
 *   settle_err_pct = worst |P(k) - Ts| / Ts over the periods P(k) = r(k+1) - r(k) from the eighth edge on,
 *                    Ts the settled period (mean of the last four periods of the run)
 *   min_pulse_pct  = shortest CLK high or low time from the first rising edge to the last, over Ts
+* KLU gives the default solver's figures within 0.01 % in about 17 % less time (an osc run at tt, 1.62 V, -40 C).
+.option klu
 .param code=0
 .include $ROOT/cells/lirampclock.spice
 .include $ROOT/bench/harness.spice

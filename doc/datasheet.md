@@ -1,63 +1,93 @@
 # lirampclock datasheet
 
-10 MHz relaxation-oscillator hard macro, SKY130 (sky130A), with an adaptively biased comparator pair, a 6-bit
-frequency code and power-down. Preliminary: every figure below is from ngspice on the schematic (the kit's
-devices, junction areas and estimated wire loads); nothing is drawn or extracted yet, and the model and the
-calibration controller are not built yet (signoff/pending).
+lirampclock is a 10 MHz relaxation-oscillator hard macro for SKY130 (sky130A). It clocks the switching
+converters of a battery power-management chip. It runs from a Li-ion cell (VBAT 3.0-4.1 V) and a 1.8 V rail
+(VDD 1.62-1.98 V) over -40 to 125 C. You set its frequency with a 6-bit code, which the calibration
+controller lrc_calctrl finds in production against a reference window. This guide tells you how to connect
+it, how it behaves, and what has been measured, with the run behind each figure.
 
 ## Pins
-| pin | direction | domain | function |
+| pin | direction | domain | what you connect |
 |---|---|---|---|
-| VBAT | supply | 3.0-4.1 V | bias, VREF and ramp currents (g5v0d10v5 devices) |
-| VDD | supply | 1.62-1.98 V | comparators, switches, phase logic; may rise after VBAT |
+| VBAT | supply | 3.0-4.1 V | the cell; feeds the bias, VREF and the ramp currents (g5v0d10v5 devices) |
+| VDD | supply | 1.62-1.98 V | the 1.8 V rail; feeds the comparators, switches and phase logic; it may rise after VBAT |
 | VSS | ground | | one ground for both domains |
-| PD | input | VDD | 1 = power-down; read as power-down while VDD is absent |
-| CODE0..CODE5 | input | VDD | binary frequency code, 0 = fastest, CODE0 the LSB; static while counted |
+| PD | input | VDD | 1 = power-down; the macro reads power-down while VDD is absent |
+| CODE0..CODE5 | input | VDD | binary frequency code, 0 = fastest, CODE0 the LSB |
 | CLK | output | VDD | full-swing clock; characterised into a sky130_fd_sc_hd__buf_2 and 20 fF |
 
 ## Operation
-- The period is T(D) = 2*(R*C(D)*I_VREF/I_RAMP + tau), with C(D) = C0*(D + Dc): linear in the code D,
-  independent of VBAT and of the bias current's absolute value. R is R0/4 of res_high_po; I_VREF and I_RAMP are
-  mixes of a PTAT and a CTAT current whose ratio cancels R's temperature coefficient.
-- Each comparator's tail is an nfet_01v8_lvt gated by its own ramp, in parallel with a 0.5 uA floor: it draws
-  its full current only as the ramp nears VREF.
-- PD = 1 (or VDD absent): bias, mirrors and comparators off, VCL at VSS, both ramps discharged, CLK = 0.
-- PD 1 -> 0: the bias starts; RDY rises once the bias and VREF have settled; until then the ramps stay
-  discharged and the latch reset. The first CLK edge comes when ramp A crosses VREF.
-- If a discharge is never asserted, the clamp and bleed hold that ramp at 1.5-1.9 V.
+Two grounded ramp capacitors charge in turn from mirrored currents. Each is compared with VREF by its own
+comparator; the crossing sets a phase latch, which releases the other ramp and discharges this one. The period
+is
+
+    T(D) = 2*(R*C(D)*I_VREF/I_RAMP + tau),    C(D) = C0*(D + Dc),    D = CODE[5:0]
+
+- R is about R0/4 of res_high_po; I_VREF and I_RAMP are mixes of a PTAT and a CTAT current from one bias
+  whose ratio cancels R's temperature coefficient, so T does not depend on VBAT or on the bias's absolute
+  current.
+- C0 is one 4 x 4 um cap_mim_m3_1 plate; Dc is the fixed offset (Coff, the off bits, and the ramp node's
+  comparator input, ramp source and route), about 64 codes.
+- tau is the time from a ramp's crossing to the other ramp's release: comparator, latch, discharge gate and
+  switch, 3-5 ns.
+- Each comparator's tail is an nfet_01v8_lvt gated by its own ramp, beside a small floor current: it draws its
+  full current only as its ramp nears VREF.
+- The code is sampled by the ramp that starts next: a code change takes effect within one half period. Change
+  it while no calibration window is counted.
+
+## Modes and wake-up
+- Power-down (PD = 1, or VDD absent): bias, mirrors and comparators off, the ramp clamp gate at VSS, both ramps
+  discharged, CLK = 0. The macro draws its power-down current from both rails.
+- Wake-up (PD 1 -> 0): the bias starts; RDY (internal) rises once the bias and VREF have settled; until then
+  the ramps stay discharged and the latch reset, so no short pulse leaves the macro. The first CLK edge comes
+  when ramp A first crosses VREF, about 1.1 us after release at typical; from the eighth edge every period is
+  within 1 % of the settled period.
+- Supply order: you may bring VBAT up first with VDD absent (PD then reads as power-down), or VDD late; no ramp
+  node rises above 1.98 V in any state.
+
+@WAKEPLOT@
 
 ## Characteristics
-All figures: `signoff run signoff/lirampclock.toml`, CI run of commit 6b499d8, schematic on transistors.
-Conditions: every corner (tt: 1.8 V, 27 C, VBAT 3.7 V; ss: 1.62 V, -40 C, VBAT 3.0 V, res and cap high;
-ff: 1.98 V, 125 C, VBAT 4.1 V, res and cap low), with the temperature, VBAT and VDD ends each row names.
+@CHARS@
 
-| parameter | conditions | min | typ | max | unit |
-|---|---|---|---|---|---|
-| frequency, code 2 | all corners, -40/125 C, both rail ends | 10.41 | 13.33 (tt) | 17.25 | MHz |
-| frequency, code 61 | all corners, -40/125 C, both rail ends | 5.70 | 7.38 (tt) | 9.70 | MHz |
-| code nearest 10 MHz | tt | | 26 (10.02 MHz) | | |
-| period slope k, offset Dt | tt, from codes 2 and 61 | | 1.024 ns a code, 71.2 | | |
-| CLK duty cycle | tt, code 26 (wave bench, `make`) | | 49.8 | | % |
-| frequency change over VBAT 3.0-4.1 V | code 32, each corner | | 0.07-0.13 | 1.5 (limit) | % |
-| frequency change over -40..125 C | code 32, tt | | 1.87 | | % |
-| first CLK edge after PD falls | codes 0 and 63 | 0.81 | | 1.48 | us |
-| period error from the eighth edge | codes 0 and 63 | | | 0.10 | % |
-| shortest CLK pulse after wake | codes 0 and 63; 10 mismatch samples at tt | 48.98 | | | % of period |
-| comparator delay | ss, 1.62 V, -40/125 C, codes 0 and 63 | 1.77 | | 2.21 | ns |
-| comparator delay, mismatch | ss, 16 samples at each end | 0.65 | | 2.95 | ns |
-| CMFB phase margin | every corner, -40/125 C | 55.2 | | | deg |
-| bias start-up (1 %) | PD release, VBAT ramp, VDD late | | | 0.84 | us |
-| highest ramp voltage, any state | every corner, -40/125 C, both VBAT ends | | | 1.86 | V |
-| total power | tt, code 26: VBAT 115.9 uW, VDD 52.3 uW | | 168.2 | 200 (limit) | uW |
-| power-down current, both rails | ff, 125 C, 4.1 V, 1.98 V | | 0.84 | 2 (limit) | uA |
-| comparator current, adaptive against fixed bias | tt, equal delay (1.48 ns) | | 14.9 | | % |
-| period jitter, rms (estimate from .noise) | tt, 10 MHz | | 132 | | ps |
+## Calibration
+lrc_calctrl (rtl/lrc_calctrl.sv, synthesisable SystemVerilog) runs on the macro's own CLK and sets CODE.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | the macro's CLK |
+| rst_n | input | asynchronous reset, active low: idle, code 32, done 0 |
+| pd | input | the macro's PD: clears the count and returns to armed at once, keeping the code |
+| start | input | loads code_init and starts a calibration (synchronous to clk) |
+| code_init[5:0] | input | the start code |
+| window | input | your reference, high for 12.8 us (128 periods at 10 MHz), asynchronous to clk |
+| code[5:0] | output | to CODE0..CODE5 |
+| done | output | 1 when the calibration has ended |
+
+States: reset (idle), armed (waiting for window to rise after a low), counting (a 9-bit saturating count of CLK
+while window is high), update, done. window is synchronised by two flops. At each window's fall the update is
+
+    code' = ((code + DOFF) * count >> 7) - DOFF,   clamped to 0..63,
+
+a linear step that would land on 10 MHz if T were exactly proportional to (D + DOFF). DOFF is 64: the
+extracted ramp nodes' offset Dc is 64.1 at typical, and the truncating update needs DOFF of 64 or more so that it
+does not stop at a low code one step too slow. The controller stops after four windows or as soon as an update
+keeps the code. The code holds still while a window is counted. Because CLK stops in power-down, pd clears the
+count asynchronously: a window that pd touched is never used for an update and does not count as one of the
+four. Start a calibration with PD low and CLK running (the first edge comes about 1.1 us after release).
+
+@CALFIG@
+
+## Jitter
+ngspice has no periodic noise analysis and its devices are silent in a transient, so jitter is quoted only as
+an estimate from .noise (bench/noise.sp), in two bands:
+@JITTER@
+
+## Area
+@AREA@
 
 ## Curves
-![CLK (black), ramp A (blue), ramp B (red) and VREF (grey) at tt, 27 C, 3.7 V, 1.8 V, code 26; 0-2 V in
-0.5 V steps, the last 400 ns of a 4 us run in 50 ns steps](img/main_tt.png)
+@CURVES@
 
-doc/img/main_tt.png is generated by `make` (bench/wave.sp through bench/plot_wave.py) on the schematic.
-
-## Not yet characterised
-Extracted figures (the comparator pair is not drawn), calibration (model and controller not built), area.
+## Not characterised
+@NOTCHAR@
