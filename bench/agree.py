@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+"""lirampclock model against transistors: the period at codes 0, 32 and 63 at one corner
+
+usage: python3 bench/agree.py   (a command bench: signoff sets the corner's SIGNOFF_* variables)
+
+The model's parameters come from the block runs of bench/modelparams.py at the corner. The whole macro
+(cells/lirampclock.spice on the cells that signoff supplies, the comparator pair extracted) runs at each code
+as bench/osc.sp runs it: PD falls at 50 ns through 500 Ohm, codes through 500 Ohm, CLK into a buf_2 and
+20 fF; its period is the mean over the rising mid-rail CLK edges from 2.0 us (settled) to the run's end.
+The model's period at the same code and rails comes from tb/lrc_period_tb.sv under Icarus.
+Printed per code: codeD_period_ns (transistors), codeD_model_ns, codeD_err_pct (signed, model against
+transistors); then err_pct, the worst |difference| in %. A failed run or unparsed figure exits non-zero.
+"""
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import modelparams  # noqa: E402
+
+ROOT = modelparams.ROOT
+CODES = [0, 32, 63]
+T_FROM, T_STOP = 2.0e-6, 3.65e-6     # at least ten periods at the slowest corner's code 63
+SOURCES = ["model/lirampclock_model.sv", "tb/lrc_period_tb.sv"]
+
+
+def fail(msg):
+    sys.exit("agree: " + msg)
+
+
+def osc_deck(code, env):
+    vdd, vbat = env["vdd"], env["vbat"]
+    return "\n".join([
+        "lirampclock agree: the macro's period at code %d" % code,
+        ".include " + env["header"], ".include " + env["netlist"],
+        ".include " + os.path.join(ROOT, "cells", "lirampclock.spice"),
+        ".include " + os.path.join(ROOT, "bench", "harness.spice"),
+        "Vbat vbat_s 0 %g" % vbat, "Rbat vbat_s vbat 1",
+        "Vdd vdd_s 0 %g" % vdd, "Rdd vdd_s vdd 1",
+        "Vpd pd_s 0 PWL(0 %g 50n %g 51n 0)" % (vdd, vdd), "Rpd pd_s pd 500",
+        "Xcode c0 c1 c2 c3 c4 c5 0 lrc_tb_code code=%d lvl=%g" % (code, vdd),
+        "Xdut vbat vdd 0 pd c0 c1 c2 c3 c4 c5 clk lirampclock",
+        "Vddl vddl 0 %g" % vdd, "Xload clk vddl 0 lrc_tb_clkload",
+        ".control", "set num_threads=1", "save v(clk)",
+        # 1 ns steps with reltol 1e-4: the period within 0.04 % of a 0.05 ns run (bench/osc.sp)
+        "tran 1n %.4g" % T_STOP,
+        "let vm = %g" % (0.5 * vdd),
+        "let n = length(time)",
+        "let win = time[1,n-1] ge %.4g" % T_FROM,
+        "let mid = v(clk) gt vm",
+        "let nmid = mean(win*mid[1,n-1]*(1-mid[0,n-2]))*(n-1)",
+        "let nr = floor(nmid + 0.5)",
+        "meas tran tfirst when v(clk)=$&vm rise=1 from=%.4g" % T_FROM,
+        "meas tran tlast when v(clk)=$&vm rise=$&nr from=%.4g" % T_FROM,
+        "let period_ns = (tlast - tfirst)/(nr - 1)*1e9",
+        "echo \"edges = $&nr\"",
+        "echo \"period_ns = $&period_ns\"",
+        ".endc", ".end"]) + "\n"
+
+
+def main():
+    env = modelparams.corner_env()
+    run_dir = env["dir"]
+    log = open(os.path.join(run_dir, "run.log"), "w")
+
+    def note(line):
+        log.write(line + "\n")
+        log.flush()
+
+    modelparams.params(env, log=note)
+    for s in SOURCES:
+        if not os.path.isfile(os.path.join(ROOT, s)):
+            fail("missing " + s)
+    vvp = os.path.join(run_dir, "period.vvp")
+    cmd = ["iverilog", "-g2012", "-I", run_dir, "-s", "lrc_period_tb", "-o", vvp] + [os.path.join(ROOT, s) for s in SOURCES]
+    r = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True)
+    note("$ " + " ".join(cmd) + "\n" + r.stdout + r.stderr)
+    if r.returncode != 0:
+        fail("iverilog failed (exit %d); see run.log" % r.returncode)
+    worst, lines = None, []
+    for code in CODES:
+        v = modelparams.run_ngspice("osc_code%d" % code, osc_deck(code, env), run_dir)
+        if "period_ns" not in v or v.get("edges", 0) < 8:
+            fail("code %d: fewer than 8 rising CLK edges from %g s; see mp_osc_code%d.log" % (code, T_FROM, code))
+        t_ns = v["period_ns"]
+        cmd = ["vvp", "-n", vvp, "+code=%d" % code, "+vdd=%g" % env["vdd"], "+vbat=%g" % env["vbat"]]
+        r = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True)
+        note("$ " + " ".join(cmd) + "\n" + r.stdout + r.stderr)
+        m = re.findall(r"^period_ns = (\S+)\s*$", r.stdout, re.M)
+        if r.returncode != 0 or re.search(r"\b(FATAL|ERROR)\b", r.stdout + r.stderr, re.I) or len(m) != 1:
+            fail("the period bench failed at code %d (exit %d); see run.log" % (code, r.returncode))
+        try:
+            m_ns = float(m[0])
+        except ValueError:
+            fail("unparsed 'period_ns = %s'" % m[0])
+        err = (m_ns - t_ns) / t_ns * 100
+        lines += ["code%d_period_ns = %.5g" % (code, t_ns), "code%d_model_ns = %.5g" % (code, m_ns),
+                  "code%d_err_pct = %.4g" % (code, err)]
+        worst = abs(err) if worst is None else max(worst, abs(err))
+    print("\n".join(lines))
+    print("err_pct = %.4g" % worst)
+
+
+if __name__ == "__main__":
+    main()
