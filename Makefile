@@ -5,7 +5,7 @@ MAIN_CODE ?= 26
 AT_TT := --at temp=27 --at vbat=3.7 --at vdd=1.8
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all main test signoff pending plots clean crossings gds curves
+.PHONY: all main test signoff pending plots clean crossings gds curves params sweep
 
 all: main
 
@@ -36,6 +36,16 @@ crossings:
 # doc/img/f_vs_vbat.png, f_vs_temp.png, wake_tt.png and their points in build/curves/*.csv
 curves:
 	SIGNOFF=$(SIGNOFF) python3 doc/plot_curves.py
+
+# The model's parameter files of the test cases (generated): tests/cases/tt at typical and tests/cases/slow at
+# the slowest crossing fs_slow, from block runs through signoff sim (bench params)
+params:
+	SIGNOFF=$(SIGNOFF) python3 bench/modelparams.py --cases
+
+# Outside CI: the model's frequency against code at tt, ss and ff from the agree bench's parameter files of
+# the last signoff run (build/signoff/lirampclock): build/sweep/*.csv and doc/img/f_vs_code.png
+sweep:
+	python3 bench/sweep.py build/signoff/lirampclock
 
 # The comparator pair's layout (never committed): build/gds/lrc_comppair.gds.
 gds:

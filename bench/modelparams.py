@@ -22,12 +22,11 @@ For a ramp released by its DIS falling through VDD/2:
                                                       comparator (at its own slope), latch, discharge gate
   DC, W_i = k(0)/lsb, (k(2^i) - k(0))/lsb, lsb = (k(63) - k(0))/63: the capacitance ratios over the real
             ramp, each bit measured alone (codes 1, 2, 4, 8, 16, 32)
-  a, tau  = slope and intercept of h = a*x + tau, x = DC + sum W_i*D_i, least squares over codes 0, 32 and 63
-            on both ramps; tau is then the crossing to the other ramp's release (comparator, latch, CLK buffer,
-            discharge gate) plus the switch's turn-off and the ramp's start, all that the slope leaves
+  tau     = mean of h - k over codes 0, 32 and 63 on both ramps: the crossing to the other ramp's release
+            (comparator, latch, CLK buffer, discharge gate) plus the switch's turn-off and the ramp's start
   VREF = VREF at the crossings (kickback included); IRAMP = mean probe current over the ramp at code 63;
-  C0 = a*IRAMP/VREF (so that C0*VREF/IRAMP is the measured slope)
-  TAU_LO, TAU_HI = mean of h - a*x at 1.62 V and 1.98 V (codes 0, 32, 63, both ramps)
+  C0 = lsb*IRAMP/VREF (one code's ramp time, k(63) - k(0) over 63, as a capacitance)
+  TAU_LO, TAU_HI = mean of h - k at 1.62 V and 1.98 V (codes 0, 32, 63, both ramps)
   TWAKE = first CLK rise - PD's mid-edge, at code 32
 Every figure must parse: a failed run or measure exits non-zero.
 """
@@ -222,19 +221,17 @@ def params(env, log=print):
     def x_of(code):
         return dc + sum(w[b] for b in range(6) if code >> b & 1)
 
-    # slope per unit of C0 and tau: h = a*x + tau, least squares over codes 0, 32, 63 on both ramps
-    pts = [(x_of(r["code"]), r["h"]) for r in rs if r["seg"] < len(TAU_SEGMENTS)]
-    xm, hm = mean(x for x, _ in pts), mean(h for _, h in pts)
-    a = sum((x - xm) * (h - hm) for x, h in pts) / sum((x - xm) ** 2 for x, _ in pts)
-    taus = {vdd: hm - a * xm}
+    # tau: what each half period holds beyond its ramp, h - k(D), codes 0, 32, 63 on both ramps
+    a = lsb_k
+    taus = {vdd: mean(r["h"] - k_at(r["code"]) for r in rs if r["seg"] < len(TAU_SEGMENTS))}
     for v in (VDD_LO, VDD_HI):
         if abs(v - vdd) > 1e-6:
             name = "tau_%dmv" % round(v * 1000)
             rv = ramps(run_ngspice(name, loop_deck(v, vbat, TAU_SEGMENTS, env), env["dir"]), TAU_SEGMENTS, name)
-            taus[v] = mean(r["h"] - a * x_of(r["code"]) for r in rv)
+            taus[v] = mean(r["h"] - r["k"] for r in rv)
             for r in rv:
                 log("modelparams: VDD %g V ramp %s code %2d  h %.4f ns  tau %.4f ns  release %.4f ns"
-                    % (v, r["side"], r["code"], r["h"] * 1e9, (r["h"] - a * x_of(r["code"])) * 1e9, r["rel"] * 1e9))
+                    % (v, r["side"], r["code"], r["h"] * 1e9, (r["h"] - r["k"]) * 1e9, r["rel"] * 1e9))
     tau_lo = taus[min(taus, key=lambda x: abs(x - VDD_LO))]
     tau_hi = taus[min(taus, key=lambda x: abs(x - VDD_HI))]
 
@@ -252,7 +249,7 @@ def params(env, log=print):
     for r in rs:
         log("modelparams: segment %d ramp %s code %2d  h %.4f ns  k %.4f ns  tau %.4f ns  release %.4f ns  "
             "VREF %.5f V  I %.4f uA" % (r["seg"], r["side"], r["code"], r["h"] * 1e9, r["k"] * 1e9,
-                                        (r["h"] - a * x_of(r["code"])) * 1e9, r["rel"] * 1e9, r["vref"], r["i"] * 1e6))
+                                        (r["h"] - r["k"]) * 1e9, r["rel"] * 1e9, r["vref"], r["i"] * 1e6))
     tau_i = tau_lo + (tau_hi - tau_lo) * (vdd - VDD_LO) / (VDD_HI - VDD_LO)
     log("modelparams: tau at VDD %s: %s ns; interpolated at %g V %.4f ns against %.4f ns"
         % ("/".join("%g" % v for v in sorted(taus)), "/".join("%.4f" % (taus[v] * 1e9) for v in sorted(taus)),
