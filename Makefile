@@ -43,9 +43,11 @@ params:
 	SIGNOFF=$(SIGNOFF) python3 bench/modelparams.py --cases
 
 # Outside CI: the model's frequency against code at tt, ss and ff from the agree bench's parameter files of
-# the last signoff run (build/signoff/lirampclock): build/sweep/*.csv and doc/img/f_vs_code.png
+# the last signoff run (build/signoff/lirampclock): build/sweep/*.csv and doc/img/f_vs_code.png; then one
+# closed calibration loop on transistors at typical from code 0 (build/calloop/calloop.csv)
 sweep:
 	python3 bench/sweep.py build/signoff/lirampclock
+	SIGNOFF=$(SIGNOFF) python3 bench/calloop.py 0
 
 # The comparator pair's layout (never committed): build/gds/lrc_comppair.gds.
 gds:
