@@ -4,6 +4,7 @@
 # locked tt, ss and ff: sf and fs with res and cap low and high at both temperature ends, ss with res and cap
 # low, ff with res and cap high, and ff at 125 C with the low rails. Each line of signoff's output goes to
 # build/crossings/sweep.log; a bench that fails to run stops the sweep with its exit code.
+# JOBS (default 8) runs at a time.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 SIGNOFF=${SIGNOFF:-signoff}
@@ -25,7 +26,7 @@ cases=(
 
 run() {
   echo "== signoff sim bench/dev.toml $*" | tee -a "$log"
-  "$SIGNOFF" sim bench/dev.toml "$@" 2>&1 | tee -a "$log"
+  "$SIGNOFF" sim bench/dev.toml "$@" -j "${JOBS:-8}" 2>&1 | tee -a "$log"
 }
 
 for c in "${cases[@]}"; do
