@@ -11,7 +11,7 @@ all: main
 
 # The macro at the typical corner: the power bench finds the code nearest 10 MHz and its power; the wave bench
 # runs that code and prints frequency, duty and power, and CLK and both ramps go to doc/img/main_tt.png.
-main:
+main: gds
 	$(SIGNOFF) sim signoff/lirampclock.toml power --corner tt
 	$(SIGNOFF) sim signoff/lirampclock.toml wave --corner tt --at code=$(MAIN_CODE) $(AT_TT)
 	python3 bench/plot_wave.py build/signoff/lirampclock.sim.wave doc/img/main_tt.png
