@@ -45,14 +45,15 @@ parameters given.
      - VREF is a bare high-impedance node shared by two comparators (kickback moves the trip with code).
      - medium
      - 1 pF of MIM on VREF driven by R0/4 (about 115 kOhm) with about 8 uA.
-     - comp prints kick_code0_mv and kick_code63_mv at ss over 16 samples at each end: @F4@. The model's
-       agreement at codes 0, 32, 63 comes with the model (next issue; signoff/pending).
+     - comp prints kick_code0_mv and kick_code63_mv at ss over 16 samples at each end: @F4@; the model takes
+       VREF at the crossings, kickback included, and agrees at codes 0, 32, 63 (F18).
    * - F5
      - Plates of different sizes break the binary weights at the cap corners.
      - medium
      - Identical plates; strings of 5, 3 and 2 plates with chosen orientation.
      - capdac bench, DNL at the carries (``signoff sim signoff/lirampclock.toml capdac --corner tt|ss|ff``):
-       +0.14 / -0.02 / +0.32 LSB. The model's agreement: next issue.
+       +0.14 / -0.02 / +0.32 LSB. The model takes each bit's weight from the ramp times (bench/modelparams.py),
+       so a slip in one bit shows in calibrate: the planted fault capdac_bit_swap fails cal_err_pct (@F5@).
    * - F6
      - The bracket sees Dt = Dc + 2 tau/k, not Doff.
      - high
@@ -103,7 +104,8 @@ parameters given.
      - medium
      - Plate-to-substrate strays on every node; strings of 5, 3 and 2 plates with chosen orientation.
      - ``python3 bench/capdac_strays.py`` (worst DNL 0.33 LSB over all 63 steps at cap nom, high, low) and
-       the capdac bench as F5. C0 and Dc from lrc_capdac for the model: next issue.
+       the capdac bench as F5. The model's C0, Dc and bit weights come from the ramp times on the real ramp
+       nodes (F5).
    * - F13
      - The bias's CTAT loop is a feedback amplifier whose stability was not shown.
      - medium
@@ -141,15 +143,19 @@ parameters given.
    * - F17
      - With Doff near 60 the truncating update settles at +2.2 % at the slow end.
      - high
-     - Dc kept at 64 or more at tt (the extracted pair's ramp load included) so that Doff >= 64.
-     - tau bench's dc_ramp, extracted pair (``signoff sim bench/dev.toml tau --corner tt``): @F17@. The
-       controller and its calibrate bench come next (signoff/pending).
+     - Dc kept near 64 at tt (the extracted pair's ramp load included) and the controller's DOFF at 64
+       (rtl/lrc_calctrl.sv), so that the truncating update does not stop one code slow at a low code.
+     - tau bench's dc_ramp, extracted pair (``signoff sim bench/dev.toml tau --corner tt``): @F17@; calbench's
+       start codes 0 to 3 at the slow crossing's parameters (tests/cases/slow), and calibrate at every corner,
+       both temperature ends and both crossings: @F17b@
    * - F18
      - A model tau from the comparator alone leaves out the latch and the discharge release.
      - high
-     - The tau bench measures from a ramp's crossing to the other ramp's release (DIS at mid-rail, and the
-       ramp's first 20 mV), for the model to take.
-     - tau bench at tt: @F18@. The model and agree bench: next issue (signoff/pending).
+     - The model's tau is measured in bench/modelparams.py from a loop of the real blocks (pair extracted) as
+       h - k: each half period less its own ramp's time, that is, the crossing to the other ramp's release
+       (comparator, latch, CLK buffer, discharge gate) and the switch's turn-off and the ramp's start, at
+       codes 0, 32 and 63 and at both supply ends; nothing is fitted.
+     - agree, row model_agree_pct (model against the whole circuit at codes 0, 32, 63, every corner): @F18@
    * - F19
      - Whole Coff plates step Dc by about 8.5 LSB.
      - medium
@@ -158,9 +164,10 @@ parameters given.
    * - F20
      - Power-down during a count window corrupts the count.
      - high
-     - Belongs to the calibration controller (pd clears the count, a touched window is never used).
-     - calbench cases with PD inside window 4 and across a window's falling edge: next issue
-       (signoff/pending, calctrl).
+     - lrc_calctrl: pd clears the count and the window synchroniser asynchronously and returns the phase to
+       armed, keeping the code; a window that pd touched is never used and does not count as one of the four.
+     - calbench (Icarus and Verilator): PD inside the fourth window, PD across the fourth window's falling edge
+       and across the first's from code 63; row cal_bench_failures: @F20@
    * - F21
      - Crossing rows at every rail and temperature end don't fit the CI time.
      - medium
