@@ -4,8 +4,8 @@
 *   lrc_comp_st1, lrc_comp_st2: nfet_01v8_lvt pair; pfet_01v8 loads whose gates G are set by the resistive
 *     CMFB (res_high_po from each output to a midpoint); tail = nfet_01v8_lvt gated by the ramp, in parallel
 *     with a floor mirrored from IFL, so a stage draws its full current only as the ramp nears VREF
-*     (a comparator draws 10.0 uA on average over a 10 MHz cycle at tt, 27 C, against 67.6 uA for a fixed-bias
-*     copy of equal delay: signoff sim bench/dev.toml adaptive --corner tt).
+*     (a comparator draws 15.7 uA on average over a 10 MHz cycle at tt, 27 C, against 88.7 uA for a fixed-bias
+*     copy of equal delay: signoff sim signoff/lirampclock.toml adaptive --corner tt).
 *     FB (the CMFB network's output) and G are one net in lrc_comp; they are separate ports only so that
 *     the CMFB loop can be opened there by the stability bench.
 *   lrc_comp_out: pfets like stage 2's loads on both outputs, compared by an nfet mirror (a threshold that
@@ -32,6 +32,7 @@ XMpb OUTN G VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 
 XRa OUTP cm VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRb OUTN cm VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRls cm FB VSS sky130_fd_pr__res_high_po w=0.35 l=450
+* Mls, one floor unit: two units put stage 1's loads in triode at 125 C (at tt, 125 C their Vsd fell to 32 mV)
 XMls FB IFL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Cls bypasses the shift resistor for the loop: R_ls and the gates alone make a pole far too slow for the
 * tail's wake-up
@@ -44,16 +45,20 @@ XCls cm FB sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * pair: short and wide, weak inversion, for the lowest Vgs; its offset is divided by stage 1's gain
 XMa OUTN INP s VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMb OUTP INN s VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* adaptive tail as in stage 1
-XMt s RAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* adaptive tail, 1.5 times stage 1's: stage 2 and the converter after it set most of the delay at code 63;
+* twice stage 1's put the macro at 204 uW at tt
+XMt s RAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
 * floor: half of IFL, as in stage 1
 XMf s IFL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpa OUTP G VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMpb OUTN G VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRa OUTP FB VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRb OUTN FB VSS sky130_fd_pr__res_high_po w=0.35 l=100
-* no shift here: stage 2 drives only the converter's pfets; no capacitors across the CMFB resistors, which
-* would raise the margin but load the outputs
+* lead capacitors across the CMFB resistors (about 5.5 fF each): the resistors and the load gates made a
+* pole near the loop's crossover (44 deg at ss, -40 C); these make FB follow the outputs there
+XCa OUTP FB sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XCb OUTN FB sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+* no shift here: stage 2 drives only the converter's pfets
 .ends lrc_comp_st2
 
 * ---------------------------------------------------------------- converter and buffer

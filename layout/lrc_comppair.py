@@ -1,11 +1,12 @@
 """lrc_comppair layout
 
 The comparator pair, written to build/gds/lrc_comppair.gds: two comparator columns mirrored about the VREF
-spine. Each column runs from its rail switch at the VDD edge down through the CMFB resistors, the loads, input
-pairs and tails of both stages, and the output stage. Devices are placed by coordinates; every terminal rises
-on metal 1 to a metal-2 track in the channel beside its row (nets whose tracks do not overlap share one), and
-nets that span rows take a metal-3 trunk: the signal nets over the devices, each where its tracks are
-shortest, the quiet ones between the spine and the devices. RAMP stays on its one track. Units are um.
+spine. Each column runs from its rail switch at the VDD edge down through the CMFB resistors, the loads (stage
+2's CMFB capacitors beside them), input pairs and tails of both stages, and the output stage. Devices are
+placed by coordinates; every terminal rises on metal 1 to a metal-2 track in the channel beside its row (nets
+whose tracks do not overlap share one), and nets that span rows take a metal-3 trunk: the signal nets over the
+devices, each where its tracks are shortest, the quiet ones between the spine and the devices; no trunk crosses
+a capacitor plate. RAMP stays on its one track. Units are um.
 """
 import os
 import klayout.db as db
@@ -188,27 +189,37 @@ class Block:
                 self.term(self.rid + side, net, xc, yb - 0.02 if side == "u" else ya + 0.02)
 
     # ------------------------------------------------------------ MIM plate
-    def mim(self, cx, cy, top, bot, chan):
-        """cap_mim_m3_1, 3 x 3 um: top plate (met4) reached left of the bottom plate (met3)."""
-        self.box(CAPM, cx - 1.5, cy - 1.5, cx + 1.5, cy + 1.5)
-        self.box(M3, cx - 1.7, cy - 1.7, cx + 2.6, cy + 1.7)
-        for i in range(6):
-            for j in range(6):
-                self.sq(VIA3, cx - 1.0 + i * 0.4, cy - 1.0 + j * 0.4, 0.2)
-        self.box(M4, cx - 4.3, cy - 1.3, cx + 1.3, cy + 1.3)
-        # top plate down to metal 1, through a metal-3 island clear of the bottom plate
-        self.box(M3, cx - 4.3, cy - 1.3, cx - 3.5, cy + 0.6)
-        for j in range(3):
-            self.sq(VIA3, cx - 3.9, cy + 0.3 - j * 0.5, 0.2)
-        self.vias(cx - 3.9, cy - 1.0, "m2", "m3")
-        self.vias(cx - 3.9, cy - 1.0, "m1", "m2")
-        self.box(M1, cx - 4.03, cy - 2.1, cx - 3.77, cy - 1.0)
-        self.term(chan, top, cx - 3.9, cy - 2.1)
+    def mim(self, cx, cy, top, bot, chan, a=3.0, flip=False):
+        """cap_mim_m3_1, a x a um: top plate (met4) reached left of the bottom plate (met3), its terminals
+        below it (above it if flip)."""
+        h = a / 2
+        if flip:
+            self.fy = 2 * cy
+        ty = cy + 2.1 if flip else cy - 2.1
+        self.box(CAPM, cx - h, cy - h, cx + h, cy + h)
+        self.box(M3, cx - h - 0.2, min(cy - h - 0.2, cy - 1.3), cx + h + 1.1, cy + h + 0.2)
+        n = int((2 * h - 1.0) / 0.4 + 1e-9) + 1
+        for i in range(n):
+            for j in range(n):
+                self.sq(VIA3, cx + (i - (n - 1) / 2) * 0.4, cy + (j - (n - 1) / 2) * 0.4, 0.2)
+        xi = cx - h - 2.4      # the top plate's metal-3 island, 1.8 um clear of the bottom plate
+        self.box(M4, xi - 0.4, cy - h + 0.2, cx + h - 0.2, cy + h - 0.2)
+        # top plate down to metal 1, through the island
+        self.box(M3, xi - 0.4, cy - 1.3, xi + 0.4, cy + 0.6)
+        nv = 3 if h >= 1.2 else 2
+        for j in range(nv):
+            self.sq(VIA3, xi, cy + 0.3 - j * 0.5 if nv == 3 else cy + 0.25 - j * 0.5, 0.2)
+        self.vias(xi, cy - 1.0, "m2", "m3")
+        self.vias(xi, cy - 1.0, "m1", "m2")
+        self.box(M1, xi - 0.13, cy - 2.1, xi + 0.13, cy - 1.0)
+        self.term(chan, top, xi, ty)
         # bottom plate down to metal 1
-        self.vias(cx + 2.2, cy - 1.0, "m2", "m3")
-        self.vias(cx + 2.2, cy - 1.0, "m1", "m2")
-        self.box(M1, cx + 2.07, cy - 2.1, cx + 2.33, cy - 1.0)
-        self.term(chan, bot, cx + 2.2, cy - 2.1)
+        xb = cx + h + 0.7
+        self.vias(xb, cy - 1.0, "m2", "m3")
+        self.vias(xb, cy - 1.0, "m1", "m2")
+        self.box(M1, xb - 0.13, cy - 2.1, xb + 0.13, cy - 1.0)
+        self.term(chan, bot, xb, ty)
+        self.fy = None
 
 
 # complementary nets: no track of one runs beside a track of the other
@@ -262,9 +273,12 @@ def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
                                     # stage 2's pair upside down: its gates in the channel of stage 1's drains
                                     (2, 0.15, ["o2n", "s2", "o2p"], ["o1p", "o1n"], LVTN, True),
                                     # the tails next: RAMP's track ends before the floors
-                                    (0.84, 1, ["s1", "@"], ["RAMP"], LVTN), (0.84, 1, ["s2", "@"], ["RAMP"], LVTN),
+                                    (0.84, 1, ["s1", "@"], ["RAMP"], LVTN), (1.26, 1, ["s2", "@"], ["RAMP"], LVTN),
                                     (1, 4, ["s2", "@"], ["IFL"], None), (1, 4, ["s1", "@"], ["IFL"], None),
                                     (1, 4, ["g1", "@"], ["IFL"], None)]))
+    # stage 2's CMFB lead capacitors, right of its loads: (top plate, bottom plate) each
+    caps = {"ld": [("o2p", "g2"), ("o2n", "g2")]}
+    CA = 1.5
     # output stage: x, the slowest node, stays in the one channel between the pfets and the nfets (the
     # converter pfets and the inverter's nfet drawn upside down)
     po = [(1, 0.15, ["x", "vdds", "nd"], ["o2n", "o2p"], None, True), (0.84, 0.15, ["y", "vdds"], ["x"], None),
@@ -324,6 +338,11 @@ def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
                 x = x + (len(it[3]) + 1) * SDW + len(it[3]) * it[1] + 1.0
             entry = dict(rid=rid, kind=kind, rnet=rnet, isl=devs, xs=xs, left=xs[0], right=x + 0.9)
             right = max(right, x + 0.6)
+            if rid in caps:
+                # each capacitor's metal spans CA + 3.9 um; 0.6 um between them
+                cxs = [x + 0.9 + 1.0 + CA / 2 + 2.8 + k * (CA + 4.5) for k in range(len(caps[rid]))]
+                entry["caps"] = list(zip(cxs, caps[rid]))
+                right = max(right, cxs[-1] + CA / 2 + 1.1 + 0.6)
         rows[rows.index((rid, kind, rnet, isl))] = entry
     # the nets of each row's channels: above (sources, drains, heads, ring) and below (gates, heads)
     counts = {}
@@ -335,6 +354,7 @@ def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
             fl = lambda i: len(i) > 5 and i[5]
             ups = {n for i in e["isl"] for n in (i[3] if fl(i) else i[2]) if n[0] not in "@="} | {e["rnet"]}
             dns = {n for i in e["isl"] for n in (i[2] if fl(i) else i[3]) if n[0] not in "@="}
+            ups |= {n for (cx, nets) in e.get("caps", []) for n in nets}
         # signal tracks nearest the row: last in the channel above, first in the one below
         counts[e["rid"]] = (spread(ups)[::-1], spread(dns))
         if e["rid"] == "pr":
@@ -380,6 +400,7 @@ def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
     counts["po"] = (counts["po"][0], share(sum(groups, []), "pod"))
 
     track_y = {}    # (chan, net) -> y
+    keep = []       # metal-3 plates that no trunk may cross: (x1, x2, y1, y2)
     ring_right = right + 0.3
     for e in rows:
         rid = e["rid"]
@@ -439,6 +460,11 @@ def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
             b.vias(tq, top_out - 0.085, "li", "m1")
             b.box(M1, tq - 0.13, top_out - 0.085, tq + 0.13, top_out + 0.3)
             b.term(upch.get(rid, rid + "u"), e["rnet"], tq, top_out + 0.3)
+            # capacitors beside the row, their terminals up to the row's channel above
+            for cx, (ct, cb) in e.get("caps", []):
+                cy = top_out - 2.2
+                b.mim(cx, cy, ct, cb, rid + "u", CA, flip=True)
+                keep.append((cx - CA / 2 - 2.8, cx + CA / 2 + 1.1, cy - 1.3, cy + 1.3))
             y = ring_bot - (0.48 if well else 0.3)
         y -= 0.3
         for k, t in enumerate(dns):
@@ -497,6 +523,8 @@ def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
         lo, hi = trunks[n]
         cands = sorted((grid(X0 + 0.05 * k) for k in range(int((right - X0) / 0.05))), key=lambda t: (cost(t), t))
         for t in cands:
+            if any(x1 - 0.8 < t < x2 + 0.8 and lo - 0.5 < y2 and hi + 0.5 > y1 for (x1, x2, y1, y2) in keep):
+                continue
             if all(abs(t - t2) >= CPITCH for (t2, lo2, hi2) in placed if not (hi < lo2 - 1.0 or lo > hi2 + 1.0)):
                 break
         tx[n] = t

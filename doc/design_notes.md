@@ -119,8 +119,9 @@ every string loses about the same fraction.
 
 Adaptive bias. Each stage's tail is an nfet_01v8_lvt gated by the stage's own ramp, in parallel with a floor
 mirrored from IFL: the stage draws its full current only as the ramp nears VREF, and the floor keeps it biased
-with its outputs apart while the ramp is low. A comparator draws 10.0 uA on average over a 10 MHz cycle at tt,
-27 C, against 67.6 uA for a fixed-bias copy of equal delay (signoff sim bench/dev.toml adaptive --corner tt).
+with its outputs apart while the ramp is low. A comparator draws 15.7 uA on average over a 10 MHz cycle at tt,
+27 C, against 88.7 uA for a fixed-bias copy of equal delay (signoff sim signoff/lirampclock.toml adaptive
+--corner tt).
 
 Stage 1 level shift. The CMFB network holds the loads' gate G where the loads carry the stage current; Mls
 draws I_ls from the midpoint through R_ls, and that current reaches it from the outputs through the two CMFB
@@ -133,7 +134,28 @@ lvt pair and its tail. Cls bypasses R_ls for the loop: R_ls with the load gates 
 slow for the tail's wake-up.
 
 Stage 2 takes stage 1's outputs on a short, wide weak-inversion pair for the lowest Vgs; its offset is divided
-by stage 1's gain.
+by stage 1's gain. Its tail is 1.5 times stage 1's (W = 1.26 um): at ss, -40 C it sits in triode at the
+crossing (Vds about 0.1 V, set by stage 1's common mode), and stage 2 with the converter after it takes most of
+the delay at code 63 (at ss, -40 C stage 1's differential crosses 0.85 ns after the ramp crosses VREF, stage
+2's at 1.83 ns, the output at 3.75 ns). Twice stage 1's tail, or converter pfets of W = 2 um, cut the delay by 0.5-0.7 ns each but put the
+macro at 204-223 uW at tt, against 200 uW.
+
+Stage 2 CMFB. The loop runs from the load gates through the loads to the outputs, whose pole is dominant
+(about 30 MHz), and back through the two CMFB resistors to the load gates, whose pole (R/2 with the gates'
+capacitance) sat near the 355-475 MHz crossover: 44 deg at ss and tt, -40 C. A 1.5 x 1.5 um MIM (about
+5.5 fF) across each resistor lets FB follow the outputs above the resistors' corner: 87.7 deg or more at
+every corner and temperature end (signoff sim signoff/lirampclock.toml cmfb --at temp=-40,125). Halving the
+resistors instead gave 53.6 deg but less as stage 2's current rose, and lowered its gain; a capacitor on the
+load gates moves that pole the wrong way. The capacitors load each output differentially by their 5.5 fF: stage 2
+takes about 0.2 ns longer at code 63, which the wider tail wins back.
+
+Delay spread. The code-63 delay over mismatch is set by the input-referred offset divided by the ramp's slope
+(about 11 mV/ns), far more than by VREF: over the 32 samples of the locked row, the code-0 and code-63 delays
+spread by the same 39-40 mV once multiplied by their slopes, and VREF explains a fifth to a quarter of the
+code-63 spread (-8 to -13 ns/V). At the crossing stage 1's loads (W = 8, L = 0.15) run at gm/Id 17 against the
+pair's 22, so their Vt mismatch (7.6 mV sigma between the sides) outweighs the pair's (3.9 mV). Longer loads
+cut it but load the CMFB's gate node, and stage 1's common mode then falls as the tail wakes; see the design
+failures.
 
 Converter. Two pfets, quarter copies of stage 2's loads, turn stage 2's outputs into currents; an nfet mirror
 of 6 sets x's threshold. x rises only when the pfet on INN carries six times the pfet on INP's current, so x

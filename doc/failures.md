@@ -231,3 +231,32 @@ converter's quarter pfets (Mpx, Mpy) decide x by their mismatch alone; at sf, -4
 microamps there against the 0.25 uA floor, and a 3 times mirror (Mnx to Mnd) left x mid-rail and OUT high.
 Fix: Mnx W = 3 um (6 times Mnd): sample 2 ran at 9.74 MHz and the samples at 9.67-10.17 MHz (same command,
 schematic and layout both changed); the pair's delay row is run again by CI.
+
+## lrc_comppair: delay over mismatch and stage 2's CMFB margin, extracted
+Failed: in the CI run of commit 4b38509 (`signoff run signoff/lirampclock.toml`, the pair extracted)
+comp_delay_mismatch_ns read 5.779 ns at ss, -40 C (sample 1, code 63, comparator B), 5.516 and 5.004 ns at
+125 C (samples 1 and 12), and cmfb_pm_deg read 43.9-44.4 deg for stage 2's loops at ss and tt, -40 C.
+Cause: the code-63 delay follows VREF only weakly over the 32 runs (correlation -0.41 at -40 C and -0.50 at
+125 C, -8 to -13 ns/V, 0.6-0.7 ns left over); the code-0 and code-63 delays spread by the same 39-40 mV once
+multiplied by their slopes, so the input-referred offset sets most of it, above all stage 1's short loads
+(gm/Id 17 against the pair's 22 at the crossing). In sample 1 stage 1's differential crossed 2.43 ns after
+the ramp crossed VREF, against 0.84 ns at nominal. Stage 2's CMFB: the resistors' midpoint with the load gates
+made a second pole near the 355-475 MHz crossover.
+On the way (copies of the comp and cmfb run decks with the extracted netlist edited, run by ngspice directly;
+code 63 at ss, -40 C, sample 1 of that run):
+- stage-1 loads at L = 0.5 (their offset share about 6.1 to 2.6 mV): the load gates' capacitance slowed stage
+  1's CMFB, its common mode fell as the tail woke, and code 0 took 7.6 ns;
+- a level shift of two floor units: stage 2's tail, in triode at the crossing at -40 C, doubled its current,
+  but at 125 C stage 1's loads went into triode (Vsd 32 mV at tt, 125 C; stage 1's CMFB loop gain -13 dB in
+  `signoff sim signoff/lirampclock.toml cmfb`);
+- stage-2 tail three times stage 1's with converter pfets of W = 2: 4.43 ns worst over the 32 samples and
+  88.8 deg, but 245 uW at tt (`signoff sim signoff/lirampclock.toml power --corner tt`); twice stage 1's with
+  the quarter pfets: 204 uW;
+- stage 2's CMFB resistors halved: 53.6 deg at the old currents, 40-43 deg with more stage-2 current.
+Fix: a 1.5 x 1.5 um MIM across each of stage 2's CMFB resistors and stage 2's tail at 1.5 times stage 1's
+(W = 1.26 um), schematic and layout: cmfb_pm_deg 87.7 deg at worst (ss, 125 C), comp_delay_ns 3.42-3.87 ns,
+comp_delay_mismatch_ns 4.83 ns at worst (ss, -40 C, sample 2; 4.82 ns at 125 C), power 191.8 uW at tt
+(`signoff sim signoff/lirampclock.toml comp --corner ss --at temp=-40,125 --samples 16`, cmfb, power). The
+nominal delay is as before (3.57 / 3.75 ns at -40 C): the capacitors cost stage 2 about 0.2 ns, which its
+tail wins back. The extracted devices come in another order, so the 16 seeds draw other samples; the
+code-63 spread fell from 0.81 to 0.57 ns sigma at -40 C, and the 4.5 ns aim is not met within the power row.
