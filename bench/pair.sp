@@ -2,7 +2,7 @@ lirampclock pair: the drawn comparator pair alone, delay from each ramp's VREF c
 * The pair (its extracted netlist under signoff/lrc_comppair.toml) with bench sources in place of the blocks
 * around it:
 *   VREF: about 8 uA from VBAT into R0/4 of res_high_po as in lrc_vref (six W=0.35 L=76 units in series, in
-*     parallel with two units and a 0.35 x 13 um piece) with 1 pF of cap_mim_m3_1 (22 x 22 um). The current is
+*     parallel with two units and a 0.35 x 18 um piece, as in lrc_vref) with 1 pF of cap_mim_m3_1 (22 x 22 um). The current is
 *     0.6 V over one such unit (about 7.8 uA at 27 C), so that it scales as 1/R like lrc_bias's and VREF
 *     tracks lrc_vref's over corners and temperature; a fixed 8 uA would put VREF, and the tail's overdrive,
 *     too high at ss;
@@ -42,7 +42,7 @@ XR05 r04 r05 0 sky130_fd_pr__res_high_po w=0.35 l=76
 XR06 r05 0 0 sky130_fd_pr__res_high_po w=0.35 l=76
 XRp1 vref rp1 0 sky130_fd_pr__res_high_po w=0.35 l=76
 XRp2 rp1 rp2 0 sky130_fd_pr__res_high_po w=0.35 l=76
-XRp3 rp2 0 0 sky130_fd_pr__res_high_po w=0.35 l=13
+XRp3 rp2 0 0 sky130_fd_pr__res_high_po w=0.35 l=18
 XCv vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ---- ramps

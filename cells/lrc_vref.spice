@@ -50,10 +50,10 @@ XRp2 rp1 rp2 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 * centring trim: 0.26 of a unit in the R0/3 leg raises R, VREF and the period's RC part by about 9.6 %, so
 * that the code range's two ends sit symmetrically about 10 MHz at the slowest and fastest crossings, where
 * the range is tightest; the same material keeps R's TC
-* with L = 21 um code 2 ran at 10.10 MHz at the slowest crossing and code 61 at 9.82 MHz at the fastest
-* (signoff sim signoff/lirampclock_crossings.toml osc --corner fs_slow --at code=2, and --corner sf_fast
-* --at code=61); L = 19.5 um lowers R by 0.7 %
-XRp3 rp2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.5
+* L = 18 um: with 19.5 um and the present comparator, code 2 ran at 10.083 MHz at the slowest crossing and
+* code 61 at 9.835 MHz at the fastest (signoff sim signoff/lirampclock_crossings.toml osc --corner fs_slow
+* --at code=2, and --corner sf_fast --at code=61); 1.5 um less lowers R by about 0.7 %
+XRp3 rp2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
 * pre-RDY clamp: off once RDY = 1; L=0.6 (at L=0.5 the kit's thick pfet leaks from its drain at high Vds)
 XVq VSS RDY VREF VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.6 ad=2 as=2 pd=9 ps=9
 * bypass
