@@ -35,14 +35,19 @@ for c in "${cases[@]}"; do
   if [ -n "${rails:-}" ]; then
     at+=(--at "vdd=${rails%,*}" --at "vbat=${rails#*,}")
   fi
+  # the VDD-only blocks (capdac, phase) take no vbat
+  at_vdd=("${at[@]}")
+  if [ -n "${rails:-}" ]; then
+    at_vdd=(--at "temp=$temps" --at "vdd=${rails%,*}")
+  fi
   # whole macro: the bracket's two codes, and the shortest wake-up pulse at code 0
   run osc --corner "$corner" --at code=2,61 "${at[@]}"
   run wake --corner "$corner" --at code=0 "${at[@]}"
   # blocks: bias start-up and VREF, comparator delay, capacitor array, phase logic, power-down current
   run startup --corner "$corner" "${at[@]}"
   run comp --corner "$corner" "${at[@]}"
-  run capdac --corner "$corner" "${at[@]}"
-  run phase --corner "$corner" "${at[@]}"
+  run capdac --corner "$corner" "${at_vdd[@]}"
+  run phase --corner "$corner" "${at_vdd[@]}"
   run pd --corner "$corner" "${at[@]}"
 done
 echo "crossings: sweep done, $(grep -c '^== ' "$log") bench calls; log in $log"
