@@ -29,23 +29,23 @@ parameters given.
      - Every weight and Coff from one 4 x 4 um cap_mim_m3_1 plate (lrc_capdac); R of res_high_po 0.35 um
        wide; R's TC cancelled by the PTAT/CTAT mix of I_VREF against I_RAMP; a light ramp node; R trimmed
        to centre the range.
-     - osc, rows code2_mhz and code61_mhz at every corner, rail and temperature end: @F1@
+     - osc, rows code2_mhz and code61_mhz at every corner, rail and temperature end: code2_mhz at least 10.402 MHz (ss, 125 C, VBAT 3.0 V, VDD 1.62 V), code61_mhz at most 9.558 MHz (ff, -40 C, 4.1 V, 1.98 V): both met
    * - F2
      - A PTAT VREF starves the ramp-gated tail at ss, -40 C (comp_delay_ns).
      - high
      - CTAT leg in lrc_bias; VREF flat over temperature; lvt tail sized at ss, -40 C, 1.62 V.
-     - comp (rows comp_delay_ns, comp_delay_mismatch_ns, ss, both ends), on the extracted pair: @F2@
+     - comp (rows comp_delay_ns, comp_delay_mismatch_ns, ss, both ends), on the extracted pair: comp_delay_ns 3.44-3.90 ns, comp_delay_mismatch_ns 2.67-4.85 ns over 16 samples at each end (limit 5 ns): met. The drawn pair first gave 5.78 ns over mismatch and a stage-2 CMFB margin of 43.9 degrees (CI run of 4b38509); stage 2 got lead capacitors across its CMFB resistors and a tail 1.5 times stage 1's (doc/failures.md)
    * - F3
      - The clamp's knee and its stuck ceiling are one device at two currents (ramp_ceiling_v).
      - high
      - One-finger clamp gated by VCL from a replica in lrc_bias; a ratioed bleed of I_RAMP/25.
      - ceiling (row ramp_ceiling_v, every corner, -40/125 C, VBAT 3.0/4.1; running, discharge held off,
-       power-down, VBAT first, VDD late): @F3@
+       power-down, VBAT first, VDD late): at most 1.875 V (ff, 125 C, VBAT 4.1 V; limit 1.98 V): met
    * - F4
      - VREF is a bare high-impedance node shared by two comparators (kickback moves the trip with code).
      - medium
      - 1 pF of MIM on VREF driven by R0/4 (about 115 kOhm) with about 8 uA.
-     - comp prints kick_code0_mv and kick_code63_mv at ss over 16 samples at each end: @F4@; the model takes
+     - comp prints kick_code0_mv and kick_code63_mv at ss over 16 samples at each end: -2.18 to +0.66 mV, at most 0.22 % of VREF; the model takes
        VREF at the crossings, kickback included, and agrees at codes 0, 32, 63 (F18).
    * - F5
      - Plates of different sizes break the binary weights at the cap corners.
@@ -53,30 +53,30 @@ parameters given.
      - Identical plates; strings of 5, 3 and 2 plates with chosen orientation.
      - capdac bench, DNL at the carries (``signoff sim signoff/lirampclock.toml capdac --corner tt|ss|ff``):
        +0.14 / -0.02 / +0.32 LSB. The model takes each bit's weight from the ramp times (bench/modelparams.py),
-       so a slip in one bit shows in calibrate: the planted fault capdac_bit_swap fails cal_err_pct (@F5@).
+       so a slip in one bit shows in calibrate: the planted fault capdac_bit_swap fails cal_err_pct (CI, faults: 3 of 3 caught).
    * - F6
      - The bracket sees Dt = Dc + 2 tau/k, not Doff.
      - high
      - The bracket is taken from T(2) at the slow end and T(61) at the fast end, tau included, on
        transistors; tau and Dc reduced (F11).
-     - as F1 and F11: @F6@
+     - as F1 and F11: f(2) and f(61) in the corner table under "The run"; at the crossings 10.138 MHz (code 2, fs_slow) and 9.891 MHz (code 61, sf_fast)
    * - F7
      - Wake-up releases the latch into an unbiased pair against a lagging VREF (short first pulses).
      - high
      - RDY from lrc_bias once bias and VREF have settled; ramps discharged, latch reset and OUTA = OUTB = 0
        until RDY; a pre-RDY clamp on VREF; the comparators' rail switch; the output NOR's pull-up on the
        switched rail so that OUT can't pulse as RDY opens it (the former pending item comp_wake_glitch).
-     - wake at codes 0 and 63, every corner, and its mismatch row (10 samples): @F7@. comp prints
+     - wake at codes 0 and 63, every corner, and its mismatch row (10 samples): first edge 0.81-1.48 us (limit 3), settle 0.06-0.12 % (limit 1 %), least pulse 49.45 % (ss, code 0) and 48.87 % over 10 samples at tt (limit 40 %): met. comp prints
        wake_glitch_v, the highest OUTA/OUTB level between RDY and the first crossings: 0.51-0.63 V with the
        pull-up on VDD (``bench/dev.toml comp --corner ss|ff --samples 16 --at temp=-40,125``, 64 runs, none
        crossing mid-rail), 17-30 mV with it on the switched rail (``comp --corner ss|ff --at temp=125``,
-       schematic); in CI: @F7b@
+       schematic); in CI: 0.046-0.115 V over the comp runs at ss, both ends, nominal and 16 samples, pair extracted
    * - F8
      - VBAT up with VDD absent leaves PD unreadable and the ramps unguarded.
      - high
      - The PD shifter defaults to power-down while VDD is absent; VCL to VSS in power-down and during the
        start-up.
-     - ceiling and startup with VBAT first and VDD late: @F8@
+     - ceiling and startup with VBAT first and VDD late: ramp_ceiling_v as F3, its VBAT-first and VDD-late states included; bias_start_us at most 0.843 us (ss, -40 C, VBAT 4.1 V; limit 1 us): met
    * - F9
      - The CI budget does not close on paper.
      - medium
@@ -87,7 +87,7 @@ parameters given.
      - Code 63 at ss, 125 C runs near the count limit of the oscillation row.
      - low
      - The row counts full-swing cycles from 3 to 4 us; the frequency rows carry the bracket.
-     - osc, row oscillates: @F10@
+     - osc, row oscillates: at least 5 cycles (ss, code 63, -40 C, 3.0 V, 1.62 V; limit 3): met
    * - F11
      - The bracket misses at a process crossing that the locked corners don't reach: code 61 at 10.03 MHz at
        sf, res and cap low, -40 C, 1.98 V, 4.1 V; code 2 at 10.11 MHz at fs, res and cap high, 125 C, 1.62 V,
@@ -97,7 +97,7 @@ parameters given.
        1 um discharge switch), Dc brought to about 64.5 with a series step in Coff, the pair drawn for low
        wiring capacitance on its signal and ramp nets, and R re-centred; crossing rows in
        signoff/lirampclock_crossings.toml; the sweep over every crossing (``make crossings``).
-     - signoff/lirampclock_crossings.toml, nominal rows: @F11@
+     - signoff/lirampclock_crossings.toml, nominal rows: slow_crossing_code2_mhz 10.138 MHz (at least 10), fast_crossing_code61_mhz 9.891 MHz (at most 10): met
    * - F12
      - Stray capacitance in the series MIM strings breaks the binary weights (7-to-8 step of about 2.5 LSB
        with strings of 8, 4 and 2 plates).
@@ -112,7 +112,7 @@ parameters given.
      - lrc_bias is lrc_bias_core with Mc2's gate on its own port (joined in lrc_bias), so that the loop can be
        opened there with its real loads; bench biasloop (Tian's method) and the row bias_loop_pm_deg of
        signoff/lirampclock.toml (at least 45 degrees, every corner, both temperature ends).
-     - biasloop: @F13@
+     - biasloop: bias_loop_pm_deg 79.3-81.3 degrees at every corner and both ends (limit 45): met
    * - F14
      - The supply bench can judge a stopped oscillator with a stale measure.
      - medium
@@ -121,7 +121,7 @@ parameters given.
      - A stopped run planted by hand (VDD set to 0 for the 4.1 V run, in copies of the tt run deck of
        ``signoff sim signoff/lirampclock.toml supply --corner tt``, run by ngspice): the former deck printed
        freq_mhz_vbat_4v1 = 2 and shift_pct = 372 from failed measures; the new deck printed "0 rising edges"
-       for that run and no shift_pct. Row vbat_shift_pct, extracted pair: @F14@
+       for that run and no shift_pct. Row vbat_shift_pct, extracted pair: 0.081-0.138 % (limit 1.5 %), each of the three runs with its own edges: met
    * - F15
      - Figures in cells/ and docs/ cited development configurations that were not in the repository.
      - low
@@ -139,15 +139,15 @@ parameters given.
        still exceeds; (3) buffered long-unit lines (doc/attempts/f16_buffered_lines.patch): ratio sigma 0.40 %,
        period sigma 0.80 % (from 1.47 %), but VREF 2-5 % off at RDY and 196 uW. The mismatch rows of the
        crossing configuration stand in signoff/pending with their best figures.
-     - signoff/lirampclock_crossings.toml, mismatch rows (8 samples): @F16@
+     - signoff/lirampclock_crossings.toml, mismatch rows (8 samples): code 2 at fs_slow 10.039-10.459 MHz (met); code 61 at sf_fast 9.740-10.195 MHz, 3 of 8 samples above 10 MHz: out of reach after three recorded attempts (doc/attempts/fast_crossing_1.md to 3.md), pending with these figures. The period's sigma over the 8 samples at fs_slow is 1.4 %
    * - F17
      - With Doff near 60 the truncating update settles at +2.2 % at the slow end.
      - high
      - Dc kept near 64 at tt (the extracted pair's ramp load included) and the controller's DOFF at 64
        (rtl/lrc_calctrl.sv), so that the truncating update does not stop one code slow at a low code.
-     - tau bench's dc_ramp, extracted pair (``signoff sim bench/dev.toml tau --corner tt``): @F17@; calbench's
+     - tau bench's dc_ramp, extracted pair (``signoff sim bench/dev.toml tau --corner tt``): 64.675 at tt (that run on the repaired comparator, before the last R trim, on which dc_ramp does not depend; not part of CI); the model's Dc from the agree bench's block runs in CI, from 0.1 V up to VREF: 65.11 at tt, 62.03 at ss, 69.10 at ff; calbench's
        start codes 0 to 3 at the slow crossing's parameters (tests/cases/slow), and calibrate at every corner,
-       both temperature ends and both crossings: @F17b@
+       both temperature ends and both crossings: calbench 0 failures, its slow-crossing start codes 0 to 3 included; cal_err_pct 0.31-1.54 % (worst ff, 125 C; limit 2 %), crossing_cal_err_pct 1.22 % (fs_slow) and 0.75 % (sf_fast): met
    * - F18
      - A model tau from the comparator alone leaves out the latch and the discharge release.
      - high
@@ -155,30 +155,606 @@ parameters given.
        h - k: each half period less its own ramp's time, that is, the crossing to the other ramp's release
        (comparator, latch, CLK buffer, discharge gate) and the switch's turn-off and the ramp's start, at
        codes 0, 32 and 63 and at both supply ends; nothing is fitted.
-     - agree, row model_agree_pct (model against the whole circuit at codes 0, 32, 63, every corner): @F18@
+     - agree, row model_agree_pct (model against the whole circuit at codes 0, 32, 63, every corner): 0.21-0.44 % (worst tt; limit 1.5 %): met
    * - F19
      - Whole Coff plates step Dc by about 8.5 LSB.
      - medium
      - Five plates and a series step (one plate in series with others in parallel).
-     - tau bench's dc_ramp as F17; osc at tt, codes 2 and 61: @F19@
+     - tau bench's dc_ramp as F17; osc at tt, codes 2 and 61: Dc as F17; tt_code2_mhz 13.288 MHz, tt_code61_mhz 7.304 MHz
    * - F20
      - Power-down during a count window corrupts the count.
      - high
      - lrc_calctrl: pd clears the count and the window synchroniser asynchronously and returns the phase to
        armed, keeping the code; a window that pd touched is never used and does not count as one of the four.
      - calbench (Icarus and Verilator): PD inside the fourth window, PD across the fourth window's falling edge
-       and across the first's from code 63; row cal_bench_failures: @F20@
+       and across the first's from code 63; row cal_bench_failures: 0 failures under Icarus and Verilator; the planted fault calctrl_shift6 caught
    * - F21
      - Crossing rows at every rail and temperature end don't fit the CI time.
      - medium
      - CI keeps the two worst crossings at their worst rails (nominal and 8 samples); the full sweep is
        ``make crossings`` (bench/crossings.sh).
-     - the CI log's time for the crossing configuration: @F21@
+     - the CI log's time for the crossing configuration: 190 s of spec checks (section "CI time")
 
 The run
 -------
 
-@RUN@
+The CI run of commit cbc4ab5: a clean clone with ../shared beside it, ``bash .ci/run`` with an empty HOME,
+31.0 minutes on 8 cores (the machine also ran a one-core plot job at low priority for about its first 20
+minutes). signoff/lirampclock.toml ended ``SIGNOFF PASS`` (26 of 26 rows, 3 of 3 faults), signoff/lrc_comppair.toml
+``SIGNOFF PASS`` (DRC, LVS, extraction, pair_delay_ns at most 4.046 ns, area 10,558 um2, the layout fault),
+and signoff/lirampclock_crossings.toml ``SIGNOFF OPEN`` (fast_crossing_code61_mismatch_mhz, pending). Before
+it, the CI run of commit 4b38509 failed comp_delay_mismatch_ns (5.779 ns) and cmfb_pm_deg (43.9 degrees) on
+the newly drawn pair; the repair is in doc/failures.md.
+
+The tables below are the run's T(2) and T(61) at every corner and crossing, and every row's least and
+greatest figure by corner.
+
+.. generated by doc/tables.py from the run's values.csv
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 10 10 10 10
+
+   * - corner
+     - temp, VBAT, VDD
+     - f(2) MHz
+     - T(2) ns
+     - f(61) MHz
+     - T(61) ns
+   * - tt
+     - -40, 3.0, 1.62
+     - 13.142
+     - 76.1
+     - 7.255
+     - 137.8
+   * - tt
+     - -40, 3.0, 1.98
+     - 13.380
+     - 74.7
+     - 7.310
+     - 136.8
+   * - tt
+     - -40, 4.1, 1.62
+     - 13.155
+     - 76.0
+     - 7.257
+     - 137.8
+   * - tt
+     - -40, 4.1, 1.98
+     - 13.391
+     - 74.7
+     - 7.312
+     - 136.8
+   * - tt
+     - 125, 3.0, 1.62
+     - 12.930
+     - 77.3
+     - 7.157
+     - 139.7
+   * - tt
+     - 125, 3.0, 1.98
+     - 12.978
+     - 77.1
+     - 7.165
+     - 139.6
+   * - tt
+     - 125, 4.1, 1.62
+     - 12.948
+     - 77.2
+     - 7.163
+     - 139.6
+   * - tt
+     - 125, 4.1, 1.98
+     - 12.998
+     - 76.9
+     - 7.171
+     - 139.5
+   * - ss
+     - -40, 3.0, 1.62
+     - 10.471
+     - 95.5
+     - 5.699
+     - 175.5
+   * - ss
+     - -40, 3.0, 1.98
+     - 10.764
+     - 92.9
+     - 5.773
+     - 173.2
+   * - ss
+     - -40, 4.1, 1.62
+     - 10.485
+     - 95.4
+     - 5.703
+     - 175.4
+   * - ss
+     - -40, 4.1, 1.98
+     - 10.776
+     - 92.8
+     - 5.776
+     - 173.1
+   * - ss
+     - 125, 3.0, 1.62
+     - 10.402
+     - 96.1
+     - 5.656
+     - 176.8
+   * - ss
+     - 125, 3.0, 1.98
+     - 10.465
+     - 95.6
+     - 5.666
+     - 176.5
+   * - ss
+     - 125, 4.1, 1.62
+     - 10.415
+     - 96.0
+     - 5.660
+     - 176.7
+   * - ss
+     - 125, 4.1, 1.98
+     - 10.480
+     - 95.4
+     - 5.670
+     - 176.4
+   * - ff
+     - -40, 3.0, 1.62
+     - 16.905
+     - 59.2
+     - 9.508
+     - 105.2
+   * - ff
+     - -40, 3.0, 1.98
+     - 17.088
+     - 58.5
+     - 9.552
+     - 104.7
+   * - ff
+     - -40, 4.1, 1.62
+     - 16.925
+     - 59.1
+     - 9.514
+     - 105.1
+   * - ff
+     - -40, 4.1, 1.98
+     - 17.113
+     - 58.4
+     - 9.558
+     - 104.6
+   * - ff
+     - 125, 3.0, 1.62
+     - 16.524
+     - 60.5
+     - 9.349
+     - 107.0
+   * - ff
+     - 125, 3.0, 1.98
+     - 16.559
+     - 60.4
+     - 9.352
+     - 106.9
+   * - ff
+     - 125, 4.1, 1.62
+     - 16.550
+     - 60.4
+     - 9.356
+     - 106.9
+   * - ff
+     - 125, 4.1, 1.98
+     - 16.583
+     - 60.3
+     - 9.358
+     - 106.9
+   * - fs_slow
+     - its own
+     - 10.138
+     - 98.6
+     - -
+     - -
+   * - sf_fast
+     - its own
+     - -
+     - -
+     - 9.891
+     - 101.1
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 10 10 6
+
+   * - configuration
+     - row
+     - corner
+     - least
+     - greatest
+     - values
+   * - lirampclock
+     - adaptive_ratio_pct
+     - tt
+     - 17.71
+     - 17.71
+     - 1
+   * - lirampclock
+     - bias_loop_pm_deg
+     - ff
+     - 79.27
+     - 81.32
+     - 2
+   * - lirampclock
+     - bias_loop_pm_deg
+     - ss
+     - 79.51
+     - 80.32
+     - 2
+   * - lirampclock
+     - bias_loop_pm_deg
+     - tt
+     - 79.36
+     - 80.81
+     - 2
+   * - lirampclock
+     - bias_start_us
+     - ff
+     - 0.137
+     - 0.4857
+     - 12
+   * - lirampclock
+     - bias_start_us
+     - ss
+     - 0.1968
+     - 0.8428
+     - 12
+   * - lirampclock
+     - bias_start_us
+     - tt
+     - 0.157
+     - 0.6191
+     - 12
+   * - lirampclock
+     - cal_bench_failures
+     - tt
+     - 0
+     - 0
+     - 1
+   * - lirampclock
+     - cal_err_pct
+     - ff
+     - 0.7861
+     - 1.544
+     - 2
+   * - lirampclock
+     - cal_err_pct
+     - ss
+     - 0.3069
+     - 1.1
+     - 2
+   * - lirampclock
+     - cal_err_pct
+     - tt
+     - 0.7326
+     - 0.7618
+     - 2
+   * - lirampclock
+     - cal_leakage_nw
+     - tt
+     - 1.81
+     - 1.81
+     - 1
+   * - lirampclock
+     - cal_reset_unknown
+     - tt
+     - 0
+     - 0
+     - 1
+   * - lirampclock
+     - cmfb_pm_deg
+     - ff
+     - 91.17
+     - 131.9
+     - 7
+   * - lirampclock
+     - cmfb_pm_deg
+     - ss
+     - 87.69
+     - 102.9
+     - 8
+   * - lirampclock
+     - cmfb_pm_deg
+     - tt
+     - 88.85
+     - 111.4
+     - 8
+   * - lirampclock
+     - code2_mhz
+     - ff
+     - 16.52
+     - 17.11
+     - 8
+   * - lirampclock
+     - code2_mhz
+     - ss
+     - 10.4
+     - 10.78
+     - 8
+   * - lirampclock
+     - code2_mhz
+     - tt
+     - 12.93
+     - 13.39
+     - 8
+   * - lirampclock
+     - code61_mhz
+     - ff
+     - 9.349
+     - 9.558
+     - 8
+   * - lirampclock
+     - code61_mhz
+     - ss
+     - 5.656
+     - 5.776
+     - 8
+   * - lirampclock
+     - code61_mhz
+     - tt
+     - 7.157
+     - 7.312
+     - 8
+   * - lirampclock
+     - comp_delay_mismatch_ns
+     - ss
+     - 2.673
+     - 4.853
+     - 64
+   * - lirampclock
+     - comp_delay_ns
+     - ss
+     - 3.443
+     - 3.896
+     - 4
+   * - lirampclock
+     - flow_hold_slack_ns
+     - tt
+     - 0.124
+     - 0.124
+     - 1
+   * - lirampclock
+     - flow_setup_slack_ns
+     - tt
+     - 22.87
+     - 22.87
+     - 1
+   * - lirampclock
+     - flow_violations
+     - tt
+     - 0
+     - 0
+     - 1
+   * - lirampclock
+     - jitter_rms_ps
+     - tt
+     - 48.06
+     - 48.06
+     - 1
+   * - lirampclock
+     - model_agree_pct
+     - ff
+     - 0.2065
+     - 0.2065
+     - 1
+   * - lirampclock
+     - model_agree_pct
+     - ss
+     - 0.3636
+     - 0.3636
+     - 1
+   * - lirampclock
+     - model_agree_pct
+     - tt
+     - 0.444
+     - 0.444
+     - 1
+   * - lirampclock
+     - oscillates
+     - ff
+     - 9
+     - 18
+     - 24
+   * - lirampclock
+     - oscillates
+     - ss
+     - 5
+     - 11
+     - 24
+   * - lirampclock
+     - oscillates
+     - tt
+     - 7
+     - 13
+     - 24
+   * - lirampclock
+     - pd_current_ua
+     - ff
+     - 0.5514
+     - 0.5514
+     - 1
+   * - lirampclock
+     - power_uw
+     - tt
+     - 190.4
+     - 190.4
+     - 1
+   * - lirampclock
+     - ramp_ceiling_v
+     - ff
+     - -2.616e-07
+     - 1.875
+     - 16
+   * - lirampclock
+     - ramp_ceiling_v
+     - ss
+     - -1.098e-06
+     - 1.775
+     - 16
+   * - lirampclock
+     - ramp_ceiling_v
+     - tt
+     - -7.459e-07
+     - 1.804
+     - 16
+   * - lirampclock
+     - temp_drift_pct
+     - tt
+     - 2.087
+     - 2.087
+     - 1
+   * - lirampclock
+     - tt_code2_mhz
+     - tt
+     - 13.29
+     - 13.29
+     - 1
+   * - lirampclock
+     - tt_code61_mhz
+     - tt
+     - 7.304
+     - 7.304
+     - 1
+   * - lirampclock
+     - tt_oscillates
+     - tt
+     - 9
+     - 9
+     - 1
+   * - lirampclock
+     - vbat_shift_pct
+     - ff
+     - 0.1379
+     - 0.1379
+     - 1
+   * - lirampclock
+     - vbat_shift_pct
+     - ss
+     - 0.08102
+     - 0.08102
+     - 1
+   * - lirampclock
+     - vbat_shift_pct
+     - tt
+     - 0.1095
+     - 0.1095
+     - 1
+   * - lirampclock
+     - wake_first_edge_us
+     - ff
+     - 0.8058
+     - 0.8313
+     - 2
+   * - lirampclock
+     - wake_first_edge_us
+     - ss
+     - 1.435
+     - 1.479
+     - 2
+   * - lirampclock
+     - wake_first_edge_us
+     - tt
+     - 1.055
+     - 1.089
+     - 2
+   * - lirampclock
+     - wake_min_pulse_mismatch_pct
+     - tt
+     - 48.87
+     - 49.98
+     - 10
+   * - lirampclock
+     - wake_min_pulse_pct
+     - ff
+     - 49.73
+     - 49.84
+     - 2
+   * - lirampclock
+     - wake_min_pulse_pct
+     - ss
+     - 49.45
+     - 49.71
+     - 2
+   * - lirampclock
+     - wake_min_pulse_pct
+     - tt
+     - 49.63
+     - 49.81
+     - 2
+   * - lirampclock
+     - wake_settle_pct
+     - ff
+     - 0.06451
+     - 0.08485
+     - 2
+   * - lirampclock
+     - wake_settle_pct
+     - ss
+     - 0.0751
+     - 0.1022
+     - 2
+   * - lirampclock
+     - wake_settle_pct
+     - tt
+     - 0.09542
+     - 0.1247
+     - 2
+   * - lirampclock_crossings
+     - crossing_cal_err_pct
+     - fs_slow
+     - 1.219
+     - 1.219
+     - 1
+   * - lirampclock_crossings
+     - crossing_cal_err_pct
+     - sf_fast
+     - 0.7455
+     - 0.7455
+     - 1
+   * - lirampclock_crossings
+     - fast_crossing_code61_mhz
+     - sf_fast
+     - 9.891
+     - 9.891
+     - 1
+   * - lirampclock_crossings
+     - fast_crossing_code61_mismatch_mhz
+     - sf_fast
+     - 9.74
+     - 10.19
+     - 8
+   * - lirampclock_crossings
+     - slow_crossing_code2_mhz
+     - fs_slow
+     - 10.14
+     - 10.14
+     - 1
+   * - lirampclock_crossings
+     - slow_crossing_code2_mismatch_mhz
+     - fs_slow
+     - 10.04
+     - 10.46
+     - 8
+   * - lrc_comppair
+     - pair_area_um2
+     - the
+     - 1.056e+04
+     - 1.056e+04
+     - 1
+   * - lrc_comppair
+     - pair_delay_ns
+     - ss
+     - 3.596
+     - 4.046
+     - 4
+
+.. end of generated tables
+
 
 Crossings
 ---------
@@ -188,9 +764,114 @@ Crossings
 CI time
 -------
 
-@CITIME@
+From the CI run of commit cbc4ab5. Configurations: signoff/lirampclock.toml 1,376 s of spec checks and 283 s
+of faults; signoff/lirampclock_crossings.toml 190 s; signoff/lrc_comppair.toml about 15 s; the whole CI
+31.0 minutes (``time`` of .ci/run), which is above the 30 minutes aimed at and stands in signoff/pending
+(ci_time). Benches: "span" is the time from the first file written in the bench's first run folder to the
+last in its last, "runs x" the sum over its run folders (runs go in parallel on 8 cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration, bench
+     - runs
+     - span s
+     - sum s
+   * - lirampclock, adaptive
+     - 1
+     - 75
+     - 75
+   * - lirampclock, agree
+     - 3
+     - 325
+     - 676
+   * - lirampclock, biasloop
+     - 6
+     - 13
+     - 13
+   * - lirampclock, calbench
+     - 1
+     - 12
+     - 12
+   * - lirampclock, calibrate
+     - 6
+     - 125
+     - 568
+   * - lirampclock, ceiling
+     - 12
+     - 149
+     - 714
+   * - lirampclock, cmfb
+     - 6
+     - 6
+     - 11
+   * - lirampclock, comp
+     - 34
+     - 112
+     - 566
+   * - lirampclock, flow
+     - 1
+     - 162
+     - 162
+   * - lirampclock, noise
+     - 1
+     - 59
+     - 59
+   * - lirampclock, osc
+     - 123
+     - 1209
+     - 5653
+   * - lirampclock, pd
+     - 1
+     - 5
+     - 5
+   * - lirampclock, power
+     - 1
+     - 119
+     - 119
+   * - lirampclock, startup
+     - 12
+     - 20
+     - 106
+   * - lirampclock, supply
+     - 3
+     - 140
+     - 331
+   * - lirampclock, tempco
+     - 1
+     - 112
+     - 112
+   * - lirampclock, wake
+     - 16
+     - 230
+     - 1021
+   * - lirampclock_crossings, calibrate
+     - 2
+     - 106
+     - 158
+   * - lirampclock_crossings, osc
+     - 18
+     - 129
+     - 754
+   * - lrc_comppair, pair
+     - 2
+     - 4
+     - 8
+
+osc's 123 whole-circuit runs (every code, rail and temperature end of the oscillation and bracket rows) take
+5,653 of the 11,123 summed seconds: about 46 s each on one core, 12 minutes on 8 cores alone. The decks that
+run the whole macro solve with KLU, which took an osc run from 60 s to 50 s with the same figures.
 
 Deviations from the plan's budgets
 ----------------------------------
 
-@DEVIATIONS@
+- Power at tt, 27 C, 3.7 V: 190.4 uW against the budget's 180 uW with the pair extracted (row: 200 uW, met).
+  The drawn pair's wiring slowed the comparators; the repair widened stage 2's tail.
+- Comparator part of tau at ss, 1.62 V: 3.44-3.90 ns extracted, 4.85 ns over mismatch, against a budget of
+  2.5 ns (row: 5 ns, met).
+- Period mismatch: sigma 1.4 % against 0.4 % (F16); the bracket over mismatch at the fastest crossing is out
+  of reach after three attempts.
+- VREF at the ramps' crossings (the model's block runs in CI): 0.992 V at tt, 0.996 V at ss, 0.986 V at ff
+  and 1.039 V at fs_slow, above the budget's 0.95-1.02 V at the slowest crossing: the trim that centres the
+  code range at the crossings raises R and VREF together.
+- CI: 31.0 minutes against 30 (ci_time in signoff/pending).

@@ -23,6 +23,30 @@ def rows_of(config):
     return out + data.get("spec", [])
 
 
+# what made each bench's figure (signoff's own netlist column names only whether any block was a schematic)
+PAIR_BENCHES = {"osc", "supply", "wake", "power", "pd", "tempco", "noise", "ceiling", "comp"}
+SOURCE = {
+    "cmfb": "transistors, the pair extracted (loop opened in it)",
+    "adaptive": "transistors, the pair extracted (and its fixed-bias copy)",
+    "startup": "transistors, schematic (bias, VREF and ramp sources)",
+    "biasloop": "transistors, schematic (lrc_bias)",
+    "calibrate": "model, parameters from block runs with the pair extracted",
+    "agree": "model against transistors, the pair extracted",
+    "calbench": "logic: the controller around the model (Icarus, Verilator)",
+    "flow": "logic: the routed controller (OpenROAD, sky130_fd_sc_hd)",
+    "pair": "the drawn pair alone, extracted",
+}
+
+
+def source(row):
+    bench = row["figure"].split(".")[0]
+    if bench in PAIR_BENCHES:
+        return "transistors, the pair extracted, other blocks schematic"
+    if bench == "lrc_comppair":
+        return "the drawn pair's layout"
+    return SOURCE.get(bench, "?")
+
+
 def limit(row):
     unit = row.get("unit", "")
     parts = []
@@ -53,26 +77,24 @@ def status(row, value):
 
 
 def main():
-    print("| configuration | row | limit | worst | where | netlist | status |")
+    print("| configuration | row | limit | worst | where | from | status |")
     print("|---|---|---|---|---|---|---|")
     for arg in sys.argv[1:]:
         config, folder = arg.split(":", 1)
         name = pathlib.Path(config).stem
         values = collections.defaultdict(list)
-        nets = collections.defaultdict(set)
         for r in csv.DictReader(open(pathlib.Path(folder, "spec", "values.csv"))):
             if r["value"]:
                 values[r["row"]].append((float(r["value"]), r["where"]))
-                nets[r["row"]].add(r["netlist"])
         for row in rows_of(config):
             v = values.get(row["name"])
             if not v:
-                print(f"| {name} | {row['name']} | {limit(row)} | - | - | - | not measured |")
+                print(f"| {name} | {row['name']} | {limit(row)} | - | - | {source(row)} | not measured |")
                 continue
             val, where = worst(row, v)
             unit = row.get("unit", "")
             print(f"| {name} | {row['name']} | {limit(row)} | {val:.5g} {unit} | {where} "
-                  f"| {', '.join(sorted(nets[row['name']]))} | {status(row, val)} |")
+                  f"| {source(row)} | {status(row, val)} |")
 
 
 if __name__ == "__main__":
