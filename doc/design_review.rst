@@ -872,6 +872,6 @@ Deviations from the plan's budgets
 - Period mismatch: sigma 1.4 % against 0.4 % (F16); the bracket over mismatch at the fastest crossing is out
   of reach after three attempts.
 - VREF at the ramps' crossings (the model's block runs in CI): 0.992 V at tt, 0.996 V at ss, 0.986 V at ff
-  and 1.039 V at fs_slow, above the budget's 0.95-1.02 V at the slowest crossing: the trim that centres the
-  code range at the crossings raises R and VREF together.
+  and at the crossings 1.039 V (fs_slow) and 0.940 V (sf_fast), outside the budget's 0.95-1.02 V at both: the
+  crossings move R, and the trim that centres the code range there raises R and VREF together.
 - CI: 31.0 minutes against 30 (ci_time in signoff/pending).
