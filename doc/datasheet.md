@@ -45,10 +45,55 @@ is
 - Supply order: you may bring VBAT up first with VDD absent (PD then reads as power-down), or VDD late; no ramp
   node rises above 1.98 V in any state.
 
-@WAKEPLOT@
+![Wake-up at tt, 27 C, VBAT 3.7 V, VDD 1.8 V, code 26: VREF, both ramps and CLK from the release of PD](img/wake_tt.png)
+
+The wake-up plot is from `make curves` (doc/plot_curves.py: `signoff sim bench/dev.toml wave --corner tt
+--at code=26`), on transistors with the pair extracted: first edge 1.069 us after release, periods from
+101.7 ns to 100.5 ns by the eighth edge.
 
 ## Characteristics
-@CHARS@
+Unless a line says otherwise, every figure is from the CI run of commit cbc4ab5 (`signoff run` on
+signoff/lirampclock.toml, signoff/lirampclock_crossings.toml and signoff/lrc_comppair.toml). "From" says what
+made it: T = transistors with the comparator pair extracted from its layout and the other blocks their
+schematics; S = transistors, schematic only; X = the drawn pair alone, extracted; M = the model with its
+parameters from block runs at the corner; L = the controller's logic. Corners: tt (27 C, VBAT 3.7 V, VDD
+1.8 V); ss (res and cap high, -40 C, 3.0 V, 1.62 V) and ff (res and cap low, 125 C, 4.1 V, 1.98 V), each
+also at the other temperature and rail ends where the row says so; fs_slow (fs, res and cap high, 125 C, 3.0 V,
+1.62 V) and sf_fast (sf, res and cap low, -40 C, 4.1 V, 1.98 V) are the slowest and fastest process crossings.
+
+| parameter | conditions | figure | worst at | limit | from |
+|---|---|---|---|---|---|
+| frequency, code 2 | every corner, -40/125 C, both rail ends | 10.402-17.11 MHz | ss, 125 C, 3.0 V, 1.62 V | at least 10 MHz | T |
+| frequency, code 61 | every corner, -40/125 C, both rail ends | 5.656-9.558 MHz | ff, -40 C, 4.1 V, 1.98 V | at most 10 MHz | T |
+| frequency, code 2 | fs_slow; 8 mismatch samples | 10.138; 10.039-10.459 MHz | sample 8 | at least 10 MHz | T |
+| frequency, code 61 | sf_fast; 8 mismatch samples | 9.891; 9.740-10.195 MHz | sample 3 | at most 10 MHz: **3 of 8 samples miss** (out of reach, pending) | T |
+| frequency at typical | tt, codes 2 / 26 / 61 | 13.288 / 9.9495 / 7.304 MHz | | | T |
+| oscillation | codes 0, 32, 63, every corner, rail and temperature end | at least 5 full cycles from 3 to 4 us | ss, code 63, -40 C | at least 3 | T |
+| frequency change, VBAT 3.0 to 4.1 V | code 32, each corner | 0.081-0.138 % | ff | at most 1.5 % | T |
+| frequency change, -40 to 125 C | code 32, tt | 2.087 % | | at most 2 % (stretch): **missed** | T |
+| first CLK edge after PD falls | codes 0 and 63, each corner | 0.806-1.479 us | ss, code 63 | at most 3 us | T |
+| period error from the eighth edge | codes 0 and 63, each corner | at most 0.125 % | tt, code 0 | at most 1 % | T |
+| shortest CLK pulse from wake-up | codes 0 and 63, each corner; code 0 over 10 samples at tt | 49.45 %; 48.87 % of the period | ss, code 0; tt sample 1 | at least 40 % | T |
+| comparator delay | ss, 1.62 V, -40/125 C, codes 0 and 63 | 3.44-3.90 ns | 125 C | at most 5 ns | T |
+| comparator delay, mismatch | as above, 16 samples at each end | 2.67-4.85 ns | 125 C, sample 2 | at most 5 ns | T |
+| comparator delay, the pair alone | ss, -40/125 C, code-0 and code-63 slopes | at most 4.046 ns | -40 C | at most 5 ns | X |
+| CMFB phase margin | every corner, -40/125 C, both stages | 87.7-131.9 deg | ss, 125 C | at least 45 deg | T |
+| bias CTAT loop phase margin | every corner, -40/125 C | 79.3-81.3 deg | ff, -40 C | at least 45 deg | S |
+| bias start-up to 1 % | every corner, -40/125 C, VBAT 3.0/4.1 V | at most 0.843 us | ss, -40 C, 4.1 V | at most 1 us | S |
+| highest ramp voltage, any state | every corner, -40/125 C, VBAT 3.0/4.1 V | at most 1.875 V | ff, 125 C, 4.1 V | at most 1.98 V | T |
+| total power, both rails | tt, code 26 (9.95 MHz): VBAT 115.9 uW, VDD 74.5 uW | 190.4 uW | | at most 200 uW | T |
+| power-down current, both rails | ff, 125 C, 4.1 V, 1.98 V | 0.551 uA | | at most 2 uA | T |
+| adaptive comparator current against a fixed-bias copy of equal delay | tt | 15.7 against 88.7 uA: 17.7 % | | at most 40 % (stretch) | T |
+| model against transistors, period | codes 0, 32, 63, each corner | at most 0.444 % | tt | at most 1.5 % | M, T |
+| calibration error after four windows | every start code, each corner, -40/125 C; fs_slow and sf_fast | at most 1.544 %; 1.219 % and 0.745 % | ff, 125 C | at most 2 % | M, L |
+| controller bench failures; unknown outputs after reset | Icarus and Verilator; Icarus | 0; 0 | | 0; 0 | L |
+| controller setup / hold slack | routed, slow / fast Liberty corner, 5 % derate, 25 MHz | 22.87 / 0.124 ns | | at least 0 | L |
+| controller routing and antenna violations | after the stock flow | 0 | | 0 | L |
+| controller leakage | routed, typical Liberty | 1.81 nW | | reported (stretch) | L |
+| period jitter, rms (estimate) | tt, white noise (see Jitter) | 48.1 ps | | reported (stretch) | S, T |
+
+The frequency against VBAT and temperature at code 26 and the wake-up are in Curves; the model's f against
+code at tt, ss and ff too.
 
 ## Calibration
 lrc_calctrl (rtl/lrc_calctrl.sv, synthesisable SystemVerilog) runs on the macro's own CLK and sets CODE.
@@ -81,13 +126,51 @@ four. Start a calibration with PD low and CLK running (the first edge comes abou
 ## Jitter
 ngspice has no periodic noise analysis and its devices are silent in a transient, so jitter is quoted only as
 an estimate from .noise (bench/noise.sp), in two bands:
-@JITTER@
+- period jitter (white): 48.1 ps rms at tt (row jitter_rms_ps, CI run of cbc4ab5, bench/noise.sp). The
+  ramp current's noise density read at 10 MHz, near the oscillation frequency (1.56 pA/rtHz), over one ramp
+  of 48 ns gives 30.8 ps a crossing; the comparator's input noise integrated from 10 MHz to 10 GHz, which
+  holds its whole bandwidth (its -3 dB point is 155 MHz), is 297 uV and gives 14.3 ps a crossing; a period
+  holds two independent crossings.
+- long-term wander (flicker and the bias's low-frequency noise): 116 ps rms, quoted apart: the ramp
+  current's density at 100 kHz (4.22 pA/rtHz, 77.4 ps) and the comparator's noise from 1 kHz to 10 MHz
+  (27.2 ps). The bench adds the mirror gates' noise in I_VREF and I_RAMP as independent, though their ratio
+  largely cancels it, so both figures are upper bounds.
 
 ## Area
-@AREA@
+- The drawn comparator pair, lrc_comppair: 10,558 um2 (its bounding box, from LVS in the CI run of cbc4ab5).
+  ![The comparator pair's layout: two columns mirrored about the VREF spine](img/lrc_comppair_layout.png)
+- The macro, estimated: about 52,500 um2 (0.053 mm2), from `python3 doc/area_estimate.py 10558`: the other
+  blocks' devices (7,810 um2 of MIM plates, poly strips and transistors with their margins) times the routing
+  factor that the drawn pair shows against its own devices (5.4), plus the pair. It is an estimate: only the
+  pair is drawn.
 
 ## Curves
-@CURVES@
+![Frequency against VBAT at tt, 27 C, VDD 1.8 V, code 26](img/f_vs_vbat.png)
+![Frequency against temperature at tt, VBAT 3.7 V, VDD 1.8 V, code 26](img/f_vs_temp.png)
+
+f against VBAT and temperature at code 26 (`make curves`: doc/plot_curves.py, `signoff sim bench/dev.toml osc
+--corner tt`, transistors, pair extracted): 9.945-9.953 MHz over VBAT 3.0-4.1 V; 9.740-9.966 MHz over -40 to
+125 C (2.3 % at this code, more than the 2.1 % of the stretch row at code 32).
+
+![The model's frequency against code at tt, ss and ff](img/f_vs_code.png)
+
+f against code from the model (`make sweep`: bench/sweep.py on the parameter files of the agree bench in the
+CI run of cbc4ab5): 13.69 to 7.15 MHz at tt (code 25 nearest 10 MHz, 10.04 MHz), 10.85 to 5.59 MHz at ss
+(code 6, 9.94 MHz), 17.02 to 9.21 MHz at ff (code 52, 10.02 MHz).
+
+![CLK, both ramps and VREF at tt, code 26, the last 400 ns of a 4 us run](img/main_tt.png)
+
+The main job (`make`: the wave bench at tt, code 26, transistors, pair extracted): 9.953 MHz, duty 49.75 %,
+190.4 uW.
 
 ## Not characterised
-@NOTCHAR@
+- Layout of everything but the comparator pair: the other blocks are simulated as schematics with estimated
+  wire loads, and the macro's area is an estimate.
+- Jitter by transient noise: ngspice's devices are silent in a transient; jitter is a .noise estimate.
+- The bracket over mismatch at the fastest crossing: 3 of 8 samples of code 61 at sf_fast run above 10 MHz
+  (out of reach after three attempts; the code range still brackets 10 MHz nominally there).
+- Frequency against temperature at other corners than tt, and the temperature drift's stretch row is missed
+  (2.09 % at code 32).
+- Mismatch beyond the fixed-seed samples of the rows above (16 for the comparator delay, 10 for the wake-up
+  pulse, 8 at each crossing).
+- The controller's layout is checked by the stock flow only (no LVS of the logic).
