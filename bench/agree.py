@@ -60,24 +60,8 @@ def osc_deck(code, env):
 
 
 def main():
-    env = modelparams.corner_env()
+    env, note, vvp = modelparams.model_bench("lrc_period_tb", SOURCES, "agree")
     run_dir = env["dir"]
-    log = open(os.path.join(run_dir, "run.log"), "w")
-
-    def note(line):
-        log.write(line + "\n")
-        log.flush()
-
-    modelparams.params(env, log=note)
-    for s in SOURCES:
-        if not os.path.isfile(os.path.join(ROOT, s)):
-            fail("missing " + s)
-    vvp = os.path.join(run_dir, "period.vvp")
-    cmd = ["iverilog", "-g2012", "-I", run_dir, "-s", "lrc_period_tb", "-o", vvp] + [os.path.join(ROOT, s) for s in SOURCES]
-    r = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True)
-    note("$ " + " ".join(cmd) + "\n" + r.stdout + r.stderr)
-    if r.returncode != 0:
-        fail("iverilog failed (exit %d); see run.log" % r.returncode)
     worst, lines = None, []
     for code in CODES:
         v = modelparams.run_ngspice("osc_code%d" % code, osc_deck(code, env), run_dir)

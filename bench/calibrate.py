@@ -28,24 +28,8 @@ def fail(msg):
 
 
 def main():
-    env = modelparams.corner_env()
+    env, note, vvp = modelparams.model_bench("lrc_calsweep_tb", SOURCES, "calibrate")
     run_dir = env["dir"]
-    log = open(os.path.join(run_dir, "run.log"), "w")
-
-    def note(line):
-        log.write(line + "\n")
-        log.flush()
-
-    modelparams.params(env, log=note)
-    for s in SOURCES:
-        if not os.path.isfile(os.path.join(ROOT, s)):
-            fail("missing " + s)
-    vvp = os.path.join(run_dir, "calsweep.vvp")
-    cmd = ["iverilog", "-g2012", "-I", run_dir, "-s", "lrc_calsweep_tb", "-o", vvp] + [os.path.join(ROOT, s) for s in SOURCES]
-    r = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True)
-    note("$ " + " ".join(cmd) + "\n" + r.stdout + r.stderr)
-    if r.returncode != 0:
-        fail("iverilog failed (exit %d); see run.log" % r.returncode)
     cmd = ["vvp", "-n", vvp, "+vdd=%g" % env["vdd"], "+vbat=%g" % env["vbat"], "+phases=%d" % PHASES]
     r = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True)
     note("$ " + " ".join(cmd) + "\n" + r.stdout + r.stderr)

@@ -267,6 +267,30 @@ def params(env, log=print):
     return p
 
 
+def model_bench(top, sources, who):
+    """The start of a model bench at signoff's corner: its run.log, the parameters from the block runs, and
+    the model's testbench TOP compiled by Icarus with them; returns (env, note, vvp)."""
+    env = corner_env()
+    run_dir = env["dir"]
+    log = open(os.path.join(run_dir, "run.log"), "w")
+
+    def note(line):
+        log.write(line + "\n")
+        log.flush()
+
+    params(env, log=note)
+    for src in sources:
+        if not os.path.isfile(os.path.join(ROOT, src)):
+            sys.exit("%s: missing %s" % (who, src))
+    vvp = os.path.join(run_dir, top + ".vvp")
+    cmd = ["iverilog", "-g2012", "-I", run_dir, "-s", top, "-o", vvp] + [os.path.join(ROOT, src) for src in sources]
+    r = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True)
+    note("$ " + " ".join(cmd) + "\n" + r.stdout + r.stderr)
+    if r.returncode != 0:
+        sys.exit("%s: iverilog failed (exit %d); see run.log" % (who, r.returncode))
+    return env, note, vvp
+
+
 def write_svh(path, p, where, by, runs):
     fmt = lambda k: ".%s(%.6g)" % (k, p[k])
     rows = [["VREF_V", "IRAMP_A", "C0_F", "DC"], ["W0", "W1", "W2", "W3", "W4", "W5"],

@@ -32,8 +32,9 @@ is
   switch, 3-5 ns.
 - Each comparator's tail is an nfet_01v8_lvt gated by its own ramp, beside a small floor current: it draws its
   full current only as its ramp nears VREF.
-- The code is sampled by the ramp that starts next: a code change takes effect within one half period. Change
-  it while no calibration window is counted.
+- CODE drives the bit switches of both arrays directly: a change reaches the ramp being charged at once, so one
+  half period is disturbed (the model takes a change at the next ramp). The controller changes CODE only
+  between count windows.
 
 ## Modes and wake-up
 - Power-down (PD = 1, or VDD absent): bias, mirrors and comparators off, the ramp clamp gate at VSS, both ramps
@@ -121,7 +122,19 @@ keeps the code. The code holds still while a window is counted. Because CLK stop
 count asynchronously: a window that pd touched is never used for an update and does not count as one of the
 four. Start a calibration with PD low and CLK running (the first edge comes about 1.1 us after release).
 
-@CALFIG@
+Calibration figures: from every start code 0 to 63, with the window's phase against CLK stepped four ways, the
+controller around the model ends within 1.544 % of 10 MHz after at most four windows at every corner and both
+temperature ends (worst ff, 125 C), and within 1.219 % at the slowest crossing and 0.745 % at the fastest
+(calibrate, CI run of cbc4ab5; the model's parameters from block runs at each corner). The controller's own
+bench (calbench: every start code at typical, a start inside a window, PD inside the fourth window and
+across a window's fall, start codes 0 to 3 at the slowest crossing, the clamps at 0 and 63) finds 0 failures
+under Icarus and Verilator, and its reset test 0 unknown outputs.
+
+One closed loop on transistors at typical, as a record (`make sweep`: bench/calloop.py, the whole macro with
+the pair extracted through `signoff sim bench/dev.toml osc --corner tt`, one run per window, the count taken
+as floor(f x 12.8 us) and the update stepped by the controller's rule with DOFF 64): code 0 at 13.700 MHz
+(count 175) to code 23 at 10.305 MHz (count 131) to code 25 at 10.083 MHz (count 129), which the update
+keeps: done after three windows, +0.83 % from 10 MHz.
 
 ## Jitter
 ngspice has no periodic noise analysis and its devices are silent in a transient, so jitter is quoted only as
