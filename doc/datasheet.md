@@ -28,8 +28,9 @@ is
   current.
 - C0 is one 4 x 4 um cap_mim_m3_1 plate; Dc is the fixed offset (Coff, the off bits, and the ramp node's
   comparator input, ramp source and route), about 64 codes.
-- tau is the time from a ramp's crossing to the other ramp's release: comparator, latch, discharge gate and
-  switch, 3-5 ns.
+- tau is what a half period holds beyond its ramp: the crossing to the other ramp's release (comparator, latch,
+  discharge gate) and the switch's turn-off and ramp start. The model takes it from block runs as each half
+  period less its own ramp's linear time: 2.1-3.4 ns over tt, ss and ff (CI run of cbc4ab5, agree bench).
 - Each comparator's tail is an nfet_01v8_lvt gated by its own ramp, beside a small floor current: it draws its
   full current only as its ramp nears VREF.
 - CODE drives the bit switches of both arrays directly: a change reaches the ramp being charged at once, so one
