@@ -47,7 +47,7 @@ XR05 r04 r05 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XR06 r05 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRp1 VREF rp1 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRp2 rp1 rp2 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-* centring trim: 0.26 of a unit in the R0/3 leg raises R, VREF and the period's RC part by about 9.6 %, so
+* centring trim: 0.24 of a unit (18 um) in the R0/3 leg raises R, VREF and the period's RC part by about 8.6 %, so
 * that the code range's two ends sit symmetrically about 10 MHz at the slowest and fastest crossings, where
 * the range is tightest; the same material keeps R's TC
 * L = 18 um: with 19.5 um and the present comparator, code 2 ran at 10.083 MHz at the slowest crossing and

@@ -88,7 +88,7 @@ VREF to VSS, gate RDY, body VBAT) conducts while RDY = 0 once VREF rises above i
 overshoot VREF must decay from; once settled it carries no current, so releasing it at RDY steps nothing.
 
 Centring trim. With t the trim piece in units, R/u = 6*(2 + t)/(8 + t) against 1.5 for R0/4: t of about
-0.26 raises R, VREF and the RC part of the period by about 9.6 %, which sets the code range's two ends
+0.24 (18 um) raises R, VREF and the RC part of the period by about 8.6 %, which sets the code range's two ends
 symmetrically about 10 MHz at the slowest and fastest process crossings, where the range is tightest.
 
 ## Ramp sources
