@@ -1,4 +1,5 @@
-lirampclock adaptive: average 1.8 V current of the adaptive comparator against a fixed-bias copy of equal delay
+lirampclock adaptive bench
+* Average 1.8 V current of the adaptive comparator against a fixed-bias copy of equal delay
 * Run by bench/pairvariant.py on the extracted pair. Two identical stimulus networks, one for the drawn pair
 * (lrc_comppair) and one for its fixed-bias variant (lrc_comppair_fixed: the same extracted netlist with each
 * lvt tail's gate on a fixed voltage VFIX instead of its ramp). Each network: VREF from 0.9 V through

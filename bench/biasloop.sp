@@ -1,4 +1,5 @@
-lirampclock biasloop: loop gain and phase margin of lrc_bias's CTAT loop
+lirampclock biasloop bench
+* Loop gain and phase margin of lrc_bias's CTAT loop
 * The CTAT leg (Mc1 senses vr = I_C*Rc, Mc2 follows, the VBC mirror copies I_C into Mc1) is opened at Mc2's
 * gate: lrc_bias_core is lrc_bias with that gate as its own port C1G (lrc_bias joins C1 and C1G). A 0 V source
 * joins them here, so the loop stays closed at DC with its real loading on both sides, and the loop gain is

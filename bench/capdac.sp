@@ -1,4 +1,5 @@
-lrc_capdac bench: capacitance on RAMP per code from a constant-current ramp, and the discharge time
+lrc_capdac bench
+* Capacitance on RAMP per code from a constant-current ramp, and the discharge time
 * Each code is its own lrc_capdac instance, charged by a bench current source of 8 uA (the ramp current of
 * the macro) after its discharge switch is released through 1 kOhm from a bench source with a 0.2 ns edge.
 * C(D) = I * t(0.1 V -> 0.9 V) / 0.8 V (the ramp's working range up to VREF). Code bits reach their gates

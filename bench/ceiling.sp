@@ -1,4 +1,6 @@
-lirampclock ceiling bench: highest ramp voltage running, with VBAT first, with VDD late and the discharge never asserted, and in power-down
+lirampclock ceiling bench
+* Highest ramp voltage running, with VBAT first, with VDD late and the discharge never asserted, and in
+* power-down
 * Blocks: lrc_bias, lrc_vref, lrc_rampsrc; each ramp loaded by its lrc_capdac (code 0: the fastest ramp and
 * creep) and the comparator inputs (lrc_comppair). Route loads as in the top (wire-load estimates).
 * Two transients: states A, C and B in the first, state R in the second:

@@ -1,4 +1,5 @@
-lirampclock cmfb: phase margin of each comparator stage's resistive common-mode feedback loop, drawn pair
+lirampclock cmfb bench
+* Phase margin of each comparator stage's resistive common-mode feedback loop, drawn pair
 * Run by bench/pairvariant.py on the extracted pair: in copy n the CMFB loop of one stage (A1, A2, B1, B2:
 * comparator, stage) is opened between its CMFB network's output (FB) and its load gates (G), which are one net
 * in the drawn pair; a 0 V source joins them here, so the loop stays closed at DC with its real loading on both

@@ -1,4 +1,5 @@
-lirampclock comp: comparator delay from the ramp's VREF crossing to the buffered output's mid-rail
+lirampclock comp bench
+* Comparator delay from the ramp's VREF crossing to the buffered output's mid-rail
 * The real blocks, wired as in the top cell except for the codes: lrc_bias, lrc_vref (VREF with its 1 pF),
 * lrc_rampsrc, ramp A's lrc_capdac at code 0 and ramp B's at code 63 (the fastest and slowest slopes), the pair
 * with both comparators on VREF, and lrc_phase closing the loop as in the macro (so each ramp is discharged

@@ -1,4 +1,5 @@
-lirampclock noise: period jitter from white noise, low-frequency wander apart (estimates from .noise)
+lirampclock noise bench
+* Period jitter from white noise, low-frequency wander apart (estimates from .noise)
 * ngspice has no periodic noise analysis, so each part is a small-signal noise analysis at the operating point
 * where it matters, split at 10 MHz (the oscillation frequency): the density read there is taken as the white
 * level. What lies above that level below 10 MHz moves the frequency over many periods, so it is quoted

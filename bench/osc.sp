@@ -1,4 +1,5 @@
-lirampclock osc: frequency and full-swing CLK cycles from 3 to 4 us after power-down release
+lirampclock osc bench
+* Frequency and full-swing CLK cycles from 3 to 4 us after power-down release
 * The whole macro on transistors. PD falls at 50 ns through a 500 Ohm driver with a 1 ns edge; the window
 * for both figures is 3.05 to 4.05 us, i.e. 3 to 4 us after the release.
 *   cycles   = full-swing cycles in the window: the lesser of the rises through 90 % and falls through 10 % of VDD

@@ -1,4 +1,5 @@
-lirampclock pair: the drawn comparator pair alone, delay from each ramp's VREF crossing to its output's mid-rail
+lirampclock pair bench
+* The drawn comparator pair alone, delay from each ramp's VREF crossing to its output's mid-rail
 * The pair (its extracted netlist under signoff/lrc_comppair.toml) with bench sources in place of the blocks
 * around it:
 *   VREF: about 8 uA from VBAT into R0/4 of res_high_po as in lrc_vref (six W=0.35 L=76 units in series, in

@@ -1,4 +1,5 @@
-lirampclock pd: power-down current of the macro from both rails, taken from a transient
+lirampclock pd bench
+* Power-down current of the macro from both rails, taken from a transient
 * The rails power up with PD held at 1 (VBAT 0 to 0.2 us, then VDD 0.3 to 0.5 us, PD following VDD), so every
 * state comes from the circuit's own power-down reset and not from an operating point. The current is the
 * mean over 1.5 to 2 us. The CLK load has a supply of its own.

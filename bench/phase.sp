@@ -1,4 +1,5 @@
-lrc_phase bench: latch delays, discharge delay tau_d, release, PD/RDY hold
+lrc_phase bench
+* Latch delays, discharge delay tau_d, release, PD/RDY hold
 * OUTA/OUTB come as comparator-like pulses (0.3 ns edges) through 1 kOhm; PD and RDY through 1 kOhm with
 * 0.2 ns edges. Loads: DISA and DISB each drive the DIS gate of an lrc_capdac (code 31, its ramp charged by
 * a bench 8 uA source, the macro's ramp current); CLK drives a kit sky130_fd_sc_hd__buf_2 plus 20 fF.

@@ -1,4 +1,5 @@
-lirampclock power: total power from VBAT and VDD at the code nearest 10 MHz
+lirampclock power bench
+* Total power from VBAT and VDD at the code nearest 10 MHz
 * The whole macro on transistors. Two transients at codes 0 and 63 give the period law T(D), linear in D;
 * the code nearest 10 MHz is round(63 * (100 ns - T(0)) / (T(63) - T(0))), clamped to 0..63, and a third
 * transient at that code gives the power, averaged over the whole periods from 3 to 4 us after the release.

@@ -1,4 +1,5 @@
-lirampclock startup bench: bias start-up after a VBAT power-on ramp, after the PD release, and after VDD rises late
+lirampclock startup bench
+* Bias start-up after a VBAT power-on ramp, after the PD release, and after VDD rises late
 * Blocks: lrc_bias, lrc_vref, lrc_rampsrc, each loaded by its next stage: lrc_vref and lrc_rampsrc on the bias
 * gates, two lrc_capdac on the ramps (code 32, discharge held by DIS as lrc_phase holds it before RDY), and
 * lrc_comppair on VREF, the ramps, IFLA/IFLB and RDY. Route loads as in the top (wire-load estimates).

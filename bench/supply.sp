@@ -1,4 +1,5 @@
-lirampclock supply: frequency change at code 32 as VBAT moves over 3.0, 3.7 and 4.1 V
+lirampclock supply bench
+* Frequency change at code 32 as VBAT moves over 3.0, 3.7 and 4.1 V
 * The whole macro on transistors, three transients; each frequency is measured as in the osc bench
 * (rising mid-rail CLK crossings from 3 to 4 us after power-down release).
 *   shift_pct = (fmax - fmin) / fmin * 100, printed only when every run shows its own edges

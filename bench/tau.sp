@@ -1,4 +1,5 @@
-lirampclock tau: from one ramp's VREF crossing to the other ramp's release, each half cycle
+lirampclock tau bench
+* From one ramp's VREF crossing to the other ramp's release, each half cycle
 * The real blocks wired as in the top cell except for the codes: lrc_bias, lrc_vref, lrc_rampsrc, ramp A's
 * lrc_capdac at code 0 and ramp B's at code 63, the pair on VREF, and lrc_phase closing the loop. PD falls at
 * 50 ns through 500 Ohm with a 1 ns edge; codes through 500 Ohm (lrc_tb_code); CLK drives a buf_2 and 20 fF.

@@ -1,4 +1,5 @@
-lirampclock tempco: frequency at code 32 at -40, 27 and 125 C (typical process and rails)
+lirampclock tempco bench
+* Frequency at code 32 at -40, 27 and 125 C (typical process and rails)
 * The whole macro on transistors, three transients; frequency as in the osc bench.
 *   drift_pct = (fmax - fmin) / f(27 C) * 100
 * KLU gives the default solver's figures within 0.01 % in about 17 % less time (an osc run at tt, 1.62 V, -40 C).

@@ -1,4 +1,5 @@
-lirampclock wake: first edge, settling and shortest pulse after power-down release
+lirampclock wake bench
+* First edge, settling and shortest pulse after power-down release
 * The whole macro on transistors. PD falls at 50 ns (mid-edge 50.5 ns) through a 500 Ohm driver.
 *   first_edge_us  = first rising mid-rail CLK crossing after the release, in us from the release
 *   settle_err_pct = worst |P(k) - Ts| / Ts over the periods P(k) = r(k+1) - r(k) from the eighth edge on,

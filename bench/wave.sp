@@ -1,4 +1,5 @@
-lirampclock wave: the main job's run, the macro at typical at the code nearest 10 MHz
+lirampclock wave bench
+* The main job's run, the macro at typical at the code nearest 10 MHz
 * The whole macro on transistors, as in the osc bench. From 3 to 4 us after the release it prints frequency,
 * CLK duty cycle and the power from each rail; the run goes to wave.txt in the run folder (time, CLK,
 * RAMPA, RAMPB, VREF), which bench/plot_wave.py turns into a PNG. The code (26) is the one the power bench
