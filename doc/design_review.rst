@@ -173,18 +173,19 @@ parameters given.
      - medium
      - CI keeps the two worst crossings at their worst rails (nominal and 8 samples); the full sweep is
        ``make crossings`` (bench/crossings.sh).
-     - the CI log's time for the crossing configuration: 190 s of spec checks (section "CI time")
+     - the CI log's time for the crossing configuration: 176 s of spec checks (section "CI time")
 
 The run
 -------
 
-The CI run of commit cbc4ab5: a clean clone with ../shared beside it, ``bash .ci/run`` with an empty HOME,
-31.0 minutes on 8 cores (the machine also ran a one-core plot job at low priority for about its first 20
-minutes). signoff/lirampclock.toml ended ``SIGNOFF PASS`` (26 of 26 rows, 3 of 3 faults), signoff/lrc_comppair.toml
-``SIGNOFF PASS`` (DRC, LVS, extraction, pair_delay_ns at most 4.046 ns, area 10,558 um2, the layout fault),
-and signoff/lirampclock_crossings.toml ``SIGNOFF OPEN`` (fast_crossing_code61_mismatch_mhz, pending). Before
-it, the CI run of commit 4b38509 failed comp_delay_mismatch_ns (5.779 ns) and cmfb_pm_deg (43.9 degrees) on
-the newly drawn pair; the repair is in doc/failures.md.
+The CI run of commit ad8a8ca: a clean clone with ../shared beside it, ``bash .ci/run`` with an empty HOME,
+27.9 minutes on 8 cores. signoff/lirampclock.toml ended ``SIGNOFF PASS`` (26 of 26 rows, 3 of 3 faults),
+signoff/lrc_comppair.toml ``SIGNOFF PASS`` (DRC, LVS, extraction, pair_delay_ns at most 4.046 ns, area 10,558
+um2, the layout fault), and signoff/lirampclock_crossings.toml ``SIGNOFF OPEN`` (fast_crossing_code61_mismatch_mhz,
+pending). Every figure of its three values.csv files equals that of the CI run of commit cbc4ab5, whose later
+commits changed only documents, comments, deck titles and the model benches' shared code. Before them, the CI
+run of commit 4b38509 failed comp_delay_mismatch_ns (5.779 ns) and cmfb_pm_deg (43.9 degrees) on the newly
+drawn pair; the repair is in doc/failures.md.
 
 The tables below are the run's T(2) and T(61) at every corner and crossing, and every row's least and
 greatest figure by corner.
@@ -908,11 +909,12 @@ Misses against the specification's limits: none.
 CI time
 -------
 
-From the CI run of commit cbc4ab5. Configurations: signoff/lirampclock.toml 1,376 s of spec checks and 283 s
-of faults; signoff/lirampclock_crossings.toml 190 s; signoff/lrc_comppair.toml about 15 s; the whole CI
-31.0 minutes (``time`` of .ci/run), which is above the 30 minutes aimed at and stands in signoff/pending
-(ci_time). Benches: "span" is the time from the first file written in the bench's first run folder to the
-last in its last, "runs x" the sum over its run folders (runs go in parallel on 8 cores).
+From the CI run of commit ad8a8ca (a clean clone, nothing else running). Configurations:
+signoff/lirampclock.toml 1,222 s of spec checks and 267 s of faults; signoff/lirampclock_crossings.toml 176 s;
+signoff/lrc_comppair.toml about 12 s; the whole CI 27.9 minutes (``time`` of .ci/run), under the 30 minutes
+aimed at. (The CI run of commit cbc4ab5 took 31.0 minutes with a one-core plot job beside it.) Benches:
+"span" is the time from the first file written in the bench's first run folder to the last in its last,
+"sum" the sum over its run folders (runs go in parallel on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -923,87 +925,87 @@ last in its last, "runs x" the sum over its run folders (runs go in parallel on 
      - sum s
    * - lirampclock, adaptive
      - 1
-     - 75
-     - 75
+     - 74
+     - 74
    * - lirampclock, agree
      - 3
-     - 325
-     - 676
+     - 295
+     - 604
    * - lirampclock, biasloop
      - 6
      - 13
-     - 13
+     - 12
    * - lirampclock, calbench
      - 1
-     - 12
-     - 12
+     - 11
+     - 11
    * - lirampclock, calibrate
      - 6
-     - 125
-     - 568
+     - 116
+     - 505
    * - lirampclock, ceiling
      - 12
-     - 149
-     - 714
+     - 145
+     - 694
    * - lirampclock, cmfb
      - 6
-     - 6
+     - 5
      - 11
    * - lirampclock, comp
      - 34
-     - 112
-     - 566
+     - 101
+     - 532
    * - lirampclock, flow
      - 1
-     - 162
-     - 162
+     - 150
+     - 150
    * - lirampclock, noise
      - 1
      - 59
      - 59
    * - lirampclock, osc
      - 123
-     - 1209
-     - 5653
+     - 1074
+     - 4797
    * - lirampclock, pd
      - 1
      - 5
      - 5
    * - lirampclock, power
      - 1
-     - 119
-     - 119
+     - 104
+     - 104
    * - lirampclock, startup
      - 12
-     - 20
-     - 106
+     - 18
+     - 101
    * - lirampclock, supply
      - 3
-     - 140
-     - 331
+     - 142
+     - 339
    * - lirampclock, tempco
      - 1
-     - 112
-     - 112
+     - 103
+     - 103
    * - lirampclock, wake
      - 16
-     - 230
-     - 1021
+     - 224
+     - 939
    * - lirampclock_crossings, calibrate
      - 2
-     - 106
-     - 158
+     - 100
+     - 149
    * - lirampclock_crossings, osc
      - 18
-     - 129
-     - 754
+     - 117
+     - 686
    * - lrc_comppair, pair
      - 2
      - 4
      - 8
 
 osc's 123 whole-circuit runs (every code, rail and temperature end of the oscillation and bracket rows) take
-5,653 of the 11,123 summed seconds: about 46 s each on one core, 12 minutes on 8 cores alone. The decks that
+4,797 of the 9,883 summed seconds: about 39 s each on one core, 10 minutes on 8 cores alone. The decks that
 run the whole macro solve with KLU, which took an osc run from 60 s to 50 s with the same figures.
 
 Deviations from the plan's budgets
@@ -1018,4 +1020,4 @@ Deviations from the plan's budgets
 - VREF at the ramps' crossings (the model's block runs in CI): 0.992 V at tt, 0.996 V at ss, 0.986 V at ff
   and at the crossings 1.039 V (fs_slow) and 0.940 V (sf_fast), outside the budget's 0.95-1.02 V at both: the
   crossings move R, and the trim that centres the code range there raises R and VREF together.
-- CI: 31.0 minutes against 30 (ci_time in signoff/pending).
+- CI: 27.9 minutes against the 30 aimed at (met); 31.0 minutes in a run that shared the machine.

@@ -39,7 +39,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices (cells/), si
 | cells/lirampclock.spice | the top, with estimated route loads between the blocks (benches include it) |
 
 ## Results
-Every figure below is from the CI run of commit cbc4ab5 (a clean clone, `bash .ci/run` with an empty HOME):
+Every figure below is from the CI run of commit ad8a8ca (a clean clone, `bash .ci/run` with an empty HOME, 27.9 minutes):
 `signoff run`, whole, on each configuration. signoff/lirampclock.toml ended `SIGNOFF PASS` (26 of 26 rows, 3
 of 3 planted faults caught), signoff/lrc_comppair.toml `SIGNOFF PASS` (DRC, LVS, extraction, its row and the
 layout fault), and signoff/lirampclock_crossings.toml `SIGNOFF OPEN`: its one failing row,

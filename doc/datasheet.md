@@ -30,7 +30,7 @@ is
   comparator input, ramp source and route), about 64 codes.
 - tau is what a half period holds beyond its ramp: the crossing to the other ramp's release (comparator, latch,
   discharge gate) and the switch's turn-off and ramp start. The model takes it from block runs as each half
-  period less its own ramp's linear time: 2.1-3.4 ns over tt, ss and ff (CI run of cbc4ab5, agree bench).
+  period less its own ramp's linear time: 2.1-3.4 ns over tt, ss and ff (CI run of ad8a8ca, agree bench).
 - Each comparator's tail is an nfet_01v8_lvt gated by its own ramp, beside a small floor current: it draws its
   full current only as its ramp nears VREF.
 - CODE drives the bit switches of both arrays directly: a change reaches the ramp being charged at once, so one
@@ -54,7 +54,7 @@ The wake-up plot is from `make curves` (doc/plot_curves.py: `signoff sim bench/d
 101.7 ns to 100.5 ns by the eighth edge.
 
 ## Characteristics
-Unless a line says otherwise, every figure is from the CI run of commit cbc4ab5 (`signoff run` on
+Unless a line says otherwise, every figure is from the CI run of commit ad8a8ca (`signoff run` on
 signoff/lirampclock.toml, signoff/lirampclock_crossings.toml and signoff/lrc_comppair.toml). "From" says what
 made it: T = transistors with the comparator pair extracted from its layout and the other blocks their
 schematics; S = transistors, schematic only; X = the drawn pair alone, extracted; M = the model with its
@@ -126,7 +126,7 @@ four. Start a calibration with PD low and CLK running (the first edge comes abou
 Calibration figures: from every start code 0 to 63, with the window's phase against CLK stepped four ways, the
 controller around the model ends within 1.544 % of 10 MHz after at most four windows at every corner and both
 temperature ends (worst ff, 125 C), and within 1.219 % at the slowest crossing and 0.745 % at the fastest
-(calibrate, CI run of cbc4ab5; the model's parameters from block runs at each corner). The controller's own
+(calibrate, CI run of ad8a8ca; the model's parameters from block runs at each corner). The controller's own
 bench (calbench: every start code at typical, a start inside a window, PD inside the fourth window and
 across a window's fall, start codes 0 to 3 at the slowest crossing, the clamps at 0 and 63) finds 0 failures
 under Icarus and Verilator, and its reset test 0 unknown outputs.
@@ -140,7 +140,7 @@ keeps: done after three windows, +0.83 % from 10 MHz.
 ## Jitter
 ngspice has no periodic noise analysis and its devices are silent in a transient, so jitter is quoted only as
 an estimate from .noise (bench/noise.sp), in two bands:
-- period jitter (white): 48.1 ps rms at tt (row jitter_rms_ps, CI run of cbc4ab5, bench/noise.sp). The
+- period jitter (white): 48.1 ps rms at tt (row jitter_rms_ps, CI run of ad8a8ca, bench/noise.sp). The
   ramp current's noise density read at 10 MHz, near the oscillation frequency (1.56 pA/rtHz), over one ramp
   of 48 ns gives 30.8 ps a crossing; the comparator's input noise integrated from 10 MHz to 10 GHz, which
   holds its whole bandwidth (its -3 dB point is 155 MHz), is 297 uV and gives 14.3 ps a crossing; a period
@@ -151,7 +151,7 @@ an estimate from .noise (bench/noise.sp), in two bands:
   largely cancels it, so both figures are upper bounds.
 
 ## Area
-- The drawn comparator pair, lrc_comppair: 10,558 um2 (its bounding box, from LVS in the CI run of cbc4ab5).
+- The drawn comparator pair, lrc_comppair: 10,558 um2 (its bounding box, from LVS in the CI run of ad8a8ca).
   ![The comparator pair's layout: two columns mirrored about the VREF spine](img/lrc_comppair_layout.png)
 - The macro, estimated: about 52,500 um2 (0.053 mm2), from `python3 doc/area_estimate.py 10558`: the other
   blocks' devices (7,810 um2 of MIM plates, poly strips and transistors with their margins) times the routing
