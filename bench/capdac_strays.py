@@ -77,7 +77,7 @@ DESIGN = [
     [("b", 0.84)] * 4,          # bit 5: 4 plates, each its own switch
 ]
 # strings of 8, 4, 2 plates in one orientation, for comparison
-PLAN = [[("tttttttt", 0.42)], [("tttt", 0.42)], [("tt", 0.42)], [("b", 0.84)], [("b", 0.84)] * 2, [("b", 0.84)] * 4]
+EIGHT_FOUR_TWO = [[("tttttttt", 0.42)], [("tttt", 0.42)], [("tt", 0.42)], [("b", 0.84)], [("b", 0.84)] * 2, [("b", 0.84)] * 4]
 
 
 def dac(cp, spec):
@@ -158,7 +158,7 @@ def coff(cp):
 if __name__ == "__main__":
     if "--search" in sys.argv:
         search()
-    report("plan: strings of 8, 4, 2 plates", PLAN)
+    report("for comparison: strings of 8, 4, 2 plates in one orientation", EIGHT_FOUR_TWO)
     report("design: strings of 5, 3, 2 plates, oriented bbtbt, bbt, tt; units b", DESIGN)
     for corner in ("nom", "high", "low"):
         cp = plate(corner)
