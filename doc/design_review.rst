@@ -128,7 +128,7 @@ parameters given.
      - bench/dev.toml (every bench at the locked corners and every crossing, no rows) is the development
        configuration, kept in the repository outside signoff/; figures cite it or a run of signoff/; the
        first cut's figures in doc/failures.md say that they come from runs that were not kept.
-     - ``grep -rn 'build/dev' cells bench signoff layout README.md doc`` finds it only in this row.
+     - ``grep -rn 'build/dev' cells bench signoff layout README.md doc`` finds it only in this row and in doc/attempts/f16_buffered_lines.patch, the unmerged attempt's record (its comment lines, kept as they were).
    * - F16
      - The period's mismatch spread is as large as the bracket's margin (I_VREF/I_RAMP sigma 1.96 % over 12
        samples at sf, res and cap low).
