@@ -222,8 +222,7 @@ def params(env, log=print):
         return dc + sum(w[b] for b in range(6) if code >> b & 1)
 
     # tau: what each half period holds beyond its ramp, h - k(D), codes 0, 32, 63 on both ramps
-    a = lsb_k
-    taus = {vdd: mean(r["h"] - k_at(r["code"]) for r in rs if r["seg"] < len(TAU_SEGMENTS))}
+    taus = {vdd: mean(r["h"] - r["k"] for r in rs if r["seg"] < len(TAU_SEGMENTS))}
     for v in (VDD_LO, VDD_HI):
         if abs(v - vdd) > 1e-6:
             name = "tau_%dmv" % round(v * 1000)
@@ -237,7 +236,7 @@ def params(env, log=print):
 
     vref = mean(r["vref"] for r in rs)
     iramp = mean(r["i"] for r in rs if r["code"] == 63)
-    c0 = a * iramp / vref
+    c0 = lsb_k * iramp / vref
     p = dict(VREF_V=vref, IRAMP_A=iramp, C0_F=c0, DC=dc, W0=w[0], W1=w[1], W2=w[2], W3=w[3], W4=w[4], W5=w[5],
              TAU_LO_S=tau_lo, TAU_HI_S=tau_hi, VDD_LO_V=VDD_LO, VDD_HI_V=VDD_HI, TWAKE_S=twake)
     for k_, v_ in p.items():

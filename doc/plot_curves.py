@@ -29,6 +29,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
+import plot_wave  # noqa: E402  (its wave.txt reader)
+
 SIGNOFF = os.environ.get("SIGNOFF", "signoff")
 CONFIG = "bench/dev.toml"
 OUT = pathlib.Path("build/curves")
@@ -137,20 +140,7 @@ def plot_f(name, points, xlabel, title, png):
 
 
 def wave_rows():
-    files = sorted((OUT / "wake").rglob("wave.txt"), key=lambda p: p.stat().st_mtime)
-    if not files:
-        sys.exit(f"plot_curves: no wave.txt under {OUT / 'wake'}")
-    rows = []
-    for line in files[-1].read_text().splitlines():
-        parts = line.split()
-        if len(parts) >= 5:
-            try:
-                rows.append([float(x) for x in parts[:5]])
-            except ValueError:
-                continue
-    if len(rows) < 2:
-        sys.exit(f"plot_curves: {files[-1]} holds no data")
-    return rows
+    return plot_wave.read(plot_wave.newest_wave(OUT / "wake"))
 
 
 def rising(rows, level):

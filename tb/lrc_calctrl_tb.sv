@@ -120,6 +120,15 @@ module lrc_calctrl_tb;
     end
   endtask
 
+  // a window of n periods and a quarter at the present code, opened half a period after a CLK rise, so that
+  // no window edge meets a CLK edge
+  task automatic aligned_win(input int n);
+    real tp;
+    period(4, tp);
+    #(tp / 2);
+    win((n + 0.25) * tp, WIN_LO_NS);
+  endtask
+
   // normal windows until done, at most nmax; returns how many
   task automatic windows_until_done(input int nmax, output int n);
     n = 0;
@@ -165,7 +174,7 @@ module lrc_calctrl_tb;
     if (absr(err) > ERR_MAX_PCT) fail($sformatf("final code %0d at %.3f %% from 10 MHz", code, err));
   endtask
 
-  real        err, worst, tp;
+  real        err, worst;
   int         n, nmax;
   logic [5:0] c3;
 
@@ -250,32 +259,22 @@ module lrc_calctrl_tb;
     // rise and lasts a quarter period past whole periods, so that no window edge meets a CLK edge
     where = "clamp at 0";
     reset_start(63);
-    period(4, tp);
-    #(tp / 2);
-    win(16.25 * tp, WIN_LO_NS);
+    aligned_win(16);
     if (code !== 6'd0) fail($sformatf("code %0d after a 16-period window from 63, not 0", code));
-    period(4, tp);
-    #(tp / 2);
-    win(16.25 * tp, WIN_LO_NS);
+    aligned_win(16);
     if (code !== 6'd0 || done !== 1'b1) fail($sformatf("code %0d, done %b after a second short window, not 0, 1", code, done));
 
     where = "clamp at 63";
     reset_start(0);
-    period(4, tp);
-    #(tp / 2);
-    win(300.25 * tp, WIN_LO_NS);
+    aligned_win(300);
     if (code !== 6'd63) fail($sformatf("code %0d after a 300-period window from 0, not 63", code));
-    period(4, tp);
-    #(tp / 2);
-    win(300.25 * tp, WIN_LO_NS);
+    aligned_win(300);
     if (code !== 6'd63 || done !== 1'b1) fail($sformatf("code %0d, done %b after a second long window, not 63, 1", code, done));
 
     // 540 periods: a count that wrapped at 512 would pull the code to 0
     where = "count saturation";
     reset_start(0);
-    period(4, tp);
-    #(tp / 2);
-    win(540.25 * tp, WIN_LO_NS);
+    aligned_win(540);
     if (code !== 6'd63) fail($sformatf("code %0d after a 540-period window from 0, not 63", code));
 
     $display("failures = %0d", failures);
