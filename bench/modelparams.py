@@ -46,8 +46,8 @@ T_SEG = 300e-9               # a segment holds a full period after its code chan
 SEGMENTS = [(0, 63), (63, 0), (32, 32), (1, 2), (4, 8), (16, 32)]
 TAU_SEGMENTS = SEGMENTS[:3]  # codes 0, 32, 63 on both ramps
 V_START = 0.1                # the ramp's working part starts here (well above its discharged 6-9 mV)
-STEP = "0.1n"                # tran step and largest step: h within 0.04 % of a 0.5 ns largest step
-TMAX = "1n"
+STEP = "0.1n"                # tran step
+TMAX = "1n"                  # largest step: h within 0.04 % of a 0.5 ns largest step
 
 
 def fail(msg):
