@@ -1,4 +1,5 @@
-# lirampclock: `make` runs the main job (the macro at typical), `make test` runs what CI runs.
+# lirampclock Makefile
+# `make` runs the main job (the macro at typical), `make test` runs what CI runs.
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CODE ?= 26

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""lirampclock model against transistors: the period at codes 0, 32 and 63 at one corner
+"""lirampclock model against transistors
+
+The period at codes 0, 32 and 63 at one corner
 
 usage: python3 bench/agree.py   (a command bench: signoff sets the corner's SIGNOFF_* variables)
 

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Calibration controller bench: tb/lrc_calctrl_tb.sv under Icarus and under Verilator, and the four-state
+"""Calibration controller bench
+
+The bench tb/lrc_calctrl_tb.sv under Icarus and under Verilator, and the four-state
 reset test tb/lrc_calreset_tb.sv under Icarus.
 
 usage: python3 bench/calbench.py [--cases DIR]   (a command bench; DIR holds tt/lrc_params.svh and

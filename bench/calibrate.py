@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""lirampclock calibration on the model: every start code at one corner
+"""lirampclock calibration on the model
+
+Every start code at one corner
 
 usage: python3 bench/calibrate.py   (a command bench: signoff sets the corner's SIGNOFF_* variables)
 

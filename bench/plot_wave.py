@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Main job's waveform plot: CLK, both ramps and VREF at typical, from the wave bench.
+"""Main job waveform plot
+
+CLK, both ramps and VREF at typical, from the wave bench.
 
 usage: plot_wave.py RUN_FOLDER OUT.png
 The run is the Makefile's `main` target's second step,

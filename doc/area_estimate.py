@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Macro area estimate: the blocks not drawn, from their devices' sizes, and the drawn pair's area.
+"""Macro area estimate
+
+The blocks not drawn, from their devices' sizes, and the drawn pair's area.
 
 usage: python3 doc/area_estimate.py [PAIR_AREA_UM2]
 Each device of cells/*.spice (the pair and the top excepted) counts its drawn size plus a margin: MIM plates

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Crossing sweep table: the figures of `make crossings` at each crossing, against the specification's limits.
+"""Crossing sweep table
+
+The figures of `make crossings` at each crossing, against the specification's limits.
 
 usage: python3 doc/crossings.py [build/crossings/sweep.log]
 Prints a reStructuredText list-table (one line per crossing corner and temperature) and a list of the figures

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Datasheet curves at typical, code 26: frequency against VBAT, against temperature, and the wake-up.
+"""Datasheet curves
+
+Frequency against VBAT, against temperature, and the wake-up.
 
 usage: python3 doc/plot_curves.py [--replot]      (from the project's root; `make curves`)
 Outside CI. The macro on transistors with the comparator pair extracted (build/gds/lrc_comppair.gds from

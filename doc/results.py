@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Results table: every row of a signoff run, worst figure, where, and which netlist made it (Markdown).
+"""Results table
+
+Every row of a signoff run, worst figure, where, and what made it (Markdown).
 
 usage: python3 doc/results.py CONFIG.toml:RUN_FOLDER ...
   CONFIG.toml  the configuration that was run (its includes are read for the rows' limits)

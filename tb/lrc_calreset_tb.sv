@@ -1,4 +1,5 @@
-// lirampclock calibration controller: outputs after reset, four-state
+// lirampclock controller reset test
+// Outputs after reset, four-state
 // Every input is driven except code_init, which is X and then Z (legal while start is low); code and done are
 // checked with === at several clocks, and the bench ends with "reset_unknown = N" (outputs found X or Z).
 `timescale 1ns/1ps

@@ -1,4 +1,5 @@
-// lirampclock calibration sweep: the model under lrc_calctrl from every start code and window phase
+// lirampclock calibration sweep
+// The model under lrc_calctrl from every start code and window phase
 // Plusargs +vdd=<V> +vbat=<V> [+phases=<N>]; compile with -I DIR (DIR/lrc_params.svh).
 `timescale 1ns/1ps
 `include "lrc_params.svh"
