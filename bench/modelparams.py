@@ -222,7 +222,8 @@ def params(env, log=print):
         return dc + sum(w[b] for b in range(6) if code >> b & 1)
 
     # tau: what each half period holds beyond its ramp, h - k(D), codes 0, 32, 63 on both ramps
-    taus = {vdd: mean(r["h"] - r["k"] for r in rs if r["seg"] < len(TAU_SEGMENTS))}
+    # at the corner's VDD each code's k is its mean over every ramp of that code (segment 5's code-32 ramp too)
+    taus = {vdd: mean(r["h"] - k_at(r["code"]) for r in rs if r["seg"] < len(TAU_SEGMENTS))}
     for v in (VDD_LO, VDD_HI):
         if abs(v - vdd) > 1e-6:
             name = "tau_%dmv" % round(v * 1000)
