@@ -30,7 +30,9 @@ Rdisa diss disa 1k
 Rdisb diss disb 1k
 Xbias vbat vdd 0 pd vbp vbpc vbc vcl ifla iflb rdy lrc_bias
 Xvref vbat 0 vbp vbpc vbc rdy vref lrc_vref
-Xramp vbat 0 vbp vbpc vbc vcl rampa rampb lrc_rampsrc
+* the ramp source steered to ramp A as lrc_phase holds it: SELAN = 0, SELBN follows VDD (both switches on
+* while VDD is absent)
+Xramp vbat 0 vbp vbpc vbc vcl 0 vdd rampa rampb lrc_rampsrc
 Xcapa rampa vdd 0 disa 0 0 0 0 0 0 lrc_capdac
 Xcapb rampb vdd 0 disb 0 0 0 0 0 0 lrc_capdac
 Xcomp vdd 0 vref rampa rampb ifla iflb rdy outa outb lrc_comppair
