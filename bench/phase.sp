@@ -3,7 +3,7 @@ lrc_phase bench
 * OUTA/OUTB come as comparator-like pulses (0.3 ns edges) through 1 kOhm; PD and RDY through 1 kOhm with
 * 0.2 ns edges. Loads: DISA and DISB each drive the DIS gate of an lrc_capdac (code 31, its ramp charged by
 * a bench 8 uA source, the macro's ramp current); CLK drives a kit sky130_fd_sc_hd__buf_2 plus 20 fF; SELAN
-* and SELBN each drive the gate of a g5v0d10v5 pfet as lrc_rampsrc's switches (W=2 L=0.5, source and body at
+* and SELBN each drive the gate of a g5v0d10v5 pfet as lrc_rampsrc's switches (W=1 L=0.5, source and body at
 * 1.6 V, the switch's k) plus 12 fF of route.
 * Timeline: 0-20 ns RDY = 0 with an OUTA pulse at 5 ns (must be ignored); RDY rises at 20 ns; OUTA at 30 ns
 * sets CLK; OUTB at 80 ns resets it; OUTA at 130 ns sets it again; PD rises at 140 ns while CLK = 1; an
@@ -41,8 +41,8 @@ XBUF clk 0 0 vdd vdd clkout sky130_fd_sc_hd__buf_2
 Cclk clk 0 20f
 Cout clkout 0 5f
 Vk k 0 1.6
-XSa ka sela k k sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XSb kb selb k k sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XSa ka sela k k sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSb kb selb k k sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 Rka ka 0 100k
 Rkb kb 0 100k
 Cwsa sela 0 12f

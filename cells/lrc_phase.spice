@@ -43,11 +43,12 @@ XMn10 Qn  Q   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMp11 CLK Qn  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMn11 CLK Qn  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- select drivers: SELAN = !Qb, SELBN = !Q; each drives one g5v0d10v5 switch gate (W=2 L=0.5) and its
-* route; small inputs, so that the latch's own edges barely slow
-XMps1 SELAN Qb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ break: the old switch off
+* ---- select drivers: SELAN = !Qb, SELBN = !Q; each drives one g5v0d10v5 switch gate (W=1 L=0.5) and its
+* route. The break is the new ramp's effective start (the current of the gap waits on lrc_rampsrc's k), so
+* its pull-up is the wider device; the make may be slow as long as it follows the discharge release
+XMps1 SELAN Qb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ break: the old switch off, the new ramp's start
 XMns1 SELAN Qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ make
-XMps2 SELBN Q  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ break
+XMps2 SELBN Q  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ break
 XMns2 SELBN Q  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ make
 
 * ---- delay tau_d: two starved stages, each squared up by plain inverters; stage 1 delays CLK rising,

@@ -8,11 +8,12 @@
 * from one W to another. Both halves share the one source, so its mismatch moves both halves alike.
 * The 10:7 mix gives I_RAMP a TC near zero, so I_VREF/I_RAMP carries minus R0's TC and the period is flat.
 * Switches: g5v0d10v5 pfets in the mirror's VBAT well, gates from lrc_phase (VDD domain, break before make).
-* The on switch's gate is at VSS, so k sits one Vsg above VSS (1.3-1.7 V at 8 uA with the body at VBAT, in
-* saturation over the whole ramp), well inside the cascode's range at VBAT 3.0 V; the off switch's gate at
-* VDD is then below its source, so it stays off at any ramp voltage. A thin-oxide switch on the ramp side
-* would need its gate a Vgs above a ramp of 1.15 V, more than VDD gives at ss. Between the break and the make
-* the current is stored on k and reaches the new ramp at the make.
+* The on switch's gate is at VSS, so k sits one Vsg above VSS (about 1.3-1.8 V at 8 uA with the body at
+* VBAT, in saturation over the whole ramp), well inside the cascode's range at VBAT 3.0 V; the off switch's
+* gate at VDD is then within a few hundred mV of its source, far from its threshold (about 1.4 V with the
+* body effect), so it stays off at any ramp voltage. A thin-oxide switch on the ramp side would need its gate
+* a Vgs above a ramp of 1.15 V, more than VDD gives at ss. Between the break and the make the current is
+* stored on k and reaches the new ramp at the make, so the ramp's effective start is the break.
 * The node behind each clamp (ak, bk) follows its ramp while the clamp conducts, so the switch drain and the
 * clamp load the ramp; k stays nearly still and does not.
 * Clamp Mcl (gate VCL): passes I_RAMP unchanged while the ramp is below the knee VCL - Vgs(I_RAMP) and stops
@@ -47,9 +48,11 @@ XAc7 ai VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 * cascode: narrow; L=0.6 is the shortest L whose drain current does not rise with Vsd; lrc_vref's cascode is
 * the same device at the same current, so both mirrors' units sit at one Vsd
 XAk k VBPC ai VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.6 ad=3 as=3 pd=13 ps=13
-* switches: shortest L, W=2 keeps the switch saturated at 8 uA and its drain on the ramp small
-XSa ak SELAN k VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XSb bk SELBN k VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+* switches: shortest L; W=1 halves the charge that the make takes from the new ramp through the gate edge
+* and the channel (tau 0.07 ns shorter than W=2 at fs, 125 C, 1.62 V, and Dc 0.12 lower), and keeps the
+* switch saturated at 8 uA
+XSa ak SELAN k VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSb bk SELBN k VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * ramp A: clamp of one finger, shortest L (it is in triode below the knee, so its whole channel is on the ramp)
 XAcl ak VCL RAMPA VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * bleed: one finger of the two-finger diode Mbd; W=0.5 L=5 keeps its drain small
