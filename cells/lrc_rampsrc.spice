@@ -15,7 +15,9 @@
 * a Vgs above a ramp of 1.15 V, more than VDD gives at ss. Between the break and the make the current is
 * stored on k and reaches the new ramp at the make, so the ramp's effective start is the break.
 * The node behind each clamp (ak, bk) follows its ramp while the clamp conducts, so the switch drain and the
-* clamp load the ramp; k stays nearly still and does not.
+* clamp load the ramp; k stays nearly still and does not. The block adds about 8.0 fF to the selected ramp at
+* 0 V, the worst bias (ramp_node_cap_ff, signoff sim bench/dev.toml startup --corner tt; 11.3 fF with the
+* cascode's drain on the ramp).
 * Clamp Mcl (gate VCL): passes I_RAMP unchanged while the ramp is below the knee VCL - Vgs(I_RAMP) and stops
 * it above; its replica in lrc_bias (Mkr) runs near the clamp's current density. A stopped ramp lets k rise
 * until the cascode runs out of headroom; k above VDD + |Vt| turns the other switch on, whose clamp stops
