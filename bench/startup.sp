@@ -11,9 +11,10 @@ lirampclock startup bench
 * The bias currents judged are the core's own: the PTAT current (through Rb) and the CTAT current (through
 * Rc) of lrc_bias; settle_us is the time from each event to the last instant either is outside 1 % of its
 * value at the end of that event's window.
-* Also printed: VREF, I_VREF (through R0 and R0/3), I_RAMP (port of ramp A, held at VSS), the floor current,
+* Also printed: VREF, I_VREF (through R0 and R0/3), I_RAMP (port of ramp A, held at VSS), their ratio
+* I_VREF/I_RAMP (the period's mirror factor), the floor current,
 * the core currents, rdy_us (RDY's rise after the PD release) and vref_err_at_rdy_pct (VREF at that instant
-* against its value 1.3-1.5 us after the release: the first periods after RDY must be right).
+* against its value 1.3-1.5 us after the release, absolute: the first periods after RDY must be right).
 * ramp_node_cap_ff: the capacitance that lrc_rampsrc adds to ramp A (the ramp node and the node behind its
 * clamp, which follows it), from an ac admittance at 10 MHz after the transient: the running operating point
 * (the sources' dc values: VBAT up, VDD up, PD = 0), a 1 V ac source in series with ramp A's port (Vra), whose
@@ -119,7 +120,7 @@ end
 meas tran trB when v(rdy)=vhd rise=1 td=2.5u
 meas tran vref_end avg v(vref) from=3.8u to=4.0u
 meas tran vref_rdy find v(vref) when v(rdy)=vhd rise=1 td=2.5u
-let vref_rdy_err_pct = (vref_rdy - vref_end)/vref_end*100
+let vref_rdy_err_pct = abs(vref_rdy - vref_end)/vref_end*100
 meas tran ivref0 avg @r.xvref.xr06.rbody[i] from=3.8u to=4.0u
 meas tran ivrefp avg @r.xvref.xrp2.rbody[i] from=3.8u to=4.0u
 let ivref = abs(ivref0) + abs(ivrefp)
@@ -127,6 +128,7 @@ meas tran iramp avg i(Vra) from=3.8u to=4.0u
 let rdy_us = (trB - tB)*1e6
 let i_vref_ua = abs(ivref)*1e6
 let i_ramp_ua = abs(iramp)*1e6
+let ratio = i_vref_ua/i_ramp_ua
 meas tran iflb avg i(Vfla) from=3.8u to=4.0u
 let ifl_ua = abs(iflb)*1e6
 let ip_ua = abs(pB)*1e6
@@ -137,6 +139,7 @@ echo "settle_us = $&sC"
 echo "vref_v = $&vref_end"
 echo "i_vref_ua = $&i_vref_ua"
 echo "i_ramp_ua = $&i_ramp_ua"
+echo "ratio = $&ratio"
 echo "i_floor_ua = $&ifl_ua"
 echo "i_ptat_ua = $&ip_ua"
 echo "i_ctat_ua = $&ic_ua"
