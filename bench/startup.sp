@@ -6,15 +6,17 @@ lirampclock startup bench
 * One transient, three events:
 *   A  0.1-0.4 us: VBAT ramps 0 -> vbat with VDD present and PD = 0 (power-on); t_A = VBAT at 90 %.
 *   B  PD = 1 from 2.0 us, released at 2.5 us; t_B = PD falling through vdd/2.
-*   C  VDD falls at 4.0 us (VBAT stays, PD = 0, so the macro reads power-down), rises again 4.6-4.8 us;
+*   C  VDD falls at 5.5 us (VBAT stays, PD = 0, so the macro reads power-down), rises again 6.1-6.3 us;
 *      t_C = VDD at 90 %.
+* B's window is 3 us long, so that RDY may come as late as 2.5 us after the release and still be seen.
 * The bias currents judged are the core's own: the PTAT current (through Rb) and the CTAT current (through
 * Rc) of lrc_bias; settle_us is the time from each event to the last instant either is outside 1 % of its
 * value at the end of that event's window.
 * Also printed: VREF, I_VREF (through R0 and R0/3), I_RAMP (port of ramp A, held at VSS), their ratio
 * I_VREF/I_RAMP (the period's mirror factor), the floor current,
 * the core currents, rdy_us (RDY's rise after the PD release) and vref_err_at_rdy_pct (VREF at that instant
-* against its value 1.3-1.5 us after the release, absolute: the first periods after RDY must be right).
+* against VREF in the running operating point, vref_op_v, absolute: the first periods after RDY must be right).
+* The currents and vref_v are averages over 2.8-3.0 us after the release.
 * ramp_node_cap_ff: the capacitance that lrc_rampsrc adds to ramp A (the ramp node and the node behind its
 * clamp, which follows it), from an ac admittance at 10 MHz after the transient: the running operating point
 * (the sources' dc values: VBAT up, VDD up, PD = 0), a 1 V ac source in series with ramp A's port (Vra), whose
@@ -32,7 +34,7 @@ lirampclock startup bench
 .nodeset v(vbp)={vbat-1.1} v(vbc)={vbat-1.15} v(vbpc)={vbat-1.45} v(vcl)=2.9
 .param tr=2n
 Vbat vbat 0 dc {vbat} PWL(0 0 0.1u 0 0.4u {vbat})
-Vdd vdd 0 dc {vdd} PWL(0 {vdd} 4.0u {vdd} 4.05u 0 4.6u 0 4.8u {vdd})
+Vdd vdd 0 dc {vdd} PWL(0 {vdd} 5.5u {vdd} 5.55u 0 6.1u 0 6.3u {vdd})
 * PD: VDD-domain logic, 1 from 2.0 to 2.5 us
 Vpd pds 0 dc 0 PWL(0 0 2.0u 0 {2.0u+tr} {vdd} 2.5u {vdd} {2.5u+tr} 0)
 Rpd pds pd 1k
@@ -64,7 +66,7 @@ Cw_rdy rdy 0 6f
 .control
 set num_threads=1
 save @r.xbias.xc.xrb3.rbody[i] @r.xbias.xc.xrb6.rbody[i] @r.xbias.xc.xrc17.rbody[i] v(vbat) v(vdd) v(pd) v(rdy) v(vref) i(Vfla) i(Vra) @r.xvref.xr06.rbody[i] @r.xvref.xrp2.rbody[i]
-tran 1n 6.3u 0 2n
+tran 1n 7.8u 0 2n
 meas tran vbmax max v(vbat)
 meas tran vdmax max v(vdd)
 let vh = 0.9*vbmax
@@ -72,15 +74,15 @@ let vhd = 0.5*vdmax
 let vhd9 = 0.9*vdmax
 meas tran tA when v(vbat)=vh rise=1
 meas tran tB when v(pd)=vhd fall=1
-meas tran tC when v(vdd)=vhd9 rise=1 td=4.5u
+meas tran tC when v(vdd)=vhd9 rise=1 td=6.0u
 let ip = @r.xbias.xc.xrb3.rbody[i] + @r.xbias.xc.xrb6.rbody[i]
 let ic = @r.xbias.xc.xrc17.rbody[i]
 meas tran pA avg ip from=1.9u to=2.0u
-meas tran pB avg ip from=3.9u to=4.0u
-meas tran pC avg ip from=6.2u to=6.3u
+meas tran pB avg ip from=5.4u to=5.5u
+meas tran pC avg ip from=7.7u to=7.8u
 meas tran cA avg ic from=1.9u to=2.0u
-meas tran cB avg ic from=3.9u to=4.0u
-meas tran cC avg ic from=6.2u to=6.3u
+meas tran cB avg ic from=5.4u to=5.5u
+meas tran cC avg ic from=7.7u to=7.8u
 let wA = (time gt tA) * (time lt 2.0u)
 let dpA = abs(ip - pA) - 0.01*abs(pA)
 let dcA = abs(ic - cA) - 0.01*abs(cA)
@@ -89,7 +91,7 @@ let ecA = dcA gt 0
 let bA = epA + ecA
 let bA = bA gt 0
 let bA = bA * wA
-let wB = (time gt tB) * (time lt 4.0u)
+let wB = (time gt tB) * (time lt 5.5u)
 let dpB = abs(ip - pB) - 0.01*abs(pB)
 let dcB = abs(ic - cB) - 0.01*abs(cB)
 let epB = dpB gt 0
@@ -97,7 +99,7 @@ let ecB = dcB gt 0
 let bB = epB + ecB
 let bB = bB gt 0
 let bB = bB * wB
-let wC = (time gt tC) * (time lt 6.3u)
+let wC = (time gt tC) * (time lt 7.8u)
 let dpC = abs(ip - pC) - 0.01*abs(pC)
 let dcC = abs(ic - cC) - 0.01*abs(cC)
 let epC = dpC gt 0
@@ -118,18 +120,17 @@ if sC < 0
   let sC = 0
 end
 meas tran trB when v(rdy)=vhd rise=1 td=2.5u
-meas tran vref_end avg v(vref) from=3.8u to=4.0u
+meas tran vref_end avg v(vref) from=5.3u to=5.5u
 meas tran vref_rdy find v(vref) when v(rdy)=vhd rise=1 td=2.5u
-let vref_rdy_err_pct = abs(vref_rdy - vref_end)/vref_end*100
-meas tran ivref0 avg @r.xvref.xr06.rbody[i] from=3.8u to=4.0u
-meas tran ivrefp avg @r.xvref.xrp2.rbody[i] from=3.8u to=4.0u
+meas tran ivref0 avg @r.xvref.xr06.rbody[i] from=5.3u to=5.5u
+meas tran ivrefp avg @r.xvref.xrp2.rbody[i] from=5.3u to=5.5u
 let ivref = abs(ivref0) + abs(ivrefp)
-meas tran iramp avg i(Vra) from=3.8u to=4.0u
+meas tran iramp avg i(Vra) from=5.3u to=5.5u
 let rdy_us = (trB - tB)*1e6
 let i_vref_ua = abs(ivref)*1e6
 let i_ramp_ua = abs(iramp)*1e6
 let ratio = i_vref_ua/i_ramp_ua
-meas tran iflb avg i(Vfla) from=3.8u to=4.0u
+meas tran iflb avg i(Vfla) from=5.3u to=5.5u
 let ifl_ua = abs(iflb)*1e6
 let ip_ua = abs(pB)*1e6
 let ic_ua = abs(cB)*1e6
@@ -144,11 +145,16 @@ echo "i_floor_ua = $&ifl_ua"
 echo "i_ptat_ua = $&ip_ua"
 echo "i_ctat_ua = $&ic_ua"
 echo "rdy_us = $&rdy_us"
-echo "vref_err_at_rdy_pct = $&vref_rdy_err_pct"
+* VREF at RDY, kept for the comparison with the operating point below
+set vrdy = $&vref_rdy
 * ramp-node capacitance of lrc_rampsrc: running operating point (dc values of the sources), ac at 10 MHz
 op
 let i_ramp_op_ua = abs(i(Vra))*1e6
 echo "i_ramp_op_ua = $&i_ramp_op_ua"
+let vref_op_v = v(vref)
+let vref_rdy_err_pct = abs($vrdy - vref_op_v)/vref_op_v*100
+echo "vref_op_v = $&vref_op_v"
+echo "vref_err_at_rdy_pct = $&vref_rdy_err_pct"
 ac lin 1 10meg 10meg
 let cr = abs(imag(i(Vra)))/(2*pi*1e7)*1e15
 echo "ramp_node_cap_ff = $&cr"
