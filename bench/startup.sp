@@ -13,7 +13,7 @@ lirampclock startup bench
 * Rc) of lrc_bias; settle_us is the time from each event to the last instant either is outside 1 % of its
 * value at the end of that event's window.
 * Also printed: VREF, I_VREF (through R0 and R0/3), I_RAMP (port of ramp A, held at VSS), their ratio
-* I_VREF/I_RAMP (the period's mirror factor), the floor current,
+* I_VREF/I_RAMP (the period's mirror factor; ratio_mid with ramp A's port at 0.5 V, see the end), the floor current,
 * the core currents, rdy_us (RDY's rise after the PD release) and vref_err_at_rdy_pct (VREF at that instant
 * against VREF in the running operating point, vref_op_v, absolute: the first periods after RDY must be right).
 * The currents and vref_v are averages over 2.8-3.0 us after the release.
@@ -158,5 +158,14 @@ echo "vref_err_at_rdy_pct = $&vref_rdy_err_pct"
 ac lin 1 10meg 10meg
 let cr = abs(imag(i(Vra)))/(2*pi*1e7)*1e15
 echo "ramp_node_cap_ff = $&cr"
+* the mirror factor with ramp A's port at 0.5 V, inside the ramp's span: there the bleed takes its share
+* of I_RAMP (at 0 V it takes none), so ratio_mid is the factor that the period sees
+alter @vra[dc]=0.5
+op
+let i_ramp_mid_ua = abs(i(Vra))*1e6
+let i_vref_op_ua = (abs(@r.xvref.xr06.rbody[i]) + abs(@r.xvref.xrp2.rbody[i]))*1e6
+let ratio_mid = i_vref_op_ua/i_ramp_mid_ua
+echo "i_ramp_mid_ua = $&i_ramp_mid_ua"
+echo "ratio_mid = $&ratio_mid"
 .endc
 .end
