@@ -13,8 +13,8 @@ lirampclock startup bench
 * Rc) of lrc_bias; settle_us is the time from each event to the last instant either is outside 1 % of its
 * value at the end of that event's window.
 * Also printed: VREF, I_VREF (through R0 and R0/3), I_RAMP (port of ramp A, held at VSS), their ratio
-* I_VREF/I_RAMP (the period's mirror factor; ratio_mid with ramp A's port at 0.5 V, see the end), the floor current,
-* the core currents, rdy_us (RDY's rise after the PD release) and vref_err_at_rdy_pct (VREF at that instant
+* I_VREF/I_RAMP (the period's mirror factor; ratio_mid with ramp A's port at 0.5 V, see the end), the floor
+* current, the core currents, rdy_us (RDY's rise after the PD release) and vref_err_at_rdy_pct (VREF at that instant
 * against VREF in the running operating point, vref_op_v, absolute: the first periods after RDY must be right).
 * The currents and vref_v are averages over 2.8-3.0 us after the release.
 * ramp_node_cap_ff: the capacitance that lrc_rampsrc adds to ramp A (the ramp node and the node behind its
