@@ -18,6 +18,10 @@ lirampclock pair bench
 * Figures, A then B:
 *   delay_ns = t(OUT mid-rail, rising) - t(ramp = VREF, rising)
 *   slope    = ramp slope from VREF - 0.3 V to VREF - 0.05 V (mV/ns)
+*   vos_mv   = ramp - VREF at the output's mid-rail crossing (rising) in a second, slow run: the ramp sources
+*              off, the discharge gates low, and each ramp driven in turn through 1 kOhm from VREF - 40 mV to
+*              VREF + 60 mV at 0.5 mV/ns (VREF as the first run found it); the delay times the slope (a few
+*              mV, alike in every sample) is left in
 .csparam vddp={vdd}
 Vbat vbat_s 0 {vbat}
 Rbat vbat_s vbat 1
@@ -30,6 +34,11 @@ Vdisa disa_s 0 PWL(0 {vdd} 1.2u {vdd} 1.201u 0 1.26u 0 1.261u {vdd})
 Rdisa disa_s disa 500
 Vdisb disb_s 0 PWL(0 {vdd} 1.2u {vdd} 1.201u 0 1.31u 0 1.311u {vdd})
 Rdisb disb_s disb 500
+* slow-run ramp drives: open (1 TOhm) in the first run
+Vsla sla 0 0
+Rsla sla rampa 1e12
+Vslb slb 0 0
+Rslb slb rampb 1e12
 
 * ---- VREF
 Vsns vsns 0 0.6
@@ -105,5 +114,29 @@ let sb = 0.25e-6/(tb2-tb1)
 echo "slope_code0_mv_per_ns = $&sa"
 echo "slope_code63_mv_per_ns = $&sb"
 echo "vref_v = $&vxa"
+* ---- slow run: RDY at 0.1 us, A's ramp from 0.2 us, B's from 0.5 us
+let v0 = vxa - 0.04
+let v1 = vxa + 0.06
+alter Ira 0
+alter Irb 0
+alter @vdisa[pwl] = [ 0 0 1u 0 ]
+alter @vdisb[pwl] = [ 0 0 1u 0 ]
+alter @vrdy[pwl] = [ 0 0 0.1u 0 0.101u $&vddp ]
+alter @vsla[pwl] = [ 0 0 0.2u 0 0.25u $&v0 0.45u $&v1 0.46u 0 ]
+alter @vslb[pwl] = [ 0 0 0.5u 0 0.55u $&v0 0.75u $&v1 0.76u 0 ]
+alter Rsla 1k
+alter Rslb 1k
+tran 0.05n 0.8u 0 0.5n
+let vm = 0.5*vddp
+meas tran tsa when v(outa)=$&vm rise=1 td=0.25u
+meas tran tsb when v(outb)=$&vm rise=1 td=0.55u
+meas tran rsa find v(rampa) at=tsa
+meas tran rsb find v(rampb) at=tsb
+meas tran fsa find v(vref) at=tsa
+meas tran fsb find v(vref) at=tsb
+let vos_a = (rsa-fsa)*1e3
+let vos_b = (rsb-fsb)*1e3
+echo "vos_mv = $&vos_a"
+echo "vos_mv = $&vos_b"
 .endc
 .end
