@@ -18,25 +18,25 @@
 * pair and tail.
 .subckt lrc_comp_st1 VDD VSS INP INN RAMP IFL OUTP OUTN FB G
 * input pair: W*L = 4 um2 each for the offset; W = 8 keeps the delay spread from it small at code 63
-XMa OUTN INP s VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMb OUTP INN s VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMa OUTN INP s VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMb OUTP INN s VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * adaptive tail: W/L = 0.84 sets the stage's full current at the crossing (sized for the delay at ss, -40 C,
 * 1.62 V); off while the ramp is low
 XMt s RAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * floor: half of IFL (0.5 uA) keeps the stage biased and its outputs apart while the ramp is low
 XMf s IFL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * loads: short for a low Vsg; W = 8 for matching
-XMpa OUTP G VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMpb OUTN G VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMpa OUTP G VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpb OUTN G VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * CMFB resistors: about 90 kOhm each, the differential load; shift: about 440 kOhm carrying half of IFL
 XRa OUTP cm VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRb OUTN cm VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XRls cm FB VSS sky130_fd_pr__res_high_po w=0.35 l=1300
+XRls cm FB VSS sky130_fd_pr__res_high_po w=0.35 l=450
 * Mls, one floor unit: two units put stage 1's loads in triode at 125 C (at tt, 125 C their Vsd fell to 32 mV)
 XMls FB IFL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Cls bypasses the shift resistor for the loop: R_ls and the gates alone make a pole far too slow for the
 * tail's wake-up
-XCls cm FB sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCls cm FB sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends lrc_comp_st1
 
 * ---------------------------------------------------------------- stage 2

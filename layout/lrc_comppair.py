@@ -261,15 +261,15 @@ def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
     rows.append(("hdr", "p", "VDD", [(3, 0.15, ["@", "vdds", "@", "vdds", "@"], ["rdyb"] * 4, HVTP)]))
     # the CMFB and level-shift resistors of both stages, their signal ends facing the stages below
     rows.append(("r", "r", "VSS", None))
-    # loads of both stages in one well; stage 1's, like its input pair below, as A A B B B B A A (W = 0.75
+    # loads of both stages in one well; stage 1's, like its input pair below, as A A B B B B A A (W = 2
     # fingers) with a dummy at each end whose gate, drain and source share one net
-    rows.append(("ld", "p", "vdds", [(0.75, 0.4, ["@", "@", "o1p", "@", "o1n", "@", "o1n", "@", "o1p", "@", "@"],
+    rows.append(("ld", "p", "vdds", [(2, 0.15, ["@", "@", "o1p", "@", "o1n", "@", "o1n", "@", "o1p", "@", "@"],
                                       ["@"] + ["g1"] * 8 + ["@"], None),
                                      # stage 2's loads above its pair
                                      3.5, (4, 0.15, ["o2p", "@", "o2n"], ["g2", "g2"], None)]))
     rows.append(("pr", "n", "VSS", [(2, 0.5, ["s1", "s1", "o1n", "s1", "o1p", "s1", "o1p", "s1", "o1n", "s1", "s1"],
                                      ["=", "RAMP", "RAMP", "VREF", "VREF", "VREF", "VREF", "RAMP", "RAMP", "="],
-                                     None),
+                                     LVTN),
                                     # stage 2's pair upside down: its gates in the channel of stage 1's drains
                                     (2, 0.15, ["o2n", "s2", "o2p"], ["o1p", "o1n"], LVTN, True),
                                     # the tails next: RAMP's track ends before the floors
@@ -300,8 +300,8 @@ def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
              ("~" + k + "a1", k + "a2"), (k + "b1", "~" + k + "b2"), (mid, "~" + k + "b2"), (mid, k + "a2"), ("@", "@")]
         return a
     r1 = cmfb("o1p", "o1n", "cm1", "r1")
-    # the level-shift resistor: 52 strips in series, joined alternately at the bottom and the top
-    nls = 52
+    # the level-shift resistor: 18 strips in series, joined alternately at the bottom and the top
+    nls = 18
     for i in range(nls):
         bo = "~ls%d" % (i if i % 2 == 0 else i - 1)
         if i % 2 == 0:
@@ -324,7 +324,7 @@ def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
             xs0 = X0 + 1.0
             ringx1, ringx2 = xs0 - 0.175 - 0.48 - 0.17, xs0 + (len(strips) - 1) * RPITCH + 0.175 + 0.48 + 0.17
             entry = dict(rid=rid, kind=kind, rnet=rnet, strips=strips, xs0=xs0, rx=(ringx1, ringx2))
-            right = max(right, ringx2 + 12.0)
+            right = max(right, ringx2 + 9.0)
         else:
             # a number in a row's list is a gap (um) before the next island
             devs, xs = [], []
@@ -432,7 +432,7 @@ def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
             b.vias(x1r + 0.6, top_out - 0.085, "li", "m1")
             b.box(M1, x1r + 0.47, top_out - 0.085, x1r + 0.73, top_out + 0.3)
             b.term(rid + "u", "VSS", x1r + 0.6, top_out + 0.3)
-            b.mim(x2r + 7.0, y0 + 3.0, "cm1", "g1", rid + "d", 6.0)
+            b.mim(x2r + 5.5, y0 + 1.5, "cm1", "g1", rid + "d")
             y = ring_bot - 0.3
         else:
             well = e["kind"] == "p"
