@@ -6,7 +6,7 @@ MAIN_CODE ?= 26
 AT_TT := --at temp=27 --at vbat=3.7 --at vdd=1.8
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all main test signoff pending plots clean crossings gds curves params sweep
+.PHONY: all main test signoff pending plots clean crossings gds curves params sweep mismatch
 
 all: main
 
@@ -49,6 +49,11 @@ params:
 sweep:
 	python3 bench/sweep.py build/signoff/lirampclock
 	SIGNOFF=$(SIGNOFF) python3 bench/calloop.py 0
+
+# Outside CI: the period's mismatch by source at the fastest and slowest crossings, 12 samples each (about 30
+# CPU-minutes; needs `make gds`): the table of the design review's F22 from build/mismatch
+mismatch:
+	python3 doc/mismatch.py --run
 
 # The comparator pair's layout (never committed): build/gds/lrc_comppair.gds.
 gds:

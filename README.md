@@ -112,7 +112,9 @@ its cause and fix; doc/design_notes.md has the derivations behind the blocks' si
   `signoff run` (doc/img/f_vs_code.png) and one closed calibration loop on transistors at typical;
   `make curves` draws the datasheet's transistor curves (f against VBAT and temperature, the wake-up);
   `make params` regenerates the model's parameter files of the test cases (tests/cases/tt and
-  tests/cases/slow) from block runs.
+  tests/cases/slow) from block runs; `make mismatch` measures each source of the period's mismatch on its
+  own over 12 samples at both worst crossings and prints the review table's F22 table (doc/mismatch.py);
+  `python3 doc/citime.py build/signoff/NAME ...` prints each bench's runs and seconds from a whole run.
 - While designing: `signoff sim bench/dev.toml BENCH --corner NAME --at ...` runs one bench at one corner
   (bench/dev.toml has the locked corners and every crossing, and no rows).
 
