@@ -2,8 +2,9 @@ Design review table
 ===================
 
 Each finding of the design review (F1-F10 from the review of the plan, F11-F16 from the review of the first
-cut, F17-F21 from the review of the revised plan; F12 is the second review's case) with its failing case,
-its severity, what the design does about it, and the test or run that covers it. Severity: *high* means a
+cut, F17-F21 from the review of the revised plan, F22-F28 from the review of the drawn design; F12 is the
+second review's case) with its failing case, its severity, what the design does about it, and the test or run
+that covers it. Severity: *high* means a
 row fails or a part can't work; *medium* means a margin that a corner, a crossing or mismatch eats, or a
 check that can pass on a wrong result; *low* means a cost, a record or a document.
 
@@ -174,6 +175,65 @@ parameters given.
      - CI keeps the two worst crossings at their worst rails (nominal and 8 samples); the full sweep is
        ``make crossings`` (bench/crossings.sh).
      - the CI log's time for the crossing configuration: 176 s of spec checks (section "CI time")
+   * - F22
+     - The bracket misses over mismatch at both crossings: 12 samples of code 2 at fs_slow 9.913-10.459 MHz, of
+       code 61 at sf_fast 9.700-10.195 MHz.
+     - high
+     - Not fixed yet. Each source measured on its own over 12 samples at both crossings (section "Period
+       mismatch by source"): the mirror ratio I_VREF/I_RAMP is most of it (1.6-1.9 % of the period), then the
+       comparators' offsets (0.4-0.5 %) and tau (0.4-0.8 %, which holds the offsets' delay again); R and C are
+       small. One attempt at each of the two large parts (doc/attempts/mirror_ratio_1.md,
+       doc/attempts/comp_offset_1.md); neither was kept. The steered ramp source tried for F24 puts both halves
+       on one source, which raised the period's sigma from 1.46 to 2.06 % at sf_fast.
+     - ``make mismatch`` (doc/mismatch.py, outside CI); rows slow_crossing_code2_mismatch_mhz and
+       fast_crossing_code61_mismatch_mhz of signoff/lirampclock_crossings.toml (8 samples): CIRUN_F22
+   * - F23
+     - DOFF comes from estimated strays, not from the extracted capacitance ratios.
+     - high
+     - Belongs to the next step, the capacitor arrays drawn and extracted; not started. Dc with the ramp
+       node's real load is 64.70 at tt on the schematic arrays (tau bench's dc_ramp, ``signoff sim
+       bench/dev.toml tau --corner tt``); the steered source tried for F24 gave 64.02, 0.02 above the
+       controller's DOFF of 64.
+     - none yet; tau bench dc_ramp as named
+   * - F24
+     - Power had 5 % left (190.4 of 200 uW at tt) and every mismatch cure costs current.
+     - high
+     - Not fixed. One ramp source steered to the ramp that charges (two g5v0d10v5 pfet switches from the one
+       cascode's drain, break before make from lrc_phase's latch) gave 160.9 uW at tt with every other
+       figure met on its own benches, but its new device list drew other mismatch samples, and
+       comp_delay_mismatch_ns read 5.404 ns in CI (the offset spread of F26); reverted and recorded
+       (doc/attempts/power_steering_1.md, doc/failures.md). The 180 uW budget stands in signoff/pending.
+     - power (row power_uw, tt): CIRUN_F24
+   * - F25
+     - CI at 169 of 187 CPU-minutes before any more block is drawn.
+     - medium
+     - The simulations' truncation tolerance trtol 12 for 7 (an osc run 12-15 % faster, its frequency 0.012 %
+       higher); no locked point dropped. Each configuration's and bench's time in section "CI time".
+     - the CI log's times (section "CI time"): CIRUN_F25
+   * - F26
+     - A smaller offset bought with a larger stage-1 pair breaks the delay and VREF's kickback.
+     - high
+     - The offset is measured on its own (bench pair's vos_mv, a slow second ramp in the same run): 6.1-6.9 mV
+       sigma at ss and sf_fast. The one attempt (a plain-Vt pair of the same area, longer loads at the same
+       W*L) reached 4.2-4.6 mV but 5.4 ns of delay over mismatch, over the locked 5 ns, and was reverted
+       (doc/attempts/comp_offset_1.md, doc/failures.md). Not fixed; the 4 mV and 4.5 ns budgets stand in
+       signoff/pending.
+     - comp, rows comp_delay_ns and comp_delay_mismatch_ns at ss, both ends: CIRUN_F26
+   * - F27
+     - Cascodes moved into a shared mirror cell would put ramp-following nodes on routes between blocks.
+     - medium
+     - Belongs to the next step (the mirror bank drawn). Today each cascode's drain follows its ramp inside
+       lrc_rampsrc (ramp_node_cap_ff 11.3 fF, ``signoff sim bench/dev.toml startup --corner tt``); the steered
+       source tried for F24 kept the cascode's drain still (7.98 fF).
+     - none yet; tau bench dc_ramp and the nominal crossing rows once the bank is drawn
+   * - F28
+     - A fixed RC timer for RDY can't give VREF within 0.5 % at RDY once the lines settle slower.
+     - high
+     - Not fixed: RDY still comes from lrc_bias's timer. The startup bench now judges VREF at RDY against the
+       running operating point over a 3 us window (the former window held RDY's own edge, doc/failures.md),
+       and the crossing configuration holds the new row vref_err_at_rdy_pct (at most 0.5 %, 8 samples at both
+       crossings), which stands in signoff/pending.
+     - startup, row vref_err_at_rdy_pct of signoff/lirampclock_crossings.toml: CIRUN_F28
 
 The run
 -------
@@ -905,6 +965,136 @@ item; none missed.
 .. end of generated table
 
 Misses against the specification's limits: none.
+
+Period mismatch by source
+-------------------------
+
+Each source of the period's mismatch measured on its own over 12 fixed-seed samples at the fastest crossing
+(sf_fast, code 61) and the slowest (fs_slow, code 2), against the period's own sigma there (F22).
+``python3 doc/mismatch.py --run`` (``make mismatch``) runs the blocks' benches through bench/dev.toml (startup:
+the ratio and R; capdac: C0 and Dc; pair, the drawn pair alone: each comparator's trip point at a slow ramp;
+tau: the crossing to the other ramp's start; osc: the period) and turns each into its share of the period's
+sigma; its docstring has the formulas. The tau row holds each comparator's delay, which the offsets move
+too, so the offsets are counted twice in the root sum of squares; the two sums land near the measured sigma
+for that reason and should not be read as a closed budget. The budget is 0.35 % for the ratio, 4 mV of
+offset (about 0.26 %), 0.2 % for R, C and tau together, and 0.5 % for the period.
+
+The design as it stands (that of 0dde2bf, two ramp sources; bench pair's vos_mv added):
+
+.. generated by doc/mismatch.py from its runs in build/mismatch
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - sf_fast, code 61: sigma of the period, %
+     - fs_slow, code 2: sigma of the period, %
+   * - I_VREF/I_RAMP
+     - 1.847
+     - 1.745
+   * - R
+     - 0.157
+     - 0.151
+   * - C(61) of each array
+     - 0.023
+     - 0.023
+   * - comparator offsets
+     - 0.499
+     - 0.380
+   * - tau (both halves)
+     - 0.443
+     - 0.648
+   * - root sum of squares
+     - 1.971
+     - 1.906
+   * - the period, measured (osc)
+     - 1.464 (12 samples, 9.700-10.195 MHz)
+     - 1.359 (12 samples, 9.913-10.459 MHz)
+
+sf_fast: T = 100.75 ns, ramp slope at VREF 19.65 mV/ns.
+fs_slow: T = 98.42 ns, ramp slope at VREF 23.06 mV/ns.
+
+With one steered ramp source (commit a9a38fd, the attempt of doc/attempts/power_steering_1.md, since
+reverted). The same seeds draw other samples once the device list changes, so the two tables are comparable
+in their sigmas, not sample by sample:
+
+.. generated by doc/mismatch.py from its runs in build/mismatch
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - sf_fast, code 61: sigma of the period, %
+     - fs_slow, code 2: sigma of the period, %
+   * - I_VREF/I_RAMP
+     - 1.870
+     - 1.613
+   * - R
+     - 0.157
+     - 0.150
+   * - C(61) of each array
+     - 0.023
+     - 0.023
+   * - comparator offsets
+     - 0.498
+     - 0.376
+   * - tau (both halves)
+     - 0.681
+     - 0.760
+   * - root sum of squares
+     - 2.058
+     - 1.828
+   * - the period, measured (osc)
+     - 2.055 (12 samples, 9.702-10.350 MHz)
+     - 1.780 (12 samples, 9.928-10.545 MHz)
+
+sf_fast: T = 100.08 ns, ramp slope at VREF 19.80 mV/ns.
+fs_slow: T = 97.74 ns, ramp slope at VREF 23.43 mV/ns.
+
+With one source the ratio's share is the whole I_RAMP's mismatch against I_VREF's, where two sources average
+half of it over the two halves: the steering's power saving (F24) needs the ratio's cure first
+(doc/attempts/mirror_ratio_1.md has what it needs); it is not built.
+
+Temperature drift
+-----------------
+
+temp_drift_pct (stretch, at most 2 %) reads 2.087 % at tt, code 32 (CI run of ad8a8ca): f falls above 27 C.
+Block runs at tt, VBAT 3.7 V, VDD 1.8 V at -40, 27 and 125 C (``signoff sim bench/dev.toml startup tau
+--corner tt --at temp=-40,27,125``, on the design of 0dde2bf):
+
+.. list-table::
+   :header-rows: 1
+
+   * - temp C
+     - VREF V
+     - I_RAMP uA
+     - VREF/I_RAMP, against 27 C
+     - dc_ramp
+     - tau20 ns (A, B)
+   * - -40
+     - 0.98447
+     - 7.9245
+     - -0.17 %
+     - 64.37
+     - 3.27, 3.63
+   * - 27
+     - 0.99569
+     - 8.0012
+     - 0
+     - 64.70
+     - 3.52, 3.81
+   * - 125
+     - 1.00300
+     - 7.8970
+     - +2.07 %
+     - 65.18
+     - 4.05, 4.23
+
+The half period is R*C*I_VREF/I_RAMP + tau = C*VREF/I_RAMP + tau. From 27 to 125 C VREF rises 0.73 % while
+I_RAMP falls 1.3 % (the 10:7 P/C mix is flat only to first order: I_RAMP peaks near 27 C), so
+VREF/I_RAMP rises 2.07 %; Dc grows by 0.5 LSB (the junctions on the ramp) and tau by about 0.5 ns. All three
+lengthen the period at 125 C, and below 27 C they nearly cancel. The cure is a resistor whose TC tracks the
+mix over the whole range, the temperature-compensation mode that comes later; nothing is changed here.
 
 CI time
 -------

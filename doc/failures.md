@@ -260,3 +260,48 @@ comp_delay_mismatch_ns 4.83 ns at worst (ss, -40 C, sample 2; 4.82 ns at 125 C),
 nominal delay is as before (3.57 / 3.75 ns at -40 C): the capacitors cost stage 2 about 0.2 ns, which its
 tail wins back. The extracted devices come in another order, so the 16 seeds draw other samples; the
 code-63 spread fell from 0.81 to 0.57 ns sigma at -40 C, and the 4.5 ns aim is not met within the power row.
+
+## lrc_rampsrc: the steered source's first cut slowed the slow end (the steering since reverted)
+Failed: with one ramp source steered by W=2 thick pfet switches (break pull-ups of lrc_phase's select
+inverters W=1), code 2 at fs_slow ran at 10.106 MHz and at 9.996 MHz in one of the crossing row's 8 samples
+(`signoff sim bench/dev.toml osc --corner fs_hi --at code=2 --samples 8`; the row needs at least 10 MHz).
+Cause: the held ramp no longer sat at I_RAMP times its discharge switch's on-resistance (about 9 mV at fs_slow),
+so each ramp climbs that much further on the one source's charge; the make also took charge from the new ramp
+through the switch's gate edge and channel.
+Fix: switches W=1 (half that charge, Dc 0.12 LSB lower) and the break's pull-up W=2 (the break is the new
+ramp's start): the ramp's start 0.06-0.09 ns earlier at fs_slow, code 2 at 10.134 MHz, 10.024 MHz at worst
+over the 8 samples (same command); power at tt 160.9 uW (`signoff sim bench/dev.toml power --corner tt`).
+
+## The steered source moved the comparator's delay over mismatch past its row (reverted)
+Failed: with the steered source merged, the CI run of 96f3b8a read comp_delay_mismatch_ns 5.404 ns at ss, -40
+C, sample 8 (64 values from 2.813 to 5.404 ns, two above the locked 5 ns; 4.853 ns at worst before).
+Cause: not a slower comparator (its nominal delay was unchanged): the new device list draws other fixed-seed
+samples, and the comparator's offset spread (6-7 mV sigma, F26) reaches past 5 ns in two of them.
+Fix: the steering reverted (doc/attempts/power_steering_1.md); the offset cure comes first.
+
+## lrc_comppair: a lower offset bought 0.5 ns of delay over mismatch (reverted)
+Failed: stage 1 with an nfet_01v8 pair of the same area, loads W=3 L=0.4 for W=8 L=0.15, a 1300 um level
+shift and a 6 x 6 um bypass brought the offset sigma from 6.1-6.9 to 4.2-4.6 mV (bench pair's vos_mv, 12
+samples), but comp_delay_mismatch_ns reached 5.39 ns at ss, -40 C and 5.41 ns at 125 C (`signoff sim
+bench/dev.toml comp --corner ss --at temp=-40 --samples 16`), over the locked 5 ns.
+Cause: the loads' gm is also the CMFB loop's gain; lower-gm loads slow the loop against the adaptive tail's
+wake (W=2 L=0.6 loads did not trip at all at ss, -40 C: stage 1's outputs collapsed to 0.2-0.28 V), and the
+wider columns' routes added 0.6-0.7 ns extracted. Smaller bypasses (3 x 3 um) did not trip either; a 900 um
+shift left stage 2's tail in deep triode, 1600 um put the loads at 0.11 V Vsd at ff, 125 C.
+Fix: none kept; the pair is as before (doc/attempts/comp_offset_1.md has the figures and the next topology).
+
+## Mirror units: longer units on the core's lines settle too slowly (reverted)
+Failed: every unit of I_VREF and I_RAMP at W=2 L=6 cut the ratio's sigma to about 1.1 %, but settle_us read
+0.94 / 1.48 / 1.35 us at ss (limit 1 us) and VREF was 8.2 % off at RDY at ss and 62.8 % at sf_fast (bench
+startup on a copy with the units resized).
+Cause: the core's diodes drive three to four times the gate area at a lower gm.
+Fix: none kept (doc/attempts/mirror_ratio_1.md); long units need lines of their own drivers.
+
+## bench startup: VREF at RDY judged against a window that held RDY itself
+Failed: vref_err_at_rdy_pct took VREF 1.3-1.5 us after the release as the settled value; at fs_slow and ss RDY
+rises at 1.37-1.56 us, so the window held RDY's edge and VREF still held low by the pre-RDY clamp (1.0289 V
+against a settled 1.0404 V at fs_slow), and an RDY later than 1.5 us was measured after VDD came back (one
+fs_slow sample printed 95.8 %).
+Cause: the window was set when RDY came by 1 us.
+Fix: the PD-release window is 3 us long (VDD falls at 5.5 us), VREF is judged against the running operating
+point (vref_op_v) and the error is printed as an absolute value, so that a row can hold it.
