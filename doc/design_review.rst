@@ -184,7 +184,11 @@ parameters given.
        comparators' offsets (0.4-0.5 %) and tau (0.4-0.8 %, which holds the offsets' delay again); R and C are
        small. One attempt at each of the two large parts (doc/attempts/mirror_ratio_1.md,
        doc/attempts/comp_offset_1.md); neither was kept. The steered ramp source tried for F24 puts both halves
-       on one source, which raised the period's sigma from 1.46 to 2.06 % at sf_fast.
+       on one source, which raised the period's sigma from 1.46 to 2.06 % at sf_fast. Second attempts, neither
+       kept: every mirror unit W=1.5 L=20 on driven lines of their own cut the ratio's sigma to 0.45 % at sf_lo
+       and 0.40 % at fs_hi, but VREF was 2-23 % off at RDY with the RC timer and RDY came at 2.87 us at fs_hi
+       with the settling detector (doc/attempts/mirror_ratio_2.md); resistor loads in the comparator's stage 1
+       cut its offset to 3.2-3.9 mV (F26). Two attempts at each part are recorded; the row stays pending.
      - ``make mismatch`` (doc/mismatch.py, outside CI); rows slow_crossing_code2_mismatch_mhz and
        fast_crossing_code61_mismatch_mhz of signoff/lirampclock_crossings.toml (8 samples): CIRUN_F22
    * - F23
@@ -202,13 +206,17 @@ parameters given.
        cascode's drain, break before make from lrc_phase's latch) gave 160.9 uW at tt with every other
        figure met on its own benches, but its new device list drew other mismatch samples, and
        comp_delay_mismatch_ns read 5.404 ns in CI (the offset spread of F26); reverted and recorded
-       (doc/attempts/power_steering_1.md, doc/failures.md). The 180 uW budget stands in signoff/pending.
+       (doc/attempts/power_steering_1.md, doc/failures.md). With the second attempt at the comparator (F26)
+       the steered source read 165.7 uW at tt and comp_delay_mismatch_ns 4.885 ns, but that pair was not kept;
+       the 180 uW budget stands in signoff/pending.
      - power (row power_uw, tt): CIRUN_F24
    * - F25
      - CI at 169 of 187 CPU-minutes before any more block is drawn.
      - medium
      - The simulations' truncation tolerance trtol 12 for 7 (an osc run 12-15 % faster, its frequency 0.012 %
-       higher); no locked point dropped. Each configuration's and bench's time in section "CI time".
+       higher) and device bypass (bypass 1: an osc run's device evaluation about 30 % faster, frequencies
+       within 0.014 %, comp's delays within 0.03 ns); no locked point dropped. Each configuration's and bench's
+       time in section "CI time".
      - the CI log's times (section "CI time"): CIRUN_F25
    * - F26
      - A smaller offset bought with a larger stage-1 pair breaks the delay and VREF's kickback.
@@ -216,8 +224,11 @@ parameters given.
      - The offset is measured on its own (bench pair's vos_mv, a slow second ramp in the same run): 6.1-6.9 mV
        sigma at ss and sf_fast. The one attempt (a plain-Vt pair of the same area, longer loads at the same
        W*L) reached 4.2-4.6 mV but 5.4 ns of delay over mismatch, over the locked 5 ns, and was reverted
-       (doc/attempts/comp_offset_1.md, doc/failures.md). Not fixed; the 4 mV and 4.5 ns budgets stand in
-       signoff/pending.
+       (doc/attempts/comp_offset_1.md, doc/failures.md). The second attempt (stage 1's loads two matched
+       res_high_po resistors from one common-mode pfet that the CMFB drives, the same pair area) read 3.2-3.9
+       mV and 4.469 / 4.882 ns at ss, -40 / 125 C, 168.4 uW with the steered source; in the macro one sample at
+       sf_fast, code 2 ran at 28.04 MHz (17.92 MHz with the former pair), and it was not kept
+       (doc/attempts/comp_offset_2.md). Not fixed; the 4 mV and 4.5 ns budgets stand in signoff/pending.
      - comp, rows comp_delay_ns and comp_delay_mismatch_ns at ss, both ends: CIRUN_F26
    * - F27
      - Cascodes moved into a shared mirror cell would put ramp-following nodes on routes between blocks.
@@ -232,7 +243,10 @@ parameters given.
      - Not fixed: RDY still comes from lrc_bias's timer. The startup bench now judges VREF at RDY against the
        running operating point over a 3 us window (the former window held RDY's own edge, doc/failures.md),
        and the crossing configuration holds the new row vref_err_at_rdy_pct (at most 0.5 %, 8 samples at both
-       crossings), which stands in signoff/pending.
+       crossings), which stands in signoff/pending. The second attempt at a settling detector (a VREF replica
+       whose rate, held still for about 1 us, raises RDY) met the row at both crossings (0.15 and 0.05 % at
+       worst over 8 samples), but in the macro RDY never rose in one of 16 samples at ss, -40 C and came at
+       2.78 us in another at 125 C; not kept (doc/attempts/rdy_2.md).
      - startup, row vref_err_at_rdy_pct of signoff/lirampclock_crossings.toml: CIRUN_F28
 
 The run

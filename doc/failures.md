@@ -305,3 +305,100 @@ fs_slow sample printed 95.8 %).
 Cause: the window was set when RDY came by 1 us.
 Fix: the PD-release window is 3 us long (VDD falls at 5.5 us), VREF is judged against the running operating
 point (vref_op_v) and the error is printed as an absolute value, so that a row can hold it.
+
+## RDY detector: RDY rose at the release after a short power-down (attempt 1, not merged)
+Failed: at ss, 125 C, VBAT 4.1 V RDY rose 1 ns after the PD release with VREF 94.7 % off (`signoff sim
+bench/dev.toml startup --corner ss --at temp=125 --at vbat=4.1`, attempt 1's detector).
+Cause: RDY held x low through the latch; in power-down only the weak string pulled x up, and in the 0.5 us
+power-down it reached 0.81 V, below the NOR's threshold, so RDY = !x rose as soon as PD fell.
+Fix: Mxp pulls x to VDD while PD = 1; m, m2 and f are held at VSS in power-down (doc/attempts/rdy_2.md).
+
+## RDY detector: the falling comparator held C_T reset long after VREF had settled (attempt 2, not merged)
+Failed: the wake's first edge at 2.63 us at ss, 125 C, 4.1 V (`signoff sim bench/dev.toml wake --corner ss
+--at temp=125 --at vbat=4.1`), against 1.39 us with the RC timer.
+Cause: near its threshold the comparator's excess is a few nA; m, with some 46 fF, swung to 2.4 V and took
+0.9 us to fall back once y had slowed.
+Fix: a diode Mk clamps m a threshold above f and, with Tu, mirrors the excess 32 times into C_T's reset.
+
+## RDY detector: the foot's cut stepped the mirror lines and VREF after RDY (attempt 2, not merged)
+Failed: 0.3 us after RDY VREF was 1.7 % low at fs, 125 C and still 0.45 % low 1 us after (`signoff sim
+bench/dev.toml startup --corner fs_hi`, VREF read after RDY).
+Cause: as the foot opens, the detector's pfets go from saturation to Vsd = 0 and draw channel and overlap
+charge from VBC and VBPC (VBC +6 mV); the persistence source left saturation slowly, over 1.5 us, as I_T
+charged t to VBAT.
+Fix: t pulled to VBAT once f rises, single-unit threshold sources, and charge dummies on VBC and VBPC: -0.51 %
+at worst 0.3-0.6 us after RDY, -0.09 % after 1 us. A dummy on VBP moved the PTAT current past 1 % after VDD's
+late rise at sf, -40 C (settle_us 1.36-1.40 us in two of eight samples) and was removed.
+
+## lrc_comppair: resistor loads behind a slow common-mode sense (attempt 2, not merged)
+Failed: stage 1 with resistor loads (60 um) from one common-mode pfet and CMFB resistors of 240 um, half of IFL in
+the level shift and a 3 x 3 um bypass, read pair_delay_ns 6.048 ns at ss, -40 C in `signoff run
+signoff/lrc_comppair.toml` (4.04 before); the schematic alone read 2.95 ns against 2.35-2.50.
+Cause: the common-mode sense ran through R/2 (about 130 kOhm) into the bypass and Mc's gate, a few ns, while the
+tail woke: stage 1's outputs fell to about 0.49 V before the crossing and stage 2's tail sat at a few mV.
+Fix: all of IFL in the level shift (360 um) and a 5 x 5 um bypass (pair_delay_ns 3.52-4.33 ns), then stage 2's
+tail wider for 125 C (doc/attempts/comp_offset_2.md); a lead capacitor across R was slower still.
+
+## lrc_comppair: the offset cut left the delay over mismatch short at 125 C (attempt 2, not merged)
+Failed: with stage 1's resistor loads the offset sigma read 3.1-4.0 mV, but comp's delay over 16 samples at ss,
+125 C read 5.025 ns (stage 2's tail W=1.26), 4.882 ns (W=1.5, kept, 168.4 uW at tt) and 4.657 ns (W=1.8, 175.1
+uW) against the 4.5 ns budget (`signoff sim bench/dev.toml comp --corner ss --at temp=125 --samples 16 -j 2`).
+Cause: Mc runs in triode at the crossing current and the outputs' common mode (about 1.0 V at ss, 125 C, 1.23 V
+before) leaves stage 2's tail in triode; the plain-Vt pair has less gm there than the lvt pair.
+Fix: none within the power allowance yet (doc/attempts/comp_offset_2.md, Next).
+
+## Long-unit lines: a pfet follower ran out of headroom at ss, VBAT 3.0 V (mirror attempt 2, not merged)
+Failed: lines driven by a pfet follower (gate on the reference drain) held I_RAMP at 4.2 uA and VREF at 0.52 V
+at ss (bench startup, `--corner ss`; ratio 1.155).
+Cause: at ss, -40 C the line sits near 1.4 V and the follower's Vsg is 1.16 V, so the reference drain had to go
+below the replica's compliance.
+Fix: a native nfet follower up (Vgs about 0.37 V there) and a sink of I_P down (doc/attempts/mirror_ratio_2.md).
+
+## Long-unit lines: lines left floating in power-down (mirror attempt 2, not merged)
+Failed: with no switch on the lines in power-down, the power bench read 305.7 uW at tt (VBAT 118.1, VDD 187.7)
+and VREF was 70 % off at RDY (bench startup at tt); both with the pfet follower of the entry above.
+Cause: the benches start from an operating point in power-down, where a floating line sits anywhere; from a
+low line the loads run far above their current, from a high one the loop's slew (reference current over Cf)
+took microseconds.
+Fix: lines and reference drains held at VSS in power-down and while the start-up is active, the references'
+sources and the followers' drains opened; each start rises from below (166.35 uW at tt).
+
+## Core nfet pair: larger fingers slowed the start (mirror attempt 2, not merged)
+Failed: Mn1, Mn2 (and the P replica) at W=10 L=2 cut I_P's sigma at sf_lo from 3.9 to 2.5 %, but settle_us
+read 1.57 us at tt and 2.14 us at ss; W=10 L=1 read 1.42 us at ss (bench startup; limit 1 us).
+Cause: vbn's gate load grows with the area while Mn1's gm (weak inversion) stays at 2 I_P/(n VT).
+Fix: none kept; the pair is W=5 L=1 as before.
+
+## Long-unit lines: VREF not settled at RDY (mirror attempt 2, not merged)
+Failed: vref_err_at_rdy_pct 16.1 / 3.7 / 23.0 / 20.8 / 2.3 % at tt / ss / ff / sf_lo / fs_hi with the driven
+long-unit lines (0.35-1.95 % before; bench startup, nominal).
+Cause: the lines rise from VSS once the start-up ends and settle 1-1.5 us later; RDY's timer runs from the same
+instant and ends 0.62-1.43 us after the release, and the loads run above their current until the lines settle.
+Fix: none yet; RDY must wait for the lines (doc/attempts/mirror_ratio_2.md, Next).
+
+## lrc_comppair attempt 2: code 2 at sf_fast ran 60 % fast in one sample
+Failed: with attempt 2's pair in the macro, `signoff sim signoff/lirampclock_crossings.toml osc --corner sf_fast`
+ran code 2 at 28.04 MHz in sample 6 (nominal 17.64 MHz; 17.92 MHz for the same sample with the former pair).
+Cause: not found; the new stage 1's common mode at the fast nfet corner (its CMFB loop has no gain at ff) is
+the first suspect.
+Fix: none; the attempt was not merged (doc/attempts/comp_offset_2.md).
+
+## RDY detector attempt 2: RDY never rose in one sample at ss
+Failed: in the macro (`signoff sim signoff/lirampclock.toml comp --corner ss`, 16 samples at each temperature),
+RDY never rose within 3.1 us at -40 C, sample 9, and came at 2.57 and 2.78 us in two samples at 125 C.
+Cause: the detector's thresholds are differences of matched mirrors; under some samples the falling or rising
+comparator keeps C_T reset far longer than VREF takes to settle. Only 8 samples at each crossing had been run.
+Fix: none; the attempt was not merged (doc/attempts/rdy_2.md), and the RC timer stays.
+
+## comp and tau benches: a fixed window assumed RDY by 1.5 us
+Failed: with RDY from the settling detector, comp printed no delay in 16 of 32 runs at ss (its crossings were
+taken after 1.9 us, before RDY).
+Cause: the window was set when RDY came from the RC timer by 1.5 us.
+Fix: crossings taken after 2.8 us with the transient to 3.1 us, in doc/attempts/rdy_2.patch; the benches as
+committed keep 1.9 and 2.0 us with the RC timer.
+
+## Mirror attempt 2 with the settling detector: RDY late
+Failed: with the long-unit lines and the detector's VREF replica on them, RDY came at 2.87 us at fs_hi and 2.25
+us at tt (`signoff sim bench/dev.toml startup --corner fs_hi`, nominal), past the 2.5 us aimed at.
+Cause: the lines settle 1-1.5 us after the start-up ends, and the detector's persistence (about 1 us) follows.
+Fix: none yet (doc/attempts/mirror_ratio_2.md, Next).
