@@ -190,7 +190,8 @@ parameters given.
        with the settling detector (doc/attempts/mirror_ratio_2.md); resistor loads in the comparator's stage 1
        cut its offset to 3.2-3.9 mV (F26). Two attempts at each part are recorded; the row stays pending.
      - ``make mismatch`` (doc/mismatch.py, outside CI); rows slow_crossing_code2_mismatch_mhz and
-       fast_crossing_code61_mismatch_mhz of signoff/lirampclock_crossings.toml (8 samples): CIRUN_F22
+       fast_crossing_code61_mismatch_mhz of signoff/lirampclock_crossings.toml (8 samples): in the CI run of a90ac15, code 2 at fs_slow
+       10.042-10.462 MHz (met), code 61 at sf_fast 9.743-10.197 MHz (3 of 8 above 10 MHz: out of reach, pending)
    * - F23
      - DOFF comes from estimated strays, not from the extracted capacitance ratios.
      - high
@@ -209,7 +210,7 @@ parameters given.
        (doc/attempts/power_steering_1.md, doc/failures.md). With the second attempt at the comparator (F26)
        the steered source read 165.7 uW at tt and comp_delay_mismatch_ns 4.885 ns, but that pair was not kept;
        the 180 uW budget stands in signoff/pending.
-     - power (row power_uw, tt): CIRUN_F24
+     - power (row power_uw, tt): 190.5 uW in the CI run of a90ac15 (VBAT 116.0, VDD 74.6; the budget's 180 uW not met, pending)
    * - F25
      - CI at 169 of 187 CPU-minutes before any more block is drawn.
      - medium
@@ -217,7 +218,8 @@ parameters given.
        higher) and device bypass (bypass 1: an osc run's device evaluation about 30 % faster, frequencies
        within 0.014 %, comp's delays within 0.03 ns); no locked point dropped. Each configuration's and bench's
        time in section "CI time".
-     - the CI log's times (section "CI time"): CIRUN_F25
+     - the CI log's times (section "CI time"): the CI run of a90ac15 took 38.1 minutes and 224 CPU-minutes on this machine, not
+       met (pending row ci_time_budget)
    * - F26
      - A smaller offset bought with a larger stage-1 pair breaks the delay and VREF's kickback.
      - high
@@ -229,7 +231,8 @@ parameters given.
        mV and 4.469 / 4.882 ns at ss, -40 / 125 C, 168.4 uW with the steered source; in the macro one sample at
        sf_fast, code 2 ran at 28.04 MHz (17.92 MHz with the former pair), and it was not kept
        (doc/attempts/comp_offset_2.md). Not fixed; the 4 mV and 4.5 ns budgets stand in signoff/pending.
-     - comp, rows comp_delay_ns and comp_delay_mismatch_ns at ss, both ends: CIRUN_F26
+     - comp, rows comp_delay_ns and comp_delay_mismatch_ns at ss, both ends: in the CI run of a90ac15 3.446-3.891 ns and at most
+       4.844 ns (sample 2 at -40 C); the locked 5 ns met, the 4.5 ns aimed at not
    * - F27
      - Cascodes moved into a shared mirror cell would put ramp-following nodes on routes between blocks.
      - medium
@@ -247,22 +250,28 @@ parameters given.
        whose rate, held still for about 1 us, raises RDY) met the row at both crossings (0.15 and 0.05 % at
        worst over 8 samples), but in the macro RDY never rose in one of 16 samples at ss, -40 C and came at
        2.78 us in another at 125 C; not kept (doc/attempts/rdy_2.md).
-     - startup, row vref_err_at_rdy_pct of signoff/lirampclock_crossings.toml: CIRUN_F28
+     - startup, row vref_err_at_rdy_pct of signoff/lirampclock_crossings.toml: in the CI run of a90ac15 0.54-3.41 % at fs_slow and
+       0.36-0.87 % at sf_fast over 8 samples each (not met, pending)
 
 The run
 -------
 
-The CI run of commit ad8a8ca: a clean clone with ../shared beside it, ``bash .ci/run`` with an empty HOME,
-27.9 minutes on 8 cores. signoff/lirampclock.toml ended ``SIGNOFF PASS`` (26 of 26 rows, 3 of 3 faults),
-signoff/lrc_comppair.toml ``SIGNOFF PASS`` (DRC, LVS, extraction, pair_delay_ns at most 4.046 ns, area 10,558
-um2, the layout fault), and signoff/lirampclock_crossings.toml ``SIGNOFF OPEN`` (fast_crossing_code61_mismatch_mhz,
-pending). Every figure of its three values.csv files equals that of the CI run of commit cbc4ab5, whose later
-commits changed only documents, comments, deck titles and the model benches' shared code. Before them, the CI
-run of commit 4b38509 failed comp_delay_mismatch_ns (5.779 ns) and cmfb_pm_deg (43.9 degrees) on the newly
-drawn pair; the repair is in doc/failures.md.
+The CI run of commit a90ac15: a clean clone with ../shared beside it, ``bash .ci/run`` with an empty HOME,
+38.1 minutes on this 8-core machine (224 CPU-minutes, ``time``'s user figure). signoff/lirampclock.toml ended
+``SIGNOFF PASS`` (26 of 26 rows, 3 of 3 faults), signoff/lrc_comppair.toml ``SIGNOFF PASS`` (DRC, LVS,
+extraction, pair_delay_ns at most 4.046 ns, area 10,558 um2, the layout fault), and
+signoff/lirampclock_crossings.toml ``SIGNOFF OPEN``: fast_crossing_code61_mismatch_mhz (out of reach) and
+vref_err_at_rdy_pct, both in signoff/pending. Every figure of signoff/lirampclock.toml's values.csv equals that
+of the CI run of commit 106034e (30.0 minutes, 185 CPU-minutes, the same machine); a90ac15 adds documents, the
+pending list and sf_fast to vref_err_at_rdy_pct's corners. The design is that of the CI run of ad8a8ca, with
+trtol 12 and device bypass in the simulation options. Frequencies and power moved little (power_uw 190.41 to
+190.53 uW, code2_mhz 10.402 to 10.404 MHz); small figures and discrete ones moved more (wake_settle_pct's worst
+0.125 to 0.187 %, model_agree_pct's 0.444 to 0.470 %, cal_err_pct's 1.544 to 1.075 %).
 
 The tables below are the run's T(2) and T(61) at every corner and crossing, and every row's least and
 greatest figure by corner.
+
+.. generated by doc/tables.py from the run's values.csv
 
 .. generated by doc/tables.py from the run's values.csv
 
@@ -278,151 +287,151 @@ greatest figure by corner.
      - T(61) ns
    * - tt
      - -40, 3.0, 1.62
-     - 13.142
+     - 13.145
      - 76.1
-     - 7.255
-     - 137.8
-   * - tt
-     - -40, 3.0, 1.98
-     - 13.380
-     - 74.7
-     - 7.310
-     - 136.8
-   * - tt
-     - -40, 4.1, 1.62
-     - 13.155
-     - 76.0
      - 7.257
      - 137.8
    * - tt
-     - -40, 4.1, 1.98
-     - 13.391
+     - -40, 3.0, 1.98
+     - 13.381
      - 74.7
-     - 7.312
-     - 136.8
+     - 7.314
+     - 136.7
+   * - tt
+     - -40, 4.1, 1.62
+     - 13.162
+     - 76.0
+     - 7.260
+     - 137.7
+   * - tt
+     - -40, 4.1, 1.98
+     - 13.393
+     - 74.7
+     - 7.315
+     - 136.7
    * - tt
      - 125, 3.0, 1.62
-     - 12.930
+     - 12.932
      - 77.3
-     - 7.157
+     - 7.160
      - 139.7
    * - tt
      - 125, 3.0, 1.98
-     - 12.978
-     - 77.1
+     - 12.982
+     - 77.0
+     - 7.167
+     - 139.5
+   * - tt
+     - 125, 4.1, 1.62
+     - 12.954
+     - 77.2
      - 7.165
      - 139.6
    * - tt
-     - 125, 4.1, 1.62
-     - 12.948
-     - 77.2
-     - 7.163
-     - 139.6
-   * - tt
      - 125, 4.1, 1.98
-     - 12.998
+     - 13.003
      - 76.9
-     - 7.171
-     - 139.5
+     - 7.173
+     - 139.4
    * - ss
      - -40, 3.0, 1.62
-     - 10.471
+     - 10.475
      - 95.5
-     - 5.699
+     - 5.700
      - 175.5
    * - ss
      - -40, 3.0, 1.98
-     - 10.764
+     - 10.761
      - 92.9
-     - 5.773
+     - 5.775
      - 173.2
    * - ss
      - -40, 4.1, 1.62
-     - 10.485
-     - 95.4
+     - 10.489
+     - 95.3
      - 5.703
-     - 175.4
+     - 175.3
    * - ss
      - -40, 4.1, 1.98
-     - 10.776
+     - 10.775
      - 92.8
-     - 5.776
+     - 5.777
      - 173.1
    * - ss
      - 125, 3.0, 1.62
-     - 10.402
+     - 10.404
      - 96.1
-     - 5.656
+     - 5.657
      - 176.8
    * - ss
      - 125, 3.0, 1.98
-     - 10.465
-     - 95.6
-     - 5.666
-     - 176.5
+     - 10.468
+     - 95.5
+     - 5.668
+     - 176.4
    * - ss
      - 125, 4.1, 1.62
-     - 10.415
+     - 10.418
      - 96.0
-     - 5.660
-     - 176.7
+     - 5.661
+     - 176.6
    * - ss
      - 125, 4.1, 1.98
-     - 10.480
+     - 10.482
      - 95.4
-     - 5.670
-     - 176.4
+     - 5.672
+     - 176.3
    * - ff
      - -40, 3.0, 1.62
-     - 16.905
-     - 59.2
-     - 9.508
+     - 16.910
+     - 59.1
+     - 9.510
      - 105.2
    * - ff
      - -40, 3.0, 1.98
-     - 17.088
+     - 17.097
      - 58.5
-     - 9.552
-     - 104.7
+     - 9.556
+     - 104.6
    * - ff
      - -40, 4.1, 1.62
-     - 16.925
+     - 16.928
      - 59.1
-     - 9.514
+     - 9.516
      - 105.1
    * - ff
      - -40, 4.1, 1.98
-     - 17.113
+     - 17.117
      - 58.4
-     - 9.558
+     - 9.563
      - 104.6
    * - ff
      - 125, 3.0, 1.62
-     - 16.524
+     - 16.538
      - 60.5
-     - 9.349
-     - 107.0
+     - 9.351
+     - 106.9
    * - ff
      - 125, 3.0, 1.98
-     - 16.559
+     - 16.567
      - 60.4
-     - 9.352
+     - 9.355
      - 106.9
    * - ff
      - 125, 4.1, 1.62
-     - 16.550
+     - 16.563
      - 60.4
-     - 9.356
+     - 9.359
      - 106.9
    * - ff
      - 125, 4.1, 1.98
-     - 16.583
+     - 16.588
      - 60.3
-     - 9.358
-     - 106.9
+     - 9.362
+     - 106.8
    * - fs_slow
      - its own
-     - 10.138
+     - 10.140
      - 98.6
      - -
      - -
@@ -430,8 +439,8 @@ greatest figure by corner.
      - its own
      - -
      - -
-     - 9.891
-     - 101.1
+     - 9.897
+     - 101.0
 
 .. list-table::
    :header-rows: 1
@@ -446,8 +455,8 @@ greatest figure by corner.
    * - lirampclock
      - adaptive_ratio_pct
      - tt
-     - 17.71
-     - 17.71
+     - 17.7
+     - 17.7
      - 1
    * - lirampclock
      - bias_loop_pm_deg
@@ -471,19 +480,19 @@ greatest figure by corner.
      - bias_start_us
      - ff
      - 0.137
-     - 0.4857
+     - 0.4861
      - 12
    * - lirampclock
      - bias_start_us
      - ss
-     - 0.1968
-     - 0.8428
+     - 0.197
+     - 0.8418
      - 12
    * - lirampclock
      - bias_start_us
      - tt
      - 0.157
-     - 0.6191
+     - 0.6186
      - 12
    * - lirampclock
      - cal_bench_failures
@@ -494,20 +503,20 @@ greatest figure by corner.
    * - lirampclock
      - cal_err_pct
      - ff
-     - 0.7861
-     - 1.544
+     - 0.8288
+     - 0.8512
      - 2
    * - lirampclock
      - cal_err_pct
      - ss
-     - 0.3069
-     - 1.1
+     - 0.3251
+     - 1.075
      - 2
    * - lirampclock
      - cal_err_pct
      - tt
-     - 0.7326
-     - 0.7618
+     - 0.7188
+     - 0.7922
      - 2
    * - lirampclock
      - cal_leakage_nw
@@ -542,8 +551,8 @@ greatest figure by corner.
    * - lirampclock
      - code2_mhz
      - ff
-     - 16.52
-     - 17.11
+     - 16.54
+     - 17.12
      - 8
    * - lirampclock
      - code2_mhz
@@ -560,32 +569,32 @@ greatest figure by corner.
    * - lirampclock
      - code61_mhz
      - ff
-     - 9.349
-     - 9.558
+     - 9.351
+     - 9.563
      - 8
    * - lirampclock
      - code61_mhz
      - ss
-     - 5.656
-     - 5.776
+     - 5.657
+     - 5.777
      - 8
    * - lirampclock
      - code61_mhz
      - tt
-     - 7.157
-     - 7.312
+     - 7.16
+     - 7.315
      - 8
    * - lirampclock
      - comp_delay_mismatch_ns
      - ss
-     - 2.673
-     - 4.853
+     - 2.674
+     - 4.844
      - 64
    * - lirampclock
      - comp_delay_ns
      - ss
-     - 3.443
-     - 3.896
+     - 3.446
+     - 3.891
      - 4
    * - lirampclock
      - flow_hold_slack_ns
@@ -608,26 +617,26 @@ greatest figure by corner.
    * - lirampclock
      - jitter_rms_ps
      - tt
-     - 48.06
-     - 48.06
+     - 48.07
+     - 48.07
      - 1
    * - lirampclock
      - model_agree_pct
      - ff
-     - 0.2065
-     - 0.2065
+     - 0.187
+     - 0.187
      - 1
    * - lirampclock
      - model_agree_pct
      - ss
-     - 0.3636
-     - 0.3636
+     - 0.357
+     - 0.357
      - 1
    * - lirampclock
      - model_agree_pct
      - tt
-     - 0.444
-     - 0.444
+     - 0.4702
+     - 0.4702
      - 1
    * - lirampclock
      - oscillates
@@ -650,38 +659,38 @@ greatest figure by corner.
    * - lirampclock
      - pd_current_ua
      - ff
-     - 0.5514
-     - 0.5514
+     - 0.5531
+     - 0.5531
      - 1
    * - lirampclock
      - power_uw
      - tt
-     - 190.4
-     - 190.4
+     - 190.5
+     - 190.5
      - 1
    * - lirampclock
      - ramp_ceiling_v
      - ff
-     - -2.616e-07
+     - -2.605e-07
      - 1.875
      - 16
    * - lirampclock
      - ramp_ceiling_v
      - ss
-     - -1.098e-06
+     - -1.1e-06
      - 1.775
      - 16
    * - lirampclock
      - ramp_ceiling_v
      - tt
-     - -7.459e-07
+     - -7.488e-07
      - 1.804
      - 16
    * - lirampclock
      - temp_drift_pct
      - tt
-     - 2.087
-     - 2.087
+     - 2.088
+     - 2.088
      - 1
    * - lirampclock
      - tt_code2_mhz
@@ -692,8 +701,8 @@ greatest figure by corner.
    * - lirampclock
      - tt_code61_mhz
      - tt
-     - 7.304
-     - 7.304
+     - 7.305
+     - 7.305
      - 1
    * - lirampclock
      - tt_oscillates
@@ -704,31 +713,31 @@ greatest figure by corner.
    * - lirampclock
      - vbat_shift_pct
      - ff
-     - 0.1379
-     - 0.1379
+     - 0.1375
+     - 0.1375
      - 1
    * - lirampclock
      - vbat_shift_pct
      - ss
-     - 0.08102
-     - 0.08102
+     - 0.07457
+     - 0.07457
      - 1
    * - lirampclock
      - vbat_shift_pct
      - tt
-     - 0.1095
-     - 0.1095
+     - 0.1145
+     - 0.1145
      - 1
    * - lirampclock
      - wake_first_edge_us
      - ff
-     - 0.8058
-     - 0.8313
+     - 0.8053
+     - 0.8307
      - 2
    * - lirampclock
      - wake_first_edge_us
      - ss
-     - 1.435
+     - 1.436
      - 1.479
      - 2
    * - lirampclock
@@ -740,68 +749,68 @@ greatest figure by corner.
    * - lirampclock
      - wake_min_pulse_mismatch_pct
      - tt
-     - 48.87
-     - 49.98
+     - 48.85
+     - 49.95
      - 10
    * - lirampclock
      - wake_min_pulse_pct
      - ff
-     - 49.73
-     - 49.84
+     - 49.71
+     - 49.83
      - 2
    * - lirampclock
      - wake_min_pulse_pct
      - ss
-     - 49.45
-     - 49.71
+     - 49.43
+     - 49.7
      - 2
    * - lirampclock
      - wake_min_pulse_pct
      - tt
-     - 49.63
-     - 49.81
+     - 49.59
+     - 49.79
      - 2
    * - lirampclock
      - wake_settle_pct
      - ff
-     - 0.06451
-     - 0.08485
+     - 0.07583
+     - 0.1873
      - 2
    * - lirampclock
      - wake_settle_pct
      - ss
-     - 0.0751
-     - 0.1022
+     - 0.09418
+     - 0.1179
      - 2
    * - lirampclock
      - wake_settle_pct
      - tt
-     - 0.09542
-     - 0.1247
+     - 0.124
+     - 0.1473
      - 2
    * - lirampclock_crossings
      - crossing_cal_err_pct
      - fs_slow
-     - 1.219
-     - 1.219
+     - 1.231
+     - 1.231
      - 1
    * - lirampclock_crossings
      - crossing_cal_err_pct
      - sf_fast
-     - 0.7455
-     - 0.7455
+     - 0.7902
+     - 0.7902
      - 1
    * - lirampclock_crossings
      - fast_crossing_code61_mhz
      - sf_fast
-     - 9.891
-     - 9.891
+     - 9.897
+     - 9.897
      - 1
    * - lirampclock_crossings
      - fast_crossing_code61_mismatch_mhz
      - sf_fast
-     - 9.74
-     - 10.19
+     - 9.743
+     - 10.2
      - 8
    * - lirampclock_crossings
      - slow_crossing_code2_mhz
@@ -815,6 +824,18 @@ greatest figure by corner.
      - 10.04
      - 10.46
      - 8
+   * - lirampclock_crossings
+     - vref_err_at_rdy_pct
+     - fs_slow
+     - 0.5399
+     - 3.41
+     - 8
+   * - lirampclock_crossings
+     - vref_err_at_rdy_pct
+     - sf_fast
+     - 0.3613
+     - 0.8669
+     - 8
    * - lrc_comppair
      - pair_area_um2
      - the
@@ -827,6 +848,8 @@ greatest figure by corner.
      - 3.596
      - 4.046
      - 4
+
+.. end of generated tables
 
 .. end of generated tables
 
@@ -1072,7 +1095,7 @@ half of it over the two halves: the steering's power saving (F24) needs the rati
 Temperature drift
 -----------------
 
-temp_drift_pct (stretch, at most 2 %) reads 2.087 % at tt, code 32 (CI run of ad8a8ca): f falls above 27 C.
+temp_drift_pct (stretch, at most 2 %) reads 2.088 % at tt, code 32 (CI run of a90ac15): f falls above 27 C.
 Block runs at tt, VBAT 3.7 V, VDD 1.8 V at -40, 27 and 125 C (``signoff sim bench/dev.toml startup tau
 --corner tt --at temp=-40,27,125``, on the design of 0dde2bf):
 
@@ -1113,12 +1136,17 @@ mix over the whole range, the temperature-compensation mode that comes later; no
 CI time
 -------
 
-From the CI run of commit ad8a8ca (a clean clone, nothing else running). Configurations:
-signoff/lirampclock.toml 1,222 s of spec checks and 267 s of faults; signoff/lirampclock_crossings.toml 176 s;
-signoff/lrc_comppair.toml about 12 s; the whole CI 27.9 minutes (``time`` of .ci/run), under the 30 minutes
-aimed at. (The CI run of commit cbc4ab5 took 31.0 minutes with a one-core plot job beside it.) Benches:
-"span" is the time from the first file written in the bench's first run folder to the last in its last,
-"sum" the sum over its run folders (runs go in parallel on 8 cores).
+From the CI run of commit a90ac15 (a clean clone, nothing else running). Configurations:
+signoff/lirampclock.toml 1,541 s of spec checks and 397 s of faults; signoff/lirampclock_crossings.toml 328 s;
+signoff/lrc_comppair.toml 22 s; the whole CI 38.1 minutes and 224 CPU-minutes (``time`` of .ci/run), against
+the 27 minutes and 150 CPU-minutes aimed at: not met. The CI run of 106034e, the same figures on the same
+machine, took 30.0 minutes and 185 CPU-minutes; the CI run of ad8a8ca took 27.9 minutes on an earlier machine.
+The machine's speed moves: the flow bench, which runs no ngspice, took 150 s in the run of ad8a8ca, 212 s in
+that of 106034e and 250 s in this one. Device bypass (bypass 1) cut eight osc decks run side by side from 148 s
+to 110 s on this machine. Benches: "span" is the time from the first file written in the bench's first run
+folder to the last in its last, "sum" the sum over its run folders (runs go in parallel on 8 cores).
+
+.. generated by doc/citime.py from the run folders
 
 .. list-table::
    :header-rows: 1
@@ -1129,99 +1157,109 @@ aimed at. (The CI run of commit cbc4ab5 took 31.0 minutes with a one-core plot j
      - sum s
    * - lirampclock, adaptive
      - 1
-     - 74
-     - 74
+     - 110
+     - 110
    * - lirampclock, agree
      - 3
-     - 295
-     - 604
+     - 377
+     - 810
    * - lirampclock, biasloop
      - 6
-     - 13
-     - 12
+     - 14
+     - 21
    * - lirampclock, calbench
      - 1
-     - 11
-     - 11
+     - 19
+     - 19
    * - lirampclock, calibrate
      - 6
-     - 116
-     - 505
+     - 183
+     - 739
    * - lirampclock, ceiling
      - 12
-     - 145
-     - 694
+     - 196
+     - 934
    * - lirampclock, cmfb
      - 6
-     - 5
-     - 11
+     - 10
+     - 20
    * - lirampclock, comp
      - 34
-     - 101
-     - 532
+     - 166
+     - 940
    * - lirampclock, flow
      - 1
-     - 150
-     - 150
+     - 250
+     - 250
    * - lirampclock, noise
      - 1
-     - 59
-     - 59
+     - 80
+     - 80
    * - lirampclock, osc
      - 123
-     - 1074
-     - 4797
+     - 1379
+     - 5681
    * - lirampclock, pd
      - 1
-     - 5
-     - 5
+     - 9
+     - 9
    * - lirampclock, power
      - 1
-     - 104
-     - 104
+     - 137
+     - 137
    * - lirampclock, startup
      - 12
-     - 18
-     - 101
+     - 35
+     - 195
    * - lirampclock, supply
      - 3
-     - 142
-     - 339
+     - 146
+     - 368
    * - lirampclock, tempco
      - 1
-     - 103
-     - 103
+     - 143
+     - 143
    * - lirampclock, wake
      - 16
-     - 224
-     - 939
+     - 276
+     - 1133
    * - lirampclock_crossings, calibrate
      - 2
-     - 100
-     - 149
+     - 178
+     - 260
    * - lirampclock_crossings, osc
      - 18
-     - 117
-     - 686
+     - 171
+     - 1005
+   * - lirampclock_crossings, startup
+     - 16
+     - 57
+     - 227
    * - lrc_comppair, pair
      - 2
-     - 4
      - 8
+     - 16
+
+Summed over every bench: 13096 s (218.3 CPU-minutes).
 
 osc's 123 whole-circuit runs (every code, rail and temperature end of the oscillation and bracket rows) take
-4,797 of the 9,883 summed seconds: about 39 s each on one core, 10 minutes on 8 cores alone. The decks that
-run the whole macro solve with KLU, which took an osc run from 60 s to 50 s with the same figures.
+5,681 of the 13,096 summed seconds: about 46 s each on one core with the machine full. The decks that run the
+whole macro solve with KLU, which took an osc run from 60 s to 50 s with the same figures. On 2 cores the
+whole CI would take about half its CPU time, some 110 minutes on this machine: under the 120 that CI allows,
+with little to spare.
 
 Deviations from the plan's budgets
 ----------------------------------
 
-- Power at tt, 27 C, 3.7 V: 190.4 uW against the budget's 180 uW with the pair extracted (row: 200 uW, met).
-  The drawn pair's wiring slowed the comparators; the repair widened stage 2's tail.
-- Comparator part of tau at ss, 1.62 V: 3.44-3.90 ns extracted, 4.85 ns over mismatch, against a budget of
-  2.5 ns (row: 5 ns, met).
-- Period mismatch: sigma 1.4 % against 0.4 % (F16); the bracket over mismatch at the fastest crossing is out
-  of reach after three attempts.
+- Power at tt, 27 C, 3.7 V: 190.5 uW against the budget's 180 uW with the pair extracted (row: 200 uW, met).
+  The drawn pair's wiring slowed the comparators; the repair widened stage 2's tail. The steered ramp source
+  that gives the budget back waits on the comparator (F24).
+- Comparator part of tau at ss, 1.62 V: 3.45-3.89 ns extracted, 4.84 ns over mismatch, against a budget of
+  2.5 ns and the 4.5 ns aimed at for the delay over mismatch (row: 5 ns, met).
+- Period mismatch: sigma 1.36-1.46 % against 0.5 % (F16, F22); the bracket over mismatch at the fastest
+  crossing is out of reach after three attempts, and two attempts at each of its parts were not kept.
 - VREF at the ramps' crossings (the model's block runs in CI): 0.992 V at tt, 0.996 V at ss, 0.986 V at ff
   and at the crossings 1.039 V (fs_slow) and 0.940 V (sf_fast), outside the budget's 0.95-1.02 V at both: the
   crossings move R, and the trim that centres the code range there raises R and VREF together.
-- CI: 27.9 minutes against the 30 aimed at (met); 31.0 minutes in a run that shared the machine.
+- CI: 38.1 minutes and 224 CPU-minutes against 27 minutes and 150 (F25, not met); 30.0 minutes and 185
+  CPU-minutes in the run of 106034e on the same machine.

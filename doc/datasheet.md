@@ -30,7 +30,7 @@ is
   comparator input, ramp source and route), about 64 codes.
 - tau is what a half period holds beyond its ramp: the crossing to the other ramp's release (comparator, latch,
   discharge gate) and the switch's turn-off and ramp start. The model takes it from block runs as each half
-  period less its own ramp's linear time: 2.1-3.4 ns over tt, ss and ff (CI run of ad8a8ca, agree bench).
+  period less its own ramp's linear time: 2.1-3.6 ns over tt, ss and ff (CI run of a90ac15, agree bench).
 - Each comparator's tail is an nfet_01v8_lvt gated by its own ramp, beside a small floor current: it draws its
   full current only as its ramp nears VREF.
 - CODE drives the bit switches of both arrays directly: a change reaches the ramp being charged at once, so one
@@ -54,7 +54,7 @@ The wake-up plot is from `make curves` (doc/plot_curves.py: `signoff sim bench/d
 101.7 ns to 100.5 ns by the eighth edge.
 
 ## Characteristics
-Unless a line says otherwise, every figure is from the CI run of commit ad8a8ca (`signoff run` on
+Unless a line says otherwise, every figure is from the CI run of commit a90ac15 (`signoff run` on
 signoff/lirampclock.toml, signoff/lirampclock_crossings.toml and signoff/lrc_comppair.toml). "From" says what
 made it: T = transistors with the comparator pair extracted from its layout and the other blocks their
 schematics; S = transistors, schematic only; X = the drawn pair alone, extracted; M = the model with its
@@ -65,29 +65,29 @@ also at the other temperature and rail ends where the row says so; fs_slow (fs, 
 
 | parameter | conditions | figure | worst at | limit | from |
 |---|---|---|---|---|---|
-| frequency, code 2 | every corner, -40/125 C, both rail ends | 10.402-17.11 MHz | ss, 125 C, 3.0 V, 1.62 V | at least 10 MHz | T |
-| frequency, code 61 | every corner, -40/125 C, both rail ends | 5.656-9.558 MHz | ff, -40 C, 4.1 V, 1.98 V | at most 10 MHz | T |
-| frequency, code 2 | fs_slow; 8 mismatch samples | 10.138; 10.039-10.459 MHz | sample 8 | at least 10 MHz | T |
-| frequency, code 61 | sf_fast; 8 mismatch samples | 9.891; 9.740-10.195 MHz | sample 3 | at most 10 MHz: **3 of 8 samples miss** (out of reach, pending) | T |
-| frequency at typical | tt, codes 2 / 26 / 61 | 13.288 / 9.9495 / 7.304 MHz | | | T |
+| frequency, code 2 | every corner, -40/125 C, both rail ends | 10.404-17.12 MHz | ss, 125 C, 3.0 V, 1.62 V | at least 10 MHz | T |
+| frequency, code 61 | every corner, -40/125 C, both rail ends | 5.657-9.563 MHz | ff, -40 C, 4.1 V, 1.98 V | at most 10 MHz | T |
+| frequency, code 2 | fs_slow; 8 mismatch samples | 10.140; 10.042-10.462 MHz | sample 8 | at least 10 MHz | T |
+| frequency, code 61 | sf_fast; 8 mismatch samples | 9.897; 9.743-10.197 MHz | sample 3 | at most 10 MHz: **3 of 8 samples miss** (out of reach, pending) | T |
+| frequency at typical | tt, codes 2 / 26 / 61 | 13.293 / 9.9544 / 7.305 MHz | | | T |
 | oscillation | codes 0, 32, 63, every corner, rail and temperature end | at least 5 full cycles from 3 to 4 us | ss, code 63, -40 C | at least 3 | T |
-| frequency change, VBAT 3.0 to 4.1 V | code 32, each corner | 0.081-0.138 % | ff | at most 1.5 % | T |
-| frequency change, -40 to 125 C | code 32, tt | 2.087 % | | at most 2 % (stretch): **missed** | T |
+| frequency change, VBAT 3.0 to 4.1 V | code 32, each corner | 0.075-0.138 % | ff | at most 1.5 % | T |
+| frequency change, -40 to 125 C | code 32, tt | 2.088 % | | at most 2 % (stretch): **missed** | T |
 | first CLK edge after PD falls | codes 0 and 63, each corner | 0.806-1.479 us | ss, code 63 | at most 3 us | T |
-| period error from the eighth edge | codes 0 and 63, each corner | at most 0.125 % | tt, code 0 | at most 1 % | T |
-| shortest CLK pulse from wake-up | codes 0 and 63, each corner; code 0 over 10 samples at tt | 49.45 %; 48.87 % of the period | ss, code 0; tt sample 1 | at least 40 % | T |
-| comparator delay | ss, 1.62 V, -40/125 C, codes 0 and 63 | 3.44-3.90 ns | 125 C | at most 5 ns | T |
-| comparator delay, mismatch | as above, 16 samples at each end | 2.67-4.85 ns | 125 C, sample 2 | at most 5 ns | T |
+| period error from the eighth edge | codes 0 and 63, each corner | at most 0.187 % | ff, code 0 | at most 1 % | T |
+| shortest CLK pulse from wake-up | codes 0 and 63, each corner; code 0 over 10 samples at tt | 49.43 %; 48.85 % of the period | ss, code 0; tt sample 1 | at least 40 % | T |
+| comparator delay | ss, 1.62 V, -40/125 C, codes 0 and 63 | 3.45-3.89 ns | 125 C | at most 5 ns | T |
+| comparator delay, mismatch | as above, 16 samples at each end | 2.67-4.84 ns | -40 C, sample 2 | at most 5 ns | T |
 | comparator delay, the pair alone | ss, -40/125 C, code-0 and code-63 slopes | at most 4.046 ns | -40 C | at most 5 ns | X |
 | CMFB phase margin | every corner, -40/125 C, both stages | 87.7-131.9 deg | ss, 125 C | at least 45 deg | T |
 | bias CTAT loop phase margin | every corner, -40/125 C | 79.3-81.3 deg | ff, -40 C | at least 45 deg | S |
-| bias start-up to 1 % | every corner, -40/125 C, VBAT 3.0/4.1 V | at most 0.843 us | ss, -40 C, 4.1 V | at most 1 us | S |
+| bias start-up to 1 % | every corner, -40/125 C, VBAT 3.0/4.1 V | at most 0.842 us | ss, -40 C, 4.1 V | at most 1 us | S |
 | highest ramp voltage, any state | every corner, -40/125 C, VBAT 3.0/4.1 V | at most 1.875 V | ff, 125 C, 4.1 V | at most 1.98 V | T |
-| total power, both rails | tt, code 26 (9.95 MHz): VBAT 115.9 uW, VDD 74.5 uW | 190.4 uW | | at most 200 uW | T |
-| power-down current, both rails | ff, 125 C, 4.1 V, 1.98 V | 0.551 uA | | at most 2 uA | T |
+| total power, both rails | tt, code 26 (9.95 MHz): VBAT 116.0 uW, VDD 74.6 uW | 190.5 uW | | at most 200 uW | T |
+| power-down current, both rails | ff, 125 C, 4.1 V, 1.98 V | 0.553 uA | | at most 2 uA | T |
 | adaptive comparator current against a fixed-bias copy of equal delay | tt | 15.7 against 88.7 uA: 17.7 % | | at most 40 % (stretch) | T |
-| model against transistors, period | codes 0, 32, 63, each corner | at most 0.444 % | tt | at most 1.5 % | M, T |
-| calibration error after four windows | every start code, each corner, -40/125 C; fs_slow and sf_fast | at most 1.544 %; 1.219 % and 0.745 % | ff, 125 C | at most 2 % | M, L |
+| model against transistors, period | codes 0, 32, 63, each corner | at most 0.470 % | tt | at most 1.5 % | M, T |
+| calibration error after four windows | every start code, each corner, -40/125 C; fs_slow and sf_fast | at most 1.075 %; 1.231 % and 0.790 % | ss, -40 C | at most 2 % | M, L |
 | controller bench failures; unknown outputs after reset | Icarus and Verilator; Icarus | 0; 0 | | 0; 0 | L |
 | controller setup / hold slack | routed, slow / fast Liberty corner, 5 % derate, 25 MHz | 22.87 / 0.124 ns | | at least 0 | L |
 | controller routing and antenna violations | after the stock flow | 0 | | 0 | L |
@@ -124,9 +124,9 @@ count asynchronously: a window that pd touched is never used for an update and d
 four. Start a calibration with PD low and CLK running (the first edge comes about 1.1 us after release).
 
 Calibration figures: from every start code 0 to 63, with the window's phase against CLK stepped four ways, the
-controller around the model ends within 1.544 % of 10 MHz after at most four windows at every corner and both
-temperature ends (worst ff, 125 C), and within 1.219 % at the slowest crossing and 0.745 % at the fastest
-(calibrate, CI run of ad8a8ca; the model's parameters from block runs at each corner). The controller's own
+controller around the model ends within 1.075 % of 10 MHz after at most four windows at every corner and both
+temperature ends (worst ss, -40 C), and within 1.231 % at the slowest crossing and 0.790 % at the fastest
+(calibrate, CI run of a90ac15; the model's parameters from block runs at each corner). The controller's own
 bench (calbench: every start code at typical, a start inside a window, PD inside the fourth window and
 across a window's fall, start codes 0 to 3 at the slowest crossing, the clamps at 0 and 63) finds 0 failures
 under Icarus and Verilator, and its reset test 0 unknown outputs.
@@ -140,7 +140,7 @@ keeps: done after three windows, +0.83 % from 10 MHz.
 ## Jitter
 ngspice has no periodic noise analysis and its devices are silent in a transient, so jitter is quoted only as
 an estimate from .noise (bench/noise.sp), in two bands:
-- period jitter (white): 48.1 ps rms at tt (row jitter_rms_ps, CI run of ad8a8ca, bench/noise.sp). The
+- period jitter (white): 48.1 ps rms at tt (row jitter_rms_ps, CI run of a90ac15, bench/noise.sp). The
   ramp current's noise density read at 10 MHz, near the oscillation frequency (1.56 pA/rtHz), over one ramp
   of 48 ns gives 30.8 ps a crossing; the comparator's input noise integrated from 10 MHz to 10 GHz, which
   holds its whole bandwidth (its -3 dB point is 155 MHz), is 297 uV and gives 14.3 ps a crossing; a period
@@ -151,7 +151,7 @@ an estimate from .noise (bench/noise.sp), in two bands:
   largely cancels it, so both figures are upper bounds.
 
 ## Area
-- The drawn comparator pair, lrc_comppair: 10,558 um2 (its bounding box, from LVS in the CI run of ad8a8ca).
+- The drawn comparator pair, lrc_comppair: 10,558 um2 (its bounding box, from LVS in the CI run of a90ac15).
   ![The comparator pair's layout: two columns mirrored about the VREF spine](img/lrc_comppair_layout.png)
 - The macro, estimated: about 52,500 um2 (0.053 mm2), from `python3 doc/area_estimate.py 10558`: the other
   blocks' devices (7,810 um2 of MIM plates, poly strips and transistors with their margins) times the routing
