@@ -190,8 +190,8 @@ parameters given.
        with the settling detector (doc/attempts/mirror_ratio_2.md); resistor loads in the comparator's stage 1
        cut its offset to 3.2-3.9 mV (F26). Two attempts at each part are recorded; the row stays pending.
      - ``make mismatch`` (doc/mismatch.py, outside CI); rows slow_crossing_code2_mismatch_mhz and
-       fast_crossing_code61_mismatch_mhz of signoff/lirampclock_crossings.toml (8 samples): in the CI run of a90ac15, code 2 at fs_slow
-       10.042-10.462 MHz (met), code 61 at sf_fast 9.743-10.197 MHz (3 of 8 above 10 MHz: out of reach, pending)
+       fast_crossing_code61_mismatch_mhz of signoff/lirampclock_crossings.toml (8 samples): in the CI run of
+       a90ac15, code 2 at fs_slow 10.042-10.462 MHz (met), code 61 at sf_fast 9.743-10.197 MHz (3 of 8 above 10 MHz: out of reach, pending)
    * - F23
      - DOFF comes from estimated strays, not from the extracted capacitance ratios.
      - high
@@ -210,16 +210,17 @@ parameters given.
        (doc/attempts/power_steering_1.md, doc/failures.md). With the second attempt at the comparator (F26)
        the steered source read 165.7 uW at tt and comp_delay_mismatch_ns 4.885 ns, but that pair was not kept;
        the 180 uW budget stands in signoff/pending.
-     - power (row power_uw, tt): 190.5 uW in the CI run of a90ac15 (VBAT 116.0, VDD 74.6; the budget's 180 uW not met, pending)
+     - power (row power_uw, tt): 190.5 uW in the CI run of a90ac15 (VBAT 116.0, VDD 74.6; the budget's 180 uW
+       not met, pending)
    * - F25
      - CI at 169 of 187 CPU-minutes before any more block is drawn.
      - medium
      - The simulations' truncation tolerance trtol 12 for 7 (an osc run 12-15 % faster, its frequency 0.012 %
        higher) and device bypass (bypass 1: an osc run's device evaluation about 30 % faster, frequencies
-       within 0.014 %, comp's delays within 0.03 ns); no locked point dropped. Each configuration's and bench's
+       within 0.04 %, comp's delays within 0.03 ns); no locked point dropped. Each configuration's and bench's
        time in section "CI time".
-     - the CI log's times (section "CI time"): the CI run of a90ac15 took 38.1 minutes and 224 CPU-minutes on this machine, not
-       met (pending row ci_time_budget)
+     - the CI log's times (section "CI time"): the CI run of a90ac15 took 38.1 minutes and 224 CPU-minutes on
+       this machine, not met (pending row ci_time_budget)
    * - F26
      - A smaller offset bought with a larger stage-1 pair breaks the delay and VREF's kickback.
      - high
@@ -231,8 +232,8 @@ parameters given.
        mV and 4.469 / 4.882 ns at ss, -40 / 125 C, 168.4 uW with the steered source; in the macro one sample at
        sf_fast, code 2 ran at 28.04 MHz (17.92 MHz with the former pair), and it was not kept
        (doc/attempts/comp_offset_2.md). Not fixed; the 4 mV and 4.5 ns budgets stand in signoff/pending.
-     - comp, rows comp_delay_ns and comp_delay_mismatch_ns at ss, both ends: in the CI run of a90ac15 3.446-3.891 ns and at most
-       4.844 ns (sample 2 at -40 C); the locked 5 ns met, the 4.5 ns aimed at not
+     - comp, rows comp_delay_ns and comp_delay_mismatch_ns at ss, both ends: in the CI run of a90ac15
+       3.446-3.891 ns and at most 4.844 ns (sample 2 at -40 C); the locked 5 ns met, the 4.5 ns aimed at not
    * - F27
      - Cascodes moved into a shared mirror cell would put ramp-following nodes on routes between blocks.
      - medium
@@ -250,8 +251,8 @@ parameters given.
        whose rate, held still for about 1 us, raises RDY) met the row at both crossings (0.15 and 0.05 % at
        worst over 8 samples), but in the macro RDY never rose in one of 16 samples at ss, -40 C and came at
        2.78 us in another at 125 C; not kept (doc/attempts/rdy_2.md).
-     - startup, row vref_err_at_rdy_pct of signoff/lirampclock_crossings.toml: in the CI run of a90ac15 0.54-3.41 % at fs_slow and
-       0.36-0.87 % at sf_fast over 8 samples each (not met, pending)
+     - startup, row vref_err_at_rdy_pct of signoff/lirampclock_crossings.toml: in the CI run of a90ac15
+       0.54-3.41 % at fs_slow and 0.36-0.87 % at sf_fast over 8 samples each (not met, pending)
 
 The run
 -------
@@ -1139,8 +1140,9 @@ the 27 minutes and 150 CPU-minutes aimed at: not met. The CI run of 106034e, the
 machine, took 30.0 minutes and 185 CPU-minutes; the CI run of ad8a8ca took 27.9 minutes on an earlier machine.
 The machine's speed moves: the flow bench, which runs no ngspice, took 150 s in the run of ad8a8ca, 212 s in
 that of 106034e and 250 s in this one. Device bypass (bypass 1) cut eight osc decks run side by side from 148 s
-to 110 s on this machine. Benches: "span" is the time from the first file written in the bench's first run
-folder to the last in its last, "sum" the sum over its run folders (runs go in parallel on 8 cores).
+to 110 s on this machine. A clean clone of commit 798134e, which changed only documents and signoff/pending's
+reasons after a90ac15, passed ``.ci/run`` in 32.9 minutes and 203 CPU-minutes, also over the aim. Benches:
+"span" is the time from the first file written in the bench's first run folder to the last in its last, "sum" the sum over its run folders (runs go in parallel on 8 cores).
 
 .. generated by doc/citime.py from the run folders
 

@@ -341,7 +341,7 @@ tail wider for 125 C (doc/attempts/comp_offset_2.md); a lead capacitor across R 
 
 ## lrc_comppair: the offset cut left the delay over mismatch short at 125 C (attempt 2, not merged)
 Failed: with stage 1's resistor loads the offset sigma read 3.1-4.0 mV, but comp's delay over 16 samples at ss,
-125 C read 5.025 ns (stage 2's tail W=1.26), 4.882 ns (W=1.5, kept, 168.4 uW at tt) and 4.657 ns (W=1.8, 175.1
+125 C read 5.025 ns (stage 2's tail W=1.26), 4.882 ns (W=1.5, the attempt's last point, 168.4 uW at tt) and 4.657 ns (W=1.8, 175.1
 uW) against the 4.5 ns budget (`signoff sim bench/dev.toml comp --corner ss --at temp=125 --samples 16 -j 2`).
 Cause: Mc runs in triode at the crossing current and the outputs' common mode (about 1.0 V at ss, 125 C, 1.23 V
 before) leaves stage 2's tail in triode; the plain-Vt pair has less gm there than the lvt pair.
