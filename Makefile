@@ -21,10 +21,23 @@ main: gds
 # configuration in signoff/.
 test: pending gds signoff
 
+# The configurations run side by side. The macro's runs at normal priority; the others at nice 19, so they take
+# the cores that its single long runs (the flow, the planted faults' reruns) leave idle. Each log is printed
+# whole, in the order of CONFIGS, once all have ended; any configuration that fails fails the target.
+MAIN_CONFIG := signoff/lirampclock.toml
 signoff:
-	@pass=0; fail=0; for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  if $(SIGNOFF) run $$c; then pass=$$((pass+1)); else fail=$$((fail+1)); fi; \
+	@mkdir -p build/ci; rm -f build/ci/*.log build/ci/*.rc; \
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); prio=19; [ "$$c" = "$(MAIN_CONFIG)" ] && prio=0; \
+	  echo "== signoff run $$c: started (nice $$prio), log build/ci/$$n.log"; \
+	  ( nice -n $$prio $(SIGNOFF) run $$c > build/ci/$$n.log 2>&1; rc=$$?; echo $$rc > build/ci/$$n.rc; \
+	    echo "== signoff run $$c: ended, exit $$rc" ) & \
+	done; wait; \
+	pass=0; fail=0; for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat build/ci/$$n.log; \
+	  rc=$$(cat build/ci/$$n.rc 2>/dev/null || echo missing); \
+	  if [ "$$rc" = 0 ]; then pass=$$((pass+1)); else echo "== $$c: exit $$rc"; fail=$$((fail+1)); fi; \
 	done; \
 	echo "configurations: $$pass passed, $$fail failed"; \
 	test $$fail -eq 0
