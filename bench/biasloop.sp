@@ -26,7 +26,8 @@ Xbias vbat vdd 0 pd vbp vbpc vbc vcl ifla iflb rdy c1 c1g lrc_bias_core
 Vs c1g c1 dc 0 ac 1
 Is 0 c1g dc 0 ac 0
 Xvref vbat 0 vbp vbpc vbc rdy vref lrc_vref
-Xramp vbat 0 vbp vbpc vbc vcl rampa rampb lrc_rampsrc
+* the ramp source steered to ramp A, as lrc_phase holds it before RDY (SELAN = 0, SELBN = VDD)
+Xramp vbat 0 vbp vbpc vbc vcl 0 vdd rampa rampb lrc_rampsrc
 Xcapa rampa vdd 0 disa 0 0 0 0 0 d5 lrc_capdac
 Xcapb rampb vdd 0 disb 0 0 0 0 0 d5 lrc_capdac
 Xcomp vdd 0 vref rampa rampb ifla iflb rdy outa outb lrc_comppair
@@ -35,7 +36,7 @@ Cob outb 0 5f
 * the intact block, for its operating point
 Xblk vbat vdd 0 pd bp bpc bc bcl bfla bflb brdy lrc_bias
 Xbvref vbat 0 bp bpc bc brdy bvref lrc_vref
-Xbramp vbat 0 bp bpc bc bcl bra brb lrc_rampsrc
+Xbramp vbat 0 bp bpc bc bcl 0 vdd bra brb lrc_rampsrc
 Rbra bra 0 1k
 Rbrb brb 0 1k
 XMbfa bfla bfla 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -5,8 +5,9 @@ lirampclock ceiling bench
 * creep) and the comparator inputs (lrc_comppair). Route loads as in the top (wire-load estimates).
 * Two transients: states A, C and B in the first, state R in the second:
 *   A  0-1.2 us: VBAT ramps 0 -> vbat over 0.1-0.4 us while VDD is absent (PD unreadable, DIS dead).
-*   C  1.2-12.2 us: VDD rises late (1.2-1.4 us) with PD = 0 and DIS held at 0: the bias starts and each ramp
-*      charges with the discharge never asserted until it stops at the stuck level (clamp and bleed).
+*   C  1.2-12.2 us: VDD rises late (1.2-1.4 us) with PD = 0 and DIS held at 0: the bias starts and the
+*      selected ramp A charges with the discharge never asserted until it stops at the stuck level (clamp and
+*      bleed); the source's drain k then rises until ramp B's switch conducts too, and B stops at its own.
 *   B  12.2-13.0 us: PD = 1; DIS = 1 as lrc_phase holds it in power-down; max taken from 12.3 us.
 *   R  a second transient of 2 us: the whole macro (cells/lirampclock.spice, in power-down during the first
 *      transient) running at code 0, the fastest ramp and so the largest overshoot past VREF, PD released at
@@ -30,7 +31,9 @@ Rdisa diss disa 1k
 Rdisb diss disb 1k
 Xbias vbat vdd 0 pd vbp vbpc vbc vcl ifla iflb rdy lrc_bias
 Xvref vbat 0 vbp vbpc vbc rdy vref lrc_vref
-Xramp vbat 0 vbp vbpc vbc vcl rampa rampb lrc_rampsrc
+* the ramp source steered to ramp A as lrc_phase holds it: SELAN = 0, SELBN follows VDD (both switches on
+* while VDD is absent)
+Xramp vbat 0 vbp vbpc vbc vcl 0 vdd rampa rampb lrc_rampsrc
 Xcapa rampa vdd 0 disa 0 0 0 0 0 0 lrc_capdac
 Xcapb rampb vdd 0 disb 0 0 0 0 0 0 lrc_capdac
 Xcomp vdd 0 vref rampa rampb ifla iflb rdy outa outb lrc_comppair

@@ -22,11 +22,11 @@ Xca a0 a1 a2 a3 a4 a5 0 lrc_tb_code code=0 lvl={vdd}
 Xcb b0 b1 b2 b3 b4 b5 0 lrc_tb_code code=63 lvl={vdd}
 Xbias vbat vdd 0 pd vbp vbpc vbc vcl ifla iflb rdy lrc_bias
 Xvref vbat 0 vbp vbpc vbc rdy vref lrc_vref
-Xramp vbat 0 vbp vbpc vbc vcl rampa rampb lrc_rampsrc
+Xramp vbat 0 vbp vbpc vbc vcl sela selb rampa rampb lrc_rampsrc
 Xcapa rampa vdd 0 disa a0 a1 a2 a3 a4 a5 lrc_capdac
 Xcapb rampb vdd 0 disb b0 b1 b2 b3 b4 b5 lrc_capdac
 Xcomp vdd 0 vref rampa rampb ifla iflb rdy outa outb lrc_comppair
-Xphase vdd 0 pd rdy outa outb disa disb clk lrc_phase
+Xphase vdd 0 pd rdy outa outb disa disb clk sela selb lrc_phase
 * route loads as in the top cell (estimates, 0.2 fF/um of met2): ramps and VREF 40 um, gates 60 um, logic 30 um
 Cw_rampa rampa 0 8f
 Cw_rampb rampb 0 8f
@@ -43,6 +43,8 @@ Cw_outb outb 0 6f
 Cw_disa disa 0 6f
 Cw_disb disb 0 6f
 Cw_clk clk 0 6f
+Cw_sela sela 0 12f
+Cw_selb selb 0 12f
 Xload clk vdd 0 lrc_tb_clkload
 .control
 set num_threads=1

@@ -35,7 +35,8 @@ Rpd pd_s pd 500
 Xbias vbat vdd 0 pd vbp vbpc vbc vcl ifla iflb rdy lrc_bias
 Xvref vbat 0 vbp vbpc vbc rdy vref lrc_vref
 * ramp A source loaded by the bench resistor; ramp B loaded by the comparator B input as in the macro
-Xramp vbat 0 vbp vbpc vbc vcl rl rampb lrc_rampsrc
+* the source steered to ramp A (SELAN = 0, SELBN = VDD)
+Xramp vbat 0 vbp vbpc vbc vcl 0 vdd rl rampb lrc_rampsrc
 Rl rl 0 10k noisy=0
 * comparator pair: A's ramp input from the bench source through 1 kOhm (the ramp node's own impedance is
 * capacitive; the source only fixes the operating point), B parked with its ramp low

@@ -45,7 +45,8 @@ Rd5 vdd d5 1k
 Xbias vbat vdd 0 pd vbp vbpc vbc vcl ifla_b iflb rdy lrc_bias
 Vfla ifla_b ifla 0
 Xvref vbat 0 vbp vbpc vbc rdy vref lrc_vref
-Xramp vbat 0 vbp vbpc vbc vcl rampa_s rampb lrc_rampsrc
+* the ramp source steered to ramp A as lrc_phase holds it before RDY: SELAN = 0, SELBN follows VDD
+Xramp vbat 0 vbp vbpc vbc vcl 0 vdd rampa_s rampb lrc_rampsrc
 Vra rampa_s rampa dc 0 ac 1
 Xcapa rampa vdd 0 disa 0 0 0 0 0 d5 lrc_capdac
 Xcapb rampb vdd 0 disb 0 0 0 0 0 d5 lrc_capdac

@@ -18,15 +18,16 @@
 * loses about the fraction the strings lose at every cap corner).
 * Coff = 5 plates and a fine step of one plate in series with one (about half a plate, 17.5 fF at tt;
 * bench/capdac_strays.py prints it): the comparator's inputs and wiring, lrc_rampsrc's output and the route add
-* about 11 LSB to the ramp, so that the macro's Dc is 64.1 at tt with the drawn pair extracted; the calibration's
+* about 11 LSB to the ramp, so that the macro's Dc is 64.0 at tt with the drawn pair extracted; the calibration's
 * truncating update wants D + Doff >= 64 at every code, Doff being Dc at tt (architecture, Budgets). Six whole
 * plates gave 66.9 with the schematic pair: whole plates step Dc by 8.5 LSB (design review F19).
 * Notation below: b = c1 (met3) faces the switch end, t = c0 (capm) faces the switch end.
 * Measured, the array alone (signoff sim signoff/lirampclock.toml capdac --corner tt|ss|ff, with 3/4 of a plate
 * in Coff's step): C0 4.09 / 4.81 / 3.44 fF, DNL at every carry (7/8, 15/16, 31/32) +0.14 / -0.02 / +0.32 LSB
 * (the plan's 8-4-2 strings: +1.4 to +1.7 LSB by the same script); the step does not move C0 or the DNL.
-* Measured with the ramp node's real load (lrc_rampsrc, the drawn pair extracted, route; dc_ramp of
-* signoff sim bench/dev.toml tau --corner tt --at temp=27): Dc 64.1.
+* Measured with the ramp node's real load (lrc_rampsrc's steered source, the drawn pair extracted, route;
+* dc_ramp of signoff sim bench/dev.toml tau --corner tt): Dc 64.02 (64.70 with a source of its own on each
+* ramp, whose cascode drain followed the ramp).
 * Bit = 1 ties the bit's switch node to VSS. Off-state switch nodes and string nodes have no DC path
 * (a deck may set .option rshunt).
 .subckt lrc_capdac RAMP VDD VSS DIS D0 D1 D2 D3 D4 D5

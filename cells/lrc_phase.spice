@@ -1,6 +1,10 @@
 * lrc_phase: phase logic
 * SR latch set by OUTA, reset by OUTB; CLK = latch (buffered); DLY = CLK delayed by tau_d;
 * DISA = CLK & DLY | HOLD, DISB = !CLK & !DLY | HOLD (release at once, discharge late), HOLD = PD | !RDY.
+* Ramp-current select for lrc_rampsrc's switches (0 = on): SELAN = !Qb (ramp A charges while CLK = 0),
+* SELBN = !Q (ramp B while CLK = 1). Break before make from the NOR latch itself: on a set Qb falls before Q
+* rises, on a reset Q falls before Qb rises, so the old ramp's switch turns off one gate before the new one's
+* turns on. In a hold Q = 0 and Qb = 1: ramp A is selected, its source held by DISA.
 * The release edges leave the latch before the CLK buffer: DISB's gate takes Qb (one stage after OUTA), DISA's
 * takes Q (one stage after OUTB), so the block's part of tau is three gates.
 * HOLD resets the latch through the latch's own NOR (reset dominant), so Q = 0 from the operating point on.
@@ -9,7 +13,7 @@
 * Junctions: single-finger devices, ad = as = W*0.29 um, pd = ps = 2*(W + 0.29) um.
 * Every pfet is l >= 0.25 um: an off pfet_01v8 of l = 0.15 leaks far more at ff, 125 C; the block draws
 * 7.8 nA in power-down there (signoff sim bench/dev.toml phase --corner ff --at temp=125 --at vdd=1.98).
-.subckt lrc_phase VDD VSS PD RDY OUTA OUTB DISA DISB CLK
+.subckt lrc_phase VDD VSS PD RDY OUTA OUTB DISA DISB CLK SELAN SELBN
 
 * ---- HOLD = NAND(!PD, RDY), HOLDb = !HOLD; minimum devices (static inputs)
 XMp1 PDb  PD  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -38,6 +42,14 @@ XMp10 Qn  Q   VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=
 XMn10 Qn  Q   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMp11 CLK Qn  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMn11 CLK Qn  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- select drivers: SELAN = !Qb, SELBN = !Q; each drives one g5v0d10v5 switch gate (W=1 L=0.5) and its
+* route. The break is the new ramp's effective start (the current of the gap waits on lrc_rampsrc's k), so
+* its pull-up is the wider device; the make may be slow as long as it follows the discharge release
+XMps1 SELAN Qb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ break: the old switch off, the new ramp's start
+XMns1 SELAN Qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ make
+XMps2 SELBN Q  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ break
+XMns2 SELBN Q  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ make
 
 * ---- delay tau_d: two starved stages, each squared up by plain inverters; stage 1 delays CLK rising,
 * stage 2 CLK falling

@@ -1,22 +1,35 @@
-* lrc_rampsrc: ramp current sources
+* lrc_rampsrc: steered ramp current source
 *
-* Each ramp: I_RAMP = 10 P units (VBP) + 7 C units (VBC), unit pfet W=2 L=2, one cascode (VBPC): about 8 uA,
-* equal to I_VREF, so the half period is R*C*I_VREF/I_RAMP + tau with R = R0/4 (lrc_vref).
+* One source I_RAMP = 10 P units (VBP) + 7 C units (VBC), unit pfet W=2 L=2, one cascode (VBPC): about 8 uA,
+* equal to I_VREF, so the half period is R*C*I_VREF/I_RAMP + tau with R = R0/4 (lrc_vref). Two pfet
+* switches steer it from the cascode's drain k to the ramp that charges (SELAN = 0: ramp A, SELBN = 0: ramp B);
+* the held ramp gets none, so its discharge switch carries no current for its half period.
 * Every mirror device of the macro is this unit, as a separate instance: sky130's model bins do not scale
-* from one W to another. A and B are separate, identical instances, so that they mismatch independently.
+* from one W to another. Both halves share the one source, so its mismatch moves both halves alike.
 * The 10:7 mix gives I_RAMP a TC near zero, so I_VREF/I_RAMP carries minus R0's TC and the period is flat.
-* The node behind the clamp (ak, bk) follows the ramp while the clamp conducts, so every device on either
-* node loads the ramp: hence a narrow cascode and a one-finger clamp. The block adds about 11 fF to each ramp
-* at 0 V, the worst bias (ramp_node_cap_ff, signoff sim bench/dev.toml startup).
+* Switches: g5v0d10v5 pfets in the mirror's VBAT well, gates from lrc_phase (VDD domain, break before make).
+* The on switch's gate is at VSS, so k sits one Vsg above VSS (about 1.3-1.8 V at 8 uA with the body at
+* VBAT, in saturation over the whole ramp), well inside the cascode's range at VBAT 3.0 V; the off switch's
+* gate at VDD is then within a few hundred mV of its source, far from its threshold (about 1.4 V with the
+* body effect), so it stays off at any ramp voltage. A thin-oxide switch on the ramp side would need its gate
+* a Vgs above a ramp of 1.15 V, more than VDD gives at ss. Between the break and the make the current is
+* stored on k and reaches the new ramp at the make, so the ramp's effective start is the break.
+* The node behind each clamp (ak, bk) follows its ramp while the clamp conducts, so the switch drain and the
+* clamp load the ramp; k stays nearly still and does not. The block adds about 8.0 fF to the selected ramp at
+* 0 V, the worst bias (ramp_node_cap_ff, signoff sim bench/dev.toml startup --corner tt; 11.3 fF with the
+* cascode's drain on the ramp).
 * Clamp Mcl (gate VCL): passes I_RAMP unchanged while the ramp is below the knee VCL - Vgs(I_RAMP) and stops
-* it above; its replica in lrc_bias (Mkr) runs near the clamp's current density.
+* it above; its replica in lrc_bias (Mkr) runs near the clamp's current density. A stopped ramp lets k rise
+* until the cascode runs out of headroom; k above VDD + |Vt| turns the other switch on, whose clamp stops
+* its ramp too.
 * Bleed Mbl: a sink of about I_RAMP/25 from each ramp; with the discharge never asserted the ramp settles
 * where the clamp's subthreshold current equals the bleed.
-* In power-down VCL = 0 and the mirrors are off: no current reaches the ramps.
+* In power-down VCL = 0 and the mirrors are off: no current reaches the ramps; with VDD absent both switch
+* gates are at VSS (both on) and the clamps and mirrors are off.
 * Junctions: diffusion 0.5 um long beside each gate (ad = as = 0.5*W, pd = ps = 2*(W + 0.5)).
 *
-.subckt lrc_rampsrc VBAT VSS VBP VBPC VBC VCL RAMPA RAMPB
-* ramp A: P units (VBP), C units (VBC)
+.subckt lrc_rampsrc VBAT VSS VBP VBPC VBC VCL SELAN SELBN RAMPA RAMPB
+* the bank: P units (VBP), C units (VBC)
 XAp1 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XAp2 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XAp3 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
@@ -34,36 +47,20 @@ XAc4 ai VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XAc5 ai VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XAc6 ai VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XAc7 ai VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-* cascode: narrow, its drain ak follows the ramp; L=0.6 is the shortest L whose drain current does not rise
-* with Vsd; lrc_vref's cascode is the same device at the same current, so both mirrors' units sit at one Vsd
-XAk ak VBPC ai VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.6 ad=3 as=3 pd=13 ps=13
-* clamp: one finger, shortest L (it is in triode below the knee, so its whole channel is on the ramp)
+* cascode: narrow; L=0.6 is the shortest L whose drain current does not rise with Vsd; lrc_vref's cascode is
+* the same device at the same current, so both mirrors' units sit at one Vsd
+XAk k VBPC ai VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.6 ad=3 as=3 pd=13 ps=13
+* switches: shortest L; W=1 halves the charge that the make takes from the new ramp through the gate edge
+* and the channel (tau 0.07 ns shorter than W=2 at fs, 125 C, 1.62 V, and Dc 0.12 lower), and keeps the
+* switch saturated at 8 uA
+XSa ak SELAN k VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSb bk SELBN k VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* ramp A: clamp of one finger, shortest L (it is in triode below the knee, so its whole channel is on the ramp)
 XAcl ak VCL RAMPA VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * bleed: one finger of the two-finger diode Mbd; W=0.5 L=5 keeps its drain small
 XAbl RAMPA vbl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=5 ad=0.25 as=0.25 pd=2 ps=2
-* ramp B: P units (VBP), C units (VBC)
-XBp1 bi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XBp2 bi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XBp3 bi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XBp4 bi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XBp5 bi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XBp6 bi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XBp7 bi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XBp8 bi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XBp9 bi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XBp10 bi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XBc1 bi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XBc2 bi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XBc3 bi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XBc4 bi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XBc5 bi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XBc6 bi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XBc7 bi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-* cascode: narrow, its drain bk follows the ramp
-XBk bk VBPC bi VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.6 ad=3 as=3 pd=13 ps=13
-* clamp: one finger, shortest L (its channel is on the ramp below the knee)
+* ramp B: clamp and bleed as ramp A's
 XBcl bk VCL RAMPB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-* bleed: one finger of the bleed diode
 XBbl RAMPB vbl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=5 ad=0.25 as=0.25 pd=2 ps=2
 * bleed reference: one C unit (about 0.63 uA) into a diode of two fingers; each bleed is one finger
 XLc1 li VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
