@@ -13,11 +13,8 @@
 * impedance also divides the comparators' kickback on VREF by four.
 * Cascode Vk: W=6 L=0.6, the same device at the same current as lrc_rampsrc's ramp cascodes, so the units of
 * both mirrors sit at the same Vsd and I_VREF/I_RAMP keeps its TC.
-* Pre-RDY clamp Vq (the only use of RDY here): a pfet from VREF to VSS, gate RDY, body VBAT. While RDY = 0 it
-* conducts once VREF rises above its threshold (raised by the body at VBAT), which cuts the start-up
-* overshoot that VREF must decay from before RDY; once RDY = 1 (VDD, above VREF) it is off. It carries no
-* current once VREF is settled, so releasing it steps nothing, where a precharge switched off at RDY would
-* open a switch in VREF's current paths and step VREF.
+* RDY is not used here (lrc_bias raises it once a replica of VREF has settled). A pre-RDY clamp on VREF
+* held VREF below its settled value at fs and ss, and its gate kicked VREF at RDY's edge.
 *
 .subckt lrc_vref VBAT VSS VBP VBPC VBC RDY VREF
 * I_VREF: 8 P units + 8 C units
@@ -54,8 +51,6 @@ XRp2 rp1 rp2 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 * code 61 at 9.835 MHz at the fastest (signoff sim signoff/lirampclock_crossings.toml osc --corner fs_slow
 * --at code=2, and --corner sf_fast --at code=61); 1.5 um less lowers R by about 0.7 %
 XRp3 rp2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
-* pre-RDY clamp: off once RDY = 1; L=0.6 (at L=0.5 the kit's thick pfet leaks from its drain at high Vds)
-XVq VSS RDY VREF VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.6 ad=2 as=2 pd=9 ps=9
 * bypass
 XCv VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends lrc_vref
