@@ -190,66 +190,81 @@ XRk16 rk15 rk16 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRk17 rk16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 *
 * ---------------------------------------------------------------- RDY: settling detector
-* y: a replica of VREF at one eighth of its current, on the same lines: one P and one C unit, cascoded, into
-* 8R (13 units) with Cy (MIM, about 0.14 pF: Cv/8 and a little more, so that y settles no sooner than VREF)
-* Cy's current is y's rate of change; it is taken from b, fed by I0 (one C unit) and held by the diode Md
-* (4 fingers)
-* falling: Mm (5 fingers) against Ir (one C unit): while y falls faster than about 0.2*I_C/Cy (y about 8-13 %
-* above its settled value), Mm loses, m rises and Tu holds C_T reset
-XYp yi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XYc yi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XYk y VBPC yi VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.75 l=0.6 ad=0.375 as=0.375 pd=2.5 ps=2.5
+* y: a replica of VREF at a quarter of its current, on the same lines: two P and two C units, cascoded, into
+* 4R (6 units) with Cy (MIM, about 0.31 pF); Ry*Cy is 1.19 times R*Cv, so that y settles no sooner than VREF
+* Cy's current, y's rate of change, is taken from b, fed by I0 and held by the diode Md (4 fingers): at a
+* quarter of I_VREF it reads y's error as e*(I_P + I_C)*2, twice what an eighth gave against the same threshold
+* I0, Ir, Ir2: each one C unit built of four units (two in series, two such in parallel), for a quarter of the
+* mismatch of one unit; Md, Mm, Mr fingers W=4 L=4 for the same reason (the threshold is a difference of mirrors)
+* falling: Mm (5 fingers) against Ir: while y falls faster than 0.2*I_C/Cy (y about 4 % above its settled
+* value at fs, 125 C), Mm loses, m rises and Tu holds C_T reset
+* rising: Mr (3 fingers) against Ir2: while y rises faster than 0.33*I_C/Cy, m2 falls and Tv holds C_T reset
+XYp1 yi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XYp2 yi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XYc1 yi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XYc2 yi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+* cascode at VREF's Vk density (W=6 L=0.6 for 16 units)
+XYk y VBPC yi VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.6 ad=0.75 as=0.75 pd=4 ps=4
 XRy01 y ry01 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRy02 ry01 ry02 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRy03 ry02 ry03 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRy04 ry03 ry04 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRy05 ry04 ry05 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRy06 ry05 ry06 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRy07 ry06 ry07 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRy08 ry07 ry08 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRy09 ry08 ry09 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRy10 ry09 ry10 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRy11 ry10 ry11 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRy12 ry11 ry12 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRy13 ry12 f VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XCy y b sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XI0 i0i VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XRy06 ry05 f VSS sky130_fd_pr__res_high_po w=0.35 l=76
+* 12.5 x 12.5 um: 6 units x 156 um2 = 1.19 x (1.63 units x 484 um2), R and Cv of lrc_vref
+XCy y b sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XI0a1 i0a VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XI0a2 i0i VBC i0a VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XI0b1 i0b VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XI0b2 i0i VBC i0b VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XI0k b VBPC i0i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
-XMd1 b b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XMd2 b b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XMd3 b b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XMd4 b b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XMm1 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XMm2 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XMm3 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XMm4 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XMm5 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XIr iri VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XMd1 b b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMd2 b b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMd3 b b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMd4 b b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMm1 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMm2 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMm3 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMm4 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMm5 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XIra1 ira VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIra2 iri VBC ira VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIrb1 irb VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIrb2 iri VBC irb VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XIrk m VBPC iri VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
-XMr1 m2 b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XMr2 m2 b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XMr3 m2 b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XIr2 ir2i VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XMr1 m2 b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMr2 m2 b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMr3 m2 b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XIr2a1 ir2a VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIr2a2 ir2i VBC ir2a VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIr2b1 ir2b VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIr2b2 ir2i VBC ir2b VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XIr2k m2 VBPC ir2i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 XIvp m2b m2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XIvn m2b m2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-* m2 held low in power-down, where Ir2 and Mr are both off and the inverter's input would float
+* m and m2 held low in power-down, where their sources and sinks are all off and they would float
 XSn6 m2 pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+XSn7 m pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XTv t m2b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XTu t m f VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+* foot: once RDY = 1 it opens, and the detector, the replica and the persistence source carry no current
 XMf f rdyb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-* C_T (about 0.1 pF) charged by I_T = I_C/2 (two C units in series, cascoded); Mt, a copy of Mc1, trips a
+* persistence: C_T charged by I_T = I_C/2 (two C units in series, cascoded); Mt, a copy of Mc1, trips a
 * little below Vgs(Mc1) = I_C*Rc, so the persistence is about 1.8*Rc*C_T whatever Vgs is, and moves with R*Cv
+* C_T 8 x 8 um: about 4.5 Ry*Cy, so that y's error at the threshold (2-6 % over mismatch) is below 0.1 % at RDY
 * C_T is also reset in power-down and while s is high
 XTp1 tm VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XTp2 ti VBC tm VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XTk t VBPC ti VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
-XCt t VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCt t VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 XTr t pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XTs t s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XMt x t VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 * Ml: RDY holds x low until PD
 XMl x RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* Mxp: PD pulls x up at once; the weak string alone took longer than a 0.5 us power-down at ss, 125 C,
+* and RDY rose again at the release
+XMxp x pdb_lv VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * x: held up by a weak string of long pfets (about 0.15 uA from VDD), so x = 1 (not ready) whenever Mt is off
 * Cx couples x up with a late-rising VDD, which x would otherwise lag, glitching RDY high
 * RDY = !(x | PD), buffered by two inverters
