@@ -246,7 +246,10 @@ XIvn m2b m2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1
 XSn6 m2 pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XSn7 m pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XTv t m2b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-XTu t m f VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+* Mk clamps m a threshold above f, so that m swings less than a volt and returns at once when y slows; with
+* Tu it mirrors the excess of Ir over Mm 32 times (W/L 4 against 1/8), so a few nA of it reset C_T (I_T/32 = 8 nA)
+XMk m m f VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.25 as=0.25 pd=2 ps=2
+XTu t m f VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 * foot: once RDY = 1 it opens, and the detector, the replica and the persistence source carry no current
 XMf f rdyb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 * persistence: C_T charged by I_T = I_C/2 (two C units in series, cascoded); Mt, a copy of Mc1, trips a
