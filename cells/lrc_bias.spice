@@ -194,8 +194,8 @@ XRk17 rk16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 * 4R (6 units) with Cy (MIM, about 0.31 pF); Ry*Cy is 1.19 times R*Cv, so that y settles no sooner than VREF
 * Cy's current, y's rate of change, is taken from b, fed by I0 and held by the diode Md (4 fingers): at a
 * quarter of I_VREF it reads y's error as e*(I_P + I_C)*2, twice what an eighth gave against the same threshold
-* I0, Ir, Ir2: each one C unit built of four units (two in series, two such in parallel), for a quarter of the
-* mismatch of one unit; Md, Mm, Mr fingers W=4 L=4 for the same reason (the threshold is a difference of mirrors)
+* I0, Ir, Ir2: one C unit each; Md, Mm, Mr fingers W=4 L=4, for half the mismatch of W=2 L=2 (the threshold
+* is a difference of mirrors). Every unit here steps the lines when the foot opens at RDY, so the pfets are few
 * falling: Mm (5 fingers) against Ir: while y falls faster than 0.2*I_C/Cy (y about 4 % above its settled
 * value at fs, 125 C), Mm loses, m rises and Tu holds C_T reset
 * rising: Mr (3 fingers) against Ir2: while y rises faster than 0.33*I_C/Cy, m2 falls and Tv holds C_T reset
@@ -213,10 +213,7 @@ XRy05 ry04 ry05 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRy06 ry05 f VSS sky130_fd_pr__res_high_po w=0.35 l=76
 * 12.5 x 12.5 um: 6 units x 156 um2 = 1.19 x (1.63 units x 484 um2), R and Cv of lrc_vref
 XCy y b sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
-XI0a1 i0a VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XI0a2 i0i VBC i0a VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XI0b1 i0b VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XI0b2 i0i VBC i0b VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XI0 i0i VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XI0k b VBPC i0i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 XMd1 b b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMd2 b b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
@@ -227,18 +224,12 @@ XMm2 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMm3 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMm4 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMm5 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-XIra1 ira VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XIra2 iri VBC ira VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XIrb1 irb VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XIrb2 iri VBC irb VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIr iri VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XIrk m VBPC iri VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 XMr1 m2 b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMr2 m2 b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMr3 m2 b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-XIr2a1 ir2a VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XIr2a2 ir2i VBC ir2a VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XIr2b1 ir2b VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XIr2b2 ir2i VBC ir2b VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIr2 ir2i VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XIr2k m2 VBPC ir2i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 XIvp m2b m2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XIvn m2b m2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
@@ -263,6 +254,17 @@ XCt t VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 XTr t pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XTs t s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XMt x t VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
+* Once the foot opens, f rises and Tq pulls t to VBAT at once: left to I_T, Tp left saturation over 1.5 us
+* and its gate charge moved VBC, and with it VREF, through that time
+XFip fb f VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XFin fb f VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XTq t fb VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* charge dummies: when the foot opens, the detector's pfets go from saturation to Vsd = 0 and draw channel
+* and overlap charge from VBC, VBP and VBPC, which stepped VREF down by 1.3 %; these pfets, S and D on fb,
+* lose their channel at the same instant and give such charge back
+XDc1 fb VBC fb VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3
+XDp1 fb VBP fb VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XDk1 fb VBPC fb VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.64 l=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
 * Ml: RDY holds x low until PD
 XMl x RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * Mxp: PD pulls x up at once; the weak string alone took longer than a 0.5 us power-down at ss, 125 C,
