@@ -236,6 +236,8 @@ XIvn m2b m2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1
 * m and m2 held low in power-down, where their sources and sinks are all off and they would float
 XSn6 m2 pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XSn7 m pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+* f held low in power-down, also while VDD is absent and the foot, gated from the VDD domain, is off
+XSn8 f pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XTv t m2b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 * Mk clamps m a threshold above f, so that m swings less than a volt and returns at once when y slows; with
 * Tu it mirrors the excess of Ir over Mm 32 times (W/L 4 against 1/8), so a few nA of it reset C_T (I_T/32 = 8 nA)
@@ -256,15 +258,15 @@ XTs t s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps
 XMt x t VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 * Once the foot opens, f rises and Tq pulls t to VBAT at once: left to I_T, Tp left saturation over 1.5 us
 * and its gate charge moved VBC, and with it VREF, through that time
-XFip fb f VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XFin fb f VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* fb = !f, its trip high (wide pfet, long nfet), so that fb falls as the detector's pfets leave saturation
+XFip fb f VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XFin fb f VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XTq t fb VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * charge dummies: when the foot opens, the detector's pfets go from saturation to Vsd = 0 and draw channel
 * and overlap charge from VBC, VBP and VBPC, which stepped VREF down by 1.3 %; these pfets, S and D on fb,
 * lose their channel at the same instant and give such charge back
 XDc1 fb VBC fb VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3
-XDp1 fb VBP fb VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XDk1 fb VBPC fb VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.64 l=1 ad=0.32 as=0.32 pd=2.28 ps=2.28
+XDk1 fb VBPC fb VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 * Ml: RDY holds x low until PD
 XMl x RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * Mxp: PD pulls x up at once; the weak string alone took longer than a 0.5 us power-down at ss, 125 C,
