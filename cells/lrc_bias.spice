@@ -8,8 +8,8 @@
 * PD shifter VDD -> VBAT (reads power-down while VDD is absent), the clamp gate VCL from a replica of the
 * ramp clamp in lrc_rampsrc, the comparator floor currents IFLA and IFLB, and RDY (VDD domain) once a replica
 * of VREF has settled.
-* Power-down (PD = 1, or VDD absent): VBP, VBC, VBPC at VBAT; vbn, c1, VCL, the start-up and the RDY timer at
-* VSS; RDY = 0.
+* Power-down (PD = 1, or VDD absent): VBP, VBC, VBPC at VBAT; vbn, c1, VCL, the start-up and the RDY detector's
+* inner nodes (f, m, m2, t) at VSS; x at VDD while PD = 1; RDY = 0.
 * Junctions: diffusion 0.5 um long each side of the gate.
 * Resistors: strings of one unit, res_high_po W=0.35 L=76 (about 76 kOhm at 30 C, tc1 +514 ppm/C), the same
 * unit as R0 in lrc_vref, so that R0/Rb, R0/Rc and Rkn/R0 are ratios of whole units.
@@ -196,8 +196,8 @@ XRk17 rk16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 * quarter of I_VREF it reads y's error as e*(I_P + I_C)*2, twice what an eighth gave against the same threshold
 * I0, Ir, Ir2: one C unit each; Md, Mm, Mr fingers W=4 L=4, for half the mismatch of W=2 L=2 (the threshold
 * is a difference of mirrors). Every unit here steps the lines when the foot opens at RDY, so the pfets are few
-* falling: Mm (5 fingers) against Ir: while y falls faster than 0.2*I_C/Cy (y about 4 % above its settled
-* value at fs, 125 C), Mm loses, m rises and Tu holds C_T reset
+* falling: Mm (5 fingers) against Ir: while Cy draws more than 0.2*I_C from b (y falling faster than
+* 0.2*I_C/Cy), Mm loses, m rises and Tu holds C_T reset
 * rising: Mr (3 fingers) against Ir2: while y rises faster than 0.33*I_C/Cy, m2 falls and Tv holds C_T reset
 XYp1 yi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XYp2 yi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
@@ -247,7 +247,9 @@ XTu t m f VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMf f rdyb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 * persistence: C_T charged by I_T = I_C/2 (two C units in series, cascoded); Mt, a copy of Mc1, trips a
 * little below Vgs(Mc1) = I_C*Rc, so the persistence is about 1.8*Rc*C_T whatever Vgs is, and moves with R*Cv
-* C_T 8 x 8 um: about 4.5 Ry*Cy, so that y's error at the threshold (2-6 % over mismatch) is below 0.1 % at RDY
+* C_T 9.5 x 9.5 um: about 1 us at fs, 125 C, where VREF's decay after the start-up's overshoot has a time
+* constant near 0.18 us; long enough that, should the falling comparator never fire (its threshold moves with
+* mismatch), C_T run from the overshoot's peak still leaves VREF within 0.3 % at RDY
 * C_T is also reset in power-down and while s is high
 XTp1 tm VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XTp2 ti VBC tm VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
@@ -263,8 +265,9 @@ XFip fb f VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps
 XFin fb f VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XTq t fb VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * charge dummies: when the foot opens, the detector's pfets go from saturation to Vsd = 0 and draw channel
-* and overlap charge from VBC, VBP and VBPC, which stepped VREF down by 1.3 %; these pfets, S and D on fb,
-* lose their channel at the same instant and give such charge back
+* and overlap charge from VBC and VBPC, which stepped VREF down by 1.3 % at fs, 125 C; these pfets, S and D
+* on fb, lose their channel as fb falls and give such charge back. VBP (two units here) has none: one of
+* W=0.42 L=2 pulled VBP the other way at sf, -40 C and moved the PTAT current past 1 % after VDD's late rise
 XDc1 fb VBC fb VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3
 XDk1 fb VBPC fb VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 * Ml: RDY holds x low until PD

@@ -305,3 +305,27 @@ fs_slow sample printed 95.8 %).
 Cause: the window was set when RDY came by 1 us.
 Fix: the PD-release window is 3 us long (VDD falls at 5.5 us), VREF is judged against the running operating
 point (vref_op_v) and the error is printed as an absolute value, so that a row can hold it.
+
+## RDY detector: RDY rose at the release after a short power-down (attempt 1)
+Failed: at ss, 125 C, VBAT 4.1 V RDY rose 1 ns after the PD release with VREF 94.7 % off (`signoff sim
+bench/dev.toml startup --corner ss --at temp=125 --at vbat=4.1`, attempt 1's detector).
+Cause: RDY held x low through the latch; in power-down only the weak string pulled x up, and in the 0.5 us
+power-down it reached 0.81 V, below the NOR's threshold, so RDY = !x rose as soon as PD fell.
+Fix: Mxp pulls x to VDD while PD = 1; m, m2 and f are held at VSS in power-down (Attempt 2 at VREF at RDY).
+
+## RDY detector: the falling comparator held C_T reset long after VREF had settled
+Failed: the wake's first edge at 2.63 us at ss, 125 C, 4.1 V (`signoff sim bench/dev.toml wake --corner ss
+--at temp=125 --at vbat=4.1`), against 1.39 us with the RC timer.
+Cause: near its threshold the comparator's excess is a few nA; m, with some 46 fF, swung to 2.4 V and took
+0.9 us to fall back once y had slowed.
+Fix: a diode Mk clamps m a threshold above f and, with Tu, mirrors the excess 32 times into C_T's reset.
+
+## RDY detector: the foot's cut stepped the mirror lines and VREF after RDY
+Failed: 0.3 us after RDY VREF was 1.7 % low at fs, 125 C and still 0.45 % low 1 us after (`signoff sim
+bench/dev.toml startup --corner fs_hi`, VREF read after RDY).
+Cause: as the foot opens, the detector's pfets go from saturation to Vsd = 0 and draw channel and overlap
+charge from VBC and VBPC (VBC +6 mV); the persistence source left saturation slowly, over 1.5 us, as I_T
+charged t to VBAT.
+Fix: t pulled to VBAT once f rises, single-unit threshold sources, and charge dummies on VBC and VBPC: -0.51 %
+at worst 0.3-0.6 us after RDY, -0.09 % after 1 us. A dummy on VBP moved the PTAT current past 1 % after VDD's
+late rise at sf, -40 C (settle_us 1.36-1.40 us in two of eight samples) and was removed.
