@@ -44,6 +44,14 @@ Result (final state, commit on branch rdy2 with this record):
   (1.39 us).
 - `signoff sim bench/dev.toml pd --corner ff`: 0.545 uA (0.551 uA before). Met.
 - `signoff sim bench/dev.toml power --corner tt`: 159.85 uW (about 161 uW before; budget 180). Met.
+- Other benches, against the RC timer's tree at tt: `signoff sim bench/dev.toml noise --corner tt`
+  jitter_ps 51.7 (55.9 before), wander_ps 114.8 (113.0); `biasloop --corner tt` pm_deg 79.2 (78.6).
+- `signoff sim bench/dev.toml ceiling --corner ff [--at temp=T --at vbat=V]`: ramp_max_v 1.9797 V at 125 C,
+  4.1 V (the ff corner itself), 1.933 V at 125 C, 3.0 V, 1.748 and 1.778 V at -40 C; met (at most 1.98
+  V), but the margin at ff, 125 C, 4.1 V fell from 0.116 V (1.8642 V with the RC timer) to 0.3 mV. Cause:
+  in state C (VDD late, discharge held off) RDY now rises after the ramps have reached their stuck level
+  (1.795 V), and the comparators' rail switches kick both ramps up by about 0.18 V, to VDD, as they kick
+  VREF; with the RC timer RDY came at 1.69 V. `ceiling --corner ss` 1.6176 V.
 
 Not met, or not done:
 - RDY's edge still kicks VREF by +2.85 % at fs, 125 C (`startup --corner fs_hi`, VREF read every 40 ns
@@ -51,12 +59,14 @@ Not met, or not done:
   same with the RC timer (+3.2 % there). After it, VREF sits -0.51..+0.20 % off 0.3-0.6 us after RDY and
   -0.09 % after 1 us (the foot's step, -1.35 % before the dummies). Nothing here cures the kick: the switches
   are inside the drawn comparator pair, and lrc_vref has no VDD-domain edge to cancel it with.
+- tempco and supply were not run on this state (their periods start after RDY, with the detector cut).
 - The dummies are sized at fs_hi, nominal; their timing against the detector's pfets moves with the corner.
   Over mismatch only sf_lo and fs_hi were run (8 samples each).
 
 Kept: yes.
 
-Next: cancel the comparators' kick where it arises (a dummy input device per comparator driven from the rail
-switch's gate, in the drawn pair), or open the rails before RDY from a signal of their own; time the charge
+Next: cancel the comparators' kick where it arises (it now also sets ramp_max_v at ff, 125 C, 4.1 V): a
+dummy input device per comparator driven from the rail switch's gate, in the drawn pair, or open the rails
+before RDY from a signal of their own; time the charge
 dummies from the same node as the pfets they balance (y's rise rather than f's), and check them over
 mismatch at ss and ff.
