@@ -6,10 +6,10 @@
 * pfet cascode gate; lrc_vref and lrc_rampsrc mix their currents from these three gates.
 * Also here: the start-up (a limited pull on VBP, VBPC and VBC from VDD, shut off by the running core), the
 * PD shifter VDD -> VBAT (reads power-down while VDD is absent), the clamp gate VCL from a replica of the
-* ramp clamp in lrc_rampsrc, the comparator floor currents IFLA and IFLB, and RDY (VDD domain) from a timer
-* whose time constant is Rc*C_T.
-* Power-down (PD = 1, or VDD absent): VBP, VBC, VBPC at VBAT; vbn, c1, VCL, the start-up and the timer at
-* VSS; RDY = 0.
+* ramp clamp in lrc_rampsrc, the comparator floor currents IFLA and IFLB, and RDY (VDD domain) once a replica
+* of VREF has settled.
+* Power-down (PD = 1, or VDD absent): VBP, VBC, VBPC at VBAT; vbn, c1, VCL, the start-up and the RDY detector's
+* inner nodes (f, m, m2, t) at VSS; x at VDD while PD = 1; RDY = 0.
 * Junctions: diffusion 0.5 um long each side of the gate.
 * Resistors: strings of one unit, res_high_po W=0.35 L=76 (about 76 kOhm at 30 C, tc1 +514 ppm/C), the same
 * unit as R0 in lrc_vref, so that R0/Rb, R0/Rc and Rkn/R0 are ratios of whole units.
@@ -189,18 +189,92 @@ XRk15 rk14 rk15 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRk16 rk15 rk16 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRk17 rk16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 *
-* ---------------------------------------------------------------- RDY timer
-* C_T (about 0.31 pF) charged by I_T = I_C/2 (two C units in series, cascoded) from the start-up's release
-* (s low); Mt, a copy of Mc1, trips a little below Vgs(Mc1) = I_C*Rc, so the delay is about 1.8*Rc*C_T
-* whatever Vgs is
-* C_T is reset in power-down and while s is high, so that the start-up's overshoot does not shorten it
+* ---------------------------------------------------------------- RDY: settling detector
+* y: a replica of VREF at a quarter of its current, on the same lines: two P and two C units, cascoded, into
+* 4R (6 units) with Cy (MIM, about 0.31 pF); Ry*Cy is 1.19 times R*Cv, so that y settles no sooner than VREF
+* Cy's current, y's rate of change, is taken from b, fed by I0 and held by the diode Md (4 fingers): at a
+* quarter of I_VREF it reads y's error as e*(I_P + I_C)*2, twice what an eighth gave against the same threshold
+* I0, Ir, Ir2: one C unit each; Md, Mm, Mr fingers W=4 L=4, for half the mismatch of W=2 L=2 (the threshold
+* is a difference of mirrors). Every unit here steps the lines when the foot opens at RDY, so the pfets are few
+* falling: Mm (5 fingers) against Ir: while Cy draws more than 0.2*I_C from b (y falling faster than
+* 0.2*I_C/Cy), Mm loses, m rises and Tu holds C_T reset
+* rising: Mr (3 fingers) against Ir2: while y rises faster than 0.33*I_C/Cy, m2 falls and Tv holds C_T reset
+XYp1 yi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XYp2 yi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XYc1 yi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XYc2 yi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+* cascode at VREF's Vk density (W=6 L=0.6 for 16 units)
+XYk y VBPC yi VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.6 ad=0.75 as=0.75 pd=4 ps=4
+XRy01 y ry01 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRy02 ry01 ry02 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRy03 ry02 ry03 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRy04 ry03 ry04 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRy05 ry04 ry05 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRy06 ry05 f VSS sky130_fd_pr__res_high_po w=0.35 l=76
+* 12.5 x 12.5 um: 6 units x 156 um2 = 1.19 x (1.63 units x 484 um2), R and Cv of lrc_vref
+XCy y b sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XI0 i0i VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XI0k b VBPC i0i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+XMd1 b b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMd2 b b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMd3 b b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMd4 b b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMm1 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMm2 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMm3 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMm4 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMm5 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XIr iri VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIrk m VBPC iri VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+XMr1 m2 b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMr2 m2 b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMr3 m2 b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XIr2 ir2i VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIr2k m2 VBPC ir2i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+XIvp m2b m2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XIvn m2b m2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* m and m2 held low in power-down, where their sources and sinks are all off and they would float
+XSn6 m2 pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+XSn7 m pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+* f held low in power-down, also while VDD is absent and the foot, gated from the VDD domain, is off
+XSn8 f pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+XTv t m2b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+* Mk clamps m a threshold above f, so that m swings less than a volt and returns at once when y slows; with
+* Tu it mirrors the excess of Ir over Mm 32 times (W/L 4 against 1/8), so a few nA of it reset C_T (I_T/32 = 8 nA)
+XMk m m f VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.25 as=0.25 pd=2 ps=2
+XTu t m f VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+* foot: once RDY = 1 it opens, and the detector, the replica and the persistence source carry no current
+XMf f rdyb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+* persistence: C_T charged by I_T = I_C/2 (two C units in series, cascoded); Mt, a copy of Mc1, trips a
+* little below Vgs(Mc1) = I_C*Rc, so the persistence is about 1.8*Rc*C_T whatever Vgs is, and moves with R*Cv
+* C_T 9.5 x 9.5 um: about 1 us at fs, 125 C, where VREF's decay after the start-up's overshoot has a time
+* constant near 0.18 us; long enough that, should the falling comparator never fire (its threshold moves with
+* mismatch), C_T run from the overshoot's peak still leaves VREF within 0.3 % at RDY
+* C_T is also reset in power-down and while s is high
 XTp1 tm VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XTp2 ti VBC tm VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XTk t VBPC ti VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
-XCt t VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XCt t VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 XTr t pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XTs t s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XMt x t VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
+* Once the foot opens, f rises and Tq pulls t to VBAT at once: left to I_T, Tp left saturation over 1.5 us
+* and its gate charge moved VBC, and with it VREF, through that time
+* fb = !f, its trip high (wide pfet, long nfet), so that fb falls as the detector's pfets leave saturation
+XFip fb f VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XFin fb f VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XTq t fb VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* charge dummies: when the foot opens, the detector's pfets go from saturation to Vsd = 0 and draw channel
+* and overlap charge from VBC and VBPC, which stepped VREF down by 1.3 % at fs, 125 C; these pfets, S and D
+* on fb, lose their channel as fb falls and give such charge back. VBP (two units here) has none: one of
+* W=0.42 L=2 pulled VBP the other way at sf, -40 C and moved the PTAT current past 1 % after VDD's late rise
+XDc1 fb VBC fb VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3
+XDk1 fb VBPC fb VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+* Ml: RDY holds x low until PD
+XMl x RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* Mxp: PD pulls x up at once; the weak string alone took longer than a 0.5 us power-down at ss, 125 C,
+* and RDY rose again at the release
+XMxp x pdb_lv VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * x: held up by a weak string of long pfets (about 0.15 uA from VDD), so x = 1 (not ready) whenever Mt is off
 * Cx couples x up with a late-rising VDD, which x would otherwise lag, glitching RDY high
 * RDY = !(x | PD), buffered by two inverters
