@@ -1,22 +1,23 @@
 * lrc_bias: battery-side bias
 *
 * Wide-swing cascoded constant-Gm core (PTAT unit current I_P, weak-inversion pair 1:8 over Rb) and a CTAT
-* leg (I_C = Vgs(Mc1)/Rc), both in g5v0d10v5 devices on VBAT. VBP and VBC are the gates of the pfet mirror
-* devices that carry I_P and I_C (unit: W=2 L=2; about 0.34 uA and 0.64 uA at tt, 27 C), VBPC the shared
-* pfet cascode gate; lrc_vref and lrc_rampsrc mix their currents from these three gates.
+* leg (I_C = Vgs(Mc1)/Rc), both in g5v0d10v5 devices on VBAT. Inside, VBP and VBC are the gates of the short
+* pfet mirror devices that carry I_P and I_C (W=2 L=2; about 0.35 uA and 0.64 uA at tt, 27 C) and VBPC their
+* cascode gate. The ports VBPL and VBCL are lines of long units (W=1.5 L=20) at the same currents, each held by
+* a driver, and VBPCL their cascode gate; lrc_vref and lrc_rampsrc mix their currents from these three lines.
 * Also here: the start-up (a limited pull on VBP, VBPC and VBC from VDD, shut off by the running core), the
 * PD shifter VDD -> VBAT (reads power-down while VDD is absent), the clamp gate VCL from a replica of the
 * ramp clamp in lrc_rampsrc, the comparator floor currents IFLA and IFLB, and RDY (VDD domain) from a timer
 * whose time constant is Rc*C_T.
-* Power-down (PD = 1, or VDD absent): VBP, VBC, VBPC at VBAT; vbn, c1, VCL, the start-up and the timer at
-* VSS; RDY = 0.
+* Power-down (PD = 1, or VDD absent): VBP, VBC, VBPC, VBPCL at VBAT; vbn, c1, VCL, the start-up and the timer
+* at VSS; VBPL and VBCL hold their charge; RDY = 0.
 * Junctions: diffusion 0.5 um long each side of the gate.
 * Resistors: strings of one unit, res_high_po W=0.35 L=76 (about 76 kOhm at 30 C, tc1 +514 ppm/C), the same
 * unit as R0 in lrc_vref, so that R0/Rb, R0/Rc and Rkn/R0 are ratios of whole units.
 *
 * lrc_bias_core has C1 and C1G apart: C1G is Mc2's gate, where the CTAT loop's stability bench opens it.
 * lrc_bias, at the end, joins them.
-.subckt lrc_bias_core VBAT VDD VSS PD VBP VBPC VBC VCL IFLA IFLB RDY C1 C1G
+.subckt lrc_bias_core VBAT VDD VSS PD VBPL VBPCL VBCL VCL IFLA IFLB RDY C1 C1G
 *
 * ---------------------------------------------------------------- PD shifter, VDD -> VBAT
 * VDD-domain inverter: pdb_lv = !PD (0 while VDD is absent).
@@ -47,14 +48,17 @@ XIh2n pd_h pd_hb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.2
 * in weak inversion at every corner, and W=5 L=1 keeps vbn's gate load small
 * Mn2c, gated at VDD (present whenever the bias runs), holds Mn2's Vds near Mn1's whatever VBAT is, with no
 * bias branch of its own to start
-XMp1a p1i VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XMp1b p1i VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+* Mp1, Mp2: W=4 L=4 a finger (W/L of the unit, four times its area): their mismatch moves I_P against I_C,
+* which I_VREF and I_RAMP weigh differently; I_P's sigma 3.9 % against 4.8 % with W=2 L=2 (bench startup,
+* sf_lo, 12 samples, on a copy with the core's units resized)
+XMp1a p1i VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMp1b p1i VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMp1ca vbn VBPC p1i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 XMp1cb vbn VBPC p1i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 XMn1a vbn vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 XMn1b vbn vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
-XMp2a p2i VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XMp2b p2i VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XMp2a p2i VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMp2b p2i VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMp2ca VBP VBPC p2i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 XMp2cb VBP VBPC p2i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 XMn2c VBP VDD n2i VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
@@ -91,8 +95,18 @@ XRb6 rb5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 * (the ceiling bench at ss, -40 C, VBAT 3.0 V on a copy without Cbpc; that run was not kept)
 XMpb1 VBPC VBPC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMpb2 VBPC VBPC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XMnb1 VBPC vr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
+XMnb1 VBPCL vr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 XCbpc VBPC VBAT sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* VBPCL, the long units' cascode gate: 8 units (about 0.39 V) below VBPC on Mnb1's current; a long unit needs
+* about 0.46 V (its Vdsat) where a short one needs 0.3 V
+XRpc1 VBPC pcl1 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRpc2 pcl1 pcl2 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRpc3 pcl2 pcl3 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRpc4 pcl3 pcl4 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRpc5 pcl4 pcl5 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRpc6 pcl5 pcl6 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRpc7 pcl6 pcl7 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRpc8 pcl7 VBPCL VSS sky130_fd_pr__res_high_po w=0.35 l=76
 *
 * ---------------------------------------------------------------- CTAT leg: I_C = Vgs(Mc1)/Rc
 * Mc1 senses vr = I_C*Rc; Mc2 follows and closes the loop; the pfet mirror copies I_C 1:1 into Mc1
@@ -218,6 +232,91 @@ XB1p rdyb rdy0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=
 XB1n rdyb rdy0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 XB2p RDY rdyb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=1 as=1 pd=5 ps=5
 XB2n RDY rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3
+*
+* ---------------------------------------------------------------- long-unit lines VBPL and VBCL
+* The units of I_VREF and I_RAMP (lrc_vref, lrc_rampsrc) are long, W=1.5 L=20, on lines of their own, so that
+* the core's lines VBP and VBC stay short and fast. Each line is held by a loop: a reference of two long units
+* in series (one unit's density at half the unit current) feeds its drain d against a replica of the core's
+* own current-setting side; d drives a native nfet follower that pulls the line up, and a sink of I_P (one
+* finger on vbn) pulls it down. The native follower's Vgs (about 0.37 V at ss, -40 C) keeps d above the line,
+* where the reference and the replica have headroom at VBAT 3.0 V (a pfet follower, Vsg 1.16 V there, did not).
+* Cf (MIM, to VSS) on each d sets the loop's dominant pole below the line's (follower gm over the gate load of
+* the long units, about 1.2 pF).
+* Start: in power-down and while the start-up is active (s high) the line and d are held at VSS, with the
+* reference's source and the follower's drain open, so each start rises from below, where the follower is
+* strong, and overshoot is small.
+* VBPL: a quarter replica of Mn2's side (4 fingers on vbn over 6 units, four times Rb), cascoded as Mn2c
+XLps lps VBPL lp1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XLp2 lpd VBPL lps VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XLqk lpd VDD lqi VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 ps=6
+XLq1 lqi vbn lqs VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
+XLq2 lqi vbn lqs VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
+XLq3 lqi vbn lqs VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
+XLq4 lqi vbn lqs VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
+XLr1 lqs lr1 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr2 lr1 lr2 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr3 lr2 lr3 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr4 lr3 lr4 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr5 lr4 lr5 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr6 lr5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLpc lpd VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XLpf lpfd lpd VBPL VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=5 as=5 pd=21 ps=21
+XLpb VBPL vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
+* VBCL: a half replica of Mc2 and Rc on Mc2's gate (W=2, 34 units)
+XLcs lcs0 VBCL lc1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XLc2 lcd VBCL lcs0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XLqc lcd C1G lcs VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+XLr07 lcs lc01 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr08 lc01 lc02 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr09 lc02 lc03 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr10 lc03 lc04 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr11 lc04 lc05 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr12 lc05 lc06 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr13 lc06 lc07 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr14 lc07 lc08 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr15 lc08 lc09 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr16 lc09 lc10 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr17 lc10 lc11 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr18 lc11 lc12 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr19 lc12 lc13 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr20 lc13 lc14 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr21 lc14 lc15 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr22 lc15 lc16 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr23 lc16 lc17 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr24 lc17 lc18 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr25 lc18 lc19 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr26 lc19 lc20 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr27 lc20 lc21 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr28 lc21 lc22 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr29 lc22 lc23 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr30 lc23 lc24 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr31 lc24 lc25 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr32 lc25 lc26 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr33 lc26 lc27 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr34 lc27 lc28 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr35 lc28 lc29 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr36 lc29 lc30 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr37 lc30 lc31 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr38 lc31 lc32 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr39 lc32 lc33 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr40 lc33 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLcc lcd VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XLcf lcfd lcd VBCL VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=5 as=5 pd=21 ps=21
+XLcb VBCL vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
+* start and power-down: the references' sources and the followers' drains open in power-down (W=2 L=0.5:
+* a few mV at the reference's current), lines and d held at VSS in power-down and while s is high
+XSl1 lp1 pd_h VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XSl2 lc1 pd_h VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XSl3 lpfd pd_h VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XSl4 lcfd pd_h VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XSl5 VBPL pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl6 VBCL pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl7 lpd pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl8 lcd pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl9 VBPL s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl10 VBCL s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl11 lpd s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl12 lcd s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 .ends lrc_bias_core
 
 .subckt lrc_bias VBAT VDD VSS PD VBP VBPC VBC VCL IFLA IFLB RDY

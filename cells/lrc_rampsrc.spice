@@ -1,10 +1,10 @@
 * lrc_rampsrc: steered ramp current source
 *
-* One source I_RAMP = 10 P units (VBP) + 7 C units (VBC), unit pfet W=2 L=2, one cascode (VBPC): about 8 uA,
+* One source I_RAMP = 10 P units (VBP) + 7 C units (VBC), unit pfet W=1.5 L=20, one cascode (VBPC): about 8 uA,
 * equal to I_VREF, so the half period is R*C*I_VREF/I_RAMP + tau with R = R0/4 (lrc_vref). Two pfet
 * switches steer it from the cascode's drain k to the ramp that charges (SELAN = 0: ramp A, SELBN = 0: ramp B);
 * the held ramp gets none, so its discharge switch carries no current for its half period.
-* Every mirror device of the macro is this unit, as a separate instance: sky130's model bins do not scale
+* Every unit of I_VREF and I_RAMP is this long unit, as a separate instance: sky130's model bins do not scale
 * from one W to another. Both halves share the one source, so its mismatch moves both halves alike.
 * The 10:7 mix gives I_RAMP a TC near zero, so I_VREF/I_RAMP carries minus R0's TC and the period is flat.
 * Switches: g5v0d10v5 pfets in the mirror's VBAT well, gates from lrc_phase (VDD domain, break before make).
@@ -29,24 +29,24 @@
 * Junctions: diffusion 0.5 um long beside each gate (ad = as = 0.5*W, pd = ps = 2*(W + 0.5)).
 *
 .subckt lrc_rampsrc VBAT VSS VBP VBPC VBC VCL SELAN SELBN RAMPA RAMPB
-* the bank: P units (VBP), C units (VBC)
-XAp1 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XAp2 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XAp3 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XAp4 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XAp5 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XAp6 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XAp7 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XAp8 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XAp9 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XAp10 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XAc1 ai VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XAc2 ai VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XAc3 ai VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XAc4 ai VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XAc5 ai VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XAc6 ai VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XAc7 ai VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+* the bank: P units (VBP), C units (VBC); long units (low gm/Id) for the ratio I_VREF/I_RAMP
+XAp1 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XAp2 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XAp3 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XAp4 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XAp5 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XAp6 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XAp7 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XAp8 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XAp9 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XAp10 ai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XAc1 ai VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XAc2 ai VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XAc3 ai VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XAc4 ai VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XAc5 ai VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XAc6 ai VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XAc7 ai VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
 * cascode: narrow; L=0.6 is the shortest L whose drain current does not rise with Vsd; lrc_vref's cascode is
 * the same device at the same current, so both mirrors' units sit at one Vsd
 XAk k VBPC ai VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.6 ad=3 as=3 pd=13 ps=13
@@ -62,8 +62,9 @@ XAbl RAMPA vbl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=5 ad=0.25 as=0.25 pd
 * ramp B: clamp and bleed as ramp A's
 XBcl bk VCL RAMPB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XBbl RAMPB vbl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=5 ad=0.25 as=0.25 pd=2 ps=2
-* bleed reference: one C unit (about 0.63 uA) into a diode of two fingers; each bleed is one finger
-XLc1 li VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+* bleed reference: one C unit (about 0.63 uA) into a diode of two fingers; each bleed is one finger; the long
+* unit of the bank, since it sits on the same line
+XLc1 li VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
 XLk vbl VBPC li VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 XMbd1 vbl vbl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=5 ad=0.25 as=0.25 pd=2 ps=2
 XMbd2 vbl vbl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=5 ad=0.25 as=0.25 pd=2 ps=2

@@ -1,8 +1,9 @@
 * lrc_vref: reference voltage
 *
-* VREF = I_VREF*R with I_VREF mixed from the bias gates of lrc_bias: P units (VBP) and C units (VBC), unit
-* pfet W=2 L=2 as separate instances (sky130's model bins do not scale from one W to another), one cascode
-* (VBPC). I_P rises and I_C falls with temperature; equal P and C units put the TC of I_VREF at minus R0's
+* VREF = I_VREF*R with I_VREF mixed from the long-unit lines of lrc_bias: P units (VBP) and C units (VBC), unit
+* pfet W=1.5 L=20 as separate instances (sky130's model bins do not scale from one W to another; the long unit
+* runs at a low gm/Id, so its threshold mismatch moves its current little), one cascode (VBPC).
+* I_P rises and I_C falls with temperature; equal P and C units put the TC of I_VREF at minus R0's
 * (res_high_po tc1 +514 ppm/C, tc2 +1.22 ppm/C2, tnom 30 C, from the kit's resistor models), so VREF is flat
 * over -40..125 C.
 * R = R0/4: six units of res_high_po W=0.35 L=76 in series (R0, about 460 kOhm) in parallel with R0/3 (two
@@ -20,23 +21,23 @@
 * open a switch in VREF's current paths and step VREF.
 *
 .subckt lrc_vref VBAT VSS VBP VBPC VBC RDY VREF
-* I_VREF: 8 P units + 8 C units
-XVp1 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVp2 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVp3 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVp4 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVp5 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVp6 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVp7 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVp8 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVc1 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVc2 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVc3 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVc4 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVc5 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVc6 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVc7 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVc8 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+* I_VREF: 8 P units + 8 C units, long (W=1.5 L=20): with W=2 L=2 the ratio I_VREF/I_RAMP spread 2 % (sigma)
+XVp1 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVp2 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVp3 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVp4 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVp5 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVp6 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVp7 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVp8 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVc1 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVc2 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVc3 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVc4 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVc5 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVc6 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVc7 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVc8 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
 XVk VREF VBPC vi VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.6 ad=3 as=3 pd=13 ps=13
 * R0 (six units) and R0/3 (two units and the centring trim)
 XR01 VREF r01 VSS sky130_fd_pr__res_high_po w=0.35 l=76
