@@ -165,22 +165,23 @@ XSn4 VCL pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 
 XSn5 VCL s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 *
 * ---------------------------------------------------------------- floor currents into the comparators
-* about 1 uA each, one P and one C unit (VREF's mix), cascoded; separate instances for A and B.
-XFpa fai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+* about 1 uA each, one P and one C unit (VREF's mix), cascoded; separate instances for A and B. The P units
+* are the core's Mp1, Mp2 device (W=4 L=4): a W=2 L=2 unit on its VBP carries about 18 % more.
+XFpa fai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XFca fai VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XFka IFLA VBPC fai VBAT sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
-XFpb fbi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XFpb fbi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XFcb fbi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XFkb IFLB VBPC fbi VBAT sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 *
 * ---------------------------------------------------------------- clamp gate VCL
 * VCL = I_KN*Rkn + Vgs(Mkr): the clamp passes full current up to about the knee V_KN = I_KN*Rkn
-* I_KN: one P and one C unit (about 1 uA, VREF's mix, so the knee is flat in I*R)
+* I_KN: one P and one C unit (about 1 uA, VREF's mix, so the knee is flat in I*R); the P unit as Mp1, Mp2
 * Mkr: replica of the ramp clamp near its current density (W/L = 1/4 at I_KN against 2 at I_RAMP) and at its
 * body bias; its longer L raises its threshold, and Rkn (17 units) sets the knee back
 * Ckn (MIM, about 130 fF) holds VCL against the clamps' gate kick at each discharge and filters the start-up's
 * current overshoot, which a never-discharged ramp would follow
-XKp kni VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XKp kni VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XKc kni VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XKk VCL VBPC kni VBAT sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 XMkr VCL VCL kn VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.25 as=0.25 pd=2 ps=2
@@ -238,13 +239,15 @@ XB2n RDY rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3
 * the core's lines VBP and VBC stay short and fast. Each line is held by a loop: a reference of two long units
 * in series (one unit's density at half the unit current) feeds its drain d against a replica of the core's
 * own current-setting side; d drives a native nfet follower that pulls the line up, and a sink of I_P (one
-* finger on vbn) pulls it down. The native follower's Vgs (about 0.37 V at ss, -40 C) keeps d above the line,
-* where the reference and the replica have headroom at VBAT 3.0 V (a pfet follower, Vsg 1.16 V there, did not).
+* finger on vbn) pulls it down. The follower's Vgs (about 0.37 V at ss, -40 C) keeps d above the line, so the
+* reference and the replica keep their headroom at VBAT 3.0 V. About 1.2 uA in all at tt.
 * Cf (MIM, to VSS) on each d sets the loop's dominant pole below the line's (follower gm over the gate load of
-* the long units, about 1.2 pF).
+* the long units, about 1.2 pF): 8 x 8 and 9 x 9 um. At 5 x 5 the loop rang (VREF 2.6 % low 2.8 us after the
+* release at tt); at 11 x 11 and 13 x 13 the lines settled too slowly (VREF 3.6 % high 2.8 us after the release
+* at fs_hi; bench startup).
 * Start: in power-down and while the start-up is active (s high) the line and d are held at VSS, with the
 * reference's source and the follower's drain open, so each start rises from below, where the follower is
-* strong, and overshoot is small.
+* strong; the long units run above their current until the lines settle (VREF's pre-RDY clamp takes it).
 * VBPL: a quarter replica of Mn2's side (4 fingers on vbn over 6 units, four times Rb), cascoded as Mn2c
 XLps lps VBPL lp1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
 XLp2 lpd VBPL lps VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
@@ -259,7 +262,7 @@ XLr3 lr2 lr3 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLr4 lr3 lr4 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLr5 lr4 lr5 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLr6 lr5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XLpc lpd VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XLpc lpd VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XLpf lpfd lpd VBPL VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=5 as=5 pd=21 ps=21
 XLpb VBPL vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 * VBCL: a half replica of Mc2 and Rc on Mc2's gate (W=2, 34 units)
@@ -300,7 +303,7 @@ XLr37 lc30 lc31 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLr38 lc31 lc32 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLr39 lc32 lc33 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLr40 lc33 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XLcc lcd VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XLcc lcd VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XLcf lcfd lcd VBCL VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=5 as=5 pd=21 ps=21
 XLcb VBCL vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 * start and power-down: the references' sources and the followers' drains open in power-down (W=2 L=0.5:
