@@ -305,3 +305,32 @@ fs_slow sample printed 95.8 %).
 Cause: the window was set when RDY came by 1 us.
 Fix: the PD-release window is 3 us long (VDD falls at 5.5 us), VREF is judged against the running operating
 point (vref_op_v) and the error is printed as an absolute value, so that a row can hold it.
+
+## Long-unit lines: a pfet follower ran out of headroom at ss, VBAT 3.0 V
+Failed: lines driven by a pfet follower (gate on the reference drain) held I_RAMP at 4.2 uA and VREF at 0.52 V
+at ss (bench startup, `--corner ss`; ratio 1.155).
+Cause: at ss, -40 C the line sits near 1.4 V and the follower's Vsg is 1.16 V, so the reference drain had to go
+below the replica's compliance.
+Fix: a native nfet follower up (Vgs about 0.37 V there) and a sink of I_P down (doc/attempts/mirror_ratio_2.md).
+
+## Long-unit lines: lines left floating in power-down
+Failed: with no switch on the lines in power-down, the power bench read 305.7 uW at tt (VBAT 118.1, VDD 187.7)
+and VREF was 70 % off at RDY (bench startup at tt); both with the pfet follower of the entry above.
+Cause: the benches start from an operating point in power-down, where a floating line sits anywhere; from a
+low line the loads run far above their current, from a high one the loop's slew (reference current over Cf)
+took microseconds.
+Fix: lines and reference drains held at VSS in power-down and while the start-up is active, the references'
+sources and the followers' drains opened; each start rises from below (166.35 uW at tt).
+
+## Core nfet pair: larger fingers slowed the start
+Failed: Mn1, Mn2 (and the P replica) at W=10 L=2 cut I_P's sigma at sf_lo from 3.9 to 2.5 %, but settle_us
+read 1.57 us at tt and 2.14 us at ss; W=10 L=1 read 1.42 us at ss (bench startup; limit 1 us).
+Cause: vbn's gate load grows with the area while Mn1's gm (weak inversion) stays at 2 I_P/(n VT).
+Fix: none kept; the pair is W=5 L=1 as before.
+
+## Long-unit lines: VREF not settled at RDY (open)
+Failed: vref_err_at_rdy_pct 16.1 / 3.7 / 23.0 / 20.8 / 2.3 % at tt / ss / ff / sf_lo / fs_hi with the driven
+long-unit lines (0.35-1.95 % before; bench startup, nominal).
+Cause: the lines rise from VSS once the start-up ends and settle 1-1.5 us later; RDY's timer runs from the same
+instant and ends 0.62-1.43 us after the release, and the loads run above their current until the lines settle.
+Fix: none yet; RDY must wait for the lines (doc/attempts/mirror_ratio_2.md, Next).
