@@ -10,7 +10,7 @@
 * ramp clamp in lrc_rampsrc, the comparator floor currents IFLA and IFLB, and RDY (VDD domain) from a timer
 * whose time constant is Rc*C_T.
 * Power-down (PD = 1, or VDD absent): VBP, VBC, VBPC, VBPCL at VBAT; vbn, c1, VCL, the start-up and the timer
-* at VSS; VBPL and VBCL hold their charge; RDY = 0.
+* at VSS; VBPL, VBCL and their reference drains at VSS; RDY = 0.
 * Junctions: diffusion 0.5 um long each side of the gate.
 * Resistors: strings of one unit, res_high_po W=0.35 L=76 (about 76 kOhm at 30 C, tc1 +514 ppm/C), the same
 * unit as R0 in lrc_vref, so that R0/Rb, R0/Rc and Rkn/R0 are ratios of whole units.
