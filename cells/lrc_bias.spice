@@ -1,22 +1,24 @@
 * lrc_bias: battery-side bias
 *
 * Wide-swing cascoded constant-Gm core (PTAT unit current I_P, weak-inversion pair 1:8 over Rb) and a CTAT
-* leg (I_C = Vgs(Mc1)/Rc), both in g5v0d10v5 devices on VBAT. VBP and VBC are the gates of the pfet mirror
-* devices that carry I_P and I_C (unit: W=2 L=2; about 0.34 uA and 0.64 uA at tt, 27 C), VBPC the shared
-* pfet cascode gate; lrc_vref and lrc_rampsrc mix their currents from these three gates.
+* leg (I_C = Vgs(Mc1)/Rc), both in g5v0d10v5 devices on VBAT. Inside, VBP and VBC are the gates of the short
+* pfet mirror devices that carry I_P and I_C (W=2 L=2; about 0.35 uA and 0.64 uA at tt, 27 C) and VBPC their
+* cascode gate. The ports VBPL and VBCL are lines of long units (W=1.5 L=20) at the same currents, each held by
+* a driver, and VBPCL their cascode gate; lrc_vref and lrc_rampsrc mix their currents from these three lines.
 * Also here: the start-up (a limited pull on VBP, VBPC and VBC from VDD, shut off by the running core), the
 * PD shifter VDD -> VBAT (reads power-down while VDD is absent), the clamp gate VCL from a replica of the
 * ramp clamp in lrc_rampsrc, the comparator floor currents IFLA and IFLB, and RDY (VDD domain) once a replica
 * of VREF has settled.
-* Power-down (PD = 1, or VDD absent): VBP, VBC, VBPC at VBAT; vbn, c1, VCL, the start-up and the RDY detector's
-* inner nodes (f, m, m2, t) at VSS; x at VDD while PD = 1; RDY = 0.
+* Power-down (PD = 1, or VDD absent): VBP, VBC, VBPC, VBPCL at VBAT; vbn, c1, VCL, the start-up and the RDY
+* detector's inner nodes (f, m, m2, t) at VSS; VBPL, VBCL and their reference drains at VSS; x at VDD while
+* PD = 1; RDY = 0.
 * Junctions: diffusion 0.5 um long each side of the gate.
 * Resistors: strings of one unit, res_high_po W=0.35 L=76 (about 76 kOhm at 30 C, tc1 +514 ppm/C), the same
 * unit as R0 in lrc_vref, so that R0/Rb, R0/Rc and Rkn/R0 are ratios of whole units.
 *
 * lrc_bias_core has C1 and C1G apart: C1G is Mc2's gate, where the CTAT loop's stability bench opens it.
 * lrc_bias, at the end, joins them.
-.subckt lrc_bias_core VBAT VDD VSS PD VBP VBPC VBC VCL IFLA IFLB RDY C1 C1G
+.subckt lrc_bias_core VBAT VDD VSS PD VBPL VBPCL VBCL VCL IFLA IFLB RDY C1 C1G
 *
 * ---------------------------------------------------------------- PD shifter, VDD -> VBAT
 * VDD-domain inverter: pdb_lv = !PD (0 while VDD is absent).
@@ -47,14 +49,17 @@ XIh2n pd_h pd_hb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.2
 * in weak inversion at every corner, and W=5 L=1 keeps vbn's gate load small
 * Mn2c, gated at VDD (present whenever the bias runs), holds Mn2's Vds near Mn1's whatever VBAT is, with no
 * bias branch of its own to start
-XMp1a p1i VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XMp1b p1i VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+* Mp1, Mp2: W=4 L=4 a finger (W/L of the unit, four times its area): their mismatch moves I_P against I_C,
+* which I_VREF and I_RAMP weigh differently; I_P's sigma 3.9 % against 4.8 % with W=2 L=2 (bench startup,
+* sf_lo, 12 samples, on a copy with the core's units resized)
+XMp1a p1i VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMp1b p1i VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMp1ca vbn VBPC p1i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 XMp1cb vbn VBPC p1i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 XMn1a vbn vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 XMn1b vbn vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
-XMp2a p2i VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XMp2b p2i VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XMp2a p2i VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMp2b p2i VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMp2ca VBP VBPC p2i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 XMp2cb VBP VBPC p2i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 XMn2c VBP VDD n2i VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
@@ -91,8 +96,18 @@ XRb6 rb5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 * (the ceiling bench at ss, -40 C, VBAT 3.0 V on a copy without Cbpc; that run was not kept)
 XMpb1 VBPC VBPC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMpb2 VBPC VBPC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XMnb1 VBPC vr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
+XMnb1 VBPCL vr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 XCbpc VBPC VBAT sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* VBPCL, the long units' cascode gate: 8 units (about 0.39 V) below VBPC on Mnb1's current; a long unit needs
+* about 0.46 V (its Vdsat) where a short one needs 0.3 V
+XRpc1 VBPC pcl1 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRpc2 pcl1 pcl2 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRpc3 pcl2 pcl3 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRpc4 pcl3 pcl4 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRpc5 pcl4 pcl5 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRpc6 pcl5 pcl6 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRpc7 pcl6 pcl7 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRpc8 pcl7 VBPCL VSS sky130_fd_pr__res_high_po w=0.35 l=76
 *
 * ---------------------------------------------------------------- CTAT leg: I_C = Vgs(Mc1)/Rc
 * Mc1 senses vr = I_C*Rc; Mc2 follows and closes the loop; the pfet mirror copies I_C 1:1 into Mc1
@@ -151,22 +166,23 @@ XSn4 VCL pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 
 XSn5 VCL s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 *
 * ---------------------------------------------------------------- floor currents into the comparators
-* about 1 uA each, one P and one C unit (VREF's mix), cascoded; separate instances for A and B.
-XFpa fai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+* about 1 uA each, one P and one C unit (VREF's mix), cascoded; separate instances for A and B. The P units
+* are the core's Mp1, Mp2 device (W=4 L=4): a W=2 L=2 unit on its VBP carries about 18 % more.
+XFpa fai VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XFca fai VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XFka IFLA VBPC fai VBAT sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
-XFpb fbi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XFpb fbi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XFcb fbi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XFkb IFLB VBPC fbi VBAT sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 *
 * ---------------------------------------------------------------- clamp gate VCL
 * VCL = I_KN*Rkn + Vgs(Mkr): the clamp passes full current up to about the knee V_KN = I_KN*Rkn
-* I_KN: one P and one C unit (about 1 uA, VREF's mix, so the knee is flat in I*R)
+* I_KN: one P and one C unit (about 1 uA, VREF's mix, so the knee is flat in I*R); the P unit as Mp1, Mp2
 * Mkr: replica of the ramp clamp near its current density (W/L = 1/4 at I_KN against 2 at I_RAMP) and at its
 * body bias; its longer L raises its threshold, and Rkn (17 units) sets the knee back
 * Ckn (MIM, about 130 fF) holds VCL against the clamps' gate kick at each discharge and filters the start-up's
 * current overshoot, which a never-discharged ramp would follow
-XKp kni VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XKp kni VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XKc kni VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XKk VCL VBPC kni VBAT sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 XMkr VCL VCL kn VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.25 as=0.25 pd=2 ps=2
@@ -190,7 +206,7 @@ XRk16 rk15 rk16 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRk17 rk16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 *
 * ---------------------------------------------------------------- RDY: settling detector
-* y: a replica of VREF at a quarter of its current, on the same lines: two P and two C units, cascoded, into
+* y: a replica of VREF at a quarter of its current, on the same long-unit lines: two P and two C units, cascoded, into
 * 4R (6 units) with Cy (MIM, about 0.31 pF); Ry*Cy is 1.19 times R*Cv, so that y settles no sooner than VREF
 * Cy's current, y's rate of change, is taken from b, fed by I0 and held by the diode Md (4 fingers): at a
 * quarter of I_VREF it reads y's error as e*(I_P + I_C)*2, twice what an eighth gave against the same threshold
@@ -199,12 +215,12 @@ XRk17 rk16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 * falling: Mm (5 fingers) against Ir: while Cy draws more than 0.2*I_C from b (y falling faster than
 * 0.2*I_C/Cy), Mm loses, m rises and Tu holds C_T reset
 * rising: Mr (3 fingers) against Ir2: while y rises faster than 0.33*I_C/Cy, m2 falls and Tv holds C_T reset
-XYp1 yi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XYp2 yi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XYc1 yi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XYc2 yi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XYp1 yi VBPL VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XYp2 yi VBPL VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XYc1 yi VBCL VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XYc2 yi VBCL VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
 * cascode at VREF's Vk density (W=6 L=0.6 for 16 units)
-XYk y VBPC yi VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.6 ad=0.75 as=0.75 pd=4 ps=4
+XYk y VBPCL yi VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.6 ad=0.75 as=0.75 pd=4 ps=4
 XRy01 y ry01 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRy02 ry01 ry02 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRy03 ry02 ry03 VSS sky130_fd_pr__res_high_po w=0.35 l=76
@@ -292,6 +308,93 @@ XB1p rdyb rdy0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=
 XB1n rdyb rdy0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 XB2p RDY rdyb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=1 as=1 pd=5 ps=5
 XB2n RDY rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3
+*
+* ---------------------------------------------------------------- long-unit lines VBPL and VBCL
+* The units of I_VREF and I_RAMP (lrc_vref, lrc_rampsrc) are long, W=1.5 L=20, on lines of their own, so that
+* the core's lines VBP and VBC stay short and fast. Each line is held by a loop: a reference of two long units
+* in series (one unit's density at half the unit current) feeds its drain d against a replica of the core's
+* own current-setting side; d drives a native nfet follower that pulls the line up, and a sink of I_P (one
+* finger on vbn) pulls it down. The follower's Vgs (about 0.37 V at ss, -40 C) keeps d above the line, so the
+* reference and the replica keep their headroom at VBAT 3.0 V. About 1.2 uA in all at tt.
+* Cf (MIM, to VSS) on each d sets the loop's dominant pole below the line's (follower gm over the gate load of
+* the long units, about 1.2 pF): 8 x 8 and 9 x 9 um. At 5 x 5 the loop rang (VREF 2.6 % low 2.8 us after the
+* release at tt); at 11 x 11 and 13 x 13 the lines settled too slowly (VREF 3.6 % high 2.8 us after the release
+* at fs_hi; bench startup).
+* Start: in power-down and while the start-up is active (s high) the line and d are held at VSS, with the
+* reference's source and the follower's drain open, so each start rises from below, where the follower is
+* strong; the long units run above their current until the lines settle (VREF's pre-RDY clamp takes it).
+* VBPL: a quarter replica of Mn2's side (4 fingers on vbn over 6 units, four times Rb), cascoded as Mn2c
+XLps lps VBPL lp1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XLp2 lpd VBPL lps VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XLqk lpd VDD lqi VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 ps=6
+XLq1 lqi vbn lqs VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
+XLq2 lqi vbn lqs VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
+XLq3 lqi vbn lqs VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
+XLq4 lqi vbn lqs VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
+XLr1 lqs lr1 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr2 lr1 lr2 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr3 lr2 lr3 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr4 lr3 lr4 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr5 lr4 lr5 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr6 lr5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLpc lpd VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XLpf lpfd lpd VBPL VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=5 as=5 pd=21 ps=21
+XLpb VBPL vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
+* VBCL: a half replica of Mc2 and Rc on Mc2's gate (W=2, 34 units)
+XLcs lcs0 VBCL lc1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XLc2 lcd VBCL lcs0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XLqc lcd C1G lcs VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+XLr07 lcs lc01 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr08 lc01 lc02 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr09 lc02 lc03 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr10 lc03 lc04 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr11 lc04 lc05 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr12 lc05 lc06 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr13 lc06 lc07 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr14 lc07 lc08 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr15 lc08 lc09 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr16 lc09 lc10 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr17 lc10 lc11 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr18 lc11 lc12 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr19 lc12 lc13 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr20 lc13 lc14 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr21 lc14 lc15 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr22 lc15 lc16 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr23 lc16 lc17 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr24 lc17 lc18 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr25 lc18 lc19 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr26 lc19 lc20 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr27 lc20 lc21 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr28 lc21 lc22 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr29 lc22 lc23 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr30 lc23 lc24 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr31 lc24 lc25 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr32 lc25 lc26 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr33 lc26 lc27 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr34 lc27 lc28 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr35 lc28 lc29 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr36 lc29 lc30 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr37 lc30 lc31 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr38 lc31 lc32 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr39 lc32 lc33 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr40 lc33 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLcc lcd VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XLcf lcfd lcd VBCL VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=5 as=5 pd=21 ps=21
+XLcb VBCL vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
+* start and power-down: the references' sources and the followers' drains open in power-down (W=2 L=0.5:
+* a few mV at the reference's current), lines and d held at VSS in power-down and while s is high
+XSl1 lp1 pd_h VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XSl2 lc1 pd_h VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XSl3 lpfd pd_h VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XSl4 lcfd pd_h VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XSl5 VBPL pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl6 VBCL pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl7 lpd pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl8 lcd pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl9 VBPL s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl10 VBCL s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl11 lpd s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl12 lcd s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 .ends lrc_bias_core
 
 .subckt lrc_bias VBAT VDD VSS PD VBP VBPC VBC VCL IFLA IFLB RDY
