@@ -4,8 +4,8 @@ lirampclock comp bench
 * lrc_rampsrc, ramp A's lrc_capdac at code 0 and ramp B's at code 63 (the fastest and slowest slopes), the pair
 * with both comparators on VREF, and lrc_phase closing the loop as in the macro (so each ramp is discharged
 * tau_d after its comparator trips, and OUTA/OUTB carry their real load). PD falls at 50 ns through 500 Ohm with
-* a 1 ns edge; codes through 500 Ohm (lrc_tb_code). Figures from the crossings after 1.9 us (RDY is due by
-* 1.5 us), A then B:
+* a 1 ns edge; codes through 500 Ohm (lrc_tb_code). Figures from the crossings after 2.8 us (RDY, from the
+* settling detector, is due by 2.5 us), A then B:
 *   delay_ns = t(OUT mid-rail, rising) - t(ramp = VREF, rising), each comparator (A at code 0, B at code 63)
 *   slope    = ramp slope from VREF - 0.3 V to VREF - 0.05 V (mV/ns), kick = VREF(crossing) - VREF(15 ns earlier) (mV)
 *   wake_glitch_v = highest OUTA before ramp A's first crossing and OUTB before ramp B's first, from RDY's rise
@@ -49,10 +49,10 @@ Xload clk vdd 0 lrc_tb_clkload
 .control
 set num_threads=1
 save v(rampa) v(rampb) v(vref) v(outa) v(outb) v(rdy)
-tran 0.05n 2.2u 0 0.5n
+tran 0.05n 3.1u 0 0.5n
 let vm = 0.5*vddp
-meas tran txa when v(rampa)=v(vref) rise=1 td=1.9u
-meas tran txb when v(rampb)=v(vref) rise=1 td=1.9u
+meas tran txa when v(rampa)=v(vref) rise=1 td=2.8u
+meas tran txb when v(rampb)=v(vref) rise=1 td=2.8u
 let tda = txa - 3n
 let tdb = txb - 3n
 meas tran toa when v(outa)=$&vm rise=1 td=$&tda

@@ -3,7 +3,7 @@ lirampclock tau bench
 * The real blocks wired as in the top cell except for the codes: lrc_bias, lrc_vref, lrc_rampsrc, ramp A's
 * lrc_capdac at code 0 and ramp B's at code 63, the pair on VREF, and lrc_phase closing the loop. PD falls at
 * 50 ns through 500 Ohm with a 1 ns edge; codes through 500 Ohm (lrc_tb_code); CLK drives a buf_2 and 20 fF.
-* Figures from the first crossings after 2.0 us (RDY is due by 1.5 us), A then B:
+* Figures from the first crossings after 2.8 us (RDY, from the settling detector, is due by 2.5 us), A then B:
 *   tau_ns    = t(other DIS falls through VDD/2) - t(ramp = VREF, rising): comparator, latch, discharge gate
 *   tau20_ns  = t(other ramp 20 mV above its discharged level) - t(ramp = VREF): the above plus the
 *               discharge switch's turn-off and the ramp's start
@@ -53,10 +53,10 @@ Xload clk vdd 0 lrc_tb_clkload
 .control
 set num_threads=1
 save v(rampa) v(rampb) v(vref) v(outa) v(outb) v(disa) v(disb) v(sela) v(selb)
-tran 0.05n 2.3u 0 0.2n
+tran 0.05n 3.1u 0 0.2n
 let vm = 0.5*vddp
 * crossings: A (code 0), then B (code 63) after it
-meas tran txa when v(rampa)=v(vref) rise=1 td=2.0u
+meas tran txa when v(rampa)=v(vref) rise=1 td=2.8u
 meas tran txb when v(rampb)=v(vref) rise=1 td=$&txa
 * comparator outputs
 let tda = txa - 3n

@@ -10,8 +10,8 @@
 * ramp clamp in lrc_rampsrc, the comparator floor currents IFLA and IFLB, and RDY (VDD domain) once a replica
 * of VREF has settled.
 * Power-down (PD = 1, or VDD absent): VBP, VBC, VBPC, VBPCL at VBAT; vbn, c1, VCL, the start-up and the RDY
-* detector's inner nodes (f, m, m2, t) at VSS; VBPL, VBCL and their reference drains at VSS; x at VDD while
-* PD = 1; RDY = 0.
+* detector's inner nodes (m, m2, t) at VSS; VBPL, VBCL and their reference drains at VSS; x at VDD while
+* PD = 1 or the start-up is active; RDY = 0.
 * Junctions: diffusion 0.5 um long each side of the gate.
 * Resistors: strings of one unit, res_high_po W=0.35 L=76 (about 76 kOhm at 30 C, tc1 +514 ppm/C), the same
 * unit as R0 in lrc_vref, so that R0/Rb, R0/Rc and Rkn/R0 are ratios of whole units.
@@ -206,19 +206,22 @@ XRk16 rk15 rk16 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRk17 rk16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 *
 * ---------------------------------------------------------------- RDY: settling detector
-* y: a replica of VREF at a quarter of its current, on the same long-unit lines: two P and two C units, cascoded, into
-* 4R (6 units) with Cy (MIM, about 0.31 pF); Ry*Cy is 1.19 times R*Cv, so that y settles no sooner than VREF
-* Cy's current, y's rate of change, is taken from b, fed by I0 and held by the diode Md (4 fingers): at a
-* quarter of I_VREF it reads y's error as e*(I_P + I_C)*2, twice what an eighth gave against the same threshold
-* I0, Ir, Ir2: one C unit each; Md, Mm, Mr fingers W=4 L=4, for half the mismatch of W=2 L=2 (the threshold
-* is a difference of mirrors). Every unit here steps the lines when the foot opens at RDY, so the pfets are few
-* falling: Mm (5 fingers) against Ir: while Cy draws more than 0.2*I_C from b (y falling faster than
-* 0.2*I_C/Cy), Mm loses, m rises and Tu holds C_T reset
-* rising: Mr (3 fingers) against Ir2: while y rises faster than 0.33*I_C/Cy, m2 falls and Tv holds C_T reset
+* The detector runs on after RDY: nothing here switches at RDY but the latch, so RDY steps no line. Cutting
+* it at RDY (a foot under the detector and the replica) left the replica's long units out of saturation and
+* moved VBPL and VBCL, and VREF with them, by up to 1.4 % for 0.7 us after RDY (sf, -40 C).
+* y: a replica of VREF at an eighth of its current, on the same long-unit lines: one P and one C unit,
+* cascoded, into 8R (12 units) with Cy (MIM); Cy's current at a given error of y is err/Ry, whatever Cy is
+* Cy 7.5 x 7.5 um: Ry*Cy about 0.86 R*Cv; with Cy's readout (1/gm of Md) in series, y still settles after
+* VREF, and at 8.8 x 8.8 um RDY came 0.19 us later at fs, 125 C with VREF already within 0.1 %
+* Cy's current, y's rate of change, is taken from b, fed by I0 and held by the diode Md (4 fingers)
+* I0, Ir, Ir2: I_C/2 each, two C units in series (the eighth replica with I_C/2 keeps the quarter replica's
+* threshold in y's relative error at half the current); Md, Mm, Mr fingers W=4 L=4 (the threshold is a
+* difference of mirrors)
+* falling: Mm (5 fingers) against Ir: while Cy draws more than 0.2*I0 from b, Mm loses, m rises and Tu holds
+* C_T reset
+* rising: Mr (3 fingers) against Ir2: while Cy pushes more than 0.33*I0 into b, m2 falls and Tv holds C_T reset
 XYp1 yi VBPL VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
-XYp2 yi VBPL VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
 XYc1 yi VBCL VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
-XYc2 yi VBCL VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
 * cascode at VREF's Vk density (W=6 L=0.6 for 16 units)
 XYk y VBPCL yi VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.6 ad=0.75 as=0.75 pd=4 ps=4
 XRy01 y ry01 VSS sky130_fd_pr__res_high_po w=0.35 l=76
@@ -226,68 +229,73 @@ XRy02 ry01 ry02 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRy03 ry02 ry03 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRy04 ry03 ry04 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRy05 ry04 ry05 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRy06 ry05 f VSS sky130_fd_pr__res_high_po w=0.35 l=76
-* 12.5 x 12.5 um: 6 units x 156 um2 = 1.19 x (1.63 units x 484 um2), R and Cv of lrc_vref
-XCy y b sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
-XI0 i0i VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XRy06 ry05 ry06 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRy07 ry06 ry07 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRy08 ry07 ry08 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRy09 ry08 ry09 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRy10 ry09 ry10 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRy11 ry10 ry11 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRy12 ry11 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XCy y b sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XI0a i0m VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XI0b i0i VBC i0m VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XI0k b VBPC i0i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
-XMd1 b b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-XMd2 b b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-XMd3 b b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-XMd4 b b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-XMm1 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-XMm2 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-XMm3 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-XMm4 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-XMm5 m b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-XIr iri VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XMd1 b b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMd2 b b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMd3 b b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMd4 b b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMm1 m b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMm2 m b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMm3 m b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMm4 m b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMm5 m b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XIra irm VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIrb iri VBC irm VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XIrk m VBPC iri VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
-XMr1 m2 b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-XMr2 m2 b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-XMr3 m2 b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-XIr2 ir2i VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XMr1 m2 b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMr2 m2 b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMr3 m2 b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XIr2a ir2m VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIr2b ir2i VBC ir2m VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XIr2k m2 VBPC ir2i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 XIvp m2b m2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XIvn m2b m2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * m and m2 held low in power-down, where their sources and sinks are all off and they would float
 XSn6 m2 pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XSn7 m pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-* f held low in power-down, also while VDD is absent and the foot, gated from the VDD domain, is off
-XSn8 f pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-XTv t m2b f VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-* Mk clamps m a threshold above f, so that m swings less than a volt and returns at once when y slows; with
-* Tu it mirrors the excess of Ir over Mm 32 times (W/L 4 against 1/8), so a few nA of it reset C_T (I_T/32 = 8 nA)
-XMk m m f VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.25 as=0.25 pd=2 ps=2
-XTu t m f VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-* foot: once RDY = 1 it opens, and the detector, the replica and the persistence source carry no current
-XMf f rdyb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-* persistence: C_T charged by I_T = I_C/2 (two C units in series, cascoded); Mt, a copy of Mc1, trips a
-* little below Vgs(Mc1) = I_C*Rc, so the persistence is about 1.8*Rc*C_T whatever Vgs is, and moves with R*Cv
-* C_T 9.5 x 9.5 um: about 1 us at fs, 125 C, where VREF's decay after the start-up's overshoot has a time
-* constant near 0.18 us; long enough that, should the falling comparator never fire (its threshold moves with
-* mismatch), C_T run from the overshoot's peak still leaves VREF within 0.3 % at RDY
+XTv t m2b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+* Mk clamps m a threshold above VSS, so that m swings less than a volt and returns at once when y slows;
+* with Tu it mirrors the excess of Ir over Mm 64 times (W/L 8 against 1/8), so a few nA of it reset C_T.
+* At W=2 Tu emptied C_T only in part when the comparator fired late (ss, -40 C), and RDY came early.
+XMk m m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.25 as=0.25 pd=2 ps=2
+XTu t m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+* persistence: C_T charged by I_T = I_P/2 (two P units in series, cascoded) until Mt, a copy of Mc1, trips a
+* little below Vgs(Mc1); VREF's error when the falling comparator lets C_T go is about 0.2*I0/(I_P + I_C) of
+* its value (some 6 %), which its decay must cut to under 0.5 % before RDY
+* I_P/2 rather than I_C/2: cold, the comparator lets C_T go while VREF still tracks y, hot, y lags VREF (Md's
+* gm falls); the PTAT source makes the persistence about three times longer at -40 C than at 125 C, where
+* I_C/2 made it shorter (RDY with VREF 2.6 % off at ss, -40 C)
+* C_T 7 x 7 um: about 0.5 us at fs, 125 C (9.5 x 9.5 um put RDY at 2.77 us after the release there)
 * C_T is also reset in power-down and while s is high
-XTp1 tm VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XTp2 ti VBC tm VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XTp1 tm VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XTp2 ti VBP tm VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XTk t VBPC ti VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
-XCt t VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+XCt t VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* Tc: two diodes that hold t below the top of Tp's range, so that Tp stays in saturation after RDY and its
+* gate charge does not move VBP
+XTc1 t t tc1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XTc2 tc1 tc1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XTr t pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XTs t s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XMt x t VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
-* Once the foot opens, f rises and Tq pulls t to VBAT at once: left to I_T, Tp left saturation over 1.5 us
-* and its gate charge moved VBC, and with it VREF, through that time
-* fb = !f, its trip high (wide pfet, long nfet), so that fb falls as the detector's pfets leave saturation
-XFip fb f VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XFin fb f VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XTq t fb VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-* charge dummies: when the foot opens, the detector's pfets go from saturation to Vsd = 0 and draw channel
-* and overlap charge from VBC and VBPC, which stepped VREF down by 1.3 % at fs, 125 C; these pfets, S and D
-* on fb, lose their channel as fb falls and give such charge back. VBP (two units here) has none: one of
-* W=0.42 L=2 pulled VBP the other way at sf, -40 C and moved the PTAT current past 1 % after VDD's late rise
-XDc1 fb VBC fb VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3
-XDk1 fb VBPC fb VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
-* Ml: RDY holds x low until PD
-XMl x RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* Ml: RDY holds x low until PD, through Mls, which the start-up opens: RDY glitches high while VDD rises
+* after a loss of VDD, and latched, it held RDY through the whole start
+* sb = !s (s swings 0..VDD); Mxs pulls x up while the start-up is active
+XMl x RDY ml VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMls ml sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XSbp sb s VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XSbn sb s VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMxs x sb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * Mxp: PD pulls x up at once; the weak string alone took longer than a 0.5 us power-down at ss, 125 C,
 * and RDY rose again at the release
 XMxp x pdb_lv VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
@@ -316,13 +324,13 @@ XB2n RDY rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3
 * own current-setting side; d drives a native nfet follower that pulls the line up, and a sink of I_P (one
 * finger on vbn) pulls it down. The follower's Vgs (about 0.37 V at ss, -40 C) keeps d above the line, so the
 * reference and the replica keep their headroom at VBAT 3.0 V. About 1.2 uA in all at tt.
-* Cf (MIM, to VSS) on each d sets the loop's dominant pole below the line's (follower gm over the gate load of
-* the long units, about 1.2 pF): 8 x 8 and 9 x 9 um. At 5 x 5 the loop rang (VREF 2.6 % low 2.8 us after the
-* release at tt); at 11 x 11 and 13 x 13 the lines settled too slowly (VREF 3.6 % high 2.8 us after the release
-* at fs_hi; bench startup).
+* Cf (MIM, to VSS, 5 x 5 um) behind Rz (12 units, about 0.9 MOhm) on each d: Cf sets the loop's dominant
+* pole, Rz a zero near the line's own pole (follower gm over the gate load of the long units, about 1.2 pF).
+* Cf alone rang at 5 x 5 um, and at 8 x 8 and 9 x 9 um the lines crept for a microsecond after their first
+* approach, so that VREF came within 0.3 % only about 2.5 us after the release at fs, 125 C (bench startup).
 * Start: in power-down and while the start-up is active (s high) the line and d are held at VSS, with the
 * reference's source and the follower's drain open, so each start rises from below, where the follower is
-* strong; the long units run above their current until the lines settle (VREF's pre-RDY clamp takes it).
+* strong; the long units run above their current until the lines settle, and RDY waits for VREF.
 * VBPL: a quarter replica of Mn2's side (4 fingers on vbn over 6 units, four times Rb), cascoded as Mn2c
 XLps lps VBPL lp1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
 XLp2 lpd VBPL lps VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
@@ -337,7 +345,19 @@ XLr3 lr2 lr3 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLr4 lr3 lr4 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLr5 lr4 lr5 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLr6 lr5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XLpc lpd VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XLpc lpz VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XRzp01 lpd rzp01 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp02 rzp01 rzp02 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp03 rzp02 rzp03 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp04 rzp03 rzp04 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp05 rzp04 rzp05 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp06 rzp05 rzp06 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp07 rzp06 rzp07 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp08 rzp07 rzp08 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp09 rzp08 rzp09 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp10 rzp09 rzp10 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp11 rzp10 rzp11 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp12 rzp11 lpz VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLpf lpfd lpd VBPL VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=5 as=5 pd=21 ps=21
 XLpb VBPL vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 * VBCL: a half replica of Mc2 and Rc on Mc2's gate (W=2, 34 units)
@@ -378,7 +398,19 @@ XLr37 lc30 lc31 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLr38 lc31 lc32 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLr39 lc32 lc33 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLr40 lc33 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XLcc lcd VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XLcc lcz VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XRzc01 lcd rzc01 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc02 rzc01 rzc02 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc03 rzc02 rzc03 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc04 rzc03 rzc04 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc05 rzc04 rzc05 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc06 rzc05 rzc06 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc07 rzc06 rzc07 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc08 rzc07 rzc08 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc09 rzc08 rzc09 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc10 rzc09 rzc10 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc11 rzc10 rzc11 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc12 rzc11 lcz VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLcf lcfd lcd VBCL VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=5 as=5 pd=21 ps=21
 XLcb VBCL vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 * start and power-down: the references' sources and the followers' drains open in power-down (W=2 L=0.5:
