@@ -204,6 +204,11 @@ XRk14 rk13 rk14 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRk15 rk14 rk15 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRk16 rk15 rk16 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRk17 rk16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
+* Skn: until RDY, the last unit of Rkn is shorted and the knee sits one unit (about 75 mV) lower. A ramp left
+* charging with VDD late stops there, and the comparators' kick at RDY's edge (about 0.18 V on each ramp at ff,
+* 125 C, 4.1 V) then tops out near 1.90 V instead of 1.98 V. Running ramps are discharged until RDY, so this
+* moves no period.
+XSkn rk16 rdyb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 *
 * ---------------------------------------------------------------- RDY: settling detector
 * The detector runs on after RDY: nothing here switches at RDY but the latch, so RDY steps no line. Cutting
