@@ -9,9 +9,9 @@ lirampclock ceiling bench
 *      selected ramp A charges with the discharge never asserted until it stops at the stuck level (clamp and
 *      bleed); the source's drain k then rises until ramp B's switch conducts too, and B stops at its own.
 *   B  12.2-13.0 us: PD = 1; DIS = 1 as lrc_phase holds it in power-down; max taken from 12.3 us.
-*   R  a second transient of 2 us: the whole macro (cells/lirampclock.spice, in power-down during the first
+*   R  a second transient of 3 us: the whole macro (cells/lirampclock.spice, in power-down during the first
 *      transient) running at code 0, the fastest ramp and so the largest overshoot past VREF, PD released at
-*      50 ns; max of both ramps over the run (its RDY and first periods come within 1.5 us).
+*      50 ns; max of both ramps over the run (RDY, from the settling detector, is due by 2.5 us).
 * ramp_max_v is printed for each state (both ramps); stuck_v is each ramp at 12.2 us, and rise_mv its rise
 * over the last 1 us of state C (11 us with the discharge held off: the ramp has stopped rising when this is
 * well under a mV).
@@ -88,9 +88,9 @@ echo "rise_mv = $&ra"
 echo "rise_mv = $&rb"
 * state R: release the macro's power-down and run it
 alter @vpdr[pwl] = [ 0 $&vddp 50n $&vddp 51n 0 ]
-tran 1n 2u 0 1n
-meas tran mRa max v(xrun.rampa) from=0 to=2u
-meas tran mRb max v(xrun.rampb) from=0 to=2u
+tran 1n 3u 0 1n
+meas tran mRa max v(xrun.rampa) from=0 to=3u
+meas tran mRb max v(xrun.rampb) from=0 to=3u
 let running = max(mRa, mRb)
 echo "ramp_max_v = $&running"
 .endc

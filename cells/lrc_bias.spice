@@ -223,7 +223,8 @@ XSkn rk16 rdyb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3
 * threshold in y's relative error at half the current); Md, Mm, Mr fingers W=4 L=4 (the threshold is a
 * difference of mirrors)
 * falling: Mm (5 fingers) against Ir: while Cy draws more than 0.2*I0 from b, Mm loses, m rises and Tu holds
-* C_T reset
+* C_T reset. 1.5 times Md (Mm at W=4.8) let C_T run during the overshoot's decay at fs, 125 C (RDY with VREF
+* up to 14.5 % off in 4 of 12 samples)
 * rising: Mr (3 fingers) against Ir2: while Cy pushes more than 0.33*I0 into b, m2 falls and Tv holds C_T reset
 XYp1 yi VBPL VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
 XYc1 yi VBCL VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4

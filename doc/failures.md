@@ -358,3 +358,82 @@ long-unit lines (0.35-1.95 % before; bench startup, nominal).
 Cause: the lines rise from VSS once the start-up ends and settle 1-1.5 us later; RDY's timer runs from the same
 instant and ends 0.62-1.43 us after the release, and the loads run above their current until the lines settle.
 Fix: none yet; RDY must wait for the lines (doc/attempts/mirror_ratio_2.md, Next).
+
+## RDY detector on the long-unit lines: the foot's cut stepped the lines after RDY
+Failed: after RDY, VREF swung from 0.933 to 0.958 V (-1.3 % to +1.4 % of its running 0.945 V) for 0.7 us at
+sf, -40 C, sample 11 (`signoff sim bench/dev.toml startup --corner sf_lo --samples 12 -j 2`, VREF read every
+0.1 us after RDY); I_VREF/I_RAMP, read 0.8 us after RDY, moved with it.
+Cause: once the foot opened, y rose towards VBAT, the replica's long units left saturation, and their gate
+charge (W=1.5 L=20 each) moved VBPL and VBCL, which the line loops restore only slowly.
+Fix: the detector and the replica run on after RDY (Ry to VSS, the foot, Tq, fb and the charge dummies
+removed; t held below the top of its source's range by two diodes); VREF within 0.1 % of its running value
+0.4 us after RDY in the same sample (doc/attempts/rdy_3.md).
+
+## RDY latched high while VDD rose after a loss of VDD
+Failed: in the startup bench's event C (VDD lost for 0.6 us with VBAT up), RDY rose with VDD at 6.2 us and
+stayed high through the whole start that followed, with VREF still near 0 (fs, 125 C, nominal, RDY read every
+0.1 us).
+Cause: while VDD rises, x lags it and the NOR reads it low for a moment; the latch Ml, added with the
+settling detector, held that glitch.
+Fix: the latch goes through Mls, which the start-up (s high) opens, and Mxs pulls x up while s is high; RDY
+now glitches to 0.61 V for under 0.1 us as VDD rises, as it did with the RC timer, and stays low until the
+bias has settled.
+
+## RDY detector running on: power over the budget
+Failed: 180.38 uW at tt with the quarter replica and one-unit threshold sources running after RDY (`signoff
+sim bench/dev.toml power --corner tt`; budget 180).
+Cause: replica (2 P + 2 C units) and threshold sources (3 C units) draw about 4 uA from VBAT for good.
+Fix: an eighth replica (1 P + 1 C unit into 12 units of Ry, Cy halved) and threshold sources of I_C/2 (two
+units in series): the same threshold in y's relative error at half the current.
+
+## RDY detector at half current: RDY later at fs, 125 C
+Failed: with the eighth replica and I_C/2 thresholds, RDY did not come within the bench's 3 us window at fs,
+125 C (`signoff sim bench/dev.toml startup --corner fs_hi`; 2.89 us before the halving).
+Cause: y's readout, Cy into the diode Md, has a pole at C_b/gm(Md) (some 0.58 pF of Md, Mm and Mr gates);
+at half the current and 125 C gm(Md) is a third of its value at -40 C, so y lags VREF when hot.
+Fix: together with the line loops' zero (next entry), Cy 7.5 x 7.5 um and C_T 6 x 6 um (from 8.8 and 9.5 um):
+RDY 2.14-2.50 us over 12 samples at fs, 125 C (at dc9704c).
+
+## Long-unit lines: a slow creep after the lines' first approach
+Failed: at fs, 125 C VREF came within 0.3 % of its running value only about 2.5 us after the release (bench
+startup, nominal, VREF read every 0.1 us): it undershot by 0.5 % at 2.2 us and crept back over a microsecond.
+Cause: each line loop has two poles of similar size, d's (Cf over the reference's gm) and the line's (its
+1.2 pF of long-unit gates over the follower's gm); with Cf 8 x 8 and 9 x 9 um the loop overshot and crept back,
+with 5 x 5 um alone it rang.
+Fix: Cf 5 x 5 um behind Rz of 12 units (about 0.9 MOhm), a zero near the line's pole: VREF within 0.3 % about
+1.9 us after the release there, and its overshoot after the start 1.99 V against 2.39 V.
+
+## RDY detector: RDY with VREF 2.6 % off at ss, -40 C
+Failed: with C_T 6 x 6 um and I_T = I_C/2, vref_err_at_rdy_pct read 2.62 % and 1.41 % in samples 15 and 16
+of 16 at ss, -40 C (`signoff sim bench/dev.toml startup --corner ss --samples 16 -j 2`).
+Cause: cold, I_C/2 charged C_T at 3.9 V/us, so the persistence was about 0.2 us, while VREF still had about 6 %
+to fall when the falling comparator let C_T go; that comparator also fired late (its node m rises at
+I_C/2 over some 0.14 pF) and Tu (W=2) emptied C_T only in part.
+Fix: I_T = I_P/2 (two P units in series), a persistence some three times longer cold than hot, and Tu W=4:
+vref_err_at_rdy_pct at most 0.195 % over the same 16 samples, RDY 1.92-2.49 us (at dc9704c).
+
+## Ramp ceiling over 1.98 V at ff, 125 C, 4.1 V with RDY from the settling detector
+Failed: ramp_max_v 1.9826 V in state C (VDD late, discharge held off) at ff (`signoff sim bench/dev.toml
+ceiling --corner ff`; locked at most 1.98 V; 1.864 V with the RC timer).
+Cause: RDY comes after the ramps have stopped at their stuck level (1.80 V), and the comparators' kick at
+RDY's edge lifts both by about 0.18 V; with the RC timer RDY came while the ramp was still at 1.69 V.
+Fix: until RDY, Skn shorts the last unit of Rkn, so the clamp's knee, and a stopped ramp, sit about 75 mV
+lower: 1.8999 V in state C, the running ramps unchanged (1.0883 V).
+
+## bench ceiling: state R ended before RDY at ss
+Failed: state R's running ramps read 0.040 V at ss (`signoff sim bench/dev.toml ceiling --corner ss`): its
+2 us transient ended before RDY (about 2.2 us after the release at ss with the settling detector).
+Cause: the window was set when RDY came within 1.5 us.
+Fix: state R runs for 3 us (1.1045 V at ss).
+
+## RDY detector: the falling comparator near its threshold with y still (open)
+Failed: RDY 2.59 us after the release in sample 13 of 16 at ss, -40 C (`signoff sim bench/dev.toml startup
+--corner ss --samples 16 -j 2`), with VREF settled from about 1.9 us on; the wake's first edge in such a sample
+would come near 2.65 us (some 0.05 us after RDY at ss).
+Cause: Mm has 1.25 times Md's width; mismatch left the comparator's excess near zero with y still, so m,
+clamped by Mk, took some 0.6 us to fall, and Tu (64 times Mk) held C_T reset meanwhile.
+Tried: Mm fingers W=4.8 (1.5 times Md): 2.26 us in that sample, but at fs, 125 C four of twelve samples then
+raised RDY at 1.29-1.35 us with VREF 11-14.5 % off (`signoff sim bench/dev.toml startup --corner fs_hi
+--samples 12 -j 2`): hot, Md's readout is slow, and the higher threshold let C_T run during the overshoot's
+decay. Reverted.
+Fix: none yet (doc/attempts/rdy_3.md, Next).
