@@ -57,6 +57,10 @@ Result (fd7c24b; the comments changed after it, no device):
 - `signoff sim bench/dev.toml wake --corner ss`: first_edge_us 2.234, settle_err_pct 0.046, min_pulse_pct
   49.3; `--corner ss --at temp=125 --at vbat=4.1`: 2.553 us, 0.048 %, 49.5 %; `--corner ff`: 1.558 us, 0.106
   %, 49.6 %. Code 63 and the other temperatures were not run.
+- `signoff sim bench/dev.toml wake --corner ss --samples 10 -j 2 --out build/p_wake_ss10`: first_edge_us
+  2.117-2.512, settle_err_pct at most 0.077, min_pulse_pct at least 48.9. Within 2.7 us.
+- `signoff sim bench/dev.toml tau --corner ss` and `--corner ff`: both print from their crossings after 2.8 us
+  (tau_ns 3.85-4.03 and 2.33-2.78 ns).
 - `signoff sim bench/dev.toml power --corner tt`: 173.13 uW (VBAT 97.68, VDD 75.45; 180.38 uW with the quarter
   replica and one-unit thresholds running on). Met.
 - `signoff sim bench/dev.toml pd --corner ff`: 0.549 uA. Met.
@@ -74,7 +78,8 @@ Not met, or not done:
   fs, 125 C (VREF up to 14.5 % off); reverted.
 - The comparators' kick on VREF at RDY's edge (about +3 % at fs, 125 C) is unchanged: it arises in the drawn
   pair. The knee switch only keeps the kicked ramps under the ceiling.
-- Not run on this state: the tau bench, tempco, supply, noise, biasloop, the wake's mismatch row, CI.
+- Not run on this state: tempco, supply, noise, biasloop, the wake over mismatch at tt, ff and 125 C, the tau
+  bench over mismatch, CI.
 
 Kept: yes, on branch mr3.
 
