@@ -71,11 +71,12 @@ Result (fd7c24b; the comments changed after it, no device):
 Not met, or not done:
 - RDY by 2.5 us after the release: not in every sample. At ss, -40 C sample 13 of 16 reads 2.59 us (the
   falling comparator, its margin eaten by mismatch, held C_T reset 0.6 us after y was still), and the comp
-  bench's samples at ss, 125 C read up to 2.76 us. The wake bench was not run over samples; its first edge
-  comes some 0.05 us after RDY (ss, nominal: RDY 2.18 us in bench startup, first edge 2.234 us), so near 2.65
-  us in sample 13 and 2.8 us in the latest comp sample at 125 C, against 2.7 us aimed at (3 us locked). Mm at
-  1.5 times Md (for 1.25) fixed sample 13 but raised RDY during the overshoot's decay in 4 of 12 samples at
-  fs, 125 C (VREF up to 14.5 % off); reverted.
+  bench's samples at ss, 125 C read up to 2.76 us. Over 10 samples at ss, -40 C the wake's first edge stayed
+  within 2.51 us (the wake bench draws its own samples); it comes some 0.05 us after RDY (ss, nominal: RDY
+  2.18 us in bench startup, first edge 2.234 us), so a sample like the comp bench's latest at 125 C would put
+  it near 2.8 us, against 2.7 us aimed at (3 us locked); the wake at 125 C over samples was not run. Mm at 1.5
+  times Md (for 1.25) fixed sample 13 but raised RDY during the overshoot's decay in 4 of 12 samples at fs,
+  125 C (VREF up to 14.5 % off); reverted.
 - The comparators' kick on VREF at RDY's edge (about +3 % at fs, 125 C) is unchanged: it arises in the drawn
   pair. The knee switch only keeps the kicked ramps under the ceiling.
 - Not run on this state: tempco, supply, noise, biasloop, the wake over mismatch at tt, ff and 125 C, the tau
