@@ -4,8 +4,8 @@ lirampclock comp bench
 * lrc_rampsrc, ramp A's lrc_capdac at code 0 and ramp B's at code 63 (the fastest and slowest slopes), the pair
 * with both comparators on VREF, and lrc_phase closing the loop as in the macro (so each ramp is discharged
 * tau_d after its comparator trips, and OUTA/OUTB carry their real load). PD falls at 50 ns through 500 Ohm with
-* a 1 ns edge; codes through 500 Ohm (lrc_tb_code). Figures from the crossings after 1.9 us (RDY is due by
-* 1.5 us), A then B:
+* a 1 ns edge; codes through 500 Ohm (lrc_tb_code). Figures from the crossings after 2.8 us (RDY, from the
+* settling detector, is due by 2.5 us), A then B:
 *   delay_ns = t(OUT mid-rail, rising) - t(ramp = VREF, rising), each comparator (A at code 0, B at code 63)
 *   slope    = ramp slope from VREF - 0.3 V to VREF - 0.05 V (mV/ns), kick = VREF(crossing) - VREF(15 ns earlier) (mV)
 *   wake_glitch_v = highest OUTA before ramp A's first crossing and OUTB before ramp B's first, from RDY's rise
@@ -22,11 +22,11 @@ Xca a0 a1 a2 a3 a4 a5 0 lrc_tb_code code=0 lvl={vdd}
 Xcb b0 b1 b2 b3 b4 b5 0 lrc_tb_code code=63 lvl={vdd}
 Xbias vbat vdd 0 pd vbp vbpc vbc vcl ifla iflb rdy lrc_bias
 Xvref vbat 0 vbp vbpc vbc rdy vref lrc_vref
-Xramp vbat 0 vbp vbpc vbc vcl rampa rampb lrc_rampsrc
+Xramp vbat 0 vbp vbpc vbc vcl sela selb rampa rampb lrc_rampsrc
 Xcapa rampa vdd 0 disa a0 a1 a2 a3 a4 a5 lrc_capdac
 Xcapb rampb vdd 0 disb b0 b1 b2 b3 b4 b5 lrc_capdac
 Xcomp vdd 0 vref rampa rampb ifla iflb rdy outa outb lrc_comppair
-Xphase vdd 0 pd rdy outa outb disa disb clk lrc_phase
+Xphase vdd 0 pd rdy outa outb disa disb clk sela selb lrc_phase
 * route loads as in the top cell (estimates, 0.2 fF/um of met2): ramps and VREF 40 um, gates 60 um, logic 30 um
 Cw_rampa rampa 0 8f
 Cw_rampb rampb 0 8f
@@ -43,14 +43,16 @@ Cw_outb outb 0 6f
 Cw_disa disa 0 6f
 Cw_disb disb 0 6f
 Cw_clk clk 0 6f
+Cw_sela sela 0 12f
+Cw_selb selb 0 12f
 Xload clk vdd 0 lrc_tb_clkload
 .control
 set num_threads=1
 save v(rampa) v(rampb) v(vref) v(outa) v(outb) v(rdy)
-tran 0.05n 2.2u 0 0.5n
+tran 0.05n 3.1u 0 0.5n
 let vm = 0.5*vddp
-meas tran txa when v(rampa)=v(vref) rise=1 td=1.9u
-meas tran txb when v(rampb)=v(vref) rise=1 td=1.9u
+meas tran txa when v(rampa)=v(vref) rise=1 td=2.8u
+meas tran txb when v(rampb)=v(vref) rise=1 td=2.8u
 let tda = txa - 3n
 let tdb = txb - 3n
 meas tran toa when v(outa)=$&vm rise=1 td=$&tda

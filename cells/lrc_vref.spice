@@ -1,8 +1,9 @@
 * lrc_vref: reference voltage
 *
-* VREF = I_VREF*R with I_VREF mixed from the bias gates of lrc_bias: P units (VBP) and C units (VBC), unit
-* pfet W=2 L=2 as separate instances (sky130's model bins do not scale from one W to another), one cascode
-* (VBPC). I_P rises and I_C falls with temperature; equal P and C units put the TC of I_VREF at minus R0's
+* VREF = I_VREF*R with I_VREF mixed from the long-unit lines of lrc_bias: P units (VBP) and C units (VBC), unit
+* pfet W=1.5 L=20 as separate instances (sky130's model bins do not scale from one W to another; the long unit
+* runs at a low gm/Id, so its threshold mismatch moves its current little), one cascode (VBPC).
+* I_P rises and I_C falls with temperature; equal P and C units put the TC of I_VREF at minus R0's
 * (res_high_po tc1 +514 ppm/C, tc2 +1.22 ppm/C2, tnom 30 C, from the kit's resistor models), so VREF is flat
 * over -40..125 C.
 * R = R0/4: six units of res_high_po W=0.35 L=76 in series (R0, about 460 kOhm) in parallel with R0/3 (two
@@ -13,30 +14,27 @@
 * impedance also divides the comparators' kickback on VREF by four.
 * Cascode Vk: W=6 L=0.6, the same device at the same current as lrc_rampsrc's ramp cascodes, so the units of
 * both mirrors sit at the same Vsd and I_VREF/I_RAMP keeps its TC.
-* Pre-RDY clamp Vq (the only use of RDY here): a pfet from VREF to VSS, gate RDY, body VBAT. While RDY = 0 it
-* conducts once VREF rises above its threshold (raised by the body at VBAT), which cuts the start-up
-* overshoot that VREF must decay from before RDY; once RDY = 1 (VDD, above VREF) it is off. It carries no
-* current once VREF is settled, so releasing it steps nothing, where a precharge switched off at RDY would
-* open a switch in VREF's current paths and step VREF.
+* RDY is not used here (lrc_bias raises it once a replica of VREF has settled). A pre-RDY clamp on VREF
+* held VREF below its settled value at fs and ss, and its gate kicked VREF at RDY's edge.
 *
 .subckt lrc_vref VBAT VSS VBP VBPC VBC RDY VREF
-* I_VREF: 8 P units + 8 C units
-XVp1 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVp2 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVp3 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVp4 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVp5 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVp6 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVp7 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVp8 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVc1 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVc2 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVc3 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVc4 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVc5 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVc6 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVc7 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XVc8 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+* I_VREF: 8 P units + 8 C units, long (W=1.5 L=20): with W=2 L=2 the ratio I_VREF/I_RAMP spread 2 % (sigma)
+XVp1 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVp2 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVp3 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVp4 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVp5 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVp6 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVp7 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVp8 vi VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVc1 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVc2 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVc3 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVc4 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVc5 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVc6 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVc7 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
+XVc8 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
 XVk VREF VBPC vi VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.6 ad=3 as=3 pd=13 ps=13
 * R0 (six units) and R0/3 (two units and the centring trim)
 XR01 VREF r01 VSS sky130_fd_pr__res_high_po w=0.35 l=76
@@ -54,8 +52,6 @@ XRp2 rp1 rp2 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 * code 61 at 9.835 MHz at the fastest (signoff sim signoff/lirampclock_crossings.toml osc --corner fs_slow
 * --at code=2, and --corner sf_fast --at code=61); 1.5 um less lowers R by about 0.7 %
 XRp3 rp2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
-* pre-RDY clamp: off once RDY = 1; L=0.6 (at L=0.5 the kit's thick pfet leaks from its drain at high Vds)
-XVq VSS RDY VREF VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.6 ad=2 as=2 pd=9 ps=9
 * bypass
 XCv VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends lrc_vref
