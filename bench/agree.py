@@ -8,7 +8,7 @@ usage: python3 bench/agree.py   (a command bench: signoff sets the corner's SIGN
 The model's parameters come from the block runs of bench/modelparams.py at the corner. The whole macro
 (cells/lirampclock.spice on the cells that signoff supplies, the comparator pair extracted) runs at each code
 as bench/osc.sp runs it: PD falls at 50 ns through 500 Ohm, codes through 500 Ohm, CLK into a buf_2 and
-20 fF; its period is the mean over the rising mid-rail CLK edges from 2.0 us (settled) to the run's end.
+20 fF; its period is the mean over the rising mid-rail CLK edges from 3.0 us (settled) to the run's end.
 The model's period at the same code and rails comes from tb/lrc_period_tb.sv under Icarus.
 Printed per code: codeD_period_ns (transistors), codeD_model_ns, codeD_err_pct (signed, model against
 transistors); then err_pct, the worst |difference| in %. A failed run or unparsed figure exits non-zero.
@@ -23,7 +23,7 @@ import modelparams  # noqa: E402
 
 ROOT = modelparams.ROOT
 CODES = [0, 32, 63]
-T_FROM, T_STOP = 2.0e-6, 3.65e-6     # at least ten periods at the slowest corner's code 63
+T_FROM, T_STOP = 3.0e-6, 4.65e-6     # at least ten periods at the slowest corner's code 63
 SOURCES = ["model/lirampclock_model.sv", "tb/lrc_period_tb.sv"]
 
 

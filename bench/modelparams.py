@@ -10,7 +10,7 @@ usage: python3 bench/modelparams.py           at the corner that signoff sets (S
 The model's half period is h(D) = C0*(DC + sum W_i*D_i)*VREF/IRAMP + tau. Every parameter comes from ngspice
 runs of the macro's own blocks, wired as in cells/lirampclock.spice (read from it, with ramp B's code ports
 split off and a 0 V probe in each ramp source output), with the comparator pair as signoff supplies it:
-  loop run at the corner's VDD: PD falls at 50 ns; codes A = B = 32 up to 2.0 us (the whole macro at code 32,
+  loop run at the corner's VDD: PD falls at 50 ns; codes A = B = 32 up to 3.0 us (the whole macro at code 32,
       so the first CLK edge gives TWAKE); then ramp A and ramp B take the code pairs of SEGMENTS, 300 ns each
       (a code changes at a fixed time; only ramps released after the change are measured)
   a run at each supply end that the corner's VDD is not (1.62 V, 1.98 V): TAU_LO, TAU_HI
@@ -41,7 +41,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "cells", "lirampclock.spice")
 VDD_LO, VDD_HI = 1.62, 1.98
-T_WAKE_END = 2.0e-6          # codes 32/32 until here; RDY is due by 1.5 us
+T_WAKE_END = 3.0e-6          # codes 32/32 until here; RDY from the settling detector is due by 2.5 us
 T_SEG = 300e-9               # a segment holds a full period after its code change at the slowest corner
 SEGMENTS = [(0, 63), (63, 0), (32, 32), (1, 2), (4, 8), (16, 32)]
 TAU_SEGMENTS = SEGMENTS[:3]  # codes 0, 32, 63 on both ramps

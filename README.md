@@ -15,9 +15,9 @@ Every block is a hand-written SPICE subcircuit on the kit's devices (cells/), si
 ```
  VBAT ──┬──────────────────┬───────────────────┬──────────────────┐            VDD (1.8 V)
  PD ──▶ │ lrc_bias         │ lrc_vref          │ lrc_rampsrc      │
-(VDD)   │ const-Gm (PTAT)  │ I_VREF ─▶ R0/4    │ 2 x I_RAMP,      │
-        │ + Vgs/R (CTAT),  │  + 1 pF MIM,      │ cascode, clamp,  │
-        │ start-up, PD, RDY│  pre-RDY clamp    │ bleed            │
+(VDD)   │ const-Gm (PTAT)  │ I_VREF ─▶ R0/4    │ 1 x I_RAMP,      │
+        │ + Vgs/R (CTAT),  │  + 1 pF MIM,      │ cascode, steered,│
+        │ start-up, PD, RDY│  (long units)     │ clamp, bleed     │
         └─ gates, IFLA/B, RDY ──┐              RAMPA            RAMPB
                                 ▼                 │                │
                  ┌───────── lrc_comppair ─────────┴────────────────┴──┐   lrc_capdac x2: MIM plates,
@@ -29,9 +29,9 @@ Every block is a hand-written SPICE subcircuit on the kit's devices (cells/), si
 
 | file | block |
 |---|---|
-| cells/lrc_bias.spice | constant-Gm PTAT core and CTAT leg (g5v0d10v5 on VBAT), start-up, PD level shifter, clamp gate VCL, floor currents, RDY |
-| cells/lrc_vref.spice | I_VREF (PTAT + CTAT mix) into R0/4 of res_high_po with a centring trim, 1 pF MIM, pre-RDY clamp |
-| cells/lrc_rampsrc.spice | two cascoded ramp currents with the TC-cancelling mix, clamp and bleed |
+| cells/lrc_bias.spice | constant-Gm PTAT core and CTAT leg (g5v0d10v5 on VBAT), driven lines of long mirror units, start-up, PD level shifter, clamp gate VCL, floor currents, RDY from a settling detector on a replica of VREF |
+| cells/lrc_vref.spice | I_VREF (PTAT + CTAT mix of long units) into R0/4 of res_high_po with a centring trim, 1 pF MIM |
+| cells/lrc_rampsrc.spice | one cascoded ramp current (the TC-cancelling mix of long units) steered to the ramp that charges, clamp and bleed |
 | cells/lrc_capdac.spice | 6-bit ramp capacitor from one 4 um x 4 um cap_mim_m3_1 plate, Coff of whole plates and a series step, bit and discharge switches |
 | cells/lrc_comppair.spice | the two adaptively biased comparators (two stages, resistive CMFB, buffer, rail switch); drawn |
 | layout/lrc_comppair.py | the comparator pair's layout, a klayout.db script that writes build/gds/lrc_comppair.gds |

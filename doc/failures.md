@@ -483,3 +483,40 @@ raised RDY at 1.29-1.35 us with VREF 11-14.5 % off (`signoff sim bench/dev.toml 
 --samples 12 -j 2`): hot, Md's readout is slow, and the higher threshold let C_T run during the overshoot's
 decay. Reverted.
 Fix: none yet (doc/attempts/rdy_3.md, Next).
+
+## lrc_comppair: a comparator's output stayed high after its trip, 28 MHz in one mismatch sample (attempt 3, not merged)
+Failed: with stage 1's resistor loads, sample 6 of 8 at sf_fast, code 2 ran at 28.04 MHz (nominal 17.64, 17.92
+with the pfet-load pair) and sample 3 at 15.53 MHz (`signoff sim signoff/lirampclock_crossings.toml osc
+--corner sf_fast --at code=2 --samples 8 -j 2`).
+Cause: after a trip the ramp is discharged and both stages run on their floors. With resistor loads stage 1's
+outputs sit only I_floor*(R_L || R), about 20 mV, apart there, against stage 2's offset, so stage 2's outputs
+stay nearly equal and x falls on a fraction of the converter's 0.25 uA floor: in sample 6 OUTB stayed high 56
+ns after its trip, into ramp A's half-cycle; lrc_phase's latch saw both inputs high and flipped only when OUTB
+fell, as ramp B's tail woke with x at the inverter's threshold, and OUTB toggled more than once. In the
+nominal run x took 22-27 ns to fall, of a 28 ns half-cycle. Doubling stage 1's floor made it worse (OUT high
+39-42 ns); doubling the converter's floor left 1-6 ns of slack.
+Fix: a reset of x in lrc_comp_out: rl, pulled up through two pfets while x is high (y low) and held low by an
+lvt nfet on the ramp while the ramp is above about 0.4 V, pulls x low once the ramp is discharged. OUT now
+stays high 4-5 ns; the 8 samples run at 17.35-18.01 MHz (nominal 17.48). A skewed inverter on the ramp for rl
+(pfet W=0.42 L=1 on the ramp) worked as well but its gate, and the ramp's route to the output stage, took the
+nominal to 16.20 MHz; a pull-up gated by y alone (W=0.42 L=4) bootstrapped rl to 2.5 V as it turned off.
+
+## Slowest crossing: code 2 below 10 MHz in mismatch samples after the comparator's reset (attempt 3, not merged)
+Failed: with the reset of x, code 2 at fs_slow read 10.019 MHz nominal and 9.935-10.352 MHz over 8 samples, two
+below 10 MHz (`signoff sim signoff/lirampclock_crossings.toml osc --corner fs_slow --at code=2 --samples 8`);
+the same run on the pair before the reset already read 9.980 MHz in sample 8 (10.070 nominal).
+Cause: the reset's devices and routes load x, y and stage 1's outputs (pair_delay_ns 3.49-4.27 ns against
+3.39-4.17 ns), which lengthens the period most at the slowest crossing; the margin had been taken up by
+attempt 2's slower comparator.
+Fix: VREF's centring trim 13 um (15 before): code 2 at fs_slow 10.099 MHz nominal, 10.019-10.432 MHz over the 8
+samples; code 61 at sf_fast 9.941 MHz nominal.
+
+## lrc_comppair: a feed-forward of stage 1's tail current did not pay at 125 C (attempt 3, not drawn)
+Failed: a replica of stage 1's tail into a pfet mirror feeding the outputs directly (so that R_L and the
+CMFB's pfet carry only the rest) sped stage 1 at ss, -40 C (B 2.109 against 2.194 ns, schematic) but slowed it
+at ss, 125 C (2.728 against 2.655 ns), and more feed-forward slowed it more (3.024 ns).
+Cause: at 125 C stage 1's gain fell as the feed-forward grew (the converter's skew over that gain, vos_mv,
+rose from 6.4 to 13.5 mV), most likely as the mirrored current outgrew the tail's there (not checked); without
+the level shift the outputs sat at 0.83 V at ss, -40 C and fell to 0.42 V as the tail woke.
+Fix: none kept; with a larger tail (W=1.1) it cut the worst of 16 schematic samples at ss, 125 C by only 0.08 ns
+(Attempt 3 at the comparator's offset, the feed-forward section).
