@@ -30,23 +30,23 @@ parameters given.
      - Every weight and Coff from one 4 x 4 um cap_mim_m3_1 plate (lrc_capdac); R of res_high_po 0.35 um
        wide; R's TC cancelled by the PTAT/CTAT mix of I_VREF against I_RAMP; a light ramp node; R trimmed
        to centre the range.
-     - osc, rows code2_mhz and code61_mhz at every corner, rail and temperature end: code2_mhz at least 10.402 MHz (ss, 125 C, VBAT 3.0 V, VDD 1.62 V), code61_mhz at most 9.558 MHz (ff, -40 C, 4.1 V, 1.98 V): both met
+     - osc, rows code2_mhz and code61_mhz at every corner, rail and temperature end: code2_mhz at least 10.368 MHz (ss, 125 C, VBAT 3.0 V, VDD 1.62 V), code61_mhz at most 9.586 MHz (ff, -40 C, 4.1 V, 1.98 V): both met
    * - F2
      - A PTAT VREF starves the ramp-gated tail at ss, -40 C (comp_delay_ns).
      - high
      - CTAT leg in lrc_bias; VREF flat over temperature; lvt tail sized at ss, -40 C, 1.62 V.
-     - comp (rows comp_delay_ns, comp_delay_mismatch_ns, ss, both ends), on the extracted pair: comp_delay_ns 3.44-3.90 ns, comp_delay_mismatch_ns 2.67-4.85 ns over 16 samples at each end (limit 5 ns): met. The drawn pair first gave 5.78 ns over mismatch and a stage-2 CMFB margin of 43.9 degrees (CI run of 4b38509); stage 2 got lead capacitors across its CMFB resistors and a tail 1.5 times stage 1's (doc/failures.md)
+     - comp (rows comp_delay_ns, comp_delay_mismatch_ns, ss, both ends), on the extracted pair: comp_delay_ns 3.52-3.93 ns, comp_delay_mismatch_ns 2.65-4.96 ns over 16 samples at each end (limit 5 ns): met. The drawn pair first gave 5.78 ns over mismatch and a stage-2 CMFB margin of 43.9 degrees (CI run of 4b38509); stage 2 got lead capacitors across its CMFB resistors and a tail 1.5 times stage 1's (doc/failures.md)
    * - F3
      - The clamp's knee and its stuck ceiling are one device at two currents (ramp_ceiling_v).
      - high
      - One-finger clamp gated by VCL from a replica in lrc_bias; a ratioed bleed of I_RAMP/25.
      - ceiling (row ramp_ceiling_v, every corner, -40/125 C, VBAT 3.0/4.1; running, discharge held off,
-       power-down, VBAT first, VDD late): at most 1.875 V (ff, 125 C, VBAT 4.1 V; limit 1.98 V): met
+       power-down, VBAT first, VDD late): at most 1.900 V (ff, 125 C, VBAT 4.1 V; limit 1.98 V): met
    * - F4
      - VREF is a bare high-impedance node shared by two comparators (kickback moves the trip with code).
      - medium
      - 1 pF of MIM on VREF driven by R0/4 (about 115 kOhm) with about 8 uA.
-     - comp prints kick_code0_mv and kick_code63_mv at ss over 16 samples at each end: -2.18 to +0.66 mV, at most 0.22 % of VREF; the model takes
+     - comp prints kick_code0_mv and kick_code63_mv at ss over 16 samples at each end: -3.41 to +0.83 mV, at most 0.35 % of VREF; the model takes
        VREF at the crossings, kickback included, and agrees at codes 0, 32, 63 (F18).
    * - F5
      - Plates of different sizes break the binary weights at the cap corners.
@@ -60,24 +60,24 @@ parameters given.
      - high
      - The bracket is taken from T(2) at the slow end and T(61) at the fast end, tau included, on
        transistors; tau and Dc reduced (F11).
-     - as F1 and F11: f(2) and f(61) in the corner table under "The run"; at the crossings 10.138 MHz (code 2, fs_slow) and 9.891 MHz (code 61, sf_fast)
+     - as F1 and F11: f(2) and f(61) in the corner table under "The run"; at the crossings 10.161 MHz (code 2, fs_slow) and 9.912 MHz (code 61, sf_fast)
    * - F7
      - Wake-up releases the latch into an unbiased pair against a lagging VREF (short first pulses).
      - high
      - RDY from lrc_bias once bias and VREF have settled; ramps discharged, latch reset and OUTA = OUTB = 0
        until RDY; a pre-RDY clamp on VREF; the comparators' rail switch; the output NOR's pull-up on the
        switched rail so that OUT can't pulse as RDY opens it (the former pending item comp_wake_glitch).
-     - wake at codes 0 and 63, every corner, and its mismatch row (10 samples): first edge 0.81-1.48 us (limit 3), settle 0.06-0.12 % (limit 1 %), least pulse 49.45 % (ss, code 0) and 48.87 % over 10 samples at tt (limit 40 %): met. comp prints
+     - wake at codes 0 and 63, every corner, and its mismatch row (10 samples): first edge 1.56-2.28 us (limit 3), settle 0.04-0.14 % (limit 1 %), least pulse 49.30 % (ss, code 0) and 49.17 % over 10 samples at tt (limit 40 %): met. comp prints
        wake_glitch_v, the highest OUTA/OUTB level between RDY and the first crossings: 0.51-0.63 V with the
        pull-up on VDD (``bench/dev.toml comp --corner ss|ff --samples 16 --at temp=-40,125``, 64 runs, none
        crossing mid-rail), 17-30 mV with it on the switched rail (``comp --corner ss|ff --at temp=125``,
-       schematic); in CI: 0.046-0.115 V over the comp runs at ss, both ends, nominal and 16 samples, pair extracted
+       schematic); in CI: 0.047-0.116 V over the comp runs at ss, both ends, nominal and 16 samples, pair extracted
    * - F8
      - VBAT up with VDD absent leaves PD unreadable and the ramps unguarded.
      - high
      - The PD shifter defaults to power-down while VDD is absent; VCL to VSS in power-down and during the
        start-up.
-     - ceiling and startup with VBAT first and VDD late: ramp_ceiling_v as F3, its VBAT-first and VDD-late states included; bias_start_us at most 0.843 us (ss, -40 C, VBAT 4.1 V; limit 1 us): met
+     - ceiling and startup with VBAT first and VDD late: ramp_ceiling_v as F3, its VBAT-first and VDD-late states included; bias_start_us at most 0.904 us (ss, -40 C, VBAT 3.0 V; limit 1 us): met
    * - F9
      - The CI budget does not close on paper.
      - medium
@@ -98,7 +98,7 @@ parameters given.
        1 um discharge switch), Dc brought to about 64.5 with a series step in Coff, the pair drawn for low
        wiring capacitance on its signal and ramp nets, and R re-centred; crossing rows in
        signoff/lirampclock_crossings.toml; the sweep over every crossing (``make crossings``).
-     - signoff/lirampclock_crossings.toml, nominal rows: slow_crossing_code2_mhz 10.138 MHz (at least 10), fast_crossing_code61_mhz 9.891 MHz (at most 10): met
+     - signoff/lirampclock_crossings.toml, nominal rows: slow_crossing_code2_mhz 10.161 MHz (at least 10), fast_crossing_code61_mhz 9.912 MHz (at most 10): met
    * - F12
      - Stray capacitance in the series MIM strings breaks the binary weights (7-to-8 step of about 2.5 LSB
        with strings of 8, 4 and 2 plates).
@@ -113,7 +113,7 @@ parameters given.
      - lrc_bias is lrc_bias_core with Mc2's gate on its own port (joined in lrc_bias), so that the loop can be
        opened there with its real loads; bench biasloop (Tian's method) and the row bias_loop_pm_deg of
        signoff/lirampclock.toml (at least 45 degrees, every corner, both temperature ends).
-     - biasloop: bias_loop_pm_deg 79.3-81.3 degrees at every corner and both ends (limit 45): met
+     - biasloop: bias_loop_pm_deg 71.2-73.2 degrees at every corner and both ends (limit 45): met
    * - F14
      - The supply bench can judge a stopped oscillator with a stale measure.
      - medium
@@ -122,7 +122,7 @@ parameters given.
      - A stopped run planted by hand (VDD set to 0 for the 4.1 V run, in copies of the tt run deck of
        ``signoff sim signoff/lirampclock.toml supply --corner tt``, run by ngspice): the former deck printed
        freq_mhz_vbat_4v1 = 2 and shift_pct = 372 from failed measures; the new deck printed "0 rising edges"
-       for that run and no shift_pct. Row vbat_shift_pct, extracted pair: 0.081-0.138 % (limit 1.5 %), each of the three runs with its own edges: met
+       for that run and no shift_pct. Row vbat_shift_pct, extracted pair: 0.059-0.279 % (limit 1.5 %), each of the three runs with its own edges: met
    * - F15
      - Figures in cells/ and docs/ cited development configurations that were not in the repository.
      - low
@@ -134,13 +134,15 @@ parameters given.
      - The period's mismatch spread is as large as the bracket's margin (I_VREF/I_RAMP sigma 1.96 % over 12
        samples at sf, res and cap low).
      - high
-     - Not fixed after three recorded attempts (doc/failures.md): (1) longer mirror units on the bias lines
-       (W=2 L=3 to W=1.5 L=20, and W/L below 1): sigma down to 1.37 % at best, but the bias start-up and RDY
-       failed (settle 1.04-1.52 us); (2) the range widened instead (tau, Dc: F11), which the mismatch spread
-       still exceeds; (3) buffered long-unit lines (doc/attempts/f16_buffered_lines.patch): ratio sigma 0.40 %,
-       period sigma 0.80 % (from 1.47 %), but VREF 2-5 % off at RDY and 196 uW. The mismatch rows of the
-       crossing configuration stand in signoff/pending with their best figures.
-     - signoff/lirampclock_crossings.toml, mismatch rows (8 samples): code 2 at fs_slow 10.039-10.459 MHz (met); code 61 at sf_fast 9.740-10.195 MHz, 3 of 8 samples above 10 MHz: out of reach after three recorded attempts (doc/attempts/fast_crossing_1.md to 3.md), pending with these figures. The period's sigma over the 8 samples at fs_slow is 1.4 %
+     - Three recorded attempts failed (doc/failures.md): (1) longer mirror units on the bias lines (W=2 L=3 to
+       W=1.5 L=20, and W/L below 1): sigma down to 1.37 % at best, but the bias start-up and RDY failed
+       (settle 1.04-1.52 us); (2) the range widened instead (tau, Dc: F11); (3) buffered long-unit lines
+       (doc/attempts/f16_buffered_lines.patch): ratio sigma 0.40 %, but VREF 2-5 % off at RDY and 196 uW. Fixed
+       by the design of F22 and F28 (every mirror unit W=1.5 L=20 on driven lines, RDY from VREF's own settling,
+       the steered ramp source): both crossing mismatch rows met over their 8 samples, and the fast one's
+       out_of_reach is gone.
+     - signoff/lirampclock_crossings.toml, mismatch rows (8 samples): code 2 at fs_slow 10.057-10.239 MHz, code
+       61 at sf_fast 9.763-9.978 MHz: both met
    * - F17
      - With Doff near 60 the truncating update settles at +2.2 % at the slow end.
      - high
@@ -148,7 +150,7 @@ parameters given.
        (rtl/lrc_calctrl.sv), so that the truncating update does not stop one code slow at a low code.
      - tau bench's dc_ramp, extracted pair (``signoff sim bench/dev.toml tau --corner tt``): 64.675 at tt (that run on the repaired comparator, before the last R trim, on which dc_ramp does not depend; not part of CI); the model's Dc from the agree bench's block runs in CI, from 0.1 V up to VREF: 65.11 at tt, 62.03 at ss, 69.10 at ff; calbench's
        start codes 0 to 3 at the slow crossing's parameters (tests/cases/slow), and calibrate at every corner,
-       both temperature ends and both crossings: calbench 0 failures, its slow-crossing start codes 0 to 3 included; cal_err_pct 0.31-1.54 % (worst ff, 125 C; limit 2 %), crossing_cal_err_pct 1.22 % (fs_slow) and 0.75 % (sf_fast): met
+       both temperature ends and both crossings: calbench 0 failures, its slow-crossing start codes 0 to 3 included; cal_err_pct 0.96-1.50 % (worst ss, -40 C; limit 2 %), crossing_cal_err_pct 1.25 % (fs_slow) and 1.05 % (sf_fast): met
    * - F18
      - A model tau from the comparator alone leaves out the latch and the discharge release.
      - high
@@ -156,12 +158,12 @@ parameters given.
        h - k: each half period less its own ramp's time, that is, the crossing to the other ramp's release
        (comparator, latch, CLK buffer, discharge gate) and the switch's turn-off and the ramp's start, at
        codes 0, 32 and 63 and at both supply ends; nothing is fitted.
-     - agree, row model_agree_pct (model against the whole circuit at codes 0, 32, 63, every corner): 0.21-0.44 % (worst tt; limit 1.5 %): met
+     - agree, row model_agree_pct (model against the whole circuit at codes 0, 32, 63, every corner): 0.08-0.52 % (worst ff; limit 1.5 %): met
    * - F19
      - Whole Coff plates step Dc by about 8.5 LSB.
      - medium
      - Five plates and a series step (one plate in series with others in parallel).
-     - tau bench's dc_ramp as F17; osc at tt, codes 2 and 61: Dc as F17; tt_code2_mhz 13.288 MHz, tt_code61_mhz 7.304 MHz
+     - tau bench's dc_ramp as F17; osc at tt, codes 2 and 61: Dc as F17; tt_code2_mhz 13.373 MHz, tt_code61_mhz 7.312 MHz
    * - F20
      - Power-down during a count window corrupts the count.
      - high
@@ -179,95 +181,97 @@ parameters given.
      - The bracket misses over mismatch at both crossings: 12 samples of code 2 at fs_slow 9.913-10.459 MHz, of
        code 61 at sf_fast 9.700-10.195 MHz.
      - high
-     - Not fixed yet. Each source measured on its own over 12 samples at both crossings (section "Period
-       mismatch by source"): the mirror ratio I_VREF/I_RAMP is most of it (1.6-1.9 % of the period), then the
-       comparators' offsets (0.4-0.5 %) and tau (0.4-0.8 %, which holds the offsets' delay again); R and C are
-       small. One attempt at each of the two large parts (doc/attempts/mirror_ratio_1.md,
-       doc/attempts/comp_offset_1.md); neither was kept. The steered ramp source tried for F24 puts both halves
-       on one source, which raised the period's sigma from 1.46 to 2.06 % at sf_fast. Second attempts, neither
-       kept: every mirror unit W=1.5 L=20 on driven lines of their own cut the ratio's sigma to 0.45 % at sf_lo
-       and 0.40 % at fs_hi, but VREF was 2-23 % off at RDY with the RC timer and RDY came at 2.87 us at fs_hi
-       with the settling detector (doc/attempts/mirror_ratio_2.md); resistor loads in the comparator's stage 1
-       cut its offset to 3.2-3.9 mV (F26). Two attempts at each part are recorded; the row stays pending.
+     - In part. Each source measured on its own over 12 samples at both crossings (section "Period mismatch by
+       source"): the mirror ratio I_VREF/I_RAMP was most of it (1.6-1.9 % of the period), then the
+       comparators' offsets and tau. Three attempts at each large part are recorded
+       (doc/attempts/mirror_ratio_1.md to 3.md, comp_offset_1.md to 3.md). Merged: attempt 3 at the ratio,
+       every unit of I_VREF and I_RAMP W=1.5 L=20 on lines that lrc_bias drives, with RDY from a settling
+       detector (F28); ratio sigma 0.41 % at sf_lo and 0.37 % at fs_hi over 12 samples (``signoff sim
+       bench/dev.toml startup --corner sf_lo|fs_hi --samples 12``), against 0.35 %, most of the rest from the
+       bias core's nfet pair. Not merged: attempt 3 at the comparator (F26), which met its 4 mV but, with the
+       lines, put comp_delay_mismatch_ns at 5.588 ns. The period's sigma (section "Period mismatch by source")
+       stays over 0.5 %; pending row period_mismatch_sigma.
      - ``make mismatch`` (doc/mismatch.py, outside CI); rows slow_crossing_code2_mismatch_mhz and
-       fast_crossing_code61_mismatch_mhz of signoff/lirampclock_crossings.toml (8 samples): in the CI run of
-       a90ac15, code 2 at fs_slow 10.042-10.462 MHz (met), code 61 at sf_fast 9.743-10.197 MHz (3 of 8 above 10 MHz: out of reach, pending)
+       fast_crossing_code61_mismatch_mhz of signoff/lirampclock_crossings.toml (8 samples): code 2 at fs_slow
+       10.057-10.239 MHz, code 61 at sf_fast 9.763-9.978 MHz: both met
    * - F23
      - DOFF comes from estimated strays, not from the extracted capacitance ratios.
      - high
      - Belongs to the next step, the capacitor arrays drawn and extracted; not started. Dc with the ramp
-       node's real load is 64.70 at tt on the schematic arrays (tau bench's dc_ramp, ``signoff sim
-       bench/dev.toml tau --corner tt``); the steered source tried for F24 gave 64.02, 0.02 above the
+       node's real load is 64.02 at tt on the schematic arrays with the steered source (tau bench's dc_ramp,
+       ``signoff sim bench/dev.toml tau --corner tt`` on 99b786f; 64.70 with two sources), 0.02 above the
        controller's DOFF of 64.
      - none yet; tau bench dc_ramp as named
    * - F24
      - Power had 5 % left (190.4 of 200 uW at tt) and every mismatch cure costs current.
      - high
-     - Not fixed. One ramp source steered to the ramp that charges (two g5v0d10v5 pfet switches from the one
-       cascode's drain, break before make from lrc_phase's latch) gave 160.9 uW at tt with every other
-       figure met on its own benches, but its new device list drew other mismatch samples, and
-       comp_delay_mismatch_ns read 5.404 ns in CI (the offset spread of F26); reverted and recorded
-       (doc/attempts/power_steering_1.md, doc/failures.md). With the second attempt at the comparator (F26)
-       the steered source read 165.7 uW at tt and comp_delay_mismatch_ns 4.885 ns, but that pair was not kept;
-       the 180 uW budget stands in signoff/pending.
-     - power (row power_uw, tt): 190.5 uW in the CI run of a90ac15 (VBAT 116.0, VDD 74.6; the budget's 180 uW
-       not met, pending)
+     - Fixed: one ramp source steered to the ramp that charges (two g5v0d10v5 pfet switches from the one
+       cascode's drain, break before make from lrc_phase's latch; doc/attempts/power_steering_1.md), now with
+       the long-unit lines (line drivers 4.6 uW) and the settling detector (about 2.1 uA from VBAT). Its first
+       merge was reverted when its new mismatch draws put comp_delay_mismatch_ns at 5.404 ns; with the lines
+       and the detector the row reads 4.958 ns.
+     - power (row power_uw, tt): 173.1 uW (budget 180 uW): met
    * - F25
      - CI at 169 of 187 CPU-minutes before any more block is drawn.
      - medium
-     - The simulations' truncation tolerance trtol 12 for 7 (an osc run 12-15 % faster, its frequency 0.012 %
-       higher) and device bypass (bypass 1: an osc run's device evaluation about 30 % faster, frequencies
-       within 0.04 %, comp's delays within 0.03 ns); no locked point dropped. Each configuration's and bench's
-       time in section "CI time".
-     - the CI log's times (section "CI time"): the CI run of a90ac15 took 38.1 minutes and 224 CPU-minutes on
-       this machine, not met (pending row ci_time_budget)
+     - Not met after three recorded attempts: the truncation tolerance trtol 12 for 7 (an osc run 12-15 %
+       faster, its frequency 0.012 % higher); device bypass (bypass 1: an osc run's device evaluation about
+       30 % faster, frequencies within 0.04 %, comp's delays within 0.03 ns); and the configurations side by
+       side, the macro's at normal priority and the others at nice 19 (doc/attempts/ci_time_3.md, which also
+       has the solver settings tried and not kept). No locked point dropped. The lines, the detector and the
+       later RDY (longer comp, ceiling and model runs) added work; on 8 workers an ngspice run costs about 1.8
+       times its CPU time alone (shared cache and memory). Each configuration's and bench's time in section
+       "CI time".
+     - the CI run of 99b786f: 37.0 minutes and 252 CPU-minutes on this machine, against 27 and 150 (pending
+       row ci_time_budget)
    * - F26
      - A smaller offset bought with a larger stage-1 pair breaks the delay and VREF's kickback.
      - high
-     - The offset is measured on its own (bench pair's vos_mv, a slow second ramp in the same run): 6.1-6.9 mV
-       sigma at ss and sf_fast. The one attempt (a plain-Vt pair of the same area, longer loads at the same
-       W*L) reached 4.2-4.6 mV but 5.4 ns of delay over mismatch, over the locked 5 ns, and was reverted
-       (doc/attempts/comp_offset_1.md, doc/failures.md). The second attempt (stage 1's loads two matched
-       res_high_po resistors from one common-mode pfet that the CMFB drives, the same pair area) read 3.2-3.9
-       mV and 4.469 / 4.882 ns at ss, -40 / 125 C, 168.4 uW with the steered source; in the macro one sample at
-       sf_fast, code 2 ran at 28.04 MHz (17.92 MHz with the former pair), and it was not kept
-       (doc/attempts/comp_offset_2.md). Not fixed; the 4 mV and 4.5 ns budgets stand in signoff/pending.
-     - comp, rows comp_delay_ns and comp_delay_mismatch_ns at ss, both ends: in the CI run of a90ac15
-       3.446-3.891 ns and at most 4.844 ns (sample 2 at -40 C); the locked 5 ns met, the 4.5 ns aimed at not
+     - Not fixed after three recorded attempts. The offset is measured on its own (bench pair's vos_mv, a slow
+       second ramp in the same run): 6.1-6.9 mV sigma at ss and sf_fast. (1) a plain-Vt pair of the same area
+       with longer loads: 4.2-4.6 mV but 5.4 ns of delay over mismatch (doc/attempts/comp_offset_1.md); (2)
+       stage 1's loads two matched res_high_po resistors from one common-mode pfet that the CMFB drives:
+       3.2-3.9 mV, but one sample at sf_fast, code 2 ran at 28.04 MHz (doc/attempts/comp_offset_2.md); (3) the
+       cause found (a comparator's output stayed high after its trip on the floors' small differential gain)
+       and cured by a reset of the output stage's converter node once the ramp is discharged: 2.99-3.46 mV,
+       4.290 / 4.962 ns at ss, -40 / 125 C, 164.5 uW; not merged, since with the long-unit lines and the
+       settling detector comp_delay_mismatch_ns read 5.588 ns (doc/attempts/comp_offset_3.md and .patch). The
+       4 mV and 4.5 ns budgets stand in signoff/pending.
+     - comp, rows comp_delay_ns and comp_delay_mismatch_ns at ss, both ends: 3.518-3.928 ns and at most 4.958
+       ns (sample 9 at 125 C); the locked 5 ns met, the 4.5 ns aimed at not
    * - F27
      - Cascodes moved into a shared mirror cell would put ramp-following nodes on routes between blocks.
      - medium
-     - Belongs to the next step (the mirror bank drawn). Today each cascode's drain follows its ramp inside
-       lrc_rampsrc (ramp_node_cap_ff 11.3 fF, ``signoff sim bench/dev.toml startup --corner tt``); the steered
-       source tried for F24 kept the cascode's drain still (7.98 fF).
+     - Belongs to the next step (the mirror bank drawn). With the steered source (F24) the one
+       cascode's drain stays still and only the switches face the ramps (7.98 fF on the selected ramp, against
+       11.3 fF with a cascode's drain following each ramp).
      - none yet; tau bench dc_ramp and the nominal crossing rows once the bank is drawn
    * - F28
      - A fixed RC timer for RDY can't give VREF within 0.5 % at RDY once the lines settle slower.
      - high
-     - Not fixed: RDY still comes from lrc_bias's timer. The startup bench now judges VREF at RDY against the
-       running operating point over a 3 us window (the former window held RDY's own edge, doc/failures.md),
-       and the crossing configuration holds the new row vref_err_at_rdy_pct (at most 0.5 %, 8 samples at both
-       crossings), which stands in signoff/pending. The second attempt at a settling detector (a VREF replica
-       whose rate, held still for about 1 us, raises RDY) met the row at both crossings (0.15 and 0.05 % at
-       worst over 8 samples), but in the macro RDY never rose in one of 16 samples at ss, -40 C and came at
-       2.78 us in another at 125 C; not kept (doc/attempts/rdy_2.md).
-     - startup, row vref_err_at_rdy_pct of signoff/lirampclock_crossings.toml: in the CI run of a90ac15
-       0.54-3.41 % at fs_slow and 0.36-0.87 % at sf_fast over 8 samples each (not met, pending)
+     - Fixed by the third recorded attempt (doc/attempts/rdy_1.md to 3.md): RDY comes from a settling detector
+       in lrc_bias, a replica of VREF on the long-unit lines whose rate, held still for a persistence time,
+       raises RDY; the detector runs on after RDY, so nothing steps the lines then; the pre-RDY clamp of
+       lrc_vref is gone, and the clamp's knee sits one unit lower until RDY (the comparators' kick at RDY's
+       edge then lifts a stopped ramp to 1.90 V at ff, 125 C, 4.1 V). RDY comes 1.3-2.8 us after the release
+       (2.76 us at worst in comp's samples at ss, 125 C): within the 3 us of the wake row, not within the 2.5
+       us aimed at in every sample. The model's benches start their periods after 3.0 us.
+     - startup, row vref_err_at_rdy_pct of signoff/lirampclock_crossings.toml: 0.010-0.158 % over 8 samples
+       at each crossing: met; wake_first_edge_us at most 2.278 us (ss, code 63)
 
 The run
 -------
 
-The CI run of commit a90ac15: a clean clone with ../shared beside it, ``bash .ci/run`` with an empty HOME,
-38.1 minutes on this 8-core machine (224 CPU-minutes, ``time``'s user figure). signoff/lirampclock.toml ended
-``SIGNOFF PASS`` (26 of 26 rows, 3 of 3 faults), signoff/lrc_comppair.toml ``SIGNOFF PASS`` (DRC, LVS,
-extraction, pair_delay_ns at most 4.046 ns, area 10,558 um2, the layout fault), and
-signoff/lirampclock_crossings.toml ``SIGNOFF OPEN``: fast_crossing_code61_mismatch_mhz (out of reach) and
-vref_err_at_rdy_pct, both in signoff/pending. Every figure of signoff/lirampclock.toml's values.csv equals that
-of the CI run of commit 106034e (30.0 minutes, 185 CPU-minutes, the same machine); a90ac15 adds documents, the
-pending list and sf_fast to vref_err_at_rdy_pct's corners. The design is that of the CI run of ad8a8ca, with
-trtol 12 and device bypass in the simulation options. Frequencies and power moved little (power_uw 190.41 to
-190.53 uW, code2_mhz 10.402 to 10.404 MHz); small figures and discrete ones moved more (wake_settle_pct's worst
-0.125 to 0.187 %, model_agree_pct's 0.444 to 0.470 %, cal_err_pct's 1.544 to 1.075 %).
+The CI run of commit 99b786f: a clean clone with ../shared beside it, ``bash .ci/run`` with an empty HOME,
+37.0 minutes on this 8-core machine (252 CPU-minutes, ``time``'s user figure). All three configurations ended
+``SIGNOFF PASS``: signoff/lirampclock.toml (26 of 26 rows, 3 of 3 faults), signoff/lirampclock_crossings.toml
+(6 of 6 rows) and signoff/lrc_comppair.toml (DRC, LVS, extraction, pair_delay_ns at most 4.046 ns, area 10,558
+um2, the layout fault). The design against the CI run of a90ac15: every unit of I_VREF and I_RAMP W=1.5 L=20
+on lines that lrc_bias drives, one ramp source steered to the ramp that charges, RDY from a settling detector
+on a replica of VREF (the RC timer and lrc_vref's pre-RDY clamp gone), VREF's centring trim as before (18 um);
+the comparator pair is the same. Power fell from 190.5 to 173.1 uW, the fastest crossing's mismatch row and
+vref_err_at_rdy_pct are met; the wake's first edge came later (1.48 to 2.28 us at worst), the comparator's delay
+over mismatch rose from 4.844 to 4.958 ns, and temp_drift_pct from 2.088 to 2.990 % (stretch).
 
 The tables below are the run's T(2) and T(61) at every corner and crossing, and every row's least and
 greatest figure by corner.
@@ -286,160 +290,160 @@ greatest figure by corner.
      - T(61) ns
    * - tt
      - -40, 3.0, 1.62
-     - 13.145
-     - 76.1
-     - 7.257
-     - 137.8
+     - 13.240
+     - 75.5
+     - 7.268
+     - 137.6
    * - tt
      - -40, 3.0, 1.98
-     - 13.381
-     - 74.7
-     - 7.314
-     - 136.7
+     - 13.480
+     - 74.2
+     - 7.329
+     - 136.4
    * - tt
      - -40, 4.1, 1.62
-     - 13.162
-     - 76.0
-     - 7.260
-     - 137.7
+     - 13.247
+     - 75.5
+     - 7.273
+     - 137.5
    * - tt
      - -40, 4.1, 1.98
-     - 13.393
-     - 74.7
-     - 7.315
-     - 136.7
+     - 13.489
+     - 74.1
+     - 7.333
+     - 136.4
    * - tt
      - 125, 3.0, 1.62
-     - 12.932
+     - 12.884
+     - 77.6
+     - 7.095
+     - 140.9
+   * - tt
+     - 125, 3.0, 1.98
+     - 12.942
      - 77.3
-     - 7.160
-     - 139.7
-   * - tt
-     - 125, 3.0, 1.98
-     - 12.982
-     - 77.0
-     - 7.167
-     - 139.5
+     - 7.108
+     - 140.7
    * - tt
      - 125, 4.1, 1.62
-     - 12.954
-     - 77.2
-     - 7.165
-     - 139.6
+     - 12.919
+     - 77.4
+     - 7.111
+     - 140.6
    * - tt
      - 125, 4.1, 1.98
-     - 13.003
-     - 76.9
-     - 7.173
-     - 139.4
+     - 12.976
+     - 77.1
+     - 7.124
+     - 140.4
    * - ss
      - -40, 3.0, 1.62
-     - 10.475
-     - 95.5
-     - 5.700
-     - 175.5
+     - 10.544
+     - 94.8
+     - 5.707
+     - 175.2
    * - ss
      - -40, 3.0, 1.98
-     - 10.761
-     - 92.9
-     - 5.775
-     - 173.2
+     - 10.838
+     - 92.3
+     - 5.785
+     - 172.9
    * - ss
      - -40, 4.1, 1.62
-     - 10.489
-     - 95.3
-     - 5.703
-     - 175.3
+     - 10.551
+     - 94.8
+     - 5.709
+     - 175.2
    * - ss
      - -40, 4.1, 1.98
-     - 10.775
-     - 92.8
-     - 5.777
-     - 173.1
+     - 10.846
+     - 92.2
+     - 5.788
+     - 172.8
    * - ss
      - 125, 3.0, 1.62
-     - 10.404
-     - 96.1
-     - 5.657
-     - 176.8
+     - 10.368
+     - 96.4
+     - 5.609
+     - 178.3
    * - ss
      - 125, 3.0, 1.98
-     - 10.468
-     - 95.5
-     - 5.668
-     - 176.4
+     - 10.440
+     - 95.8
+     - 5.625
+     - 177.8
    * - ss
      - 125, 4.1, 1.62
-     - 10.418
-     - 96.0
-     - 5.661
-     - 176.6
+     - 10.390
+     - 96.3
+     - 5.620
+     - 177.9
    * - ss
      - 125, 4.1, 1.98
-     - 10.482
-     - 95.4
-     - 5.672
-     - 176.3
+     - 10.465
+     - 95.6
+     - 5.638
+     - 177.4
    * - ff
      - -40, 3.0, 1.62
-     - 16.910
-     - 59.1
-     - 9.510
-     - 105.2
+     - 17.051
+     - 58.6
+     - 9.530
+     - 104.9
    * - ff
      - -40, 3.0, 1.98
-     - 17.097
-     - 58.5
-     - 9.556
-     - 104.6
+     - 17.239
+     - 58.0
+     - 9.579
+     - 104.4
    * - ff
      - -40, 4.1, 1.62
-     - 16.928
-     - 59.1
-     - 9.516
-     - 105.1
+     - 17.061
+     - 58.6
+     - 9.534
+     - 104.9
    * - ff
      - -40, 4.1, 1.98
-     - 17.117
-     - 58.4
-     - 9.563
-     - 104.6
+     - 17.251
+     - 58.0
+     - 9.586
+     - 104.3
    * - ff
      - 125, 3.0, 1.62
-     - 16.538
+     - 16.456
+     - 60.8
+     - 9.257
+     - 108.0
+   * - ff
+     - 125, 3.0, 1.98
+     - 16.493
+     - 60.6
+     - 9.267
+     - 107.9
+   * - ff
+     - 125, 4.1, 1.62
+     - 16.502
+     - 60.6
+     - 9.279
+     - 107.8
+   * - ff
+     - 125, 4.1, 1.98
+     - 16.542
      - 60.5
-     - 9.351
-     - 106.9
-   * - ff
-     - 125, 3.0, 1.98
-     - 16.567
-     - 60.4
-     - 9.355
-     - 106.9
-   * - ff
-     - 125, 4.1, 1.62
-     - 16.563
-     - 60.4
-     - 9.359
-     - 106.9
-   * - ff
-     - 125, 4.1, 1.98
-     - 16.588
-     - 60.3
-     - 9.362
-     - 106.8
+     - 9.289
+     - 107.7
    * - fs_slow
      - its own
-     - 10.140
-     - 98.6
+     - 10.161
+     - 98.4
      - -
      - -
    * - sf_fast
      - its own
      - -
      - -
-     - 9.897
-     - 101.0
+     - 9.912
+     - 100.9
 
 .. list-table::
    :header-rows: 1
@@ -460,38 +464,38 @@ greatest figure by corner.
    * - lirampclock
      - bias_loop_pm_deg
      - ff
-     - 79.27
-     - 81.32
+     - 72.8
+     - 73.2
      - 2
    * - lirampclock
      - bias_loop_pm_deg
      - ss
-     - 79.51
-     - 80.32
+     - 71.24
+     - 72.44
      - 2
    * - lirampclock
      - bias_loop_pm_deg
      - tt
-     - 79.36
-     - 80.81
+     - 71.89
+     - 72.7
      - 2
    * - lirampclock
      - bias_start_us
      - ff
-     - 0.137
-     - 0.4861
+     - 0.142
+     - 0.5292
      - 12
    * - lirampclock
      - bias_start_us
      - ss
-     - 0.197
-     - 0.8418
+     - 0.1831
+     - 0.9039
      - 12
    * - lirampclock
      - bias_start_us
      - tt
-     - 0.157
-     - 0.6186
+     - 0.1577
+     - 0.6663
      - 12
    * - lirampclock
      - cal_bench_failures
@@ -502,20 +506,20 @@ greatest figure by corner.
    * - lirampclock
      - cal_err_pct
      - ff
-     - 0.8288
-     - 0.8512
+     - 1.033
+     - 1.208
      - 2
    * - lirampclock
      - cal_err_pct
      - ss
-     - 0.3251
-     - 1.075
+     - 0.955
+     - 1.496
      - 2
    * - lirampclock
      - cal_err_pct
      - tt
-     - 0.7188
-     - 0.7922
+     - 1.125
+     - 1.292
      - 2
    * - lirampclock
      - cal_leakage_nw
@@ -550,50 +554,50 @@ greatest figure by corner.
    * - lirampclock
      - code2_mhz
      - ff
-     - 16.54
-     - 17.12
+     - 16.46
+     - 17.25
      - 8
    * - lirampclock
      - code2_mhz
      - ss
-     - 10.4
-     - 10.78
+     - 10.37
+     - 10.85
      - 8
    * - lirampclock
      - code2_mhz
      - tt
-     - 12.93
-     - 13.39
+     - 12.88
+     - 13.49
      - 8
    * - lirampclock
      - code61_mhz
      - ff
-     - 9.351
-     - 9.563
+     - 9.257
+     - 9.586
      - 8
    * - lirampclock
      - code61_mhz
      - ss
-     - 5.657
-     - 5.777
+     - 5.609
+     - 5.788
      - 8
    * - lirampclock
      - code61_mhz
      - tt
-     - 7.16
-     - 7.315
+     - 7.095
+     - 7.333
      - 8
    * - lirampclock
      - comp_delay_mismatch_ns
      - ss
-     - 2.674
-     - 4.844
+     - 2.653
+     - 4.958
      - 64
    * - lirampclock
      - comp_delay_ns
      - ss
-     - 3.446
-     - 3.891
+     - 3.518
+     - 3.928
      - 4
    * - lirampclock
      - flow_hold_slack_ns
@@ -616,26 +620,26 @@ greatest figure by corner.
    * - lirampclock
      - jitter_rms_ps
      - tt
-     - 48.07
-     - 48.07
+     - 38.23
+     - 38.23
      - 1
    * - lirampclock
      - model_agree_pct
      - ff
-     - 0.187
-     - 0.187
+     - 0.5224
+     - 0.5224
      - 1
    * - lirampclock
      - model_agree_pct
      - ss
-     - 0.357
-     - 0.357
+     - 0.07963
+     - 0.07963
      - 1
    * - lirampclock
      - model_agree_pct
      - tt
-     - 0.4702
-     - 0.4702
+     - 0.4305
+     - 0.4305
      - 1
    * - lirampclock
      - oscillates
@@ -653,55 +657,55 @@ greatest figure by corner.
      - oscillates
      - tt
      - 7
-     - 13
+     - 14
      - 24
    * - lirampclock
      - pd_current_ua
      - ff
-     - 0.5531
-     - 0.5531
+     - 0.5493
+     - 0.5493
      - 1
    * - lirampclock
      - power_uw
      - tt
-     - 190.5
-     - 190.5
+     - 173.1
+     - 173.1
      - 1
    * - lirampclock
      - ramp_ceiling_v
      - ff
-     - -2.605e-07
-     - 1.875
+     - -2.516e-07
+     - 1.9
      - 16
    * - lirampclock
      - ramp_ceiling_v
      - ss
-     - -1.1e-06
-     - 1.775
+     - -1.052e-06
+     - 1.807
      - 16
    * - lirampclock
      - ramp_ceiling_v
      - tt
-     - -7.488e-07
-     - 1.804
+     - -6.577e-07
+     - 1.853
      - 16
    * - lirampclock
      - temp_drift_pct
      - tt
-     - 2.088
-     - 2.088
+     - 2.99
+     - 2.99
      - 1
    * - lirampclock
      - tt_code2_mhz
      - tt
-     - 13.29
-     - 13.29
+     - 13.37
+     - 13.37
      - 1
    * - lirampclock
      - tt_code61_mhz
      - tt
-     - 7.305
-     - 7.305
+     - 7.312
+     - 7.312
      - 1
    * - lirampclock
      - tt_oscillates
@@ -712,128 +716,128 @@ greatest figure by corner.
    * - lirampclock
      - vbat_shift_pct
      - ff
-     - 0.1375
-     - 0.1375
+     - 0.2788
+     - 0.2788
      - 1
    * - lirampclock
      - vbat_shift_pct
      - ss
-     - 0.07457
-     - 0.07457
+     - 0.07581
+     - 0.07581
      - 1
    * - lirampclock
      - vbat_shift_pct
      - tt
-     - 0.1145
-     - 0.1145
+     - 0.05906
+     - 0.05906
      - 1
    * - lirampclock
      - wake_first_edge_us
      - ff
-     - 0.8053
-     - 0.8307
+     - 1.558
+     - 1.583
      - 2
    * - lirampclock
      - wake_first_edge_us
      - ss
-     - 1.436
-     - 1.479
+     - 2.234
+     - 2.278
      - 2
    * - lirampclock
      - wake_first_edge_us
      - tt
-     - 1.055
-     - 1.089
+     - 1.778
+     - 1.812
      - 2
    * - lirampclock
      - wake_min_pulse_mismatch_pct
      - tt
-     - 48.85
-     - 49.95
+     - 49.17
+     - 49.8
      - 10
    * - lirampclock
      - wake_min_pulse_pct
      - ff
-     - 49.71
-     - 49.83
-     - 2
-   * - lirampclock
-     - wake_min_pulse_pct
-     - ss
-     - 49.43
-     - 49.7
-     - 2
-   * - lirampclock
-     - wake_min_pulse_pct
-     - tt
      - 49.59
      - 49.79
      - 2
    * - lirampclock
+     - wake_min_pulse_pct
+     - ss
+     - 49.3
+     - 49.64
+     - 2
+   * - lirampclock
+     - wake_min_pulse_pct
+     - tt
+     - 49.43
+     - 49.73
+     - 2
+   * - lirampclock
      - wake_settle_pct
      - ff
-     - 0.07583
-     - 0.1873
+     - 0.04277
+     - 0.1063
      - 2
    * - lirampclock
      - wake_settle_pct
      - ss
-     - 0.09418
-     - 0.1179
+     - 0.03675
+     - 0.04602
      - 2
    * - lirampclock
      - wake_settle_pct
      - tt
-     - 0.124
-     - 0.1473
+     - 0.06097
+     - 0.1424
      - 2
    * - lirampclock_crossings
      - crossing_cal_err_pct
      - fs_slow
-     - 1.231
-     - 1.231
+     - 1.249
+     - 1.249
      - 1
    * - lirampclock_crossings
      - crossing_cal_err_pct
      - sf_fast
-     - 0.7902
-     - 0.7902
+     - 1.051
+     - 1.051
      - 1
    * - lirampclock_crossings
      - fast_crossing_code61_mhz
      - sf_fast
-     - 9.897
-     - 9.897
+     - 9.912
+     - 9.912
      - 1
    * - lirampclock_crossings
      - fast_crossing_code61_mismatch_mhz
      - sf_fast
-     - 9.743
-     - 10.2
+     - 9.763
+     - 9.978
      - 8
    * - lirampclock_crossings
      - slow_crossing_code2_mhz
      - fs_slow
-     - 10.14
-     - 10.14
+     - 10.16
+     - 10.16
      - 1
    * - lirampclock_crossings
      - slow_crossing_code2_mismatch_mhz
      - fs_slow
-     - 10.04
-     - 10.46
+     - 10.06
+     - 10.24
      - 8
    * - lirampclock_crossings
      - vref_err_at_rdy_pct
      - fs_slow
-     - 0.5399
-     - 3.41
+     - 0.01021
+     - 0.1583
      - 8
    * - lirampclock_crossings
      - vref_err_at_rdy_pct
      - sf_fast
-     - 0.3613
-     - 0.8669
+     - 0.02292
+     - 0.1253
      - 8
    * - lrc_comppair
      - pair_area_um2
@@ -847,6 +851,8 @@ greatest figure by corner.
      - 3.596
      - 4.046
      - 4
+
+.. end of generated tables
 
 .. end of generated tables
 
@@ -1013,7 +1019,48 @@ too, so the offsets are counted twice in the root sum of squares; the two sums l
 for that reason and should not be read as a closed budget. The budget is 0.35 % for the ratio, 4 mV of
 offset (about 0.26 %), 0.2 % for R, C and tau together, and 0.5 % for the period.
 
-The design as it stands (that of 0dde2bf, two ramp sources; bench pair's vos_mv added):
+The design as it stands (that of 99b786f: every mirror unit W=1.5 L=20 on driven lines, one steered ramp
+source, RDY from the settling detector; ``make mismatch`` on 2026-12-24):
+
+.. generated by doc/mismatch.py from its runs in build/mismatch
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - sf_fast, code 61: sigma of the period, %
+     - fs_slow, code 2: sigma of the period, %
+   * - I_VREF/I_RAMP
+     - 0.385
+     - 0.336
+   * - R
+     - 0.184
+     - 0.180
+   * - C(61) of each array
+     - 0.023
+     - 0.023
+   * - comparator offsets
+     - 0.494
+     - 0.373
+   * - tau (both halves)
+     - 0.946
+     - 0.724
+   * - root sum of squares
+     - 1.150
+     - 0.899
+   * - the period, measured (osc)
+     - 0.708 (12 samples, 9.763-9.978 MHz)
+     - 0.658 (12 samples, 10.057-10.239 MHz)
+
+sf_fast: T = 101.17 ns, ramp slope at VREF 19.75 mV/ns.
+fs_slow: T = 98.71 ns, ramp slope at VREF 23.41 mV/ns.
+
+The ratio's share fell from 1.6-1.9 % to 0.34-0.39 % of the period, and the period's sigma from 1.36-1.46 %
+to 0.66-0.71 %, against 0.5 %. What is left is mostly the comparators: their offsets and tau, which holds
+their delays again (so the root sum of squares, 0.90-1.15 %, counts them twice and lands above the measured
+sigma). Attempt 3 at the offset (F26) would take its share to about 0.25 %; it was not merged.
+
+The design of 0dde2bf (two ramp sources, short mirror units on the core's lines):
 
 .. generated by doc/mismatch.py from its runs in build/mismatch
 
@@ -1048,8 +1095,8 @@ The design as it stands (that of 0dde2bf, two ramp sources; bench pair's vos_mv 
 sf_fast: T = 100.75 ns, ramp slope at VREF 19.65 mV/ns.
 fs_slow: T = 98.42 ns, ramp slope at VREF 23.06 mV/ns.
 
-With one steered ramp source (commit a9a38fd, the attempt of doc/attempts/power_steering_1.md, since
-reverted). The same seeds draw other samples once the device list changes, so the two tables are comparable
+With one steered ramp source on the short units (commit a9a38fd, the first attempt of
+doc/attempts/power_steering_1.md). The same seeds draw other samples once the device list changes, so the two tables are comparable
 in their sigmas, not sample by sample:
 
 .. generated by doc/mismatch.py from its runs in build/mismatch
@@ -1086,8 +1133,314 @@ sf_fast: T = 100.08 ns, ramp slope at VREF 19.80 mV/ns.
 fs_slow: T = 97.74 ns, ramp slope at VREF 23.43 mV/ns.
 
 With one source the ratio's share is the whole I_RAMP's mismatch against I_VREF's, where two sources average
-half of it over the two halves: the steering's power saving (F24) needs the ratio's cure first
-(doc/attempts/mirror_ratio_1.md has what it needs); it is not built.
+half of it over the two halves: the steering's power saving (F24) needed the ratio's cure first, which the
+long-unit lines now give (the first table).
+
+Temperature drift
+-----------------
+
+temp_drift_pct (stretch, at most 2 %) reads 2.990 % at tt, code 32 (CI run of 99b786f; 2.088 % in that of
+a90ac15, before the long-unit lines): f falls above 27 C. Block runs at tt, VBAT 3.7 V, VDD 1.8 V at -40, 27
+and 125 C (``signoff sim bench/dev.toml startup tau --corner tt --at temp=-40,27,125``, on 99b786f):
+
+.. list-table::
+   :header-rows: 1
+
+   * - temp C
+     - VREF V
+     - I_RAMP uA
+     - VREF/I_RAMP, against 27 C
+     - dc_ramp
+     - tau20 ns (A, B)
+   * - -40
+     - 0.98885
+     - 7.967
+     - -0.10 %
+     - 63.71
+     - 3.36-3.60
+   * - 27
+     - 0.99637
+     - 8.020
+     - 0
+     - 64.02
+     - 3.64-3.81
+   * - 125
+     - 0.98516
+     - 7.736
+     - +2.46 %
+     - 64.38
+     - 4.29-4.37
+
+The half period is R*C*I_VREF/I_RAMP + tau = C*VREF/I_RAMP + tau. From 27 to 125 C I_RAMP falls 3.5 % and
+VREF 1.1 %, so VREF/I_RAMP rises 2.46 % (2.07 % with the short units of 0dde2bf, where VREF rose 0.73 % and
+I_RAMP fell 1.3 %): the long units' PTAT and CTAT shares no longer keep the 10:7 mix flat at 125 C. Dc grows
+by about 0.4 LSB (the junctions on the ramp) and tau by about 0.6 ns. All three lengthen the period at 125 C,
+and below 27 C they nearly cancel. The cure is a resistor whose TC tracks the mix over the whole range (the
+temperature-compensation mode that comes later), or the P/C mix of the long units re-set; nothing is changed
+here.
+
+CI time
+-------
+
+From the CI run of commit 99b786f (a clean clone, nothing else running). The three configurations ran side by
+side (doc/attempts/ci_time_3.md): signoff/lirampclock.toml at normal priority, 1,851 s of spec checks and 363
+s of faults; signoff/lirampclock_crossings.toml (1,986 s of spec checks) and signoff/lrc_comppair.toml (its
+checks 1,382 s in all, DRC 663 s of them) at nice 19, both ended before the macro's. The whole CI took 37.0
+minutes and 252 CPU-minutes (``time`` of .ci/run), against the 27 minutes and 150 CPU-minutes aimed at: not
+met. The CI run of a90ac15 (the design before the long-unit lines, the configurations one after another) took
+38.1 minutes and 224 CPU-minutes, that of 798134e 32.9 and 203, on this machine. Benches: "span" is the time
+from the first file written in the bench's first run folder to the last in its last, "sum" the sum over its
+run folders (runs go in parallel on 8 cores). The niced configurations' runs waited for cores, so their spans
+and sums are wall time, not work: their rows, and the total below, overstate what they cost.
+
+.. generated by doc/citime.py from the run folders
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration, bench
+     - runs
+     - span s
+     - sum s
+   * - lirampclock, adaptive
+     - 1
+     - 101
+     - 101
+   * - lirampclock, agree
+     - 3
+     - 470
+     - 1024
+   * - lirampclock, biasloop
+     - 6
+     - 22
+     - 30
+   * - lirampclock, calbench
+     - 1
+     - 14
+     - 14
+   * - lirampclock, calibrate
+     - 6
+     - 226
+     - 1038
+   * - lirampclock, ceiling
+     - 12
+     - 336
+     - 1631
+   * - lirampclock, cmfb
+     - 6
+     - 9
+     - 14
+   * - lirampclock, comp
+     - 34
+     - 226
+     - 1391
+   * - lirampclock, flow
+     - 1
+     - 236
+     - 236
+   * - lirampclock, noise
+     - 1
+     - 147
+     - 147
+   * - lirampclock, osc
+     - 123
+     - 1646
+     - 6191
+   * - lirampclock, pd
+     - 1
+     - 13
+     - 13
+   * - lirampclock, power
+     - 1
+     - 145
+     - 145
+   * - lirampclock, startup
+     - 12
+     - 45
+     - 251
+   * - lirampclock, supply
+     - 3
+     - 151
+     - 360
+   * - lirampclock, tempco
+     - 1
+     - 122
+     - 122
+   * - lirampclock, wake
+     - 16
+     - 281
+     - 1167
+   * - lirampclock_crossings, calibrate
+     - 2
+     - 155
+     - 231
+   * - lirampclock_crossings, osc
+     - 18
+     - 1843
+     - 14441
+   * - lirampclock_crossings, startup
+     - 16
+     - 50
+     - 253
+   * - lrc_comppair, pair
+     - 2
+     - 522
+     - 1018
+
+Summed over every bench: 29817 s (497.0 CPU-minutes).
+
+The macro's configuration, at normal priority, sums 13,875 s over its benches. osc's 123 whole-circuit runs
+(every code, rail and temperature end of the oscillation and bracket rows) take 6,191 s of it: about 50 s
+each on one core with the machine full. The longer comp (to 3.1 us), ceiling (state R 3 us) and model runs
+(periods after 3.0 us), which wait for the later RDY, added some 1,400 s against the run of a90ac15. On 2
+cores the CI would take half its CPU-minutes if a run cost what it costs here, some 125 minutes, over the 120
+that CI allows; a run alone costs about 0.55 of what it costs with eight beside it (doc/attempts/ci_time_3.md),
+so some 70-90 minutes is the likelier figure there. Not run on a 2-core machine.
+
+Deviations from the plan's budgets
+----------------------------------
+
+- Comparator part of tau at ss, 1.62 V: 3.52-3.93 ns extracted, 4.96 ns over mismatch, against a budget of
+  2.5 ns and the 4.5 ns aimed at for the delay over mismatch (row: 5 ns, met). Attempt 3 at the offset met
+  4.29 ns at -40 C and 4.96 ns at 125 C on its own, and 5.59 ns with the long-unit lines (F26).
+- Period mismatch: sigma 0.66-0.71 % against 0.5 % (F22); the bracket holds over the crossings' 8 samples.
+- Mirror ratio: sigma 0.41 % (sf_lo) and 0.37 % (fs_hi) against 0.35 % (F22).
+- RDY: 1.3-2.8 us after the release over the samples run, against the 2.5 us aimed at (F28; the wake row's 3 us
+  met, at most 2.28 us nominal).
+- VREF at the ramps' crossings (the model's block runs in CI): 0.995 V at tt, 1.003 V at ss, 0.969 V at ff
+  and at the crossings 1.040 V (fs_slow) and 0.942 V (sf_fast), outside the budget's 0.95-1.02 V at both: the
+  crossings move R, and the trim that centres the code range there raises R and VREF together.
+- CI: 37.0 minutes and 252 CPU-minutes against 27 minutes and 150 (F25, not met after three attempts).
+
+Period mismatch by source
+-------------------------
+
+Each source of the period's mismatch measured on its own over 12 fixed-seed samples at the fastest crossing
+(sf_fast, code 61) and the slowest (fs_slow, code 2), against the period's own sigma there (F22).
+``python3 doc/mismatch.py --run`` (``make mismatch``) runs the blocks' benches through bench/dev.toml (startup:
+the ratio and R; capdac: C0 and Dc; pair, the drawn pair alone: each comparator's trip point at a slow ramp;
+tau: the crossing to the other ramp's start; osc: the period) and turns each into its share of the period's
+sigma; its docstring has the formulas. The tau row holds each comparator's delay, which the offsets move
+too, so the offsets are counted twice in the root sum of squares; the two sums land near the measured sigma
+for that reason and should not be read as a closed budget. The budget is 0.35 % for the ratio, 4 mV of
+offset (about 0.26 %), 0.2 % for R, C and tau together, and 0.5 % for the period.
+
+The design as it stands (that of 99b786f: every mirror unit W=1.5 L=20 on driven lines, one steered ramp
+source, RDY from the settling detector; ``make mismatch`` on 2026-12-24):
+
+.. generated by doc/mismatch.py from its runs in build/mismatch
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - sf_fast, code 61: sigma of the period, %
+     - fs_slow, code 2: sigma of the period, %
+   * - I_VREF/I_RAMP
+     - 0.385
+     - 0.336
+   * - R
+     - 0.184
+     - 0.180
+   * - C(61) of each array
+     - 0.023
+     - 0.023
+   * - comparator offsets
+     - 0.494
+     - 0.373
+   * - tau (both halves)
+     - 0.946
+     - 0.724
+   * - root sum of squares
+     - 1.150
+     - 0.899
+   * - the period, measured (osc)
+     - 0.708 (12 samples, 9.763-9.978 MHz)
+     - 0.658 (12 samples, 10.057-10.239 MHz)
+
+sf_fast: T = 101.17 ns, ramp slope at VREF 19.75 mV/ns.
+fs_slow: T = 98.71 ns, ramp slope at VREF 23.41 mV/ns.
+
+The ratio's share fell from 1.6-1.9 % to 0.34-0.39 % of the period, and the period's sigma from 1.36-1.46 %
+to 0.66-0.71 %, against 0.5 %. What is left is mostly the comparators: their offsets and tau, which holds
+their delays again (so the root sum of squares, 0.90-1.15 %, counts them twice and lands above the measured
+sigma). Attempt 3 at the offset (F26) would take its share to about 0.25 %; it was not merged.
+
+The design of 0dde2bf (two ramp sources, short mirror units on the core's lines):
+
+.. generated by doc/mismatch.py from its runs in build/mismatch
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - sf_fast, code 61: sigma of the period, %
+     - fs_slow, code 2: sigma of the period, %
+   * - I_VREF/I_RAMP
+     - 1.847
+     - 1.745
+   * - R
+     - 0.157
+     - 0.151
+   * - C(61) of each array
+     - 0.023
+     - 0.023
+   * - comparator offsets
+     - 0.499
+     - 0.380
+   * - tau (both halves)
+     - 0.443
+     - 0.648
+   * - root sum of squares
+     - 1.971
+     - 1.906
+   * - the period, measured (osc)
+     - 1.464 (12 samples, 9.700-10.195 MHz)
+     - 1.359 (12 samples, 9.913-10.459 MHz)
+
+sf_fast: T = 100.75 ns, ramp slope at VREF 19.65 mV/ns.
+fs_slow: T = 98.42 ns, ramp slope at VREF 23.06 mV/ns.
+
+With one steered ramp source on the short units (commit a9a38fd, the first attempt of
+doc/attempts/power_steering_1.md). The same seeds draw other samples once the device list changes, so the two tables are comparable
+in their sigmas, not sample by sample:
+
+.. generated by doc/mismatch.py from its runs in build/mismatch
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - sf_fast, code 61: sigma of the period, %
+     - fs_slow, code 2: sigma of the period, %
+   * - I_VREF/I_RAMP
+     - 1.870
+     - 1.613
+   * - R
+     - 0.157
+     - 0.150
+   * - C(61) of each array
+     - 0.023
+     - 0.023
+   * - comparator offsets
+     - 0.498
+     - 0.376
+   * - tau (both halves)
+     - 0.681
+     - 0.760
+   * - root sum of squares
+     - 2.058
+     - 1.828
+   * - the period, measured (osc)
+     - 2.055 (12 samples, 9.702-10.350 MHz)
+     - 1.780 (12 samples, 9.928-10.545 MHz)
+
+sf_fast: T = 100.08 ns, ramp slope at VREF 19.80 mV/ns.
+fs_slow: T = 97.74 ns, ramp slope at VREF 23.43 mV/ns.
+
+With one source the ratio's share is the whole I_RAMP's mismatch against I_VREF's, where two sources average
+half of it over the two halves: the steering's power saving (F24) needed the ratio's cure first, which the
+long-unit lines now give (the first table).
 
 Temperature drift
 -----------------
@@ -1133,17 +1486,16 @@ mix over the whole range, the temperature-compensation mode that comes later; no
 CI time
 -------
 
-From the CI run of commit a90ac15 (a clean clone, nothing else running). Configurations:
-signoff/lirampclock.toml 1,541 s of spec checks and 397 s of faults; signoff/lirampclock_crossings.toml 328 s;
-signoff/lrc_comppair.toml 22 s; the whole CI 38.1 minutes and 224 CPU-minutes (``time`` of .ci/run), against
-the 27 minutes and 150 CPU-minutes aimed at: not met. The CI run of 106034e, the same figures on the same
-machine, took 30.0 minutes and 185 CPU-minutes; the CI run of ad8a8ca took 27.9 minutes on an earlier machine.
-The machine's speed moves: the flow bench, which runs no ngspice, took 150 s in the run of ad8a8ca, 212 s in
-that of 106034e and 250 s in this one. Device bypass (bypass 1) cut eight osc decks run side by side from 148 s
-to 110 s on this machine. A clean clone of commit 798134e, which changed only documents and signoff/pending's
-reasons after a90ac15, passed ``.ci/run`` in 32.9 minutes and 203 CPU-minutes, also over the aim. Benches:
-"span" is the time from the first file written in the bench's first run folder to the last in its last,
-"sum" the sum over its run folders (runs go in parallel on 8 cores).
+From the CI run of commit 99b786f (a clean clone, nothing else running). The three configurations ran side by
+side (doc/attempts/ci_time_3.md): signoff/lirampclock.toml at normal priority, 1,851 s of spec checks and 363
+s of faults; signoff/lirampclock_crossings.toml (1,986 s of spec checks) and signoff/lrc_comppair.toml (its
+checks 1,382 s in all, DRC 663 s of them) at nice 19, both ended before the macro's. The whole CI took 37.0
+minutes and 252 CPU-minutes (``time`` of .ci/run), against the 27 minutes and 150 CPU-minutes aimed at: not
+met. The CI run of a90ac15 (the design before the long-unit lines, the configurations one after another) took
+38.1 minutes and 224 CPU-minutes, that of 798134e 32.9 and 203, on this machine. Benches: "span" is the time
+from the first file written in the bench's first run folder to the last in its last, "sum" the sum over its
+run folders (runs go in parallel on 8 cores). The niced configurations' runs waited for cores, so their spans
+and sums are wall time, not work: their rows, and the total below, overstate what they cost.
 
 .. generated by doc/citime.py from the run folders
 
@@ -1156,96 +1508,98 @@ reasons after a90ac15, passed ``.ci/run`` in 32.9 minutes and 203 CPU-minutes, a
      - sum s
    * - lirampclock, adaptive
      - 1
-     - 110
-     - 110
+     - 101
+     - 101
    * - lirampclock, agree
      - 3
-     - 377
-     - 810
+     - 470
+     - 1024
    * - lirampclock, biasloop
      - 6
-     - 14
-     - 21
+     - 22
+     - 30
    * - lirampclock, calbench
      - 1
-     - 19
-     - 19
+     - 14
+     - 14
    * - lirampclock, calibrate
      - 6
-     - 183
-     - 739
+     - 226
+     - 1038
    * - lirampclock, ceiling
      - 12
-     - 196
-     - 934
+     - 336
+     - 1631
    * - lirampclock, cmfb
      - 6
-     - 10
-     - 20
+     - 9
+     - 14
    * - lirampclock, comp
      - 34
-     - 166
-     - 940
+     - 226
+     - 1391
    * - lirampclock, flow
      - 1
-     - 250
-     - 250
+     - 236
+     - 236
    * - lirampclock, noise
      - 1
-     - 80
-     - 80
+     - 147
+     - 147
    * - lirampclock, osc
      - 123
-     - 1379
-     - 5681
+     - 1646
+     - 6191
    * - lirampclock, pd
      - 1
-     - 9
-     - 9
+     - 13
+     - 13
    * - lirampclock, power
      - 1
-     - 137
-     - 137
+     - 145
+     - 145
    * - lirampclock, startup
      - 12
-     - 35
-     - 195
+     - 45
+     - 251
    * - lirampclock, supply
      - 3
-     - 146
-     - 368
+     - 151
+     - 360
    * - lirampclock, tempco
      - 1
-     - 143
-     - 143
+     - 122
+     - 122
    * - lirampclock, wake
      - 16
-     - 276
-     - 1133
+     - 281
+     - 1167
    * - lirampclock_crossings, calibrate
      - 2
-     - 178
-     - 260
+     - 155
+     - 231
    * - lirampclock_crossings, osc
      - 18
-     - 171
-     - 1005
+     - 1843
+     - 14441
    * - lirampclock_crossings, startup
      - 16
-     - 57
-     - 227
+     - 50
+     - 253
    * - lrc_comppair, pair
      - 2
-     - 8
-     - 16
+     - 522
+     - 1018
 
-Summed over every bench: 13096 s (218.3 CPU-minutes).
+Summed over every bench: 29817 s (497.0 CPU-minutes).
 
-osc's 123 whole-circuit runs (every code, rail and temperature end of the oscillation and bracket rows) take
-5,681 of the 13,096 summed seconds: about 46 s each on one core with the machine full. The decks that run the
-whole macro solve with KLU, which took an osc run from 60 s to 50 s with the same figures. On 2 cores the
-whole CI would take about half its CPU time, some 110 minutes on this machine: under the 120 that CI allows,
-with little to spare.
+The macro's configuration, at normal priority, sums 13,875 s over its benches. osc's 123 whole-circuit runs
+(every code, rail and temperature end of the oscillation and bracket rows) take 6,191 s of it: about 50 s
+each on one core with the machine full. The longer comp (to 3.1 us), ceiling (state R 3 us) and model runs
+(periods after 3.0 us), which wait for the later RDY, added some 1,400 s against the run of a90ac15. On 2
+cores the CI would take half its CPU-minutes if a run cost what it costs here, some 125 minutes, over the 120
+that CI allows; a run alone costs about 0.55 of what it costs with eight beside it (doc/attempts/ci_time_3.md),
+so some 70-90 minutes is the likelier figure there. Not run on a 2-core machine.
 
 Deviations from the plan's budgets
 ----------------------------------

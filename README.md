@@ -39,12 +39,12 @@ Every block is a hand-written SPICE subcircuit on the kit's devices (cells/), si
 | cells/lirampclock.spice | the top, with estimated route loads between the blocks (benches include it) |
 
 ## Results
-Every figure below is from the CI run of commit a90ac15 (a clean clone, `bash .ci/run` with an empty HOME, 38.1 minutes
-on 8 cores): `signoff run`, whole, on each configuration. signoff/lirampclock.toml ended `SIGNOFF PASS` (26 of
-26 rows, 3 of 3 planted faults caught), signoff/lrc_comppair.toml `SIGNOFF PASS` (DRC, LVS, extraction, its row
-and the layout fault), and signoff/lirampclock_crossings.toml `SIGNOFF OPEN`: its failing rows,
-fast_crossing_code61_mismatch_mhz (out of reach after three recorded attempts) and vref_err_at_rdy_pct, stand
-in signoff/pending with the budgets not yet met.
+Every figure below is from the CI run of commit 99b786f (a clean clone, `bash .ci/run` with an empty HOME, 37.0
+minutes and 252 CPU-minutes on 8 cores): `signoff run`, whole, on each configuration. All three ended `SIGNOFF
+PASS`: signoff/lirampclock.toml (26 of 26 rows, 3 of 3 planted faults caught), signoff/lirampclock_crossings.toml
+(6 of 6 rows, the bracket over mismatch at both crossings and VREF at RDY among them) and
+signoff/lrc_comppair.toml (DRC, LVS, extraction, its row and the layout fault). The budgets not yet met stand in
+signoff/pending.
 "Worst" is the figure nearest its limit, "where" its corner (tt, ss, ff as the locked limits define them;
 fs_slow and sf_fast the crossings) and parameters, and "from" what made it: transistors (with the comparator
 pair extracted from its layout and the other blocks their schematics, or schematic only), the model, the
@@ -52,42 +52,42 @@ logic, or the drawn pair alone. The table is doc/results.py's output for that ru
 
 | configuration | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|---|
-| lirampclock | tt_code2_mhz | at least 10 MHz | 13.293 MHz | tt code=2 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | tt_code61_mhz | at most 10 MHz | 7.3053 MHz | tt code=61 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | tt_code2_mhz | at least 10 MHz | 13.373 MHz | tt code=2 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | tt_code61_mhz | at most 10 MHz | 7.312 MHz | tt code=61 | transistors, the pair extracted, other blocks schematic | met |
 | lirampclock | oscillates | at least 3 | 5  | ss code=63 temp=-40 vbat=3.0 vdd=1.62 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | code2_mhz | at least 10 MHz | 10.404 MHz | ss code=2 temp=125 vbat=3.0 vdd=1.62 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | code61_mhz | at most 10 MHz | 9.5627 MHz | ff code=61 temp=-40 vbat=4.1 vdd=1.98 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | ramp_ceiling_v | at most 1.98 V | 1.8747 V | ff temp=125 vbat=4.1 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | vbat_shift_pct | at most 1.5 % | 0.13751 % | ff | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | wake_first_edge_us | at most 3 us | 1.4791 us | ss code=63 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | wake_settle_pct | at most 1 % | 0.18734 % | ff code=0 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | wake_min_pulse_pct | at least 40 % | 49.431 % | ss code=0 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | wake_min_pulse_mismatch_pct | at least 40 % | 48.85 % | tt code=0 sample 1 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | comp_delay_ns | at most 5 ns | 3.891 ns | ss temp=125 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | comp_delay_mismatch_ns | at most 5 ns | 4.844 ns | ss temp=-40 sample 2 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | code2_mhz | at least 10 MHz | 10.368 MHz | ss code=2 temp=125 vbat=3.0 vdd=1.62 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | code61_mhz | at most 10 MHz | 9.5861 MHz | ff code=61 temp=-40 vbat=4.1 vdd=1.98 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | ramp_ceiling_v | at most 1.98 V | 1.8999 V | ff temp=125 vbat=4.1 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | vbat_shift_pct | at most 1.5 % | 0.27884 % | ff | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | wake_first_edge_us | at most 3 us | 2.2779 us | ss code=63 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | wake_settle_pct | at most 1 % | 0.14236 % | tt code=0 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | wake_min_pulse_pct | at least 40 % | 49.297 % | ss code=0 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | wake_min_pulse_mismatch_pct | at least 40 % | 49.166 % | tt code=0 sample 4 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | comp_delay_ns | at most 5 ns | 3.928 ns | ss temp=125 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | comp_delay_mismatch_ns | at most 5 ns | 4.958 ns | ss temp=125 sample 9 | transistors, the pair extracted, other blocks schematic | met |
 | lirampclock | cmfb_pm_deg | at least 45 deg | 87.692 deg | ss temp=125 | transistors, the pair extracted (loop opened in it) | met |
-| lirampclock | bias_start_us | at most 1 us | 0.84179 us | ss temp=-40 vbat=4.1 | transistors, schematic (bias, VREF and ramp sources) | met |
-| lirampclock | power_uw | at most 200 uW | 190.53 uW | tt | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | pd_current_ua | at most 2 uA | 0.55309 uA | ff | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | cal_err_pct | at most 2 % | 1.075 % | ss temp=-40 | model, parameters from block runs with the pair extracted | met |
-| lirampclock | model_agree_pct | at most 1.5 % | 0.4702 % | tt | model against transistors, the pair extracted | met |
+| lirampclock | bias_start_us | at most 1 us | 0.90393 us | ss temp=-40 vbat=3.0 | transistors, schematic (bias, VREF and ramp sources) | met |
+| lirampclock | power_uw | at most 200 uW | 173.13 uW | tt | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | pd_current_ua | at most 2 uA | 0.54932 uA | ff | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | cal_err_pct | at most 2 % | 1.496 % | ss temp=-40 | model, parameters from block runs with the pair extracted | met |
+| lirampclock | model_agree_pct | at most 1.5 % | 0.5224 % | ff | model against transistors, the pair extracted | met |
 | lirampclock | cal_bench_failures | at most 0 | 0  | tt | logic: the controller around the model (Icarus, Verilator) | met |
 | lirampclock | cal_reset_unknown | at most 0 | 0  | tt | logic: the controller around the model (Icarus, Verilator) | met |
 | lirampclock | flow_setup_slack_ns | at least 0 ns | 22.871 ns | tt | logic: the routed controller (OpenROAD, sky130_fd_sc_hd) | met |
 | lirampclock | flow_hold_slack_ns | at least 0 ns | 0.124 ns | tt | logic: the routed controller (OpenROAD, sky130_fd_sc_hd) | met |
 | lirampclock | flow_violations | at most 0 | 0  | tt | logic: the routed controller (OpenROAD, sky130_fd_sc_hd) | met |
-| lirampclock | temp_drift_pct | at most 2 % | 2.0882 % | tt | transistors, the pair extracted, other blocks schematic | unmet (stretch) |
+| lirampclock | temp_drift_pct | at most 2 % | 2.9897 % | tt | transistors, the pair extracted, other blocks schematic | unmet (stretch) |
 | lirampclock | adaptive_ratio_pct | at most 40 % | 17.696 % | tt | transistors, the pair extracted (and its fixed-bias copy) | met (stretch) |
-| lirampclock | jitter_rms_ps | no limit | 48.065 ps | tt | transistors, the pair extracted, other blocks schematic | measured (stretch) |
+| lirampclock | jitter_rms_ps | no limit | 38.232 ps | tt | transistors, the pair extracted, other blocks schematic | measured (stretch) |
 | lirampclock | cal_leakage_nw | no limit | 1.81 nW | tt | logic: the routed controller (OpenROAD, sky130_fd_sc_hd) | measured (stretch) |
 | lirampclock | tt_oscillates | at least 3 | 9  | tt code=32 temp=27 vbat=3.7 vdd=1.8 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | bias_loop_pm_deg | at least 45 deg | 79.274 deg | ff temp=-40 | transistors, schematic (lrc_bias) | met |
-| lirampclock_crossings | slow_crossing_code2_mhz | at least 10 MHz | 10.14 MHz | fs_slow code=2 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock_crossings | slow_crossing_code2_mismatch_mhz | at least 10 MHz | 10.042 MHz | fs_slow code=2 sample 8 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock_crossings | fast_crossing_code61_mhz | at most 10 MHz | 9.8973 MHz | sf_fast code=61 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock_crossings | fast_crossing_code61_mismatch_mhz | at most 10 MHz | 10.197 MHz | sf_fast code=61 sample 3 | transistors, the pair extracted, other blocks schematic | unmet |
-| lirampclock_crossings | vref_err_at_rdy_pct | at most 0.5 % | 3.41 % | fs_slow sample 5 | transistors, schematic (bias, VREF and ramp sources) | unmet |
-| lirampclock_crossings | crossing_cal_err_pct | at most 2 % | 1.231 % | fs_slow | model, parameters from block runs with the pair extracted | met |
+| lirampclock | bias_loop_pm_deg | at least 45 deg | 71.242 deg | ss temp=125 | transistors, schematic (lrc_bias) | met |
+| lirampclock_crossings | slow_crossing_code2_mhz | at least 10 MHz | 10.161 MHz | fs_slow code=2 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock_crossings | slow_crossing_code2_mismatch_mhz | at least 10 MHz | 10.057 MHz | fs_slow code=2 sample 2 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock_crossings | fast_crossing_code61_mhz | at most 10 MHz | 9.9124 MHz | sf_fast code=61 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock_crossings | fast_crossing_code61_mismatch_mhz | at most 10 MHz | 9.9778 MHz | sf_fast code=61 sample 5 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock_crossings | vref_err_at_rdy_pct | at most 0.5 % | 0.15828 % | fs_slow sample 1 | transistors, schematic (bias, VREF and ramp sources) | met |
+| lirampclock_crossings | crossing_cal_err_pct | at most 2 % | 1.249 % | fs_slow | model, parameters from block runs with the pair extracted | met |
 | lrc_comppair | pair_delay_ns | at most 5 ns | 4.046 ns | ss temp=-40 | the drawn pair alone, extracted | met |
 | lrc_comppair | pair_area_um2 | no limit | 10558 um2 | the bounding box of lrc_comppair | the drawn pair's layout | measured (stretch) |
 

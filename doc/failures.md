@@ -520,3 +520,21 @@ rose from 6.4 to 13.5 mV), most likely as the mirrored current outgrew the tail'
 the level shift the outputs sat at 0.83 V at ss, -40 C and fell to 0.42 V as the tail woke.
 Fix: none kept; with a larger tail (W=1.1) it cut the worst of 16 schematic samples at ss, 125 C by only 0.08 ns
 (Attempt 3 at the comparator's offset, the feed-forward section).
+
+## Model benches: the loop run's code change came before RDY from the settling detector
+Failed: with RDY from the settling detector, `signoff run signoff/lirampclock_crossings.toml` ended in an error
+at fs_slow: bench calibrate exited with "modelparams: loop: segment 0 ramp a crosses VREF after the next code
+change".
+Cause: bench/modelparams.py held codes 32/32 until 2.0 us, and agree took its periods from 2.0 us, both set when
+RDY came from the RC timer by 1.5 us; at fs_slow RDY now comes at 2.1-2.5 us.
+Fix: codes split from 3.0 us and agree's periods from 3.0 to 4.65 us; the test cases' parameter files
+regenerated (make params).
+
+## The comparator's attempt 3 and the long-unit lines together: delay over mismatch over 5 ns
+Failed: with attempt 3's pair (its reset of the output stage) merged on the long-unit lines and the settling
+detector, VREF's trim 13 um, `signoff sim signoff/lirampclock.toml comp --corner ss --samples 16 -j 4` read
+comp_delay_mismatch_ns 5.588 ns at 125 C, sample 2 (four of 64 values over the locked 5 ns), nominal 4.366 ns
+at 125 C; each branch alone read 4.962 and 4.958 ns.
+Cause: not found; the new draws and the lower VREF account for part of it at most.
+Fix: none; the lines and the detector were merged, the pair's attempt stays a record
+(doc/attempts/comp_offset_3.md).

@@ -61,4 +61,10 @@ started after it. `make test` now runs the three configurations side by side: th
 the crossings' and the pair's at nice 19, so that they take the cores that the macro's configuration leaves idle
 and yield them when it needs them. The CPU-minutes stay what they were.
 
-Result: see the review table's section "CI time" (the final CI run of this change).
+Result, the CI run of 99b786f (a clean clone, `bash .ci/run` with an empty HOME, on this machine): 37.0
+minutes and 252 CPU-minutes, all three configurations SIGNOFF PASS. The crossing and pair configurations, at nice
+19, ended inside the macro's 2,214 s (1,851 s of spec checks, 363 s of faults); one after another they would
+have added their own minutes after it. The same run carries the long-unit lines and the settling detector,
+whose later RDY lengthened the comp (to 3.1 us), ceiling (state R 3 us) and model runs (periods from 3.0 us):
+the macro's benches sum 13,875 s against 13,096 s for all three configurations in the run of a90ac15. Not met:
+27 minutes and 150 CPU-minutes; the row ci_time_budget stays in signoff/pending.
