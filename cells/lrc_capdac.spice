@@ -1,6 +1,6 @@
 * lrc_capdac: ramp capacitor C(D) = C0*(D + Dc), D = D5..D0, for one ramp of lirampclock.
 * Every weight and Coff is the same 4 um x 4 um sky130_fd_pr__cap_mim_m3_1 plate (about 34.6 fF at tt), so
-* the ratios do not move with the MIM corner (design review F1, F5). Separate instances, no m=.
+* the ratios do not move with the MIM corner. Separate instances, no m=.
 * Plate orientation: c1 is the met3 bottom plate (faces the substrate, about 1.0 fF to it), c0 the capm/met4
 * top plate (about 0.3 fF): the kit's Magic extraction names the device '*mimcap *m3', top plate first.
 * The strays are plain capacitors to VSS (wire-load / parasitic estimates):
@@ -10,7 +10,7 @@
 *   CT 0.3 fF = capm/met4 top plate (shielded by its own met3) + about 5 um of met4 link at 36.68 aF/um
 *               fringe and 8.42 aF/um2 (allm4 defaultperimeter/areacap)
 *   0.1 fF    = li/met1 link to each bottom-plate switch (its junction is in the transistor's ad/pd)
-* Series strings lose weight to their inner-node strays (design review, stray case); string lengths and
+* Series strings lose weight to their inner-node strays; string lengths and
 * orientations are chosen with bench/capdac_strays.py --search so that every step is binary to within 0.33 LSB
 * at cap nom/high/low (worst DNL over all 63 steps, that script's DESIGN table): bit 0 = 5 plates
 * (orientation bbtbt), bit 1 = 3 plates (bbt), bit 2 = 2 plates (tt), bits 3/4/5 = 1/2/4 single plates
@@ -20,7 +20,7 @@
 * bench/capdac_strays.py prints it): the comparator's inputs and wiring, lrc_rampsrc's output and the route add
 * about 11 LSB to the ramp, so that the macro's Dc is 64.0 at tt with the drawn pair extracted; the calibration's
 * truncating update wants D + Doff >= 64 at every code, Doff being Dc at tt (architecture, Budgets). Six whole
-* plates gave 66.9 with the schematic pair: whole plates step Dc by 8.5 LSB (design review F19).
+* plates gave 66.9 with the schematic pair: whole plates step Dc by 8.5 LSB.
 * Notation below: b = c1 (met3) faces the switch end, t = c0 (capm) faces the switch end.
 * Measured, the array alone (signoff sim signoff/lirampclock.toml capdac --corner tt|ss|ff, with 3/4 of a plate
 * in Coff's step): C0 4.09 / 4.81 / 3.44 fF, DNL at every carry (7/8, 15/16, 31/32) +0.14 / -0.02 / +0.32 LSB

@@ -64,8 +64,8 @@ parameters given.
    * - F7
      - Wake-up releases the latch into an unbiased pair against a lagging VREF (short first pulses).
      - high
-     - RDY from lrc_bias once bias and VREF have settled; ramps discharged, latch reset and OUTA = OUTB = 0
-       until RDY; a pre-RDY clamp on VREF; the comparators' rail switch; the output NOR's pull-up on the
+     - RDY from lrc_bias once a replica of VREF has settled (F28); ramps discharged, latch reset and OUTA =
+       OUTB = 0 until RDY; the comparators' rail switch; the output NOR's pull-up on the
        switched rail so that OUT can't pulse as RDY opens it (the former pending item comp_wake_glitch).
      - wake at codes 0 and 63, every corner, and its mismatch row (10 samples): first edge 1.56-2.28 us (limit 3), settle 0.04-0.14 % (limit 1 %), least pulse 49.30 % (ss, code 0) and 49.17 % over 10 samples at tt (limit 40 %): met. comp prints
        wake_glitch_v, the highest OUTA/OUTB level between RDY and the first crossings: 0.51-0.63 V with the
