@@ -281,7 +281,7 @@ XTu t m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 * I_P/2 rather than I_C/2: cold, the comparator lets C_T go while VREF still tracks y, hot, y lags VREF (Md's
 * gm falls); the PTAT source makes the persistence about three times longer at -40 C than at 125 C, where
 * I_C/2 made it shorter (RDY with VREF 2.6 % off at ss, -40 C)
-* C_T 7 x 7 um: about 0.5 us at fs, 125 C (9.5 x 9.5 um put RDY at 2.77 us after the release there)
+* C_T 6 x 6 um (9.5 x 9.5 um put RDY at 2.77 us after the release at fs, 125 C)
 * C_T is also reset in power-down and while s is high
 XTp1 tm VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XTp2 ti VBP tm VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5

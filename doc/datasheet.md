@@ -185,6 +185,8 @@ The main job (`make`: the wave bench at tt, code 26, transistors, pair extracted
 - Jitter by transient noise: ngspice's devices are silent in a transient; jitter is a .noise estimate.
 - Frequency against temperature at other corners than tt, and the temperature drift's stretch row is missed
   (2.99 % at code 32).
+- RDY's time over mismatch: in one of 16 comparator runs at ss, 125 C RDY came 2.76 us after the release; the
+  wake bench was run over samples at tt only (its row, 10 samples at code 0), not at 125 C.
 - Mismatch beyond the fixed-seed samples of the rows above (16 for the comparator delay, 10 for the wake-up
   pulse, 8 at each crossing).
 - The controller's layout is checked by the stock flow only (no LVS of the logic).

@@ -67,4 +67,5 @@ minutes and 252 CPU-minutes, all three configurations SIGNOFF PASS. The crossing
 have added their own minutes after it. The same run carries the long-unit lines and the settling detector,
 whose later RDY lengthened the comp (to 3.1 us), ceiling (state R 3 us) and model runs (periods from 3.0 us):
 the macro's benches sum 13,875 s against 13,096 s for all three configurations in the run of a90ac15. Not met:
-27 minutes and 150 CPU-minutes; the row ci_time_budget stays in signoff/pending.
+27 minutes and 150 CPU-minutes; the row ci_time_budget stays in signoff/pending. A clean clone of 8774d51 (documents
+and comments after 99b786f) took 30.1 minutes and 196 CPU-minutes with the same figures.
