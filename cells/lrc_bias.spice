@@ -118,7 +118,7 @@ XMc1 c1 vr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 XMpc2 c2i VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XMpc2c VBC VBPC c2i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 XMc2 VBC C1G vr VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
-XCcc c1 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCcc c1 VSS sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 * Rc: 17 units in series (I_C about 0.64 uA at 27 C): with it, equal P and C units are flat in I*R (VREF)
 * and 10 P + 7 C units flat in I (I_RAMP)
 XRc01 vr rc01 VSS sky130_fd_pr__res_high_po w=0.35 l=76
