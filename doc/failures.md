@@ -538,3 +538,19 @@ at 125 C; each branch alone read 4.962 and 4.958 ns.
 Cause: not found; the new draws and the lower VREF account for part of it at most.
 Fix: none; the lines and the detector were merged, the pair's attempt stays a record
 (doc/attempts/comp_offset_3.md).
+
+## lrc_bias: the bias stuck when VBAT rose over microseconds with VDD present and PD low
+Failed: with VBAT rising from 0 in 20 us and PD low, the bias never started: the poweron bench read settle_us
+3.9 (the whole window) at tt with VDD present and with VDD following VBAT, at ss (-40 C) both ways and at ff
+(125 C) with VDD present, with VREF at 0.06-0.07 V; at tt and ff RDY rose all the same
+(`signoff sim bench/dev.toml poweron --corner tt,ss,ff --at vddmode=0,1` on commit 09d7132).
+Cause: while VBAT passed about 1.1-1.3 V the core conducted weakly; c1 followed VBAT because Mc1 (gate vr) was
+still off, so Msx and Msy (gate c1) pulled s down before the loops reached their operating point. With vr near
+0 V Mnb1 carried no current, VBPC stayed a threshold below VBAT and starved every cascoded branch, the CTAT leg
+among them, so vr stayed low: a second stable state, which the start-up read as running.
+Fix: Msy senses vr instead of c1 (W=4 L=1, about four times Mc1's density), so s falls only once I_C is near
+its running value, and a starved CTAT leg or cascode gate keeps the start-up on; Ccc grew from 5 x 5 to
+7.5 x 7.5 um for the gate load that Msy no longer put on c1 (the CTAT loop's phase margin had fallen from 71-73
+to 57-63 deg; 67-69 deg with it). The poweron bench then read 0 at every corner both ways. Msy at W=20 L=1 on vr
+let s fall early and the loops crept after it (bias settling 1.52 us at ss, 125 C, VBAT 3.0 V in the startup
+bench); W=4 L=1 gave at most 0.82 us there.
