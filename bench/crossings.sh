@@ -2,7 +2,8 @@
 # Crossing sweep
 # Each block's shortest bench once at every process crossing, the corners of bench/dev.toml beyond the
 # locked tt, ss and ff: sf and fs with res and cap low and high at both temperature ends, ss with res and cap
-# low, ff with res and cap high, and ff at 125 C with the low rails. Each line of signoff's output goes to
+# low (also at -40 C with the high rails), ff with res and cap high (also at 125 C with the low rails), and ff
+# at 125 C with the low rails. Each line of signoff's output goes to
 # build/crossings/sweep.log; a bench that fails to run stops the sweep with its exit code.
 # JOBS (default 8) runs at a time.
 set -euo pipefail
@@ -20,7 +21,9 @@ cases=(
   "fs_lo -40,125 "
   "fs_hi -40,125 "
   "ss_lo -40,125 "
+  "ss_lo -40 1.98,4.1"
   "ff_hi -40,125 "
+  "ff_hi 125 1.62,3.0"
   "ff 125 1.62,3.0"
 )
 

@@ -13,8 +13,9 @@
 * detector's inner nodes (m, m2, t) at VSS; VBPL, VBCL and their reference drains at VSS; x at VDD while
 * PD = 1 or the start-up is active; RDY = 0.
 * Junctions: diffusion 0.5 um long each side of the gate.
-* Resistors: strings of one unit, res_high_po W=0.35 L=76 (about 76 kOhm at 30 C, tc1 +514 ppm/C), the same
-* unit as R0 in lrc_vref, so that R0/Rb, R0/Rc and Rkn/R0 are ratios of whole units.
+* Resistors: strings of one unit, res_high_po W=0.35 L=76 (about 76 kOhm at 30 C, tc1 +514 ppm/C). R0's unit in
+* lrc_vref is W=0.69 of the same resistance, so that R0/Rb, R0/Rc and Rkn/R0 carry no sheet corner; the MOS
+* corner's poly CD moves R0's unit by half as much as this one's.
 *
 * lrc_bias_core has C1 and C1G apart: C1G is Mc2's gate, where the CTAT loop's stability bench opens it.
 * lrc_bias, at the end, joins them.

@@ -6,9 +6,14 @@
 * I_P rises and I_C falls with temperature; equal P and C units put the TC of I_VREF at minus R0's
 * (res_high_po tc1 +514 ppm/C, tc2 +1.22 ppm/C2, tnom 30 C, from the kit's resistor models), so VREF is flat
 * over -40..125 C.
-* R = R0/4: six units of res_high_po W=0.35 L=76 in series (R0, about 460 kOhm) in parallel with R0/3 (two
+* R = R0/4: six units of res_high_po W=0.69 L=161.48 in series (R0, about 460 kOhm) in parallel with R0/3 (two
 * units and the centring trim), fed with 8 P + 8 C units (about 7.9 uA, equal to I_RAMP). Cv: about 1 pF of
 * MIM on VREF.
+* The unit is as wide as 0.69 um because the kit's MOS corners also move the poly CD: a W=0.35 unit reads
+* about -3.3 % at ss and +3.5 % at ff, a W=0.69 unit -1.6 % and +1.6 %. R sets the period, so the narrow unit
+* put code 61 at 10.06 MHz at ss with res and cap low, -40 C, 4.1 V, 1.98 V. L=161.48 gives the resistance of
+* lrc_bias's unit (W=0.35 L=76) at tt. VREF, R over lrc_bias's Rb and Rc, now moves about +1.7 % at ss and
+* -1.7 % at ff.
 * R0/4 and 4 times the current: VREF must be within 1 % of its final value when RDY rises, after a start-up
 * whose overshoot drives it well above its final value; R0*Cv alone is 460 ns, R0*Cv/4 is 115 ns. The low
 * impedance also divides the comparators' kickback on VREF by four.
@@ -37,21 +42,21 @@ XVc7 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd
 XVc8 vi VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
 XVk VREF VBPC vi VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.6 ad=3 as=3 pd=13 ps=13
 * R0 (six units) and R0/3 (two units and the centring trim)
-XR01 VREF r01 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XR02 r01 r02 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XR03 r02 r03 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XR04 r03 r04 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XR05 r04 r05 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XR06 r05 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRp1 VREF rp1 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRp2 rp1 rp2 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XR01 VREF r01 VSS sky130_fd_pr__res_high_po w=0.69 l=161.48
+XR02 r01 r02 VSS sky130_fd_pr__res_high_po w=0.69 l=161.48
+XR03 r02 r03 VSS sky130_fd_pr__res_high_po w=0.69 l=161.48
+XR04 r03 r04 VSS sky130_fd_pr__res_high_po w=0.69 l=161.48
+XR05 r04 r05 VSS sky130_fd_pr__res_high_po w=0.69 l=161.48
+XR06 r05 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=161.48
+XRp1 VREF rp1 VSS sky130_fd_pr__res_high_po w=0.69 l=161.48
+XRp2 rp1 rp2 VSS sky130_fd_pr__res_high_po w=0.69 l=161.48
 * centring trim: 0.24 of a unit (18 um) in the R0/3 leg raises R, VREF and the period's RC part by about 8.6 %, so
 * that the code range's two ends sit symmetrically about 10 MHz at the slowest and fastest crossings, where
 * the range is tightest; the same material keeps R's TC
 * L = 18 um: with 19.5 um and the present comparator, code 2 ran at 10.083 MHz at the slowest crossing and
 * code 61 at 9.835 MHz at the fastest (signoff sim signoff/lirampclock_crossings.toml osc --corner fs_slow
 * --at code=2, and --corner sf_fast --at code=61); 1.5 um less lowers R by about 0.7 %
-XRp3 rp2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+XRp3 rp2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=38.95
 * bypass
 XCv VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends lrc_vref
