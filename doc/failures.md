@@ -538,3 +538,14 @@ at 125 C; each branch alone read 4.962 and 4.958 ns.
 Cause: not found; the new draws and the lower VREF account for part of it at most.
 Fix: none; the lines and the detector were merged, the pair's attempt stays a record
 (doc/attempts/comp_offset_3.md).
+
+## Code 61 above 10 MHz at ss with res and cap low, -40 C, 4.1 V, 1.98 V
+Failed: code 61 ran at 10.060 MHz at ss with res and cap low, -40 C, 4.1 V, 1.98 V (`signoff sim bench/dev.toml
+osc --corner ss_lo --at code=61 --at temp=-40 --at vdd=1.98 --at vbat=4.1` on commit c35928f); the crossing
+sweep had run ss with res and cap low only at 1.62 V and 3.0 V.
+Cause: the kit's ss corner also widens the poly CD, which lowers a W=0.35 res_high_po by about 3.3 % on top of
+its res corner: ss with low passives gives the shortest R*C of all, and at 1.98 V and -40 C the comparator is
+quick there.
+Fix: R0's units W=0.69 L=161.48, of the same resistance, which the CD moves by about 1.6 %: code 61 there
+9.907 MHz, code 2 at ff with res and cap high, 125 C, 3.0 V, 1.62 V 10.201 MHz (10.046 before), the slowest
+and fastest crossings unchanged (10.157 and 9.914 MHz). The crossing configuration holds both cases as rows.
