@@ -554,3 +554,13 @@ its running value, and a starved CTAT leg or cascode gate keeps the start-up on;
 to 57-63 deg; 67-69 deg with it). The poweron bench then read 0 at every corner both ways. Msy at W=20 L=1 on vr
 let s fall early and the loops crept after it (bias settling 1.52 us at ss, 125 C, VBAT 3.0 V in the startup
 bench); W=4 L=1 gave at most 0.82 us there.
+## Code 61 above 10 MHz at ss with res and cap low, -40 C, 4.1 V, 1.98 V
+Failed: code 61 ran at 10.060 MHz at ss with res and cap low, -40 C, 4.1 V, 1.98 V (`signoff sim bench/dev.toml
+osc --corner ss_lo --at code=61 --at temp=-40 --at vdd=1.98 --at vbat=4.1` on commit c35928f); the crossing
+sweep had run ss with res and cap low only at 1.62 V and 3.0 V.
+Cause: the kit's ss corner also widens the poly CD, which lowers a W=0.35 res_high_po by about 3.3 % on top of
+its res corner: ss with low passives gives the shortest R*C of all, and at 1.98 V and -40 C the comparator is
+quick there.
+Fix: R0's units W=0.69 L=161.48, of the same resistance, which the CD moves by about 1.6 %: code 61 there
+9.907 MHz, code 2 at ff with res and cap high, 125 C, 3.0 V, 1.62 V 10.201 MHz (10.046 before), the slowest
+and fastest crossings unchanged (10.157 and 9.914 MHz). The crossing configuration holds both cases as rows.
