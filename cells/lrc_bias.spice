@@ -145,10 +145,8 @@ XRc17 rc16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 * s is high the long nfets Ms1..Ms3 pull VBP, VBPC and VBC down until both loops conduct
 * Msx (gate vbn) and Msy (gate vr) then pull s to VSS, and the start-up draws only the string's current;
 * Msr holds s at VSS in power-down
-* Msy senses vr = I_C*Rc, a copy of Mc1 at about four times its density: it lets s fall only once I_C is
-* near its running value, so a CTAT leg or cascode gate VBPC starved at a low VBAT keeps the start-up on.
-* Gated by c1 (which sits at VBAT while Mc1 is off) it shut the start-up off in such a state, and a VBAT
-* rising over microseconds with VDD present left the bias stuck.
+* Msy senses vr = I_C*Rc, like Mc1 at twice its W/L: s falls only once I_C is near its running value, so a
+* CTAT leg or a cascode gate VBPC starved while VBAT rises keeps the start-up on.
 XMsu1 s PD su1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMsu2 su1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMsx s vbn sx VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=41

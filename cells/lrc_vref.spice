@@ -9,11 +9,10 @@
 * R = R0/4: six units of res_high_po W=0.69 L=161.48 in series (R0, about 460 kOhm) in parallel with R0/3 (two
 * units and the centring trim), fed with 8 P + 8 C units (about 7.9 uA, equal to I_RAMP). Cv: about 1 pF of
 * MIM on VREF.
-* The unit is as wide as 0.69 um because the kit's MOS corners also move the poly CD: a W=0.35 unit reads
-* about -3.3 % at ss and +3.5 % at ff, a W=0.69 unit -1.6 % and +1.6 %. R sets the period, so the narrow unit
-* put code 61 at 10.06 MHz at ss with res and cap low, -40 C, 4.1 V, 1.98 V. L=161.48 gives the resistance of
-* lrc_bias's unit (W=0.35 L=76) at tt. VREF, R over lrc_bias's Rb and Rc, now moves about +1.7 % at ss and
-* -1.7 % at ff.
+* W=0.69: the kit's MOS corners also move the poly CD, by which a W=0.69 unit reads about -1.6 % at ss and
+* +1.6 % at ff, half as much as a W=0.35 unit; R sets the period, so it spreads that much less over the
+* corners. L=161.48 gives the resistance of lrc_bias's unit (W=0.35 L=76) at tt. VREF, R over lrc_bias's Rb
+* and Rc, moves by the difference: about +1.7 % at ss and -1.7 % at ff.
 * R0/4 and 4 times the current: VREF must be within 1 % of its final value when RDY rises, after a start-up
 * whose overshoot drives it well above its final value; R0*Cv alone is 460 ns, R0*Cv/4 is 115 ns. The low
 * impedance also divides the comparators' kickback on VREF by four.

@@ -548,12 +548,13 @@ Cause: while VBAT passed about 1.1-1.3 V the core conducted weakly; c1 followed 
 still off, so Msx and Msy (gate c1) pulled s down before the loops reached their operating point. With vr near
 0 V Mnb1 carried no current, VBPC stayed a threshold below VBAT and starved every cascoded branch, the CTAT leg
 among them, so vr stayed low: a second stable state, which the start-up read as running.
-Fix: Msy senses vr instead of c1 (W=4 L=1, about four times Mc1's density), so s falls only once I_C is near
+Fix: Msy senses vr instead of c1 (W=4 L=1, twice Mc1's W/L), so s falls only once I_C is near
 its running value, and a starved CTAT leg or cascode gate keeps the start-up on; Ccc grew from 5 x 5 to
 7.5 x 7.5 um for the gate load that Msy no longer put on c1 (the CTAT loop's phase margin had fallen from 71-73
 to 57-63 deg; 67-69 deg with it). The poweron bench then read 0 at every corner both ways. Msy at W=20 L=1 on vr
 let s fall early and the loops crept after it (bias settling 1.52 us at ss, 125 C, VBAT 3.0 V in the startup
 bench); W=4 L=1 gave at most 0.82 us there.
+
 ## Code 61 above 10 MHz at ss with res and cap low, -40 C, 4.1 V, 1.98 V
 Failed: code 61 ran at 10.060 MHz at ss with res and cap low, -40 C, 4.1 V, 1.98 V (`signoff sim bench/dev.toml
 osc --corner ss_lo --at code=61 --at temp=-40 --at vdd=1.98 --at vbat=4.1` on commit c35928f); the crossing
