@@ -4,13 +4,14 @@
 The figures of `make crossings` at each crossing, against the specification's limits.
 
 usage: python3 doc/crossings.py [build/crossings/sweep.log]
-Prints a reStructuredText list-table (one line per crossing corner and temperature) and a list of the figures
-that miss a limit. The Crossings section of doc/design_review.rst is this script's output for the sweep that
+Prints a reStructuredText list-table (one line per crossing corner, temperature and pair of rails: a corner's
+own rails are those of bench/dev.toml) and a list of the figures that miss a limit. The Crossings section of doc/design_review.rst is this script's output for the sweep that
 it names there.
 """
 import collections
 import re
 import sys
+import tomllib
 
 # figure: (bench, name, how several values combine, limit test, limit text)
 LIMITS = {
@@ -28,8 +29,16 @@ LIMITS = {
 NUM = r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?"
 
 
+def own_rails(config="bench/dev.toml"):
+    """{corner: (vdd, vbat)} of the development configuration's corners."""
+    with open(config, "rb") as f:
+        corners = tomllib.load(f)["corner"]
+    return {c["name"]: (c["vdd"], c["params"]["vbat"]) for c in corners}
+
+
 def parse(path):
-    """{(corner, temp): {column: [values]}} from signoff sim's summary lines."""
+    """{(corner, temp, vdd, vbat): {column: [values]}} from signoff sim's summary lines."""
+    rails = own_rails()
     out = collections.defaultdict(lambda: collections.defaultdict(list))
     for line in open(path):
         m = re.match(r"^(\w+) (\S+) (.*?): (.*)$", line.strip())
@@ -38,6 +47,8 @@ def parse(path):
         bench, corner, params, figs = m.groups()
         p = dict(x.split("=", 1) for x in params.split())
         temp = "%g" % float(p.get("temp", "nan"))
+        vdd = "%.2f" % float(p.get("vdd", rails[corner][0]))
+        vbat = "%.1f" % float(p.get("vbat", rails[corner][1]))
         for col, (b, name, sel, _, _) in LIMITS.items():
             if b != bench:
                 continue
@@ -47,7 +58,7 @@ def parse(path):
                     continue
             fm = re.search(r"(?:^|, )%s=(%s)(?:\.\.(%s))?" % (name, NUM, NUM), figs)
             if fm:
-                out[(corner, temp)][col] += [float(v) for v in fm.groups() if v is not None]
+                out[(corner, temp, vdd, vbat)][col] += [float(v) for v in fm.groups() if v is not None]
     return out
 
 
@@ -61,11 +72,11 @@ def main():
     print(".. list-table::")
     print("   :header-rows: 1")
     print()
-    print("   * - corner, temp")
+    print("   * - corner, temp, VDD, VBAT")
     for c in cols:
         print("     - " + c)
     for key in data:
-        print("   * - %s, %s C" % key)
+        print("   * - %s, %s C, %s V, %s V" % key)
         for c in cols:
             v = data[key].get(c)
             if not v:
@@ -76,7 +87,7 @@ def main():
             cell = ("%.4g" % v[0]) if len(v) == 1 else ("%.4g-%.4g" % (min(v), max(v)))
             if worst:
                 cell += " (miss)"
-                misses.append("%s at %s, %s C: %s (%s)" % (c, key[0], key[1], cell, text))
+                misses.append("%s at %s, %s C, %s V, %s V: %s (%s)" % (c, *key, cell, text))
             print("     - " + cell)
     print()
     print(".. end of generated table")
