@@ -31,6 +31,7 @@ SOURCE = {
     "cmfb": "transistors, the pair extracted (loop opened in it)",
     "adaptive": "transistors, the pair extracted (and its fixed-bias copy)",
     "startup": "transistors, schematic (bias, VREF and ramp sources)",
+    "poweron": "transistors, schematic (bias, VREF and ramp sources)",
     "biasloop": "transistors, schematic (lrc_bias)",
     "calibrate": "model, parameters from block runs with the pair extracted",
     "agree": "model against transistors, the pair extracted",

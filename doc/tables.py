@@ -11,7 +11,7 @@ import csv
 import pathlib
 import sys
 
-ORDER = ["tt", "ss", "ff", "fs_slow", "sf_fast"]
+ORDER = ["tt", "ss", "ff", "fs_slow", "sf_fast", "ss_fast", "ff_slow"]
 
 
 def rows_of(folders):
