@@ -40,7 +40,8 @@ def table(head, body, widths):
 def corner_table(rows):
     by = collections.defaultdict(dict)
     for r in rows:
-        if r["row"] in ("code2_mhz", "code61_mhz", "slow_crossing_code2_mhz", "fast_crossing_code61_mhz"):
+        if r["row"] in ("code2_mhz", "code61_mhz", "slow_crossing_code2_mhz", "fast_crossing_code61_mhz",
+                        "ss_crossing_code61_mhz", "ff_crossing_code2_mhz"):
             corner, *params = r["where"].split()
             key = (corner,) + tuple(p for p in params if not p.startswith("code="))
             by[key]["2" if "code2" in r["row"] else "61"] = float(r["value"])
