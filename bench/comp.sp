@@ -1,15 +1,21 @@
 lirampclock comp bench
 * Comparator delay from the ramp's VREF crossing to the buffered output's mid-rail
 * The real blocks, wired as in the top cell except for the codes: lrc_bias, lrc_vref (VREF with its 1 pF),
-* lrc_rampsrc, ramp A's lrc_capdac at code 0 and ramp B's at code 63 (the fastest and slowest slopes), the pair
-* with both comparators on VREF, and lrc_phase closing the loop as in the macro (so each ramp is discharged
-* tau_d after its comparator trips, and OUTA/OUTB carry their real load). PD falls at 50 ns through 500 Ohm with
-* a 1 ns edge; codes through 500 Ohm (lrc_tb_code). Figures from the crossings after 2.8 us (RDY, from the
-* settling detector, is due by 2.5 us), A then B:
-*   delay_ns = t(OUT mid-rail, rising) - t(ramp = VREF, rising), each comparator (A at code 0, B at code 63)
-*   slope    = ramp slope from VREF - 0.3 V to VREF - 0.05 V (mV/ns), kick = VREF(crossing) - VREF(15 ns earlier) (mV)
+* lrc_rampsrc, ramp A's lrc_capdac at code codea and ramp B's at code codeb (by default 0 and 63, the fastest
+* and slowest slopes; in the macro both arrays hold one code), the pair with both comparators on VREF, and
+* lrc_phase closing the loop as in the macro (so each ramp is discharged tau_d after its comparator trips, and
+* OUTA/OUTB carry their real load). PD falls at 50 ns through 500 Ohm with a 1 ns edge; codes through 500 Ohm
+* (lrc_tb_code). Figures from the first crossings after 3.0 us, A then B. RDY, from the settling detector, rises
+* at 2.32-2.40 us at ss nominal but as late as 2.93 us in the samples (ss, 125 C, sample 13: signoff sim
+* signoff/lirampclock.toml comp --corner ss), where a window from 2.8 us left no crossing of a code-63 ramp
+* before the run's end; the run ends at 3.3 us, after ramp B's first code-63 crossing for an RDY up to about
+* 3.1 us:
+*   delay_ns = t(OUT mid-rail, rising) - t(ramp = VREF, rising), each comparator (A at codea, B at codeb)
+*   slope    = ramp slope from VREF - 0.3 V to VREF - 0.05 V (mV/ns), kick = VREF(crossing) - VREF(15 ns earlier)
+*              (mV); the names say the default codes: code0 is ramp A's, code63 ramp B's
 *   wake_glitch_v = highest OUTA before ramp A's first crossing and OUTB before ramp B's first, from RDY's rise
 *                   on (a comparator that fires as its rail switch opens; 0 V is clean)
+.param codea=0 codeb=63
 .include $ROOT/bench/harness.spice
 .csparam vddp={vdd}
 Vbat vbat_s 0 {vbat}
@@ -18,8 +24,8 @@ Vdd vdd_s 0 {vdd}
 Rdd vdd_s vdd 1
 Vpd pd_s 0 PWL(0 {vdd} 50n {vdd} 51n 0)
 Rpd pd_s pd 500
-Xca a0 a1 a2 a3 a4 a5 0 lrc_tb_code code=0 lvl={vdd}
-Xcb b0 b1 b2 b3 b4 b5 0 lrc_tb_code code=63 lvl={vdd}
+Xca a0 a1 a2 a3 a4 a5 0 lrc_tb_code code={codea} lvl={vdd}
+Xcb b0 b1 b2 b3 b4 b5 0 lrc_tb_code code={codeb} lvl={vdd}
 Xbias vbat vdd 0 pd vbp vbpc vbc vcl ifla iflb rdy lrc_bias
 Xvref vbat 0 vbp vbpc vbc rdy vref lrc_vref
 Xramp vbat 0 vbp vbpc vbc vcl sela selb rampa rampb lrc_rampsrc
@@ -49,10 +55,10 @@ Xload clk vdd 0 lrc_tb_clkload
 .control
 set num_threads=1
 save v(rampa) v(rampb) v(vref) v(outa) v(outb) v(rdy)
-tran 0.05n 3.1u 0 0.5n
+tran 0.05n 3.3u 0 0.5n
 let vm = 0.5*vddp
-meas tran txa when v(rampa)=v(vref) rise=1 td=2.8u
-meas tran txb when v(rampb)=v(vref) rise=1 td=2.8u
+meas tran txa when v(rampa)=v(vref) rise=1 td=3.0u
+meas tran txb when v(rampb)=v(vref) rise=1 td=3.0u
 let tda = txa - 3n
 let tdb = txb - 3n
 meas tran toa when v(outa)=$&vm rise=1 td=$&tda
