@@ -12,8 +12,9 @@ extracted subcircuit with the devices named below moved to a new net, which beco
   lrc_comppair_open_<c><k>  (c = a or b, k = 1 or 2): the pfet_01v8 gates on x<c>_g<k> (stage k's loads) move to
                             x<c>_g<k>_ld; extra ports FB G = x<c>_g<k> x<c>_g<k>_ld (the CMFB output, the
                             load gates)
-  lrc_comppair_fixed:       the gates of the nfet_01v8_lvt tails (gate on a ramp, one end on VSS) move to VFIX;
-                            extra port VFIX
+  lrc_comppair_fixed:       the gates of the nfet_01v8_lvt tails (gate on a ramp, one end on VSS, the other on a
+                            stage's source net x<c>_x<k>_s) move to VFIX; extra port VFIX. The output stage's
+                            reset nfet, also an lvt on the ramp, stays on it
 The deck's own lines follow the header, the netlist and the variants; ngspice runs it in SIGNOFF_DIR, and
 every "name = value" line it prints is printed again. A failed run, a variant whose net is missing, or a
 deck that prints nothing fails the bench.
@@ -69,7 +70,9 @@ def main():
     for name in sorted(wanted):
         if name.endswith("fixed"):
             def tail(f, model):
-                return "nfet_01v8_lvt" in model and f[2].upper() in ("RAMPA", "RAMPB") and "VSS" in (f[1].upper(), f[3].upper())
+                other = f[3] if f[1].upper() == "VSS" else f[1]
+                return ("nfet_01v8_lvt" in model and f[2].upper() in ("RAMPA", "RAMPB") and "VSS" in (f[1].upper(), f[3].upper())
+                        and other.lower().endswith("_s"))
             v, n = variant(name, ports, body, ["VFIX"], tail)
         else:
             c, k = name[-2], name[-1]

@@ -9,7 +9,8 @@
 *     FB (the CMFB network's output) and G are one net in lrc_comp; they are separate ports only so that
 *     the CMFB loop can be opened there by the stability bench.
 *   lrc_comp_out: pfets like stage 2's loads on both outputs, compared by an nfet mirror (a threshold that
-*     tracks the loads' Vsg at every corner), an inverter, and a NOR with RDYB for the full-swing output.
+*     tracks the loads' Vsg at every corner), an inverter, and a NOR with RDYB for the full-swing output;
+*     x is reset once the ramp is discharged.
 * Junction areas: ad = as = 0.29*W, pd = ps = 2*(W + 0.29) (one finger, 0.29 um source/drain strip).
 
 * ---------------------------------------------------------------- stage 1: ramp against VREF
@@ -64,20 +65,28 @@ XCb OUTN FB sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 * ---------------------------------------------------------------- converter and buffer
 * OUT = 1 when INP > INN (and RDYB = 0). Mpx and Mpy are quarter copies of stage 2's loads; its current
 * scales with stage 2's, so it is adaptive as well.
-* VDDS is the comparator's switched rail (stages, converter, inverter and the NOR's pull-up); the NOR's
-* pull-downs drive OUT low while the switched rail is off.
-.subckt lrc_comp_out VDD VDDS VSS INP INN IFL RDYB OUT
-* Mnx is 6 times Mnd, so x stays low until INN is well below INP, and while the ramp is low, against the
-* quarter pfets' and the mirror's mismatch (at 3 times one of 8 mismatch samples of the drawn pair fired with
-* its ramp at 0.59 V: signoff sim signoff/lirampclock_crossings.toml osc --corner sf_fast --at code=61)
+* VDDS is the comparator's switched rail (stages, converter, inverter, the reset's and the NOR's pull-ups);
+* the NOR's pull-downs drive OUT low while the switched rail is off.
+.subckt lrc_comp_out VDD VDDS VSS INP INN RAMP IFL RDYB OUT
+* Mnx is twice Mnd, so x rises once INN is below INP by about n*Ut*ln 2 (6 times adds about 0.45 ns at code
+* 63's slope at ss: signoff sim bench/dev.toml pair --schematic --corner ss); the floor pull-down below holds x
+* low while the ramp is low, and the reset pulls it down once the ramp is discharged
 * mirror and inverter small and short: x is the slowest node after stage 2
 XMpx x INN VDDS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpy nd INP VDDS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnd nd nd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMnx x nd VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMnx x nd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * floor pull-down, a quarter of IFL (0.25 uA): while the ramp is low the pfets above carry only tens of nA
 * and their mismatch would flip x high; near the crossing it is a small shift
 XMfx x IFL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* reset: after a trip the stages run on their floors, where stage 1's outputs are only I_floor*R apart and
+* the floor pull-down slews x down in some 30 ns; rl pulls x low once the ramp is discharged. x high and y
+* low open the pull-up; the lvt nfet holds rl low while the ramp is above about 0.4 V (from before the
+* crossing to the discharge)
+XMrq rq RDYB VDDS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMrp rl y rq VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMrn rl RAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMrx x rl VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * inverter, then NOR with RDYB (OUT held at 0 before RDY); OUT drives lrc_phase's latch
 * the NOR's pull-up is on VDDS, so that OUT can't rise as RDY opens the rail: y rises with VDDS
 XMpi y x VDDS VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -98,7 +107,7 @@ XMfd IFL IFL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 XMh vdds RDYB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 X1 vdds VSS INP INN INP IFL o1p o1n g1 g1 lrc_comp_st1
 X2 vdds VSS o1p o1n INP IFL o2p o2n g2 g2 lrc_comp_st2
-X3 VDD vdds VSS o2p o2n IFL RDYB OUT lrc_comp_out
+X3 VDD vdds VSS o2p o2n INP IFL RDYB OUT lrc_comp_out
 .ends lrc_comp
 
 .subckt lrc_comppair VDD VSS VREF RAMPA RAMPB IFLA IFLB RDY OUTA OUTB

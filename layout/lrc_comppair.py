@@ -274,6 +274,8 @@ def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
                                     (2, 0.15, ["o2n", "s2", "o2p"], ["o1p", "o1n"], LVTN, True),
                                     # the tails next: RAMP's track ends before the floors
                                     (0.84, 1, ["s1", "@"], ["RAMP"], LVTN), (1.26, 1, ["s2", "@"], ["RAMP"], LVTN),
+                                    # the output stage's reset: its nfet on the ramp here, rl down to x
+                                    (0.42, 0.15, ["rl", "@"], ["RAMP"], LVTN),
                                     (1, 4, ["s2", "@"], ["IFL"], None), (1, 4, ["s1", "@"], ["IFL"], None),
                                     (1, 4, ["g1", "@"], ["IFL"], None)]))
     # stage 2's CMFB lead capacitors, right of its loads: (top plate, bottom plate) each
@@ -281,11 +283,16 @@ def column(ly, name, with_rdy, floor=None, X0=2.0, ext=None, trial=False):
     CA = 1.5
     # output stage: x, the slowest node, stays in the one channel between the pfets and the nfets (the
     # converter pfets and the inverter's nfet drawn upside down)
+    # the reset's pull-up between the inverter and the NOR, within y's track: the long pfet limits its
+    # current, the short one switches it
     po = [(1, 0.15, ["x", "vdds", "nd"], ["o2n", "o2p"], None, True), (0.84, 0.15, ["y", "vdds"], ["x"], None),
+          (0.42, 0.15, ["rl", "rq"], ["y"], None), (0.42, 4, ["rq", "vdds"], ["rdyb"], None),
           (2, 0.15, ["vdds", "no1", "OUT"], ["rdyb", "y"], None)]
-    # output nfets: those on x first, side by side; their drains share the channel of the pfets' gates
-    no = [(3, 0.25, ["x", "@"], ["nd"], None), (0.42, 0.15, ["y", "@"], ["x"], None, True),
-          (0.5, 4, ["x", "@"], ["IFL"], None), (0.5, 0.25, ["nd", "@"], ["nd"], None),
+    # output nfets: those on x first, side by side (the reset's pull-down at the inner end, nearest rl's
+    # trunk); their drains share the channel of the pfets' gates
+    no = [(0.5, 0.15, ["x", "@"], ["rl"], None), (1, 0.25, ["x", "@"], ["nd"], None),
+          (0.42, 0.15, ["y", "@"], ["x"], None, True), (0.5, 4, ["x", "@"], ["IFL"], None),
+          (0.5, 0.25, ["nd", "@"], ["nd"], None),
           (0.5, 0.15, ["@", "OUT", "@"], ["y", "rdyb"], None, True), (2, 4, ["IFL", "@"], ["IFL"], None)]
     if with_rdy:
         po.append((1, 0.15, ["rdyb", "@"], ["RDY"], None))

@@ -1,0 +1,41 @@
+# Attempt 2 at the comparator's delay over mismatch: Mnx twice Mnd with a reset of x
+
+Aim: as attempt 1 (doc/attempts/comp_delay_1.md), and no comparator output held high after its trip at the
+fastest crossing, code 2, where attempt 1 ran four of 8 samples slow.
+
+## Change
+
+Attempt 1's converter (Mnx W=1, twice Mnd) and a reset of x once the ramp is discharged, the circuit of
+attempt 3 at the comparator's offset (doc/attempts/comp_offset_3.md), drawn again on the present layout: rl is
+pulled up through a long pfet (W=0.42 L=4, gate on RDYB) and a short one gated by y, so only while x is high;
+an lvt nfet on the ramp (W=0.42 L=0.15, drawn beside the tails, where the ramp's track is) holds rl low while
+the ramp is above about 0.4 V, from before the crossing to the discharge; rl drives a pull-down on x (W=0.5
+L=0.15) at the inner end of the output nfets. bench/pairvariant.py's fixed-bias copy (bench adaptive) moves
+only the tails to VFIX: the reset's nfet, also an lvt on the ramp with one end on VSS, stays on the ramp.
+
+## Runs
+
+The added devices move the fixed-seed draws of the pair and of lrc_phase, so the samples are not attempt 1's.
+
+| run | before | attempt 1 | attempt 2 |
+|---|---|---|---|
+| `signoff run signoff/lrc_comppair.toml` | PASS; pair_delay_ns 3.596-4.046; 10,558 um2 | PASS; 3.245-3.568; 10,449 um2 | PASS; 3.381-3.724; 10,890 um2; the drain-strap fault caught |
+| comp_delay_ns | 3.521-3.970 | 3.158-3.479 | 3.276-3.585 |
+| comp_delay_mismatch_ns | 4.952 | 4.471 | 4.509 (125 C, sample 12) |
+| comp_delay_code63_mismatch_ns | 4.954 | 4.492 | 4.498 (125 C, sample 12) |
+| comp_delay_code0_mismatch_ns | 4.216 | 3.944 | 4.068 (-40 C, sample 10) |
+| the macro's case, 125 C: nominal; 8 samples | 3.99; 3.12-5.96 | 3.51; 2.71-5.50 | 3.62; 2.79-5.18 (sample 4, B: 5.09-5.18 at each crossing) |
+| the macro's case, -40 C: nominal; 8 samples | not run | not run | 3.43; 2.53-4.90 (sample 4, B) |
+| osc sf_fast, code 2, 8 samples | 17.756; 13.763-17.903 | 17.866; 12.433-18.032 | 17.754; 17.450-17.930 |
+
+Commands: `signoff run signoff/lrc_comppair.toml`; `signoff sim signoff/lirampclock.toml comp --corner ss -j
+3`; `signoff sim signoff/lirampclock_crossings.toml osc --corner sf_fast --at code=2 --samples 8 -j 3`; the
+macro's case as in attempt 1 (the osc bench's deck at ss, code 63, PD and the code bits from buf_2 cells,
+signoff's seeds 1 to 8, every crossing after RDY).
+
+## Verdict
+
+Kept. Every comp row at ss holds with 0.49 ns or more to spare over its 16 samples, the early-trip fault at
+sf_fast, code 2 is gone (the pair as it was ran sample 1 there at 13.76 MHz), and the macro's worst sample at
+125 C falls from 5.96 to 5.18 ns. Not met: the macro's case, one comparator of 8 samples at 5.09-5.18 ns at
+125 C. The rest of the spread is stage 1's offset, mostly its loads' (attempt 3).
