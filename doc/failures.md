@@ -538,3 +538,34 @@ at 125 C; each branch alone read 4.962 and 4.958 ns.
 Cause: not found; the new draws and the lower VREF account for part of it at most.
 Fix: none; the lines and the detector were merged, the pair's attempt stays a record
 (doc/attempts/comp_offset_3.md).
+
+## lrc_comppair: delay over mismatch at code 63 with both comparators at one code
+Failed: in the whole macro at ss, code 63, VDD 1.62 V, with PD and the code bits from sky130_fd_sc_hd__buf_2
+cells, comparator A of one of 8 mismatch samples read 5.85-5.96 ns at every crossing at 125 C (nominal 3.99
+ns), over the locked 5 ns; the comp bench ran comparator A only at code 0 and passed (4.952 ns at worst).
+Cause: stage 1's offset (about 22 mV in that sample, most of it from the loads' Vt mismatch) at the slope of
+code 63 (about 11 mV/ns), on a nominal delay of which 1.3 ns was the converter's skew of six.
+Fix: the comp bench's codes are parameters and two rows run both comparators at code 63 and at code 0; Mnx
+twice Mnd with a reset of x (doc/attempts/comp_delay_1.md, _2.md): the comp rows at ss at most 4.51 ns, the
+macro's case at most 5.18 ns at 125 C (one comparator of 8 samples), not yet within 5 ns.
+
+## lrc_comppair: an output held high after its trip at sf_fast, code 2 (attempt 1 at the delay)
+Failed: with Mnx twice Mnd, code 2 at sf_fast ran at 12.43-18.03 MHz over 8 samples, four of them slow
+(`signoff sim signoff/lirampclock_crossings.toml osc --corner sf_fast --at code=2 --samples 8`); OUTA stayed
+high 68 ns after its trip in sample 1, through ramp B's half-cycle. The pair before the change did the same
+in one sample (13.76 MHz).
+Cause: after the discharge both stages run on their floors, stage 1's outputs at most I_floor*R (about 45 mV)
+apart and stage 2's some 20 mV, so x falls on the floor pull-down's 0.25 uA and Mnx's small share, over some
+30 ns of a 28 ns half-cycle.
+Fix: a reset of x once the ramp is discharged (the circuit of attempt 3 at the offset): 17.45-17.93 MHz.
+
+## lrc_comppair: degenerated stage-1 loads let the outputs collapse at ss, -40 C (schematic)
+Failed: with 12.5 kOhm (15 um) from VDDS to each stage-1 load's source, the comparator did not trip in the pair
+bench's fast run at ss, -40 C (`signoff sim bench/dev.toml pair --schematic --corner ss --at temp=-40`).
+Cause: at the crossing o1p fell to 0.31 V and stage 2's tail node to 0 V while the ramp went on rising past
+VREF: R_s divides the loads' gm, which is also the CMFB loop's gain, and its drop lowers the loads' gate and
+with it the outputs' common mode.
+Fix: none kept. Drawn with six 25 um strips a side (about 3.5 kOhm) and the level shift 750 um for 450, the
+extracted pair collapsed the same way at ss, -40 C: comp_delay_code0_mismatch_ns 27.07 ns and
+comp_delay_code63_mismatch_ns 5.65 ns (`signoff sim signoff/lirampclock.toml comp --corner ss`); attempt 2's
+pair stays (doc/attempts/comp_delay_3.md and .patch).
