@@ -49,13 +49,13 @@ XR05 r04 r05 VSS sky130_fd_pr__res_high_po w=0.69 l=161.48
 XR06 r05 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=161.48
 XRp1 VREF rp1 VSS sky130_fd_pr__res_high_po w=0.69 l=161.48
 XRp2 rp1 rp2 VSS sky130_fd_pr__res_high_po w=0.69 l=161.48
-* centring trim: 0.24 of a unit (18 um) in the R0/3 leg raises R, VREF and the period's RC part by about 8.6 %, so
-* that the code range's two ends sit symmetrically about 10 MHz at the slowest and fastest crossings, where
-* the range is tightest; the same material keeps R's TC
-* L = 18 um: with 19.5 um and the present comparator, code 2 ran at 10.083 MHz at the slowest crossing and
-* code 61 at 9.835 MHz at the fastest (signoff sim signoff/lirampclock_crossings.toml osc --corner fs_slow
-* --at code=2, and --corner sf_fast --at code=61); 1.5 um less lowers R by about 0.7 %
-XRp3 rp2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=38.95
+* centring trim: about a quarter of a unit (L=41.55 um) in the R0/3 leg raises R, VREF and the period's RC part
+* by about 9 %, so that the code range's two ends sit symmetrically about 10 MHz at the slowest and fastest
+* crossings over their mismatch samples, where the range is tightest; the same material keeps R's TC
+* L = 41.55 um: with 38.95 um code 61 at the fastest crossing read 10.018 MHz in one of 8 samples; 2.6 um more
+* lowers f by about 0.45 % (signoff run signoff/lirampclock_crossings.toml: code 2 at fs_slow 10.038-10.240 MHz,
+* code 61 at sf_fast 9.723-9.971 MHz over the samples)
+XRp3 rp2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=41.55
 * bypass
 XCv VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends lrc_vref
