@@ -25,7 +25,7 @@ The added devices move the fixed-seed draws of the pair and of lrc_phase, so the
 | comp_delay_code63_mismatch_ns | 4.954 | 4.492 | 4.498 (125 C, sample 12) |
 | comp_delay_code0_mismatch_ns | 4.216 | 3.944 | 4.068 (-40 C, sample 10) |
 | the macro's case, 125 C: nominal; 8 samples | 3.99; 3.12-5.96 | 3.51; 2.71-5.50 | 3.62; 2.79-5.18 (sample 4, B: 5.09-5.18 at each crossing) |
-| the macro's case, -40 C: nominal; 8 samples | not run | not run | 3.43; 2.53-4.90 (sample 4, B) |
+| the macro's case, -40 C: nominal; 8 samples | 3.78; 2.97-5.95 (sample 7, A: 5.88-5.95) | not run | 3.43; 2.53-4.90 (sample 4, B) |
 | osc sf_fast, code 2, 8 samples | 17.756; 13.763-17.903 | 17.866; 12.433-18.032 | 17.754; 17.450-17.930 |
 
 Commands: `signoff run signoff/lrc_comppair.toml`; `signoff sim signoff/lirampclock.toml comp --corner ss -j
