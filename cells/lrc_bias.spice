@@ -152,6 +152,14 @@ XMsu2 su1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.8
 XMsx s vbn sx VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=41
 XMsy sx vr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 XMsr s pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+* sl: holds the long-unit lines at VSS (below); pulled up as s is, and down once the core and the CTAT mirror
+* conduct (vbn and c1 up), well before s falls, so that the lines, fully on, do not drive VREF towards VBAT
+* for as long as the start-up works on the core
+XMlu1 sl PD slu1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMlu2 slu1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMlx sl vbn slx VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
+XMly slx c1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
+XMlr sl pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XMs1 VBP s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMs2 VBPC s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * Mvc: a follower from VBAT that keeps VBPC within a threshold of VBP during the start-up; off in operation
@@ -337,7 +345,7 @@ XB2n RDY rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3
 * pole, Rz a zero near the line's own pole (follower gm over the gate load of the long units, about 1.2 pF).
 * Cf alone rang at 5 x 5 um, and at 8 x 8 and 9 x 9 um the lines crept for a microsecond after their first
 * approach, so that VREF came within 0.3 % only about 2.5 us after the release at fs, 125 C (bench startup).
-* Start: in power-down and while the start-up is active (s high) the line and d are held at VSS, with the
+* Start: in power-down and until the core conducts (sl high) the line and d are held at VSS, with the
 * reference's source and the follower's drain open, so each start rises from below, where the follower is
 * strong; the long units run above their current until the lines settle, and RDY waits for VREF.
 * VBPL: a quarter replica of Mn2's side (4 fingers on vbn over 6 units, four times Rb), cascoded as Mn2c
@@ -423,7 +431,7 @@ XRzc12 rzc11 lcz VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLcf lcfd lcd VBCL VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=5 as=5 pd=21 ps=21
 XLcb VBCL vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 * start and power-down: the references' sources and the followers' drains open in power-down (W=2 L=0.5:
-* a few mV at the reference's current), lines and d held at VSS in power-down and while s is high
+* a few mV at the reference's current), lines and d held at VSS in power-down and while sl is high
 XSl1 lp1 pd_h VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XSl2 lc1 pd_h VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XSl3 lpfd pd_h VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
@@ -432,10 +440,10 @@ XSl5 VBPL pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3
 XSl6 VBCL pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XSl7 lpd pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XSl8 lcd pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XSl9 VBPL s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XSl10 VBCL s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XSl11 lpd s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XSl12 lcd s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl9 VBPL sl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl10 VBCL sl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl11 lpd sl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl12 lcd sl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 .ends lrc_bias_core
 
 .subckt lrc_bias VBAT VDD VSS PD VBP VBPC VBC VCL IFLA IFLB RDY
