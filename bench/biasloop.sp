@@ -14,6 +14,9 @@ lirampclock biasloop bench
 * printed. An intact lrc_bias with the same loads on its outputs' gates (lrc_vref, lrc_rampsrc) runs beside it:
 * ic_block_ua, its I_C, shows that the opened copy sits at the block's own operating point.
 .option rshunt=1e12
+* Source stepping, not gmin stepping: at ss, 125 C gmin stepping settled on a point that draws 93 mA from VBAT
+* with the PD shifter half way (no state the circuit can hold); source stepping reaches the running point.
+.option gminsteps=0 srcsteps=100
 .nodeset v(vbp)={vbat-1.1} v(vbc)={vbat-1.15} v(vbpc)={vbat-1.45} v(vcl)=2.9
 .nodeset v(bp)={vbat-1.1} v(bc)={vbat-1.15} v(bpc)={vbat-1.45} v(bcl)=2.9
 Vbat vbat 0 {vbat}

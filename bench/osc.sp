@@ -4,6 +4,8 @@ lirampclock osc bench
 * for both figures is 3.05 to 4.05 us, i.e. 3 to 4 us after the release.
 *   cycles   = full-swing cycles in the window: the lesser of the rises through 90 % and falls through 10 % of VDD
 *   freq_mhz = (N - 1) / (t_N - t_1) over the N rising mid-rail crossings in the window (printed only for N >= 2)
+* A crossing is counted only when both samples around it lie in the window: a CLK edge that fell on 3.05 us
+* was counted from the samples but not found by meas from 3.05 us.
 * KLU gives the default solver's figures within 0.01 % in about 17 % less time (an osc run at tt, 1.62 V, -40 C).
 .option klu
 .param code=32
@@ -25,7 +27,7 @@ set num_threads=1
 save v(clk)
 tran 1n 4.05u
 let n = length(time)
-let win = time[1,n-1] ge 3.05u
+let win = time[0,n-2] ge 3.05u
 let hi = v(clk) gt (0.9*vddp)
 let lo = v(clk) lt (0.1*vddp)
 let mid = v(clk) gt (0.5*vddp)

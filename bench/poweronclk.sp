@@ -33,7 +33,7 @@ let n = length(time)
 let mid = v(clk) gt vm
 let rise = mid[1,n-1]*(1-mid[0,n-2])
 let fall = mid[0,n-2]*(1-mid[1,n-1])
-let win = time[1,n-1] ge 20.1u
+let win = time[0,n-2] ge 20.1u
 let nall = floor(mean(rise)*(n-1) + 0.5)
 let nr = floor(mean(win*rise)*(n-1) + 0.5)
 let nf = floor(mean(win*fall)*(n-1) + 0.5)

@@ -40,7 +40,7 @@ while k lt 3
   tran 1n 4.05u
 * this run's rising edges in the window
   let n = length(time)
-  let win = time[1,n-1] ge 3.05u
+  let win = time[0,n-2] ge 3.05u
   let mid = v(clk) gt vm
   let nmid = floor(mean(win*mid[1,n-1]*(1-mid[0,n-2]))*(n-1) + 0.5)
   let tfirst = 0

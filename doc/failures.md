@@ -555,6 +555,29 @@ to 57-63 deg; 67-69 deg with it). The poweron bench then read 0 at every corner 
 let s fall early and the loops crept after it (bias settling 1.52 us at ss, 125 C, VBAT 3.0 V in the startup
 bench); W=4 L=1 gave at most 0.82 us there.
 
+## lrc_bias: RDY late at ff, 125 C, 4.1 V with the long-unit lines held by s
+Failed: with Msy on vr, s fell only once I_C was near its running value, and the long-unit lines, held at VSS
+by s until then, came up late and drove VREF towards VBAT on the way: RDY 3.02 us after the release at ff, res
+and cap high, 125 C, 4.1 V, and the wake's first edge 3.087 us there (make crossings, over the 3 us row).
+Cause: the lines' hold waited for the whole start-up, where it needs only the core and the CTAT mirror to
+conduct.
+Fix: a node sl of its own, pulled up as s is and down once vbn and c1 are up (Mlx on vbn, Mly on c1), holds the
+lines: RDY 2.48 us and the first edge 2.55 us there.
+
+## bench osc: a CLK edge on the window's start, counted but not measured
+Failed: osc at ss, code 0, -40 C, 4.1 V, 1.98 V gave no frequency in CI (the measure tlast found nothing).
+Cause: a rising edge fell on 3.050 us; the count from the samples took it (the sample after it lay in the
+window) and meas from 3.05 us did not, so meas looked for a twelfth rise that was not there.
+Fix: osc, supply and poweronclk count a crossing only when both samples around it lie in the window, so the
+count never exceeds what meas finds (11.009 MHz there).
+
+## bench biasloop: gmin stepping settled on a false operating point at ss, 125 C
+Failed: biasloop at ss, 125 C printed I_C 0.0125 uA and no margin in CI.
+Cause: the plain Newton run failed from the nodesets, and gmin stepping (ngspice in HSPICE compatibility, as
+signoff runs it) ended on a point that draws 93 mA from VBAT with the PD shifter half way, no state that the
+circuit can hold.
+Fix: source stepping instead of gmin stepping: I_C 0.475 uA and 69.1 deg there; 68.2-69.7 deg at every corner.
+
 ## Code 61 above 10 MHz at ss with res and cap low, -40 C, 4.1 V, 1.98 V
 Failed: code 61 ran at 10.060 MHz at ss with res and cap low, -40 C, 4.1 V, 1.98 V (`signoff sim bench/dev.toml
 osc --corner ss_lo --at code=61 --at temp=-40 --at vdd=1.98 --at vbat=4.1` on commit c35928f); the crossing
