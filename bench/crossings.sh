@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
 # Crossing sweep
 # Each block's shortest bench once at every process crossing, the corners of bench/dev.toml beyond the
-# locked tt, ss and ff: sf and fs with res and cap low and high at both temperature ends, ss with res and cap
-# low (also at -40 C with the high rails), ff with res and cap high (also at 125 C with the low rails), and ff
-# at 125 C with the low rails. Each line of signoff's output goes to
-# build/crossings/sweep.log; a bench that fails to run stops the sweep with its exit code.
+# locked tt, ss and ff: sf and fs with res and cap low and high at both temperature ends (fs with res and cap
+# high also at -40 C with the high rails), ss with res and cap low (also at -40 C with the high rails), ff
+# with res and cap high (also at 125 C with the low rails), and ff at 125 C with the low rails. Each line of
+# signoff's output goes to build/crossings/sweep.log; a bench that fails to run stops the sweep with its exit code.
 # JOBS (default 8) runs at a time.
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -20,6 +20,7 @@ cases=(
   "sf_hi -40,125 "
   "fs_lo -40,125 "
   "fs_hi -40,125 "
+  "fs_hi -40 1.98,4.1"
   "ss_lo -40,125 "
   "ss_lo -40 1.98,4.1"
   "ff_hi -40,125 "
