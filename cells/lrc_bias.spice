@@ -141,30 +141,30 @@ XRc16 rc15 rc16 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRc17 rc16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 *
 * ---------------------------------------------------------------- start-up
-* s: pulled up from VDD by four long pfet_01v8 in series (0.21-0.32 uA; the first is off when PD = 1); while
+* s: pulled up from VDD by two long pfet_01v8 in series (0.4-0.65 uA; the first is off when PD = 1); while
 * s is high the long nfets Ms1..Ms3 pull VBP, VBPC and VBC down until both loops conduct
 * Msx (gate vbn) and Msy (gate vr) then pull s to VSS, and the start-up draws only the string's current;
 * Msr holds s at VSS in power-down
 * Msy senses vr = I_C*Rc, like Mc1 at twice its W/L: s falls only once I_C is near its running value, so a
 * CTAT leg or a cascode gate VBPC starved while VBAT rises keeps the start-up on.
-* The pull-downs on vbn work in weak inversion: at L=1, as Mn1, their threshold tracks vbn's, and s and sl
-* settle below 60 mV at every corner (at L=0.5 under two pull-ups they sat near 1 V at fs, -40 C, 1.98 V).
+* s's threshold also sets how far the loops have come when the start-up lets go: a lower one (Msy at L=2, a
+* wider Msx, or a weaker pull-up) left the loops to creep (over 1 us at ss, 125 C) or let VREF overshoot so
+* that RDY came early (ff, VBAT 3.0 V). With fs transistors at -40 C and VDD 1.98 V s does not fall all the
+* way: 0.68 V with res and cap low, and about 1.07 V with them high, where RDY does not come.
 XMsu1 s PD su1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XMsu2 su1 VSS su2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XMsu3 su2 VSS su3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XMsu4 su3 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
-* Msx: four of Mn1's fingers
-XMsx s vbn sx VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+XMsu2 su1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMsx s vbn sx VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=41
 XMsy sx vr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 XMsr s pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-* sl: holds the long-unit lines at VSS (below); pulled up as s is, and down once the core and the CTAT mirror
-* conduct (vbn and c1 up), well before s falls, so that the lines, fully on, do not drive VREF towards VBAT
-* for as long as the start-up works on the core
+* sl: holds the long-unit lines at VSS (below); pulled up by four long pfets (0.21-0.32 uA), and down once the
+* core and the CTAT mirror conduct (vbn and c1 up), well before s falls, so that the lines, fully on, do not
+* drive VREF towards VBAT for as long as the start-up works on the core. Mlx at Mn1's L, two of its fingers:
+* sl falls below 60 mV at every corner (at W=5 L=0.5 under two pull-ups it sat at 0.95 V at fs, -40 C,
+* 1.98 V, where the hold switches conduct).
 XMlu1 sl PD slu1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMlu2 slu1 VSS slu2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMlu3 slu2 VSS slu3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMlu4 slu3 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
-* Mlx: two of Mn1's fingers
 XMlx sl vbn slx VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
 XMly slx c1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 XMlr sl pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2

@@ -565,15 +565,17 @@ Fix: a node sl of its own, pulled up as s is and down once vbn and c1 are up (Ml
 lines: RDY 2.48 us and the first edge 2.55 us there.
 
 ## lrc_bias: the lines half held at fs, -40 C, 1.98 V, 4.1 V
-Failed: make crossings on d166245 found no CLK at fs, res and cap low, -40 C (osc: cycles 0 at codes 2 and
-61; wake: no edge); the startup bench read VREF 2.14 V with I_VREF and I_RAMP at 2.2 times their values.
-At VDD 1.98 V and VBAT 4.1 V the operating point at fs with res and cap high, -40 C, read VREF 3.42 V.
-Cause: the start-up's pull-downs on vbn (Msx W=20 L=0.5, Mlx W=5 L=0.5) work in weak inversion, and at L=0.5
-their threshold sat 57 mV above Mn1's: each sank no more than the two-pfet pull-up from VDD (0.63 uA), so s
-stopped at 0.68 V and sl at 0.95 V, where sl's four hold switches conduct and pull the lines down.
-Fix: four pull-up pfets in series for each (0.21-0.32 uA), Msx W=20 L=1 and Mlx W=10 L=1 (four and two of
-Mn1's fingers): s and sl at most 55 mV and VREF 0.93-1.06 V in the operating point at all five MOS corners,
-res and cap low and high, -40 and 125 C, 1.98 V, 4.1 V.
+Failed: make crossings on d166245 found no CLK at fs, res and cap low, -40 C, 1.98 V, 4.1 V (osc: cycles 0 at
+codes 2 and 61; wake: no edge); the startup bench read VREF 2.14 V with I_VREF and I_RAMP at 2.2 times their
+values.
+Cause: sl's pull-down on vbn (Mlx W=5 L=0.5) works in weak inversion, and at L=0.5 its threshold sat 57 mV above
+Mn1's: it sank no more than the two-pfet pull-up from VDD (0.63 uA), so sl stopped at 0.95 V, where its four
+hold switches conduct and pull the lines down.
+Fix: four pull-up pfets in series (0.21-0.32 uA) and Mlx W=10 L=1, two of Mn1's fingers: sl ends at 9-56 mV
+in the startup deck's runs and the case runs (row fs_cold_lo_oscillates). Not fixed: with res and cap high
+there, s itself stays near 1.07 V and RDY does not come (row fs_cold_hi_oscillates, listed; three attempts in
+doc/attempts/startup_fs_cold_1.md to 3.md, whose changes to s slowed the bias's settling over 1 us at ss or
+let RDY come with VREF 8-23 % off at ff).
 
 ## bench osc: a CLK edge on the window's start, counted but not measured
 Failed: osc at ss, code 0, -40 C, 4.1 V, 1.98 V gave no frequency in CI (the measure tlast found nothing).
