@@ -21,16 +21,16 @@ main: gds
 # configuration in signoff/.
 test: pending gds signoff
 
-# The configurations run side by side. The macro's runs at normal priority; the others at nice 19, so they take
-# the cores that its single long runs (the flow, the planted faults' reruns) leave idle. Each log is printed
-# whole, in the order of CONFIGS, once all have ended; any configuration that fails fails the target.
-MAIN_CONFIG := signoff/lirampclock.toml
+# The configurations run side by side at one priority, so that the cores are shared and no run waits past its
+# time-out (at nice 19 beside the macro's runs and a sweep outside CI, the crossing configuration's osc runs did
+# not finish in 30 minutes). Each log is printed whole, in the order of CONFIGS, once all have ended; any
+# configuration that fails fails the target.
 signoff:
 	@mkdir -p build/ci; rm -f build/ci/*.log build/ci/*.rc; \
 	for c in $(CONFIGS); do \
-	  n=$$(basename $$c .toml); prio=19; [ "$$c" = "$(MAIN_CONFIG)" ] && prio=0; \
-	  echo "== signoff run $$c: started (nice $$prio), log build/ci/$$n.log"; \
-	  ( nice -n $$prio $(SIGNOFF) run $$c > build/ci/$$n.log 2>&1; rc=$$?; echo $$rc > build/ci/$$n.rc; \
+	  n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c: started, log build/ci/$$n.log"; \
+	  ( $(SIGNOFF) run $$c > build/ci/$$n.log 2>&1; rc=$$?; echo $$rc > build/ci/$$n.rc; \
 	    echo "== signoff run $$c: ended, exit $$rc" ) & \
 	done; wait; \
 	pass=0; fail=0; for c in $(CONFIGS); do \

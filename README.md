@@ -107,9 +107,8 @@ its cause and fix; doc/design_notes.md has the derivations behind the blocks' si
   and the other blocks their schematics, the model's rows, the controller's bench and flow, four planted
   faults), lirampclock_crossings.toml (the bracket and the calibration at the slowest and fastest process
   crossings, nominal and over 8 mismatch samples) and lrc_comppair.toml (the drawn pair alone, kind analog:
-  DRC, LVS, extraction, its delay row and the layout fault). The three runs go side by side, the macro's at
-  normal priority and the other two at nice 19 (they take the cores that the macro's single long runs leave
-  idle); each log goes to build/ci/NAME.log and is printed whole once all have ended.
+  DRC, LVS, extraction, its delay row and the layout fault). The three runs go side by side at one priority;
+  each log goes to build/ci/NAME.log and is printed whole once all have ended.
 - Outside CI: `make gds` builds the comparator pair's GDS; `make crossings` runs each block's shortest bench
   once at every process crossing that the specification's ranges allow (bench/crossings.sh; its log is
   build/crossings/sweep.log); `make sweep` runs the model's code sweep at tt, ss and ff from the last
