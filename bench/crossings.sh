@@ -4,7 +4,8 @@
 # locked tt, ss and ff: sf and fs with res and cap low and high at both temperature ends (fs with res and cap
 # high also at -40 C with the high rails), ss with res and cap low (also at -40 C with the high rails), ff
 # with res and cap high (also at 125 C with the low rails), and ff at 125 C with the low rails. Each line of
-# signoff's output goes to build/crossings/sweep.log; a bench that fails to run stops the sweep with its exit code.
+# signoff's output goes to build/crossings/sweep.log. A bench that fails to run is logged and the sweep goes on
+# (a case that does not start fails several benches); the sweep then exits non-zero, naming each failed call.
 # JOBS (default 8) runs at a time.
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -28,9 +29,13 @@ cases=(
   "ff 125 1.62,3.0"
 )
 
+failed=()
 run() {
   echo "== signoff sim bench/dev.toml $*" | tee -a "$log"
-  "$SIGNOFF" sim bench/dev.toml "$@" -j "${JOBS:-8}" 2>&1 | tee -a "$log"
+  if ! "$SIGNOFF" sim bench/dev.toml "$@" -j "${JOBS:-8}" 2>&1 | tee -a "$log"; then
+    echo "crossings: failed to run: signoff sim bench/dev.toml $*" | tee -a "$log"
+    failed+=("$*")
+  fi
 }
 
 for c in "${cases[@]}"; do
@@ -54,4 +59,5 @@ for c in "${cases[@]}"; do
   run phase --corner "$corner" "${at_vdd[@]}"
   run pd --corner "$corner" "${at[@]}"
 done
-echo "crossings: sweep done, $(grep -c '^== ' "$log") bench calls; log in $log"
+echo "crossings: sweep done, $(grep -c '^== ' "$log") bench calls, ${#failed[@]} failed to run; log in $log"
+[ ${#failed[@]} -eq 0 ]

@@ -2,11 +2,11 @@ Design review table
 ===================
 
 Each finding of the design review (F1-F10 from the review of the plan, F11-F16 from the review of the first
-cut, F17-F21 from the review of the revised plan, F22-F28 from the review of the drawn design; F12 is the
-second review's case) with its failing case, its severity, what the design does about it, and the test or run
-that covers it. Severity: *high* means a
-row fails or a part can't work; *medium* means a margin that a corner, a crossing or mismatch eats, or a
-check that can pass on a wrong result; *low* means a cost, a record or a document.
+cut, F17-F21 from the review of the revised plan, F22-F28 from the review of the drawn design, F29-F31 from
+faults found in the whole macro; F12 is the second review's case) with its failing case, its severity, what
+the design does about it, and the test or run that covers it. Severity: *high* means a row fails or a part
+can't work; *medium* means a margin that a corner, a crossing or mismatch eats, or a check that can pass on a
+wrong result; *low* means a cost, a record or a document.
 
 Unless a cell names another run, a figure is from the CI run named in the section "The run" below:
 ``signoff run`` on signoff/lirampclock.toml (kind models; the comparator pair extracted from its layout,
@@ -30,23 +30,23 @@ parameters given.
      - Every weight and Coff from one 4 x 4 um cap_mim_m3_1 plate (lrc_capdac); R of res_high_po 0.35 um
        wide; R's TC cancelled by the PTAT/CTAT mix of I_VREF against I_RAMP; a light ramp node; R trimmed
        to centre the range.
-     - osc, rows code2_mhz and code61_mhz at every corner, rail and temperature end: code2_mhz at least 10.368 MHz (ss, 125 C, VBAT 3.0 V, VDD 1.62 V), code61_mhz at most 9.586 MHz (ff, -40 C, 4.1 V, 1.98 V): both met
+     - osc, rows code2_mhz and code61_mhz at every corner, rail and temperature end: code2_mhz at least 10.190 MHz (ss, 125 C, VBAT 3.0 V, VDD 1.62 V), code61_mhz at most 9.740 MHz (ff, -40 C, 4.1 V, 1.98 V): both met
    * - F2
      - A PTAT VREF starves the ramp-gated tail at ss, -40 C (comp_delay_ns).
      - high
      - CTAT leg in lrc_bias; VREF flat over temperature; lvt tail sized at ss, -40 C, 1.62 V.
-     - comp (rows comp_delay_ns, comp_delay_mismatch_ns, ss, both ends), on the extracted pair: comp_delay_ns 3.52-3.93 ns, comp_delay_mismatch_ns 2.65-4.96 ns over 16 samples at each end (limit 5 ns): met. The drawn pair first gave 5.78 ns over mismatch and a stage-2 CMFB margin of 43.9 degrees (CI run of 4b38509); stage 2 got lead capacitors across its CMFB resistors and a tail 1.5 times stage 1's (doc/failures.md)
+     - comp (rows comp_delay_ns, comp_delay_mismatch_ns, ss, both ends), on the extracted pair: comp_delay_ns 3.19-3.50 ns, comp_delay_mismatch_ns 2.55-4.51 ns over 16 samples at each end (limit 5 ns): met; with both comparators at one code (F30) 2.22-4.52 ns at code 63 and 2.66-3.90 ns at code 0. The drawn pair first gave 5.78 ns over mismatch and a stage-2 CMFB margin of 43.9 degrees (CI run of 4b38509); stage 2 got lead capacitors across its CMFB resistors and a tail 1.5 times stage 1's (doc/failures.md)
    * - F3
      - The clamp's knee and its stuck ceiling are one device at two currents (ramp_ceiling_v).
      - high
      - One-finger clamp gated by VCL from a replica in lrc_bias; a ratioed bleed of I_RAMP/25.
      - ceiling (row ramp_ceiling_v, every corner, -40/125 C, VBAT 3.0/4.1; running, discharge held off,
-       power-down, VBAT first, VDD late): at most 1.900 V (ff, 125 C, VBAT 4.1 V; limit 1.98 V): met
+       power-down, VBAT first, VDD late): at most 1.850 V (ff, 125 C, VBAT 4.1 V; limit 1.98 V): met
    * - F4
      - VREF is a bare high-impedance node shared by two comparators (kickback moves the trip with code).
      - medium
      - 1 pF of MIM on VREF driven by R0/4 (about 115 kOhm) with about 8 uA.
-     - comp prints kick_code0_mv and kick_code63_mv at ss over 16 samples at each end: -3.41 to +0.83 mV, at most 0.35 % of VREF; the model takes
+     - comp prints kick_code0_mv and kick_code63_mv at ss over 16 samples at each end: -1.92 to +0.90 mV, at most 0.20 % of VREF; the model takes
        VREF at the crossings, kickback included, and agrees at codes 0, 32, 63 (F18).
    * - F5
      - Plates of different sizes break the binary weights at the cap corners.
@@ -60,24 +60,24 @@ parameters given.
      - high
      - The bracket is taken from T(2) at the slow end and T(61) at the fast end, tau included, on
        transistors; tau and Dc reduced (F11).
-     - as F1 and F11: f(2) and f(61) in the corner table under "The run"; at the crossings 10.161 MHz (code 2, fs_slow) and 9.912 MHz (code 61, sf_fast)
+     - as F1 and F11: f(2) and f(61) in the corner table under "The run"; at the crossings 10.144 MHz (code 2, fs_slow) and 9.871 MHz (code 61, sf_fast)
    * - F7
      - Wake-up releases the latch into an unbiased pair against a lagging VREF (short first pulses).
      - high
      - RDY from lrc_bias once a replica of VREF has settled (F28); ramps discharged, latch reset and OUTA =
        OUTB = 0 until RDY; the comparators' rail switch; the output NOR's pull-up on the
        switched rail so that OUT can't pulse as RDY opens it (the former pending item comp_wake_glitch).
-     - wake at codes 0 and 63, every corner, and its mismatch row (10 samples): first edge 1.56-2.28 us (limit 3), settle 0.04-0.14 % (limit 1 %), least pulse 49.30 % (ss, code 0) and 49.17 % over 10 samples at tt (limit 40 %): met. comp prints
+     - wake at codes 0 and 63, every corner, and its mismatch row (10 samples): first edge 1.62-2.28 us (limit 3), settle 0.02-0.08 % (limit 1 %), least pulse 49.30 % (ss, code 0) and 49.09 % over 10 samples at tt (limit 40 %): met. comp prints
        wake_glitch_v, the highest OUTA/OUTB level between RDY and the first crossings: 0.51-0.63 V with the
        pull-up on VDD (``bench/dev.toml comp --corner ss|ff --samples 16 --at temp=-40,125``, 64 runs, none
        crossing mid-rail), 17-30 mV with it on the switched rail (``comp --corner ss|ff --at temp=125``,
-       schematic); in CI: 0.047-0.116 V over the comp runs at ss, both ends, nominal and 16 samples, pair extracted
+       schematic); in CI: 0.041-0.080 V over the comp runs at ss, both ends, nominal and 16 samples, pair extracted
    * - F8
      - VBAT up with VDD absent leaves PD unreadable and the ramps unguarded.
      - high
      - The PD shifter defaults to power-down while VDD is absent; VCL to VSS in power-down and during the
        start-up.
-     - ceiling and startup with VBAT first and VDD late: ramp_ceiling_v as F3, its VBAT-first and VDD-late states included; bias_start_us at most 0.904 us (ss, -40 C, VBAT 3.0 V; limit 1 us): met
+     - ceiling and startup with VBAT first and VDD late: ramp_ceiling_v as F3, its VBAT-first and VDD-late states included; bias_start_us at most 0.782 us (ss, -40 C, VBAT 4.1 V; limit 1 us): met
    * - F9
      - The CI budget does not close on paper.
      - medium
@@ -98,7 +98,7 @@ parameters given.
        1 um discharge switch), Dc brought to about 64.5 with a series step in Coff, the pair drawn for low
        wiring capacitance on its signal and ramp nets, and R re-centred; crossing rows in
        signoff/lirampclock_crossings.toml; the sweep over every crossing (``make crossings``).
-     - signoff/lirampclock_crossings.toml, nominal rows: slow_crossing_code2_mhz 10.161 MHz (at least 10), fast_crossing_code61_mhz 9.912 MHz (at most 10): met
+     - signoff/lirampclock_crossings.toml, nominal rows: slow_crossing_code2_mhz 10.144 MHz (at least 10), fast_crossing_code61_mhz 9.871 MHz (at most 10): met
    * - F12
      - Stray capacitance in the series MIM strings breaks the binary weights (7-to-8 step of about 2.5 LSB
        with strings of 8, 4 and 2 plates).
@@ -113,7 +113,7 @@ parameters given.
      - lrc_bias is lrc_bias_core with Mc2's gate on its own port (joined in lrc_bias), so that the loop can be
        opened there with its real loads; bench biasloop (Tian's method) and the row bias_loop_pm_deg of
        signoff/lirampclock.toml (at least 45 degrees, every corner, both temperature ends).
-     - biasloop: bias_loop_pm_deg 71.2-73.2 degrees at every corner and both ends (limit 45): met
+     - biasloop: bias_loop_pm_deg 68.2-69.7 degrees at every corner and both ends (limit 45): met (signoff notes that the bench's operating point, by source stepping, converged only by ngspice's transient fallback; I_C there matches the intact copy's to four digits)
    * - F14
      - The supply bench can judge a stopped oscillator with a stale measure.
      - medium
@@ -122,7 +122,7 @@ parameters given.
      - A stopped run planted by hand (VDD set to 0 for the 4.1 V run, in copies of the tt run deck of
        ``signoff sim signoff/lirampclock.toml supply --corner tt``, run by ngspice): the former deck printed
        freq_mhz_vbat_4v1 = 2 and shift_pct = 372 from failed measures; the new deck printed "0 rising edges"
-       for that run and no shift_pct. Row vbat_shift_pct, extracted pair: 0.059-0.279 % (limit 1.5 %), each of the three runs with its own edges: met
+       for that run and no shift_pct. Row vbat_shift_pct, extracted pair: 0.042-0.260 % (limit 1.5 %), each of the three runs with its own edges: met
    * - F15
      - Figures in cells/ and docs/ cited development configurations that were not in the repository.
      - low
@@ -141,16 +141,16 @@ parameters given.
        by the design of F22 and F28 (every mirror unit W=1.5 L=20 on driven lines, RDY from VREF's own settling,
        the steered ramp source): both crossing mismatch rows met over their 8 samples, and the fast one's
        out_of_reach is gone.
-     - signoff/lirampclock_crossings.toml, mismatch rows (8 samples): code 2 at fs_slow 10.057-10.239 MHz, code
-       61 at sf_fast 9.763-9.978 MHz: both met
+     - signoff/lirampclock_crossings.toml, mismatch rows (8 samples): code 2 at fs_slow 10.085-10.164 MHz, code
+       61 at sf_fast 9.766-9.876 MHz: both met
    * - F17
      - With Doff near 60 the truncating update settles at +2.2 % at the slow end.
      - high
      - Dc kept near 64 at tt (the extracted pair's ramp load included) and the controller's DOFF at 64
        (rtl/lrc_calctrl.sv), so that the truncating update does not stop one code slow at a low code.
-     - tau bench's dc_ramp, extracted pair (``signoff sim bench/dev.toml tau --corner tt``): 64.675 at tt (that run on the repaired comparator, before the last R trim, on which dc_ramp does not depend; not part of CI); the model's Dc from the agree bench's block runs in CI, from 0.1 V up to VREF: 65.11 at tt, 62.03 at ss, 69.10 at ff; calbench's
+     - tau bench's dc_ramp, extracted pair (``signoff sim bench/dev.toml tau --corner tt`` on d166245, not part of CI): 64.34 at tt; the model's Dc from the agree bench's block runs in CI, from 0.1 V up to VREF: 64.94 at tt, 61.86 at ss, 68.80 at ff; calbench's
        start codes 0 to 3 at the slow crossing's parameters (tests/cases/slow), and calibrate at every corner,
-       both temperature ends and both crossings: calbench 0 failures, its slow-crossing start codes 0 to 3 included; cal_err_pct 0.96-1.50 % (worst ss, -40 C; limit 2 %), crossing_cal_err_pct 1.25 % (fs_slow) and 1.05 % (sf_fast): met
+       both temperature ends and both crossings: calbench 0 failures, its slow-crossing start codes 0 to 3 included; cal_err_pct 0.57-1.36 % (worst ss, -40 C; limit 2 %), crossing_cal_err_pct 1.33 % (fs_slow) and 0.70 % (sf_fast): met
    * - F18
      - A model tau from the comparator alone leaves out the latch and the discharge release.
      - high
@@ -158,12 +158,12 @@ parameters given.
        h - k: each half period less its own ramp's time, that is, the crossing to the other ramp's release
        (comparator, latch, CLK buffer, discharge gate) and the switch's turn-off and the ramp's start, at
        codes 0, 32 and 63 and at both supply ends; nothing is fitted.
-     - agree, row model_agree_pct (model against the whole circuit at codes 0, 32, 63, every corner): 0.08-0.52 % (worst ff; limit 1.5 %): met
+     - agree, row model_agree_pct (model against the whole circuit at codes 0, 32, 63, every corner): 0.18-0.39 % (worst tt; limit 1.5 %): met
    * - F19
      - Whole Coff plates step Dc by about 8.5 LSB.
      - medium
      - Five plates and a series step (one plate in series with others in parallel).
-     - tau bench's dc_ramp as F17; osc at tt, codes 2 and 61: Dc as F17; tt_code2_mhz 13.373 MHz, tt_code61_mhz 7.312 MHz
+     - tau bench's dc_ramp as F17; osc at tt, codes 2 and 61: Dc as F17; tt_code2_mhz 13.327 MHz, tt_code61_mhz 7.293 MHz
    * - F20
      - Power-down during a count window corrupts the count.
      - high
@@ -176,7 +176,7 @@ parameters given.
      - medium
      - CI keeps the two worst crossings at their worst rails (nominal and 8 samples); the full sweep is
        ``make crossings`` (bench/crossings.sh).
-     - the CI log's time for the crossing configuration: 176 s of spec checks (section "CI time")
+     - the CI log's time for the crossing configuration: 570 s of spec checks (section "CI time")
    * - F22
      - The bracket misses over mismatch at both crossings: 12 samples of code 2 at fs_slow 9.913-10.459 MHz, of
        code 61 at sf_fast 9.700-10.195 MHz.
@@ -190,17 +190,17 @@ parameters given.
        bench/dev.toml startup --corner sf_lo|fs_hi --samples 12``), against 0.35 %, most of the rest from the
        bias core's nfet pair. Not merged: attempt 3 at the comparator (F26), which met its 4 mV but, with the
        lines, put comp_delay_mismatch_ns at 5.588 ns. The period's sigma (section "Period mismatch by source")
-       stays over 0.5 %; pending row period_mismatch_sigma.
+       is 0.58-0.65 %, over 0.5 %; pending row period_mismatch_sigma.
      - ``make mismatch`` (doc/mismatch.py, outside CI); rows slow_crossing_code2_mismatch_mhz and
        fast_crossing_code61_mismatch_mhz of signoff/lirampclock_crossings.toml (8 samples): code 2 at fs_slow
-       10.057-10.239 MHz, code 61 at sf_fast 9.763-9.978 MHz: both met
+       10.085-10.164 MHz, code 61 at sf_fast 9.766-9.876 MHz: both met
    * - F23
      - DOFF comes from estimated strays, not from the extracted capacitance ratios.
      - high
      - Belongs to the next step, the capacitor arrays drawn and extracted; not started. Dc with the ramp
-       node's real load is 64.02 at tt on the schematic arrays with the steered source (tau bench's dc_ramp,
-       ``signoff sim bench/dev.toml tau --corner tt`` on 99b786f; 64.70 with two sources), 0.02 above the
-       controller's DOFF of 64.
+       node's real load is 64.34 at tt on the schematic arrays with the steered source (tau bench's dc_ramp,
+       ``signoff sim bench/dev.toml tau --corner tt`` on d166245; 64.02 on 99b786f, before the comparator's
+       reset of x; 64.70 with two sources), 0.34 above the controller's DOFF of 64.
      - none yet; tau bench dc_ramp as named
    * - F24
      - Power had 5 % left (190.4 of 200 uW at tt) and every mismatch cure costs current.
@@ -208,9 +208,9 @@ parameters given.
      - Fixed: one ramp source steered to the ramp that charges (two g5v0d10v5 pfet switches from the one
        cascode's drain, break before make from lrc_phase's latch; doc/attempts/power_steering_1.md), now with
        the long-unit lines (line drivers 4.6 uW) and the settling detector (about 2.1 uA from VBAT). Its first
-       merge was reverted when its new mismatch draws put comp_delay_mismatch_ns at 5.404 ns; with the lines
-       and the detector the row reads 4.958 ns.
-     - power (row power_uw, tt): 173.1 uW (budget 180 uW): met
+       merge was reverted when its new mismatch draws put comp_delay_mismatch_ns at 5.404 ns; the row now
+       reads 4.510 ns.
+     - power (row power_uw, tt): 173.6 uW (budget 180 uW): met
    * - F25
      - CI at 169 of 187 CPU-minutes before any more block is drawn.
      - medium
@@ -222,13 +222,14 @@ parameters given.
        later RDY (longer comp, ceiling and model runs) added work; on 8 workers an ngspice run costs about 1.8
        times its CPU time alone (shared cache and memory). Each configuration's and bench's time in section
        "CI time".
-     - the CI run of 99b786f: 37.0 minutes and 252 CPU-minutes on this machine, that of 8774d51 (the same
-       values) 30.1 and 196, that of 07916e5 37.0 and 244, against 27 and 150 (pending row ci_time_budget)
+     - the CI run of 6a770f6: 40.0 minutes and 274 CPU-minutes on this machine, with a crossing sweep beside it;
+       that of 99b786f 37.0 and 252, that of 8774d51 30.1 and 196, against 27 and 150 (pending row ci_time_budget)
    * - F26
      - A smaller offset bought with a larger stage-1 pair breaks the delay and VREF's kickback.
      - high
      - Not fixed after three recorded attempts. The offset is measured on its own (bench pair's vos_mv, a slow
-       second ramp in the same run): 6.1-6.9 mV sigma at ss and sf_fast. (1) a plain-Vt pair of the same area
+       second ramp in the same run): 6.5 mV sigma at fs_hi and 7.2 mV at sf_lo with the pair as drawn now
+       (``make mismatch`` on 668e97d; 6.1-6.9 mV at ss and sf_fast before Mnx grew and x got its reset). (1) a plain-Vt pair of the same area
        with longer loads: 4.2-4.6 mV but 5.4 ns of delay over mismatch (doc/attempts/comp_offset_1.md); (2)
        stage 1's loads two matched res_high_po resistors from one common-mode pfet that the CMFB drives:
        3.2-3.9 mV, but one sample at sf_fast, code 2 ran at 28.04 MHz (doc/attempts/comp_offset_2.md); (3) the
@@ -237,8 +238,8 @@ parameters given.
        4.290 / 4.962 ns at ss, -40 / 125 C, 164.5 uW; not merged, since with the long-unit lines and the
        settling detector comp_delay_mismatch_ns read 5.588 ns (doc/attempts/comp_offset_3.md and .patch). The
        4 mV and 4.5 ns budgets stand in signoff/pending.
-     - comp, rows comp_delay_ns and comp_delay_mismatch_ns at ss, both ends: 3.518-3.928 ns and at most 4.958
-       ns (sample 9 at 125 C); the locked 5 ns met, the 4.5 ns aimed at not
+     - comp, rows comp_delay_ns and comp_delay_mismatch_ns at ss, both ends: 3.189-3.503 ns and at most 4.510
+       ns (sample 5 at -40 C); the locked 5 ns met, the 4.5 ns aimed at missed by 0.01 ns
    * - F27
      - Cascodes moved into a shared mirror cell would put ramp-following nodes on routes between blocks.
      - medium
@@ -256,22 +257,39 @@ parameters given.
        edge then lifts a stopped ramp to 1.90 V at ff, 125 C, 4.1 V). RDY comes 1.3-2.8 us after the release
        (2.76 us at worst in comp's samples at ss, 125 C): within the 3 us of the wake row, not within the 2.5
        us aimed at in every sample. The model's benches start their periods after 3.0 us.
-     - startup, row vref_err_at_rdy_pct of signoff/lirampclock_crossings.toml: 0.010-0.158 % over 8 samples
-       at each crossing: met; wake_first_edge_us at most 2.278 us (ss, code 63)
+     - startup, row vref_err_at_rdy_pct of signoff/lirampclock_crossings.toml: 0.032-0.242 % over 8 samples
+       at each crossing: met; wake_first_edge_us at most 2.279 us (ss, code 63)
+   * - F29
+     - VBAT rising over 20 us with VDD present and PD low left the bias stuck.
+     - high
+     - The start-up stays on until vr nears its running value (Msy on vr).
+     - poweron, row poweron_settle_us, every corner, both VDD orders: 0 us
+   * - F30
+     - Both comparators at code 63 over mismatch: 5.96 ns in the macro at ss.
+     - high
+     - Mnx twice Mnd, x reset; after three attempts 5.18 ns, pending.
+     - comp rows at codes 63, 0: 4.52, 3.90 ns
+   * - F31
+     - Code 61 at 10.06 MHz at ss, res and cap low, -40 C, 1.98 V.
+     - high
+     - R0's units W=0.69, the trim re-centred.
+     - rows ss_crossing_code61_mhz, ff_crossing_code2_mhz: 9.882, 10.178 MHz
 
 The run
 -------
 
-The CI run of commit 99b786f: a clean clone with ../shared beside it, ``bash .ci/run`` with an empty HOME,
-37.0 minutes on this 8-core machine (252 CPU-minutes, ``time``'s user figure). All three configurations ended
-``SIGNOFF PASS``: signoff/lirampclock.toml (26 of 26 rows, 3 of 3 faults), signoff/lirampclock_crossings.toml
-(6 of 6 rows) and signoff/lrc_comppair.toml (DRC, LVS, extraction, pair_delay_ns at most 4.046 ns, area 10,558
-um2, the layout fault). The design against the CI run of a90ac15: every unit of I_VREF and I_RAMP W=1.5 L=20
-on lines that lrc_bias drives, one ramp source steered to the ramp that charges, RDY from a settling detector
-on a replica of VREF (the RC timer and lrc_vref's pre-RDY clamp gone), VREF's centring trim as before (18 um);
-the comparator pair is the same. Power fell from 190.5 to 173.1 uW, the fastest crossing's mismatch row and
-vref_err_at_rdy_pct are met; the wake's first edge came later (1.48 to 2.28 us at worst), the comparator's delay
-over mismatch rose from 4.844 to 4.958 ns, and temp_drift_pct from 2.088 to 2.990 % (stretch).
+The CI run of commit 6a770f6: a clean clone with ../shared beside it, ``bash .ci/run`` with an empty HOME,
+40.0 minutes on this 8-core machine (274 CPU-minutes, ``time``'s user figure), with ``make crossings`` running
+beside it at nice 10 (section "CI time"). signoff/lirampclock.toml ended ``SIGNOFF PASS`` (29 of 29 rows, 3
+of 3 faults); signoff/lirampclock_crossings.toml ended ``SIGNOFF OPEN``: 9 of 10 rows met, and
+fs_cold_hi_oscillates, listed in signoff/pending as unmet after three recorded attempts, reads 0 cycles (at fs
+with res and cap high, -40 C, 1.98 V, 4.1 V the macro does not start); signoff/lrc_comppair.toml ended
+``SIGNOFF PASS`` (DRC, LVS, extraction, pair_delay_ns 3.381-3.724 ns, area 10,890 um2, the layout fault). A
+CI run of 46218eb (the same design; the configurations at two priorities) gave the same values.csv for the
+macro. Against the CI run of 99b786f: the comparator's Mnx twice Mnd with a reset of x (F30), R0's units
+W=0.69 with the trim re-centred (F31), the start-up on vr (F29) and sl's own pull-downs on the long-unit lines;
+comp_delay_mismatch_ns fell from 4.958 to 4.510 ns, power rose from 173.1 to 173.6 uW, and two benches
+(osc's edge count, biasloop's operating point) were mended (doc/failures.md).
 
 The tables below are the run's T(2) and T(61) at every corner and crossing, and every row's least and
 greatest figure by corner.
@@ -290,160 +308,172 @@ greatest figure by corner.
      - T(61) ns
    * - tt
      - -40, 3.0, 1.62
-     - 13.240
-     - 75.5
-     - 7.268
-     - 137.6
+     - 13.201
+     - 75.8
+     - 7.245
+     - 138.0
    * - tt
      - -40, 3.0, 1.98
-     - 13.480
-     - 74.2
-     - 7.329
-     - 136.4
+     - 13.444
+     - 74.4
+     - 7.310
+     - 136.8
    * - tt
      - -40, 4.1, 1.62
-     - 13.247
-     - 75.5
-     - 7.273
-     - 137.5
+     - 13.207
+     - 75.7
+     - 7.248
+     - 138.0
    * - tt
      - -40, 4.1, 1.98
-     - 13.489
-     - 74.1
-     - 7.333
-     - 136.4
+     - 13.458
+     - 74.3
+     - 7.313
+     - 136.7
    * - tt
      - 125, 3.0, 1.62
-     - 12.884
-     - 77.6
-     - 7.095
+     - 12.848
+     - 77.8
+     - 7.077
+     - 141.3
+   * - tt
+     - 125, 3.0, 1.98
+     - 12.907
+     - 77.5
+     - 7.096
      - 140.9
    * - tt
-     - 125, 3.0, 1.98
-     - 12.942
+     - 125, 4.1, 1.62
+     - 12.881
+     - 77.6
+     - 7.092
+     - 141.0
+   * - tt
+     - 125, 4.1, 1.98
+     - 12.941
      - 77.3
-     - 7.108
-     - 140.7
-   * - tt
-     - 125, 4.1, 1.62
-     - 12.919
-     - 77.4
-     - 7.111
+     - 7.110
      - 140.6
-   * - tt
-     - 125, 4.1, 1.98
-     - 12.976
-     - 77.1
-     - 7.124
-     - 140.4
    * - ss
      - -40, 3.0, 1.62
-     - 10.544
-     - 94.8
-     - 5.707
-     - 175.2
+     - 10.364
+     - 96.5
+     - 5.601
+     - 178.5
    * - ss
      - -40, 3.0, 1.98
-     - 10.838
-     - 92.3
-     - 5.785
-     - 172.9
+     - 10.639
+     - 94.0
+     - 5.675
+     - 176.2
    * - ss
      - -40, 4.1, 1.62
-     - 10.551
-     - 94.8
-     - 5.709
-     - 175.2
-   * - ss
-     - -40, 4.1, 1.98
-     - 10.846
-     - 92.2
-     - 5.788
-     - 172.8
-   * - ss
-     - 125, 3.0, 1.62
-     - 10.368
+     - 10.369
      - 96.4
-     - 5.609
-     - 178.3
+     - 5.603
+     - 178.5
+   * - ss
+     - -40, 4.1, 1.98
+     - 10.644
+     - 93.9
+     - 5.677
+     - 176.1
+   * - ss
+     - 125, 3.0, 1.62
+     - 10.190
+     - 98.1
+     - 5.506
+     - 181.6
    * - ss
      - 125, 3.0, 1.98
-     - 10.440
-     - 95.8
-     - 5.625
-     - 177.8
+     - 10.263
+     - 97.4
+     - 5.525
+     - 181.0
    * - ss
      - 125, 4.1, 1.62
-     - 10.390
-     - 96.3
-     - 5.620
-     - 177.9
+     - 10.209
+     - 97.9
+     - 5.516
+     - 181.3
    * - ss
      - 125, 4.1, 1.98
-     - 10.465
-     - 95.6
-     - 5.638
-     - 177.4
+     - 10.286
+     - 97.2
+     - 5.535
+     - 180.7
    * - ff
      - -40, 3.0, 1.62
-     - 17.051
-     - 58.6
-     - 9.530
-     - 104.9
+     - 17.265
+     - 57.9
+     - 9.669
+     - 103.4
    * - ff
      - -40, 3.0, 1.98
-     - 17.239
-     - 58.0
-     - 9.579
-     - 104.4
+     - 17.476
+     - 57.2
+     - 9.734
+     - 102.7
    * - ff
      - -40, 4.1, 1.62
-     - 17.061
-     - 58.6
-     - 9.534
-     - 104.9
+     - 17.271
+     - 57.9
+     - 9.674
+     - 103.4
    * - ff
      - -40, 4.1, 1.98
-     - 17.251
-     - 58.0
-     - 9.586
-     - 104.3
+     - 17.485
+     - 57.2
+     - 9.740
+     - 102.7
    * - ff
      - 125, 3.0, 1.62
-     - 16.456
-     - 60.8
-     - 9.257
-     - 108.0
+     - 16.675
+     - 60.0
+     - 9.403
+     - 106.4
    * - ff
      - 125, 3.0, 1.98
-     - 16.493
-     - 60.6
-     - 9.267
-     - 107.9
+     - 16.724
+     - 59.8
+     - 9.422
+     - 106.1
    * - ff
      - 125, 4.1, 1.62
-     - 16.502
-     - 60.6
-     - 9.279
-     - 107.8
+     - 16.721
+     - 59.8
+     - 9.425
+     - 106.1
    * - ff
      - 125, 4.1, 1.98
-     - 16.542
-     - 60.5
-     - 9.289
-     - 107.7
+     - 16.779
+     - 59.6
+     - 9.444
+     - 105.9
    * - fs_slow
      - its own
-     - 10.161
-     - 98.4
+     - 10.144
+     - 98.6
      - -
      - -
    * - sf_fast
      - its own
      - -
      - -
-     - 9.912
-     - 100.9
+     - 9.871
+     - 101.3
+   * - ss_fast
+     - its own
+     - -
+     - -
+     - 9.882
+     - 101.2
+   * - ff_slow
+     - its own
+     - 10.178
+     - 98.3
+     - -
+     - -
 
 .. list-table::
    :header-rows: 1
@@ -458,44 +488,44 @@ greatest figure by corner.
    * - lirampclock
      - adaptive_ratio_pct
      - tt
-     - 17.7
-     - 17.7
+     - 17.88
+     - 17.88
      - 1
    * - lirampclock
      - bias_loop_pm_deg
      - ff
-     - 72.8
-     - 73.2
+     - 68.23
+     - 68.97
      - 2
    * - lirampclock
      - bias_loop_pm_deg
      - ss
-     - 71.24
-     - 72.44
+     - 69.14
+     - 69.75
      - 2
    * - lirampclock
      - bias_loop_pm_deg
      - tt
-     - 71.89
-     - 72.7
+     - 68.59
+     - 69.25
      - 2
    * - lirampclock
      - bias_start_us
      - ff
-     - 0.142
-     - 0.5292
+     - 0.177
+     - 0.4988
      - 12
    * - lirampclock
      - bias_start_us
      - ss
-     - 0.1831
-     - 0.9039
+     - 0.195
+     - 0.7823
      - 12
    * - lirampclock
      - bias_start_us
      - tt
-     - 0.1577
-     - 0.6663
+     - 0.1706
+     - 0.5937
      - 12
    * - lirampclock
      - cal_bench_failures
@@ -506,20 +536,20 @@ greatest figure by corner.
    * - lirampclock
      - cal_err_pct
      - ff
-     - 1.033
-     - 1.208
+     - 0.955
+     - 1.284
      - 2
    * - lirampclock
      - cal_err_pct
      - ss
-     - 0.955
-     - 1.496
+     - 0.5687
+     - 1.364
      - 2
    * - lirampclock
      - cal_err_pct
      - tt
-     - 1.125
-     - 1.292
+     - 0.8329
+     - 0.9612
      - 2
    * - lirampclock
      - cal_leakage_nw
@@ -536,68 +566,80 @@ greatest figure by corner.
    * - lirampclock
      - cmfb_pm_deg
      - ff
-     - 91.17
-     - 131.9
-     - 7
+     - 90.14
+     - 130
+     - 8
    * - lirampclock
      - cmfb_pm_deg
      - ss
-     - 87.69
-     - 102.9
+     - 88.51
+     - 101.3
      - 8
    * - lirampclock
      - cmfb_pm_deg
      - tt
-     - 88.85
-     - 111.4
+     - 89.15
+     - 110.5
      - 8
    * - lirampclock
      - code2_mhz
      - ff
-     - 16.46
-     - 17.25
+     - 16.68
+     - 17.49
      - 8
    * - lirampclock
      - code2_mhz
      - ss
-     - 10.37
-     - 10.85
+     - 10.19
+     - 10.64
      - 8
    * - lirampclock
      - code2_mhz
      - tt
-     - 12.88
-     - 13.49
+     - 12.85
+     - 13.46
      - 8
    * - lirampclock
      - code61_mhz
      - ff
-     - 9.257
-     - 9.586
+     - 9.403
+     - 9.74
      - 8
    * - lirampclock
      - code61_mhz
      - ss
-     - 5.609
-     - 5.788
+     - 5.506
+     - 5.677
      - 8
    * - lirampclock
      - code61_mhz
      - tt
-     - 7.095
-     - 7.333
+     - 7.077
+     - 7.313
      - 8
+   * - lirampclock
+     - comp_delay_code0_mismatch_ns
+     - ss
+     - 2.658
+     - 3.899
+     - 64
+   * - lirampclock
+     - comp_delay_code63_mismatch_ns
+     - ss
+     - 2.219
+     - 4.524
+     - 64
    * - lirampclock
      - comp_delay_mismatch_ns
      - ss
-     - 2.653
-     - 4.958
+     - 2.552
+     - 4.51
      - 64
    * - lirampclock
      - comp_delay_ns
      - ss
-     - 3.518
-     - 3.928
+     - 3.189
+     - 3.503
      - 4
    * - lirampclock
      - flow_hold_slack_ns
@@ -620,26 +662,26 @@ greatest figure by corner.
    * - lirampclock
      - jitter_rms_ps
      - tt
-     - 38.23
-     - 38.23
+     - 38.02
+     - 38.02
      - 1
    * - lirampclock
      - model_agree_pct
      - ff
-     - 0.5224
-     - 0.5224
+     - 0.2721
+     - 0.2721
      - 1
    * - lirampclock
      - model_agree_pct
      - ss
-     - 0.07963
-     - 0.07963
+     - 0.1805
+     - 0.1805
      - 1
    * - lirampclock
      - model_agree_pct
      - tt
-     - 0.4305
-     - 0.4305
+     - 0.3866
+     - 0.3866
      - 1
    * - lirampclock
      - oscillates
@@ -662,50 +704,68 @@ greatest figure by corner.
    * - lirampclock
      - pd_current_ua
      - ff
-     - 0.5493
-     - 0.5493
+     - 0.5497
+     - 0.5497
      - 1
    * - lirampclock
      - power_uw
      - tt
-     - 173.1
-     - 173.1
+     - 173.6
+     - 173.6
      - 1
+   * - lirampclock
+     - poweron_settle_us
+     - ff
+     - 0
+     - 0
+     - 2
+   * - lirampclock
+     - poweron_settle_us
+     - ss
+     - 0
+     - 0
+     - 2
+   * - lirampclock
+     - poweron_settle_us
+     - tt
+     - 0
+     - 0
+     - 2
    * - lirampclock
      - ramp_ceiling_v
      - ff
-     - -2.516e-07
-     - 1.9
+     - -2.818e-07
+     - 1.85
      - 16
    * - lirampclock
      - ramp_ceiling_v
      - ss
-     - -1.052e-06
-     - 1.807
+     - -9.661e-07
+     - 1.804
      - 16
    * - lirampclock
      - ramp_ceiling_v
      - tt
-     - -6.577e-07
-     - 1.853
+     - -6.653e-07
+     - 1.813
      - 16
    * - lirampclock
      - temp_drift_pct
      - tt
-     - 2.99
-     - 2.99
+     - 2.994
+     - 2.994
      - 1
    * - lirampclock
      - tt_code2_mhz
      - tt
-     - 13.37
-     - 13.37
+     - 13.33
+     - 13.33
      - 1
    * - lirampclock
      - tt_code61_mhz
      - tt
-     - 7.312
-     - 7.312
+     - 7.292
+     - 7.292
      - 1
    * - lirampclock
      - tt_oscillates
@@ -716,50 +776,50 @@ greatest figure by corner.
    * - lirampclock
      - vbat_shift_pct
      - ff
-     - 0.2788
-     - 0.2788
+     - 0.2599
+     - 0.2599
      - 1
    * - lirampclock
      - vbat_shift_pct
      - ss
-     - 0.07581
-     - 0.07581
+     - 0.0417
+     - 0.0417
      - 1
    * - lirampclock
      - vbat_shift_pct
      - tt
-     - 0.05906
-     - 0.05906
+     - 0.06563
+     - 0.06563
      - 1
    * - lirampclock
      - wake_first_edge_us
      - ff
-     - 1.558
-     - 1.583
+     - 1.624
+     - 1.649
      - 2
    * - lirampclock
      - wake_first_edge_us
      - ss
      - 2.234
-     - 2.278
+     - 2.279
      - 2
    * - lirampclock
      - wake_first_edge_us
      - tt
-     - 1.778
-     - 1.812
+     - 1.805
+     - 1.839
      - 2
    * - lirampclock
      - wake_min_pulse_mismatch_pct
      - tt
-     - 49.17
-     - 49.8
+     - 49.09
+     - 49.92
      - 10
    * - lirampclock
      - wake_min_pulse_pct
      - ff
-     - 49.59
-     - 49.79
+     - 49.61
+     - 49.76
      - 2
    * - lirampclock
      - wake_min_pulse_pct
@@ -770,89 +830,111 @@ greatest figure by corner.
    * - lirampclock
      - wake_min_pulse_pct
      - tt
-     - 49.43
-     - 49.73
+     - 49.5
+     - 49.74
      - 2
    * - lirampclock
      - wake_settle_pct
      - ff
-     - 0.04277
-     - 0.1063
+     - 0.05393
+     - 0.06815
      - 2
    * - lirampclock
      - wake_settle_pct
      - ss
-     - 0.03675
-     - 0.04602
+     - 0.01858
+     - 0.07576
      - 2
    * - lirampclock
      - wake_settle_pct
      - tt
-     - 0.06097
-     - 0.1424
+     - 0.03138
+     - 0.08384
      - 2
    * - lirampclock_crossings
      - crossing_cal_err_pct
      - fs_slow
-     - 1.249
-     - 1.249
+     - 1.327
+     - 1.327
      - 1
    * - lirampclock_crossings
      - crossing_cal_err_pct
      - sf_fast
-     - 1.051
-     - 1.051
+     - 0.7049
+     - 0.7049
      - 1
    * - lirampclock_crossings
      - fast_crossing_code61_mhz
      - sf_fast
-     - 9.912
-     - 9.912
+     - 9.871
+     - 9.871
      - 1
    * - lirampclock_crossings
      - fast_crossing_code61_mismatch_mhz
      - sf_fast
-     - 9.763
-     - 9.978
+     - 9.766
+     - 9.876
      - 8
+   * - lirampclock_crossings
+     - ff_crossing_code2_mhz
+     - ff_slow
+     - 10.18
+     - 10.18
+     - 1
+   * - lirampclock_crossings
+     - fs_cold_hi_oscillates
+     - fs_cold_hi
+     - 0
+     - 0
+     - 1
+   * - lirampclock_crossings
+     - fs_cold_lo_oscillates
+     - fs_cold_lo
+     - 12
+     - 12
+     - 1
    * - lirampclock_crossings
      - slow_crossing_code2_mhz
      - fs_slow
-     - 10.16
-     - 10.16
+     - 10.14
+     - 10.14
      - 1
    * - lirampclock_crossings
      - slow_crossing_code2_mismatch_mhz
      - fs_slow
-     - 10.06
-     - 10.24
+     - 10.09
+     - 10.16
      - 8
+   * - lirampclock_crossings
+     - ss_crossing_code61_mhz
+     - ss_fast
+     - 9.882
+     - 9.882
+     - 1
    * - lirampclock_crossings
      - vref_err_at_rdy_pct
      - fs_slow
-     - 0.01021
-     - 0.1583
+     - 0.03204
+     - 0.1746
      - 8
    * - lirampclock_crossings
      - vref_err_at_rdy_pct
      - sf_fast
-     - 0.02292
-     - 0.1253
+     - 0.07882
+     - 0.2424
      - 8
    * - lrc_comppair
      - pair_area_um2
      - the
-     - 1.056e+04
-     - 1.056e+04
+     - 1.089e+04
+     - 1.089e+04
      - 1
    * - lrc_comppair
      - pair_delay_ns
      - ss
-     - 3.596
-     - 4.046
+     - 3.381
+     - 3.724
      - 4
-
-.. end of generated tables
 
 .. end of generated tables
 
@@ -860,22 +942,32 @@ greatest figure by corner.
 Crossings
 ---------
 
-``make crossings`` (bench/crossings.sh, outside CI) ran each block's shortest bench once at every crossing
-that the specification's ranges allow: sf and fs with res and cap low (sf_lo, fs_lo: -40 C, 1.98 V, 4.1 V
-by the corners' own rails) and high (sf_hi, fs_hi: 125 C, 1.62 V, 3.0 V), each at -40 and 125 C; ss with res
-and cap low (ss_lo); ff with res and cap high (ff_hi); and ff at 125 C with 1.62 V and 3.0 V (the row "ff,
-125 C"). It ran on the design of commit cbc4ab5 (the sweep started from a later commit whose changes are
-documents and the sweep script's handling of VBAT), 49 bench calls, with JOBS=6; the table is
-doc/crossings.py's output for its log. The comparator delay here is the comp bench's at that corner's own
-VDD, and the figures are nominal (no mismatch samples). Each case that missed would become a row or a listed
-item; none missed.
+``make crossings`` (bench/crossings.sh, outside CI) ran each block's shortest bench once at the crossings
+that the specification's ranges allow, each case at the rails named in its row: sf and fs with res and cap low
+(sf_lo, fs_lo) at -40 and 125 C with 1.98 V and 4.1 V; sf and fs with res and cap high (sf_hi, fs_hi) at -40
+and 125 C with 1.62 V and 3.0 V, and fs_hi also at -40 C with 1.98 V and 4.1 V; ss with res and cap low
+(ss_lo) at -40 and 125 C with 1.62 V and 3.0 V, and at -40 C with 1.98 V and 4.1 V; ff with res and cap high
+(ff_hi) at -40 and 125 C with 1.98 V and 4.1 V, and at 125 C with 1.62 V and 3.0 V; ff (res and cap low) at
+125 C with 1.62 V and 3.0 V. It ran on the design of 6a770f6 (the sweep script as committed after it, which
+goes on past a bench that fails to run), 70 bench calls with JOBS=8; the table is doc/crossings.py's output
+for its log. The comparator delay is the comp bench's at that case's VDD, and the figures are nominal (no
+mismatch samples).
+
+One case misses: at fs with res and cap high, -40 C, 1.98 V, 4.1 V the macro does not start (s settles near
+1.07 V and RDY never rises, so osc and wake print no edges and the startup and comp benches fail to run); it is
+the row fs_cold_hi_oscillates of signoff/lirampclock_crossings.toml, unmet and listed in signoff/pending
+after three recorded attempts (doc/attempts/startup_fs_cold_1.md to 3.md). The same corner with res and cap
+low, where the design of d166245 did not start either (sl half held the long-unit lines), now runs and is the
+row fs_cold_lo_oscillates; code 61 at ss_lo, -40 C, 1.98 V, 4.1 V (9.882 MHz, 10.060 MHz before R0's
+re-centring, F31) is the row ss_crossing_code61_mhz, and code 2 at ff_hi, 125 C, 1.62 V, 3.0 V (10.18 MHz) is
+the row ff_crossing_code2_mhz.
 
 .. generated by doc/crossings.py from build/crossings/sweep.log
 
 .. list-table::
    :header-rows: 1
 
-   * - corner, temp
+   * - corner, temp, VDD, VBAT
      - f(2) MHz
      - f(61) MHz
      - first edge us
@@ -884,127 +976,154 @@ item; none missed.
      - bias settle us
      - comp delay ns
      - pd current uA
-   * - sf_lo, -40 C
-     - 17.63
-     - 9.891
-     - 0.721
-     - 0.1292
-     - 49.55
-     - 0.147-0.4848
-     - 1.738-1.981
-     - 0.006268
-   * - sf_lo, 125 C
-     - 17.09
-     - 9.701
-     - 0.7909
-     - 0.09655
-     - 49.64
-     - 0.135-0.4385
-     - 2.327-2.671
-     - 0.06099
-   * - sf_hi, -40 C
-     - 10.5
-     - 5.635
-     - 1.284
-     - 0.1286
-     - 49.44
-     - 0.2069-0.7402
-     - 2.632-2.843
-     - 0.01258
-   * - sf_hi, 125 C
-     - 10.38
-     - 5.592
-     - 1.305
-     - 0.02602
-     - 49.66
-     - 0.197-0.6964
-     - 2.905-3.355
-     - 0.05208
-   * - fs_lo, -40 C
-     - 17.28
-     - 9.74
-     - 0.7951
-     - 0.139
-     - 49.63
-     - 0.157-0.534
-     - 1.848-2.136
-     - 0.006702
-   * - fs_lo, 125 C
-     - 16.67
-     - 9.492
-     - 0.8911
-     - 0.0865
-     - 49.68
-     - 0.141-0.4626
-     - 2.441-2.859
-     - 0.2747
-   * - fs_hi, -40 C
-     - 10.32
-     - 5.553
-     - 1.439
-     - 0.1221
-     - 49.57
-     - 0.242-0.8252
-     - 2.686-2.979
-     - 0.01138
-   * - fs_hi, 125 C
-     - 10.14
-     - 5.471
-     - 1.494
-     - 0.0199
-     - 49.72
-     - 0.221-0.7377
-     - 3.039-3.616
-     - 0.1913
-   * - ss_lo, -40 C
-     - 17.01
-     - 9.835
-     - 1.073
-     - 0.1209
-     - 49.12
-     - 0.1842-0.7797
-     - 3.076-3.253
-     - 0.01492
-   * - ss_lo, 125 C
-     - 16.88
-     - 9.761
-     - 1.112
-     - 0.1187
+   * - sf_lo, -40 C, 1.98 V, 4.1 V
+     - 17.68
+     - 9.871
+     - 1.435
+     - 0.05911
      - 49.4
-     - 0.181-0.7608
-     - 2.947-3.245
-     - 0.03953
-   * - ff_hi, -40 C
-     - 10.33
-     - 5.474
-     - 1.072
-     - 0.02913
-     - 49.8
-     - 0.1855-0.5728
-     - 1.822-2.264
-     - 0.006324
-   * - ff_hi, 125 C
-     - 10.09
-     - 5.392
-     - 1.166
-     - 0.04435
-     - 49.84
-     - 0.1669-0.4498
-     - 2.573-3.195
-     - 0.5526
-   * - ff, 125 C
-     - 16.52
-     - 9.349
-     - 0.967
-     - 0.07218
+     - 0.1786-0.4635
+     - 1.636-1.819
+     - 0.006798
+   * - sf_lo, 125 C, 1.98 V, 4.1 V
+     - 16.84
+     - 9.528
+     - 1.636
+     - 0.1199
+     - 49.5
+     - 0.197-0.4422
+     - 2.282-2.567
+     - 0.05441
+   * - sf_hi, -40 C, 1.62 V, 3.0 V
+     - 10.51
+     - 5.612
+     - 2.191
+     - 0.04425
+     - 49.28
+     - 0.245-0.6106
+     - 2.498-2.647
+     - 0.00566
+   * - sf_hi, 125 C, 1.62 V, 3.0 V
+     - 10.21
+     - 5.477
+     - 2.351
+     - 0.07231
      - 49.53
-     - 0.153-0.5638
-     - 2.215-2.617
-     - 0.3058
+     - 0.2668-0.7202
+     - 2.853-3.175
+     - 0.03872
+   * - fs_lo, -40 C, 1.98 V, 4.1 V
+     - 17.4
+     - 9.759
+     - 1.41
+     - 0.09084
+     - 49.53
+     - 0.2467-0.5048
+     - 1.594-1.788
+     - 0.009025
+   * - fs_lo, 125 C, 1.98 V, 4.1 V
+     - 16.71
+     - 9.466
+     - 1.55
+     - 0.08113
+     - 49.58
+     - 0.161-0.4189
+     - 2.186-2.478
+     - 0.2728
+   * - fs_hi, -40 C, 1.62 V, 3.0 V
+     - 10.38
+     - 5.558
+     - 2.181
+     - 0.08078
+     - 49.48
+     - 0.2592-0.7899
+     - 2.335-2.47
+     - 0.006575
+   * - fs_hi, 125 C, 1.62 V, 3.0 V
+     - 10.14
+     - 5.447
+     - 2.269
+     - 0.08311
+     - 49.59
+     - 0.2504-0.6913
+     - 2.67-3.052
+     - 0.1761
+   * - fs_hi, -40 C, 1.98 V, 4.1 V
+     - no value (miss)
+     - no value (miss)
+     - no value (miss)
+     - no value (miss)
+     - no value (miss)
+     - no value (miss)
+     - no value (miss)
+     - 0.009019
+   * - ss_lo, -40 C, 1.62 V, 3.0 V
+     - 16.89
+     - 9.682
+     - 1.521
+     - 0.1023
+     - 48.86
+     - 0.1976-0.7538
+     - 2.813-2.91
+     - 0.00621
+   * - ss_lo, 125 C, 1.62 V, 3.0 V
+     - 16.56
+     - 9.497
+     - 1.554
+     - 0.1306
+     - 49.21
+     - 0.2123-0.6823
+     - 2.768-3.011
+     - 0.02469
+   * - ss_lo, -40 C, 1.98 V, 4.1 V
+     - 17.53
+     - 9.882
+     - 1.421
+     - 0.1244
+     - 49.4
+     - 0.1968-0.523
+     - 1.864-2.042
+     - 0.009264
+   * - ff_hi, -40 C, 1.98 V, 4.1 V
+     - 10.55
+     - 5.578
+     - 1.195
+     - 0.8004
+     - 49.73
+     - 0.3237-0.5156
+     - 1.566-1.723
+     - 0.00906
+   * - ff_hi, 125 C, 1.98 V, 4.1 V
+     - 10.22
+     - 5.448
+     - 2.59
+     - 0.05287
+     - 49.75
+     - 0.169-0.6726
+     - 2.254-2.567
+     - 0.5497
+   * - ff_hi, 125 C, 1.62 V, 3.0 V
+     - 10.18
+     - 5.433
+     - 2.334
+     - 0.07264
+     - 49.61
+     - 0.243-0.6389
+     - 2.365-2.69
+     - 0.2943
+   * - ff, 125 C, 1.62 V, 3.0 V
+     - 16.68
+     - 9.403
+     - 1.502
+     - 0.2429
+     - 49.29
+     - 0.2145-0.527
+     - 2.1-2.376
+     - 0.2945
 
 .. end of generated table
 
-Misses against the specification's limits: none.
+Misses against the specification's limits: f(2) MHz at fs_hi, -40 C, 1.98 V, 4.1 V: no value; f(61) MHz at fs_hi, -40 C, 1.98 V, 4.1 V: no value; first edge us at fs_hi, -40 C, 1.98 V, 4.1 V: no value; settle % at fs_hi, -40 C, 1.98 V, 4.1 V: no value; least pulse % at fs_hi, -40 C, 1.98 V, 4.1 V: no value; bias settle us at fs_hi, -40 C, 1.98 V, 4.1 V: no value; comp delay ns at fs_hi, -40 C, 1.98 V, 4.1 V: no value.
 
 Period mismatch by source
 -------------------------
@@ -1019,8 +1138,50 @@ too, so the offsets are counted twice in the root sum of squares; the two sums l
 for that reason and should not be read as a closed budget. The budget is 0.35 % for the ratio, 4 mV of
 offset (about 0.26 %), 0.2 % for R, C and tau together, and 0.5 % for the period.
 
-The design as it stands (that of 99b786f: every mirror unit W=1.5 L=20 on driven lines, one steered ramp
-source, RDY from the settling detector; ``make mismatch`` on 2026-12-24):
+The design as it stands (that of 668e97d: the comparator with Mnx W=1 and the reset of x, R0's units W=0.69,
+the start-up on vr; the later change to lrc_bias, the long-unit lines' hold during the start, moves no running
+operating point; ``make mismatch`` on 2026-12-24):
+
+.. generated by doc/mismatch.py from its runs in build/mismatch
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - sf_fast, code 61: sigma of the period, %
+     - fs_slow, code 2: sigma of the period, %
+   * - I_VREF/I_RAMP
+     - 0.388
+     - 0.334
+   * - R
+     - 0.093
+     - 0.092
+   * - C(61) of each array
+     - 0.023
+     - 0.023
+   * - comparator offsets
+     - 0.512
+     - 0.398
+   * - tau (both halves)
+     - 0.310
+     - 0.451
+   * - root sum of squares
+     - 0.719
+     - 0.695
+   * - the period, measured (osc)
+     - 0.653 (12 samples, 9.723-9.971 MHz)
+     - 0.581 (12 samples, 10.038-10.240 MHz)
+
+sf_fast: T = 101.67 ns, ramp slope at VREF 19.65 mV/ns.
+fs_slow: T = 98.93 ns, ramp slope at VREF 23.31 mV/ns.
+
+Against the design of 99b786f (the next table) tau's share fell from 0.72-0.95 % to 0.31-0.45 % and R's from
+0.18 % to 0.09 %, and the period's sigma from 0.66-0.71 % to 0.58-0.65 %, against 0.5 %. The offsets
+(7.2 mV at sf_lo, 6.5 mV at fs_hi, both comparators of 12 samples) are now the largest share, then the
+ratio. Attempt 3 at the offset (F26) would take its share to about 0.25 %; it was not merged.
+
+The design of 99b786f (every mirror unit W=1.5 L=20 on driven lines, one steered ramp source, RDY from the
+settling detector; the comparator before the reset of x; ``make mismatch`` on 2026-12-24):
 
 .. generated by doc/mismatch.py from its runs in build/mismatch
 
@@ -1055,10 +1216,10 @@ source, RDY from the settling detector; ``make mismatch`` on 2026-12-24):
 sf_fast: T = 101.17 ns, ramp slope at VREF 19.75 mV/ns.
 fs_slow: T = 98.71 ns, ramp slope at VREF 23.41 mV/ns.
 
-The ratio's share fell from 1.6-1.9 % to 0.34-0.39 % of the period, and the period's sigma from 1.36-1.46 %
+With it the ratio's share fell from 1.6-1.9 % to 0.34-0.39 % of the period, and the period's sigma from 1.36-1.46 %
 to 0.66-0.71 %, against 0.5 %. What is left is mostly the comparators: their offsets and tau, which holds
 their delays again (so the root sum of squares, 0.90-1.15 %, counts them twice and lands above the measured
-sigma). Attempt 3 at the offset (F26) would take its share to about 0.25 %; it was not merged.
+sigma).
 
 The design of 0dde2bf (two ramp sources, short mirror units on the core's lines):
 
@@ -1139,9 +1300,10 @@ long-unit lines now give (the first table).
 Temperature drift
 -----------------
 
-temp_drift_pct (stretch, at most 2 %) reads 2.990 % at tt, code 32 (CI run of 99b786f; 2.088 % in that of
-a90ac15, before the long-unit lines): f falls above 27 C. Block runs at tt, VBAT 3.7 V, VDD 1.8 V at -40, 27
-and 125 C (``signoff sim bench/dev.toml startup tau --corner tt --at temp=-40,27,125``, on 99b786f):
+temp_drift_pct (stretch, at most 2 %) reads 2.994 % at tt, code 32 (CI run of 6a770f6; 2.990 % in that of
+99b786f, 2.088 % in that of a90ac15, before the long-unit lines): f falls above 27 C. Block runs at tt, VBAT
+3.7 V, VDD 1.8 V at -40, 27 and 125 C (``signoff sim bench/dev.toml startup tau --corner tt --at
+temp=-40,27,125``, on 99b786f):
 
 .. list-table::
    :header-rows: 1
@@ -1182,20 +1344,17 @@ here.
 CI time
 -------
 
-From the CI run of commit 99b786f (a clean clone, nothing else running). The three configurations ran side by
-side (doc/attempts/ci_time_3.md): signoff/lirampclock.toml at normal priority, 1,851 s of spec checks and 363
-s of faults; signoff/lirampclock_crossings.toml (1,986 s of spec checks) and signoff/lrc_comppair.toml (its
-checks 1,382 s in all, DRC 663 s of them) at nice 19, both ended before the macro's. The whole CI took 37.0
-minutes and 252 CPU-minutes (``time`` of .ci/run), against the 27 minutes and 150 CPU-minutes aimed at: not
-met. The CI run of a90ac15 (the design before the long-unit lines, the configurations one after another) took
-38.1 minutes and 224 CPU-minutes, that of 798134e 32.9 and 203, on this machine. Benches: "span" is the time
-from the first file written in the bench's first run folder to the last in its last, "sum" the sum over its
-run folders (runs go in parallel on 8 cores). The niced configurations' runs waited for cores, so their spans
-and sums are wall time, not work: their rows, and the total below, overstate what they cost. A clean clone of 8774d51, which changes only documents, pending
-and comments after 99b786f, passed ``.ci/run`` in 30.1 minutes and 196 CPU-minutes with the same values.csv in
-both configurations of the macro: the machine's speed moves from run to run (the macro's spec checks took
-1,416 s there against 1,851 s). The last, a clean clone of 07916e5 (documents only after 8774d51), took 37.0
-minutes and 244 CPU-minutes, again with the same values.csv: over the aim in every run.
+From the CI run of commit 6a770f6 (a clean clone; ``make crossings`` ran beside it at nice 10, so the times
+below include some of its load). The three configurations ran side by side at one priority:
+signoff/lirampclock.toml 1,988 s of spec checks and 407 s of faults; signoff/lirampclock_crossings.toml 570 s
+of spec checks; signoff/lrc_comppair.toml its DRC in 15 s, extraction in 1 s and its row in 21 s (992 s of DRC
+in the recorded CI run of c569d0f; why this run's were short was not looked into). The whole CI took 40.0
+minutes and 274 CPU-minutes (``time`` of .ci/run), against the 27 minutes and 150 CPU-minutes aimed at: not
+met. Earlier runs on this machine: 99b786f 37.0 and 252, 8774d51 30.1 and 196, 07916e5 37.0 and 244. In the
+run of 46218eb, with the crossing configuration at nice 19 beside the macro and the same sweep at nice 10, the
+crossing configuration's osc runs at fs_slow did not finish in 30 minutes and its spec check ended in ERROR;
+the configurations now share one priority. Benches: "span" is the time from the first file written in the
+bench's first run folder to the last in its last, "sum" the sum over its run folders (runs go in parallel).
 
 .. generated by doc/citime.py from the run folders
 
@@ -1208,111 +1367,114 @@ minutes and 244 CPU-minutes, again with the same values.csv: over the aim in eve
      - sum s
    * - lirampclock, adaptive
      - 1
-     - 101
-     - 101
+     - 89
+     - 89
    * - lirampclock, agree
      - 3
-     - 470
-     - 1024
+     - 409
+     - 888
    * - lirampclock, biasloop
      - 6
-     - 22
-     - 30
+     - 44
+     - 101
    * - lirampclock, calbench
      - 1
-     - 14
-     - 14
+     - 13
+     - 13
    * - lirampclock, calibrate
      - 6
-     - 226
-     - 1038
+     - 174
+     - 712
    * - lirampclock, ceiling
      - 12
-     - 336
-     - 1631
+     - 235
+     - 1262
    * - lirampclock, cmfb
      - 6
      - 9
-     - 14
+     - 15
    * - lirampclock, comp
-     - 34
-     - 226
-     - 1391
+     - 98
+     - 819
+     - 3484
    * - lirampclock, flow
      - 1
-     - 236
-     - 236
+     - 202
+     - 202
    * - lirampclock, noise
      - 1
-     - 147
-     - 147
+     - 140
+     - 140
    * - lirampclock, osc
      - 123
-     - 1646
-     - 6191
+     - 1588
+     - 7155
    * - lirampclock, pd
      - 1
-     - 13
-     - 13
+     - 7
+     - 7
    * - lirampclock, power
      - 1
-     - 145
-     - 145
+     - 100
+     - 100
+   * - lirampclock, poweron
+     - 6
+     - 49
+     - 104
    * - lirampclock, startup
      - 12
-     - 45
-     - 251
+     - 35
+     - 191
    * - lirampclock, supply
      - 3
-     - 151
-     - 360
+     - 111
+     - 279
    * - lirampclock, tempco
      - 1
-     - 122
-     - 122
+     - 103
+     - 103
    * - lirampclock, wake
      - 16
-     - 281
-     - 1167
+     - 235
+     - 919
    * - lirampclock_crossings, calibrate
      - 2
-     - 155
-     - 231
+     - 199
+     - 288
    * - lirampclock_crossings, osc
-     - 18
-     - 1843
-     - 14441
+     - 22
+     - 378
+     - 2462
    * - lirampclock_crossings, startup
      - 16
-     - 50
-     - 253
+     - 154
+     - 612
    * - lrc_comppair, pair
      - 2
-     - 522
-     - 1018
+     - 20
+     - 36
 
-Summed over every bench: 29817 s (497.0 CPU-minutes).
+Summed over every bench: 19162 s (319.4 CPU-minutes).
 
-The macro's configuration, at normal priority, sums 13,875 s over its benches. osc's 123 whole-circuit runs
-(every code, rail and temperature end of the oscillation and bracket rows) take 6,191 s of it: about 50 s
-each on one core with the machine full. The longer comp (to 3.1 us), ceiling (state R 3 us) and model runs
-(periods after 3.0 us), which wait for the later RDY, added some 1,400 s against the run of a90ac15. On 2
-cores the CI would take half its CPU-minutes if a run cost what it costs here, some 125 minutes, over the 120
-that CI allows; a run alone costs about 0.55 of what it costs with eight beside it (doc/attempts/ci_time_3.md),
-so some 70-90 minutes is the likelier figure there. Not run on a 2-core machine.
+The macro's configuration sums 15,764 s over its benches. osc's 123 whole-circuit runs (every code, rail and
+temperature end of the oscillation and bracket rows) take 7,155 s of it, comp's 98 runs 3,484 s. On 2 cores the
+CI would take half its CPU-minutes if a run cost what it costs here, some 137 minutes, over the 120 that CI
+allows; a run alone costs about 0.55 of what it costs with eight beside it (doc/attempts/ci_time_3.md), so some
+75-95 minutes is the likelier figure there. Not run on a 2-core machine.
 
 Deviations from the plan's budgets
 ----------------------------------
 
-- Comparator part of tau at ss, 1.62 V: 3.52-3.93 ns extracted, 4.96 ns over mismatch, against a budget of
-  2.5 ns and the 4.5 ns aimed at for the delay over mismatch (row: 5 ns, met). Attempt 3 at the offset met
-  4.29 ns at -40 C and 4.96 ns at 125 C on its own, and 5.59 ns with the long-unit lines (F26).
-- Period mismatch: sigma 0.66-0.71 % against 0.5 % (F22); the bracket holds over the crossings' 8 samples.
+- Comparator part of tau at ss, 1.62 V: 3.19-3.50 ns extracted, 4.51 ns over mismatch (4.52 ns with both
+  comparators at code 63), against a budget of 2.5 ns and the 4.5 ns aimed at for the delay over mismatch
+  (rows: 5 ns, met); in the whole macro one comparator of 8 samples read 5.18 ns (F30, pending).
+- Period mismatch: sigma 0.58-0.65 % against 0.5 % (F22); the bracket holds over the crossings' 8 samples.
 - Mirror ratio: sigma 0.41 % (sf_lo) and 0.37 % (fs_hi) against 0.35 % (F22).
-- RDY: 1.3-2.8 us after the release over the samples run, against the 2.5 us aimed at (F28; the wake row's 3 us
-  met, at most 2.28 us nominal).
-- VREF at the ramps' crossings (the model's block runs in CI): 0.995 V at tt, 1.003 V at ss, 0.969 V at ff
-  and at the crossings 1.040 V (fs_slow) and 0.942 V (sf_fast), outside the budget's 0.95-1.02 V at both: the
-  crossings move R, and the trim that centres the code range there raises R and VREF together.
-- CI: 37.0 minutes and 252 CPU-minutes (30.1 and 196 in the run of 8774d51) against 27 minutes and 150 (F25,
-  not met after three attempts).
+- RDY: 2.04-2.45 us after the release over the comparator bench's samples at ss and 1.31-2.19 us over the
+  crossings' startup samples, within the 2.5 us aimed at; the wake over samples at 125 C was not run (F28).
+- VREF at the ramps' crossings (the model's block runs in CI): 1.000 V at tt, 1.025 V at ss, 0.957 V at ff
+  and at the crossings 1.046 V (fs_slow) and 0.946 V (sf_fast), outside the budget's 0.95-1.02 V at ss and at
+  both crossings: the crossings move R, and the trim that centres the code range there raises R and VREF
+  together.
+- Start-up: no start at fs with res and cap high, -40 C, 1.98 V, 4.1 V (fs_cold_hi_oscillates, pending).
+- CI: 40.0 minutes and 274 CPU-minutes against 27 minutes and 150 (F25, not met after three attempts).

@@ -39,57 +39,67 @@ Every block is a hand-written SPICE subcircuit on the kit's devices (cells/), si
 | cells/lirampclock.spice | the top, with estimated route loads between the blocks (benches include it) |
 
 ## Results
-Every figure below is from the CI run of commit 99b786f (a clean clone, `bash .ci/run` with an empty HOME, 37.0
-minutes and 252 CPU-minutes on 8 cores): `signoff run`, whole, on each configuration. All three ended `SIGNOFF
-PASS`: signoff/lirampclock.toml (26 of 26 rows, 3 of 3 planted faults caught), signoff/lirampclock_crossings.toml
-(6 of 6 rows, the bracket over mismatch at both crossings and VREF at RDY among them) and
-signoff/lrc_comppair.toml (DRC, LVS, extraction, its row and the layout fault). The budgets not yet met stand in
-signoff/pending.
+Every figure below is from the CI run of commit 6a770f6 (a clean clone, `bash .ci/run` with an empty HOME, 40.0
+minutes and 274 CPU-minutes on 8 cores, with a crossing sweep beside it): `signoff run`, whole, on each
+configuration. signoff/lirampclock.toml ended `SIGNOFF PASS` (29 of 29 rows, 3 of 3 planted faults caught);
+signoff/lirampclock_crossings.toml ended `SIGNOFF OPEN` (9 of 10 rows: the bracket over mismatch at both
+crossings, the ss and ff corners at the other passives' ends, VREF at RDY and the calibration met; the macro
+does not start at fs with res and cap high, -40 C, 1.98 V, 4.1 V, row fs_cold_hi_oscillates, unmet and listed
+in signoff/pending); signoff/lrc_comppair.toml ended `SIGNOFF PASS` (DRC, LVS, extraction, its row and the
+layout fault). Only `SIGNOFF PASS` is signed off; the budgets and rows not yet met stand in signoff/pending.
 "Worst" is the figure nearest its limit, "where" its corner (tt, ss, ff as the locked limits define them;
-fs_slow and sf_fast the crossings) and parameters, and "from" what made it: transistors (with the comparator
+fs_slow, sf_fast, ss_fast, ff_slow, fs_cold_lo and fs_cold_hi the crossings of
+signoff/lirampclock_crossings.toml) and parameters, and "from" what made it: transistors (with the comparator
 pair extracted from its layout and the other blocks their schematics, or schematic only), the model, the
 logic, or the drawn pair alone. The table is doc/results.py's output for that run.
 
 | configuration | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|---|
-| lirampclock | tt_code2_mhz | at least 10 MHz | 13.373 MHz | tt code=2 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | tt_code61_mhz | at most 10 MHz | 7.312 MHz | tt code=61 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | tt_code2_mhz | at least 10 MHz | 13.327 MHz | tt code=2 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | tt_code61_mhz | at most 10 MHz | 7.2925 MHz | tt code=61 | transistors, the pair extracted, other blocks schematic | met |
 | lirampclock | oscillates | at least 3 | 5  | ss code=63 temp=-40 vbat=3.0 vdd=1.62 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | code2_mhz | at least 10 MHz | 10.368 MHz | ss code=2 temp=125 vbat=3.0 vdd=1.62 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | code61_mhz | at most 10 MHz | 9.5861 MHz | ff code=61 temp=-40 vbat=4.1 vdd=1.98 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | ramp_ceiling_v | at most 1.98 V | 1.8999 V | ff temp=125 vbat=4.1 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | vbat_shift_pct | at most 1.5 % | 0.27884 % | ff | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | wake_first_edge_us | at most 3 us | 2.2779 us | ss code=63 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | wake_settle_pct | at most 1 % | 0.14236 % | tt code=0 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | wake_min_pulse_pct | at least 40 % | 49.297 % | ss code=0 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | wake_min_pulse_mismatch_pct | at least 40 % | 49.166 % | tt code=0 sample 4 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | comp_delay_ns | at most 5 ns | 3.928 ns | ss temp=125 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | comp_delay_mismatch_ns | at most 5 ns | 4.958 ns | ss temp=125 sample 9 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | cmfb_pm_deg | at least 45 deg | 87.692 deg | ss temp=125 | transistors, the pair extracted (loop opened in it) | met |
-| lirampclock | bias_start_us | at most 1 us | 0.90393 us | ss temp=-40 vbat=3.0 | transistors, schematic (bias, VREF and ramp sources) | met |
-| lirampclock | power_uw | at most 200 uW | 173.13 uW | tt | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | pd_current_ua | at most 2 uA | 0.54932 uA | ff | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | cal_err_pct | at most 2 % | 1.496 % | ss temp=-40 | model, parameters from block runs with the pair extracted | met |
-| lirampclock | model_agree_pct | at most 1.5 % | 0.5224 % | ff | model against transistors, the pair extracted | met |
+| lirampclock | code2_mhz | at least 10 MHz | 10.19 MHz | ss code=2 temp=125 vbat=3.0 vdd=1.62 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | code61_mhz | at most 10 MHz | 9.7397 MHz | ff code=61 temp=-40 vbat=4.1 vdd=1.98 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | ramp_ceiling_v | at most 1.98 V | 1.8504 V | ff temp=125 vbat=4.1 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | vbat_shift_pct | at most 1.5 % | 0.25989 % | ff | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | wake_first_edge_us | at most 3 us | 2.2785 us | ss code=63 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | wake_settle_pct | at most 1 % | 0.083843 % | tt code=0 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | wake_min_pulse_pct | at least 40 % | 49.302 % | ss code=0 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | wake_min_pulse_mismatch_pct | at least 40 % | 49.093 % | tt code=0 sample 2 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | comp_delay_ns | at most 5 ns | 3.503 ns | ss temp=125 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | comp_delay_mismatch_ns | at most 5 ns | 4.51 ns | ss temp=-40 sample 5 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | cmfb_pm_deg | at least 45 deg | 88.506 deg | ss temp=125 | transistors, the pair extracted (loop opened in it) | met |
+| lirampclock | bias_start_us | at most 1 us | 0.78232 us | ss temp=-40 vbat=4.1 | transistors, schematic (bias, VREF and ramp sources) | met |
+| lirampclock | power_uw | at most 200 uW | 173.63 uW | tt | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | pd_current_ua | at most 2 uA | 0.54975 uA | ff | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | cal_err_pct | at most 2 % | 1.364 % | ss temp=-40 | model, parameters from block runs with the pair extracted | met |
+| lirampclock | model_agree_pct | at most 1.5 % | 0.3866 % | tt | model against transistors, the pair extracted | met |
 | lirampclock | cal_bench_failures | at most 0 | 0  | tt | logic: the controller around the model (Icarus, Verilator) | met |
 | lirampclock | cal_reset_unknown | at most 0 | 0  | tt | logic: the controller around the model (Icarus, Verilator) | met |
 | lirampclock | flow_setup_slack_ns | at least 0 ns | 22.871 ns | tt | logic: the routed controller (OpenROAD, sky130_fd_sc_hd) | met |
 | lirampclock | flow_hold_slack_ns | at least 0 ns | 0.124 ns | tt | logic: the routed controller (OpenROAD, sky130_fd_sc_hd) | met |
 | lirampclock | flow_violations | at most 0 | 0  | tt | logic: the routed controller (OpenROAD, sky130_fd_sc_hd) | met |
-| lirampclock | temp_drift_pct | at most 2 % | 2.9897 % | tt | transistors, the pair extracted, other blocks schematic | unmet (stretch) |
-| lirampclock | adaptive_ratio_pct | at most 40 % | 17.696 % | tt | transistors, the pair extracted (and its fixed-bias copy) | met (stretch) |
-| lirampclock | jitter_rms_ps | no limit | 38.232 ps | tt | transistors, the pair extracted, other blocks schematic | measured (stretch) |
+| lirampclock | temp_drift_pct | at most 2 % | 2.9936 % | tt | transistors, the pair extracted, other blocks schematic | unmet (stretch) |
+| lirampclock | adaptive_ratio_pct | at most 40 % | 17.878 % | tt | transistors, the pair extracted (and its fixed-bias copy) | met (stretch) |
+| lirampclock | jitter_rms_ps | no limit | 38.017 ps | tt | transistors, the pair extracted, other blocks schematic | measured (stretch) |
 | lirampclock | cal_leakage_nw | no limit | 1.81 nW | tt | logic: the routed controller (OpenROAD, sky130_fd_sc_hd) | measured (stretch) |
 | lirampclock | tt_oscillates | at least 3 | 9  | tt code=32 temp=27 vbat=3.7 vdd=1.8 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | bias_loop_pm_deg | at least 45 deg | 71.242 deg | ss temp=125 | transistors, schematic (lrc_bias) | met |
-| lirampclock_crossings | slow_crossing_code2_mhz | at least 10 MHz | 10.161 MHz | fs_slow code=2 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock_crossings | slow_crossing_code2_mismatch_mhz | at least 10 MHz | 10.057 MHz | fs_slow code=2 sample 2 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock_crossings | fast_crossing_code61_mhz | at most 10 MHz | 9.9124 MHz | sf_fast code=61 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock_crossings | fast_crossing_code61_mismatch_mhz | at most 10 MHz | 9.9778 MHz | sf_fast code=61 sample 5 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock_crossings | vref_err_at_rdy_pct | at most 0.5 % | 0.15828 % | fs_slow sample 1 | transistors, schematic (bias, VREF and ramp sources) | met |
-| lirampclock_crossings | crossing_cal_err_pct | at most 2 % | 1.249 % | fs_slow | model, parameters from block runs with the pair extracted | met |
-| lrc_comppair | pair_delay_ns | at most 5 ns | 4.046 ns | ss temp=-40 | the drawn pair alone, extracted | met |
-| lrc_comppair | pair_area_um2 | no limit | 10558 um2 | the bounding box of lrc_comppair | the drawn pair's layout | measured (stretch) |
+| lirampclock | poweron_settle_us | at most 1 us | 0 us | tt vddmode=0 | transistors, schematic (bias, VREF and ramp sources) | met |
+| lirampclock | bias_loop_pm_deg | at least 45 deg | 68.235 deg | ff temp=125 | transistors, schematic (lrc_bias) | met |
+| lirampclock | comp_delay_code63_mismatch_ns | at most 5 ns | 4.524 ns | ss codea=63 codeb=63 temp=-40 sample 5 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | comp_delay_code0_mismatch_ns | at most 5 ns | 3.899 ns | ss codea=0 codeb=0 temp=-40 sample 11 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock_crossings | slow_crossing_code2_mhz | at least 10 MHz | 10.144 MHz | fs_slow code=2 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock_crossings | slow_crossing_code2_mismatch_mhz | at least 10 MHz | 10.085 MHz | fs_slow code=2 sample 3 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock_crossings | fast_crossing_code61_mhz | at most 10 MHz | 9.8708 MHz | sf_fast code=61 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock_crossings | fast_crossing_code61_mismatch_mhz | at most 10 MHz | 9.8763 MHz | sf_fast code=61 sample 2 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock_crossings | ss_crossing_code61_mhz | at most 10 MHz | 9.8816 MHz | ss_fast code=61 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock_crossings | ff_crossing_code2_mhz | at least 10 MHz | 10.178 MHz | ff_slow code=2 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock_crossings | fs_cold_lo_oscillates | at least 3 | 12  | fs_cold_lo code=32 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock_crossings | fs_cold_hi_oscillates | at least 3 | 0  | fs_cold_hi code=32 | transistors, the pair extracted, other blocks schematic | unmet |
+| lirampclock_crossings | vref_err_at_rdy_pct | at most 0.5 % | 0.24236 % | sf_fast sample 1 | transistors, schematic (bias, VREF and ramp sources) | met |
+| lirampclock_crossings | crossing_cal_err_pct | at most 2 % | 1.327 % | fs_slow | model, parameters from block runs with the pair extracted | met |
+| lrc_comppair | pair_delay_ns | at most 5 ns | 3.724 ns | ss temp=-40 | the drawn pair alone, extracted | met |
+| lrc_comppair | pair_area_um2 | no limit | 10890 um2 | the bounding box of lrc_comppair | the drawn pair's layout | measured (stretch) |
 
 doc/datasheet.md is the user guide with the characteristics table and curves; doc/design_review.rst is the
 design review table (each finding's failing case, severity, fix and the run that covers it), with the corner
@@ -104,9 +114,10 @@ its cause and fix; doc/design_notes.md has the derivations behind the blocks' si
 - `make test` runs what CI runs: it prints signoff/pending (the list of what is open), builds the comparator
   pair's layout from layout/lrc_comppair.py, then runs `signoff run` whole on every configuration in
   signoff/: lirampclock.toml (the macro, kind models: every locked row on transistors with the pair extracted
-  and the other blocks their schematics, the model's rows, the controller's bench and flow, four planted
+  and the other blocks their schematics, the model's rows, the controller's bench and flow, three planted
   faults), lirampclock_crossings.toml (the bracket and the calibration at the slowest and fastest process
-  crossings, nominal and over 8 mismatch samples) and lrc_comppair.toml (the drawn pair alone, kind analog:
+  crossings, nominal and over 8 mismatch samples, the ss and ff corners at the other passives' ends, and the
+  start at fs, -40 C, 1.98 V, 4.1 V) and lrc_comppair.toml (the drawn pair alone, kind analog:
   DRC, LVS, extraction, its delay row and the layout fault). The three runs go side by side at one priority;
   each log goes to build/ci/NAME.log and is printed whole once all have ended.
 - Outside CI: `make gds` builds the comparator pair's GDS; `make crossings` runs each block's shortest bench

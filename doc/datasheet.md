@@ -30,7 +30,7 @@ is
   comparator input, ramp source and route), about 64 codes.
 - tau is what a half period holds beyond its ramp: the crossing to the other ramp's release (comparator, latch,
   discharge gate) and the switch's turn-off and ramp start. The model takes it from block runs as each half
-  period less its own ramp's linear time (tau in the agree bench's parameter files of the CI run of 99b786f).
+  period less its own ramp's linear time (tau in the agree bench's parameter files of the CI run of 6a770f6).
 - Each comparator's tail is an nfet_01v8_lvt gated by its own ramp, beside a small floor current: it draws its
   full current only as its ramp nears VREF.
 - CODE drives the bit switches of both arrays directly: a change reaches the ramp being charged at once, so one
@@ -44,56 +44,76 @@ is
   that VREF is within 0.5 % of its running value at RDY; until then the ramps stay discharged and the latch
   reset, so no short pulse leaves the macro. The first CLK edge comes when ramp A first crosses VREF, about
   1.8 us after release at typical and at most 2.3 us at the slow corner; from the eighth edge every period is
-  within 1 % of the settled period.
+  within 1 % of the settled period. One case in range does not start: fs transistors with res and cap high at
+  -40 C, VDD 1.98 V, VBAT 4.1 V, where RDY never rises (listed unmet; see Not characterised).
 - Supply order: you may bring VBAT up first with VDD absent (PD then reads as power-down), or VDD late; no ramp
-  node rises above 1.98 V in any state.
+  node rises above 1.98 V in any state. If VDD is present while VBAT rises (as when VDD comes from a regulator
+  on VBAT) and PD is low, the bias starts by itself as VBAT rises and has settled when VBAT reaches its level
+  (VBAT from 0 to its level in 20 us, VDD present or following VBAT 0.2 V below it: bench poweron, row
+  poweron_settle_us). CLK then starts before VBAT reaches 3.0 V: in the whole-macro runs of that ramp its
+  first edge came with VBAT at about 1.8 V (ff, 125 C, code 0, VDD following VBAT; 2.06 V with VDD present),
+  2.30 V (tt, code 26) and 2.48 V (ss, -40 C, code 63), and over the last 4 us of the run, VBAT at its level,
+  it ran at 17.23, 9.937 and 5.495 MHz with no pulse under 49.32 % of the period (`signoff sim bench/dev.toml
+  poweronclk` at each corner with vddmode 0 and 1, on commit 6a770f6). Below 3.0 V its frequency is not
+  characterised; hold PD high until VBAT is in range if the clock must not run there. The model starts CLK
+  only once VBAT is above 2.8 V.
 
 ![Wake-up at tt, 27 C, VBAT 3.7 V, VDD 1.8 V, code 26: VREF, both ramps and CLK from the release of PD](img/wake_tt.png)
 
 The wake-up plot is from `make curves` (doc/plot_curves.py: `signoff sim bench/dev.toml wave --corner tt
---at code=26`), on transistors with the pair extracted: first edge 1.802 us after release, periods from
-101.15 ns to 100.17 ns by the eighth edge.
+--at code=26`, on commit 6a770f6), on transistors with the pair extracted: first edge 1.829 us after release,
+periods from 101.50 ns to 100.55 ns by the eighth edge.
 
 ## Characteristics
-Unless a line says otherwise, every figure is from the CI run of commit 99b786f (`signoff run` on
+Unless a line says otherwise, every figure is from the CI run of commit 6a770f6 (`signoff run` on
 signoff/lirampclock.toml, signoff/lirampclock_crossings.toml and signoff/lrc_comppair.toml). "From" says what
 made it: T = transistors with the comparator pair extracted from its layout and the other blocks their
 schematics; S = transistors, schematic only; X = the drawn pair alone, extracted; M = the model with its
 parameters from block runs at the corner; L = the controller's logic. Corners: tt (27 C, VBAT 3.7 V, VDD
 1.8 V); ss (res and cap high, -40 C, 3.0 V, 1.62 V) and ff (res and cap low, 125 C, 4.1 V, 1.98 V), each
 also at the other temperature and rail ends where the row says so; fs_slow (fs, res and cap high, 125 C, 3.0 V,
-1.62 V) and sf_fast (sf, res and cap low, -40 C, 4.1 V, 1.98 V) are the slowest and fastest process crossings.
+1.62 V) and sf_fast (sf, res and cap low, -40 C, 4.1 V, 1.98 V) are the slowest and fastest process crossings;
+ss_fast (ss, res and cap low, -40 C, 4.1 V, 1.98 V) and ff_slow (ff, res and cap high, 125 C, 3.0 V, 1.62 V)
+are the MOS corners at the other passives' ends; fs_cold_lo and fs_cold_hi are fs at -40 C, 4.1 V, 1.98 V with
+res and cap low and high.
 
 | parameter | conditions | figure | worst at | limit | from |
 |---|---|---|---|---|---|
-| frequency, code 2 | every corner, -40/125 C, both rail ends | 10.368-17.251 MHz | ss, 125 C, 3.0 V, 1.62 V | at least 10 MHz | T |
-| frequency, code 61 | every corner, -40/125 C, both rail ends | 5.609-9.586 MHz | ff, -40 C, 4.1 V, 1.98 V | at most 10 MHz | T |
-| frequency, code 2 | fs_slow; 8 mismatch samples | 10.161; 10.057-10.239 MHz | sample 2 | at least 10 MHz | T |
-| frequency, code 61 | sf_fast; 8 mismatch samples | 9.912; 9.763-9.978 MHz | sample 5 | at most 10 MHz | T |
-| frequency at typical | tt, codes 2 / 26 / 61 | 13.373 / 9.984 / 7.312 MHz | | | T |
+| frequency, code 2 | every corner, -40/125 C, both rail ends | 10.190-17.485 MHz | ss, 125 C, 3.0 V, 1.62 V | at least 10 MHz | T |
+| frequency, code 61 | every corner, -40/125 C, both rail ends | 5.506-9.740 MHz | ff, -40 C, 4.1 V, 1.98 V | at most 10 MHz | T |
+| frequency, code 2 | fs_slow; 8 mismatch samples | 10.144; 10.085-10.164 MHz | sample 3 | at least 10 MHz | T |
+| frequency, code 2 | ff_slow | 10.178 MHz | | at least 10 MHz | T |
+| frequency, code 61 | sf_fast; 8 mismatch samples | 9.871; 9.766-9.876 MHz | sample 2 | at most 10 MHz | T |
+| frequency, code 61 | ss_fast | 9.882 MHz | | at most 10 MHz | T |
+| oscillation at fs, -40 C, 4.1 V, 1.98 V | code 32; fs_cold_lo / fs_cold_hi | 12 / 0 full cycles from 3 to 4 us: no CLK with res and cap high | fs_cold_hi | at least 3: **missed** at fs_cold_hi | T |
+| frequency at typical | tt, codes 2 / 26 / 61 | 13.327 / 9.958 / 7.293 MHz | | | T |
 | oscillation | codes 0, 32, 63, every corner, rail and temperature end | at least 5 full cycles from 3 to 4 us | ss, code 63, -40 C | at least 3 | T |
-| frequency change, VBAT 3.0 to 4.1 V | code 32, each corner | 0.059-0.279 % | ff | at most 1.5 % | T |
-| frequency change, -40 to 125 C | code 32, tt | 2.990 % | | at most 2 % (stretch): **missed** | T |
-| first CLK edge after PD falls | codes 0 and 63, each corner | 1.558-2.278 us | ss, code 63 | at most 3 us | T |
-| period error from the eighth edge | codes 0 and 63, each corner | at most 0.142 % | tt, code 0 | at most 1 % | T |
-| shortest CLK pulse from wake-up | codes 0 and 63, each corner; code 0 over 10 samples at tt | 49.30 %; 49.17 % of the period | ss, code 0; tt sample 4 | at least 40 % | T |
-| comparator delay | ss, 1.62 V, -40/125 C, codes 0 and 63 | 3.52-3.93 ns | 125 C | at most 5 ns | T |
-| comparator delay, mismatch | as above, 16 samples at each end | 2.65-4.96 ns | 125 C, sample 9 | at most 5 ns | T |
-| comparator delay, the pair alone | ss, -40/125 C, code-0 and code-63 slopes | at most 4.046 ns | -40 C | at most 5 ns | X |
-| CMFB phase margin | every corner, -40/125 C, both stages | 87.7-131.9 deg | ss, 125 C | at least 45 deg | T |
-| bias CTAT loop phase margin | every corner, -40/125 C | 71.2-73.2 deg | ss, 125 C | at least 45 deg | S |
-| bias start-up to 1 % | every corner, -40/125 C, VBAT 3.0/4.1 V | at most 0.904 us | ss, -40 C, 3.0 V | at most 1 us | S |
-| highest ramp voltage, any state | every corner, -40/125 C, VBAT 3.0/4.1 V | at most 1.900 V | ff, 125 C, 4.1 V | at most 1.98 V | T |
-| total power, both rails | tt, code 26 (9.98 MHz): VBAT 97.7 uW, VDD 75.5 uW | 173.1 uW | | at most 200 uW | T |
-| power-down current, both rails | ff, 125 C, 4.1 V, 1.98 V | 0.549 uA | | at most 2 uA | T |
-| adaptive comparator current against a fixed-bias copy of equal delay | tt | 15.7 against 88.7 uA: 17.7 % | | at most 40 % (stretch) | T |
-| model against transistors, period | codes 0, 32, 63, each corner | at most 0.522 % | ff | at most 1.5 % | M, T |
-| calibration error after four windows | every start code, each corner, -40/125 C; fs_slow and sf_fast | at most 1.496 %; 1.249 % and 1.051 % | ss, -40 C | at most 2 % | M, L |
+| frequency change, VBAT 3.0 to 4.1 V | code 32, each corner | 0.042-0.260 % | ff | at most 1.5 % | T |
+| frequency change, -40 to 125 C | code 32, tt | 2.994 % | | at most 2 % (stretch): **missed** | T |
+| first CLK edge after PD falls | codes 0 and 63, each corner | 1.624-2.279 us | ss, code 63 | at most 3 us | T |
+| period error from the eighth edge | codes 0 and 63, each corner | at most 0.084 % | tt, code 0 | at most 1 % | T |
+| shortest CLK pulse from wake-up | codes 0 and 63, each corner; code 0 over 10 samples at tt | 49.30 %; 49.09 % of the period | ss, code 0; tt sample 2 | at least 40 % | T |
+| comparator delay | ss, 1.62 V, -40/125 C; comparator A at code 0, B at code 63 | 3.19-3.50 ns | 125 C | at most 5 ns | T |
+| comparator delay, mismatch | ss, 1.62 V, -40/125 C, 16 samples at each end; A at code 0, B at code 63 | 2.55-4.51 ns | -40 C, sample 5 | at most 5 ns | T |
+| comparator delay, mismatch, both comparators at code 63 | as above, A and B at code 63 | 2.22-4.52 ns | -40 C, sample 5 | at most 5 ns | T |
+| comparator delay, mismatch, both comparators at code 0 | as above, A and B at code 0 | 2.66-3.90 ns | -40 C, sample 11 | at most 5 ns | T |
+| comparator delay in the whole macro, both comparators at code 63 | ss, 3.0 V, 1.62 V, PD and CODE from sky130_fd_sc_hd__buf_2 cells, 8 samples at each end, every crossing after RDY (outside CI, on commit 9998159: doc/attempts/comp_delay_2.md) | 2.53-5.18 ns: one comparator of one sample reads 5.09-5.18 ns at 125 C | 125 C, sample 4 | at most 5 ns: **missed** | T |
+| comparator delay, the pair alone | ss, -40/125 C, code-0 and code-63 slopes | 3.381-3.724 ns | -40 C | at most 5 ns | X |
+| CMFB phase margin | every corner, -40/125 C, both stages | 88.5-130.0 deg | ss, 125 C | at least 45 deg | T |
+| bias CTAT loop phase margin | every corner, -40/125 C | 68.2-69.7 deg | ff, 125 C | at least 45 deg | S |
+| bias start-up to 1 % | every corner, -40/125 C, VBAT 3.0/4.1 V; after a 0.3 us VBAT ramp, after the PD release and after VDD rises late | at most 0.782 us | ss, -40 C, 4.1 V | at most 1 us | S |
+| bias start-up to 1 % while VBAT rises slowly | every corner; VBAT from 0 in 20 us, PD low, VDD present or following VBAT; from VBAT's end | 0 us | | at most 1 us | S |
+| highest ramp voltage, any state | every corner, -40/125 C, VBAT 3.0/4.1 V | at most 1.850 V | ff, 125 C, 4.1 V | at most 1.98 V | T |
+| total power, both rails | tt, code 26 (9.96 MHz): VBAT 97.7 uW, VDD 75.9 uW | 173.6 uW | | at most 200 uW | T |
+| power-down current, both rails | ff, 125 C, 4.1 V, 1.98 V | 0.550 uA | | at most 2 uA | T |
+| adaptive comparator current against a fixed-bias copy of equal delay | tt | 15.7 against 88.0 uA: 17.9 % | | at most 40 % (stretch) | T |
+| model against transistors, period | codes 0, 32, 63, each corner | at most 0.387 % | tt | at most 1.5 % | M, T |
+| calibration error after four windows | every start code, each corner, -40/125 C; fs_slow and sf_fast | at most 1.364 %; 1.327 % and 0.705 % | ss, -40 C | at most 2 % | M, L |
 | controller bench failures; unknown outputs after reset | Icarus and Verilator; Icarus | 0; 0 | | 0; 0 | L |
 | controller setup / hold slack | routed, slow / fast Liberty corner, 5 % derate, 25 MHz | 22.87 / 0.124 ns | | at least 0 | L |
 | controller routing and antenna violations | after the stock flow | 0 | | 0 | L |
 | controller leakage | routed, typical Liberty | 1.81 nW | | reported (stretch) | L |
-| period jitter, rms (estimate) | tt, white noise (see Jitter) | 38.2 ps | | reported (stretch) | S, T |
+| period jitter, rms (estimate) | tt, white noise (see Jitter) | 38.0 ps | | reported (stretch) | S, T |
 
 The frequency against VBAT and temperature at code 26 and the wake-up are in Curves; the model's f against
 code at tt, ss and ff too.
@@ -118,46 +138,47 @@ while window is high), update, done. window is synchronised by two flops. At eac
     code' = ((code + DOFF) * count >> 7) - DOFF,   clamped to 0..63,
 
 a linear step that would land on 10 MHz if T were exactly proportional to (D + DOFF). DOFF is 64: the
-ramp nodes' offset Dc, with the pair extracted, is 64.02 at typical (`signoff sim bench/dev.toml tau --corner
-tt` on commit 99b786f), and the truncating update needs DOFF of 64 or more so that it
+ramp nodes' offset Dc, with the pair extracted, is 64.34 at typical (`signoff sim bench/dev.toml tau --corner
+tt` on commit d166245), and the truncating update needs DOFF of 64 or more so that it
 does not stop at a low code one step too slow. The controller stops after four windows or as soon as an update
 keeps the code. The code holds still while a window is counted. Because CLK stops in power-down, pd clears the
 count asynchronously: a window that pd touched is never used for an update and does not count as one of the
 four. Start a calibration with PD low and CLK running (the first edge comes about 1.8 us after release).
 
 Calibration figures: from every start code 0 to 63, with the window's phase against CLK stepped four ways, the
-controller around the model ends within 1.496 % of 10 MHz after at most four windows at every corner and both
-temperature ends (worst ss, -40 C), and within 1.249 % at the slowest crossing and 1.051 % at the fastest
-(calibrate, CI run of 99b786f; the model's parameters from block runs at each corner). The controller's own
+controller around the model ends within 1.364 % of 10 MHz after at most four windows at every corner and both
+temperature ends (worst ss, -40 C), and within 1.327 % at the slowest crossing and 0.705 % at the fastest
+(calibrate, CI run of 6a770f6; the model's parameters from block runs at each corner). The controller's own
 bench (calbench: every start code at typical, a start inside a window, PD inside the fourth window and
 across a window's fall, start codes 0 to 3 at the slowest crossing, the clamps at 0 and 63) finds 0 failures
 under Icarus and Verilator, and its reset test 0 unknown outputs.
 
 One closed loop on transistors at typical, as a record (`make sweep`: bench/calloop.py, the whole macro with
 the pair extracted through `signoff sim bench/dev.toml osc --corner tt`, one run per window, the count taken
-as floor(f x 12.8 us) and the update stepped by the controller's rule with DOFF 64; run on commit 99b786f):
-code 0 at 13.793 MHz (count 176) to code 24 at 10.216 MHz (count 130) to code 25 at 10.118 MHz (count 129),
-which the update keeps: done after three windows, +1.18 % from 10 MHz.
+as floor(f x 12.8 us) and the update stepped by the controller's rule with DOFF 64; run on commit 6a770f6):
+code 0 at 13.743 MHz (count 175) to code 23 at 10.311 MHz (count 131) to code 25 at 10.085 MHz (count 129),
+which the update keeps: done after three windows, +0.85 % from 10 MHz.
 
 ## Jitter
 ngspice has no periodic noise analysis and its devices are silent in a transient, so jitter is quoted only as
 an estimate from .noise (bench/noise.sp), in two bands:
-- period jitter (white): 38.2 ps rms at tt (row jitter_rms_ps, CI run of 99b786f, bench/noise.sp). The
+- period jitter (white): 38.0 ps rms at tt (row jitter_rms_ps, CI run of 6a770f6, bench/noise.sp). The
   ramp current's noise density read at 10 MHz, near the oscillation frequency (1.18 pA/rtHz), over one ramp
   gives 23.1 ps a crossing; the comparator's input noise integrated from 10 MHz to 10 GHz, which holds its
-  whole bandwidth (its -3 dB point is 156 MHz), is 291 uV and gives 14.0 ps a crossing; a period holds two
+  whole bandwidth (its -3 dB point is 145 MHz), is 286 uV and gives 13.7 ps a crossing; a period holds two
   independent crossings.
 - long-term wander (flicker and the bias's low-frequency noise): 124 ps rms, quoted apart: the ramp
   current's density at 100 kHz (4.39 pA/rtHz, 83.1 ps) and the comparator's noise from 1 kHz to 10 MHz
-  (27.6 ps). The bench adds the mirror gates' noise in I_VREF and I_RAMP as independent, though their ratio
+  (27.4 ps). The bench adds the mirror gates' noise in I_VREF and I_RAMP as independent, though their ratio
   largely cancels it, so both figures are upper bounds.
 
 ## Area
-- The drawn comparator pair, lrc_comppair: 10,558 um2 (its bounding box, from LVS in the CI run of 99b786f).
+- The drawn comparator pair, lrc_comppair: 10,890 um2 (its bounding box, from LVS in the CI run of 6a770f6).
   ![The comparator pair's layout: two columns mirrored about the VREF spine](img/lrc_comppair_layout.png)
-- The macro, estimated: about 52,500 um2 (0.053 mm2), from `python3 doc/area_estimate.py 10558`: the other
-  blocks' devices (7,810 um2 of MIM plates, poly strips and transistors with their margins) times the routing
-  factor that the drawn pair shows against its own devices (5.4), plus the pair. It is an estimate: only the
+- The macro, estimated: about 103,600 um2 (0.10 mm2), from `python3 doc/area_estimate.py 10890`: the other
+  blocks' devices (16,977 um2 of MIM plates, poly strips and transistors with their margins, 11,289 um2 of it
+  in lrc_bias with its long-unit lines) times the routing factor that the drawn pair shows against its own
+  devices (5.46), plus the pair. It is an estimate: only the
   pair is drawn.
 
 ## Curves
@@ -165,19 +186,19 @@ an estimate from .noise (bench/noise.sp), in two bands:
 ![Frequency against temperature at tt, VBAT 3.7 V, VDD 1.8 V, code 26](img/f_vs_temp.png)
 
 f against VBAT and temperature at code 26 (`make curves`: doc/plot_curves.py, `signoff sim bench/dev.toml osc
---corner tt`, transistors, pair extracted; run on commit 99b786f): 9.979-9.987 MHz over VBAT 3.0-4.1 V;
-9.692-10.006 MHz over -40 to 125 C (3.2 % at this code, against the 3.0 % of the stretch row at code 32).
+--corner tt`, transistors, pair extracted; run on commit 6a770f6): 9.950-9.956 MHz over VBAT 3.0-4.1 V;
+9.670-9.976 MHz over -40 to 125 C (3.2 % at this code, against the 2.99 % of the stretch row at code 32).
 
 ![The model's frequency against code at tt, ss and ff](img/f_vs_code.png)
 
 f against code from the model (`make sweep`: bench/sweep.py on the parameter files of the agree bench in the
-CI run of 99b786f): 13.73 to 7.20 MHz at tt (code 26 nearest 10 MHz, 9.96 MHz), 10.88 to 5.61 MHz at ss
-(code 6, 9.98 MHz), 16.93 to 9.17 MHz at ff (code 51, 10.03 MHz).
+CI run of 6a770f6): 13.69 to 7.17 MHz at tt (code 26 nearest 10 MHz, 9.94 MHz), 10.70 to 5.51 MHz at ss
+(code 5, 10.02 MHz), 17.21 to 9.32 MHz at ff (code 54, 9.96 MHz).
 
 ![CLK, both ramps and VREF at tt, code 26, the last 400 ns of a 4 us run](img/main_tt.png)
 
-The main job (`make`: the wave bench at tt, code 26, transistors, pair extracted; run on commit 99b786f):
-9.986 MHz, duty 49.65 %, 172.9 uW.
+The main job (`make`: the wave bench at tt, code 26, transistors, pair extracted; run on commit 6a770f6):
+9.953 MHz, duty 49.66 %, 173.7 uW.
 
 ## Not characterised
 - Layout of everything but the comparator pair: the other blocks are simulated as schematics with estimated
@@ -185,8 +206,12 @@ The main job (`make`: the wave bench at tt, code 26, transistors, pair extracted
 - Jitter by transient noise: ngspice's devices are silent in a transient; jitter is a .noise estimate.
 - Frequency against temperature at other corners than tt, and the temperature drift's stretch row is missed
   (2.99 % at code 32).
-- RDY's time over mismatch: in one of 16 comparator runs at ss, 125 C RDY came 2.76 us after the release; the
-  wake bench was run over samples at tt only (its row, 10 samples at code 0), not at 125 C.
+- Start at fs transistors with res and cap high, -40 C, VDD 1.98 V, VBAT 4.1 V: the macro does not start
+  there (RDY never rises, no CLK: row fs_cold_hi_oscillates of signoff/lirampclock_crossings.toml, unmet and
+  listed in signoff/pending). The same corner with res and cap low starts and runs.
+- RDY's time over mismatch: over the comparator bench's runs at ss (16 samples at each temperature end at
+  three code pairs, and the nominal at one) RDY came 2.04-2.45 us after the release; the wake bench was run
+  over samples at tt only (its row, 10 samples at code 0), not at 125 C.
 - Mismatch beyond the fixed-seed samples of the rows above (16 for the comparator delay, 10 for the wake-up
   pulse, 8 at each crossing).
 - The controller's layout is checked by the stock flow only (no LVS of the logic).

@@ -584,6 +584,21 @@ window) and meas from 3.05 us did not, so meas looked for a twelfth rise that wa
 Fix: osc, supply and poweronclk count a crossing only when both samples around it lie in the window, so the
 count never exceeds what meas finds (11.009 MHz there).
 
+## CI: the crossing configuration's runs timed out at nice 19
+Failed: in a CI run of 46218eb the crossing configuration's spec check ended in ERROR: the osc runs at
+fs_slow had not finished after 30 minutes.
+Cause: it ran at nice 19 beside the macro's configuration, with a crossing sweep at nice 10 on the same
+machine, and got almost no CPU; a machine with fewer cores starves it the same way.
+Fix: the three configurations run side by side at one priority (Makefile, target signoff); the next run's
+crossing configuration took 570 s of spec checks.
+
+## make crossings: a case that does not start stopped the sweep
+Failed: the sweep stopped at fs with res and cap high, -40 C, 1.98 V, 4.1 V: the startup bench errs when RDY
+never rises (no vrdy), and bench/crossings.sh stopped at the first bench that failed to run.
+Cause: the script's stop-on-failure left the later cases unrun.
+Fix: a bench that fails to run is logged and the sweep goes on; the script exits non-zero at the end and
+names each failed call.
+
 ## bench biasloop: gmin stepping settled on a false operating point at ss, 125 C
 Failed: biasloop at ss, 125 C printed I_C 0.0125 uA and no margin in CI.
 Cause: the plain Newton run failed from the nodesets, and gmin stepping (ngspice in HSPICE compatibility, as
