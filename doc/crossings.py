@@ -6,8 +6,8 @@ The figures of `make crossings` at each crossing, against the specification's li
 usage: python3 doc/crossings.py [build/crossings/sweep.log]
 Prints a reStructuredText list-table (one line per crossing corner, temperature and pair of rails: a corner's
 own rails are those of bench/dev.toml) and a list of the figures that miss a limit; a bench that ran at a case
-and printed no figure there (no CLK, no RDY, a failed run) counts as a miss. The Crossings section of doc/design_review.rst is this script's output for the sweep that
-it names there.
+and printed no figure there (no CLK, no RDY, a failed run) counts as a miss. The Crossings section of
+doc/design_review.rst is this script's output for the sweep that it names there.
 """
 import collections
 import re
@@ -25,7 +25,8 @@ LIMITS = {
     "comp delay ns": ("comp", "delay_ns", None, lambda v: v <= 5, "at most 5"),
     "pd current uA": ("pd", "current_ua", None, lambda v: v <= 2, "at most 2"),
 }
-
+# the benches that the table reads; the others' lines (capdac, phase) make no row
+BENCHES = {b for b, *_ in LIMITS.values()}
 
 NUM = r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?"
 
@@ -48,14 +49,15 @@ def parse(path):
         if not m:
             continue
         bench, corner, params, figs = m.groups()
+        if bench not in BENCHES:
+            continue
         p = dict(x.split("=", 1) for x in params.split())
         temp = "%g" % float(p.get("temp", "nan"))
         vdd = "%.2f" % float(p.get("vdd", rails[corner][0]))
         vbat = "%.1f" % float(p.get("vbat", rails[corner][1]))
-        if bench not in {v[0] for v in LIMITS.values()}:
-            continue
-        seen.add(((corner, temp, vdd, vbat), bench))
-        out[(corner, temp, vdd, vbat)]
+        key = (corner, temp, vdd, vbat)
+        seen.add((key, bench))
+        row = out[key]  # a case whose benches printed no figure still gets its row
         for col, (b, name, sel, _, _) in LIMITS.items():
             if b != bench:
                 continue
@@ -65,7 +67,7 @@ def parse(path):
                     continue
             fm = re.search(r"(?:^|, )%s=(%s)(?:\.\.(%s))?" % (name, NUM, NUM), figs)
             if fm:
-                out[(corner, temp, vdd, vbat)][col] += [float(v) for v in fm.groups() if v is not None]
+                row[col] += [float(v) for v in fm.groups() if v is not None]
     return out, seen
 
 
