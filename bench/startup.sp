@@ -15,7 +15,9 @@ lirampclock startup bench
 * Also printed: VREF, I_VREF (through R0 and R0/3), I_RAMP (port of ramp A, held at VSS), their ratio
 * I_VREF/I_RAMP (the period's mirror factor; ratio_mid with ramp A's port at 0.5 V, see the end), the floor
 * current, the core currents, rdy_us (RDY's rise after the PD release) and vref_err_at_rdy_pct (VREF at that instant
-* against VREF in the running operating point, vref_op_v, absolute: the first periods after RDY must be right).
+* against vref_v, VREF at the end of the release's window, absolute: the first periods after RDY must be right).
+* vref_v, not VREF in the operating point below (vref_op_v, printed): in 2 of 8 samples at sf, res and cap low,
+* -40 C, 1.98 V, 4.1 V gmin stepping settled on a point with the PD shifter half way and VREF at VBAT.
 * The currents and vref_v are averages over 2.8-3.0 us after the release.
 * ramp_node_cap_ff: the capacitance that lrc_rampsrc adds to ramp A (the ramp node and the node behind its
 * clamp, which follows it), from an ac admittance at 10 MHz after the transient: the running operating point
@@ -146,16 +148,14 @@ echo "i_floor_ua = $&ifl_ua"
 echo "i_ptat_ua = $&ip_ua"
 echo "i_ctat_ua = $&ic_ua"
 echo "rdy_us = $&rdy_us"
-* VREF at RDY, kept for the comparison with the operating point below
-set vrdy = $&vref_rdy
+let vref_rdy_err_pct = abs(vref_rdy - vref_end)/vref_end*100
+echo "vref_err_at_rdy_pct = $&vref_rdy_err_pct"
 * ramp-node capacitance of lrc_rampsrc: running operating point (dc values of the sources), ac at 10 MHz
 op
 let i_ramp_op_ua = abs(i(Vra))*1e6
 echo "i_ramp_op_ua = $&i_ramp_op_ua"
 let vref_op_v = v(vref)
-let vref_rdy_err_pct = abs($vrdy - vref_op_v)/vref_op_v*100
 echo "vref_op_v = $&vref_op_v"
-echo "vref_err_at_rdy_pct = $&vref_rdy_err_pct"
 ac lin 1 10meg 10meg
 let cr = abs(imag(i(Vra)))/(2*pi*1e7)*1e15
 echo "ramp_node_cap_ff = $&cr"

@@ -150,7 +150,10 @@ XRc17 rc16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 * s's threshold also sets how far the loops have come when the start-up lets go: a lower one (Msy at L=2, a
 * wider Msx, or a weaker pull-up) left the loops to creep (over 1 us at ss, 125 C) or let VREF overshoot so
 * that RDY came early (ff, VBAT 3.0 V). With fs transistors at -40 C and VDD 1.98 V s does not fall all the
-* way: 0.68 V with res and cap low, and about 1.07 V with them high, where RDY does not come.
+* way: 0.68 V with res and cap low, and about 1.07 V with them high; over mismatch at ss, -40 C, 1.98 V it
+* rests anywhere from about 0.1 V to 1 V. So only the start-up's own pull-downs (Ms1 to Ms3) take s; the
+* logic that it gates (x's pull-up, RDY's latch, C_T's reset, VCL's hold) reads it at about two thirds of
+* VDD (sb and sa, below).
 XMsu1 s PD su1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMsu2 su1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMsx s vbn sx VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=41
@@ -181,8 +184,9 @@ XSp3 VBC pd_hb VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd
 XSn1 vbn pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XSn3 c1 pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XSn4 VCL pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-* VCL is also held at VSS while the start-up is active (s high): the start-up overshoot must not reach the ramps
-XSn5 VCL s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* VCL is also held at VSS while the start-up is active (sa high): the start-up overshoot must not reach the
+* ramps
+XSn5 VCL sa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 *
 * ---------------------------------------------------------------- floor currents into the comparators
 * about 1 uA each, one P and one C unit (VREF's mix), cascoded; separate instances for A and B. The P units
@@ -238,9 +242,11 @@ XSkn rk16 rdyb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3
 * Cy 7.5 x 7.5 um: Ry*Cy about 0.86 R*Cv; with Cy's readout (1/gm of Md) in series, y still settles after
 * VREF, and at 8.8 x 8.8 um RDY came 0.19 us later at fs, 125 C with VREF already within 0.1 %
 * Cy's current, y's rate of change, is taken from b, fed by I0 and held by the diode Md (4 fingers)
-* I0, Ir, Ir2: I_C/2 each, two C units in series (the eighth replica with I_C/2 keeps the quarter replica's
-* threshold in y's relative error at half the current); Md, Mm, Mr fingers W=4 L=4 (the threshold is a
-* difference of mirrors)
+* I0, Ir, Ir2: I_C/2 each (the eighth replica with I_C/2 keeps the quarter replica's threshold in y's relative
+* error at half the current), each two strings of four C units in series: the unit's density at four times the
+* area of two units in series, since each side's margin at rest is a difference of mirrors. With two units,
+* Ir/I0 spread 6 % (sigma) and one sample in 24 held m high at rest at -40 C (Ir 23 % above I0), so RDY never
+* rose; with eight, 3 % (bench rdymargin). Md, Mm, Mr fingers W=4 L=4.
 * falling: Mm (5 fingers) against Ir: while Cy draws more than 0.2*I0 from b, Mm loses, m rises and Tu holds
 * C_T reset. 1.5 times Md (Mm at W=4.8) let C_T run during the overshoot's decay at fs, 125 C (RDY with VREF
 * up to 14.5 % off in 4 of 12 samples)
@@ -262,8 +268,14 @@ XRy10 ry09 ry10 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRy11 ry10 ry11 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRy12 ry11 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XCy y b sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-XI0a i0m VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XI0b i0i VBC i0m VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XI0a1 i0a1 VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XI0a2 i0a2 VBC i0a1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XI0a3 i0a3 VBC i0a2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XI0a4 i0i VBC i0a3 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XI0b1 i0b1 VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XI0b2 i0b2 VBC i0b1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XI0b3 i0b3 VBC i0b2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XI0b4 i0i VBC i0b3 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XI0k b VBPC i0i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 XMd1 b b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMd2 b b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
@@ -274,14 +286,26 @@ XMm2 m b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMm3 m b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMm4 m b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMm5 m b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-XIra irm VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XIrb iri VBC irm VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIra1 ira1 VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIra2 ira2 VBC ira1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIra3 ira3 VBC ira2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIra4 iri VBC ira3 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIrb1 irb1 VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIrb2 irb2 VBC irb1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIrb3 irb3 VBC irb2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIrb4 iri VBC irb3 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XIrk m VBPC iri VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 XMr1 m2 b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMr2 m2 b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMr3 m2 b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-XIr2a ir2m VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-XIr2b ir2i VBC ir2m VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIr2a1 ir2a1 VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIr2a2 ir2a2 VBC ir2a1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIr2a3 ir2a3 VBC ir2a2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIr2a4 ir2i VBC ir2a3 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIr2b1 ir2b1 VBC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIr2b2 ir2b2 VBC ir2b1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIr2b3 ir2b3 VBC ir2b2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XIr2b4 ir2i VBC ir2b3 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XIr2k m2 VBPC ir2i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 XIvp m2b m2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XIvn m2b m2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
@@ -301,7 +325,7 @@ XTu t m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 * gm falls); the PTAT source makes the persistence about three times longer at -40 C than at 125 C, where
 * I_C/2 made it shorter (RDY with VREF 2.6 % off at ss, -40 C)
 * C_T 6 x 6 um (9.5 x 9.5 um put RDY at 2.77 us after the release at fs, 125 C)
-* C_T is also reset in power-down and while s is high
+* C_T is also reset in power-down and while the start-up is active (sa high)
 XTp1 tm VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XTp2 ti VBP tm VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XTk t VBPC ti VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
@@ -311,15 +335,20 @@ XCt t VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XTc1 t t tc1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XTc2 tc1 tc1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XTr t pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-XTs t s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+XTs t sa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XMt x t VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 * Ml: RDY holds x low until PD, through Mls, which the start-up opens: RDY glitches high while VDD rises
 * after a loss of VDD, and latched, it held RDY through the whole start
-* sb = !s (s swings 0..VDD); Mxs pulls x up while the start-up is active
+* sb = !s, read at about 0.65 VDD (pfet W/L 6.7 against the nfet's 0.1), and sa = !sb: s left near 1 V at
+* 1.98 V once the loops run reads as let go (with a balanced inverter, one draw of 4 at ss, -40 C, 4.1 V, 1.98 V
+* rested at 0.98 V and RDY never rose); during the start s stands near VDD. The nfet's L=4 also keeps the
+* inverter's through current small while s rests part way. Mxs pulls x up while the start-up is active.
 XMl x RDY ml VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMls ml sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XSbp sb s VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XSbn sb s VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XSbp sb s VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3
+XSbn sb s VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XSap sa sb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XSan sa sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMxs x sb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * Mxp: PD pulls x up at once; the weak string alone took longer than a 0.5 us power-down at ss, 125 C,
 * and RDY rose again at the release
