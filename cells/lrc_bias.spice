@@ -10,8 +10,8 @@
 * ramp clamp in lrc_rampsrc, the comparator floor currents IFLA and IFLB, and RDY (VDD domain) once a replica
 * of VREF has settled.
 * Power-down (PD = 1, or VDD absent): VBP, VBC, VBPC, VBPCL at VBAT; vbn, c1, VCL, the start-up and the RDY
-* detector's inner nodes (m, m2, t) at VSS; VBPL, VBCL and their reference drains at VSS; x at VDD while
-* PD = 1 or the start-up is active; RDY = 0.
+* detector's inner nodes (m, m2, t) at VSS; sv at VSS with PD = 1 and at VBAT with VDD absent; VBPL, VBCL
+* and their reference drains at VSS; x at VDD while PD = 1 or the start-up is active; RDY = 0.
 * Junctions: diffusion 0.5 um long each side of the gate.
 * Resistors: strings of one unit, res_high_po W=0.35 L=76 (about 76 kOhm at 30 C, tc1 +514 ppm/C). R0's unit in
 * lrc_vref is W=0.69 of the same resistance, so that R0/Rb, R0/Rc and Rkn/R0 carry no sheet corner; the MOS
@@ -168,6 +168,26 @@ XMlu4 slu3 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.
 XMlx sl vbn slx VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
 XMly slx c1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 XMlr sl pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+* sv: holds the lines as sl does when power-down ends by VDD's rise, which sl, pulled up from VDD, does not
+* survive: with VDD rising with VBAT or after it the core conducted before sl rose, and the lines went
+* unheld. sv is on VBAT. Eight long pfets gated at VDD pull it up: about 0.1-0.5 uA with VDD absent, tens of
+* nA with VDD present (at most about 0.12 uA at 4.1 V, 1.62 V); Mvx and Mly pull it down once the core
+* conducts; Mvr holds it at VSS while PD = 1, so a release by PD is left to sl. While both rails rise from
+* 0, before VDD runs the start-up, Mvf follows sp, which Csp couples up with VBAT, so that sv follows VBAT
+* and the lines, which their gate load couples to VBAT, stay at VSS; s, once up, empties sp.
+XMvu1 sv VDD svu1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMvu2 svu1 VDD svu2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMvu3 svu2 VDD svu3 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMvu4 svu3 VDD svu4 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMvu5 svu4 VDD svu5 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMvu6 svu5 VDD svu6 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMvu7 svu6 VDD svu7 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMvu8 svu7 VDD VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMvx sv vbn slx VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
+XMvr sv PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+XMvf VBAT sp sv VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XCsp sp VBAT sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XMsp sp s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMs1 VBP s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMs2 VBPC s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * Mvc: a follower from VBAT that keeps VBPC within a threshold of VBP during the start-up; off in operation
@@ -353,7 +373,7 @@ XB2n RDY rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3
 * pole, Rz a zero near the line's own pole (follower gm over the gate load of the long units, about 1.2 pF).
 * Cf alone rang at 5 x 5 um, and at 8 x 8 and 9 x 9 um the lines crept for a microsecond after their first
 * approach, so that VREF came within 0.3 % only about 2.5 us after the release at fs, 125 C (bench startup).
-* Start: in power-down and until the core conducts (sl high) the line and d are held at VSS, with the
+* Start: in power-down and until the core conducts (sl or sv high) the line and d are held at VSS, with the
 * reference's source and the follower's drain open, so each start rises from below, where the follower is
 * strong; the long units run above their current until the lines settle, and RDY waits for VREF.
 * VBPL: a quarter replica of Mn2's side (4 fingers on vbn over 6 units, four times Rb), cascoded as Mn2c
@@ -439,7 +459,7 @@ XRzc12 rzc11 lcz VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLcf lcfd lcd VBCL VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=5 as=5 pd=21 ps=21
 XLcb VBCL vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 * start and power-down: the references' sources and the followers' drains open in power-down (W=2 L=0.5:
-* a few mV at the reference's current), lines and d held at VSS in power-down and while sl is high
+* a few mV at the reference's current), lines and d held at VSS in power-down and while sl or sv is high
 XSl1 lp1 pd_h VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XSl2 lc1 pd_h VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XSl3 lpfd pd_h VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
@@ -452,6 +472,10 @@ XSl9 VBPL sl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 p
 XSl10 VBCL sl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XSl11 lpd sl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XSl12 lcd sl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl13 VBPL sv VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl14 VBCL sv VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl15 lpd sv VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XSl16 lcd sv VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 .ends lrc_bias_core
 
 .subckt lrc_bias VBAT VDD VSS PD VBP VBPC VBC VCL IFLA IFLB RDY
