@@ -170,11 +170,12 @@ XMly slx c1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=
 XMlr sl pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 * sv: holds the lines as sl does when power-down ends by VDD's rise, which sl, pulled up from VDD, does not
 * survive: with VDD rising with VBAT or after it the core conducted before sl rose, and the lines went
-* unheld. sv is on VBAT. Eight long pfets gated at VDD pull it up: about 0.1-0.5 uA with VDD absent, tens of
-* nA with VDD present (at most about 0.12 uA at 4.1 V, 1.62 V); Mvx and Mly pull it down once the core
-* conducts; Mvr holds it at VSS while PD = 1, so a release by PD is left to sl. While both rails rise from
-* 0, before VDD runs the start-up, Mvf follows sp, which Csp couples up with VBAT, so that sv follows VBAT
-* and the lines, which their gate load couples to VBAT, stay at VSS; s, once up, empties sp.
+* unheld. sv is on VBAT. Eight long pfets gated at VDD pull it up, strongly with VDD absent and weakly with
+* VDD present; Mvx and Mly pull it down once the core conducts; Mvr holds it at VSS while PD = 1, and
+* Mvk once sl is up, so that a release by PD, or one where sl rises in time, is left to sl. While both rails
+* rise from 0, before VDD runs the start-up, Mvf follows sp, which Csp couples up with VBAT, so that sv
+* follows VBAT and the lines, which their gate load couples to VBAT, stay at VSS; s, once up, empties sp.
+* The chain's gates couple VDD's rise into sv, which may then sit a junction above VBAT for a moment.
 XMvu1 sv VDD svu1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMvu2 svu1 VDD svu2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMvu3 svu2 VDD svu3 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
@@ -185,6 +186,7 @@ XMvu7 svu6 VDD svu7 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.2
 XMvu8 svu7 VDD VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMvx sv vbn slx VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
 XMvr sv PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+XMvk sv sl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMvf VBAT sp sv VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XCsp sp VBAT sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XMsp sp s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
