@@ -175,6 +175,9 @@ XMlr sl pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd
 * Mvk once sl is up, so that a release by PD, or one where sl rises in time, is left to sl. While both rails
 * rise from 0, before VDD runs the start-up, Mvf follows sp, which Csp couples up with VBAT, so that sv
 * follows VBAT and the lines, which their gate load couples to VBAT, stay at VSS; s, once up, empties sp.
+* Msq holds it at VSS while the CTAT mirror conducts and Mspd while PD = 1: left open, sp followed VBAT's
+* later rise (a 20 us ramp with VDD present) and Mvf pulled sv up against Mvx (the half-held lines put VREF
+* 16.7 % off), or, charged while VBAT rose with VDD absent, Mvf drove Mvr (70 uA in power-down at ff).
 * The chain's gates couple VDD's rise into sv, which may then sit a junction above VBAT for a moment.
 XMvu1 sv VDD svu1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMvu2 svu1 VDD svu2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
@@ -190,6 +193,8 @@ XMvk sv sl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=
 XMvf VBAT sp sv VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XCsp sp VBAT sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XMsp sp s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMsq sp c1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMspd sp PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMs1 VBP s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMs2 VBPC s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * Mvc: a follower from VBAT that keeps VBPC within a threshold of VBP during the start-up; off in operation
