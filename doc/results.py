@@ -26,13 +26,14 @@ def rows_of(config):
 
 
 # what made each bench's figure (signoff's own netlist column names only whether any block was a schematic)
-PAIR_BENCHES = {"osc", "supply", "wake", "power", "pd", "tempco", "noise", "ceiling", "comp"}
+PAIR_BENCHES = {"osc", "supply", "wake", "vddrise", "power", "pd", "tempco", "noise", "ceiling", "comp"}
 SOURCE = {
     "cmfb": "transistors, the pair extracted (loop opened in it)",
     "adaptive": "transistors, the pair extracted (and its fixed-bias copy)",
     "startup": "transistors, schematic (bias, VREF and ramp sources)",
     "poweron": "transistors, schematic (bias, VREF and ramp sources)",
     "biasloop": "transistors, schematic (lrc_bias)",
+    "rdymargin": "transistors, schematic (lrc_bias)",
     "calibrate": "model, parameters from block runs with the pair extracted",
     "agree": "model against transistors, the pair extracted",
     "calbench": "logic: the controller around the model (Icarus, Verilator)",
