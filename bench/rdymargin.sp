@@ -13,7 +13,8 @@ lirampclock rdymargin bench
 * bias failed, or took minutes, in some samples), the rest reading at 3.5 us, the probes stepped on at 3.6 us,
 * the second reading at 6 us, once the bias loops have settled from the step's kick through the devices'
 * overlap capacitance. ic_ua prints I_C at 3.5 us; below 0.2 uA the bias has not started and no margin is
-* printed. Also printed: s_rest_v, the start-up's node at rest, which the logic reads at about two thirds of VDD.
+* printed. Also printed: s_rest_v, the start-up's node at rest, which the logic reads at about two thirds of
+* VDD.
 .option rshunt=1e12
 * Gear integration: with the trapezoidal rule one sample at ff, -40 C stalled on the PD release's edge
 * (time step too small).

@@ -151,9 +151,9 @@ XRc17 rc16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 * wider Msx, or a weaker pull-up) left the loops to creep (over 1 us at ss, 125 C) or let VREF overshoot so
 * that RDY came early (ff, VBAT 3.0 V). With fs transistors at -40 C and VDD 1.98 V s does not fall all the
 * way: 0.68 V with res and cap low, and about 1.07 V with them high; over mismatch at ss, -40 C, 1.98 V it
-* rests anywhere from about 0.1 V to 1 V. So only the start-up's own pull-downs (Ms1 to Ms3) take s; the
-* logic that it gates (x's pull-up, RDY's latch, C_T's reset, VCL's hold) reads it at about two thirds of
-* VDD (sb and sa, below).
+* rests anywhere from about 0.1 V to 1 V. So only the start-up's own pull-downs (Ms1 to Ms3) and Msp take s;
+* the logic that it gates (x's pull-up, RDY's latch, C_T's reset, VCL's hold) reads it at about two thirds
+* of VDD (sb and sa, below).
 XMsu1 s PD su1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMsu2 su1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMsx s vbn sx VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=41
@@ -178,7 +178,7 @@ XMlr sl pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd
 * Mvk once sl is up, so that a release by PD, or one where sl rises in time, is left to sl. While both rails
 * rise from 0, before VDD runs the start-up, Mvf follows sp, which Csp couples up with VBAT, so that sv
 * follows VBAT and the lines, which their gate load couples to VBAT, stay at VSS; s, once up, empties sp.
-* Msq holds it at VSS while the CTAT mirror conducts and Mspd while PD = 1: left open, sp followed VBAT's
+* Msq holds sp at VSS while the CTAT mirror conducts and Mspd while PD = 1: left open, sp followed VBAT's
 * later rise (a 20 us ramp with VDD present) and Mvf pulled sv up against Mvx (the half-held lines put VREF
 * 16.7 % off), or, charged while VBAT rose with VDD absent, Mvf drove Mvr (70 uA in power-down at ff).
 * The chain's gates couple VDD's rise into sv, which may then sit a junction above VBAT for a moment.

@@ -2,7 +2,7 @@ Design review table
 ===================
 
 Each finding of the design review (F1-F10 from the review of the plan, F11-F16 from the review of the first
-cut, F17-F21 from the review of the revised plan, F22-F28 from the review of the drawn design, F29-F31 from
+cut, F17-F21 from the review of the revised plan, F22-F28 from the review of the drawn design, F29-F33 from
 faults found in the whole macro; F12 is the second review's case) with its failing case, its severity, what
 the design does about it, and the test or run that covers it. Severity: *high* means a row fails or a part
 can't work; *medium* means a margin that a corner, a crossing or mismatch eats, or a check that can pass on a
@@ -274,6 +274,16 @@ parameters given.
      - high
      - R0's units W=0.69, the trim re-centred.
      - rows ss_crossing_code61_mhz, ff_crossing_code2_mhz: 9.882, 10.178 MHz
+   * - F32
+     - RDY never rose in some mismatch samples at -40 C.
+     - high
+     - Detector's sources at four times the area; s's logic read at two thirds of VDD.
+     - margin rows, mean less 3 sigma: at least 14.0 and 6.9 % (``signoff sim``, 0134249)
+   * - F33
+     - VDD rising with PD low started CLK with VREF far off.
+     - high
+     - sv, on VBAT, holds the long-unit lines until the core conducts.
+     - vddrise rows (CI, 1c1fbe1): first edge 1.43-2.28 us; VREF at RDY 0.522 % at ff (pending)
 
 The run
 -------
@@ -953,10 +963,11 @@ goes on past a bench that fails to run), 70 bench calls with JOBS=8; the table i
 for its log. The comparator delay is the comp bench's at that case's VDD, and the figures are nominal (no
 mismatch samples).
 
-One case misses: at fs with res and cap high, -40 C, 1.98 V, 4.1 V the macro does not start (s settles near
-1.07 V and RDY never rises, so osc and wake print no edges and the startup and comp benches fail to run); it is
-the row fs_cold_hi_oscillates of signoff/lirampclock_crossings.toml, unmet and listed in signoff/pending
-after three recorded attempts (doc/attempts/startup_fs_cold_1.md to 3.md). The same corner with res and cap
+One case missed on the design of 6a770f6: at fs with res and cap high, -40 C, 1.98 V, 4.1 V the macro did not
+start (s settled near 1.07 V, read as active, and RDY never rose, so osc and wake printed no edges and the
+startup and comp benches failed to run). The design now reads s at about two thirds of VDD (F32), and the case
+is the row fs_cold_hi_oscillates of signoff/lirampclock_crossings.toml, met in the CI run of 1c1fbe1 (7
+cycles); the sweep was not run again. The same corner with res and cap
 low, where the design of d166245 did not start either (sl half held the long-unit lines), now runs and is the
 row fs_cold_lo_oscillates; code 61 at ss_lo, -40 C, 1.98 V, 4.1 V (9.882 MHz, 10.060 MHz before R0's
 re-centring, F31) is the row ss_crossing_code61_mhz, and code 2 at ff_hi, 125 C, 1.62 V, 3.0 V (10.18 MHz) is
@@ -1470,11 +1481,12 @@ Deviations from the plan's budgets
   (rows: 5 ns, met); in the whole macro one comparator of 8 samples read 5.18 ns (F30, pending).
 - Period mismatch: sigma 0.58-0.65 % against 0.5 % (F22); the bracket holds over the crossings' 8 samples.
 - Mirror ratio: sigma 0.41 % (sf_lo) and 0.37 % (fs_hi) against 0.35 % (F22).
-- RDY: 2.04-2.45 us after the release over the comparator bench's samples at ss and 1.31-2.19 us over the
-  crossings' startup samples, within the 2.5 us aimed at; the wake over samples at 125 C was not run (F28).
+- RDY: within the 2.5 us aimed at over the runs of bench wakebuf on 6ea9d66 (at ss, 125 C, code 63 by 1 ns,
+  2.499 us in one of 8 samples; 2.519 us in one of 8 on 0134249), not assured (rdy_time_budget, pending).
 - VREF at the ramps' crossings (the model's block runs in CI): 1.000 V at tt, 1.025 V at ss, 0.957 V at ff
   and at the crossings 1.046 V (fs_slow) and 0.946 V (sf_fast), outside the budget's 0.95-1.02 V at ss and at
   both crossings: the crossings move R, and the trim that centres the code range there raises R and VREF
   together.
-- Start-up: no start at fs with res and cap high, -40 C, 1.98 V, 4.1 V (fs_cold_hi_oscillates, pending).
+- Start-up: at fs with res and cap high, -40 C, 1.98 V, 4.1 V one of 4 samples of bench wakebuf on 0134249
+  did not start (start_fs_cold_hi_mismatch, pending).
 - CI: 40.0 minutes and 274 CPU-minutes against 27 minutes and 150 (F25, not met after three attempts).

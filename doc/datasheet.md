@@ -41,13 +41,21 @@ is
 - Power-down (PD = 1, or VDD absent): bias, mirrors and comparators off, the ramp clamp gate at VSS, both ramps
   discharged, CLK = 0. The macro draws its power-down current from both rails.
 - Wake-up (PD 1 -> 0): the bias starts; RDY (internal) rises once a replica of VREF has stopped moving, so
-  that VREF is within 0.5 % of its running value at RDY; until then the ramps stay discharged and the latch
-  reset, so no short pulse leaves the macro. The first CLK edge comes when ramp A first crosses VREF, about
-  1.8 us after release at typical and at most 2.3 us at the slow corner; from the eighth edge every period is
-  within 1 % of the settled period. One case in range does not start: fs transistors with res and cap high at
-  -40 C, VDD 1.98 V, VBAT 4.1 V, where RDY never rises (listed unmet; see Not characterised).
+  that VREF is within 0.5 % of its running value at RDY (missed in the CI run of 1c1fbe1 by the startup
+  bench at ss, 125 C, 4.1 V: 0.844 %; listed in signoff/pending); until then the ramps stay discharged and
+  the latch reset, so no short pulse leaves the macro. The first CLK edge comes when ramp A first crosses
+  VREF, about 1.8 us after release at typical and at most 2.37 us at the slow corner (CI run of 1c1fbe1);
+  from the eighth edge every period is
+  within 1 % of the settled period. RDY's detector and the start-up are checked over mismatch (see Not
+  characterised for what is not): at fs with res and cap high, -40 C, VDD 1.98 V, VBAT 4.1 V one draw of four
+  did not start in a run on the design before its last change (listed in signoff/pending).
 - Supply order: you may bring VBAT up first with VDD absent (PD then reads as power-down), or VDD late; no ramp
-  node rises above 1.98 V in any state. If VDD is present while VBAT rises (as when VDD comes from a regulator
+  node rises above 1.98 V in any state. VDD's rise with PD low ends power-down as the PD pin does: with VBAT
+  and VDD rising together from 0 in 1 us, or VDD rising in 1 us with VBAT present, the first edge came
+  1.43-2.28 us after VDD's rise, every period from the eighth edge within 0.102 % of the settled period and no
+  pulse under 49.30 % of it, at tt, ss and ff, codes 0 and 63 (bench vddrise, CI run of 1c1fbe1). VREF was
+  within 0.43 % of its settled value at RDY except at ff, code 63, VDD late: 0.522 %, over the 0.5 % row
+  (listed in signoff/pending). If VDD is present while VBAT rises (as when VDD comes from a regulator
   on VBAT) and PD is low, the bias starts by itself as VBAT rises and has settled when VBAT reaches its level
   (VBAT from 0 to its level in 20 us, VDD present or following VBAT 0.2 V below it: bench poweron, row
   poweron_settle_us). CLK then starts before VBAT reaches 3.0 V: in the whole-macro runs of that ramp its
@@ -81,11 +89,11 @@ res and cap low and high.
 |---|---|---|---|---|---|
 | frequency, code 2 | every corner, -40/125 C, both rail ends | 10.190-17.485 MHz | ss, 125 C, 3.0 V, 1.62 V | at least 10 MHz | T |
 | frequency, code 61 | every corner, -40/125 C, both rail ends | 5.506-9.740 MHz | ff, -40 C, 4.1 V, 1.98 V | at most 10 MHz | T |
-| frequency, code 2 | fs_slow; 8 mismatch samples | 10.144; 10.085-10.164 MHz | sample 3 | at least 10 MHz | T |
-| frequency, code 2 | ff_slow | 10.178 MHz | | at least 10 MHz | T |
-| frequency, code 61 | sf_fast; 8 mismatch samples | 9.871; 9.766-9.876 MHz | sample 2 | at most 10 MHz | T |
+| frequency, code 2 | fs_slow; 8 mismatch samples | 10.145; 9.954-10.211 MHz | sample 1 | at least 10 MHz: **missed** in sample 1 | T |
+| frequency, code 2 | ff_slow | 10.180 MHz | | at least 10 MHz | T |
+| frequency, code 61 | sf_fast; 8 mismatch samples | 9.872; 9.642-9.953 MHz | sample 7 | at most 10 MHz | T |
 | frequency, code 61 | ss_fast | 9.882 MHz | | at most 10 MHz | T |
-| oscillation at fs, -40 C, 4.1 V, 1.98 V | code 32; fs_cold_lo / fs_cold_hi | 12 / 0 full cycles from 3 to 4 us: no CLK with res and cap high | fs_cold_hi | at least 3: **missed** at fs_cold_hi | T |
+| oscillation at fs, -40 C, 4.1 V, 1.98 V | code 32; fs_cold_lo / fs_cold_hi | 12 / 7 full cycles from 3 to 4 us | fs_cold_hi | at least 3 | T |
 | frequency at typical | tt, codes 2 / 26 / 61 | 13.327 / 9.958 / 7.293 MHz | | | T |
 | oscillation | codes 0, 32, 63, every corner, rail and temperature end | at least 5 full cycles from 3 to 4 us | ss, code 63, -40 C | at least 3 | T |
 | frequency change, VBAT 3.0 to 4.1 V | code 32, each corner | 0.042-0.260 % | ff | at most 1.5 % | T |
@@ -101,8 +109,8 @@ res and cap low and high.
 | comparator delay, the pair alone | ss, -40/125 C, code-0 and code-63 slopes | 3.381-3.724 ns | -40 C | at most 5 ns | X |
 | CMFB phase margin | every corner, -40/125 C, both stages | 88.5-130.0 deg | ss, 125 C | at least 45 deg | T |
 | bias CTAT loop phase margin | every corner, -40/125 C | 68.2-69.7 deg | ff, 125 C | at least 45 deg | S |
-| bias start-up to 1 % | every corner, -40/125 C, VBAT 3.0/4.1 V; after a 0.3 us VBAT ramp, after the PD release and after VDD rises late | at most 0.782 us | ss, -40 C, 4.1 V | at most 1 us | S |
-| bias start-up to 1 % while VBAT rises slowly | every corner; VBAT from 0 in 20 us, PD low, VDD present or following VBAT; from VBAT's end | 0 us | | at most 1 us | S |
+| bias start-up to 1 % | the core's PTAT and CTAT currents (through Rb and Rc), not VREF: every corner, -40/125 C, VBAT 3.0/4.1 V; after a 0.3 us VBAT ramp, after the PD release and after VDD rises late | at most 0.782 us | ss, -40 C, 4.1 V | at most 1 us | S |
+| bias start-up to 1 % while VBAT rises slowly | the core's PTAT and CTAT currents: every corner; VBAT from 0 in 20 us, PD low, VDD present or following VBAT; from VBAT's end | 0 us | | at most 1 us | S |
 | highest ramp voltage, any state | every corner, -40/125 C, VBAT 3.0/4.1 V | at most 1.850 V | ff, 125 C, 4.1 V | at most 1.98 V | T |
 | total power, both rails | tt, code 26 (9.96 MHz): VBAT 97.7 uW, VDD 75.9 uW | 173.6 uW | | at most 200 uW | T |
 | power-down current, both rails | ff, 125 C, 4.1 V, 1.98 V | 0.550 uA | | at most 2 uA | T |
@@ -206,12 +214,18 @@ The main job (`make`: the wave bench at tt, code 26, transistors, pair extracted
 - Jitter by transient noise: ngspice's devices are silent in a transient; jitter is a .noise estimate.
 - Frequency against temperature at other corners than tt, and the temperature drift's stretch row is missed
   (2.99 % at code 32).
-- Start at fs transistors with res and cap high, -40 C, VDD 1.98 V, VBAT 4.1 V: the macro does not start
-  there (RDY never rises, no CLK: row fs_cold_hi_oscillates of signoff/lirampclock_crossings.toml, unmet and
-  listed in signoff/pending). The same corner with res and cap low starts and runs.
-- RDY's time over mismatch: over the comparator bench's runs at ss (16 samples at each temperature end at
-  three code pairs, and the nominal at one) RDY came 2.04-2.45 us after the release; the wake bench was run
-  over samples at tt only (its row, 10 samples at code 0), not at 125 C.
+- Start over mismatch at fs with res and cap high, -40 C, VDD 1.98 V, VBAT 4.1 V: the start-up's node s rests
+  there near the level at which its logic reads it, and one of 4 samples of bench wakebuf on commit 0134249
+  never raised RDY (no CLK). The 4 samples run on commit 6ea9d66, other draws, started (RDY 1.83-2.09 us after
+  the release); the cause is not mended (signoff/pending, start_fs_cold_hi_mismatch).
+- RDY's time over mismatch beyond these runs of bench wakebuf (the whole macro with PD and the code from
+  sky130_fd_sc_hd__buf_2 cells; `signoff sim bench/dev.toml wakebuf` on commit 6ea9d66): at ss, code 63, 8
+  samples, RDY 2.21-2.41 us and the first edge 2.30-2.50 us after the release at -40 C, 2.30-2.50 and
+  2.40-2.59 us at 125 C; at ss, -40 C, 4.1 V, 1.98 V, 4 samples, 2.22-2.37 and 2.31-2.46 us; at fs with res
+  and cap high, -40 C, 4.1 V, 1.98 V, 4 samples, 1.83-2.09 and 1.90-2.16 us; VREF within 0.39 % of its
+  settled value at RDY in every run. RDY by 2.5 us, aimed at under the locked 3 us, held by 1 ns at ss,
+  125 C and is not assured (signoff/pending, rdy_time_budget). The detector's margins at rest are rows
+  (rdy_fall_margin_pct, rdy_rise_margin_pct).
 - Mismatch beyond the fixed-seed samples of the rows above (16 for the comparator delay, 10 for the wake-up
   pulse, 8 at each crossing).
 - The controller's layout is checked by the stock flow only (no LVS of the logic).

@@ -647,3 +647,49 @@ Fix: none kept. Drawn with six 25 um strips a side (about 3.5 kOhm) and the leve
 extracted pair collapsed the same way at ss, -40 C: comp_delay_code0_mismatch_ns 27.07 ns and
 comp_delay_code63_mismatch_ns 5.65 ns (`signoff sim signoff/lirampclock.toml comp --corner ss`); attempt 2's
 pair stays (doc/attempts/comp_delay_3.md and .patch).
+
+## lrc_bias: RDY never rose in one mismatch sample at -40 C (the settling detector's margin at rest)
+Failed: the whole macro with PD and the code from sky130_fd_sc_hd__buf_2 cells (bench wakebuf), ss, -40 C, 3.0
+V, 1.62 V, code 63, sample 2 of 2: no RDY and no CLK in 6 us, the detector's node m at 0.860 V (`signoff sim
+bench/dev.toml wakebuf --corner ss --at code=63 --samples 2` on the design of b92531b); the same draw failed at
+other corners at -40 C.
+Cause: at rest Mm (5/4 of Md, which carries I0) must sink more than Ir; both I0 and Ir were two C units in
+series, and in that sample Ir read 23 % above I0 (332 against 270 nA) with Mm 1.22 times Md, so m stayed at
+Mk's threshold, Tu held C_T reset and RDY never rose. Over 24 samples of bench rdymargin at each corner, Ir/I0
+spread 6 % (sigma) and Ir2/I0 5.5 %; the rising side's margin, mean less three sigma over 16 samples, read
+-4.2 to 1.3 % (rows rdy_fall_margin_pct and rdy_rise_margin_pct, at least 5 %).
+Fix: I0, Ir and Ir2 each two strings of four C units in series (the same density at four times the area):
+Ir/I0 and Ir2/I0 spread about 3 %.
+
+## lrc_bias: RDY never rose in one mismatch sample at ss, -40 C, 4.1 V, 1.98 V (s read mid-rail)
+Failed: with the detector's sources mended, bench wakebuf at ss, -40 C, 4.1 V, 1.98 V, code 63 gave no RDY and
+no CLK in sample 1 of 4 (`signoff sim bench/dev.toml wakebuf --corner ss --at code=63 --at vbat=4.1 --at
+vdd=1.98 --samples 4`); the detector's node m sat low (75 mV).
+Cause: the start-up's node s rested at 0.98 V once the loops ran: its pull-down on vbn and vr sank hardly more
+than its pull-up from VDD. A balanced inverter read that as active, so sb held x up and Ts held C_T reset.
+At 1.98 V over mismatch s rests anywhere from about 0.1 to 1 V (bench rdymargin, s_rest_v, 24 samples at ss,
+-40 C, 0.09-0.71 V).
+Fix: the logic that s gates (x's pull-up, RDY's latch, C_T's reset, VCL's hold) reads it at about two thirds of
+VDD (sb from a pfet W=1 L=0.15 against an nfet W=0.42 L=4, and sa = !sb); only the start-up's own pull-downs
+take s. The four samples there then start (RDY 2.14-2.39 us, VREF within 0.043 % at RDY), and the nominal
+case at fs with res and cap high, -40 C, 1.98 V, 4.1 V, which never started, starts (RDY 1.97 us).
+
+## lrc_bias: VDD rising with PD low left the long-unit lines unheld
+Failed: the whole macro with PD low and VDD rising, with VBAT from 0 in 1 us or late (bench vddrise): RDY
+rose with VREF at 0 V (both rails together) or 7-40 % low (VDD late) at tt, ss and ff; at tt with both rails
+together a period from the eighth edge was 141.5 % off at code 0, and at ss the first edge came 3.07-3.25 us
+after VDD's rise (`signoff sim signoff/lirampclock.toml vddrise --corner tt|ss|ff` on 11db15c).
+Cause: after the release the lines VBPL, VBCL and their drivers' d nodes are held at VSS by sl, pulled up from
+VDD and down once the core conducts. With VDD rising with or after VBAT that pull-up is nearly off below about
+1.4 V, while the PD shifter lets go at about 0.85 V; the core conducted first and pulled sl down before it
+rose. The lines started near VBAT (their gate load couples them up with VBAT, or their drivers take them up
+while the core is off), the sinks of I_P slewed them down over 4-5 us, and the settling detector, seeing a
+VREF that did not move, raised RDY.
+Fix: a second hold node sv on VBAT beside sl, with four more hold switches: eight long pfets gated at VDD pull
+it up (strongly with VDD absent), the running core pulls it down (Mvx on vbn over Mly), Mvr holds it at VSS
+while PD = 1 and Mvk once sl is up, so that a release by PD is left to sl; while both rails rise from 0, Mvf
+follows sp, which Csp couples up with VBAT, and Msq (c1) and Mspd (PD) hold sp at VSS otherwise: left open, sp
+followed a later 20 us VBAT ramp and half held the lines (VREF 16.7 % off at tt, bench poweron), or drove Mvr
+in power-down (70 uA at ff). Moving sl itself to VBAT (tried first) met vddrise but started the PD release
+with the lines held from VBAT: the wake's first edge 2.20 us at tt (1.80 before) and no RDY in the startup
+bench's PD window at ss, -40 C, 4.1 V.
