@@ -19,6 +19,8 @@ lirampclock biasloop bench
 .option gminsteps=0 srcsteps=100
 .nodeset v(vbp)={vbat-1.1} v(vbc)={vbat-1.15} v(vbpc)={vbat-1.45} v(vcl)=2.9
 .nodeset v(bp)={vbat-1.1} v(bc)={vbat-1.15} v(bpc)={vbat-1.45} v(bcl)=2.9
+* the start-up's and the lines' hold nodes at rest: without them the operating point failed at ff, -40 C
+.nodeset v(xbias.sv)=0 v(xbias.sp)=0 v(xbias.sl)=0 v(xbias.s)=0 v(xblk.xc.sv)=0 v(xblk.xc.sp)=0 v(xblk.xc.sl)=0 v(xblk.xc.s)=0
 Vbat vbat 0 {vbat}
 Vdd vdd 0 {vdd}
 Rpd 0 pd 1k

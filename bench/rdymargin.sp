@@ -9,19 +9,19 @@ lirampclock rdymargin bench
 * cascode leave the triode region that they sit in at rest. The sources' currents are their cascodes' (I0 is
 * Md's, Cy's being nil at rest); Mr's at rest is Ir2's, and Mm's under the probe is Ir's and the probe's less
 * Mk's.
-* One transient: PD released at 0.1 us and the bias left to start by itself (an operating point of the running
+* One transient: PD released at 0.1-0.12 us and the bias left to start by itself (an operating point of the running
 * bias failed, or took minutes, in some samples), the rest reading at 3.5 us, the probes stepped on at 3.6 us,
 * the second reading at 6 us, once the bias loops have settled from the step's kick through the devices'
 * overlap capacitance. ic_ua prints I_C at 3.5 us; below 0.2 uA the bias has not started and no margin is
 * printed. Also printed: s_rest_v, the start-up's node at rest, which the logic reads at about two thirds of
 * VDD.
 .option rshunt=1e12
-* Gear integration: with the trapezoidal rule one sample at ff, -40 C stalled on the PD release's edge
-* (time step too small).
+* Gear integration and a 20 ns PD edge: with the trapezoidal rule one sample at ff, -40 C, and with a 2 ns edge
+* one at ff, 125 C, stalled on the PD release (time step too small).
 .option method=gear
 Vbat vbat 0 {vbat}
 Vdd vdd 0 {vdd}
-Vpd pds 0 PWL(0 {vdd} 0.1u {vdd} 0.102u 0)
+Vpd pds 0 PWL(0 {vdd} 0.1u {vdd} 0.12u 0)
 Rpd pds pd 1k
 Xbias vbat vdd 0 pd vbp vbpc vbc vcl ifla iflb rdy lrc_bias
 XMfa ifla ifla 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

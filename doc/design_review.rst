@@ -278,7 +278,7 @@ parameters given.
      - RDY never rose in some mismatch samples at -40 C.
      - high
      - Detector's sources at four times the area; s's logic read at two thirds of VDD.
-     - margin rows, mean less 3 sigma: at least 14.0 and 6.9 % (``signoff sim``, 0134249)
+     - margin rows, mean less 3 sigma: at least 9.8 and 9.3 % (CI run of 1c1fbe1 and ``signoff sim`` at ff)
    * - F33
      - VDD rising with PD low started CLK with VREF far off.
      - high

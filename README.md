@@ -39,6 +39,17 @@ Every block is a hand-written SPICE subcircuit on the kit's devices (cells/), si
 | cells/lirampclock.spice | the top, with estimated route loads between the blocks (benches include it) |
 
 ## Results
+A later CI run, of commit 1c1fbe1 (the settling detector's sources, s read at two thirds of VDD, the lines'
+hold on VBAT, and rows rdy_fall_margin_pct, rdy_rise_margin_pct and vddrise_*), re-drew every mismatch sample
+after the devices added to lrc_bias and did not end green: signoff/lirampclock_crossings.toml failed
+slow_crossing_code2_mismatch_mhz (9.954 MHz, fs_slow, sample 1) and met fs_cold_hi_oscillates (7 cycles);
+in signoff/lirampclock.toml comp_delay_mismatch_ns read 5.013 ns (ss, 125 C, sample 2) and
+vddrise_vref_at_rdy_pct 0.522 % (ff, code 63, VDD late), comp_delay_code63_mismatch_ns 5.032 ns (the same
+sample), and bias_loop_pm_deg and the two rdy margin rows gave no value in one run each (operating point and
+time-step failures, since mended in the benches: 75.8-77.6 deg; margins at least 9.8 and 9.3 %). The four
+rows missed now stand in signoff/pending with their causes. The table below was not regenerated from that
+run.
+
 Every figure below is from the CI run of commit 6a770f6 (a clean clone, `bash .ci/run` with an empty HOME, 40.0
 minutes and 274 CPU-minutes on 8 cores, with a crossing sweep beside it): `signoff run`, whole, on each
 configuration. signoff/lirampclock.toml ended `SIGNOFF PASS` (29 of 29 rows, 3 of 3 planted faults caught);
