@@ -6,9 +6,11 @@ lirampclock startup bench
 * One transient, three events:
 *   A  0.1-0.4 us: VBAT ramps 0 -> vbat with VDD present and PD = 0 (power-on); t_A = VBAT at 90 %.
 *   B  PD = 1 from 2.0 us, released at 2.5 us; t_B = PD falling through vdd/2.
-*   C  VDD falls at 5.5 us (VBAT stays, PD = 0, so the macro reads power-down), rises again 6.1-6.3 us;
+*   C  VDD falls at 6.5 us (VBAT stays, PD = 0, so the macro reads power-down), rises again 7.1-7.3 us;
 *      t_C = VDD at 90 %.
-* B's window is 3 us long, so that RDY may come as late as 2.5 us after the release and still be seen.
+* B's window is 4 us long, so that RDY may come as late as 3 us after the release and still be seen, and so
+* that VREF has settled again by the window's end: it steps at RDY's edge (about 3 % at ss, 125 C, 4.1 V) and
+* decays in about 0.2 us.
 * The bias currents judged are the core's own: the PTAT current (through Rb) and the CTAT current (through
 * Rc) of lrc_bias; settle_us is the time from each event to the last instant either is outside 1 % of its
 * value at the end of that event's window.
@@ -18,7 +20,7 @@ lirampclock startup bench
 * against vref_v, VREF at the end of the release's window, absolute: the first periods after RDY must be right).
 * vref_v, not VREF in the operating point below (vref_op_v, printed): in 2 of 8 samples at sf, res and cap low,
 * -40 C, 1.98 V, 4.1 V gmin stepping settled on a point with the PD shifter half way and VREF at VBAT.
-* The currents and vref_v are averages over 2.8-3.0 us after the release.
+* The currents and vref_v are averages over 3.8-4.0 us after the release.
 * ramp_node_cap_ff: the capacitance that lrc_rampsrc adds to ramp A (the ramp node and the node behind its
 * clamp, which follows it), from an ac admittance at 10 MHz after the transient: the running operating point
 * (the sources' dc values: VBAT up, VDD up, PD = 0), a 1 V ac source in series with ramp A's port (Vra), whose
@@ -36,7 +38,7 @@ lirampclock startup bench
 .nodeset v(vbp)={vbat-1.1} v(vbc)={vbat-1.15} v(vbpc)={vbat-1.45} v(vcl)=2.9
 .param tr=2n
 Vbat vbat 0 dc {vbat} PWL(0 0 0.1u 0 0.4u {vbat})
-Vdd vdd 0 dc {vdd} PWL(0 {vdd} 5.5u {vdd} 5.55u 0 6.1u 0 6.3u {vdd})
+Vdd vdd 0 dc {vdd} PWL(0 {vdd} 6.5u {vdd} 6.55u 0 7.1u 0 7.3u {vdd})
 * PD: VDD-domain logic, 1 from 2.0 to 2.5 us
 Vpd pds 0 dc 0 PWL(0 0 2.0u 0 {2.0u+tr} {vdd} 2.5u {vdd} {2.5u+tr} 0)
 Rpd pds pd 1k
@@ -69,7 +71,7 @@ Cw_rdy rdy 0 6f
 .control
 set num_threads=1
 save @r.xbias.xc.xrb3.rbody[i] @r.xbias.xc.xrb6.rbody[i] @r.xbias.xc.xrc17.rbody[i] v(vbat) v(vdd) v(pd) v(rdy) v(vref) i(Vfla) i(Vra) @r.xvref.xr06.rbody[i] @r.xvref.xrp2.rbody[i]
-tran 1n 7.8u 0 2n
+tran 1n 8.8u 0 2n
 meas tran vbmax max v(vbat)
 meas tran vdmax max v(vdd)
 let vh = 0.9*vbmax
@@ -77,15 +79,15 @@ let vhd = 0.5*vdmax
 let vhd9 = 0.9*vdmax
 meas tran tA when v(vbat)=vh rise=1
 meas tran tB when v(pd)=vhd fall=1
-meas tran tC when v(vdd)=vhd9 rise=1 td=6.0u
+meas tran tC when v(vdd)=vhd9 rise=1 td=7.0u
 let ip = @r.xbias.xc.xrb3.rbody[i] + @r.xbias.xc.xrb6.rbody[i]
 let ic = @r.xbias.xc.xrc17.rbody[i]
 meas tran pA avg ip from=1.9u to=2.0u
-meas tran pB avg ip from=5.4u to=5.5u
-meas tran pC avg ip from=7.7u to=7.8u
+meas tran pB avg ip from=6.4u to=6.5u
+meas tran pC avg ip from=8.7u to=8.8u
 meas tran cA avg ic from=1.9u to=2.0u
-meas tran cB avg ic from=5.4u to=5.5u
-meas tran cC avg ic from=7.7u to=7.8u
+meas tran cB avg ic from=6.4u to=6.5u
+meas tran cC avg ic from=8.7u to=8.8u
 let wA = (time gt tA) * (time lt 2.0u)
 let dpA = abs(ip - pA) - 0.01*abs(pA)
 let dcA = abs(ic - cA) - 0.01*abs(cA)
@@ -94,7 +96,7 @@ let ecA = dcA gt 0
 let bA = epA + ecA
 let bA = bA gt 0
 let bA = bA * wA
-let wB = (time gt tB) * (time lt 5.5u)
+let wB = (time gt tB) * (time lt 6.5u)
 let dpB = abs(ip - pB) - 0.01*abs(pB)
 let dcB = abs(ic - cB) - 0.01*abs(cB)
 let epB = dpB gt 0
@@ -102,7 +104,7 @@ let ecB = dcB gt 0
 let bB = epB + ecB
 let bB = bB gt 0
 let bB = bB * wB
-let wC = (time gt tC) * (time lt 7.8u)
+let wC = (time gt tC) * (time lt 8.8u)
 let dpC = abs(ip - pC) - 0.01*abs(pC)
 let dcC = abs(ic - cC) - 0.01*abs(cC)
 let epC = dpC gt 0
@@ -123,17 +125,17 @@ if sC < 0
   let sC = 0
 end
 meas tran trB when v(rdy)=vhd rise=1 td=2.5u
-meas tran vref_end avg v(vref) from=5.3u to=5.5u
+meas tran vref_end avg v(vref) from=6.3u to=6.5u
 meas tran vref_rdy find v(vref) when v(rdy)=vhd rise=1 td=2.5u
-meas tran ivref0 avg @r.xvref.xr06.rbody[i] from=5.3u to=5.5u
-meas tran ivrefp avg @r.xvref.xrp2.rbody[i] from=5.3u to=5.5u
+meas tran ivref0 avg @r.xvref.xr06.rbody[i] from=6.3u to=6.5u
+meas tran ivrefp avg @r.xvref.xrp2.rbody[i] from=6.3u to=6.5u
 let ivref = abs(ivref0) + abs(ivrefp)
-meas tran iramp avg i(Vra) from=5.3u to=5.5u
+meas tran iramp avg i(Vra) from=6.3u to=6.5u
 let rdy_us = (trB - tB)*1e6
 let i_vref_ua = abs(ivref)*1e6
 let i_ramp_ua = abs(iramp)*1e6
 let ratio = i_vref_ua/i_ramp_ua
-meas tran iflb avg i(Vfla) from=5.3u to=5.5u
+meas tran iflb avg i(Vfla) from=6.3u to=6.5u
 let ifl_ua = abs(iflb)*1e6
 let ip_ua = abs(pB)*1e6
 let ic_ua = abs(cB)*1e6

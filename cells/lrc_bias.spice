@@ -351,12 +351,14 @@ XTu t m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 * I_P/2 rather than I_C/2: cold, the comparator lets C_T go while VREF still tracks y, hot, y lags VREF (Md's
 * gm falls); the PTAT source makes the persistence about three times longer at -40 C than at 125 C, where
 * I_C/2 made it shorter (RDY with VREF 2.6 % off at ss, -40 C)
-* C_T 6 x 6 um (9.5 x 9.5 um put RDY at 2.77 us after the release at fs, 125 C)
+* C_T 6.5 x 6.5 um: at 6 x 6 um RDY came with VREF 0.52 % off at ff, 125 C, with VDD rising late, on the tail
+* of a slow swing of VREF (about 1 % over 0.5 us) that the replica does not show; 9.5 x 9.5 um put RDY at
+* 2.77 us after the release at fs, 125 C
 * C_T is also reset in power-down and while the start-up is active (sa high)
 XTp1 tm VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XTp2 ti VBP tm VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XTk t VBPC ti VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
-XCt t VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCt t VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 * Tc: two diodes that hold t below the top of Tp's range, so that Tp stays in saturation after RDY and its
 * gate charge does not move VBP
 XTc1 t t tc1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
