@@ -35,13 +35,13 @@ parameters given.
      - A PTAT VREF starves the ramp-gated tail at ss, -40 C (comp_delay_ns).
      - high
      - CTAT leg in lrc_bias; VREF flat over temperature; lvt tail sized at ss, -40 C, 1.62 V.
-     - comp (rows comp_delay_ns, comp_delay_mismatch_ns, ss, both ends), on the extracted pair: comp_delay_ns 3.19-3.50 ns, comp_delay_mismatch_ns 2.55-4.51 ns over 16 samples at each end (limit 5 ns): met; with both comparators at one code (F30) 2.22-4.52 ns at code 63 and 2.66-3.90 ns at code 0. The drawn pair first gave 5.78 ns over mismatch and a stage-2 CMFB margin of 43.9 degrees (CI run of 4b38509); stage 2 got lead capacitors across its CMFB resistors and a tail 1.5 times stage 1's (doc/failures.md)
+     - comp (rows comp_delay_ns, comp_delay_mismatch_ns, ss, both ends), on the extracted pair: comp_delay_ns 3.18-3.50 ns: met; comp_delay_mismatch_ns 2.34-5.005 ns over 16 samples at each end (limit 5 ns): missed in sample 2 at 125 C (pending, F30); with both comparators at one code (F30) 1.55-5.034 ns at code 63 (missed there, pending) and 2.35-4.18 ns at code 0. The drawn pair first gave 5.78 ns over mismatch and a stage-2 CMFB margin of 43.9 degrees (CI run of 4b38509); stage 2 got lead capacitors across its CMFB resistors and a tail 1.5 times stage 1's (doc/failures.md)
    * - F3
      - The clamp's knee and its stuck ceiling are one device at two currents (ramp_ceiling_v).
      - high
      - One-finger clamp gated by VCL from a replica in lrc_bias; a ratioed bleed of I_RAMP/25.
      - ceiling (row ramp_ceiling_v, every corner, -40/125 C, VBAT 3.0/4.1; running, discharge held off,
-       power-down, VBAT first, VDD late): at most 1.850 V (ff, 125 C, VBAT 4.1 V; limit 1.98 V): met
+       power-down, VBAT first, VDD late): at most 1.901 V (ff, 125 C, VBAT 4.1 V; limit 1.98 V): met
    * - F4
      - VREF is a bare high-impedance node shared by two comparators (kickback moves the trip with code).
      - medium
@@ -60,14 +60,14 @@ parameters given.
      - high
      - The bracket is taken from T(2) at the slow end and T(61) at the fast end, tau included, on
        transistors; tau and Dc reduced (F11).
-     - as F1 and F11: f(2) and f(61) in the corner table under "The run"; at the crossings 10.144 MHz (code 2, fs_slow) and 9.871 MHz (code 61, sf_fast)
+     - as F1 and F11: f(2) and f(61) in the corner table under "The run"; at the crossings 10.146 MHz (code 2, fs_slow) and 9.872 MHz (code 61, sf_fast)
    * - F7
      - Wake-up releases the latch into an unbiased pair against a lagging VREF (short first pulses).
      - high
      - RDY from lrc_bias once a replica of VREF has settled (F28); ramps discharged, latch reset and OUTA =
        OUTB = 0 until RDY; the comparators' rail switch; the output NOR's pull-up on the
        switched rail so that OUT can't pulse as RDY opens it (the former pending item comp_wake_glitch).
-     - wake at codes 0 and 63, every corner, and its mismatch row (10 samples): first edge 1.62-2.28 us (limit 3), settle 0.02-0.08 % (limit 1 %), least pulse 49.30 % (ss, code 0) and 49.09 % over 10 samples at tt (limit 40 %): met. comp prints
+     - wake at codes 0 and 63, every corner, and its mismatch row (10 samples): first edge 1.70-2.45 us (limit 3), settle 0.01-0.09 % (limit 1 %), least pulse 49.32 % (ss, code 0) and 49.31 % over 10 samples at tt (limit 40 %): met. comp prints
        wake_glitch_v, the highest OUTA/OUTB level between RDY and the first crossings: 0.51-0.63 V with the
        pull-up on VDD (``bench/dev.toml comp --corner ss|ff --samples 16 --at temp=-40,125``, 64 runs, none
        crossing mid-rail), 17-30 mV with it on the switched rail (``comp --corner ss|ff --at temp=125``,
@@ -98,7 +98,7 @@ parameters given.
        1 um discharge switch), Dc brought to about 64.5 with a series step in Coff, the pair drawn for low
        wiring capacitance on its signal and ramp nets, and R re-centred; crossing rows in
        signoff/lirampclock_crossings.toml; the sweep over every crossing (``make crossings``).
-     - signoff/lirampclock_crossings.toml, nominal rows: slow_crossing_code2_mhz 10.144 MHz (at least 10), fast_crossing_code61_mhz 9.871 MHz (at most 10): met
+     - signoff/lirampclock_crossings.toml, nominal rows: slow_crossing_code2_mhz 10.146 MHz (at least 10), fast_crossing_code61_mhz 9.872 MHz (at most 10): met
    * - F12
      - Stray capacitance in the series MIM strings breaks the binary weights (7-to-8 step of about 2.5 LSB
        with strings of 8, 4 and 2 plates).
@@ -113,7 +113,7 @@ parameters given.
      - lrc_bias is lrc_bias_core with Mc2's gate on its own port (joined in lrc_bias), so that the loop can be
        opened there with its real loads; bench biasloop (Tian's method) and the row bias_loop_pm_deg of
        signoff/lirampclock.toml (at least 45 degrees, every corner, both temperature ends).
-     - biasloop: bias_loop_pm_deg 68.2-69.7 degrees at every corner and both ends (limit 45): met (signoff notes that the bench's operating point, by source stepping, converged only by ngspice's transient fallback; I_C there matches the intact copy's to four digits)
+     - biasloop: bias_loop_pm_deg 75.8-77.6 degrees at every corner and both ends (limit 45): met (the bench sets nodesets on the start-up's and the lines' hold nodes, without which its operating point failed at ff, -40 C)
    * - F14
      - The supply bench can judge a stopped oscillator with a stale measure.
      - medium
@@ -122,7 +122,7 @@ parameters given.
      - A stopped run planted by hand (VDD set to 0 for the 4.1 V run, in copies of the tt run deck of
        ``signoff sim signoff/lirampclock.toml supply --corner tt``, run by ngspice): the former deck printed
        freq_mhz_vbat_4v1 = 2 and shift_pct = 372 from failed measures; the new deck printed "0 rising edges"
-       for that run and no shift_pct. Row vbat_shift_pct, extracted pair: 0.042-0.260 % (limit 1.5 %), each of the three runs with its own edges: met
+       for that run and no shift_pct. Row vbat_shift_pct, extracted pair: 0.031-0.229 % (limit 1.5 %), each of the three runs with its own edges: met
    * - F15
      - Figures in cells/ and docs/ cited development configurations that were not in the repository.
      - low
@@ -139,10 +139,10 @@ parameters given.
        (settle 1.04-1.52 us); (2) the range widened instead (tau, Dc: F11); (3) buffered long-unit lines
        (doc/attempts/f16_buffered_lines.patch): ratio sigma 0.40 %, but VREF 2-5 % off at RDY and 196 uW. Fixed
        by the design of F22 and F28 (every mirror unit W=1.5 L=20 on driven lines, RDY from VREF's own settling,
-       the steered ramp source): both crossing mismatch rows met over their 8 samples, and the fast one's
-       out_of_reach is gone.
-     - signoff/lirampclock_crossings.toml, mismatch rows (8 samples): code 2 at fs_slow 10.085-10.164 MHz, code
-       61 at sf_fast 9.766-9.876 MHz: both met
+       the steered ramp source): both crossing mismatch rows met over their 8 samples in the CI run of 6a770f6;
+       the draws since the devices added to lrc_bias miss the slow one in 1 of 8 samples (F22).
+     - signoff/lirampclock_crossings.toml, mismatch rows (8 samples): code 2 at fs_slow 9.954-10.212 MHz
+       (missed in sample 1, pending), code 61 at sf_fast 9.641-9.953 MHz: met
    * - F17
      - With Doff near 60 the truncating update settles at +2.2 % at the slow end.
      - high
@@ -193,7 +193,7 @@ parameters given.
        is 0.58-0.65 %, over 0.5 %; pending row period_mismatch_sigma.
      - ``make mismatch`` (doc/mismatch.py, outside CI); rows slow_crossing_code2_mismatch_mhz and
        fast_crossing_code61_mismatch_mhz of signoff/lirampclock_crossings.toml (8 samples): code 2 at fs_slow
-       10.085-10.164 MHz, code 61 at sf_fast 9.766-9.876 MHz: both met
+       9.954-10.212 MHz (missed in sample 1, pending), code 61 at sf_fast 9.641-9.953 MHz: met
    * - F23
      - DOFF comes from estimated strays, not from the extracted capacitance ratios.
      - high
@@ -209,7 +209,7 @@ parameters given.
        cascode's drain, break before make from lrc_phase's latch; doc/attempts/power_steering_1.md), now with
        the long-unit lines (line drivers 4.6 uW) and the settling detector (about 2.1 uA from VBAT). Its first
        merge was reverted when its new mismatch draws put comp_delay_mismatch_ns at 5.404 ns; the row now
-       reads 4.510 ns.
+       reads 5.005 ns on later draws (F30, pending).
      - power (row power_uw, tt): 173.6 uW (budget 180 uW): met
    * - F25
      - CI at 169 of 187 CPU-minutes before any more block is drawn.
@@ -222,8 +222,9 @@ parameters given.
        later RDY (longer comp, ceiling and model runs) added work; on 8 workers an ngspice run costs about 1.8
        times its CPU time alone (shared cache and memory). Each configuration's and bench's time in section
        "CI time".
-     - the CI run of 6a770f6: 40.0 minutes and 274 CPU-minutes on this machine, with a crossing sweep beside it;
-       that of 99b786f 37.0 and 252, that of 8774d51 30.1 and 196, against 27 and 150 (pending row ci_time_budget)
+     - the CI run of 077ac68: 96.7 minutes and 677 CPU-minutes on this machine, most of the rise from the
+       machine's own speed (section "CI time"); that of 6a770f6 40.0 and 274, that of 99b786f 37.0 and 252,
+       against 27 and 150 (pending row ci_time_budget)
    * - F26
      - A smaller offset bought with a larger stage-1 pair breaks the delay and VREF's kickback.
      - high
@@ -238,8 +239,8 @@ parameters given.
        4.290 / 4.962 ns at ss, -40 / 125 C, 164.5 uW; not merged, since with the long-unit lines and the
        settling detector comp_delay_mismatch_ns read 5.588 ns (doc/attempts/comp_offset_3.md and .patch). The
        4 mV and 4.5 ns budgets stand in signoff/pending.
-     - comp, rows comp_delay_ns and comp_delay_mismatch_ns at ss, both ends: 3.189-3.503 ns and at most 4.510
-       ns (sample 5 at -40 C); the locked 5 ns met, the 4.5 ns aimed at missed by 0.01 ns
+     - comp, rows comp_delay_ns and comp_delay_mismatch_ns at ss, both ends: 3.178-3.495 ns and at most 5.005
+       ns (sample 2 at 125 C); the locked 5 ns missed by 0.005 ns (pending)
    * - F27
      - Cascodes moved into a shared mirror cell would put ramp-following nodes on routes between blocks.
      - medium
@@ -254,11 +255,11 @@ parameters given.
        in lrc_bias, a replica of VREF on the long-unit lines whose rate, held still for a persistence time,
        raises RDY; the detector runs on after RDY, so nothing steps the lines then; the pre-RDY clamp of
        lrc_vref is gone, and the clamp's knee sits one unit lower until RDY (the comparators' kick at RDY's
-       edge then lifts a stopped ramp to 1.90 V at ff, 125 C, 4.1 V). RDY comes 1.3-2.8 us after the release
-       (2.76 us at worst in comp's samples at ss, 125 C): within the 3 us of the wake row, not within the 2.5
-       us aimed at in every sample. The model's benches start their periods after 3.0 us.
-     - startup, row vref_err_at_rdy_pct of signoff/lirampclock_crossings.toml: 0.032-0.242 % over 8 samples
-       at each crossing: met; wake_first_edge_us at most 2.279 us (ss, code 63)
+       edge then lifts a stopped ramp to 1.90 V at ff, 125 C, 4.1 V). RDY comes 1.3-2.9 us after the release
+       (2.90 us at worst in 8 samples of bench wakebuf at ss, 125 C, 4.1 V, first edge 2.99 us): within the
+       3 us of the wake row, not within the 2.5 us aimed at in every sample. The model's benches start their periods after 3.0 us.
+     - startup, row vref_err_at_rdy_pct of signoff/lirampclock_crossings.toml: 0.003-0.186 % over 8 samples
+       at each crossing: met; wake_first_edge_us at most 2.450 us (ss, code 63)
    * - F29
      - VBAT rising over 20 us with VDD present and PD low left the bias stuck.
      - high
@@ -268,7 +269,7 @@ parameters given.
      - Both comparators at code 63 over mismatch: 5.96 ns in the macro at ss.
      - high
      - Mnx twice Mnd, x reset; after three attempts 5.18 ns, pending.
-     - comp rows at codes 63, 0: 4.52, 3.90 ns
+     - comp rows at codes 63, 0: 5.034 ns (pending), 4.175 ns
    * - F31
      - Code 61 at 10.06 MHz at ss, res and cap low, -40 C, 1.98 V.
      - high
@@ -278,28 +279,29 @@ parameters given.
      - RDY never rose in some mismatch samples at -40 C.
      - high
      - Detector's sources at four times the area; s's logic read at two thirds of VDD.
-     - margin rows, mean less 3 sigma: at least 9.8 and 9.3 % (CI run of 1c1fbe1 and ``signoff sim`` at ff)
+     - margin rows, mean less 3 sigma: at least 9.78 and 9.28 % (CI run of 077ac68)
    * - F33
      - VDD rising with PD low started CLK with VREF far off.
      - high
-     - sv, on VBAT, holds the long-unit lines until the core conducts.
-     - vddrise rows (CI, 1c1fbe1): first edge 1.43-2.28 us; VREF at RDY 0.522 % at ff (pending)
+     - sv, on VBAT, holds the long-unit lines until the core conducts; C_T 6.5 x 6.5 um.
+     - vddrise rows (CI, 077ac68): first edge 1.45-2.36 us; VREF at RDY at most 0.403 %
 
 The run
 -------
 
-The CI run of commit 6a770f6: a clean clone with ../shared beside it, ``bash .ci/run`` with an empty HOME,
-40.0 minutes on this 8-core machine (274 CPU-minutes, ``time``'s user figure), with ``make crossings`` running
-beside it at nice 10 (section "CI time"). signoff/lirampclock.toml ended ``SIGNOFF PASS`` (29 of 29 rows, 3
-of 3 faults); signoff/lirampclock_crossings.toml ended ``SIGNOFF OPEN``: 9 of 10 rows met, and
-fs_cold_hi_oscillates, listed in signoff/pending as unmet after three recorded attempts, reads 0 cycles (at fs
-with res and cap high, -40 C, 1.98 V, 4.1 V the macro does not start); signoff/lrc_comppair.toml ended
-``SIGNOFF PASS`` (DRC, LVS, extraction, pair_delay_ns 3.381-3.724 ns, area 10,890 um2, the layout fault). A
-CI run of 46218eb (the same design; the configurations at two priorities) gave the same values.csv for the
-macro. Against the CI run of 99b786f: the comparator's Mnx twice Mnd with a reset of x (F30), R0's units
-W=0.69 with the trim re-centred (F31), the start-up on vr (F29) and sl's own pull-downs on the long-unit lines;
-comp_delay_mismatch_ns fell from 4.958 to 4.510 ns, power rose from 173.1 to 173.6 uW, and two benches
-(osc's edge count, biasloop's operating point) were mended (doc/failures.md).
+The CI run of commit 077ac68: a clean clone with ../shared beside it, ``bash .ci/run`` with an empty HOME,
+96.7 minutes on this 8-core machine (677 CPU-minutes, ``time``'s user and system figures), nothing else
+running (section "CI time"). signoff/lirampclock.toml ended ``SIGNOFF OPEN``: 33 of 35 rows and 3 of 3
+faults; comp_delay_mismatch_ns read 5.005 ns and comp_delay_code63_mismatch_ns 5.034 ns (ss, 125 C, sample 2),
+both listed in signoff/pending (F30). signoff/lirampclock_crossings.toml ended ``SIGNOFF OPEN``: 9 of 10
+rows; slow_crossing_code2_mismatch_mhz read 9.954 MHz (fs_slow, sample 1), listed in signoff/pending (F22);
+fs_cold_hi_oscillates read 7 cycles. signoff/lrc_comppair.toml ended ``SIGNOFF PASS`` (DRC, LVS,
+extraction, pair_delay_ns 3.381-3.724 ns, area 10,890 um2, the layout fault). Against the CI run of 6a770f6
+(29 of 29 macro rows): the settling detector's sources at four times the area and s read at two thirds of VDD
+(F32), the lines' hold on VBAT (F33) and C_T 6.5 x 6.5 um; the devices added to lrc_bias re-drew the
+mismatch samples, and the comparator delay over mismatch went from 4.510 to 5.005 ns and code 2 at fs_slow
+over mismatch from 10.085 to 9.954 MHz in its worst sample; the ramp ceiling rose from 1.850 to 1.901 V and
+the power-down current at ff from 0.550 to 0.629 uA.
 
 The tables below are the run's T(2) and T(61) at every corner and crossing, and every row's least and
 greatest figure by corner.
@@ -318,15 +320,15 @@ greatest figure by corner.
      - T(61) ns
    * - tt
      - -40, 3.0, 1.62
-     - 13.201
+     - 13.200
      - 75.8
      - 7.245
      - 138.0
    * - tt
      - -40, 3.0, 1.98
-     - 13.444
+     - 13.442
      - 74.4
-     - 7.310
+     - 7.308
      - 136.8
    * - tt
      - -40, 4.1, 1.62
@@ -336,19 +338,19 @@ greatest figure by corner.
      - 138.0
    * - tt
      - -40, 4.1, 1.98
-     - 13.458
+     - 13.455
      - 74.3
-     - 7.313
-     - 136.7
+     - 7.312
+     - 136.8
    * - tt
      - 125, 3.0, 1.62
-     - 12.848
+     - 12.851
      - 77.8
-     - 7.077
+     - 7.078
      - 141.3
    * - tt
      - 125, 3.0, 1.98
-     - 12.907
+     - 12.910
      - 77.5
      - 7.096
      - 140.9
@@ -356,59 +358,59 @@ greatest figure by corner.
      - 125, 4.1, 1.62
      - 12.881
      - 77.6
-     - 7.092
+     - 7.093
      - 141.0
    * - tt
      - 125, 4.1, 1.98
-     - 12.941
+     - 12.940
      - 77.3
      - 7.110
      - 140.6
    * - ss
      - -40, 3.0, 1.62
-     - 10.364
+     - 10.363
      - 96.5
-     - 5.601
-     - 178.5
+     - 5.600
+     - 178.6
    * - ss
      - -40, 3.0, 1.98
-     - 10.639
+     - 10.640
      - 94.0
      - 5.675
      - 176.2
    * - ss
      - -40, 4.1, 1.62
-     - 10.369
+     - 10.370
      - 96.4
-     - 5.603
+     - 5.602
      - 178.5
    * - ss
      - -40, 4.1, 1.98
-     - 10.644
+     - 10.645
      - 93.9
-     - 5.677
+     - 5.679
      - 176.1
    * - ss
      - 125, 3.0, 1.62
      - 10.190
      - 98.1
-     - 5.506
+     - 5.507
      - 181.6
    * - ss
      - 125, 3.0, 1.98
-     - 10.263
+     - 10.262
      - 97.4
-     - 5.525
+     - 5.524
      - 181.0
    * - ss
      - 125, 4.1, 1.62
-     - 10.209
-     - 97.9
+     - 10.207
+     - 98.0
      - 5.516
      - 181.3
    * - ss
      - 125, 4.1, 1.98
-     - 10.286
+     - 10.285
      - 97.2
      - 5.535
      - 180.7
@@ -420,49 +422,49 @@ greatest figure by corner.
      - 103.4
    * - ff
      - -40, 3.0, 1.98
-     - 17.476
+     - 17.474
      - 57.2
      - 9.734
      - 102.7
    * - ff
      - -40, 4.1, 1.62
-     - 17.271
+     - 17.274
      - 57.9
-     - 9.674
+     - 9.675
      - 103.4
    * - ff
      - -40, 4.1, 1.98
-     - 17.485
+     - 17.486
      - 57.2
-     - 9.740
+     - 9.739
      - 102.7
    * - ff
      - 125, 3.0, 1.62
-     - 16.675
+     - 16.672
      - 60.0
-     - 9.403
-     - 106.4
+     - 9.404
+     - 106.3
    * - ff
      - 125, 3.0, 1.98
-     - 16.724
+     - 16.729
      - 59.8
-     - 9.422
+     - 9.423
      - 106.1
    * - ff
      - 125, 4.1, 1.62
-     - 16.721
+     - 16.722
      - 59.8
-     - 9.425
+     - 9.426
      - 106.1
    * - ff
      - 125, 4.1, 1.98
-     - 16.779
+     - 16.783
      - 59.6
-     - 9.444
+     - 9.445
      - 105.9
    * - fs_slow
      - its own
-     - 10.144
+     - 10.146
      - 98.6
      - -
      - -
@@ -470,7 +472,7 @@ greatest figure by corner.
      - its own
      - -
      - -
-     - 9.871
+     - 9.872
      - 101.3
    * - ss_fast
      - its own
@@ -480,8 +482,8 @@ greatest figure by corner.
      - 101.2
    * - ff_slow
      - its own
-     - 10.178
-     - 98.3
+     - 10.181
+     - 98.2
      - -
      - -
 
@@ -504,38 +506,38 @@ greatest figure by corner.
    * - lirampclock
      - bias_loop_pm_deg
      - ff
-     - 68.23
-     - 68.97
+     - 75.76
+     - 77.22
      - 2
    * - lirampclock
      - bias_loop_pm_deg
      - ss
-     - 69.14
-     - 69.75
+     - 77.06
+     - 77.63
      - 2
    * - lirampclock
      - bias_loop_pm_deg
      - tt
-     - 68.59
-     - 69.25
+     - 76.44
+     - 77.45
      - 2
    * - lirampclock
      - bias_start_us
      - ff
-     - 0.177
-     - 0.4988
+     - 0.1633
+     - 0.4513
      - 12
    * - lirampclock
      - bias_start_us
      - ss
-     - 0.195
-     - 0.7823
+     - 0.225
+     - 0.887
      - 12
    * - lirampclock
      - bias_start_us
      - tt
-     - 0.1706
-     - 0.5937
+     - 0.169
+     - 0.609
      - 12
    * - lirampclock
      - cal_bench_failures
@@ -546,20 +548,20 @@ greatest figure by corner.
    * - lirampclock
      - cal_err_pct
      - ff
-     - 0.955
-     - 1.284
+     - 0.9571
+     - 1.276
      - 2
    * - lirampclock
      - cal_err_pct
      - ss
-     - 0.5687
-     - 1.364
+     - 0.5727
+     - 1.327
      - 2
    * - lirampclock
      - cal_err_pct
      - tt
-     - 0.8329
-     - 0.9612
+     - 0.8146
+     - 0.9632
      - 2
    * - lirampclock
      - cal_leakage_nw
@@ -594,7 +596,7 @@ greatest figure by corner.
    * - lirampclock
      - code2_mhz
      - ff
-     - 16.68
+     - 16.67
      - 17.49
      - 8
    * - lirampclock
@@ -607,49 +609,49 @@ greatest figure by corner.
      - code2_mhz
      - tt
      - 12.85
-     - 13.46
+     - 13.45
      - 8
    * - lirampclock
      - code61_mhz
      - ff
-     - 9.403
-     - 9.74
+     - 9.404
+     - 9.739
      - 8
    * - lirampclock
      - code61_mhz
      - ss
-     - 5.506
-     - 5.677
+     - 5.507
+     - 5.679
      - 8
    * - lirampclock
      - code61_mhz
      - tt
-     - 7.077
-     - 7.313
+     - 7.078
+     - 7.312
      - 8
    * - lirampclock
      - comp_delay_code0_mismatch_ns
      - ss
-     - 2.658
-     - 3.899
+     - 2.349
+     - 4.175
      - 64
    * - lirampclock
      - comp_delay_code63_mismatch_ns
      - ss
-     - 2.219
-     - 4.524
+     - 1.546
+     - 5.034
      - 64
    * - lirampclock
      - comp_delay_mismatch_ns
      - ss
-     - 2.552
-     - 4.51
+     - 2.341
+     - 5.005
      - 64
    * - lirampclock
      - comp_delay_ns
      - ss
-     - 3.189
-     - 3.503
+     - 3.178
+     - 3.495
      - 4
    * - lirampclock
      - flow_hold_slack_ns
@@ -672,26 +674,26 @@ greatest figure by corner.
    * - lirampclock
      - jitter_rms_ps
      - tt
-     - 38.02
-     - 38.02
+     - 36.14
+     - 36.14
      - 1
    * - lirampclock
      - model_agree_pct
      - ff
-     - 0.2721
-     - 0.2721
+     - 0.2581
+     - 0.2581
      - 1
    * - lirampclock
      - model_agree_pct
      - ss
-     - 0.1805
-     - 0.1805
+     - 0.04015
+     - 0.04015
      - 1
    * - lirampclock
      - model_agree_pct
      - tt
-     - 0.3866
-     - 0.3866
+     - 0.3684
+     - 0.3684
      - 1
    * - lirampclock
      - oscillates
@@ -714,8 +716,8 @@ greatest figure by corner.
    * - lirampclock
      - pd_current_ua
      - ff
-     - 0.5497
-     - 0.5497
+     - 0.629
+     - 0.629
      - 1
    * - lirampclock
      - power_uw
@@ -744,38 +746,74 @@ greatest figure by corner.
    * - lirampclock
      - ramp_ceiling_v
      - ff
-     - -2.818e-07
-     - 1.85
+     - -2.791e-07
+     - 1.901
      - 16
    * - lirampclock
      - ramp_ceiling_v
      - ss
-     - -9.661e-07
-     - 1.804
+     - -9.683e-07
+     - 1.805
      - 16
    * - lirampclock
      - ramp_ceiling_v
      - tt
-     - -6.653e-07
-     - 1.813
+     - -6.684e-07
+     - 1.852
      - 16
+   * - lirampclock
+     - rdy_fall_margin_pct
+     - ff
+     - 9.857
+     - 40.95
+     - 4
+   * - lirampclock
+     - rdy_fall_margin_pct
+     - ss
+     - 9.778
+     - 41.28
+     - 4
+   * - lirampclock
+     - rdy_fall_margin_pct
+     - tt
+     - 9.785
+     - 41.15
+     - 4
+   * - lirampclock
+     - rdy_rise_margin_pct
+     - ff
+     - 9.285
+     - 28.77
+     - 4
+   * - lirampclock
+     - rdy_rise_margin_pct
+     - ss
+     - 11.21
+     - 31.73
+     - 4
+   * - lirampclock
+     - rdy_rise_margin_pct
+     - tt
+     - 10.19
+     - 30.08
+     - 4
    * - lirampclock
      - temp_drift_pct
      - tt
-     - 2.994
-     - 2.994
+     - 2.959
+     - 2.959
      - 1
    * - lirampclock
      - tt_code2_mhz
      - tt
-     - 13.33
-     - 13.33
+     - 13.32
+     - 13.32
      - 1
    * - lirampclock
      - tt_code61_mhz
      - tt
-     - 7.292
-     - 7.292
+     - 7.293
+     - 7.293
      - 1
    * - lirampclock
      - tt_oscillates
@@ -786,104 +824,176 @@ greatest figure by corner.
    * - lirampclock
      - vbat_shift_pct
      - ff
-     - 0.2599
-     - 0.2599
+     - 0.2286
+     - 0.2286
      - 1
    * - lirampclock
      - vbat_shift_pct
      - ss
-     - 0.0417
-     - 0.0417
+     - 0.03113
+     - 0.03113
      - 1
    * - lirampclock
      - vbat_shift_pct
      - tt
-     - 0.06563
-     - 0.06563
+     - 0.1111
+     - 0.1111
      - 1
+   * - lirampclock
+     - vddrise_first_edge_us
+     - ff
+     - 1.45
+     - 1.539
+     - 4
+   * - lirampclock
+     - vddrise_first_edge_us
+     - ss
+     - 2.28
+     - 2.358
+     - 4
+   * - lirampclock
+     - vddrise_first_edge_us
+     - tt
+     - 1.759
+     - 1.819
+     - 4
+   * - lirampclock
+     - vddrise_min_pulse_pct
+     - ff
+     - 49.58
+     - 49.77
+     - 4
+   * - lirampclock
+     - vddrise_min_pulse_pct
+     - ss
+     - 49.3
+     - 49.65
+     - 4
+   * - lirampclock
+     - vddrise_min_pulse_pct
+     - tt
+     - 49.48
+     - 49.74
+     - 4
+   * - lirampclock
+     - vddrise_settle_pct
+     - ff
+     - 0.0472
+     - 0.1044
+     - 4
+   * - lirampclock
+     - vddrise_settle_pct
+     - ss
+     - 0.01954
+     - 0.08243
+     - 4
+   * - lirampclock
+     - vddrise_settle_pct
+     - tt
+     - 0.04464
+     - 0.1401
+     - 4
+   * - lirampclock
+     - vddrise_vref_at_rdy_pct
+     - ff
+     - 0.2602
+     - 0.4027
+     - 4
+   * - lirampclock
+     - vddrise_vref_at_rdy_pct
+     - ss
+     - 0.0005845
+     - 0.03937
+     - 4
+   * - lirampclock
+     - vddrise_vref_at_rdy_pct
+     - tt
+     - 0.1368
+     - 0.1778
+     - 4
    * - lirampclock
      - wake_first_edge_us
      - ff
-     - 1.624
-     - 1.649
+     - 1.695
+     - 1.721
      - 2
    * - lirampclock
      - wake_first_edge_us
      - ss
-     - 2.234
-     - 2.279
+     - 2.407
+     - 2.45
      - 2
    * - lirampclock
      - wake_first_edge_us
      - tt
-     - 1.805
-     - 1.839
+     - 1.915
+     - 1.948
      - 2
    * - lirampclock
      - wake_min_pulse_mismatch_pct
      - tt
-     - 49.09
-     - 49.92
+     - 49.31
+     - 49.9
      - 10
    * - lirampclock
      - wake_min_pulse_pct
      - ff
      - 49.61
-     - 49.76
+     - 49.77
      - 2
    * - lirampclock
      - wake_min_pulse_pct
      - ss
-     - 49.3
-     - 49.64
+     - 49.32
+     - 49.65
      - 2
    * - lirampclock
      - wake_min_pulse_pct
      - tt
-     - 49.5
-     - 49.74
+     - 49.49
+     - 49.72
      - 2
    * - lirampclock
      - wake_settle_pct
      - ff
-     - 0.05393
-     - 0.06815
+     - 0.05371
+     - 0.09496
      - 2
    * - lirampclock
      - wake_settle_pct
      - ss
-     - 0.01858
-     - 0.07576
+     - 0.01335
+     - 0.04096
      - 2
    * - lirampclock
      - wake_settle_pct
      - tt
-     - 0.03138
-     - 0.08384
+     - 0.06081
+     - 0.08838
      - 2
    * - lirampclock_crossings
      - crossing_cal_err_pct
      - fs_slow
-     - 1.327
-     - 1.327
+     - 1.319
+     - 1.319
      - 1
    * - lirampclock_crossings
      - crossing_cal_err_pct
      - sf_fast
-     - 0.7049
-     - 0.7049
+     - 0.7151
+     - 0.7151
      - 1
    * - lirampclock_crossings
      - fast_crossing_code61_mhz
      - sf_fast
-     - 9.871
-     - 9.871
+     - 9.872
+     - 9.872
      - 1
    * - lirampclock_crossings
      - fast_crossing_code61_mismatch_mhz
      - sf_fast
-     - 9.766
-     - 9.876
+     - 9.641
+     - 9.953
      - 8
    * - lirampclock_crossings
      - ff_crossing_code2_mhz
@@ -894,8 +1004,8 @@ greatest figure by corner.
    * - lirampclock_crossings
      - fs_cold_hi_oscillates
      - fs_cold_hi
-     - 0
-     - 0
+     - 7
+     - 7
      - 1
    * - lirampclock_crossings
      - fs_cold_lo_oscillates
@@ -906,14 +1016,14 @@ greatest figure by corner.
    * - lirampclock_crossings
      - slow_crossing_code2_mhz
      - fs_slow
-     - 10.14
-     - 10.14
+     - 10.15
+     - 10.15
      - 1
    * - lirampclock_crossings
      - slow_crossing_code2_mismatch_mhz
      - fs_slow
-     - 10.09
-     - 10.16
+     - 9.954
+     - 10.21
      - 8
    * - lirampclock_crossings
      - ss_crossing_code61_mhz
@@ -924,14 +1034,14 @@ greatest figure by corner.
    * - lirampclock_crossings
      - vref_err_at_rdy_pct
      - fs_slow
-     - 0.03204
-     - 0.1746
+     - 0.002986
+     - 0.05504
      - 8
    * - lirampclock_crossings
      - vref_err_at_rdy_pct
      - sf_fast
-     - 0.07882
-     - 0.2424
+     - 0.08728
+     - 0.1864
      - 8
    * - lrc_comppair
      - pair_area_um2
@@ -966,7 +1076,7 @@ mismatch samples).
 One case missed on the design of 6a770f6: at fs with res and cap high, -40 C, 1.98 V, 4.1 V the macro did not
 start (s settled near 1.07 V, read as active, and RDY never rose, so osc and wake printed no edges and the
 startup and comp benches failed to run). The design now reads s at about two thirds of VDD (F32), and the case
-is the row fs_cold_hi_oscillates of signoff/lirampclock_crossings.toml, met in the CI run of 1c1fbe1 (7
+is the row fs_cold_hi_oscillates of signoff/lirampclock_crossings.toml, met in the CI runs of 1c1fbe1 and 077ac68 (7
 cycles); the sweep was not run again. The same corner with res and cap
 low, where the design of d166245 did not start either (sl half held the long-unit lines), now runs and is the
 row fs_cold_lo_oscillates; code 61 at ss_lo, -40 C, 1.98 V, 4.1 V (9.882 MHz, 10.060 MHz before R0's
@@ -1311,8 +1421,9 @@ long-unit lines now give (the first table).
 Temperature drift
 -----------------
 
-temp_drift_pct (stretch, at most 2 %) reads 2.994 % at tt, code 32 (CI run of 6a770f6; 2.990 % in that of
-99b786f, 2.088 % in that of a90ac15, before the long-unit lines): f falls above 27 C. Block runs at tt, VBAT
+temp_drift_pct (stretch, at most 2 %) reads 2.959 % at tt, code 32 (CI run of 077ac68; 2.994 % in that of
+6a770f6, 2.990 % in that of 99b786f, 2.088 % in that of a90ac15, before the long-unit lines): f falls above
+27 C. Block runs at tt, VBAT
 3.7 V, VDD 1.8 V at -40, 27 and 125 C (``signoff sim bench/dev.toml startup tau --corner tt --at
 temp=-40,27,125``, on 99b786f):
 
@@ -1355,17 +1466,19 @@ here.
 CI time
 -------
 
-From the CI run of commit 6a770f6 (a clean clone; ``make crossings`` ran beside it at nice 10, so the times
-below include some of its load). The three configurations ran side by side at one priority:
-signoff/lirampclock.toml 1,988 s of spec checks and 407 s of faults; signoff/lirampclock_crossings.toml 570 s
-of spec checks; signoff/lrc_comppair.toml its DRC in 15 s, extraction in 1 s and its row in 21 s (992 s of DRC
-in the recorded CI run of c569d0f; why this run's were short was not looked into). The whole CI took 40.0
-minutes and 274 CPU-minutes (``time`` of .ci/run), against the 27 minutes and 150 CPU-minutes aimed at: not
-met. Earlier runs on this machine: 99b786f 37.0 and 252, 8774d51 30.1 and 196, 07916e5 37.0 and 244. In the
-run of 46218eb, with the crossing configuration at nice 19 beside the macro and the same sweep at nice 10, the
-crossing configuration's osc runs at fs_slow did not finish in 30 minutes and its spec check ended in ERROR;
-the configurations now share one priority. Benches: "span" is the time from the first file written in the
-bench's first run folder to the last in its last, "sum" the sum over its run folders (runs go in parallel).
+From the CI run of commit 077ac68 (a clean clone, nothing else running). The three configurations ran side by
+side at one priority: signoff/lirampclock.toml 4,866 s of spec checks and 931 s of faults;
+signoff/lirampclock_crossings.toml 1,327 s of spec checks; signoff/lrc_comppair.toml its DRC in 27 s, LVS
+and extraction in 2 s each and its row in 54 s. The whole CI took 96.7 minutes and 677 CPU-minutes (``time``
+of .ci/run), against the 27 minutes and 150 CPU-minutes aimed at: not met. Earlier runs on this machine:
+6a770f6 40.0 and 274, 99b786f 37.0 and 252, 8774d51 30.1 and 196, 07916e5 37.0 and 244. The machine seems to
+run the same deck about twice as slowly as it did: alone, the startup deck of 6a770f6 at tt took 32.6 s (``signoff sim
+bench/dev.toml startup --corner tt`` on a worktree of 6a770f6), where the startup runs of the CI run of 6a770f6
+averaged 16 s over their 12 corners; the same run of 077ac68, with its 1 us longer window, took 42.4 s. Eight runs side by side
+each cost about 1.5 times the CPU of one alone here (a copy of the startup deck at ss, 125 C, 4.1 V cut at 5.5 us: 18.7 s
+alone, 26.1-29.6 s each of eight). Benches: "span" is the time from the first file written in the bench's first run
+folder to the last in its last, "sum" the sum over its run folders; in the first 22 minutes the crossing
+configuration's runs shared the cores, so the sums count waiting as well as work and exceed the CPU time.
 
 .. generated by doc/citime.py from the run folders
 
@@ -1378,115 +1491,126 @@ bench's first run folder to the last in its last, "sum" the sum over its run fol
      - sum s
    * - lirampclock, adaptive
      - 1
-     - 89
-     - 89
+     - 156
+     - 156
    * - lirampclock, agree
      - 3
-     - 409
-     - 888
+     - 1087
+     - 2311
    * - lirampclock, biasloop
      - 6
-     - 44
-     - 101
+     - 126
+     - 295
    * - lirampclock, calbench
      - 1
-     - 13
-     - 13
+     - 18
+     - 18
    * - lirampclock, calibrate
      - 6
-     - 174
-     - 712
+     - 498
+     - 2051
    * - lirampclock, ceiling
      - 12
-     - 235
-     - 1262
+     - 483
+     - 2459
    * - lirampclock, cmfb
      - 6
-     - 9
      - 15
+     - 29
    * - lirampclock, comp
      - 98
-     - 819
-     - 3484
+     - 2381
+     - 8822
    * - lirampclock, flow
      - 1
-     - 202
-     - 202
+     - 340
+     - 340
    * - lirampclock, noise
      - 1
-     - 140
-     - 140
+     - 367
+     - 367
    * - lirampclock, osc
      - 123
-     - 1588
-     - 7155
+     - 3613
+     - 14897
    * - lirampclock, pd
      - 1
-     - 7
-     - 7
+     - 23
+     - 23
    * - lirampclock, power
      - 1
-     - 100
-     - 100
+     - 261
+     - 261
    * - lirampclock, poweron
      - 6
-     - 49
-     - 104
+     - 144
+     - 275
+   * - lirampclock, rdymargin
+     - 96
+     - 115
+     - 643
    * - lirampclock, startup
      - 12
-     - 35
-     - 191
+     - 106
+     - 556
    * - lirampclock, supply
      - 3
-     - 111
-     - 279
+     - 275
+     - 559
    * - lirampclock, tempco
      - 1
-     - 103
-     - 103
+     - 267
+     - 267
+   * - lirampclock, vddrise
+     - 12
+     - 463
+     - 1964
    * - lirampclock, wake
      - 16
-     - 235
-     - 919
+     - 594
+     - 2563
    * - lirampclock_crossings, calibrate
      - 2
-     - 199
-     - 288
+     - 485
+     - 725
    * - lirampclock_crossings, osc
      - 22
-     - 378
-     - 2462
+     - 802
+     - 5329
    * - lirampclock_crossings, startup
      - 16
-     - 154
-     - 612
+     - 381
+     - 1676
    * - lrc_comppair, pair
      - 2
-     - 20
-     - 36
+     - 52
+     - 101
 
-Summed over every bench: 19162 s (319.4 CPU-minutes).
+Summed over every bench: 46686 s (778.1 CPU-minutes).
 
-The macro's configuration sums 15,764 s over its benches. osc's 123 whole-circuit runs (every code, rail and
-temperature end of the oscillation and bracket rows) take 7,155 s of it, comp's 98 runs 3,484 s. On 2 cores the
-CI would take half its CPU-minutes if a run cost what it costs here, some 137 minutes, over the 120 that CI
-allows; a run alone costs about 0.55 of what it costs with eight beside it (doc/attempts/ci_time_3.md), so some
-75-95 minutes is the likelier figure there. Not run on a 2-core machine.
+The macro's configuration sums 38,856 s over its benches. osc's 123 whole-circuit runs (every code, rail and
+temperature end of the oscillation and bracket rows) take 14,897 s of it, comp's 98 runs 8,822 s, and the rows
+added since 6a770f6 (vddrise, rdymargin) 2,607 s. On 2 cores the CI would take about half its CPU-minutes if a run cost what it
+costs here, some 340 minutes, or some 230 if a run costs two thirds of that with fewer beside it; either is
+far past the 120 minutes that CI allows. Not run on a 2-core machine.
 
 Deviations from the plan's budgets
 ----------------------------------
 
-- Comparator part of tau at ss, 1.62 V: 3.19-3.50 ns extracted, 4.51 ns over mismatch (4.52 ns with both
+- Comparator part of tau at ss, 1.62 V: 3.18-3.50 ns extracted, 5.005 ns over mismatch (5.034 ns with both
   comparators at code 63), against a budget of 2.5 ns and the 4.5 ns aimed at for the delay over mismatch
-  (rows: 5 ns, met); in the whole macro one comparator of 8 samples read 5.18 ns (F30, pending).
-- Period mismatch: sigma 0.58-0.65 % against 0.5 % (F22); the bracket holds over the crossings' 8 samples.
+  (rows: 5 ns, missed in sample 2 at 125 C and pending); in the whole macro one comparator of 8 samples read
+  5.18 ns (F30, pending).
+- Period mismatch: sigma 0.58-0.65 % against 0.5 % (F22); the bracket misses in 1 of the crossings' 8 samples
+  (code 2 at fs_slow, 9.954 MHz; pending).
 - Mirror ratio: sigma 0.41 % (sf_lo) and 0.37 % (fs_hi) against 0.35 % (F22).
-- RDY: within the 2.5 us aimed at over the runs of bench wakebuf on 6ea9d66 (at ss, 125 C, code 63 by 1 ns,
-  2.499 us in one of 8 samples; 2.519 us in one of 8 on 0134249), not assured (rdy_time_budget, pending).
+- RDY: over the 2.5 us aimed at: bench wakebuf on ddc8b14 at ss, code 63, 8 samples, RDY 2.38-2.54 us after
+  the release at 125 C and 2.29-2.47 us at -40 C; the startup bench at ss, 125 C, 4.1 V, 1.62 V read RDY
+  2.695 us after the release in the CI run of 077ac68 (rdy_time_budget, pending).
 - VREF at the ramps' crossings (the model's block runs in CI): 1.000 V at tt, 1.025 V at ss, 0.957 V at ff
   and at the crossings 1.046 V (fs_slow) and 0.946 V (sf_fast), outside the budget's 0.95-1.02 V at ss and at
   both crossings: the crossings move R, and the trim that centres the code range there raises R and VREF
   together.
 - Start-up: at fs with res and cap high, -40 C, 1.98 V, 4.1 V one of 4 samples of bench wakebuf on 0134249
   did not start (start_fs_cold_hi_mismatch, pending).
-- CI: 40.0 minutes and 274 CPU-minutes against 27 minutes and 150 (F25, not met after three attempts).
+- CI: 96.7 minutes and 677 CPU-minutes against 27 minutes and 150 (F25, not met after three attempts).

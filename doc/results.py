@@ -108,7 +108,9 @@ def main():
             if not v:
                 print(f"| {name} | {row['name']} | {limit(row)} | - | - | {source(row)} | not measured |")
                 continue
-            if row.get("statistic") == "3sigma":
+            # signoff writes a 3sigma row's statistic itself (mean less and plus three sigma at each place);
+            # only per-sample values are reduced here
+            if row.get("statistic") == "3sigma" and any(re.search(r" sample \d+$", w) for _, w in v):
                 v = three_sigma(row, v)
             val, where = worst(row, v)
             unit = row.get("unit", "")

@@ -41,21 +41,22 @@ is
 - Power-down (PD = 1, or VDD absent): bias, mirrors and comparators off, the ramp clamp gate at VSS, both ramps
   discharged, CLK = 0. The macro draws its power-down current from both rails.
 - Wake-up (PD 1 -> 0): the bias starts; RDY (internal) rises once a replica of VREF has stopped moving, so
-  that VREF is within 0.5 % of its running value at RDY (missed in the CI run of 1c1fbe1 by the startup
-  bench at ss, 125 C, 4.1 V: 0.844 %; listed in signoff/pending); until then the ramps stay discharged and
-  the latch reset, so no short pulse leaves the macro. The first CLK edge comes when ramp A first crosses
-  VREF, about 1.8 us after release at typical and at most 2.37 us at the slow corner (CI run of 1c1fbe1);
-  from the eighth edge every period is
-  within 1 % of the settled period. RDY's detector and the start-up are checked over mismatch (see Not
-  characterised for what is not): at fs with res and cap high, -40 C, VDD 1.98 V, VBAT 4.1 V one draw of four
-  did not start in a run on the design before its last change (listed in signoff/pending).
+  that VREF is within 0.5 % of its running value at RDY (at most 0.336 % in the startup bench at every
+  corner, both temperature ends and both VBAT ends, and at most 0.186 % at the crossings over 8 samples, CI
+  run of 077ac68); until then the ramps stay discharged and the latch reset, so no short pulse leaves the
+  macro. VREF steps by up to about 3 % at RDY's edge, as the comparators start, and decays with a time constant
+  of about 0.2 us. The first CLK edge comes when ramp A first crosses VREF, about 1.8 us after release at typical and
+  at most 2.45 us at the slow corner (CI run of 077ac68); from the eighth edge every period is within 1 % of
+  the settled period. At ss, 125 C, VBAT 4.1 V the start is slowest: the first edge came 2.77-2.99 us after
+  the release over 8 samples of bench wakebuf (code 63, 1.62 V, on commit ddc8b14; see Not characterised). RDY's detector and the start-up are checked over
+  mismatch (see Not characterised for what is not): at fs with res and cap high, -40 C, VDD 1.98 V, VBAT
+  4.1 V one draw of four did not start in a run on an earlier design (listed in signoff/pending).
 - Supply order: you may bring VBAT up first with VDD absent (PD then reads as power-down), or VDD late; no ramp
   node rises above 1.98 V in any state. VDD's rise with PD low ends power-down as the PD pin does: with VBAT
   and VDD rising together from 0 in 1 us, or VDD rising in 1 us with VBAT present, the first edge came
-  1.43-2.28 us after VDD's rise, every period from the eighth edge within 0.102 % of the settled period and no
-  pulse under 49.30 % of it, at tt, ss and ff, codes 0 and 63 (bench vddrise, CI run of 1c1fbe1). VREF was
-  within 0.43 % of its settled value at RDY except at ff, code 63, VDD late: 0.522 %, over the 0.5 % row
-  (listed in signoff/pending). If VDD is present while VBAT rises (as when VDD comes from a regulator
+  1.45-2.36 us after VDD's rise, every period from the eighth edge within 0.141 % of the settled period and no
+  pulse under 49.30 % of it, at tt, ss and ff, codes 0 and 63, with VREF within 0.403 % of its settled value
+  at RDY (bench vddrise, CI run of 077ac68). If VDD is present while VBAT rises (as when VDD comes from a regulator
   on VBAT) and PD is low, the bias starts by itself as VBAT rises and has settled when VBAT reaches its level
   (VBAT from 0 to its level in 20 us, VDD present or following VBAT 0.2 V below it: bench poweron, row
   poweron_settle_us). CLK then starts before VBAT reaches 3.0 V: in the whole-macro runs of that ramp its
@@ -73,7 +74,7 @@ The wake-up plot is from `make curves` (doc/plot_curves.py: `signoff sim bench/d
 periods from 101.50 ns to 100.55 ns by the eighth edge.
 
 ## Characteristics
-Unless a line says otherwise, every figure is from the CI run of commit 6a770f6 (`signoff run` on
+Unless a line says otherwise, every figure is from the CI run of commit 077ac68 (`signoff run` on
 signoff/lirampclock.toml, signoff/lirampclock_crossings.toml and signoff/lrc_comppair.toml). "From" says what
 made it: T = transistors with the comparator pair extracted from its layout and the other blocks their
 schematics; S = transistors, schematic only; X = the drawn pair alone, extracted; M = the model with its
@@ -87,41 +88,46 @@ res and cap low and high.
 
 | parameter | conditions | figure | worst at | limit | from |
 |---|---|---|---|---|---|
-| frequency, code 2 | every corner, -40/125 C, both rail ends | 10.190-17.485 MHz | ss, 125 C, 3.0 V, 1.62 V | at least 10 MHz | T |
-| frequency, code 61 | every corner, -40/125 C, both rail ends | 5.506-9.740 MHz | ff, -40 C, 4.1 V, 1.98 V | at most 10 MHz | T |
-| frequency, code 2 | fs_slow; 8 mismatch samples | 10.145; 9.954-10.211 MHz | sample 1 | at least 10 MHz: **missed** in sample 1 | T |
-| frequency, code 2 | ff_slow | 10.180 MHz | | at least 10 MHz | T |
-| frequency, code 61 | sf_fast; 8 mismatch samples | 9.872; 9.642-9.953 MHz | sample 7 | at most 10 MHz | T |
+| frequency, code 2 | every corner, -40/125 C, both rail ends | 10.190-17.486 MHz | ss, 125 C, 3.0 V, 1.62 V | at least 10 MHz | T |
+| frequency, code 61 | every corner, -40/125 C, both rail ends | 5.507-9.739 MHz | ff, -40 C, 4.1 V, 1.98 V | at most 10 MHz | T |
+| frequency, code 2 | fs_slow; 8 mismatch samples | 10.146; 9.954-10.212 MHz | sample 1 | at least 10 MHz: **missed** in sample 1 | T |
+| frequency, code 2 | ff_slow | 10.181 MHz | | at least 10 MHz | T |
+| frequency, code 61 | sf_fast; 8 mismatch samples | 9.872; 9.641-9.953 MHz | sample 7 | at most 10 MHz | T |
 | frequency, code 61 | ss_fast | 9.882 MHz | | at most 10 MHz | T |
 | oscillation at fs, -40 C, 4.1 V, 1.98 V | code 32; fs_cold_lo / fs_cold_hi | 12 / 7 full cycles from 3 to 4 us | fs_cold_hi | at least 3 | T |
-| frequency at typical | tt, codes 2 / 26 / 61 | 13.327 / 9.958 / 7.293 MHz | | | T |
+| frequency at typical | tt, codes 2 / 26 / 61 | 13.324 / 9.954 / 7.293 MHz | | | T |
 | oscillation | codes 0, 32, 63, every corner, rail and temperature end | at least 5 full cycles from 3 to 4 us | ss, code 63, -40 C | at least 3 | T |
-| frequency change, VBAT 3.0 to 4.1 V | code 32, each corner | 0.042-0.260 % | ff | at most 1.5 % | T |
-| frequency change, -40 to 125 C | code 32, tt | 2.994 % | | at most 2 % (stretch): **missed** | T |
-| first CLK edge after PD falls | codes 0 and 63, each corner | 1.624-2.279 us | ss, code 63 | at most 3 us | T |
-| period error from the eighth edge | codes 0 and 63, each corner | at most 0.084 % | tt, code 0 | at most 1 % | T |
-| shortest CLK pulse from wake-up | codes 0 and 63, each corner; code 0 over 10 samples at tt | 49.30 %; 49.09 % of the period | ss, code 0; tt sample 2 | at least 40 % | T |
-| comparator delay | ss, 1.62 V, -40/125 C; comparator A at code 0, B at code 63 | 3.19-3.50 ns | 125 C | at most 5 ns | T |
-| comparator delay, mismatch | ss, 1.62 V, -40/125 C, 16 samples at each end; A at code 0, B at code 63 | 2.55-4.51 ns | -40 C, sample 5 | at most 5 ns | T |
-| comparator delay, mismatch, both comparators at code 63 | as above, A and B at code 63 | 2.22-4.52 ns | -40 C, sample 5 | at most 5 ns | T |
-| comparator delay, mismatch, both comparators at code 0 | as above, A and B at code 0 | 2.66-3.90 ns | -40 C, sample 11 | at most 5 ns | T |
+| frequency change, VBAT 3.0 to 4.1 V | code 32, each corner | 0.031-0.229 % | ff | at most 1.5 % | T |
+| frequency change, -40 to 125 C | code 32, tt | 2.959 % | | at most 2 % (stretch): **missed** | T |
+| first CLK edge after PD falls | codes 0 and 63, each corner | 1.695-2.450 us | ss, code 63 | at most 3 us | T |
+| period error from the eighth edge | codes 0 and 63, each corner | at most 0.095 % | ff, code 0 | at most 1 % | T |
+| shortest CLK pulse from wake-up | codes 0 and 63, each corner; code 0 over 10 samples at tt | 49.32 %; 49.31 % of the period | ss, code 0; tt sample 10 | at least 40 % | T |
+| first CLK edge after VDD rises with PD low | VDD 0 to its level in 1 us, with VBAT from 0 or VBAT present; codes 0 and 63, each corner | 1.450-2.358 us | ss, code 63, VBAT present | at most 3 us | T |
+| period error from the eighth edge, VDD rising | as above | at most 0.141 % | tt, code 0, VBAT present | at most 1 % | T |
+| shortest CLK pulse, VDD rising | as above | 49.30 % of the period | ss, code 0, VBAT present | at least 40 % | T |
+| VREF at RDY against its settled value, VDD rising | as above | at most 0.403 % | ff, code 0, VBAT present | at most 0.5 % | T |
+| RDY detector's margins at rest, mean less 3 sigma | tt, ss, ff, -40/125 C, 16 samples each; falling / rising side | 9.78 / 9.28 % | ss, -40 C / ff, -40 C | at least 5 % | S |
+| comparator delay | ss, 1.62 V, -40/125 C; comparator A at code 0, B at code 63 | 3.18-3.50 ns | 125 C | at most 5 ns | T |
+| comparator delay, mismatch | ss, 1.62 V, -40/125 C, 16 samples at each end; A at code 0, B at code 63 | 2.34-5.005 ns | 125 C, sample 2 | at most 5 ns: **missed** in sample 2 | T |
+| comparator delay, mismatch, both comparators at code 63 | as above, A and B at code 63 | 1.55-5.034 ns | 125 C, sample 2 | at most 5 ns: **missed** in sample 2 | T |
+| comparator delay, mismatch, both comparators at code 0 | as above, A and B at code 0 | 2.35-4.18 ns | -40 C, sample 2 | at most 5 ns | T |
 | comparator delay in the whole macro, both comparators at code 63 | ss, 3.0 V, 1.62 V, PD and CODE from sky130_fd_sc_hd__buf_2 cells, 8 samples at each end, every crossing after RDY (outside CI, on commit 9998159: doc/attempts/comp_delay_2.md) | 2.53-5.18 ns: one comparator of one sample reads 5.09-5.18 ns at 125 C | 125 C, sample 4 | at most 5 ns: **missed** | T |
 | comparator delay, the pair alone | ss, -40/125 C, code-0 and code-63 slopes | 3.381-3.724 ns | -40 C | at most 5 ns | X |
 | CMFB phase margin | every corner, -40/125 C, both stages | 88.5-130.0 deg | ss, 125 C | at least 45 deg | T |
-| bias CTAT loop phase margin | every corner, -40/125 C | 68.2-69.7 deg | ff, 125 C | at least 45 deg | S |
-| bias start-up to 1 % | the core's PTAT and CTAT currents (through Rb and Rc), not VREF: every corner, -40/125 C, VBAT 3.0/4.1 V; after a 0.3 us VBAT ramp, after the PD release and after VDD rises late | at most 0.782 us | ss, -40 C, 4.1 V | at most 1 us | S |
+| bias CTAT loop phase margin | every corner, -40/125 C | 75.8-77.6 deg | ff, -40 C | at least 45 deg | S |
+| bias start-up to 1 % | the core's PTAT and CTAT currents (through Rb and Rc), not VREF: every corner, -40/125 C, VBAT 3.0/4.1 V; after a 0.3 us VBAT ramp, after the PD release and after VDD rises late | at most 0.887 us | ss, 125 C, 3.0 V | at most 1 us | S |
 | bias start-up to 1 % while VBAT rises slowly | the core's PTAT and CTAT currents: every corner; VBAT from 0 in 20 us, PD low, VDD present or following VBAT; from VBAT's end | 0 us | | at most 1 us | S |
-| highest ramp voltage, any state | every corner, -40/125 C, VBAT 3.0/4.1 V | at most 1.850 V | ff, 125 C, 4.1 V | at most 1.98 V | T |
-| total power, both rails | tt, code 26 (9.96 MHz): VBAT 97.7 uW, VDD 75.9 uW | 173.6 uW | | at most 200 uW | T |
-| power-down current, both rails | ff, 125 C, 4.1 V, 1.98 V | 0.550 uA | | at most 2 uA | T |
+| highest ramp voltage, any state | every corner, -40/125 C, VBAT 3.0/4.1 V | at most 1.901 V | ff, 125 C, 4.1 V | at most 1.98 V | T |
+| total power, both rails | tt, code 26 (9.95 MHz): VBAT 97.7 uW, VDD 75.9 uW | 173.6 uW | | at most 200 uW | T |
+| power-down current, both rails | ff, 125 C, 4.1 V, 1.98 V | 0.629 uA | | at most 2 uA | T |
 | adaptive comparator current against a fixed-bias copy of equal delay | tt | 15.7 against 88.0 uA: 17.9 % | | at most 40 % (stretch) | T |
-| model against transistors, period | codes 0, 32, 63, each corner | at most 0.387 % | tt | at most 1.5 % | M, T |
-| calibration error after four windows | every start code, each corner, -40/125 C; fs_slow and sf_fast | at most 1.364 %; 1.327 % and 0.705 % | ss, -40 C | at most 2 % | M, L |
+| model against transistors, period | codes 0, 32, 63, each corner | at most 0.368 % | tt | at most 1.5 % | M, T |
+| calibration error after four windows | every start code, each corner, -40/125 C; fs_slow and sf_fast | at most 1.327 %; 1.319 % and 0.715 % | ss, -40 C | at most 2 % | M, L |
 | controller bench failures; unknown outputs after reset | Icarus and Verilator; Icarus | 0; 0 | | 0; 0 | L |
 | controller setup / hold slack | routed, slow / fast Liberty corner, 5 % derate, 25 MHz | 22.87 / 0.124 ns | | at least 0 | L |
 | controller routing and antenna violations | after the stock flow | 0 | | 0 | L |
 | controller leakage | routed, typical Liberty | 1.81 nW | | reported (stretch) | L |
-| period jitter, rms (estimate) | tt, white noise (see Jitter) | 38.0 ps | | reported (stretch) | S, T |
+| period jitter, rms (estimate) | tt, white noise (see Jitter) | 36.1 ps | | reported (stretch) | S, T |
 
 The frequency against VBAT and temperature at code 26 and the wake-up are in Curves; the model's f against
 code at tt, ss and ff too.
@@ -154,9 +160,9 @@ count asynchronously: a window that pd touched is never used for an update and d
 four. Start a calibration with PD low and CLK running (the first edge comes about 1.8 us after release).
 
 Calibration figures: from every start code 0 to 63, with the window's phase against CLK stepped four ways, the
-controller around the model ends within 1.364 % of 10 MHz after at most four windows at every corner and both
-temperature ends (worst ss, -40 C), and within 1.327 % at the slowest crossing and 0.705 % at the fastest
-(calibrate, CI run of 6a770f6; the model's parameters from block runs at each corner). The controller's own
+controller around the model ends within 1.327 % of 10 MHz after at most four windows at every corner and both
+temperature ends (worst ss, -40 C), and within 1.319 % at the slowest crossing and 0.715 % at the fastest
+(calibrate, CI run of 077ac68; the model's parameters from block runs at each corner). The controller's own
 bench (calbench: every start code at typical, a start inside a window, PD inside the fourth window and
 across a window's fall, start codes 0 to 3 at the slowest crossing, the clamps at 0 and 63) finds 0 failures
 under Icarus and Verilator, and its reset test 0 unknown outputs.
@@ -170,18 +176,18 @@ which the update keeps: done after three windows, +0.85 % from 10 MHz.
 ## Jitter
 ngspice has no periodic noise analysis and its devices are silent in a transient, so jitter is quoted only as
 an estimate from .noise (bench/noise.sp), in two bands:
-- period jitter (white): 38.0 ps rms at tt (row jitter_rms_ps, CI run of 6a770f6, bench/noise.sp). The
-  ramp current's noise density read at 10 MHz, near the oscillation frequency (1.18 pA/rtHz), over one ramp
-  gives 23.1 ps a crossing; the comparator's input noise integrated from 10 MHz to 10 GHz, which holds its
-  whole bandwidth (its -3 dB point is 145 MHz), is 286 uV and gives 13.7 ps a crossing; a period holds two
+- period jitter (white): 36.1 ps rms at tt (row jitter_rms_ps, CI run of 077ac68, bench/noise.sp). The
+  ramp current's noise density read at 10 MHz, near the oscillation frequency (1.10 pA/rtHz), over one ramp
+  gives 21.6 ps a crossing; the comparator's input noise integrated from 10 MHz to 10 GHz, which holds its
+  whole bandwidth (its -3 dB point is 145 MHz), is 285 uV and gives 13.7 ps a crossing; a period holds two
   independent crossings.
 - long-term wander (flicker and the bias's low-frequency noise): 124 ps rms, quoted apart: the ramp
-  current's density at 100 kHz (4.39 pA/rtHz, 83.1 ps) and the comparator's noise from 1 kHz to 10 MHz
+  current's density at 100 kHz (4.38 pA/rtHz, 83.5 ps) and the comparator's noise from 1 kHz to 10 MHz
   (27.4 ps). The bench adds the mirror gates' noise in I_VREF and I_RAMP as independent, though their ratio
   largely cancels it, so both figures are upper bounds.
 
 ## Area
-- The drawn comparator pair, lrc_comppair: 10,890 um2 (its bounding box, from LVS in the CI run of 6a770f6).
+- The drawn comparator pair, lrc_comppair: 10,890 um2 (its bounding box, from LVS in the CI run of 077ac68).
   ![The comparator pair's layout: two columns mirrored about the VREF spine](img/lrc_comppair_layout.png)
 - The macro, estimated: about 103,600 um2 (0.10 mm2), from `python3 doc/area_estimate.py 10890`: the other
   blocks' devices (16,977 um2 of MIM plates, poly strips and transistors with their margins, 11,289 um2 of it
@@ -213,18 +219,20 @@ The main job (`make`: the wave bench at tt, code 26, transistors, pair extracted
   wire loads, and the macro's area is an estimate.
 - Jitter by transient noise: ngspice's devices are silent in a transient; jitter is a .noise estimate.
 - Frequency against temperature at other corners than tt, and the temperature drift's stretch row is missed
-  (2.99 % at code 32).
+  (2.96 % at code 32).
 - Start over mismatch at fs with res and cap high, -40 C, VDD 1.98 V, VBAT 4.1 V: the start-up's node s rests
   there near the level at which its logic reads it, and one of 4 samples of bench wakebuf on commit 0134249
   never raised RDY (no CLK). The 4 samples run on commit 6ea9d66, other draws, started (RDY 1.83-2.09 us after
   the release); the cause is not mended (signoff/pending, start_fs_cold_hi_mismatch).
 - RDY's time over mismatch beyond these runs of bench wakebuf (the whole macro with PD and the code from
-  sky130_fd_sc_hd__buf_2 cells; `signoff sim bench/dev.toml wakebuf` on commit 6ea9d66): at ss, code 63, 8
-  samples, RDY 2.21-2.41 us and the first edge 2.30-2.50 us after the release at -40 C, 2.30-2.50 and
-  2.40-2.59 us at 125 C; at ss, -40 C, 4.1 V, 1.98 V, 4 samples, 2.22-2.37 and 2.31-2.46 us; at fs with res
-  and cap high, -40 C, 4.1 V, 1.98 V, 4 samples, 1.83-2.09 and 1.90-2.16 us; VREF within 0.39 % of its
-  settled value at RDY in every run. RDY by 2.5 us, aimed at under the locked 3 us, held by 1 ns at ss,
-  125 C and is not assured (signoff/pending, rdy_time_budget). The detector's margins at rest are rows
+  sky130_fd_sc_hd__buf_2 cells; `signoff sim bench/dev.toml wakebuf` on commit ddc8b14): at ss, code 63,
+  1.62 V, 8 samples, RDY 2.29-2.47 us and the first edge 2.39-2.56 us after the release at -40 C, 3.0 V;
+  2.38-2.54 and 2.48-2.63 us at 125 C, 3.0 V; 2.68-2.90 and 2.77-2.99 us at 125 C, 4.1 V, 6 ns inside the
+  3 us limit in the worst sample; VREF within 0.19 % of its settled value at RDY in every run. The other
+  corners over mismatch were run on commit 6ea9d66, before C_T's last size (about 35 ns less there): at ss,
+  -40 C, 4.1 V, 1.98 V, 4 samples, 2.22-2.37 and 2.31-2.46 us; at fs with res and cap high, -40 C, 4.1 V,
+  1.98 V, 4 samples, 1.83-2.09 and 1.90-2.16 us. RDY by 2.5 us, aimed at under the locked 3 us, is not met
+  (signoff/pending, rdy_time_budget). The detector's margins at rest are rows
   (rdy_fall_margin_pct, rdy_rise_margin_pct).
 - Mismatch beyond the fixed-seed samples of the rows above (16 for the comparator delay, 10 for the wake-up
   pulse, 8 at each crossing).

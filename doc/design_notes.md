@@ -52,9 +52,15 @@ ramp and VREF cascodes do not give; without it the start-up ran away in the ceil
 VBAT 3.0 V.
 
 Start-up. s is pulled up from VDD by two long pfets in series; while s is high, long nfets pull VBP, VBPC and
-VBC down until both loops conduct. A wide series pair gated by vbn and c1 then pulls s to VSS: only when both
-loops run does the start-up let go. VCL and the RDY timer are held at VSS while s is high, so that the
-start-up's overshoot neither reaches the ramps nor shortens the timer.
+VBC down until both loops conduct. A wide series pair gated by vbn and vr then pulls s to VSS: only when both
+loops run does the start-up let go. The logic that s gates (x's pull-up, RDY's latch, C_T's reset, VCL's
+hold) reads it through an inverter that switches at about two thirds of VDD, because over mismatch and at the
+cold fast corners s comes to rest anywhere from 0.1 V to about 1 V once the loops run.
+
+Holding the long-unit lines. Until the core conducts, the lines VBPL and VBCL and their drivers' d nodes are
+held at VSS, so that each start rises from below, where the followers are strong. Two nodes hold them: sl,
+pulled up from VDD, serves a release by PD; sv, on VBAT and pulled up by long pfets gated at VDD, serves a
+release by VDD's rise, with VBAT or after it, which sl does not survive. Both fall once vbn and c1 rise.
 
 Clamp gate. The ramp clamp (an nfet from the cascode's drain to the ramp, gate VCL) passes I_RAMP while the
 ramp is below VCL - Vgs(Mcl, I_RAMP). The replica Mkr carries I_KN (one P and one C unit, about 1 uA) through
@@ -68,13 +74,22 @@ knee back down. I_KN has VREF's mix, so I_KN*Rkn is as flat as VREF. Ckn holds V
 kick at each discharge and filters the start-up's current overshoot, which a ramp that is never discharged
 would otherwise follow.
 
-RDY timer. C_T is charged by I_T = I_C/2 (two C units in series) from the start-up's release, and Mt, a copy
-of Mc1, trips at about 0.9*Vgs(Mc1) = 0.9*I_C*Rc, so
+RDY: settling detector. y is a replica of VREF at an eighth of its current (one P and one C unit on the
+lines, into 8R) with Cy from y to b, the diode node of Md, fed by I0 = I_C/2. A current i through Cy moves
+Md's current to I0 - i (y falling) or I0 + i (y rising). Two comparators of mirrors read it:
 
-    t_RDY = C_T*0.9*I_C*Rc/(I_C/2) = 1.8*Rc*C_T,
+    falling: Mm = 5/4 Md against Ir = I0, m rises while i > 0.2*I0
+    rising:  Mr = 3/4 Md against Ir2 = I0, m2 falls while i > I0/3
 
-whatever I_C and Vgs are: with Rc about 1.3 MOhm and C_T about 0.31 pF, about 0.7 us after the start-up lets
-go.
+and either holds C_T reset. On y's exponential decay (time constant Ry*Cy) the falling side lets go when y's
+error is Ry*0.2*I0, that is 0.2*I0/(I_P + I_C) of y, about 6 %. Then C_T is charged by I_T = I_P/2 until Mt,
+a copy of Mc1, trips near Vgs(Mc1):
+
+    t_p = C_T*Vgs(Mc1)/(I_P/2),
+
+long enough for VREF (R*Cv about 115 ns) to come within 0.5 %. The margins at rest are the differences of
+mirrors, 1/4 and 1/3 of I0, which mismatch eats; I0, Ir and Ir2 are each two strings of four C units for that
+reason. x falls once Mt trips, and RDY = !(x | PD) is latched until PD.
 
 ## VREF
 
@@ -83,9 +98,8 @@ fed with 8 P and 8 C units (about 8 uA, equal to I_RAMP). VREF must be within 1 
 rises, after a start-up whose overshoot drives it well above that value. With 1 pF on VREF the time constant
 is R0*Cv = 460 ns with R0 alone and 115 ns with R0/4; even from an error as large as VREF itself, reaching 1 %
 takes ln(100), about 4.6 time constants: 0.53 us with R0/4, inside the RDY delay, and 2.1 us with R0. The
-quarter impedance also divides the comparators' kickback on VREF by four. The pre-RDY clamp (a thick pfet from
-VREF to VSS, gate RDY, body VBAT) conducts while RDY = 0 once VREF rises above its threshold and cuts the
-overshoot VREF must decay from; once settled it carries no current, so releasing it at RDY steps nothing.
+quarter impedance also divides the comparators' kickback on VREF by four; still, VREF steps by up to 3 % at
+RDY's edge, as the comparators start, and decays in about 0.2 us.
 
 Centring trim. With t the trim piece in units, R/u = 6*(2 + t)/(8 + t) against 1.5 for R0/4: t of about
 0.24 (18 um) raises R, VREF and the RC part of the period by about 8.6 %, which sets the code range's two ends

@@ -693,3 +693,22 @@ followed a later 20 us VBAT ramp and half held the lines (VREF 16.7 % off at tt,
 in power-down (70 uA at ff). Moving sl itself to VBAT (tried first) met vddrise but started the PD release
 with the lines held from VBAT: the wake's first edge 2.20 us at tt (1.80 before) and no RDY in the startup
 bench's PD window at ss, -40 C, 4.1 V.
+
+## lrc_bias: RDY on the tail of VREF's swing at ff, VDD late
+Failed: bench vddrise at ff, 125 C, code 63, VDD rising late: VREF 0.522 % off its settled value at RDY, over
+the 0.5 % row (CI run of 1c1fbe1).
+Cause: after its overshoot VREF swings by about 1 % over 0.5 us, following the lines' cascode gate VBPCL as it
+settles; the replica y, on the same lines, does not show it, so the detector lets C_T go while VREF is still
+high, and at ff, 125 C the persistence, set by the PTAT I_T, is shortest.
+Fix: C_T 6.5 x 6.5 um (6 x 6 before; persistence +17 %): at most 0.403 % at ff and 0.178 % at tt (`signoff
+sim bench/dev.toml vddrise --corner tt,ss,ff --at vddmode=0,1 --at code=0,63` on ddc8b14). 7 x 7 um read
+0.408 % and y's cascode at VREF's density 0.480 %. Cost: RDY later by about 0.1 us at ss (wakebuf, ss, code
+63, 8 samples: first edge 2.48-2.63 us at 125 C).
+
+## Bench startup: VREF's reference taken inside the step at RDY
+Failed: startup at ss, 125 C, 4.1 V read VREF 0.844 % off at RDY (CI run of 1c1fbe1).
+Cause: the reference was VREF 2.8-3.0 us after the release, and RDY came at 2.66 us; VREF steps by about 3 %
+at RDY's edge as the comparators start (the step is gone with the pair's input on a copy of VREF) and decays in
+about 0.2 us, so the reference still held the step. VREF at RDY was within 0.06 % of the operating point.
+Fix: the release window is 4 us and the reference 3.8-4.0 us after the release: 0.026 % there (CI run of
+077ac68, bench startup's printed figure).
