@@ -87,9 +87,9 @@ a copy of Mc1, trips near Vgs(Mc1):
 
     t_p = C_T*Vgs(Mc1)/(I_P/2),
 
-long enough for VREF (R*Cv about 115 ns) to come within 0.5 %. The margins at rest are the differences of
-mirrors, 1/4 and 1/3 of I0, which mismatch eats; I0, Ir and Ir2 are each two strings of four C units for that
-reason. x falls once Mt trips, and RDY = !(x | PD) is latched until PD.
+long enough for VREF (R*Cv about 115 ns) to come within 0.5 %. The margins at rest, a quarter of I0 on each
+side, are differences of mirrors, which mismatch eats; I0, Ir and Ir2 are each two strings of four C units
+for that reason. x falls once Mt trips, and RDY = !(x | PD) is latched until PD.
 
 ## VREF
 

@@ -702,13 +702,15 @@ settles; the replica y, on the same lines, does not show it, so the detector let
 high, and at ff, 125 C the persistence, set by the PTAT I_T, is shortest.
 Fix: C_T 6.5 x 6.5 um (6 x 6 before; persistence +17 %): at most 0.403 % at ff and 0.178 % at tt (`signoff
 sim bench/dev.toml vddrise --corner tt,ss,ff --at vddmode=0,1 --at code=0,63` on ddc8b14). 7 x 7 um read
-0.408 % and y's cascode at VREF's density 0.480 %. Cost: RDY later by about 0.1 us at ss (wakebuf, ss, code
-63, 8 samples: first edge 2.48-2.63 us at 125 C).
+0.408 % and y's cascode at VREF's density 0.480 %. Cost: RDY later by about 35 ns at ss, 125 C, 4.1 V (startup
+bench, `signoff sim bench/dev.toml startup --corner ss --at temp=125 --at vbat=4.1`: 2.660 us with 6 x 6 um;
+2.695 us in the CI run of 077ac68) and about 80 ns at ss, -40 C (row wake_first_edge_us
+at ss, code 63: 2.371 us in the CI run of 1c1fbe1, 2.450 us in that of 077ac68).
 
 ## Bench startup: VREF's reference taken inside the step at RDY
 Failed: startup at ss, 125 C, 4.1 V read VREF 0.844 % off at RDY (CI run of 1c1fbe1).
 Cause: the reference was VREF 2.8-3.0 us after the release, and RDY came at 2.66 us; VREF steps by about 3 %
-at RDY's edge as the comparators start (the step is gone with the pair's input on a copy of VREF) and decays in
-about 0.2 us, so the reference still held the step. VREF at RDY was within 0.06 % of the operating point.
+at RDY's edge as the comparators start (in a copy of the vddrise deck at ff with the pair's input on a copy of
+VREF the step was gone) and decays in about 0.2 us, so the reference still held the step. VREF at RDY was within 0.06 % of the operating point.
 Fix: the release window is 4 us and the reference 3.8-4.0 us after the release: 0.026 % there (CI run of
 077ac68, bench startup's printed figure).
