@@ -279,7 +279,7 @@ parameters given.
      - RDY never rose in some mismatch samples at -40 C.
      - high
      - Detector's sources at four times the area; s's logic read at two thirds of VDD.
-     - margin rows, mean less 3 sigma: at least 9.78 and 9.28 % (CI run of 077ac68)
+     - margin rows, mean less 3 sigma: at least 9.78 and 9.28 % (CI run of 077ac68); wakebuf at fs, res and cap high, -40 C: 1 of 8 samples never starts (pending)
    * - F33
      - VDD rising with PD low started CLK with VREF far off.
      - high
@@ -1611,6 +1611,6 @@ Deviations from the plan's budgets
   and at the crossings 1.046 V (fs_slow) and 0.946 V (sf_fast), outside the budget's 0.95-1.02 V at ss and at
   both crossings: the crossings move R, and the trim that centres the code range there raises R and VREF
   together.
-- Start-up: at fs with res and cap high, -40 C, 1.98 V, 4.1 V one of 4 samples of bench wakebuf on 0134249
-  did not start (start_fs_cold_hi_mismatch, pending).
+- Start-up: at fs with res and cap high, -40 C, 1.98 V, 4.1 V one of 8 samples of bench wakebuf on 8d0a69d
+  did not start, s resting at 1.166 V (start_fs_cold_hi_mismatch, pending).
 - CI: 96.7 minutes and 677 CPU-minutes against 27 minutes and 150 (F25, not met after three attempts).

@@ -50,7 +50,7 @@ is
   the settled period. At ss, 125 C, VBAT 4.1 V the start is slowest: the first edge came 2.77-2.99 us after
   the release over 8 samples of bench wakebuf (code 63, 1.62 V, on commit ddc8b14; see Not characterised). RDY's detector and the start-up are checked over
   mismatch (see Not characterised for what is not): at fs with res and cap high, -40 C, VDD 1.98 V, VBAT
-  4.1 V one draw of four did not start in a run on an earlier design (listed in signoff/pending).
+  4.1 V one draw of eight does not start (listed in signoff/pending).
 - Supply order: you may bring VBAT up first with VDD absent (PD then reads as power-down), or VDD late; no ramp
   node rises above 1.98 V in any state. VDD's rise with PD low ends power-down as the PD pin does: with VBAT
   and VDD rising together from 0 in 1 us, or VDD rising in 1 us with VBAT present, the first edge came
@@ -221,9 +221,9 @@ The main job (`make`: the wave bench at tt, code 26, transistors, pair extracted
 - Frequency against temperature at other corners than tt, and the temperature drift's stretch row is missed
   (2.96 % at code 32).
 - Start over mismatch at fs with res and cap high, -40 C, VDD 1.98 V, VBAT 4.1 V: the start-up's node s rests
-  there near the level at which its logic reads it, and one of 4 samples of bench wakebuf on commit 0134249
-  never raised RDY (no CLK). The 4 samples run on commit 6ea9d66, other draws, started (RDY 1.83-2.09 us after
-  the release); the cause is not mended (signoff/pending, start_fs_cold_hi_mismatch).
+  there near the level at which its logic reads it, and one of 8 samples of bench wakebuf (code 32, on commit
+  8d0a69d) never raised RDY (no CLK; s at 1.166 V); the other 7 started, RDY 1.85-2.26 us and the first edge
+  1.92-2.33 us after the release. The cause is not mended (signoff/pending, start_fs_cold_hi_mismatch).
 - RDY's time over mismatch beyond these runs of bench wakebuf (the whole macro with PD and the code from
   sky130_fd_sc_hd__buf_2 cells; `signoff sim bench/dev.toml wakebuf` on commit ddc8b14): at ss, code 63,
   1.62 V, 8 samples, RDY 2.29-2.47 us and the first edge 2.39-2.56 us after the release at -40 C, 3.0 V;
