@@ -228,7 +228,9 @@ The main job (`make`: the wave bench at tt, code 26, transistors, pair extracted
   sky130_fd_sc_hd__buf_2 cells; `signoff sim bench/dev.toml wakebuf` on commit ddc8b14): at ss, code 63,
   1.62 V, 8 samples, RDY 2.29-2.47 us and the first edge 2.39-2.56 us after the release at -40 C, 3.0 V;
   2.38-2.54 and 2.48-2.63 us at 125 C, 3.0 V; 2.68-2.90 and 2.77-2.99 us at 125 C, 4.1 V, 6 ns inside the
-  3 us limit in the worst sample; VREF within 0.19 % of its settled value at RDY in every run. The other
+  3 us limit in the worst sample; at ff with res and cap high, 125 C, 4.1 V, 1.98 V, code 63 (on commit
+  f71aae5, the same design), 2.61-2.88 and 2.70-2.98 us, 22 ns inside; VREF within 0.19 % of its settled
+  value at RDY in every run. The other
   corners over mismatch were run on commit 6ea9d66, before C_T's last size (about 35 ns less there): at ss,
   -40 C, 4.1 V, 1.98 V, 4 samples, 2.22-2.37 and 2.31-2.46 us; at fs with res and cap high, -40 C, 4.1 V,
   1.98 V, 4 samples, 1.83-2.09 and 1.90-2.16 us. RDY by 2.5 us, aimed at under the locked 3 us, is not met
