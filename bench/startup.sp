@@ -37,8 +37,12 @@ lirampclock startup bench
 * transient's own start, at VBAT = 0, is unique
 .nodeset v(vbp)={vbat-1.1} v(vbc)={vbat-1.15} v(vbpc)={vbat-1.45} v(vcl)=2.9
 .param tr=2n
+* end of B's window (VDD falls) and of the run
+.param tbe=6.5u tce=8.8u
+.csparam tbe={tbe}
+.csparam tce={tce}
 Vbat vbat 0 dc {vbat} PWL(0 0 0.1u 0 0.4u {vbat})
-Vdd vdd 0 dc {vdd} PWL(0 {vdd} 6.5u {vdd} 6.55u 0 7.1u 0 7.3u {vdd})
+Vdd vdd 0 dc {vdd} PWL(0 {vdd} {tbe} {vdd} {tbe+50n} 0 {tbe+0.6u} 0 {tbe+0.8u} {vdd})
 * PD: VDD-domain logic, 1 from 2.0 to 2.5 us
 Vpd pds 0 dc 0 PWL(0 0 2.0u 0 {2.0u+tr} {vdd} 2.5u {vdd} {2.5u+tr} 0)
 Rpd pds pd 1k
@@ -71,7 +75,11 @@ Cw_rdy rdy 0 6f
 .control
 set num_threads=1
 save @r.xbias.xc.xrb3.rbody[i] @r.xbias.xc.xrb6.rbody[i] @r.xbias.xc.xrc17.rbody[i] v(vbat) v(vdd) v(pd) v(rdy) v(vref) i(Vfla) i(Vra) @r.xvref.xr06.rbody[i] @r.xvref.xrp2.rbody[i]
-tran 1n 8.8u 0 2n
+tran 1n $&tce 0 2n
+let tcd = tbe + 0.5u
+let tb1 = tbe - 0.1u
+let tb2 = tbe - 0.2u
+let tc1 = tce - 0.1u
 meas tran vbmax max v(vbat)
 meas tran vdmax max v(vdd)
 let vh = 0.9*vbmax
@@ -79,15 +87,15 @@ let vhd = 0.5*vdmax
 let vhd9 = 0.9*vdmax
 meas tran tA when v(vbat)=vh rise=1
 meas tran tB when v(pd)=vhd fall=1
-meas tran tC when v(vdd)=vhd9 rise=1 td=7.0u
+meas tran tC when v(vdd)=vhd9 rise=1 td=$&tcd
 let ip = @r.xbias.xc.xrb3.rbody[i] + @r.xbias.xc.xrb6.rbody[i]
 let ic = @r.xbias.xc.xrc17.rbody[i]
 meas tran pA avg ip from=1.9u to=2.0u
-meas tran pB avg ip from=6.4u to=6.5u
-meas tran pC avg ip from=8.7u to=8.8u
+meas tran pB avg ip from=$&tb1 to=$&tbe
+meas tran pC avg ip from=$&tc1 to=$&tce
 meas tran cA avg ic from=1.9u to=2.0u
-meas tran cB avg ic from=6.4u to=6.5u
-meas tran cC avg ic from=8.7u to=8.8u
+meas tran cB avg ic from=$&tb1 to=$&tbe
+meas tran cC avg ic from=$&tc1 to=$&tce
 let wA = (time gt tA) * (time lt 2.0u)
 let dpA = abs(ip - pA) - 0.01*abs(pA)
 let dcA = abs(ic - cA) - 0.01*abs(cA)
@@ -96,7 +104,7 @@ let ecA = dcA gt 0
 let bA = epA + ecA
 let bA = bA gt 0
 let bA = bA * wA
-let wB = (time gt tB) * (time lt 6.5u)
+let wB = (time gt tB) * (time lt tbe)
 let dpB = abs(ip - pB) - 0.01*abs(pB)
 let dcB = abs(ic - cB) - 0.01*abs(cB)
 let epB = dpB gt 0
@@ -104,7 +112,7 @@ let ecB = dcB gt 0
 let bB = epB + ecB
 let bB = bB gt 0
 let bB = bB * wB
-let wC = (time gt tC) * (time lt 8.8u)
+let wC = (time gt tC) * (time lt tce)
 let dpC = abs(ip - pC) - 0.01*abs(pC)
 let dcC = abs(ic - cC) - 0.01*abs(cC)
 let epC = dpC gt 0
@@ -125,17 +133,17 @@ if sC < 0
   let sC = 0
 end
 meas tran trB when v(rdy)=vhd rise=1 td=2.5u
-meas tran vref_end avg v(vref) from=6.3u to=6.5u
+meas tran vref_end avg v(vref) from=$&tb2 to=$&tbe
 meas tran vref_rdy find v(vref) when v(rdy)=vhd rise=1 td=2.5u
-meas tran ivref0 avg @r.xvref.xr06.rbody[i] from=6.3u to=6.5u
-meas tran ivrefp avg @r.xvref.xrp2.rbody[i] from=6.3u to=6.5u
+meas tran ivref0 avg @r.xvref.xr06.rbody[i] from=$&tb2 to=$&tbe
+meas tran ivrefp avg @r.xvref.xrp2.rbody[i] from=$&tb2 to=$&tbe
 let ivref = abs(ivref0) + abs(ivrefp)
-meas tran iramp avg i(Vra) from=6.3u to=6.5u
+meas tran iramp avg i(Vra) from=$&tb2 to=$&tbe
 let rdy_us = (trB - tB)*1e6
 let i_vref_ua = abs(ivref)*1e6
 let i_ramp_ua = abs(iramp)*1e6
 let ratio = i_vref_ua/i_ramp_ua
-meas tran iflb avg i(Vfla) from=6.3u to=6.5u
+meas tran iflb avg i(Vfla) from=$&tb2 to=$&tbe
 let ifl_ua = abs(iflb)*1e6
 let ip_ua = abs(pB)*1e6
 let ic_ua = abs(cB)*1e6
