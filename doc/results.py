@@ -11,8 +11,6 @@ The README's and the datasheet's results tables are this script's output for the
 import collections
 import csv
 import pathlib
-import re
-import statistics
 import sys
 import tomllib
 
@@ -82,17 +80,6 @@ def status(row, value):
     return "met" if ok else "unmet"
 
 
-def three_sigma(row, values):
-    """A 3sigma row's figure at each place: the samples' mean less (a min row) or plus three sigma."""
-    groups = collections.defaultdict(list)
-    for val, where in values:
-        groups[re.sub(r" sample \d+$", "", where)].append(val)
-    sign = -1 if "min" in row else 1
-    word = "less" if sign < 0 else "plus"
-    return [(statistics.mean(g) + sign * 3 * statistics.stdev(g), f"{w}, mean {word} 3 sigma of {len(g)} samples")
-            for w, g in groups.items() if len(g) > 1]
-
-
 def main():
     print("| configuration | row | limit | worst | where | from | status |")
     print("|---|---|---|---|---|---|---|")
@@ -108,10 +95,7 @@ def main():
             if not v:
                 print(f"| {name} | {row['name']} | {limit(row)} | - | - | {source(row)} | not measured |")
                 continue
-            # signoff writes a 3sigma row's statistic itself (mean less and plus three sigma at each place);
-            # only per-sample values are reduced here
-            if row.get("statistic") == "3sigma" and any(re.search(r" sample \d+$", w) for _, w in v):
-                v = three_sigma(row, v)
+            # a 3sigma row's values are signoff's own statistic (mean less and plus three sigma at each place)
             val, where = worst(row, v)
             unit = row.get("unit", "")
             print(f"| {name} | {row['name']} | {limit(row)} | {val:.5g} {unit} | {where} "
