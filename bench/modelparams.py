@@ -144,16 +144,28 @@ def loop_deck(vdd, vbat, segments, env):
     return "\n".join(d) + "\n"
 
 
-def run_ngspice(name, deck, run_dir):
+def start_ngspice(name, deck, run_dir):
+    """Starts one ngspice run (one thread) on deck, its output into mp_NAME.log; finish_ngspice reads it."""
     path = os.path.join(run_dir, "mp_%s.sp" % name)
     open(path, "w").write(deck)
-    r = subprocess.run(["ngspice", "-b", path], cwd=run_dir, capture_output=True, text=True)
-    log = r.stdout + r.stderr
-    open(os.path.join(run_dir, "mp_%s.log" % name), "w").write(log)
-    if r.returncode != 0 or re.search(r"^\s*Error", log, re.M | re.I):
-        fail("ngspice failed on %s (exit %d); see mp_%s.log" % (path, r.returncode, name))
+    out = open(os.path.join(run_dir, "mp_%s.log" % name), "w")
+    proc = subprocess.Popen(["ngspice", "-b", path], cwd=run_dir, stdout=out, stderr=subprocess.STDOUT)
+    out.close()
+    return name, path, proc
+
+
+def run_ngspice(name, deck, run_dir):
+    return finish_ngspice(start_ngspice(name, deck, run_dir), run_dir)
+
+
+def finish_ngspice(started, run_dir):
+    name, path, proc = started
+    rc = proc.wait()
+    log = open(os.path.join(run_dir, "mp_%s.log" % name)).read()
+    if rc != 0 or re.search(r"^\s*Error", log, re.M | re.I):
+        fail("ngspice failed on %s (exit %d); see mp_%s.log" % (path, rc, name))
     vals = {}
-    for line in r.stdout.split("\n"):
+    for line in log.split("\n"):
         m = re.match(r"^(\w+) = (\S+)\s*$", line)
         if m:
             try:
@@ -204,7 +216,18 @@ def corner_env():
 def params(env, log=print):
     """Runs the block simulations at the corner of env; returns the parameters and writes DIR/lrc_params.svh."""
     vdd, vbat = env["vdd"], env["vbat"]
-    main = run_ngspice("loop", loop_deck(vdd, vbat, SEGMENTS, env), env["dir"])
+    # the loop run and the runs at the other supply ends go side by side
+    ends = [v for v in (VDD_LO, VDD_HI) if abs(v - vdd) > 1e-6]
+    started = [start_ngspice("loop", loop_deck(vdd, vbat, SEGMENTS, env), env["dir"])]
+    started += [start_ngspice("tau_%dmv" % round(v * 1000), loop_deck(v, vbat, TAU_SEGMENTS, env), env["dir"])
+                for v in ends]
+    try:
+        done = [finish_ngspice(st, env["dir"]) for st in started]
+    finally:
+        for _, _, proc in started:
+            if proc.poll() is None:
+                proc.kill()
+    main = done[0]
     rs = ramps(main, SEGMENTS, "loop")
     twake = main.get("twake_s")
     if twake is None or not 0 < twake < T_WAKE_END:
@@ -224,14 +247,13 @@ def params(env, log=print):
     # tau: what each half period holds beyond its ramp, h - k(D), codes 0, 32, 63 on both ramps
     # at the corner's VDD each code's k is its mean over every ramp of that code (segment 5's code-32 ramp too)
     taus = {vdd: mean(r["h"] - k_at(r["code"]) for r in rs if r["seg"] < len(TAU_SEGMENTS))}
-    for v in (VDD_LO, VDD_HI):
-        if abs(v - vdd) > 1e-6:
-            name = "tau_%dmv" % round(v * 1000)
-            rv = ramps(run_ngspice(name, loop_deck(v, vbat, TAU_SEGMENTS, env), env["dir"]), TAU_SEGMENTS, name)
-            taus[v] = mean(r["h"] - r["k"] for r in rv)
-            for r in rv:
-                log("modelparams: VDD %g V ramp %s code %2d  h %.4f ns  tau %.4f ns  release %.4f ns"
-                    % (v, r["side"], r["code"], r["h"] * 1e9, (r["h"] - r["k"]) * 1e9, r["rel"] * 1e9))
+    for v, vals in zip(ends, done[1:]):
+        name = "tau_%dmv" % round(v * 1000)
+        rv = ramps(vals, TAU_SEGMENTS, name)
+        taus[v] = mean(r["h"] - r["k"] for r in rv)
+        for r in rv:
+            log("modelparams: VDD %g V ramp %s code %2d  h %.4f ns  tau %.4f ns  release %.4f ns"
+                % (v, r["side"], r["code"], r["h"] * 1e9, (r["h"] - r["k"]) * 1e9, r["rel"] * 1e9))
     tau_lo = taus[min(taus, key=lambda x: abs(x - VDD_LO))]
     tau_hi = taus[min(taus, key=lambda x: abs(x - VDD_HI))]
 
