@@ -152,8 +152,8 @@ XRc17 rc16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 * that RDY came early (ff, VBAT 3.0 V). With fs transistors at -40 C and VDD 1.98 V s does not fall all the
 * way: 0.68 V with res and cap low, and about 1.07 V with them high; over mismatch at ss, -40 C, 1.98 V it
 * rests anywhere from about 0.1 V to 1 V. So only the start-up's own pull-downs (Ms1 to Ms3) and Msp take s;
-* the logic that it gates (x's pull-up, RDY's latch, C_T's reset, VCL's hold) reads it at about two thirds
-* of VDD (sb and sa, below).
+* the logic that it gates (x's pull-up, RDY's latch, C_T's reset, VCL's hold) reads it well above half of
+* VDD at the cold end (sb and sa, below).
 XMsu1 s PD su1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMsu2 su1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMsx s vbn sx VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=41
@@ -368,14 +368,15 @@ XTs t sa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 p
 XMt x t VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 * Ml: RDY holds x low until PD, through Mls, which the start-up opens: RDY glitches high while VDD rises
 * after a loss of VDD, and latched, it held RDY through the whole start
-* sb = !s, read at about 0.65 VDD (pfet W/L 6.7 against the nfet's 0.1), and sa = !sb: s left near 1 V at
-* 1.98 V once the loops run reads as let go (with a balanced inverter, one draw of 4 at ss, -40 C, 4.1 V, 1.98 V
-* rested at 0.98 V and RDY never rose); during the start s stands near VDD. The nfet's L=4 also keeps the
-* inverter's through current small while s rests part way. Mxs pulls x up while the start-up is active.
+* sb = !s, read at 1.23 V at fs, -40 C, 1.98 V (0.62 VDD) and at 0.48-0.74 VDD over the corners (the inverter
+* alone, dc), and sa = !sb: s left near 1.17 V at 1.98 V once the loops run reads as let go; during the start
+* s stands near VDD. The thick-oxide nfet's threshold lifts the trip point most at the cold end, where s rests
+* highest, and its gate adds only about 1 fF to s, whose slow rise times the start. The pfet's threshold caps
+* the trip point: twice its W moves it by 5-35 mV. Mxs pulls x up while the start-up is active.
 XMl x RDY ml VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMls ml sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XSbp sb s VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3
-XSbn sb s VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XSbn sb s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XSap sa sb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XSan sa sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMxs x sb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84

@@ -54,8 +54,11 @@ VBAT 3.0 V.
 Start-up. s is pulled up from VDD by two long pfets in series; while s is high, long nfets pull VBP, VBPC and
 VBC down until both loops conduct. A wide series pair gated by vbn and vr then pulls s to VSS: only when both
 loops run does the start-up let go. The logic that s gates (x's pull-up, RDY's latch, C_T's reset, VCL's
-hold) reads it through an inverter that switches at about two thirds of VDD, because over mismatch and at the
-cold fast corners s comes to rest anywhere from 0.1 V to about 1 V once the loops run.
+hold) reads it through an inverter whose thick-oxide nfet sets its switching point high where s rests highest:
+1.23 V (0.62 VDD) at fs, -40 C, 1.98 V, and 0.48-0.74 VDD over the corners (the inverter alone, dc). Over
+mismatch and at the cold fast corners s comes to rest anywhere from 0.1 V to about 1.17 V once the loops run.
+A thin-oxide nfet made long enough to switch as high would load s with some 15 fF, which slows the whole
+start.
 
 Holding the long-unit lines. Until the core conducts, the lines VBPL and VBCL and their drivers' d nodes are
 held at VSS, so that each start rises from below, where the followers are strong. Two nodes hold them: sl,

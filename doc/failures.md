@@ -714,3 +714,16 @@ at RDY's edge as the comparators start (in a copy of the vddrise deck at ff with
 VREF the step was gone) and decays in about 0.2 us, so the reference still held the step. VREF at RDY was within 0.06 % of the operating point.
 Fix: the release window is 4 us and the reference 3.8-4.0 us after the release: 0.026 % there (CI run of
 077ac68, bench startup's printed figure).
+
+## lrc_bias: s read too low at fs, res and cap high, -40 C
+Failed: bench wakebuf at fs with res and cap high, -40 C, 4.1 V, 1.98 V, code 32, sample 1 of 8 never raised
+RDY (8d0a69d; one of 4 samples on 0134249).
+Cause: once the loops run, s rests there part way (1.166 V in that sample) instead of at VSS, and the
+inverter that reads it (pfet_01v8 W/L 6.7, nfet_01v8 0.42/4) switched at 1.18 V: sb sat at its threshold, sa
+held C_T reset and x high.
+Fix: the inverter's nfet is a thick-oxide nfet_g5v0d10v5 0.42/1, whose threshold lifts the trip point to
+1.23 V there (the inverter alone, dc; 0.48-0.74 VDD over the corners). An nfet_01v8 at L=8 (1.225 V) also
+started the sample, but its 15 fF more gate on s, which a 0.4-0.65 uA pull-up charges, slowed the whole
+start: at ss, 125 C, 4.1 V, code 63 the first edge came 2.84-3.06 us after the release over 8 samples,
+over the 3 us limit. The thick-oxide gate adds about 1 fF; the same runs read 2.71-2.94 us (2.77-2.99 us
+before). The trip point can't go much higher: the pfet's threshold caps it (twice its W moved it 5-35 mV).
