@@ -278,8 +278,8 @@ parameters given.
    * - F32
      - RDY never rose in some mismatch samples at -40 C.
      - high
-     - Detector's sources at four times the area; s's logic read at two thirds of VDD.
-     - margin rows, mean less 3 sigma: at least 9.78 and 9.28 % (CI run of 077ac68); wakebuf at fs, res and cap high, -40 C: 1 of 8 samples never starts (pending)
+     - Detector's sources at four times the area; s read by an inverter with a thick-oxide nfet.
+     - margin rows, mean less 3 sigma: at least 9.78 and 9.28 % (CI run of 077ac68); wakebuf at fs, res and cap high, -40 C: 8 of 8 samples start (2304d52)
    * - F33
      - VDD rising with PD low started CLK with VREF far off.
      - high
@@ -1075,7 +1075,7 @@ mismatch samples).
 
 One case missed on the design of 6a770f6: at fs with res and cap high, -40 C, 1.98 V, 4.1 V the macro did not
 start (s settled near 1.07 V, read as active, and RDY never rose, so osc and wake printed no edges and the
-startup and comp benches failed to run). The design now reads s at about two thirds of VDD (F32), and the case
+startup and comp benches failed to run). The design now reads s with an inverter that switches higher there (F32), and the case
 is the row fs_cold_hi_oscillates of signoff/lirampclock_crossings.toml, met in the CI runs of 1c1fbe1 and 077ac68 (7
 cycles); the sweep was not run again. The same corner with res and cap
 low, where the design of d166245 did not start either (sl half held the long-unit lines), now runs and is the
@@ -1604,13 +1604,11 @@ Deviations from the plan's budgets
 - Period mismatch: sigma 0.58-0.65 % against 0.5 % (F22); the bracket misses in 1 of the crossings' 8 samples
   (code 2 at fs_slow, 9.954 MHz; pending).
 - Mirror ratio: sigma 0.41 % (sf_lo) and 0.37 % (fs_hi) against 0.35 % (F22).
-- RDY: over the 2.5 us aimed at: bench wakebuf on ddc8b14 at ss, code 63, 8 samples, RDY 2.38-2.54 us after
-  the release at 125 C and 2.29-2.47 us at -40 C; the startup bench at ss, 125 C, 4.1 V, 1.62 V read RDY
-  2.695 us after the release in the CI run of 077ac68 (rdy_time_budget, pending).
+- RDY: over the 2.5 us aimed at: bench wakebuf on 2304d52 at ss, code 63, 1.62 V, 8 samples, RDY 2.32-2.48 us
+  after the release at 125 C, 3.0 V, 2.23-2.41 us at -40 C, 3.0 V and 2.62-2.84 us at 125 C, 4.1 V
+  (rdy_time_budget, pending).
 - VREF at the ramps' crossings (the model's block runs in CI): 1.000 V at tt, 1.025 V at ss, 0.957 V at ff
   and at the crossings 1.046 V (fs_slow) and 0.946 V (sf_fast), outside the budget's 0.95-1.02 V at ss and at
   both crossings: the crossings move R, and the trim that centres the code range there raises R and VREF
   together.
-- Start-up: at fs with res and cap high, -40 C, 1.98 V, 4.1 V one of 8 samples of bench wakebuf on 8d0a69d
-  did not start, s resting at 1.166 V (start_fs_cold_hi_mismatch, pending).
 - CI: 96.7 minutes and 677 CPU-minutes against 27 minutes and 150 (F25, not met after three attempts).

@@ -220,20 +220,15 @@ The main job (`make`: the wave bench at tt, code 26, transistors, pair extracted
 - Jitter by transient noise: ngspice's devices are silent in a transient; jitter is a .noise estimate.
 - Frequency against temperature at other corners than tt, and the temperature drift's stretch row is missed
   (2.96 % at code 32).
-- Start over mismatch at fs with res and cap high, -40 C, VDD 1.98 V, VBAT 4.1 V: the start-up's node s rests
-  there near the level at which its logic reads it, and one of 8 samples of bench wakebuf (code 32, on commit
-  8d0a69d) never raised RDY (no CLK; s at 1.166 V); the other 7 started, RDY 1.85-2.26 us and the first edge
-  1.92-2.33 us after the release. The cause is not mended (signoff/pending, start_fs_cold_hi_mismatch).
 - RDY's time over mismatch beyond these runs of bench wakebuf (the whole macro with PD and the code from
-  sky130_fd_sc_hd__buf_2 cells; `signoff sim bench/dev.toml wakebuf` on commit ddc8b14): at ss, code 63,
-  1.62 V, 8 samples, RDY 2.29-2.47 us and the first edge 2.39-2.56 us after the release at -40 C, 3.0 V;
-  2.38-2.54 and 2.48-2.63 us at 125 C, 3.0 V; 2.68-2.90 and 2.77-2.99 us at 125 C, 4.1 V, 6 ns inside the
-  3 us limit in the worst sample; at ff with res and cap high, 125 C, 4.1 V, 1.98 V, code 63 (on commit
-  f71aae5, the same design), 2.61-2.88 and 2.70-2.98 us, 22 ns inside; VREF within 0.19 % of its settled
-  value at RDY in every run. The other
-  corners over mismatch were run on commit 6ea9d66, before C_T's last size (about 35 ns less there): at ss,
-  -40 C, 4.1 V, 1.98 V, 4 samples, 2.22-2.37 and 2.31-2.46 us; at fs with res and cap high, -40 C, 4.1 V,
-  1.98 V, 4 samples, 1.83-2.09 and 1.90-2.16 us. RDY by 2.5 us, aimed at under the locked 3 us, is not met
+  sky130_fd_sc_hd__buf_2 cells; `signoff sim bench/dev.toml wakebuf`, 8 samples each, on the lrc_bias of
+  commit 2304d52): at ss, code 63, 1.62 V, RDY 2.23-2.41 us and the first edge 2.32-2.50 us after the
+  release at -40 C, 3.0 V; 2.32-2.48 and 2.42-2.57 us at 125 C, 3.0 V; 2.62-2.84 and 2.71-2.94 us at 125 C,
+  4.1 V, 64 ns inside the 3 us limit in the worst sample; at ff with res and cap high, 125 C, 4.1 V, 1.98 V,
+  code 63, 2.58-2.85 and 2.68-2.95 us; at fs with res and cap high, -40 C, 4.1 V, 1.98 V, code 32, where the
+  start-up's node s rests highest, 1.83-2.24 and 1.89-2.30 us. VREF within 0.33 % of its settled value at RDY
+  in every run. The corner ss, -40 C, 4.1 V, 1.98 V over mismatch was run on commit 6ea9d66, an earlier
+  start-up (4 samples, 2.22-2.37 and 2.31-2.46 us). RDY by 2.5 us, aimed at under the locked 3 us, is not met
   (signoff/pending, rdy_time_budget). The detector's margins at rest are rows
   (rdy_fall_margin_pct, rdy_rise_margin_pct).
 - Mismatch beyond the fixed-seed samples of the rows above (16 for the comparator delay, 10 for the wake-up
