@@ -35,7 +35,7 @@ parameters given.
      - A PTAT VREF starves the ramp-gated tail at ss, -40 C (comp_delay_ns).
      - high
      - CTAT leg in lrc_bias; VREF flat over temperature; lvt tail sized at ss, -40 C, 1.62 V.
-     - comp (rows comp_delay_ns, comp_delay_mismatch_ns, ss, both ends), on the extracted pair: comp_delay_ns 3.18-3.50 ns: met; comp_delay_mismatch_ns 2.34-5.005 ns over 16 samples at each end (limit 5 ns): missed in sample 2 at 125 C (pending, F30); with both comparators at one code (F30) 1.55-5.034 ns at code 63 (missed there, pending) and 2.35-4.18 ns at code 0. The drawn pair first gave 5.78 ns over mismatch and a stage-2 CMFB margin of 43.9 degrees (CI run of 4b38509); stage 2 got lead capacitors across its CMFB resistors and a tail 1.5 times stage 1's (doc/failures.md)
+     - comp (rows comp_delay_ns, comp_delay_mismatch_ns, ss, both ends), on the extracted pair: comp_delay_ns 3.18-3.50 ns: met; comp_delay_mismatch_ns 2.07-4.18 ns over 16 samples at each end (limit 5 ns): met (CI run of 88d9d72; 5.005 ns in sample 2 at 125 C on the draws before 2304d52); with both comparators at one code (F30) 1.84-4.70 ns at code 63 and 2.46-3.96 ns at code 0: met. The drawn pair first gave 5.78 ns over mismatch and a stage-2 CMFB margin of 43.9 degrees (CI run of 4b38509); stage 2 got lead capacitors across its CMFB resistors and a tail 1.5 times stage 1's (doc/failures.md)
    * - F3
      - The clamp's knee and its stuck ceiling are one device at two currents (ramp_ceiling_v).
      - high
@@ -140,9 +140,10 @@ parameters given.
        (doc/attempts/f16_buffered_lines.patch): ratio sigma 0.40 %, but VREF 2-5 % off at RDY and 196 uW. Fixed
        by the design of F22 and F28 (every mirror unit W=1.5 L=20 on driven lines, RDY from VREF's own settling,
        the steered ramp source): both crossing mismatch rows met over their 8 samples in the CI run of 6a770f6;
-       the draws since the devices added to lrc_bias miss the slow one in 1 of 8 samples (F22).
-     - signoff/lirampclock_crossings.toml, mismatch rows (8 samples): code 2 at fs_slow 9.954-10.212 MHz
-       (missed in sample 1, pending), code 61 at sf_fast 9.641-9.953 MHz: met
+       the draws since the devices added to lrc_bias (F32, F33) missed the slow one in 1 of 8 samples until
+       those of 2304d52 (F22).
+     - signoff/lirampclock_crossings.toml, mismatch rows (8 samples, CI run of 88d9d72): code 2 at fs_slow
+       10.057-10.220 MHz, code 61 at sf_fast 9.827-9.936 MHz: met
    * - F17
      - With Doff near 60 the truncating update settles at +2.2 % at the slow end.
      - high
@@ -192,8 +193,8 @@ parameters given.
        lines, put comp_delay_mismatch_ns at 5.588 ns. The period's sigma (section "Period mismatch by source")
        is 0.58-0.65 %, over 0.5 %; pending row period_mismatch_sigma.
      - ``make mismatch`` (doc/mismatch.py, outside CI); rows slow_crossing_code2_mismatch_mhz and
-       fast_crossing_code61_mismatch_mhz of signoff/lirampclock_crossings.toml (8 samples): code 2 at fs_slow
-       9.954-10.212 MHz (missed in sample 1, pending), code 61 at sf_fast 9.641-9.953 MHz: met
+       fast_crossing_code61_mismatch_mhz of signoff/lirampclock_crossings.toml (8 samples, CI run of 88d9d72):
+       code 2 at fs_slow 10.057-10.220 MHz, code 61 at sf_fast 9.827-9.936 MHz: met
    * - F23
      - DOFF comes from estimated strays, not from the extracted capacitance ratios.
      - high
@@ -208,23 +209,21 @@ parameters given.
      - Fixed: one ramp source steered to the ramp that charges (two g5v0d10v5 pfet switches from the one
        cascode's drain, break before make from lrc_phase's latch; doc/attempts/power_steering_1.md), now with
        the long-unit lines (line drivers 4.6 uW) and the settling detector (about 2.1 uA from VBAT). Its first
-       merge was reverted when its new mismatch draws put comp_delay_mismatch_ns at 5.404 ns; the row now
-       reads 5.005 ns on later draws (F30, pending).
+       merge was reverted when its new mismatch draws put comp_delay_mismatch_ns at 5.404 ns; the row read
+       5.005 ns on later draws and reads 4.177 ns on those of 2304d52 (F30).
      - power (row power_uw, tt): 173.6 uW (budget 180 uW): met
    * - F25
      - CI at 169 of 187 CPU-minutes before any more block is drawn.
      - medium
-     - Not met after three recorded attempts: the truncation tolerance trtol 12 for 7 (an osc run 12-15 %
-       faster, its frequency 0.012 % higher); device bypass (bypass 1: an osc run's device evaluation about
-       30 % faster, frequencies within 0.04 %, comp's delays within 0.03 ns); and the configurations side by
-       side, the macro's at normal priority and the others at nice 19 (doc/attempts/ci_time_3.md, which also
-       has the solver settings tried and not kept). No locked point dropped. The lines, the detector and the
-       later RDY (longer comp, ceiling and model runs) added work; on 8 workers an ngspice run costs about 1.8
-       times its CPU time alone (shared cache and memory). Each configuration's and bench's time in section
-       "CI time".
-     - the CI run of 077ac68: 96.7 minutes and 677 CPU-minutes on this machine, most of the rise from the
-       machine's own speed (section "CI time"); that of 6a770f6 40.0 and 274, that of 99b786f 37.0 and 252,
-       against 27 and 150 (pending row ci_time_budget)
+     - Not met after four recorded attempts: the truncation tolerance trtol 12 for 7; device bypass; the
+       configurations side by side (doc/attempts/ci_time_3.md); and comp's one-code rows from later segments of
+       the locked row's own runs, agree's three codes in one run, the model's block runs side by side
+       (doc/attempts/ci_time_4.md, which has the solver settings tried and not kept). No locked point dropped.
+       An iteration of a whole-macro run costs about four times what it did in attempt 3 (the lines' and the
+       detector's devices, and a slower machine). Each configuration's and bench's time in section "CI time".
+     - the CI run of 88d9d72: 91.2 minutes and 681 CPU-minutes on this machine; that of 077ac68 96.7 and 677
+       (that design's submission ran past the 120 minutes allowed), against 27 and 150 (pending row
+       ci_time_budget)
    * - F26
      - A smaller offset bought with a larger stage-1 pair breaks the delay and VREF's kickback.
      - high
@@ -239,8 +238,8 @@ parameters given.
        4.290 / 4.962 ns at ss, -40 / 125 C, 164.5 uW; not merged, since with the long-unit lines and the
        settling detector comp_delay_mismatch_ns read 5.588 ns (doc/attempts/comp_offset_3.md and .patch). The
        4 mV and 4.5 ns budgets stand in signoff/pending.
-     - comp, rows comp_delay_ns and comp_delay_mismatch_ns at ss, both ends: 3.178-3.495 ns and at most 5.005
-       ns (sample 2 at 125 C); the locked 5 ns missed by 0.005 ns (pending)
+     - comp, rows comp_delay_ns and comp_delay_mismatch_ns at ss, both ends (CI run of 88d9d72): 3.179-3.498 ns
+       and at most 4.177 ns (sample 3 at 125 C): met
    * - F27
      - Cascodes moved into a shared mirror cell would put ramp-following nodes on routes between blocks.
      - medium
@@ -269,7 +268,7 @@ parameters given.
      - Both comparators at code 63 over mismatch: 5.96 ns in the macro at ss.
      - high
      - Mnx twice Mnd, x reset; after three attempts 5.18 ns, pending.
-     - comp rows at codes 63, 0: 5.034 ns (pending), 4.175 ns
+     - comp rows at codes 63, 0 (CI run of 88d9d72): 4.696, 3.96 ns
    * - F31
      - Code 61 at 10.06 MHz at ss, res and cap low, -40 C, 1.98 V.
      - high
@@ -279,29 +278,24 @@ parameters given.
      - RDY never rose in some mismatch samples at -40 C.
      - high
      - Detector's sources at four times the area; s read by an inverter with a thick-oxide nfet.
-     - margin rows, mean less 3 sigma: at least 9.78 and 9.28 % (CI run of 077ac68); wakebuf at fs, res and cap high, -40 C: 8 of 8 samples start (2304d52)
+     - margin rows, mean less 3 sigma: at least 9.78 and 9.29 % (CI run of 88d9d72); wakebuf at fs, res and cap high, -40 C: 8 of 8 samples start (2304d52)
    * - F33
      - VDD rising with PD low started CLK with VREF far off.
      - high
      - sv, on VBAT, holds the long-unit lines until the core conducts; C_T 6.5 x 6.5 um.
-     - vddrise rows (CI, 077ac68): first edge 1.45-2.36 us; VREF at RDY at most 0.403 %
+     - vddrise rows (CI, 88d9d72): first edge 1.50-2.30 us; VREF at RDY at most 0.336 %
 
 The run
 -------
 
-The CI run of commit 077ac68: a clean clone with ../shared beside it, ``bash .ci/run`` with an empty HOME,
-96.7 minutes on this 8-core machine (677 CPU-minutes, ``time``'s user and system figures), nothing else
-running (section "CI time"). signoff/lirampclock.toml ended ``SIGNOFF OPEN``: 33 of 35 rows and 3 of 3
-faults; comp_delay_mismatch_ns read 5.005 ns and comp_delay_code63_mismatch_ns 5.034 ns (ss, 125 C, sample 2),
-both listed in signoff/pending (F30). signoff/lirampclock_crossings.toml ended ``SIGNOFF OPEN``: 9 of 10
-rows; slow_crossing_code2_mismatch_mhz read 9.954 MHz (fs_slow, sample 1), listed in signoff/pending (F22);
-fs_cold_hi_oscillates read 7 cycles. signoff/lrc_comppair.toml ended ``SIGNOFF PASS`` (DRC, LVS,
-extraction, pair_delay_ns 3.381-3.724 ns, area 10,890 um2, the layout fault). Against the CI run of 6a770f6
-(29 of 29 macro rows): the settling detector's sources at four times the area and s read at two thirds of VDD
-(F32), the lines' hold on VBAT (F33) and C_T 6.5 x 6.5 um; the devices added to lrc_bias re-drew the
-mismatch samples, and the comparator delay over mismatch went from 4.510 to 5.005 ns and code 2 at fs_slow
-over mismatch from 10.085 to 9.954 MHz in its worst sample; the ramp ceiling rose from 1.850 to 1.901 V and
-the power-down current at ff from 0.550 to 0.629 uA.
+The CI run of commit 88d9d72: a clean clone with ../shared beside it, ``bash .ci/run`` with an empty HOME,
+91.2 minutes on this 8-core machine (681 CPU-minutes, ``time``'s user and system figures), nothing else
+running (section "CI time"). signoff/lirampclock.toml ended ``SIGNOFF PASS``: every row met and 3 of 3 faults
+caught; signoff/lirampclock_crossings.toml ended ``SIGNOFF PASS``: 10 of 10 rows; signoff/lrc_comppair.toml
+ended ``SIGNOFF PASS`` (DRC, LVS, extraction, pair_delay_ns, area 10,890 um2, the layout fault). The
+thick-oxide nfet that reads s (F32, commit 2304d52) re-drew the mismatch samples: comp_delay_mismatch_ns reads
+4.177 ns and comp_delay_code63_mismatch_ns 4.696 ns (5.005 and 5.034 ns on the draws of 077ac68), and code 2
+at fs_slow over mismatch at least 10.057 MHz (9.954 MHz before). The budgets not met stand in signoff/pending.
 
 The tables below are the run's T(2) and T(61) at every corner and crossing, and every row's least and
 greatest figure by corner.
@@ -320,28 +314,28 @@ greatest figure by corner.
      - T(61) ns
    * - tt
      - -40, 3.0, 1.62
-     - 13.200
+     - 13.201
      - 75.8
      - 7.245
      - 138.0
    * - tt
      - -40, 3.0, 1.98
-     - 13.442
+     - 13.450
      - 74.4
      - 7.308
      - 136.8
    * - tt
      - -40, 4.1, 1.62
-     - 13.207
+     - 13.206
      - 75.7
      - 7.248
      - 138.0
    * - tt
      - -40, 4.1, 1.98
-     - 13.455
+     - 13.458
      - 74.3
-     - 7.312
-     - 136.8
+     - 7.314
+     - 136.7
    * - tt
      - 125, 3.0, 1.62
      - 12.851
@@ -350,15 +344,15 @@ greatest figure by corner.
      - 141.3
    * - tt
      - 125, 3.0, 1.98
-     - 12.910
+     - 12.909
      - 77.5
      - 7.096
      - 140.9
    * - tt
      - 125, 4.1, 1.62
-     - 12.881
+     - 12.882
      - 77.6
-     - 7.093
+     - 7.094
      - 141.0
    * - tt
      - 125, 4.1, 1.98
@@ -374,105 +368,105 @@ greatest figure by corner.
      - 178.6
    * - ss
      - -40, 3.0, 1.98
-     - 10.640
+     - 10.641
      - 94.0
      - 5.675
      - 176.2
    * - ss
      - -40, 4.1, 1.62
-     - 10.370
-     - 96.4
-     - 5.602
+     - 10.367
+     - 96.5
+     - 5.603
      - 178.5
    * - ss
      - -40, 4.1, 1.98
-     - 10.645
+     - 10.646
      - 93.9
-     - 5.679
+     - 5.678
      - 176.1
    * - ss
      - 125, 3.0, 1.62
-     - 10.190
+     - 10.191
      - 98.1
-     - 5.507
+     - 5.508
      - 181.6
    * - ss
      - 125, 3.0, 1.98
      - 10.262
      - 97.4
-     - 5.524
+     - 5.525
      - 181.0
    * - ss
      - 125, 4.1, 1.62
-     - 10.207
+     - 10.208
      - 98.0
      - 5.516
      - 181.3
    * - ss
      - 125, 4.1, 1.98
-     - 10.285
+     - 10.284
      - 97.2
-     - 5.535
+     - 5.534
      - 180.7
    * - ff
      - -40, 3.0, 1.62
-     - 17.265
+     - 17.266
      - 57.9
-     - 9.669
+     - 9.668
      - 103.4
    * - ff
      - -40, 3.0, 1.98
-     - 17.474
+     - 17.473
      - 57.2
      - 9.734
      - 102.7
    * - ff
      - -40, 4.1, 1.62
-     - 17.274
+     - 17.273
      - 57.9
-     - 9.675
+     - 9.673
      - 103.4
    * - ff
      - -40, 4.1, 1.98
      - 17.486
      - 57.2
-     - 9.739
+     - 9.740
      - 102.7
    * - ff
      - 125, 3.0, 1.62
-     - 16.672
+     - 16.674
      - 60.0
-     - 9.404
+     - 9.405
      - 106.3
    * - ff
      - 125, 3.0, 1.98
-     - 16.729
+     - 16.727
      - 59.8
-     - 9.423
+     - 9.422
      - 106.1
    * - ff
      - 125, 4.1, 1.62
-     - 16.722
+     - 16.725
      - 59.8
-     - 9.426
+     - 9.428
      - 106.1
    * - ff
      - 125, 4.1, 1.98
-     - 16.783
+     - 16.781
      - 59.6
      - 9.445
      - 105.9
    * - fs_slow
      - its own
-     - 10.146
-     - 98.6
+     - 10.147
+     - 98.5
      - -
      - -
    * - sf_fast
      - its own
      - -
      - -
-     - 9.872
+     - 9.870
      - 101.3
    * - ss_fast
      - its own
@@ -482,8 +476,8 @@ greatest figure by corner.
      - 101.2
    * - ff_slow
      - its own
-     - 10.181
-     - 98.2
+     - 10.178
+     - 98.3
      - -
      - -
 
@@ -506,8 +500,8 @@ greatest figure by corner.
    * - lirampclock
      - bias_loop_pm_deg
      - ff
-     - 75.76
-     - 77.22
+     - 75.75
+     - 77.21
      - 2
    * - lirampclock
      - bias_loop_pm_deg
@@ -518,26 +512,26 @@ greatest figure by corner.
    * - lirampclock
      - bias_loop_pm_deg
      - tt
-     - 76.44
-     - 77.45
+     - 76.43
+     - 77.44
      - 2
    * - lirampclock
      - bias_start_us
      - ff
-     - 0.1633
-     - 0.4513
+     - 0.1621
+     - 0.4293
      - 12
    * - lirampclock
      - bias_start_us
      - ss
-     - 0.225
-     - 0.887
+     - 0.2247
+     - 0.8275
      - 12
    * - lirampclock
      - bias_start_us
      - tt
-     - 0.169
-     - 0.609
+     - 0.167
+     - 0.5745
      - 12
    * - lirampclock
      - cal_bench_failures
@@ -548,20 +542,20 @@ greatest figure by corner.
    * - lirampclock
      - cal_err_pct
      - ff
-     - 0.9571
-     - 1.276
+     - 0.9917
+     - 1.151
      - 2
    * - lirampclock
      - cal_err_pct
      - ss
-     - 0.5727
-     - 1.327
+     - 0.6458
+     - 1.202
      - 2
    * - lirampclock
      - cal_err_pct
      - tt
-     - 0.8146
-     - 0.9632
+     - 0.8105
+     - 0.898
      - 2
    * - lirampclock
      - cal_leakage_nw
@@ -603,55 +597,55 @@ greatest figure by corner.
      - code2_mhz
      - ss
      - 10.19
-     - 10.64
+     - 10.65
      - 8
    * - lirampclock
      - code2_mhz
      - tt
      - 12.85
-     - 13.45
+     - 13.46
      - 8
    * - lirampclock
      - code61_mhz
      - ff
-     - 9.404
-     - 9.739
+     - 9.405
+     - 9.74
      - 8
    * - lirampclock
      - code61_mhz
      - ss
-     - 5.507
-     - 5.679
+     - 5.508
+     - 5.678
      - 8
    * - lirampclock
      - code61_mhz
      - tt
      - 7.078
-     - 7.312
+     - 7.314
      - 8
    * - lirampclock
      - comp_delay_code0_mismatch_ns
      - ss
-     - 2.349
-     - 4.175
+     - 2.464
+     - 3.96
      - 64
    * - lirampclock
      - comp_delay_code63_mismatch_ns
      - ss
-     - 1.546
-     - 5.034
+     - 1.836
+     - 4.696
      - 64
    * - lirampclock
      - comp_delay_mismatch_ns
      - ss
-     - 2.341
-     - 5.005
+     - 2.066
+     - 4.177
      - 64
    * - lirampclock
      - comp_delay_ns
      - ss
-     - 3.178
-     - 3.495
+     - 3.179
+     - 3.498
      - 4
    * - lirampclock
      - flow_hold_slack_ns
@@ -680,20 +674,20 @@ greatest figure by corner.
    * - lirampclock
      - model_agree_pct
      - ff
-     - 0.2581
-     - 0.2581
+     - 0.1798
+     - 0.1798
      - 1
    * - lirampclock
      - model_agree_pct
      - ss
-     - 0.04015
-     - 0.04015
+     - 0.04414
+     - 0.04414
      - 1
    * - lirampclock
      - model_agree_pct
      - tt
-     - 0.3684
-     - 0.3684
+     - 0.3065
+     - 0.3065
      - 1
    * - lirampclock
      - oscillates
@@ -722,8 +716,8 @@ greatest figure by corner.
    * - lirampclock
      - power_uw
      - tt
-     - 173.6
-     - 173.6
+     - 173.7
+     - 173.7
      - 1
    * - lirampclock
      - poweron_settle_us
@@ -746,74 +740,74 @@ greatest figure by corner.
    * - lirampclock
      - ramp_ceiling_v
      - ff
-     - -2.791e-07
-     - 1.901
+     - -2.831e-07
+     - 1.903
      - 16
    * - lirampclock
      - ramp_ceiling_v
      - ss
-     - -9.683e-07
-     - 1.805
+     - -9.693e-07
+     - 1.806
      - 16
    * - lirampclock
      - ramp_ceiling_v
      - tt
-     - -6.684e-07
-     - 1.852
+     - -6.677e-07
+     - 1.853
      - 16
    * - lirampclock
      - rdy_fall_margin_pct
      - ff
-     - 9.857
-     - 40.95
+     - 9.883
+     - 40.92
      - 4
    * - lirampclock
      - rdy_fall_margin_pct
      - ss
-     - 9.778
+     - 9.779
      - 41.28
      - 4
    * - lirampclock
      - rdy_fall_margin_pct
      - tt
-     - 9.785
-     - 41.15
+     - 9.802
+     - 41.14
      - 4
    * - lirampclock
      - rdy_rise_margin_pct
      - ff
-     - 9.285
-     - 28.77
+     - 9.288
+     - 28.75
      - 4
    * - lirampclock
      - rdy_rise_margin_pct
      - ss
-     - 11.21
-     - 31.73
+     - 11.22
+     - 31.52
      - 4
    * - lirampclock
      - rdy_rise_margin_pct
      - tt
      - 10.19
-     - 30.08
+     - 30.06
      - 4
    * - lirampclock
      - temp_drift_pct
      - tt
-     - 2.959
-     - 2.959
+     - 2.979
+     - 2.979
      - 1
    * - lirampclock
      - tt_code2_mhz
      - tt
-     - 13.32
-     - 13.32
+     - 13.33
+     - 13.33
      - 1
    * - lirampclock
      - tt_code61_mhz
      - tt
-     - 7.293
-     - 7.293
+     - 7.291
+     - 7.291
      - 1
    * - lirampclock
      - tt_oscillates
@@ -824,176 +818,176 @@ greatest figure by corner.
    * - lirampclock
      - vbat_shift_pct
      - ff
-     - 0.2286
-     - 0.2286
+     - 0.2753
+     - 0.2753
      - 1
    * - lirampclock
      - vbat_shift_pct
      - ss
-     - 0.03113
-     - 0.03113
+     - 0.03417
+     - 0.03417
      - 1
    * - lirampclock
      - vbat_shift_pct
      - tt
-     - 0.1111
-     - 0.1111
+     - 0.09809
+     - 0.09809
      - 1
    * - lirampclock
      - vddrise_first_edge_us
      - ff
-     - 1.45
-     - 1.539
+     - 1.499
+     - 1.528
      - 4
    * - lirampclock
      - vddrise_first_edge_us
      - ss
-     - 2.28
-     - 2.358
+     - 2.228
+     - 2.3
      - 4
    * - lirampclock
      - vddrise_first_edge_us
      - tt
-     - 1.759
-     - 1.819
+     - 1.73
+     - 1.806
      - 4
    * - lirampclock
      - vddrise_min_pulse_pct
      - ff
-     - 49.58
-     - 49.77
+     - 49.57
+     - 49.75
      - 4
    * - lirampclock
      - vddrise_min_pulse_pct
      - ss
-     - 49.3
+     - 49.28
      - 49.65
      - 4
    * - lirampclock
      - vddrise_min_pulse_pct
      - tt
-     - 49.48
-     - 49.74
+     - 49.46
+     - 49.73
      - 4
    * - lirampclock
      - vddrise_settle_pct
      - ff
-     - 0.0472
-     - 0.1044
+     - 0.06255
+     - 0.09837
      - 4
    * - lirampclock
      - vddrise_settle_pct
      - ss
-     - 0.01954
-     - 0.08243
+     - 0.02284
+     - 0.06852
      - 4
    * - lirampclock
      - vddrise_settle_pct
      - tt
-     - 0.04464
-     - 0.1401
+     - 0.08553
+     - 0.1463
      - 4
    * - lirampclock
      - vddrise_vref_at_rdy_pct
      - ff
-     - 0.2602
-     - 0.4027
+     - 0.2934
+     - 0.3356
      - 4
    * - lirampclock
      - vddrise_vref_at_rdy_pct
      - ss
-     - 0.0005845
-     - 0.03937
+     - 0.01452
+     - 0.05312
      - 4
    * - lirampclock
      - vddrise_vref_at_rdy_pct
      - tt
-     - 0.1368
-     - 0.1778
+     - 0.1669
+     - 0.2022
      - 4
    * - lirampclock
      - wake_first_edge_us
      - ff
-     - 1.695
-     - 1.721
+     - 1.669
+     - 1.694
      - 2
    * - lirampclock
      - wake_first_edge_us
      - ss
-     - 2.407
-     - 2.45
+     - 2.344
+     - 2.39
      - 2
    * - lirampclock
      - wake_first_edge_us
      - tt
-     - 1.915
-     - 1.948
+     - 1.876
+     - 1.91
      - 2
    * - lirampclock
      - wake_min_pulse_mismatch_pct
      - tt
-     - 49.31
-     - 49.9
+     - 49.14
+     - 49.81
      - 10
    * - lirampclock
      - wake_min_pulse_pct
      - ff
-     - 49.61
-     - 49.77
+     - 49.6
+     - 49.78
      - 2
    * - lirampclock
      - wake_min_pulse_pct
      - ss
-     - 49.32
+     - 49.31
      - 49.65
      - 2
    * - lirampclock
      - wake_min_pulse_pct
      - tt
-     - 49.49
-     - 49.72
+     - 49.47
+     - 49.74
      - 2
    * - lirampclock
      - wake_settle_pct
      - ff
-     - 0.05371
-     - 0.09496
+     - 0.05558
+     - 0.06256
      - 2
    * - lirampclock
      - wake_settle_pct
      - ss
-     - 0.01335
-     - 0.04096
+     - 0.04624
+     - 0.05407
      - 2
    * - lirampclock
      - wake_settle_pct
      - tt
-     - 0.06081
-     - 0.08838
+     - 0.03299
+     - 0.113
      - 2
    * - lirampclock_crossings
      - crossing_cal_err_pct
      - fs_slow
-     - 1.319
-     - 1.319
+     - 1.098
+     - 1.098
      - 1
    * - lirampclock_crossings
      - crossing_cal_err_pct
      - sf_fast
-     - 0.7151
-     - 0.7151
+     - 0.7902
+     - 0.7902
      - 1
    * - lirampclock_crossings
      - fast_crossing_code61_mhz
      - sf_fast
-     - 9.872
-     - 9.872
+     - 9.87
+     - 9.87
      - 1
    * - lirampclock_crossings
      - fast_crossing_code61_mismatch_mhz
      - sf_fast
-     - 9.641
-     - 9.953
+     - 9.827
+     - 9.936
      - 8
    * - lirampclock_crossings
      - ff_crossing_code2_mhz
@@ -1022,8 +1016,8 @@ greatest figure by corner.
    * - lirampclock_crossings
      - slow_crossing_code2_mismatch_mhz
      - fs_slow
-     - 9.954
-     - 10.21
+     - 10.06
+     - 10.22
      - 8
    * - lirampclock_crossings
      - ss_crossing_code61_mhz
@@ -1034,14 +1028,14 @@ greatest figure by corner.
    * - lirampclock_crossings
      - vref_err_at_rdy_pct
      - fs_slow
-     - 0.002986
-     - 0.05504
+     - 0.01561
+     - 0.1092
      - 8
    * - lirampclock_crossings
      - vref_err_at_rdy_pct
      - sf_fast
-     - 0.08728
-     - 0.1864
+     - 0.0613
+     - 0.18
      - 8
    * - lrc_comppair
      - pair_area_um2
@@ -1421,7 +1415,7 @@ long-unit lines now give (the first table).
 Temperature drift
 -----------------
 
-temp_drift_pct (stretch, at most 2 %) reads 2.959 % at tt, code 32 (CI run of 077ac68; 2.994 % in that of
+temp_drift_pct (stretch, at most 2 %) reads 2.979 % at tt, code 32 (CI run of 88d9d72; 2.959 % in that of 077ac68, 2.994 % in that of
 6a770f6, 2.990 % in that of 99b786f, 2.088 % in that of a90ac15, before the long-unit lines): f falls above
 27 C. Block runs at tt, VBAT
 3.7 V, VDD 1.8 V at -40, 27 and 125 C (``signoff sim bench/dev.toml startup tau --corner tt --at
@@ -1466,19 +1460,16 @@ here.
 CI time
 -------
 
-From the CI run of commit 077ac68 (a clean clone, nothing else running). The three configurations ran side by
-side at one priority: signoff/lirampclock.toml 4,866 s of spec checks and 931 s of faults;
-signoff/lirampclock_crossings.toml 1,327 s of spec checks; signoff/lrc_comppair.toml its DRC in 27 s, LVS
-and extraction in 2 s each and its row in 54 s. The whole CI took 96.7 minutes and 677 CPU-minutes (``time``
-of .ci/run), against the 27 minutes and 150 CPU-minutes aimed at: not met. Earlier runs on this machine:
-6a770f6 40.0 and 274, 99b786f 37.0 and 252, 8774d51 30.1 and 196, 07916e5 37.0 and 244. The machine seems to
-run the same deck about twice as slowly as it did: alone, the startup deck of 6a770f6 at tt took 32.6 s (``signoff sim
-bench/dev.toml startup --corner tt`` on a worktree of 6a770f6), where the startup runs of the CI run of 6a770f6
-averaged 16 s over their 12 corners; the same run of 077ac68, with its 1 us longer window, took 42.4 s. Eight runs side by side
-each cost about 1.5 times the CPU of one alone here (a copy of the startup deck at ss, 125 C, 4.1 V cut at 5.5 us: 18.7 s
-alone, 26.1-29.6 s each of eight). Benches: "span" is the time from the first file written in the bench's first run
-folder to the last in its last, "sum" the sum over its run folders; in the first 22 minutes the crossing
-configuration's runs shared the cores, so the sums count waiting as well as work and exceed the CPU time.
+From the CI run of commit 88d9d72 (a clean clone, nothing else running). The three configurations ran side by
+side. The whole CI took 91.2 minutes and 681 CPU-minutes (``time`` of .ci/run), against the 27 minutes and
+150 CPU-minutes aimed at: not met. Earlier runs on this machine: 077ac68 96.7 and 677 (its submission ran past
+the 120 minutes allowed), 6a770f6 40.0 and 274, 99b786f 37.0 and 252. Since 077ac68 comp runs 34 times instead
+of 98, agree one run a corner instead of three, and the model's block runs go side by side
+(doc/attempts/ci_time_4.md); the runs themselves were slower that day (osc's 123 runs 16,685 s against
+14,897 s), which took most of the saving back. Benches: "span" is the time from the first file written in the
+bench's first run folder to the last in its last, "sum" the sum over its run folders; while the crossing
+configuration ran, its runs shared the cores, so the sums count waiting as well as work and exceed the CPU
+time.
 
 .. generated by doc/citime.py from the run folders
 
@@ -1491,118 +1482,118 @@ configuration's runs shared the cores, so the sums count waiting as well as work
      - sum s
    * - lirampclock, adaptive
      - 1
-     - 156
-     - 156
+     - 194
+     - 194
    * - lirampclock, agree
      - 3
-     - 1087
-     - 2311
+     - 774
+     - 1434
    * - lirampclock, biasloop
      - 6
-     - 126
-     - 295
+     - 136
+     - 378
    * - lirampclock, calbench
      - 1
-     - 18
-     - 18
+     - 31
+     - 31
    * - lirampclock, calibrate
      - 6
-     - 498
-     - 2051
+     - 687
+     - 2781
    * - lirampclock, ceiling
      - 12
-     - 483
-     - 2459
+     - 628
+     - 3185
    * - lirampclock, cmfb
      - 6
      - 15
-     - 29
+     - 23
    * - lirampclock, comp
-     - 98
-     - 2381
-     - 8822
+     - 34
+     - 669
+     - 4446
    * - lirampclock, flow
      - 1
-     - 340
-     - 340
+     - 341
+     - 341
    * - lirampclock, noise
      - 1
-     - 367
-     - 367
+     - 347
+     - 347
    * - lirampclock, osc
      - 123
-     - 3613
-     - 14897
+     - 4359
+     - 16685
    * - lirampclock, pd
      - 1
-     - 23
-     - 23
+     - 48
+     - 48
    * - lirampclock, power
      - 1
-     - 261
-     - 261
+     - 528
+     - 528
    * - lirampclock, poweron
      - 6
-     - 144
-     - 275
+     - 111
+     - 281
    * - lirampclock, rdymargin
      - 96
-     - 115
-     - 643
+     - 207
+     - 856
    * - lirampclock, startup
      - 12
-     - 106
-     - 556
+     - 155
+     - 596
    * - lirampclock, supply
      - 3
-     - 275
-     - 559
+     - 425
+     - 892
    * - lirampclock, tempco
      - 1
-     - 267
-     - 267
+     - 308
+     - 308
    * - lirampclock, vddrise
      - 12
-     - 463
-     - 1964
+     - 477
+     - 2398
    * - lirampclock, wake
      - 16
-     - 594
-     - 2563
+     - 724
+     - 2956
    * - lirampclock_crossings, calibrate
      - 2
-     - 485
-     - 725
+     - 369
+     - 552
    * - lirampclock_crossings, osc
      - 22
-     - 802
-     - 5329
+     - 886
+     - 5932
    * - lirampclock_crossings, startup
      - 16
-     - 381
-     - 1676
+     - 476
+     - 2015
    * - lrc_comppair, pair
      - 2
-     - 52
-     - 101
+     - 40
+     - 74
 
-Summed over every bench: 46686 s (778.1 CPU-minutes).
+Summed over every bench: 47280 s (788.0 CPU-minutes).
 
-The macro's configuration sums 38,856 s over its benches. osc's 123 whole-circuit runs (every code, rail and
-temperature end of the oscillation and bracket rows) take 14,897 s of it, comp's 98 runs 8,822 s, and the rows
-added since 6a770f6 (vddrise, rdymargin) 2,607 s. On 2 cores the CI would take about half its CPU-minutes if a run cost what it
-costs here, some 340 minutes, or some 230 if a run costs two thirds of that with fewer beside it; either is
+The macro's configuration sums 38,708 s over its benches. osc's 123 whole-circuit runs (every code, rail and
+temperature end of the oscillation and bracket rows) take 16,685 s of it, comp's 34 runs 4,446 s, and the rows
+added since 6a770f6 (vddrise, rdymargin) 3,254 s. On 2 cores the CI would take about half its CPU-minutes if a
+run cost what it costs here, some 340 minutes,
 far past the 120 minutes that CI allows. Not run on a 2-core machine.
 
 Deviations from the plan's budgets
 ----------------------------------
 
-- Comparator part of tau at ss, 1.62 V: 3.18-3.50 ns extracted, 5.005 ns over mismatch (5.034 ns with both
+- Comparator part of tau at ss, 1.62 V: 3.18-3.50 ns extracted, 4.18 ns over mismatch (4.70 ns with both
   comparators at code 63), against a budget of 2.5 ns and the 4.5 ns aimed at for the delay over mismatch
-  (rows: 5 ns, missed in sample 2 at 125 C and pending); in the whole macro one comparator of 8 samples read
-  5.18 ns (F30, pending).
-- Period mismatch: sigma 0.58-0.65 % against 0.5 % (F22); the bracket misses in 1 of the crossings' 8 samples
-  (code 2 at fs_slow, 9.954 MHz; pending).
+  (rows: 5 ns, met; comp_delay_mismatch_margin pending); in the whole macro one comparator of 8 samples read
+  5.18 ns on earlier draws (F30, comp_delay_macro_mismatch, pending).
+- Period mismatch: sigma 0.58-0.65 % against 0.5 % (F22); the bracket holds in the crossings' 8 samples of
+  the draws of 2304d52 (code 2 at fs_slow at least 10.057 MHz), where it missed in 1 (9.954 MHz) before.
 - Mirror ratio: sigma 0.41 % (sf_lo) and 0.37 % (fs_hi) against 0.35 % (F22).
 - RDY: over the 2.5 us aimed at: bench wakebuf on 2304d52 at ss, code 63, 1.62 V, 8 samples, RDY 2.32-2.48 us
   after the release at 125 C, 3.0 V, 2.23-2.41 us at -40 C, 3.0 V and 2.62-2.84 us at 125 C, 4.1 V

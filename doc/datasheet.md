@@ -41,22 +41,23 @@ is
 - Power-down (PD = 1, or VDD absent): bias, mirrors and comparators off, the ramp clamp gate at VSS, both ramps
   discharged, CLK = 0. The macro draws its power-down current from both rails.
 - Wake-up (PD 1 -> 0): the bias starts; RDY (internal) rises once a replica of VREF has stopped moving, so
-  that VREF is within 0.5 % of its running value at RDY (at most 0.336 % in the startup bench at every
-  corner, both temperature ends and both VBAT ends, and at most 0.186 % at the crossings over 8 samples, CI
-  run of 077ac68); until then the ramps stay discharged and the latch reset, so no short pulse leaves the
+  that VREF is within 0.5 % of its running value at RDY (at most 0.330 % in the startup bench at every
+  corner, both temperature ends and both VBAT ends, and at most 0.180 % at the crossings over 8 samples, CI
+  run of 88d9d72); until then the ramps stay discharged and the latch reset, so no short pulse leaves the
   macro. VREF steps by up to about 3 % at RDY's edge, as the comparators start, and decays with a time constant
   of about 0.2 us. The first CLK edge comes when ramp A first crosses VREF, about 1.8 us after release at typical and
-  at most 2.45 us at the slow corner (CI run of 077ac68); from the eighth edge every period is within 1 % of
-  the settled period. At ss, 125 C, VBAT 4.1 V the start is slowest: the first edge came 2.77-2.99 us after
-  the release over 8 samples of bench wakebuf (code 63, 1.62 V, on commit ddc8b14; see Not characterised). RDY's detector and the start-up are checked over
-  mismatch (see Not characterised for what is not): at fs with res and cap high, -40 C, VDD 1.98 V, VBAT
-  4.1 V one draw of eight does not start (listed in signoff/pending).
+  at most 2.390 us at the slow corner (CI run of 88d9d72); from the eighth edge every period is within 1 % of
+  the settled period. At ss, 125 C, VBAT 4.1 V the start is slowest: the first edge came 2.71-2.94 us after
+  the release over 8 samples of bench wakebuf (code 63, 1.62 V, on commit 2304d52; see Not characterised). RDY's
+  detector and the start-up are checked over mismatch (see Not characterised for what is not): at fs with res
+  and cap high, -40 C, VDD 1.98 V, VBAT 4.1 V, where the start-up's node s rests highest, all eight draws of
+  bench wakebuf start (first edge 1.89-2.30 us, on commit 2304d52).
 - Supply order: you may bring VBAT up first with VDD absent (PD then reads as power-down), or VDD late; no ramp
   node rises above 1.98 V in any state. VDD's rise with PD low ends power-down as the PD pin does: with VBAT
   and VDD rising together from 0 in 1 us, or VDD rising in 1 us with VBAT present, the first edge came
-  1.45-2.36 us after VDD's rise, every period from the eighth edge within 0.141 % of the settled period and no
-  pulse under 49.30 % of it, at tt, ss and ff, codes 0 and 63, with VREF within 0.403 % of its settled value
-  at RDY (bench vddrise, CI run of 077ac68). If VDD is present while VBAT rises (as when VDD comes from a regulator
+  1.50-2.30 us after VDD's rise, every period from the eighth edge within 0.146 % of the settled period and no
+  pulse under 49.29 % of it, at tt, ss and ff, codes 0 and 63, with VREF within 0.336 % of its settled value
+  at RDY (bench vddrise, CI run of 88d9d72). If VDD is present while VBAT rises (as when VDD comes from a regulator
   on VBAT) and PD is low, the bias starts by itself as VBAT rises and has settled when VBAT reaches its level
   (VBAT from 0 to its level in 20 us, VDD present or following VBAT 0.2 V below it: bench poweron, row
   poweron_settle_us). CLK then starts before VBAT reaches 3.0 V: in the whole-macro runs of that ramp its
@@ -74,7 +75,7 @@ The wake-up plot is from `make curves` (doc/plot_curves.py: `signoff sim bench/d
 periods from 101.50 ns to 100.55 ns by the eighth edge.
 
 ## Characteristics
-Unless a line says otherwise, every figure is from the CI run of commit 077ac68 (`signoff run` on
+Unless a line says otherwise, every figure is from the CI run of commit 88d9d72 (`signoff run` on
 signoff/lirampclock.toml, signoff/lirampclock_crossings.toml and signoff/lrc_comppair.toml). "From" says what
 made it: T = transistors with the comparator pair extracted from its layout and the other blocks their
 schematics; S = transistors, schematic only; X = the drawn pair alone, extracted; M = the model with its
@@ -88,41 +89,41 @@ res and cap low and high.
 
 | parameter | conditions | figure | worst at | limit | from |
 |---|---|---|---|---|---|
-| frequency, code 2 | every corner, -40/125 C, both rail ends | 10.190-17.486 MHz | ss, 125 C, 3.0 V, 1.62 V | at least 10 MHz | T |
+| frequency, code 2 | every corner, -40/125 C, both rail ends | 10.191-17.486 MHz | ss, 125 C, 3.0 V, 1.62 V | at least 10 MHz | T |
 | frequency, code 61 | every corner, -40/125 C, both rail ends | 5.507-9.739 MHz | ff, -40 C, 4.1 V, 1.98 V | at most 10 MHz | T |
-| frequency, code 2 | fs_slow; 8 mismatch samples | 10.146; 9.954-10.212 MHz | sample 1 | at least 10 MHz: **missed** in sample 1 | T |
-| frequency, code 2 | ff_slow | 10.181 MHz | | at least 10 MHz | T |
-| frequency, code 61 | sf_fast; 8 mismatch samples | 9.872; 9.641-9.953 MHz | sample 7 | at most 10 MHz | T |
+| frequency, code 2 | fs_slow; 8 mismatch samples | 10.147; 10.057-10.220 MHz | sample 2 | at least 10 MHz | T |
+| frequency, code 2 | ff_slow | 10.178 MHz | | at least 10 MHz | T |
+| frequency, code 61 | sf_fast; 8 mismatch samples | 9.870; 9.827-9.936 MHz | sample 5 | at most 10 MHz | T |
 | frequency, code 61 | ss_fast | 9.882 MHz | | at most 10 MHz | T |
 | oscillation at fs, -40 C, 4.1 V, 1.98 V | code 32; fs_cold_lo / fs_cold_hi | 12 / 7 full cycles from 3 to 4 us | fs_cold_hi | at least 3 | T |
 | frequency at typical | tt, codes 2 / 26 / 61 | 13.324 / 9.954 / 7.293 MHz | | | T |
 | oscillation | codes 0, 32, 63, every corner, rail and temperature end | at least 5 full cycles from 3 to 4 us | ss, code 63, -40 C | at least 3 | T |
-| frequency change, VBAT 3.0 to 4.1 V | code 32, each corner | 0.031-0.229 % | ff | at most 1.5 % | T |
-| frequency change, -40 to 125 C | code 32, tt | 2.959 % | | at most 2 % (stretch): **missed** | T |
-| first CLK edge after PD falls | codes 0 and 63, each corner | 1.695-2.450 us | ss, code 63 | at most 3 us | T |
-| period error from the eighth edge | codes 0 and 63, each corner | at most 0.095 % | ff, code 0 | at most 1 % | T |
-| shortest CLK pulse from wake-up | codes 0 and 63, each corner; code 0 over 10 samples at tt | 49.32 %; 49.31 % of the period | ss, code 0; tt sample 10 | at least 40 % | T |
-| first CLK edge after VDD rises with PD low | VDD 0 to its level in 1 us, with VBAT from 0 or VBAT present; codes 0 and 63, each corner | 1.450-2.358 us | ss, code 63, VBAT present | at most 3 us | T |
-| period error from the eighth edge, VDD rising | as above | at most 0.141 % | tt, code 0, VBAT present | at most 1 % | T |
-| shortest CLK pulse, VDD rising | as above | 49.30 % of the period | ss, code 0, VBAT present | at least 40 % | T |
-| VREF at RDY against its settled value, VDD rising | as above | at most 0.403 % | ff, code 0, VBAT present | at most 0.5 % | T |
+| frequency change, VBAT 3.0 to 4.1 V | code 32, each corner | 0.034-0.275 % | ff | at most 1.5 % | T |
+| frequency change, -40 to 125 C | code 32, tt | 2.979 % | | at most 2 % (stretch): **missed** | T |
+| first CLK edge after PD falls | codes 0 and 63, each corner | 1.669-2.390 us | ss, code 63 | at most 3 us | T |
+| period error from the eighth edge | codes 0 and 63, each corner | at most 0.113 % | tt, code 0 | at most 1 % | T |
+| shortest CLK pulse from wake-up | codes 0 and 63, each corner; code 0 over 10 samples at tt | 49.31 %; 49.14 % of the period | ss, code 0; tt sample 2 | at least 40 % | T |
+| first CLK edge after VDD rises with PD low | VDD 0 to its level in 1 us, with VBAT from 0 or VBAT present; codes 0 and 63, each corner | 1.499-2.300 us | ss, code 63, VBAT present | at most 3 us | T |
+| period error from the eighth edge, VDD rising | as above | at most 0.146 % | tt, code 0, VBAT present | at most 1 % | T |
+| shortest CLK pulse, VDD rising | as above | 49.29 % of the period | ss, code 0, VBAT from 0 | at least 40 % | T |
+| VREF at RDY against its settled value, VDD rising | as above | at most 0.336 % | ff, code 0, VBAT present | at most 0.5 % | T |
 | RDY detector's margins at rest, mean less 3 sigma | tt, ss, ff, -40/125 C, 16 samples each; falling / rising side | 9.78 / 9.28 % | ss, -40 C / ff, -40 C | at least 5 % | S |
 | comparator delay | ss, 1.62 V, -40/125 C; comparator A at code 0, B at code 63 | 3.18-3.50 ns | 125 C | at most 5 ns | T |
-| comparator delay, mismatch | ss, 1.62 V, -40/125 C, 16 samples at each end; A at code 0, B at code 63 | 2.34-5.005 ns | 125 C, sample 2 | at most 5 ns: **missed** in sample 2 | T |
-| comparator delay, mismatch, both comparators at code 63 | as above, A and B at code 63 | 1.55-5.034 ns | 125 C, sample 2 | at most 5 ns: **missed** in sample 2 | T |
-| comparator delay, mismatch, both comparators at code 0 | as above, A and B at code 0 | 2.35-4.18 ns | -40 C, sample 2 | at most 5 ns | T |
+| comparator delay, mismatch | ss, 1.62 V, -40/125 C, 16 samples at each end; A at code 0, B at code 63 | 2.07-4.18 ns | 125 C, sample 3 | at most 5 ns | T |
+| comparator delay, mismatch, both comparators at code 63 | as above, A and B at code 63 (later in the same runs) | 1.84-4.70 ns | 125 C, sample 12 | at most 5 ns | T |
+| comparator delay, mismatch, both comparators at code 0 | as above, A and B at code 0 (later in the same runs) | 2.46-3.96 ns | -40 C, sample 12 | at most 5 ns | T |
 | comparator delay in the whole macro, both comparators at code 63 | ss, 3.0 V, 1.62 V, PD and CODE from sky130_fd_sc_hd__buf_2 cells, 8 samples at each end, every crossing after RDY (outside CI, on commit 9998159: doc/attempts/comp_delay_2.md) | 2.53-5.18 ns: one comparator of one sample reads 5.09-5.18 ns at 125 C | 125 C, sample 4 | at most 5 ns: **missed** | T |
 | comparator delay, the pair alone | ss, -40/125 C, code-0 and code-63 slopes | 3.381-3.724 ns | -40 C | at most 5 ns | X |
 | CMFB phase margin | every corner, -40/125 C, both stages | 88.5-130.0 deg | ss, 125 C | at least 45 deg | T |
 | bias CTAT loop phase margin | every corner, -40/125 C | 75.8-77.6 deg | ff, -40 C | at least 45 deg | S |
-| bias start-up to 1 % | the core's PTAT and CTAT currents (through Rb and Rc), not VREF: every corner, -40/125 C, VBAT 3.0/4.1 V; after a 0.3 us VBAT ramp, after the PD release and after VDD rises late | at most 0.887 us | ss, 125 C, 3.0 V | at most 1 us | S |
+| bias start-up to 1 % | the core's PTAT and CTAT currents (through Rb and Rc), not VREF: every corner, -40/125 C, VBAT 3.0/4.1 V; after a 0.3 us VBAT ramp, after the PD release and after VDD rises late | at most 0.828 us | ss, 125 C, 3.0 V | at most 1 us | S |
 | bias start-up to 1 % while VBAT rises slowly | the core's PTAT and CTAT currents: every corner; VBAT from 0 in 20 us, PD low, VDD present or following VBAT; from VBAT's end | 0 us | | at most 1 us | S |
-| highest ramp voltage, any state | every corner, -40/125 C, VBAT 3.0/4.1 V | at most 1.901 V | ff, 125 C, 4.1 V | at most 1.98 V | T |
+| highest ramp voltage, any state | every corner, -40/125 C, VBAT 3.0/4.1 V | at most 1.903 V | ff, 125 C, 4.1 V | at most 1.98 V | T |
 | total power, both rails | tt, code 26 (9.95 MHz): VBAT 97.7 uW, VDD 75.9 uW | 173.6 uW | | at most 200 uW | T |
 | power-down current, both rails | ff, 125 C, 4.1 V, 1.98 V | 0.629 uA | | at most 2 uA | T |
 | adaptive comparator current against a fixed-bias copy of equal delay | tt | 15.7 against 88.0 uA: 17.9 % | | at most 40 % (stretch) | T |
-| model against transistors, period | codes 0, 32, 63, each corner | at most 0.368 % | tt | at most 1.5 % | M, T |
-| calibration error after four windows | every start code, each corner, -40/125 C; fs_slow and sf_fast | at most 1.327 %; 1.319 % and 0.715 % | ss, -40 C | at most 2 % | M, L |
+| model against transistors, period | codes 0, 32, 63, each corner | at most 0.307 % | tt | at most 1.5 % | M, T |
+| calibration error after four windows | every start code, each corner, -40/125 C; fs_slow and sf_fast | at most 1.202 %; 1.098 % and 0.790 % | ss, -40 C | at most 2 % | M, L |
 | controller bench failures; unknown outputs after reset | Icarus and Verilator; Icarus | 0; 0 | | 0; 0 | L |
 | controller setup / hold slack | routed, slow / fast Liberty corner, 5 % derate, 25 MHz | 22.87 / 0.124 ns | | at least 0 | L |
 | controller routing and antenna violations | after the stock flow | 0 | | 0 | L |
@@ -160,9 +161,9 @@ count asynchronously: a window that pd touched is never used for an update and d
 four. Start a calibration with PD low and CLK running (the first edge comes about 1.8 us after release).
 
 Calibration figures: from every start code 0 to 63, with the window's phase against CLK stepped four ways, the
-controller around the model ends within 1.327 % of 10 MHz after at most four windows at every corner and both
-temperature ends (worst ss, -40 C), and within 1.319 % at the slowest crossing and 0.715 % at the fastest
-(calibrate, CI run of 077ac68; the model's parameters from block runs at each corner). The controller's own
+controller around the model ends within 1.202 % of 10 MHz after at most four windows at every corner and both
+temperature ends (worst ss, -40 C), and within 1.098 % at the slowest crossing and 0.790 % at the fastest
+(calibrate, CI run of 88d9d72; the model's parameters from block runs at each corner). The controller's own
 bench (calbench: every start code at typical, a start inside a window, PD inside the fourth window and
 across a window's fall, start codes 0 to 3 at the slowest crossing, the clamps at 0 and 63) finds 0 failures
 under Icarus and Verilator, and its reset test 0 unknown outputs.
@@ -176,7 +177,7 @@ which the update keeps: done after three windows, +0.85 % from 10 MHz.
 ## Jitter
 ngspice has no periodic noise analysis and its devices are silent in a transient, so jitter is quoted only as
 an estimate from .noise (bench/noise.sp), in two bands:
-- period jitter (white): 36.1 ps rms at tt (row jitter_rms_ps, CI run of 077ac68, bench/noise.sp). The
+- period jitter (white): 36.1 ps rms at tt (row jitter_rms_ps, CI run of 88d9d72, bench/noise.sp). The
   ramp current's noise density read at 10 MHz, near the oscillation frequency (1.10 pA/rtHz), over one ramp
   gives 21.6 ps a crossing; the comparator's input noise integrated from 10 MHz to 10 GHz, which holds its
   whole bandwidth (its -3 dB point is 145 MHz), is 285 uV and gives 13.7 ps a crossing; a period holds two
@@ -187,7 +188,7 @@ an estimate from .noise (bench/noise.sp), in two bands:
   largely cancels it, so both figures are upper bounds.
 
 ## Area
-- The drawn comparator pair, lrc_comppair: 10,890 um2 (its bounding box, from LVS in the CI run of 077ac68).
+- The drawn comparator pair, lrc_comppair: 10,890 um2 (its bounding box, from LVS in the CI run of 88d9d72).
   ![The comparator pair's layout: two columns mirrored about the VREF spine](img/lrc_comppair_layout.png)
 - The macro, estimated: about 103,600 um2 (0.10 mm2), from `python3 doc/area_estimate.py 10890`: the other
   blocks' devices (16,977 um2 of MIM plates, poly strips and transistors with their margins, 11,289 um2 of it
@@ -219,7 +220,7 @@ The main job (`make`: the wave bench at tt, code 26, transistors, pair extracted
   wire loads, and the macro's area is an estimate.
 - Jitter by transient noise: ngspice's devices are silent in a transient; jitter is a .noise estimate.
 - Frequency against temperature at other corners than tt, and the temperature drift's stretch row is missed
-  (2.96 % at code 32).
+  (2.98 % at code 32).
 - RDY's time over mismatch beyond these runs of bench wakebuf (the whole macro with PD and the code from
   sky130_fd_sc_hd__buf_2 cells; `signoff sim bench/dev.toml wakebuf`, 8 samples each, on the lrc_bias of
   commit 2304d52): at ss, code 63, 1.62 V, RDY 2.23-2.41 us and the first edge 2.32-2.50 us after the

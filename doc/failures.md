@@ -727,3 +727,17 @@ started the sample, but its 15 fF more gate on s, which a 0.4-0.65 uA pull-up ch
 start: at ss, 125 C, 4.1 V, code 63 the first edge came 2.84-3.06 us after the release over 8 samples,
 over the 3 us limit. The thick-oxide gate adds about 1 fF; the same runs read 2.71-2.94 us (2.77-2.99 us
 before). The trip point can't go much higher: the pfet's threshold caps it (twice its W moved it 5-35 mV).
+
+## CI: a submitted run past 120 minutes
+Failed: the CI of the submission of ceed894 did not finish within its 120 minutes; the macro's configuration
+was stopped while its checks ran. Here the same design's CI (077ac68) took 96.7 minutes and 677 CPU-minutes.
+Cause: every whole start of the macro now costs about four times an iteration of the plan's design (the
+lines' and the detector's 205 MOSFETs in lrc_bias, on a slower machine), and the configuration held more
+starts than it needs: comp ran its two one-code rows as 64 runs of their own, agree three starts a corner,
+and the model's block runs went one after another, so that the planted fault capdac_bit_swap (calibrate at
+six corners, two at a time) held the machine a quarter busy for the last 15.5 minutes.
+Fix: comp's one-code rows from later segments of the locked row's runs, agree's codes in one run, the model's
+block runs side by side (doc/attempts/ci_time_4.md): comp's runs 34 instead of 98 (4,446 s of bench time for 8,822),
+agree 1,434 s for 2,311, the fault's tail 621 s for 931. Not enough: the CI run of 88d9d72 took 91.2 minutes and
+681 CPU-minutes, since every run was slower that day (osc's 123 runs 16,685 s against 14,897 s); still pending
+(ci_time_budget).
