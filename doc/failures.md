@@ -731,8 +731,8 @@ before). The trip point can't go much higher: the pfet's threshold caps it (twic
 ## CI: a submitted run past 120 minutes
 Failed: the CI of the submission of ceed894 did not finish within its 120 minutes; the macro's configuration
 was stopped while its checks ran. Here the same design's CI (077ac68) took 96.7 minutes and 677 CPU-minutes.
-Cause: every whole start of the macro now costs about four times an iteration of the plan's design (the
-lines' and the detector's 205 MOSFETs in lrc_bias, on a slower machine), and the configuration held more
+Cause: an iteration of a whole-macro run now costs about four times what it did at the third attempt at the
+CI time (the lines' and the detector's 205 MOSFETs in lrc_bias, and a slower machine), and the configuration held more
 starts than it needs: comp ran its two one-code rows as 64 runs of their own, agree three starts a corner,
 and the model's block runs went one after another, so that the planted fault capdac_bit_swap (calibrate at
 six corners, two at a time) held the machine a quarter busy for the last 15.5 minutes.
