@@ -2,8 +2,9 @@ lirampclock VDD-rise bench
 * First edge, settling, shortest pulse and VREF at RDY after VDD rises with PD low
 * The whole macro on transistors. PD is 0 throughout, through 500 Ohm; the macro reads power-down while VDD is
 * absent, so VDD's rise is the release. VBAT and VDD:
-*   vddmode = 0  both rise from 0 together, 0.1 to 1.1 us
-*   vddmode = 1  VBAT at vbat from t = 0, VDD rises from 0 at 3.0 to 4.0 us (VDD late)
+*   vddmode = 0  both rise from 0 together, from 0.1 us over tramp
+*   vddmode = 1  VBAT at vbat from t = 0, VDD rises from 0 at 3.0 us over tramp (VDD late)
+* tramp is 1 us unless set (the rows run at 1 us).
 * The CLK load's buffer is on the same rising VDD. Figures, times from the end of VDD's rise (t_v):
 *   first_edge_us       = first rising mid-rail CLK crossing, in us from t_v
 *   settle_err_pct      = worst |P(k) - Ts| / Ts over the periods P(k) = r(k+1) - r(k) from the eighth edge on,
@@ -13,14 +14,14 @@ lirampclock VDD-rise bench
 *                         run's last 0.2 us
 * The run ends 5 us after t_v, time for 14 rising edges at code 63 at ss.
 .option klu
-.param code=0 vddmode=0
-.param tv0={0.1u + 2.9u*vddmode} tv1={tv0 + 1u} tstop={tv1 + 5u}
+.param code=0 vddmode=0 tramp=1u
+.param tv0={0.1u + 2.9u*vddmode} tv1={tv0 + tramp} tstop={tv1 + 5u}
 .include $ROOT/cells/lirampclock.spice
 .include $ROOT/bench/harness.spice
 .csparam vddp={vdd}
 .csparam tv1p={tv1}
 .csparam tstopp={tstop}
-Vbat vbat_s 0 PWL(0 {vbat*vddmode} 0.1u {vbat*vddmode} 1.1u {vbat})
+Vbat vbat_s 0 PWL(0 {vbat*vddmode} 0.1u {vbat*vddmode} {0.1u + tramp} {vbat})
 Rbat vbat_s vbat 1
 Vdd vdd_s 0 PWL(0 0 {tv0} 0 {tv1} {vdd})
 Rdd vdd_s vdd 1
