@@ -13,9 +13,10 @@
 * detector's inner nodes (m, m2, t) at VSS; sv at VSS with PD = 1 and at VBAT with VDD absent; VBPL, VBCL
 * and their reference drains at VSS; x at VDD while PD = 1 or the start-up is active; RDY = 0.
 * Junctions: diffusion 0.5 um long each side of the gate.
-* Resistors: strings of one unit, res_high_po W=0.35 L=76 (about 76 kOhm at 30 C, tc1 +514 ppm/C). R0's unit in
-* lrc_vref is W=0.69 of the same resistance, so that R0/Rb, R0/Rc and Rkn/R0 carry no sheet corner; the MOS
-* corner's poly CD moves R0's unit by half as much as this one's.
+* Resistors: strings of one unit, res_high_po W=0.35 L=76 (about 76 kOhm at 30 C, tc1 +514 ppm/C), over the
+* substrate (body VSS) but for the lines' Rz, over an n-well on VBAT. R0's unit in lrc_vref is W=0.69 of the
+* same resistance, so that R0/Rb, R0/Rc and Rkn/R0 carry no sheet corner; the MOS corner's poly CD moves R0's
+* unit by half as much as this one's.
 *
 * lrc_bias_core has C1 and C1G apart: C1G is Mc2's gate, where the CTAT loop's stability bench opens it.
 * lrc_bias, at the end, joins them.
@@ -171,16 +172,16 @@ XMlu4 slu3 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.21 as=0.21 pd=1.
 XMlx sl vbn slx VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
 XMly slx c1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 XMlr sl pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-* sv: holds the lines as sl does when power-down ends by VDD's rise, which sl, pulled up from VDD, does not
-* survive: with VDD rising with VBAT or after it the core conducted before sl rose, and the lines went
-* unheld. sv is on VBAT. Eight long pfets gated at VDD pull it up, strongly with VDD absent and weakly with
-* VDD present; Mvx and Mly pull it down once the core conducts; Mvr holds it at VSS while PD = 1, and
-* Mvk once sl is up, so that a release by PD, or one where sl rises in time, is left to sl. While both rails
-* rise from 0, before VDD runs the start-up, Mvf follows sp, which Csp couples up with VBAT, so that sv
-* follows VBAT and the lines, which their gate load couples to VBAT, stay at VSS; s, once up, empties sp.
-* Msq holds sp at VSS while the CTAT mirror conducts and Mspd while PD = 1: left open, sp followed VBAT's
-* later rise (a 20 us ramp with VDD present) and Mvf pulled sv up against Mvx (the half-held lines put VREF
-* 16.7 % off), or, charged while VBAT rose with VDD absent, Mvf drove Mvr (70 uA in power-down at ff).
+* sv: holds the lines as sl does when power-down ends by VDD's rise. sl is pulled up from VDD, so when VDD
+* rises with VBAT or after it the core conducts before sl is up; sv is on VBAT and is up first. Eight long
+* pfets gated at VDD pull it up, strongly with VDD absent and weakly with VDD present; Mvx and Mly pull it
+* down once the core conducts; Mvr holds it at VSS while PD = 1, and Mvk once sl is up, so that a release by
+* PD, or one where sl rises in time, is left to sl. While both rails rise from 0, before VDD runs the
+* start-up, Mvf follows sp, which Csp couples up with VBAT, so that sv follows VBAT and the lines, which their
+* gate load couples to VBAT, stay at VSS; s, once up, empties sp.
+* Msq holds sp at VSS while the CTAT mirror conducts and Mspd while PD = 1. An open sp would follow a later
+* rise of VBAT (a slow ramp with VDD present), and Mvf would pull sv up against Mvx and half hold the lines;
+* charged while VBAT rises with VDD absent, it would drive Mvr through Mvf in power-down.
 * The chain's gates couple VDD's rise into sv, which may then sit a junction above VBAT for a moment.
 XMvu1 sv VDD svu1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMvu2 svu1 VDD svu2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
@@ -337,7 +338,11 @@ XIr2k m2 VBPC ir2i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 
 XIvp m2b m2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XIvn m2b m2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * m and m2 held low in power-down, where their sources and sinks are all off and they would float
+* m2 is also held low while the start-up is active (sa high), so that the rising side starts from its
+* 'moving' state and holds C_T reset over the peak of y's overshoot. Left to Ir2, which the start-up drives
+* hard, m2 would stand at VBAT when the lines let go, and with VDD rising over microseconds fall too late.
 XSn6 m2 pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+XSn8 m2 sa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XSn7 m pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XTv t m2b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 * Mk clamps m a threshold above VSS, so that m swings less than a volt and returns at once when y slows;
@@ -351,9 +356,8 @@ XTu t m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 * I_P/2 rather than I_C/2: cold, the comparator lets C_T go while VREF still tracks y, hot, y lags VREF (Md's
 * gm falls); the PTAT source makes the persistence about three times longer at -40 C than at 125 C, where
 * I_C/2 made it shorter (RDY with VREF 2.6 % off at ss, -40 C)
-* C_T 6.5 x 6.5 um: at 6 x 6 um RDY came with VREF 0.52 % off at ff, 125 C, with VDD rising late, on the tail
-* of a slow swing of VREF (about 1 % over 0.5 us) that the replica does not show; 9.5 x 9.5 um put RDY at
-* 2.77 us after the release at fs, 125 C
+* C_T 6.5 x 6.5 um: a smaller C_T lets RDY rise on the tail of a slow swing of VREF that the replica does not
+* show (about 1 % over 0.5 us at ff, 125 C, with VDD rising late); a larger one delays RDY at fs, 125 C
 * C_T is also reset in power-down and while the start-up is active (sa high)
 XTp1 tm VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 XTp2 ti VBP tm VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
@@ -408,8 +412,10 @@ XB2n RDY rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3
 * own current-setting side; d drives a native nfet follower that pulls the line up, and a sink of I_P (one
 * finger on vbn) pulls it down. The follower's Vgs (about 0.37 V at ss, -40 C) keeps d above the line, so the
 * reference and the replica keep their headroom at VBAT 3.0 V. About 1.2 uA in all at tt.
-* Cf (MIM, to VSS, 5 x 5 um) behind Rz (12 units, about 0.9 MOhm) on each d: Cf sets the loop's dominant
-* pole, Rz a zero near the line's own pole (follower gm over the gate load of the long units, about 1.2 pF).
+* Cf (MIM, 5 x 5 um) behind Rz (12 units, about 0.9 MOhm) on each d: Cf sets the loop's dominant pole, Rz a
+* zero near the line's own pole (follower gm over the gate load of the long units, about 1.2 pF). Cf and Rz's
+* body are on VBAT, which d follows: on VSS they would draw d's share of a VBAT ramp from the reference, and
+* VREF would run high while VBAT rises (about 15 % at 0.37 V/us, against about 3 % with them on VBAT).
 * Cf alone rang at 5 x 5 um, and at 8 x 8 and 9 x 9 um the lines crept for a microsecond after their first
 * approach, so that VREF came within 0.3 % only about 2.5 us after the release at fs, 125 C (bench startup).
 * Start: in power-down and until the core conducts (sl or sv high) the line and d are held at VSS, with the
@@ -429,19 +435,19 @@ XLr3 lr2 lr3 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLr4 lr3 lr4 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLr5 lr4 lr5 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLr6 lr5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XLpc lpz VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XRzp01 lpd rzp01 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzp02 rzp01 rzp02 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzp03 rzp02 rzp03 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzp04 rzp03 rzp04 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzp05 rzp04 rzp05 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzp06 rzp05 rzp06 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzp07 rzp06 rzp07 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzp08 rzp07 rzp08 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzp09 rzp08 rzp09 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzp10 rzp09 rzp10 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzp11 rzp10 rzp11 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzp12 rzp11 lpz VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLpc lpz VBAT sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XRzp01 lpd rzp01 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp02 rzp01 rzp02 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp03 rzp02 rzp03 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp04 rzp03 rzp04 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp05 rzp04 rzp05 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp06 rzp05 rzp06 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp07 rzp06 rzp07 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp08 rzp07 rzp08 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp09 rzp08 rzp09 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp10 rzp09 rzp10 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp11 rzp10 rzp11 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzp12 rzp11 lpz VBAT sky130_fd_pr__res_high_po w=0.35 l=76
 XLpf lpfd lpd VBPL VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=5 as=5 pd=21 ps=21
 XLpb VBPL vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 * VBCL: a half replica of Mc2 and Rc on Mc2's gate (W=2, 34 units)
@@ -482,19 +488,19 @@ XLr37 lc30 lc31 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLr38 lc31 lc32 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLr39 lc32 lc33 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLr40 lc33 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XLcc lcz VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XRzc01 lcd rzc01 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzc02 rzc01 rzc02 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzc03 rzc02 rzc03 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzc04 rzc03 rzc04 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzc05 rzc04 rzc05 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzc06 rzc05 rzc06 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzc07 rzc06 rzc07 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzc08 rzc07 rzc08 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzc09 rzc08 rzc09 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzc10 rzc09 rzc10 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzc11 rzc10 rzc11 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRzc12 rzc11 lcz VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLcc lcz VBAT sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XRzc01 lcd rzc01 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc02 rzc01 rzc02 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc03 rzc02 rzc03 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc04 rzc03 rzc04 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc05 rzc04 rzc05 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc06 rzc05 rzc06 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc07 rzc06 rzc07 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc08 rzc07 rzc08 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc09 rzc08 rzc09 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc10 rzc09 rzc10 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc11 rzc10 rzc11 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRzc12 rzc11 lcz VBAT sky130_fd_pr__res_high_po w=0.35 l=76
 XLcf lcfd lcd VBCL VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=5 as=5 pd=21 ps=21
 XLcb VBCL vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 * start and power-down: the references' sources and the followers' drains open in power-down (W=2 L=0.5:

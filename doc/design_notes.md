@@ -64,6 +64,10 @@ Holding the long-unit lines. Until the core conducts, the lines VBPL and VBCL an
 held at VSS, so that each start rises from below, where the followers are strong. Two nodes hold them: sl,
 pulled up from VDD, serves a release by PD; sv, on VBAT and pulled up by long pfets gated at VDD, serves a
 release by VDD's rise, with VBAT or after it, which sl does not survive. Both fall once vbn and c1 rise.
+Each line's loop integrates on its d node, which follows VBAT; its compensation capacitor and the body of the
+resistor in front of it are on VBAT, so that a rising VBAT does not draw their charge from the reference. What
+is left of that draw, most of it through the native followers' body on the substrate, puts VREF up to about 1 %
+high per 0.1 V/us of VBAT's slope while VBAT rises.
 
 Clamp gate. The ramp clamp (an nfet from the cascode's drain to the ramp, gate VCL) passes I_RAMP while the
 ramp is below VCL - Vgs(Mcl, I_RAMP). The replica Mkr carries I_KN (one P and one C unit, about 1 uA) through
@@ -84,7 +88,9 @@ Md's current to I0 - i (y falling) or I0 + i (y rising). Two comparators of mirr
     falling: Mm = 5/4 Md against Ir = I0, m rises while i > 0.2*I0
     rising:  Mr = 3/4 Md against Ir2 = I0, m2 falls while i > I0/3
 
-and either holds C_T reset. On y's exponential decay (time constant Ry*Cy) the falling side lets go when y's
+and either holds C_T reset. While the start-up is active C_T is held reset and m2 is held low, so that the
+rising side starts in its 'moving' state and holds C_T over the peak of y's first overshoot, where neither
+side sees enough current. On y's exponential decay (time constant Ry*Cy) the falling side lets go when y's
 error is Ry*0.2*I0, that is 0.2*I0/(I_P + I_C) of y, about 6 %. Then C_T is charged by I_T = I_P/2 until Mt,
 a copy of Mc1, trips near Vgs(Mc1):
 

@@ -741,3 +741,33 @@ block runs side by side (doc/attempts/ci_time_4.md): comp's runs 34 instead of 9
 agree 1,434 s for 2,311, the fault's tail 621 s for 931. Not enough: the CI run of 88d9d72 took 91.2 minutes and
 681 CPU-minutes, since every run was slower that day (osc's 123 runs 16,685 s against 14,897 s); still pending
 (ci_time_budget).
+
+## lrc_bias: RDY at the peak of VREF's overshoot with both rails rising in 3 us
+Failed: bench vddrise at tt, 27 C, code 26, VBAT and VDD rising together from 0 in 3 us: RDY 0.05 us after
+VDD's end with VREF at 2.01 V, 101 % over its settled 1.00 V (`signoff sim bench/dev.toml vddrise --corner
+tt --at code=26 --at vddmode=0 --at tramp=0.3u,1u,3u,10u` on 1b3d220; 0.3 and 1 us read 0.126 and 0.220 %).
+Cause: with VDD rising slowly the start-up works for about 0.25 us while the lines are still held, and drives
+the core's VBC hard, so Ir2 takes the detector's rising-side node m2 up to VBAT. When the lines let go and y
+overshoots (to 2.69 V), m2 does not fall past its inverter's threshold before y turns over; the falling side
+(m) answers only about 0.3 us after the turn, and C_T, released with the start-up near y's peak, runs out
+first: RDY at 3.15 us with y at 1.85 V. With 1 us ramps the start-up is short, m2 stands low when the lines
+let go, and the rising side holds C_T over the peak.
+Fix: XSn8 holds m2 at VSS while the start-up is active (sa), so the rising side starts in its 'moving' state:
+in 3 us VREF 0.159 % off at RDY, 1.18 us after VDD's end (same command on the fix).
+
+## lrc_bias: VREF high while VBAT rises (both rails rising in 10 us) (open)
+Failed: the same command, 10 us: RDY rose 1.39 us before VDD's end (VDD at 1.55 V) with VREF 15.0 % over its
+settled value; the periods from the eighth edge, still inside the ramp, up to 3.65 % off.
+Cause: each long-unit line's loop integrates on its d node, whose compensation (Cf behind Rz) and Rz's
+parasitic capacitance went to VSS. d follows VBAT, so while VBAT rises the reference supplies their charging
+current and the line sits low by that current's share of the reference's: VBPL 38 mV low at 0.37 V/us, the
+long units about 15 % over their current.
+Fix: Cf and Rz's body on VBAT (Rz over an n-well): 3.52 % at RDY in 10 us, and the periods from the eighth
+edge within 0.866 % (same command). Not enough for the 0.5 % row (vddrise_ramp_vref_at_rdy_pct, pending).
+Third attempt, not kept: the Rpc string's body on VBAT as well, 2.80 % against 2.63 % with VDD present and
+VBAT rising in 10 us (a copy of the vddrise deck). What is left, from a run of lrc_bias, lrc_vref and
+lrc_rampsrc alone with VBAT rising 3.0 to 3.7 V in 2 us (VREF 3.03 % high at the ramp's end): with the lines'
+native followers' body at their source it reads 0.85 %; with the followers at W=2 (W=10 now) 2.66 %;
+without the hold switches on d 2.70 %; without the lines' wire loads 2.95 %. The native follower's body is
+the substrate, so it can't be lifted; a thick nfet in an isolated p-well would raise d by its threshold and
+take the reference's headroom at VBAT 3.0 V (not tried).
