@@ -35,7 +35,7 @@ parameters given.
      - A PTAT VREF starves the ramp-gated tail at ss, -40 C (comp_delay_ns).
      - high
      - CTAT leg in lrc_bias; VREF flat over temperature; lvt tail sized at ss, -40 C, 1.62 V.
-     - comp (rows comp_delay_ns, comp_delay_mismatch_ns, ss, both ends), on the extracted pair: comp_delay_ns 3.18-3.50 ns: met; comp_delay_mismatch_ns 2.07-4.18 ns over 16 samples at each end (limit 5 ns): met (CI run of 88d9d72; 5.005 ns in sample 2 at 125 C on the draws before 2304d52); with both comparators at one code (F30) 1.84-4.70 ns at code 63 and 2.46-3.96 ns at code 0: met. The drawn pair first gave 5.78 ns over mismatch and a stage-2 CMFB margin of 43.9 degrees (CI run of 4b38509); stage 2 got lead capacitors across its CMFB resistors and a tail 1.5 times stage 1's (doc/failures.md)
+     - comp (rows comp_delay_ns, comp_delay_mismatch_ns, ss, both ends), on the extracted pair: comp_delay_ns 3.18-3.51 ns: met; comp_delay_mismatch_ns 2.17-4.24 ns over 16 samples at each end (limit 5 ns): met (CI run of 7736c52; 5.005 ns in sample 2 at 125 C on the draws before 2304d52); with both comparators at one code (F30) 1.81-4.30 ns at code 63 and 2.55-3.80 ns at code 0: met. The drawn pair first gave 5.78 ns over mismatch and a stage-2 CMFB margin of 43.9 degrees (CI run of 4b38509); stage 2 got lead capacitors across its CMFB resistors and a tail 1.5 times stage 1's (doc/failures.md)
    * - F3
      - The clamp's knee and its stuck ceiling are one device at two currents (ramp_ceiling_v).
      - high
@@ -60,7 +60,7 @@ parameters given.
      - high
      - The bracket is taken from T(2) at the slow end and T(61) at the fast end, tau included, on
        transistors; tau and Dc reduced (F11).
-     - as F1 and F11: f(2) and f(61) in the corner table under "The run"; at the crossings 10.146 MHz (code 2, fs_slow) and 9.872 MHz (code 61, sf_fast)
+     - as F1 and F11: f(2) and f(61) in the corner table under "The run"; at the crossings 10.145 MHz (code 2, fs_slow) and 9.872 MHz (code 61, sf_fast)
    * - F7
      - Wake-up releases the latch into an unbiased pair against a lagging VREF (short first pulses).
      - high
@@ -98,7 +98,7 @@ parameters given.
        1 um discharge switch), Dc brought to about 64.5 with a series step in Coff, the pair drawn for low
        wiring capacitance on its signal and ramp nets, and R re-centred; crossing rows in
        signoff/lirampclock_crossings.toml; the sweep over every crossing (``make crossings``).
-     - signoff/lirampclock_crossings.toml, nominal rows: slow_crossing_code2_mhz 10.146 MHz (at least 10), fast_crossing_code61_mhz 9.872 MHz (at most 10): met
+     - signoff/lirampclock_crossings.toml, nominal rows: slow_crossing_code2_mhz 10.145 MHz (at least 10), fast_crossing_code61_mhz 9.872 MHz (at most 10): met
    * - F12
      - Stray capacitance in the series MIM strings breaks the binary weights (7-to-8 step of about 2.5 LSB
        with strings of 8, 4 and 2 plates).
@@ -142,8 +142,8 @@ parameters given.
        the steered ramp source): both crossing mismatch rows met over their 8 samples in the CI run of 6a770f6;
        the draws since the devices added to lrc_bias (F32, F33) missed the slow one in 1 of 8 samples until
        those of 2304d52 (F22).
-     - signoff/lirampclock_crossings.toml, mismatch rows (8 samples, CI run of 88d9d72): code 2 at fs_slow
-       10.057-10.220 MHz, code 61 at sf_fast 9.827-9.936 MHz: met
+     - signoff/lirampclock_crossings.toml, mismatch rows (8 samples, CI run of 7736c52): code 2 at fs_slow
+       10.046-10.226 MHz, code 61 at sf_fast 9.748-9.954 MHz: met
    * - F17
      - With Doff near 60 the truncating update settles at +2.2 % at the slow end.
      - high
@@ -193,8 +193,8 @@ parameters given.
        lines, put comp_delay_mismatch_ns at 5.588 ns. The period's sigma (section "Period mismatch by source")
        is 0.58-0.65 %, over 0.5 %; pending row period_mismatch_sigma.
      - ``make mismatch`` (doc/mismatch.py, outside CI); rows slow_crossing_code2_mismatch_mhz and
-       fast_crossing_code61_mismatch_mhz of signoff/lirampclock_crossings.toml (8 samples, CI run of 88d9d72):
-       code 2 at fs_slow 10.057-10.220 MHz, code 61 at sf_fast 9.827-9.936 MHz: met
+       fast_crossing_code61_mismatch_mhz of signoff/lirampclock_crossings.toml (8 samples, CI run of 7736c52):
+       code 2 at fs_slow 10.046-10.226 MHz, code 61 at sf_fast 9.748-9.954 MHz: met
    * - F23
      - DOFF comes from estimated strays, not from the extracted capacitance ratios.
      - high
@@ -210,7 +210,7 @@ parameters given.
        cascode's drain, break before make from lrc_phase's latch; doc/attempts/power_steering_1.md), now with
        the long-unit lines (line drivers 4.6 uW) and the settling detector (about 2.1 uA from VBAT). Its first
        merge was reverted when its new mismatch draws put comp_delay_mismatch_ns at 5.404 ns; the row read
-       5.005 ns on later draws and reads 4.177 ns on those of 2304d52 (F30).
+       5.005 ns on later draws, 4.177 ns on those of 2304d52 and 4.237 ns on those of 7736c52 (F30).
      - power (row power_uw, tt): 173.6 uW (budget 180 uW): met
    * - F25
      - CI at 169 of 187 CPU-minutes before any more block is drawn.
@@ -221,9 +221,9 @@ parameters given.
        (doc/attempts/ci_time_4.md, which has the solver settings tried and not kept). No locked point dropped.
        An iteration of a whole-macro run costs about four times what it did in attempt 3 (the lines' and the
        detector's devices, and a slower machine). Each configuration's and bench's time in section "CI time".
-     - the CI run of 88d9d72: 91.2 minutes and 681 CPU-minutes on this machine; that of 077ac68 96.7 and 677
-       (that design's submission ran past the 120 minutes allowed), against 27 and 150 (pending row
-       ci_time_budget)
+     - the CI run of 7736c52: 89.1 minutes and 664 CPU-minutes on this machine; that of 88d9d72 91.2 and 681,
+       that of 077ac68 96.7 and 677 (that design's submission ran past the 120 minutes allowed), against 27
+       and 150 (pending row ci_time_budget)
    * - F26
      - A smaller offset bought with a larger stage-1 pair breaks the delay and VREF's kickback.
      - high
@@ -237,9 +237,10 @@ parameters given.
        and cured by a reset of the output stage's converter node once the ramp is discharged: 2.99-3.46 mV,
        4.290 / 4.962 ns at ss, -40 / 125 C, 164.5 uW; not merged, since with the long-unit lines and the
        settling detector comp_delay_mismatch_ns read 5.588 ns (doc/attempts/comp_offset_3.md and .patch). The
-       4 mV and 4.5 ns budgets stand in signoff/pending.
-     - comp, rows comp_delay_ns and comp_delay_mismatch_ns at ss, both ends (CI run of 88d9d72): 3.179-3.498 ns
-       and at most 4.177 ns (sample 3 at 125 C): met
+       4 mV budget stands in signoff/pending; the 4.5 ns aimed at for the delay over mismatch is met on the
+       draws of 7736c52 only (4.295 ns; 4.696 ns on those of 2304d52).
+     - comp, rows comp_delay_ns and comp_delay_mismatch_ns at ss, both ends (CI run of 7736c52): 3.180-3.509 ns
+       and at most 4.237 ns (sample 11 at 125 C): met
    * - F27
      - Cascodes moved into a shared mirror cell would put ramp-following nodes on routes between blocks.
      - medium
@@ -268,34 +269,36 @@ parameters given.
      - Both comparators at code 63 over mismatch: 5.96 ns in the macro at ss.
      - high
      - Mnx twice Mnd, x reset; after three attempts 5.18 ns, pending.
-     - comp rows at codes 63, 0 (CI run of 88d9d72): 4.696, 3.96 ns
+     - comp rows at codes 63, 0 (CI run of 7736c52): 4.295, 3.804 ns
    * - F31
      - Code 61 at 10.06 MHz at ss, res and cap low, -40 C, 1.98 V.
      - high
      - R0's units W=0.69, the trim re-centred.
-     - rows ss_crossing_code61_mhz, ff_crossing_code2_mhz: 9.882, 10.178 MHz
+     - rows ss_crossing_code61_mhz, ff_crossing_code2_mhz: 9.882, 10.181 MHz
    * - F32
      - RDY never rose in some mismatch samples at -40 C.
      - high
      - Detector's sources at four times the area; s read by an inverter with a thick-oxide nfet.
-     - margin rows, mean less 3 sigma: at least 9.78 and 9.29 % (CI run of 88d9d72); wakebuf at fs, res and cap high, -40 C: 8 of 8 samples start (2304d52)
+     - margin rows, mean less 3 sigma: at least 9.75 and 9.29 % (CI run of 7736c52); wakebuf at fs, res and cap high, -40 C: 8 of 8 samples start (7736c52)
    * - F33
      - VDD rising with PD low started CLK with VREF far off.
      - high
-     - sv, on VBAT, holds the long-unit lines until the core conducts; C_T 6.5 x 6.5 um.
-     - vddrise rows (CI, 88d9d72): first edge 1.50-2.30 us; VREF at RDY at most 0.336 %
+     - sv holds the lines; m2 held low in the start-up; Cf, Rz on VBAT.
+     - vddrise rows (CI, 7736c52): 1 and 3 us met; 10 us 3.52 %, pending
 
 The run
 -------
 
-The CI run of commit 88d9d72: a clean clone with ../shared beside it, ``bash .ci/run`` with an empty HOME,
-91.2 minutes on this 8-core machine (681 CPU-minutes, ``time``'s user and system figures), nothing else
-running (section "CI time"). signoff/lirampclock.toml ended ``SIGNOFF PASS``: every row met and 3 of 3 faults
-caught; signoff/lirampclock_crossings.toml ended ``SIGNOFF PASS``: 10 of 10 rows; signoff/lrc_comppair.toml
-ended ``SIGNOFF PASS`` (DRC, LVS, extraction, pair_delay_ns, area 10,890 um2, the layout fault). The
-thick-oxide nfet that reads s (F32, commit 2304d52) re-drew the mismatch samples: comp_delay_mismatch_ns reads
-4.177 ns and comp_delay_code63_mismatch_ns 4.696 ns (5.005 and 5.034 ns on the draws of 077ac68), and code 2
-at fs_slow over mismatch at least 10.057 MHz (9.954 MHz before). The budgets not met stand in signoff/pending.
+The CI run of commit 7736c52: a clean clone with ../shared beside it, ``bash .ci/run`` with an empty HOME,
+89.1 minutes on this 8-core machine (664 CPU-minutes, ``time``'s user and system figures), nothing else
+running (section "CI time"). signoff/lirampclock.toml ended ``SIGNOFF OPEN``: 38 of 39 rows met, the one
+unmet row (vddrise_ramp_vref_at_rdy_pct, F33: VREF 3.52 % off at RDY with both rails rising together in
+10 us) listed in signoff/pending, and 3 of 3 faults caught; signoff/lirampclock_crossings.toml ended
+``SIGNOFF PASS``: 10 of 10 rows; signoff/lrc_comppair.toml ended ``SIGNOFF PASS`` (DRC, LVS, extraction,
+pair_delay_ns, area 10,890 um2, the layout fault). The device added to lrc_bias (XSn8, F33) re-drew the
+mismatch samples: comp_delay_mismatch_ns reads 4.237 ns and comp_delay_code63_mismatch_ns 4.295 ns (4.177
+and 4.696 ns on the draws of 2304d52, 5.005 and 5.034 ns on those of 077ac68), and code 2 at fs_slow over
+mismatch at least 10.046 MHz. The budgets not met stand in signoff/pending.
 
 The tables below are the run's T(2) and T(61) at every corner and crossing, and every row's least and
 greatest figure by corner.
@@ -314,15 +317,15 @@ greatest figure by corner.
      - T(61) ns
    * - tt
      - -40, 3.0, 1.62
-     - 13.201
+     - 13.199
      - 75.8
-     - 7.245
+     - 7.246
      - 138.0
    * - tt
      - -40, 3.0, 1.98
-     - 13.450
+     - 13.444
      - 74.4
-     - 7.308
+     - 7.309
      - 136.8
    * - tt
      - -40, 4.1, 1.62
@@ -332,33 +335,33 @@ greatest figure by corner.
      - 138.0
    * - tt
      - -40, 4.1, 1.98
-     - 13.458
+     - 13.455
      - 74.3
-     - 7.314
-     - 136.7
+     - 7.313
+     - 136.8
    * - tt
      - 125, 3.0, 1.62
-     - 12.851
+     - 12.849
      - 77.8
-     - 7.078
+     - 7.079
      - 141.3
    * - tt
      - 125, 3.0, 1.98
-     - 12.909
+     - 12.907
      - 77.5
-     - 7.096
+     - 7.097
      - 140.9
    * - tt
      - 125, 4.1, 1.62
-     - 12.882
+     - 12.880
      - 77.6
-     - 7.094
+     - 7.093
      - 141.0
    * - tt
      - 125, 4.1, 1.98
-     - 12.940
+     - 12.943
      - 77.3
-     - 7.110
+     - 7.111
      - 140.6
    * - ss
      - -40, 3.0, 1.62
@@ -368,37 +371,37 @@ greatest figure by corner.
      - 178.6
    * - ss
      - -40, 3.0, 1.98
-     - 10.641
+     - 10.639
      - 94.0
      - 5.675
      - 176.2
    * - ss
      - -40, 4.1, 1.62
-     - 10.367
-     - 96.5
+     - 10.368
+     - 96.4
      - 5.603
      - 178.5
    * - ss
      - -40, 4.1, 1.98
      - 10.646
      - 93.9
-     - 5.678
+     - 5.677
      - 176.1
    * - ss
      - 125, 3.0, 1.62
-     - 10.191
+     - 10.190
      - 98.1
-     - 5.508
+     - 5.507
      - 181.6
    * - ss
      - 125, 3.0, 1.98
-     - 10.262
+     - 10.263
      - 97.4
      - 5.525
      - 181.0
    * - ss
      - 125, 4.1, 1.62
-     - 10.208
+     - 10.207
      - 98.0
      - 5.516
      - 181.3
@@ -406,17 +409,17 @@ greatest figure by corner.
      - 125, 4.1, 1.98
      - 10.284
      - 97.2
-     - 5.534
+     - 5.535
      - 180.7
    * - ff
      - -40, 3.0, 1.62
-     - 17.266
+     - 17.264
      - 57.9
      - 9.668
      - 103.4
    * - ff
      - -40, 3.0, 1.98
-     - 17.473
+     - 17.475
      - 57.2
      - 9.734
      - 102.7
@@ -428,45 +431,45 @@ greatest figure by corner.
      - 103.4
    * - ff
      - -40, 4.1, 1.98
-     - 17.486
+     - 17.487
      - 57.2
      - 9.740
      - 102.7
    * - ff
      - 125, 3.0, 1.62
-     - 16.674
+     - 16.671
      - 60.0
-     - 9.405
+     - 9.404
      - 106.3
    * - ff
      - 125, 3.0, 1.98
-     - 16.727
+     - 16.729
      - 59.8
      - 9.422
      - 106.1
    * - ff
      - 125, 4.1, 1.62
-     - 16.725
+     - 16.726
      - 59.8
-     - 9.428
+     - 9.425
      - 106.1
    * - ff
      - 125, 4.1, 1.98
-     - 16.781
+     - 16.783
      - 59.6
-     - 9.445
+     - 9.444
      - 105.9
    * - fs_slow
      - its own
-     - 10.147
-     - 98.5
+     - 10.145
+     - 98.6
      - -
      - -
    * - sf_fast
      - its own
      - -
      - -
-     - 9.870
+     - 9.872
      - 101.3
    * - ss_fast
      - its own
@@ -476,8 +479,8 @@ greatest figure by corner.
      - 101.2
    * - ff_slow
      - its own
-     - 10.178
-     - 98.3
+     - 10.181
+     - 98.2
      - -
      - -
 
@@ -500,38 +503,38 @@ greatest figure by corner.
    * - lirampclock
      - bias_loop_pm_deg
      - ff
-     - 75.75
-     - 77.21
+     - 75.76
+     - 77.2
      - 2
    * - lirampclock
      - bias_loop_pm_deg
      - ss
      - 77.06
-     - 77.63
+     - 77.62
      - 2
    * - lirampclock
      - bias_loop_pm_deg
      - tt
      - 76.43
-     - 77.44
+     - 77.43
      - 2
    * - lirampclock
      - bias_start_us
      - ff
-     - 0.1621
-     - 0.4293
+     - 0.143
+     - 0.4292
      - 12
    * - lirampclock
      - bias_start_us
      - ss
-     - 0.2247
-     - 0.8275
+     - 0.1978
+     - 0.8278
      - 12
    * - lirampclock
      - bias_start_us
      - tt
-     - 0.167
-     - 0.5745
+     - 0.159
+     - 0.5732
      - 12
    * - lirampclock
      - cal_bench_failures
@@ -542,20 +545,20 @@ greatest figure by corner.
    * - lirampclock
      - cal_err_pct
      - ff
-     - 0.9917
-     - 1.151
+     - 0.9938
+     - 1.155
      - 2
    * - lirampclock
      - cal_err_pct
      - ss
-     - 0.6458
-     - 1.202
+     - 0.6043
+     - 1.223
      - 2
    * - lirampclock
      - cal_err_pct
      - tt
-     - 0.8105
-     - 0.898
+     - 0.8044
+     - 0.8553
      - 2
    * - lirampclock
      - cal_leakage_nw
@@ -608,44 +611,44 @@ greatest figure by corner.
    * - lirampclock
      - code61_mhz
      - ff
-     - 9.405
+     - 9.404
      - 9.74
      - 8
    * - lirampclock
      - code61_mhz
      - ss
-     - 5.508
-     - 5.678
+     - 5.507
+     - 5.677
      - 8
    * - lirampclock
      - code61_mhz
      - tt
-     - 7.078
-     - 7.314
+     - 7.079
+     - 7.313
      - 8
    * - lirampclock
      - comp_delay_code0_mismatch_ns
      - ss
-     - 2.464
-     - 3.96
+     - 2.553
+     - 3.804
      - 64
    * - lirampclock
      - comp_delay_code63_mismatch_ns
      - ss
-     - 1.836
-     - 4.696
+     - 1.806
+     - 4.295
      - 64
    * - lirampclock
      - comp_delay_mismatch_ns
      - ss
-     - 2.066
-     - 4.177
+     - 2.174
+     - 4.237
      - 64
    * - lirampclock
      - comp_delay_ns
      - ss
-     - 3.179
-     - 3.498
+     - 3.18
+     - 3.509
      - 4
    * - lirampclock
      - flow_hold_slack_ns
@@ -674,20 +677,20 @@ greatest figure by corner.
    * - lirampclock
      - model_agree_pct
      - ff
-     - 0.1798
-     - 0.1798
+     - 0.2019
+     - 0.2019
      - 1
    * - lirampclock
      - model_agree_pct
      - ss
-     - 0.04414
-     - 0.04414
+     - 0.03546
+     - 0.03546
      - 1
    * - lirampclock
      - model_agree_pct
      - tt
-     - 0.3065
-     - 0.3065
+     - 0.297
+     - 0.297
      - 1
    * - lirampclock
      - oscillates
@@ -704,20 +707,20 @@ greatest figure by corner.
    * - lirampclock
      - oscillates
      - tt
-     - 7
+     - 6
      - 14
      - 24
    * - lirampclock
      - pd_current_ua
      - ff
-     - 0.629
-     - 0.629
+     - 0.6289
+     - 0.6289
      - 1
    * - lirampclock
      - power_uw
      - tt
-     - 173.7
-     - 173.7
+     - 173.6
+     - 173.6
      - 1
    * - lirampclock
      - poweron_settle_us
@@ -740,68 +743,68 @@ greatest figure by corner.
    * - lirampclock
      - ramp_ceiling_v
      - ff
-     - -2.831e-07
+     - -2.824e-07
      - 1.903
      - 16
    * - lirampclock
      - ramp_ceiling_v
      - ss
-     - -9.693e-07
+     - -9.673e-07
      - 1.806
      - 16
    * - lirampclock
      - ramp_ceiling_v
      - tt
-     - -6.677e-07
-     - 1.853
+     - -6.675e-07
+     - 1.852
      - 16
    * - lirampclock
      - rdy_fall_margin_pct
      - ff
-     - 9.883
-     - 40.92
+     - 9.852
+     - 40.96
      - 4
    * - lirampclock
      - rdy_fall_margin_pct
      - ss
-     - 9.779
-     - 41.28
+     - 9.753
+     - 41.31
      - 4
    * - lirampclock
      - rdy_fall_margin_pct
      - tt
-     - 9.802
-     - 41.14
+     - 9.765
+     - 41.16
      - 4
    * - lirampclock
      - rdy_rise_margin_pct
      - ff
-     - 9.288
-     - 28.75
+     - 9.286
+     - 28.76
      - 4
    * - lirampclock
      - rdy_rise_margin_pct
      - ss
-     - 11.22
-     - 31.52
+     - 11.23
+     - 31.49
      - 4
    * - lirampclock
      - rdy_rise_margin_pct
      - tt
-     - 10.19
-     - 30.06
+     - 10.21
+     - 30.04
      - 4
    * - lirampclock
      - temp_drift_pct
      - tt
-     - 2.979
-     - 2.979
+     - 2.98
+     - 2.98
      - 1
    * - lirampclock
      - tt_code2_mhz
      - tt
-     - 13.33
-     - 13.33
+     - 13.32
+     - 13.32
      - 1
    * - lirampclock
      - tt_code61_mhz
@@ -818,104 +821,128 @@ greatest figure by corner.
    * - lirampclock
      - vbat_shift_pct
      - ff
-     - 0.2753
-     - 0.2753
+     - 0.2602
+     - 0.2602
      - 1
    * - lirampclock
      - vbat_shift_pct
      - ss
-     - 0.03417
-     - 0.03417
+     - 0.03113
+     - 0.03113
      - 1
    * - lirampclock
      - vbat_shift_pct
      - tt
-     - 0.09809
-     - 0.09809
+     - 0.07613
+     - 0.07613
      - 1
    * - lirampclock
      - vddrise_first_edge_us
      - ff
-     - 1.499
-     - 1.528
+     - 1.447
+     - 1.52
      - 4
    * - lirampclock
      - vddrise_first_edge_us
      - ss
-     - 2.228
-     - 2.3
+     - 2.214
+     - 2.299
      - 4
    * - lirampclock
      - vddrise_first_edge_us
      - tt
      - 1.73
-     - 1.806
+     - 1.781
      - 4
    * - lirampclock
      - vddrise_min_pulse_pct
      - ff
-     - 49.57
-     - 49.75
+     - 49.56
+     - 49.76
      - 4
    * - lirampclock
      - vddrise_min_pulse_pct
      - ss
-     - 49.28
+     - 49.29
      - 49.65
      - 4
    * - lirampclock
      - vddrise_min_pulse_pct
      - tt
-     - 49.46
-     - 49.73
+     - 49.47
+     - 49.74
      - 4
+   * - lirampclock
+     - vddrise_ramp_first_edge_us
+     - tt
+     - -1.328
+     - 1.885
+     - 3
+   * - lirampclock
+     - vddrise_ramp_min_pulse_pct
+     - tt
+     - 49.36
+     - 49.64
+     - 3
+   * - lirampclock
+     - vddrise_ramp_settle_pct
+     - tt
+     - 0.06146
+     - 0.8661
+     - 3
+   * - lirampclock
+     - vddrise_ramp_vref_at_rdy_pct
+     - tt
+     - 0.1594
+     - 3.525
+     - 3
    * - lirampclock
      - vddrise_settle_pct
      - ff
-     - 0.06255
-     - 0.09837
+     - 0.06163
+     - 0.1087
      - 4
    * - lirampclock
      - vddrise_settle_pct
      - ss
-     - 0.02284
-     - 0.06852
+     - 0.02697
+     - 0.05326
      - 4
    * - lirampclock
      - vddrise_settle_pct
      - tt
-     - 0.08553
-     - 0.1463
+     - 0.03855
+     - 0.1037
      - 4
    * - lirampclock
      - vddrise_vref_at_rdy_pct
      - ff
-     - 0.2934
-     - 0.3356
+     - 0.3355
+     - 0.3944
      - 4
    * - lirampclock
      - vddrise_vref_at_rdy_pct
      - ss
-     - 0.01452
-     - 0.05312
+     - 0.00263
+     - 0.06139
      - 4
    * - lirampclock
      - vddrise_vref_at_rdy_pct
      - tt
-     - 0.1669
-     - 0.2022
+     - 0.1322
+     - 0.1953
      - 4
    * - lirampclock
      - wake_first_edge_us
      - ff
-     - 1.669
-     - 1.694
+     - 1.663
+     - 1.688
      - 2
    * - lirampclock
      - wake_first_edge_us
      - ss
      - 2.344
-     - 2.39
+     - 2.388
      - 2
    * - lirampclock
      - wake_first_edge_us
@@ -926,68 +953,68 @@ greatest figure by corner.
    * - lirampclock
      - wake_min_pulse_mismatch_pct
      - tt
-     - 49.14
-     - 49.81
+     - 49.1
+     - 49.77
      - 10
    * - lirampclock
      - wake_min_pulse_pct
      - ff
-     - 49.6
-     - 49.78
+     - 49.59
+     - 49.74
      - 2
    * - lirampclock
      - wake_min_pulse_pct
      - ss
-     - 49.31
+     - 49.3
      - 49.65
      - 2
    * - lirampclock
      - wake_min_pulse_pct
      - tt
-     - 49.47
+     - 49.5
      - 49.74
      - 2
    * - lirampclock
      - wake_settle_pct
      - ff
-     - 0.05558
-     - 0.06256
+     - 0.07418
+     - 0.09835
      - 2
    * - lirampclock
      - wake_settle_pct
      - ss
-     - 0.04624
-     - 0.05407
+     - 0.01583
+     - 0.05408
      - 2
    * - lirampclock
      - wake_settle_pct
      - tt
-     - 0.03299
-     - 0.113
+     - 0.03495
+     - 0.08075
      - 2
    * - lirampclock_crossings
      - crossing_cal_err_pct
      - fs_slow
-     - 1.098
-     - 1.098
+     - 1.112
+     - 1.112
      - 1
    * - lirampclock_crossings
      - crossing_cal_err_pct
      - sf_fast
-     - 0.7902
-     - 0.7902
+     - 0.8044
+     - 0.8044
      - 1
    * - lirampclock_crossings
      - fast_crossing_code61_mhz
      - sf_fast
-     - 9.87
-     - 9.87
+     - 9.872
+     - 9.872
      - 1
    * - lirampclock_crossings
      - fast_crossing_code61_mismatch_mhz
      - sf_fast
-     - 9.827
-     - 9.936
+     - 9.748
+     - 9.954
      - 8
    * - lirampclock_crossings
      - ff_crossing_code2_mhz
@@ -1010,14 +1037,14 @@ greatest figure by corner.
    * - lirampclock_crossings
      - slow_crossing_code2_mhz
      - fs_slow
-     - 10.15
-     - 10.15
+     - 10.14
+     - 10.14
      - 1
    * - lirampclock_crossings
      - slow_crossing_code2_mismatch_mhz
      - fs_slow
-     - 10.06
-     - 10.22
+     - 10.05
+     - 10.23
      - 8
    * - lirampclock_crossings
      - ss_crossing_code61_mhz
@@ -1028,14 +1055,14 @@ greatest figure by corner.
    * - lirampclock_crossings
      - vref_err_at_rdy_pct
      - fs_slow
-     - 0.01561
-     - 0.1092
+     - 0.00813
+     - 0.08445
      - 8
    * - lirampclock_crossings
      - vref_err_at_rdy_pct
      - sf_fast
-     - 0.0613
-     - 0.18
+     - 0.05202
+     - 0.2382
      - 8
    * - lrc_comppair
      - pair_area_um2
@@ -1415,7 +1442,7 @@ long-unit lines now give (the first table).
 Temperature drift
 -----------------
 
-temp_drift_pct (stretch, at most 2 %) reads 2.979 % at tt, code 32 (CI run of 88d9d72; 2.959 % in that of 077ac68, 2.994 % in that of
+temp_drift_pct (stretch, at most 2 %) reads 2.980 % at tt, code 32 (CI run of 7736c52; 2.979 % in that of 88d9d72, 2.959 % in that of 077ac68, 2.994 % in that of
 6a770f6, 2.990 % in that of 99b786f, 2.088 % in that of a90ac15, before the long-unit lines): f falls above
 27 C. Block runs at tt, VBAT
 3.7 V, VDD 1.8 V at -40, 27 and 125 C (``signoff sim bench/dev.toml startup tau --corner tt --at
@@ -1460,13 +1487,13 @@ here.
 CI time
 -------
 
-From the CI run of commit 88d9d72 (a clean clone, nothing else running). The three configurations ran side by
-side. The whole CI took 91.2 minutes and 681 CPU-minutes (``time`` of .ci/run), against the 27 minutes and
-150 CPU-minutes aimed at: not met. Earlier runs on this machine: 077ac68 96.7 and 677 (its submission ran past
-the 120 minutes allowed), 6a770f6 40.0 and 274, 99b786f 37.0 and 252. Since 077ac68 comp runs 34 times instead
-of 98, agree one run a corner instead of three, and the model's block runs go side by side
-(doc/attempts/ci_time_4.md); the runs themselves were slower that day (osc's 123 runs 16,685 s against
-14,897 s), which took most of the saving back. Benches: "span" is the time from the first file written in the
+From the CI run of commit 7736c52 (a clean clone, nothing else running). The three configurations ran side by
+side. The whole CI took 89.1 minutes and 664 CPU-minutes (``time`` of .ci/run), against the 27 minutes and
+150 CPU-minutes aimed at: not met. Earlier runs on this machine: 88d9d72 91.2 and 681, 077ac68 96.7 and 677
+(its submission ran past the 120 minutes allowed), 6a770f6 40.0 and 274, 99b786f 37.0 and 252. Since 077ac68
+comp runs 34 times instead of 98, agree one run a corner instead of three, and the model's block runs go side
+by side (doc/attempts/ci_time_4.md); the three vddrise runs with both rails rising in 0.3, 3 and 10 us came
+with F33's fix. Benches: "span" is the time from the first file written in the
 bench's first run folder to the last in its last, "sum" the sum over its run folders; while the crossing
 configuration ran, its runs shared the cores, so the sums count waiting as well as work and exceed the CPU
 time.
@@ -1482,124 +1509,129 @@ time.
      - sum s
    * - lirampclock, adaptive
      - 1
-     - 194
-     - 194
+     - 249
+     - 249
    * - lirampclock, agree
      - 3
-     - 774
-     - 1434
+     - 833
+     - 1549
    * - lirampclock, biasloop
      - 6
-     - 136
-     - 378
+     - 144
+     - 285
    * - lirampclock, calbench
      - 1
-     - 31
-     - 31
+     - 32
+     - 32
    * - lirampclock, calibrate
      - 6
-     - 687
-     - 2781
+     - 702
+     - 2741
    * - lirampclock, ceiling
      - 12
-     - 628
-     - 3185
+     - 563
+     - 2872
    * - lirampclock, cmfb
      - 6
-     - 15
-     - 23
+     - 14
+     - 26
    * - lirampclock, comp
      - 34
-     - 669
-     - 4446
+     - 621
+     - 4199
    * - lirampclock, flow
      - 1
-     - 341
-     - 341
+     - 428
+     - 428
    * - lirampclock, noise
      - 1
-     - 347
-     - 347
+     - 483
+     - 483
    * - lirampclock, osc
      - 123
-     - 4359
-     - 16685
+     - 4182
+     - 16575
    * - lirampclock, pd
      - 1
-     - 48
-     - 48
+     - 30
+     - 30
    * - lirampclock, power
      - 1
-     - 528
-     - 528
+     - 505
+     - 505
    * - lirampclock, poweron
      - 6
-     - 111
-     - 281
+     - 116
+     - 269
    * - lirampclock, rdymargin
      - 96
-     - 207
-     - 856
+     - 148
+     - 795
    * - lirampclock, startup
      - 12
-     - 155
-     - 596
+     - 127
+     - 452
    * - lirampclock, supply
      - 3
-     - 425
-     - 892
+     - 373
+     - 805
    * - lirampclock, tempco
      - 1
-     - 308
-     - 308
+     - 353
+     - 353
    * - lirampclock, vddrise
-     - 12
-     - 477
-     - 2398
+     - 15
+     - 561
+     - 2703
    * - lirampclock, wake
      - 16
-     - 724
-     - 2956
+     - 642
+     - 2451
    * - lirampclock_crossings, calibrate
      - 2
-     - 369
-     - 552
+     - 414
+     - 571
    * - lirampclock_crossings, osc
      - 22
-     - 886
-     - 5932
+     - 730
+     - 4861
    * - lirampclock_crossings, startup
      - 16
-     - 476
-     - 2015
+     - 390
+     - 1568
    * - lrc_comppair, pair
      - 2
-     - 40
-     - 74
+     - 31
+     - 59
 
-Summed over every bench: 47280 s (788.0 CPU-minutes).
+Summed over every bench: 44860 s (747.7 CPU-minutes).
 
-The macro's configuration sums 38,708 s over its benches. osc's 123 whole-circuit runs (every code, rail and
-temperature end of the oscillation and bracket rows) take 16,685 s of it, comp's 34 runs 4,446 s, and the rows
-added since 6a770f6 (vddrise, rdymargin) 3,254 s. On 2 cores the CI would take about half its CPU-minutes if a
-run cost what it costs here, some 340 minutes,
-far past the 120 minutes that CI allows. Not run on a 2-core machine.
+The macro's configuration sums 37,802 s over its benches. osc's 123 whole-circuit runs (every code, rail and
+temperature end of the oscillation and bracket rows) take 16,575 s of it, comp's 34 runs 4,199 s, and the rows
+added since 6a770f6 (vddrise, rdymargin) 3,498 s. On 2 cores the CI would take about half its CPU-minutes if a
+run cost what it costs here, some 330 minutes, far past the 120 minutes that CI allows. Not run on a 2-core
+machine.
 
 Deviations from the plan's budgets
 ----------------------------------
 
-- Comparator part of tau at ss, 1.62 V: 3.18-3.50 ns extracted, 4.18 ns over mismatch (4.70 ns with both
-  comparators at code 63), against a budget of 2.5 ns and the 4.5 ns aimed at for the delay over mismatch
-  (rows: 5 ns, met; comp_delay_mismatch_margin pending); in the whole macro one comparator of 8 samples read
-  5.18 ns on earlier draws (F30, comp_delay_macro_mismatch, pending).
+- Comparator part of tau at ss, 1.62 V: 3.18-3.51 ns extracted, 4.24 ns over mismatch (4.30 ns with both
+  comparators at code 63) on the draws of 7736c52, against a budget of 2.5 ns and the 4.5 ns aimed at for the
+  delay over mismatch, met on these draws only (4.70 ns on those of 2304d52, 5.03 ns on those of 077ac68); in
+  the whole macro one comparator of 8 samples read 5.18 ns on earlier draws (F30, comp_delay_macro_mismatch,
+  pending).
 - Period mismatch: sigma 0.58-0.65 % against 0.5 % (F22); the bracket holds in the crossings' 8 samples of
-  the draws of 2304d52 (code 2 at fs_slow at least 10.057 MHz), where it missed in 1 (9.954 MHz) before.
+  the draws of 7736c52 (code 2 at fs_slow at least 10.046 MHz), where it missed in 1 (9.954 MHz) on the
+  draws of 1c1fbe1.
 - Mirror ratio: sigma 0.41 % (sf_lo) and 0.37 % (fs_hi) against 0.35 % (F22).
-- RDY: over the 2.5 us aimed at: bench wakebuf on 2304d52 at ss, code 63, 1.62 V, 8 samples, RDY 2.32-2.48 us
-  after the release at 125 C, 3.0 V, 2.23-2.41 us at -40 C, 3.0 V and 2.62-2.84 us at 125 C, 4.1 V
-  (rdy_time_budget, pending).
+- RDY: over the 2.5 us aimed at: bench wakebuf at ss, code 63, 1.62 V, 8 samples, RDY 2.61-2.86 us after the
+  release at 125 C, 4.1 V (7736c52); on 2304d52 2.32-2.48 us at 125 C, 3.0 V and 2.23-2.41 us at -40 C,
+  3.0 V (rdy_time_budget, pending).
+- VREF while VBAT rises: up to about 1 % high per 0.1 V/us of VBAT's slope, so that with both rails rising
+  together in 10 us RDY comes during the ramp with VREF 3.52 % off (F33; vddrise_ramp_vref_at_rdy_pct,
+  pending).
 - VREF at the ramps' crossings (the model's block runs in CI): 1.000 V at tt, 1.025 V at ss, 0.957 V at ff
   and at the crossings 1.046 V (fs_slow) and 0.946 V (sf_fast), outside the budget's 0.95-1.02 V at ss and at
   both crossings: the crossings move R, and the trim that centres the code range there raises R and VREF
   together.
-- CI: 96.7 minutes and 677 CPU-minutes against 27 minutes and 150 (F25, not met after three attempts).
+- CI: 89.1 minutes and 664 CPU-minutes against 27 minutes and 150 (F25, not met after four attempts).

@@ -41,30 +41,37 @@ is
 - Power-down (PD = 1, or VDD absent): bias, mirrors and comparators off, the ramp clamp gate at VSS, both ramps
   discharged, CLK = 0. The macro draws its power-down current from both rails.
 - Wake-up (PD 1 -> 0): the bias starts; RDY (internal) rises once a replica of VREF has stopped moving, so
-  that VREF is within 0.5 % of its running value at RDY (at most 0.330 % in the startup bench at every
-  corner, both temperature ends and both VBAT ends, and at most 0.180 % at the crossings over 8 samples, CI
-  run of 88d9d72); until then the ramps stay discharged and the latch reset, so no short pulse leaves the
+  that VREF is within 0.5 % of its running value at RDY (at most 0.344 % in the startup bench at every
+  corner, both temperature ends and both VBAT ends, and at most 0.238 % at the crossings over 8 samples, CI
+  run of 7736c52); until then the ramps stay discharged and the latch reset, so no short pulse leaves the
   macro. VREF steps by up to about 3 % at RDY's edge, as the comparators start, and decays with a time constant
   of about 0.2 us. The first CLK edge comes when ramp A first crosses VREF, about 1.8 us after release at typical and
-  at most 2.390 us at the slow corner (CI run of 88d9d72); from the eighth edge every period is within 1 % of
-  the settled period. At ss, 125 C, VBAT 4.1 V the start is slowest: the first edge came 2.71-2.94 us after
-  the release over 8 samples of bench wakebuf (code 63, 1.62 V, on commit 2304d52; see Not characterised). RDY's
+  at most 2.388 us at the slow corner (CI run of 7736c52); from the eighth edge every period is within 1 % of
+  the settled period. At ss, 125 C, VBAT 4.1 V the start is slowest: the first edge came 2.70-2.95 us after
+  the release over 8 samples of bench wakebuf (code 63, 1.62 V, on commit 7736c52; see Not characterised). RDY's
   detector and the start-up are checked over mismatch (see Not characterised for what is not): at fs with res
   and cap high, -40 C, VDD 1.98 V, VBAT 4.1 V, where the start-up's node s rests highest, all eight draws of
-  bench wakebuf start (first edge 1.89-2.30 us, on commit 2304d52).
+  bench wakebuf start (first edge 1.88-2.31 us, on commit 7736c52).
 - Supply order: you may bring VBAT up first with VDD absent (PD then reads as power-down), or VDD late; no ramp
   node rises above 1.98 V in any state. VDD's rise with PD low ends power-down as the PD pin does: with VBAT
   and VDD rising together from 0 in 1 us, or VDD rising in 1 us with VBAT present, the first edge came
-  1.50-2.30 us after VDD's rise, every period from the eighth edge within 0.146 % of the settled period and no
-  pulse under 49.29 % of it, at tt, ss and ff, codes 0 and 63, with VREF within 0.336 % of its settled value
-  at RDY (bench vddrise, CI run of 88d9d72). If VDD is present while VBAT rises (as when VDD comes from a regulator
+  1.45-2.30 us after VDD's rise, every period from the eighth edge within 0.109 % of the settled period and no
+  pulse under 49.29 % of it, at tt, ss and ff, codes 0 and 63, with VREF within 0.394 % of its settled value
+  at RDY (bench vddrise, CI run of 7736c52). With both rails rising together in 0.3 or 3 us (tt, code 26) the
+  first edge came 1.89 and 1.23 us after VDD's end, with VREF within 0.186 % at RDY (same run). Over longer
+  joint ramps the clock and RDY start before the rails have ended their rise, and while VBAT rises VREF and the
+  frequency run high, by up to about 1 % per 0.1 V/us of VBAT's slope: with both rails rising in 10 us (0.37
+  V/us at tt) RDY rose 1.38 us before VDD's end with VREF 3.52 % high (missed: signoff/pending), and the periods
+  from the eighth edge were within 0.866 % (same run); 1.53 % at ff and 3.41 % at ss at RDY (`signoff sim
+  bench/dev.toml vddrise --at vddmode=0 --at tramp=10u`, on commit 7736c52). Where RDY must mean a settled
+  VREF, hold PD high until both rails have ended their rise. If VDD is present while VBAT rises (as when VDD comes from a regulator
   on VBAT) and PD is low, the bias starts by itself as VBAT rises and has settled when VBAT reaches its level
   (VBAT from 0 to its level in 20 us, VDD present or following VBAT 0.2 V below it: bench poweron, row
   poweron_settle_us). CLK then starts before VBAT reaches 3.0 V: in the whole-macro runs of that ramp its
-  first edge came with VBAT at about 1.8 V (ff, 125 C, code 0, VDD following VBAT; 2.06 V with VDD present),
-  2.30 V (tt, code 26) and 2.48 V (ss, -40 C, code 63), and over the last 4 us of the run, VBAT at its level,
-  it ran at 17.23, 9.937 and 5.495 MHz with no pulse under 49.32 % of the period (`signoff sim bench/dev.toml
-  poweronclk` at each corner with vddmode 0 and 1, on commit 6a770f6). Below 3.0 V its frequency is not
+  first edge came with VBAT at about 1.81 V (ff, 125 C, code 0, VDD following VBAT; 2.08 V with VDD present),
+  2.37 V (tt, code 26) and 2.55 V (ss, -40 C, code 63), and over the last 4 us of the run, VBAT at its level,
+  it ran at 17.25, 9.949 and 5.502 MHz with no pulse under 49.57 % of the period (`signoff sim bench/dev.toml
+  poweronclk` at each corner with vddmode 0 and 1, on commit 7736c52). Below 3.0 V its frequency is not
   characterised; hold PD high until VBAT is in range if the clock must not run there. The model starts CLK
   only once VBAT is above 2.8 V.
 
@@ -75,7 +82,7 @@ The wake-up plot is from `make curves` (doc/plot_curves.py: `signoff sim bench/d
 periods from 101.50 ns to 100.55 ns by the eighth edge.
 
 ## Characteristics
-Unless a line says otherwise, every figure is from the CI run of commit 88d9d72 (`signoff run` on
+Unless a line says otherwise, every figure is from the CI run of commit 7736c52 (`signoff run` on
 signoff/lirampclock.toml, signoff/lirampclock_crossings.toml and signoff/lrc_comppair.toml). "From" says what
 made it: T = transistors with the comparator pair extracted from its layout and the other blocks their
 schematics; S = transistors, schematic only; X = the drawn pair alone, extracted; M = the model with its
@@ -89,29 +96,33 @@ res and cap low and high.
 
 | parameter | conditions | figure | worst at | limit | from |
 |---|---|---|---|---|---|
-| frequency, code 2 | every corner, -40/125 C, both rail ends | 10.191-17.486 MHz | ss, 125 C, 3.0 V, 1.62 V | at least 10 MHz | T |
-| frequency, code 61 | every corner, -40/125 C, both rail ends | 5.507-9.739 MHz | ff, -40 C, 4.1 V, 1.98 V | at most 10 MHz | T |
-| frequency, code 2 | fs_slow; 8 mismatch samples | 10.147; 10.057-10.220 MHz | sample 2 | at least 10 MHz | T |
-| frequency, code 2 | ff_slow | 10.178 MHz | | at least 10 MHz | T |
-| frequency, code 61 | sf_fast; 8 mismatch samples | 9.870; 9.827-9.936 MHz | sample 5 | at most 10 MHz | T |
+| frequency, code 2 | every corner, -40/125 C, both rail ends | 10.190-17.487 MHz | ss, 125 C, 3.0 V, 1.62 V | at least 10 MHz | T |
+| frequency, code 61 | every corner, -40/125 C, both rail ends | 5.508-9.740 MHz | ff, -40 C, 4.1 V, 1.98 V | at most 10 MHz | T |
+| frequency, code 2 | fs_slow; 8 mismatch samples | 10.145; 10.046-10.226 MHz | sample 2 | at least 10 MHz | T |
+| frequency, code 2 | ff_slow | 10.181 MHz | | at least 10 MHz | T |
+| frequency, code 61 | sf_fast; 8 mismatch samples | 9.872; 9.748-9.954 MHz | sample 3 | at most 10 MHz | T |
 | frequency, code 61 | ss_fast | 9.882 MHz | | at most 10 MHz | T |
 | oscillation at fs, -40 C, 4.1 V, 1.98 V | code 32; fs_cold_lo / fs_cold_hi | 12 / 7 full cycles from 3 to 4 us | fs_cold_hi | at least 3 | T |
-| frequency at typical | tt, codes 2 / 26 / 61 | 13.324 / 9.954 / 7.293 MHz | | | T |
+| frequency at typical | tt, codes 2 / 26 / 61 | 13.323 / 9.955 / 7.291 MHz | | | T |
 | oscillation | codes 0, 32, 63, every corner, rail and temperature end | at least 5 full cycles from 3 to 4 us | ss, code 63, -40 C | at least 3 | T |
-| frequency change, VBAT 3.0 to 4.1 V | code 32, each corner | 0.034-0.275 % | ff | at most 1.5 % | T |
-| frequency change, -40 to 125 C | code 32, tt | 2.979 % | | at most 2 % (stretch): **missed** | T |
-| first CLK edge after PD falls | codes 0 and 63, each corner | 1.669-2.390 us | ss, code 63 | at most 3 us | T |
-| period error from the eighth edge | codes 0 and 63, each corner | at most 0.113 % | tt, code 0 | at most 1 % | T |
-| shortest CLK pulse from wake-up | codes 0 and 63, each corner; code 0 over 10 samples at tt | 49.31 %; 49.14 % of the period | ss, code 0; tt sample 2 | at least 40 % | T |
-| first CLK edge after VDD rises with PD low | VDD 0 to its level in 1 us, with VBAT from 0 or VBAT present; codes 0 and 63, each corner | 1.499-2.300 us | ss, code 63, VBAT present | at most 3 us | T |
-| period error from the eighth edge, VDD rising | as above | at most 0.146 % | tt, code 0, VBAT present | at most 1 % | T |
-| shortest CLK pulse, VDD rising | as above | 49.29 % of the period | ss, code 0, VBAT from 0 | at least 40 % | T |
-| VREF at RDY against its settled value, VDD rising | as above | at most 0.336 % | ff, code 0, VBAT present | at most 0.5 % | T |
-| RDY detector's margins at rest, mean less 3 sigma | tt, ss, ff, -40/125 C, 16 samples each; falling / rising side | 9.78 / 9.28 % | ss, -40 C / ff, -40 C | at least 5 % | S |
-| comparator delay | ss, 1.62 V, -40/125 C; comparator A at code 0, B at code 63 | 3.18-3.50 ns | 125 C | at most 5 ns | T |
-| comparator delay, mismatch | ss, 1.62 V, -40/125 C, 16 samples at each end; A at code 0, B at code 63 | 2.07-4.18 ns | 125 C, sample 3 | at most 5 ns | T |
-| comparator delay, mismatch, both comparators at code 63 | as above, A and B at code 63 (later in the same runs) | 1.84-4.70 ns | 125 C, sample 12 | at most 5 ns | T |
-| comparator delay, mismatch, both comparators at code 0 | as above, A and B at code 0 (later in the same runs) | 2.46-3.96 ns | -40 C, sample 12 | at most 5 ns | T |
+| frequency change, VBAT 3.0 to 4.1 V | code 32, each corner | 0.031-0.260 % | ff | at most 1.5 % | T |
+| frequency change, -40 to 125 C | code 32, tt | 2.980 % | | at most 2 % (stretch): **missed** | T |
+| first CLK edge after PD falls | codes 0 and 63, each corner | 1.663-2.388 us | ss, code 63 | at most 3 us | T |
+| period error from the eighth edge | codes 0 and 63, each corner | at most 0.098 % | ff, code 0 | at most 1 % | T |
+| shortest CLK pulse from wake-up | codes 0 and 63, each corner; code 0 over 10 samples at tt | 49.30 %; 49.10 % of the period | ss, code 0; tt sample 6 | at least 40 % | T |
+| first CLK edge after VDD rises with PD low | VDD 0 to its level in 1 us, with VBAT from 0 or VBAT present; codes 0 and 63, each corner | 1.447-2.299 us | ss, code 63, VBAT present | at most 3 us | T |
+| period error from the eighth edge, VDD rising | as above | at most 0.109 % | ff, code 0, VBAT present | at most 1 % | T |
+| shortest CLK pulse, VDD rising | as above | 49.29 % of the period | ss, code 0, VBAT present | at least 40 % | T |
+| VREF at RDY against its settled value, VDD rising | as above | at most 0.394 % | ff, code 63, VBAT present | at most 0.5 % | T |
+| first CLK edge after both rails rise together | VBAT and VDD from 0 in 0.3, 3 and 10 us, PD low; tt, code 26 | 1.885 us, 1.231 us; 1.328 us before VDD's end in 10 us | 0.3 us | at most 3 us | T |
+| period error from the eighth edge, both rails rising together | as above | at most 0.866 % | 10 us (the eighth edge inside the ramp) | at most 1 % | T |
+| shortest CLK pulse, both rails rising together | as above | 49.36 % of the period | 10 us | at least 40 % | T |
+| VREF at RDY against its settled value, both rails rising together | as above | 0.185 %, 0.159 %; 3.525 % in 10 us (RDY during the ramp) | 10 us | at most 0.5 %: **missed** in 10 us | T |
+| RDY detector's margins at rest, mean less 3 sigma | tt, ss, ff, -40/125 C, 16 samples each; falling / rising side | 9.75 / 9.29 % | ss, -40 C / ff, -40 C | at least 5 % | S |
+| comparator delay | ss, 1.62 V, -40/125 C; comparator A at code 0, B at code 63 | 3.18-3.51 ns | 125 C | at most 5 ns | T |
+| comparator delay, mismatch | ss, 1.62 V, -40/125 C, 16 samples at each end; A at code 0, B at code 63 | 2.17-4.24 ns | 125 C, sample 11 | at most 5 ns | T |
+| comparator delay, mismatch, both comparators at code 63 | as above, A and B at code 63 (later in the same runs) | 1.81-4.30 ns | 125 C, sample 2 | at most 5 ns | T |
+| comparator delay, mismatch, both comparators at code 0 | as above, A and B at code 0 (later in the same runs) | 2.55-3.80 ns | -40 C, sample 13 | at most 5 ns | T |
 | comparator delay in the whole macro, both comparators at code 63 | ss, 3.0 V, 1.62 V, PD and CODE from sky130_fd_sc_hd__buf_2 cells, 8 samples at each end, every crossing after RDY (outside CI, on commit 9998159: doc/attempts/comp_delay_2.md) | 2.53-5.18 ns: one comparator of one sample reads 5.09-5.18 ns at 125 C | 125 C, sample 4 | at most 5 ns: **missed** | T |
 | comparator delay, the pair alone | ss, -40/125 C, code-0 and code-63 slopes | 3.381-3.724 ns | -40 C | at most 5 ns | X |
 | CMFB phase margin | every corner, -40/125 C, both stages | 88.5-130.0 deg | ss, 125 C | at least 45 deg | T |
@@ -122,8 +133,8 @@ res and cap low and high.
 | total power, both rails | tt, code 26 (9.95 MHz): VBAT 97.7 uW, VDD 75.9 uW | 173.6 uW | | at most 200 uW | T |
 | power-down current, both rails | ff, 125 C, 4.1 V, 1.98 V | 0.629 uA | | at most 2 uA | T |
 | adaptive comparator current against a fixed-bias copy of equal delay | tt | 15.7 against 88.0 uA: 17.9 % | | at most 40 % (stretch) | T |
-| model against transistors, period | codes 0, 32, 63, each corner | at most 0.307 % | tt | at most 1.5 % | M, T |
-| calibration error after four windows | every start code, each corner, -40/125 C; fs_slow and sf_fast | at most 1.202 %; 1.098 % and 0.790 % | ss, -40 C | at most 2 % | M, L |
+| model against transistors, period | codes 0, 32, 63, each corner | at most 0.297 % | tt | at most 1.5 % | M, T |
+| calibration error after four windows | every start code, each corner, -40/125 C; fs_slow and sf_fast | at most 1.223 %; 1.112 % and 0.804 % | ss, -40 C | at most 2 % | M, L |
 | controller bench failures; unknown outputs after reset | Icarus and Verilator; Icarus | 0; 0 | | 0; 0 | L |
 | controller setup / hold slack | routed, slow / fast Liberty corner, 5 % derate, 25 MHz | 22.87 / 0.124 ns | | at least 0 | L |
 | controller routing and antenna violations | after the stock flow | 0 | | 0 | L |
@@ -161,9 +172,9 @@ count asynchronously: a window that pd touched is never used for an update and d
 four. Start a calibration with PD low and CLK running (the first edge comes about 1.8 us after release).
 
 Calibration figures: from every start code 0 to 63, with the window's phase against CLK stepped four ways, the
-controller around the model ends within 1.202 % of 10 MHz after at most four windows at every corner and both
-temperature ends (worst ss, -40 C), and within 1.098 % at the slowest crossing and 0.790 % at the fastest
-(calibrate, CI run of 88d9d72; the model's parameters from block runs at each corner). The controller's own
+controller around the model ends within 1.223 % of 10 MHz after at most four windows at every corner and both
+temperature ends (worst ss, -40 C), and within 1.112 % at the slowest crossing and 0.804 % at the fastest
+(calibrate, CI run of 7736c52; the model's parameters from block runs at each corner). The controller's own
 bench (calbench: every start code at typical, a start inside a window, PD inside the fourth window and
 across a window's fall, start codes 0 to 3 at the slowest crossing, the clamps at 0 and 63) finds 0 failures
 under Icarus and Verilator, and its reset test 0 unknown outputs.
@@ -177,7 +188,7 @@ which the update keeps: done after three windows, +0.85 % from 10 MHz.
 ## Jitter
 ngspice has no periodic noise analysis and its devices are silent in a transient, so jitter is quoted only as
 an estimate from .noise (bench/noise.sp), in two bands:
-- period jitter (white): 36.1 ps rms at tt (row jitter_rms_ps, CI run of 88d9d72, bench/noise.sp). The
+- period jitter (white): 36.1 ps rms at tt (row jitter_rms_ps, CI run of 7736c52, bench/noise.sp). The
   ramp current's noise density read at 10 MHz, near the oscillation frequency (1.10 pA/rtHz), over one ramp
   gives 21.6 ps a crossing; the comparator's input noise integrated from 10 MHz to 10 GHz, which holds its
   whole bandwidth (its -3 dB point is 145 MHz), is 285 uV and gives 13.7 ps a crossing; a period holds two
@@ -188,7 +199,7 @@ an estimate from .noise (bench/noise.sp), in two bands:
   largely cancels it, so both figures are upper bounds.
 
 ## Area
-- The drawn comparator pair, lrc_comppair: 10,890 um2 (its bounding box, from LVS in the CI run of 88d9d72).
+- The drawn comparator pair, lrc_comppair: 10,890 um2 (its bounding box, from LVS in the CI run of 7736c52).
   ![The comparator pair's layout: two columns mirrored about the VREF spine](img/lrc_comppair_layout.png)
 - The macro, estimated: about 103,600 um2 (0.10 mm2), from `python3 doc/area_estimate.py 10890`: the other
   blocks' devices (16,977 um2 of MIM plates, poly strips and transistors with their margins, 11,289 um2 of it
@@ -222,14 +233,14 @@ The main job (`make`: the wave bench at tt, code 26, transistors, pair extracted
 - Frequency against temperature at other corners than tt, and the temperature drift's stretch row is missed
   (2.98 % at code 32).
 - RDY's time over mismatch beyond these runs of bench wakebuf (the whole macro with PD and the code from
-  sky130_fd_sc_hd__buf_2 cells; `signoff sim bench/dev.toml wakebuf`, 8 samples each, on the lrc_bias of
-  commit 2304d52): at ss, code 63, 1.62 V, RDY 2.23-2.41 us and the first edge 2.32-2.50 us after the
-  release at -40 C, 3.0 V; 2.32-2.48 and 2.42-2.57 us at 125 C, 3.0 V; 2.62-2.84 and 2.71-2.94 us at 125 C,
-  4.1 V, 64 ns inside the 3 us limit in the worst sample; at ff with res and cap high, 125 C, 4.1 V, 1.98 V,
-  code 63, 2.58-2.85 and 2.68-2.95 us; at fs with res and cap high, -40 C, 4.1 V, 1.98 V, code 32, where the
-  start-up's node s rests highest, 1.83-2.24 and 1.89-2.30 us. VREF within 0.33 % of its settled value at RDY
-  in every run. The corner ss, -40 C, 4.1 V, 1.98 V over mismatch was run on commit 6ea9d66, an earlier
-  start-up (4 samples, 2.22-2.37 and 2.31-2.46 us). RDY by 2.5 us, aimed at under the locked 3 us, is not met
+  sky130_fd_sc_hd__buf_2 cells; `signoff sim bench/dev.toml wakebuf`, 8 samples each): on commit 7736c52,
+  RDY 2.61-2.86 us and the first edge 2.70-2.95 us after the release at ss, 125 C, 4.1 V, 1.62 V, code 63,
+  47 ns inside the 3 us limit in the worst sample; 2.57-2.88 and 2.67-2.97 us at ff with res and cap high,
+  125 C, 4.1 V, 1.98 V, code 63; 1.81-2.24 and 1.88-2.31 us at fs with res and cap high, -40 C, 4.1 V,
+  1.98 V, code 32, where the start-up's node s rests highest; VREF within 0.37 % of its settled value at RDY
+  in every run. On the earlier lrc_bias of commit 2304d52, at ss, code 63, 1.62 V, 3.0 V: 2.23-2.41 and
+  2.32-2.50 us at -40 C, 2.32-2.48 and 2.42-2.57 us at 125 C. The corner ss, -40 C, 4.1 V, 1.98 V over
+  mismatch was run on commit 6ea9d66, an earlier start-up (4 samples, 2.22-2.37 and 2.31-2.46 us). RDY by 2.5 us, aimed at under the locked 3 us, is not met
   (signoff/pending, rdy_time_budget). The detector's margins at rest are rows
   (rdy_fall_margin_pct, rdy_rise_margin_pct).
 - Mismatch beyond the fixed-seed samples of the rows above (16 for the comparator delay, 10 for the wake-up
