@@ -58,15 +58,15 @@ is
   1.45-2.30 us after VDD's rise, every period from the eighth edge within 0.109 % of the settled period and no
   pulse under 49.29 % of it, at tt, ss and ff, codes 0 and 63, with VREF within 0.394 % of its settled value
   at RDY (bench vddrise, CI run of 7736c52). With both rails rising together in 0.3 or 3 us (tt, code 26) the
-  first edge came 1.89 and 1.23 us after VDD's end, with VREF within 0.186 % at RDY (same run). Over longer
+  first edge came 1.89 and 1.23 us after VDD's end, with VREF within 0.185 % at RDY (same run). Over longer
   joint ramps the clock and RDY start before the rails have ended their rise, and while VBAT rises VREF and the
   frequency run high, by up to about 1 % per 0.1 V/us of VBAT's slope: with both rails rising in 10 us (0.37
   V/us at tt) RDY rose 1.38 us before VDD's end with VREF 3.52 % high (missed: signoff/pending), and the periods
   from the eighth edge were within 0.866 % (same run); 1.53 % at ff and 3.41 % at ss at RDY (`signoff sim
   bench/dev.toml vddrise --at vddmode=0 --at tramp=10u`, on commit 7736c52). Where RDY must mean a settled
-  VREF, hold PD high until both rails have ended their rise. If VDD is present while VBAT rises (as when VDD comes from a regulator
-  on VBAT) and PD is low, the bias starts by itself as VBAT rises and has settled when VBAT reaches its level
-  (VBAT from 0 to its level in 20 us, VDD present or following VBAT 0.2 V below it: bench poweron, row
+  VREF, hold PD high until both rails have ended their rise. If VDD is present while VBAT rises (as when VDD
+  comes from a regulator on VBAT) and PD is low, the bias starts by itself as VBAT rises and has settled when
+  VBAT reaches its level (VBAT from 0 to its level in 20 us, VDD present or following VBAT 0.2 V below it: bench poweron, row
   poweron_settle_us). CLK then starts before VBAT reaches 3.0 V: in the whole-macro runs of that ramp its
   first edge came with VBAT at about 1.81 V (ff, 125 C, code 0, VDD following VBAT; 2.08 V with VDD present),
   2.37 V (tt, code 26) and 2.55 V (ss, -40 C, code 63), and over the last 4 us of the run, VBAT at its level,
@@ -243,6 +243,9 @@ The main job (`make`: the wave bench at tt, code 26, transistors, pair extracted
   mismatch was run on commit 6ea9d66, an earlier start-up (4 samples, 2.22-2.37 and 2.31-2.46 us). RDY by 2.5 us, aimed at under the locked 3 us, is not met
   (signoff/pending, rdy_time_budget). The detector's margins at rest are rows
   (rdy_fall_margin_pct, rdy_rise_margin_pct).
+- Both rails rising together in other times than 1 us: run at tt, code 26 in CI (0.3, 3 and 10 us) and at ss,
+  code 63 and ff, code 0 outside it (3 and 10 us, on commit 7736c52: VREF 0.025 and 0.419 % off at RDY in
+  3 us); not at the crossings, over mismatch or with other ramp shapes.
 - Mismatch beyond the fixed-seed samples of the rows above (16 for the comparator delay, 10 for the wake-up
   pulse, 8 at each crossing).
 - The controller's layout is checked by the stock flow only (no LVS of the logic).
