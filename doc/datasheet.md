@@ -243,9 +243,13 @@ The main job (`make`: the wave bench at tt, code 26, transistors, pair extracted
   mismatch was run on commit 6ea9d66, an earlier start-up (4 samples, 2.22-2.37 and 2.31-2.46 us). RDY by 2.5 us, aimed at under the locked 3 us, is not met
   (signoff/pending, rdy_time_budget). The detector's margins at rest are rows
   (rdy_fall_margin_pct, rdy_rise_margin_pct).
-- Both rails rising together in other times than 1 us: run at tt, code 26 in CI (0.3, 3 and 10 us) and at ss,
-  code 63 and ff, code 0 outside it (3 and 10 us, on commit 7736c52: VREF 0.025 and 0.419 % off at RDY in
-  3 us); not at the crossings, over mismatch or with other ramp shapes.
+- Both rails rising together in other times than 1 us: run at tt, code 26 in CI (0.3, 3 and 10 us); outside
+  it, on commit 7736c52 (`signoff sim bench/dev.toml vddrise --at vddmode=0 --at tramp=...`), at ss, code 63
+  and ff, code 0 in 3 and 10 us (VREF 0.025 and 0.419 % off at RDY in 3 us), at sf_lo, sf_hi, fs_lo, fs_hi,
+  ss_lo and ff_hi, code 32, in 3 us (first edge 0.75-1.84 us after VDD's end, VREF within 0.242 % at RDY),
+  and over 8 mismatch samples at tt, code 26, in 3 us (first edge 1.13-1.32 us, periods from the eighth edge
+  within 0.125 %, no pulse under 49.27 %, VREF within 0.237 % at RDY); not in 10 us at the crossings or over
+  mismatch, nor with other ramp shapes.
 - Mismatch beyond the fixed-seed samples of the rows above (16 for the comparator delay, 10 for the wake-up
   pulse, 8 at each crossing).
 - The controller's layout is checked by the stock flow only (no LVS of the logic).
