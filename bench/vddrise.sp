@@ -1,11 +1,12 @@
 lirampclock VDD-rise bench
-* First edge, settling, shortest pulse and VREF at RDY after VDD rises with PD low
+* First edge, settling, shortest pulse and VREF at RDY after the rails rise with PD low
 * The whole macro on transistors. PD is 0 throughout, through 500 Ohm; the macro reads power-down while VDD is
-* absent, so VDD's rise is the release. VBAT and VDD:
+* absent and runs only once VBAT is up, so the later rail's rise is the release. VBAT and VDD:
 *   vddmode = 0  both rise from 0 together, from 0.1 us over tramp
 *   vddmode = 1  VBAT at vbat from t = 0, VDD rises from 0 at 3.0 us over tramp (VDD late)
+*   vddmode = 2  VDD at vdd from t = 0, VBAT rises from 0 at 0.1 us over tramp (VBAT late)
 * tramp is 1 us unless set (the rows run at 1 us).
-* The CLK load's buffer is on the same rising VDD. Figures, times from the end of VDD's rise (t_v):
+* The CLK load's buffer is on VDD. Figures, times from the end of the last rail's rise (t_v):
 *   first_edge_us       = first rising mid-rail CLK crossing, in us from t_v
 *   settle_err_pct      = worst |P(k) - Ts| / Ts over the periods P(k) = r(k+1) - r(k) from the eighth edge on,
 *                         Ts the settled period (mean of the last four periods of the run)
@@ -15,21 +16,22 @@ lirampclock VDD-rise bench
 * The run ends 5 us after t_v, time for 14 rising edges at code 63 at ss.
 .option klu
 .param code=0 vddmode=0 tramp=1u
-.param tv0={0.1u + 2.9u*vddmode} tv1={tv0 + tramp} tstop={tv1 + 5u}
+.param m1={vddmode==1 ? 1 : 0} m2={vddmode==2 ? 1 : 0}
+.param tv0={0.1u + 2.9u*m1} tv1={tv0 + tramp} tstop={tv1 + 5u}
 .include $ROOT/cells/lirampclock.spice
 .include $ROOT/bench/harness.spice
 .csparam vddp={vdd}
 .csparam tv1p={tv1}
 .csparam tstopp={tstop}
-Vbat vbat_s 0 PWL(0 {vbat*vddmode} 0.1u {vbat*vddmode} {0.1u + tramp} {vbat})
+Vbat vbat_s 0 PWL(0 {vbat*m1} 0.1u {vbat*m1} {0.1u + tramp} {vbat})
 Rbat vbat_s vbat 1
-Vdd vdd_s 0 PWL(0 0 {tv0} 0 {tv1} {vdd})
+Vdd vdd_s 0 PWL(0 {vdd*m2} {tv0} {vdd*m2} {tv1} {vdd})
 Rdd vdd_s vdd 1
 Vpd pd_s 0 0
 Rpd pd_s pd 500
 Xcode c0 c1 c2 c3 c4 c5 0 lrc_tb_code code={code} lvl={vdd}
 Xdut vbat vdd 0 pd c0 c1 c2 c3 c4 c5 clk lirampclock
-Vddl vddl 0 PWL(0 0 {tv0} 0 {tv1} {vdd})
+Vddl vddl 0 PWL(0 {vdd*m2} {tv0} {vdd*m2} {tv1} {vdd})
 Xload clk vddl 0 lrc_tb_clkload
 .control
 set num_threads=1
@@ -89,7 +91,7 @@ if nr ge 14
   end
   echo "min_pulse_pct = $&min_pulse_pct"
 else
-  echo "vddrise: fewer than 14 rising CLK edges in 5 us after VDD's rise; settle_err_pct and min_pulse_pct not printed"
+  echo "vddrise: fewer than 14 rising CLK edges in 5 us after t_v; settle_err_pct and min_pulse_pct not printed"
   if nr ge 1
     meas tran tr when v(clk)=$&vm rise=1
     let first_edge_us = (tr - tv1p)*1e6
