@@ -14,7 +14,8 @@
 * and their reference drains at VSS; x at VDD while PD = 1 or the start-up is active; RDY = 0.
 * Junctions: diffusion 0.5 um long each side of the gate.
 * Resistors: strings of one unit, res_high_po W=0.35 L=76 (about 76 kOhm at 30 C, tc1 +514 ppm/C), over the
-* substrate (body VSS) but for the lines' Rz, over an n-well on VBAT. R0's unit in lrc_vref is W=0.69 of the
+* substrate (body VSS) but for Rpc, the lines' Rz and the replicas' source strings, over an n-well on VBAT
+* (below). R0's unit in lrc_vref is W=0.69 of the
 * same resistance, so that R0/Rb, R0/Rc and Rkn/R0 carry no sheet corner; the MOS corner's poly CD moves R0's
 * unit by half as much as this one's.
 *
@@ -49,8 +50,9 @@ XIh2n pd_h pd_hb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.2
 * pfet side: wide-swing cascode, the diode VBP taken at the top of its cascode
 * Mn1 (2 fingers) and Mn2 (16): identical separate instances, so that they match; W/L = 5 a finger keeps them
 * in weak inversion at every corner, and W=5 L=1 keeps vbn's gate load small
-* Mn2c, gated at VDD (present whenever the bias runs), holds Mn2's Vds near Mn1's whatever VBAT is, with no
-* bias branch of its own to start
+* Mn2c, gated at c1 (Mc2's gate, about 1.5-2.2 V above VSS, up whenever the core runs), holds Mn2's Vds near
+* Mn1's whatever VBAT is, with no bias branch of its own to start. Gated at VDD, it coupled VDD's rise into the
+* loop: I_P ran about 5 % high while both rails rose in 5 us (ff, 125 C).
 * Mp1, Mp2: W=4 L=4 a finger (W/L of the unit, four times its area): their mismatch moves I_P against I_C,
 * which I_VREF and I_RAMP weigh differently; I_P's sigma 3.9 % against 4.8 % with W=2 L=2 (bench startup,
 * sf_lo, 12 samples, on a copy with the core's units resized)
@@ -64,7 +66,7 @@ XMp2a p2i VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMp2b p2i VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMp2ca VBP VBPC p2i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 XMp2cb VBP VBPC p2i VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
-XMn2c VBP VDD n2i VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
+XMn2c VBP C1 n2i VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
 XMn2_01 n2i vbn ns2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 XMn2_02 n2i vbn ns2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 XMn2_03 n2i vbn ns2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
@@ -101,15 +103,16 @@ XMpb2 VBPC VBPC VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6 ad=0.21 as=0.2
 XMnb1 VBPCL vr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 XCbpc VBPC VBAT sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 * VBPCL, the long units' cascode gate: 8 units (about 0.39 V) below VBPC on Mnb1's current; a long unit needs
-* about 0.46 V (its Vdsat) where a short one needs 0.3 V
-XRpc1 VBPC pcl1 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRpc2 pcl1 pcl2 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRpc3 pcl2 pcl3 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRpc4 pcl3 pcl4 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRpc5 pcl4 pcl5 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRpc6 pcl5 pcl6 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRpc7 pcl6 pcl7 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XRpc8 pcl7 VBPCL VSS sky130_fd_pr__res_high_po w=0.35 l=76
+* about 0.46 V (its Vdsat) where a short one needs 0.3 V. The string lies over an n-well on VBAT, so that VBPCL
+* follows a rise of VBAT rather than lag it by the string's charge, which widened the long units' Vsd.
+XRpc1 VBPC pcl1 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRpc2 pcl1 pcl2 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRpc3 pcl2 pcl3 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRpc4 pcl3 pcl4 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRpc5 pcl4 pcl5 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRpc6 pcl5 pcl6 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRpc7 pcl6 pcl7 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XRpc8 pcl7 VBPCL VBAT sky130_fd_pr__res_high_po w=0.35 l=76
 *
 * ---------------------------------------------------------------- CTAT leg: I_C = Vgs(Mc1)/Rc
 * Mc1 senses vr = I_C*Rc; Mc2 follows and closes the loop; the pfet mirror copies I_C 1:1 into Mc1
@@ -267,8 +270,8 @@ XSkn rk16 rdyb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3
 * moved VBPL and VBCL, and VREF with them, by up to 1.4 % for 0.7 us after RDY (sf, -40 C).
 * y: a replica of VREF at an eighth of its current, on the same long-unit lines: one P and one C unit,
 * cascoded, into 8R (12 units) with Cy (MIM); Cy's current at a given error of y is err/Ry, whatever Cy is
-* Cy 7.5 x 7.5 um: Ry*Cy about 0.86 R*Cv; with Cy's readout (1/gm of Md) in series, y still settles after
-* VREF, and at 8.8 x 8.8 um RDY came 0.19 us later at fs, 125 C with VREF already within 0.1 %
+* Cy 7.5 x 7.5 um: Ry*Cy about 3.4 R*Cv; with Cy's readout (1/gm of Md) in series, y settles after VREF, and
+* at 8.8 x 8.8 um RDY came 0.19 us later at fs, 125 C with VREF already within 0.1 %
 * Cy's current, y's rate of change, is taken from b, fed by I0 and held by the diode Md (4 fingers)
 * I0, Ir, Ir2: I_C/2 each (the eighth replica with I_C/2 keeps the quarter replica's threshold in y's relative
 * error at half the current), each two strings of four C units in series: the unit's density at four times the
@@ -418,23 +421,31 @@ XB2n RDY rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3
 * VREF would run high while VBAT rises (about 15 % at 0.37 V/us, against about 3 % with them on VBAT).
 * Cf alone rang at 5 x 5 um, and at 8 x 8 and 9 x 9 um the lines crept for a microsecond after their first
 * approach, so that VREF came within 0.3 % only about 2.5 us after the release at fs, 125 C (bench startup).
+* Each d still sits low by what its other capacitance draws while VBAT rises (the follower's body effect lifts d
+* faster than VBAT). The replicas' source strings make up for it: their units over an n-well on VBAT push a
+* current in step with VBAT's rise into the replica's source, which takes as much off the replica's pull on d
+* (all 6 units of VBPL's, the top 10 of VBCL's). With both rails rising in 10 us (ff, 125 C; lrc_bias,
+* lrc_vref and lrc_rampsrc alone) VREF and I_RAMP run 1.4 and 1.6 % high near the ramp's end; the strings take
+* about 1 % off each. More of VBCL's string over VBAT would take I_C's error below I_P's, and I_RAMP, with more
+* P units than I_VREF, would then run further ahead of VREF.
 * Start: in power-down and until the core conducts (sl or sv high) the line and d are held at VSS, with the
 * reference's source and the follower's drain open, so each start rises from below, where the follower is
 * strong; the long units run above their current until the lines settle, and RDY waits for VREF.
-* VBPL: a quarter replica of Mn2's side (4 fingers on vbn over 6 units, four times Rb), cascoded as Mn2c
+* VBPL: a quarter replica of Mn2's side (4 fingers on vbn over 6 units, four times Rb), cascoded as Mn2c (gate
+* c1)
 XLps lps VBPL lp1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
 XLp2 lpd VBPL lps VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
-XLqk lpd VDD lqi VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 ps=6
+XLqk lpd C1 lqi VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 ps=6
 XLq1 lqi vbn lqs VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 XLq2 lqi vbn lqs VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 XLq3 lqi vbn lqs VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
 XLq4 lqi vbn lqs VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
-XLr1 lqs lr1 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XLr2 lr1 lr2 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XLr3 lr2 lr3 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XLr4 lr3 lr4 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XLr5 lr4 lr5 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XLr6 lr5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr1 lqs lr1 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XLr2 lr1 lr2 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XLr3 lr2 lr3 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XLr4 lr3 lr4 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XLr5 lr4 lr5 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XLr6 lr5 VSS VBAT sky130_fd_pr__res_high_po w=0.35 l=76
 XLpc lpz VBAT sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XRzp01 lpd rzp01 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
 XRzp02 rzp01 rzp02 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
@@ -454,16 +465,16 @@ XLpb VBPL vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 p
 XLcs lcs0 VBCL lc1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
 XLc2 lcd VBCL lcs0 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4
 XLqc lcd C1G lcs VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
-XLr07 lcs lc01 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XLr08 lc01 lc02 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XLr09 lc02 lc03 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XLr10 lc03 lc04 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XLr11 lc04 lc05 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XLr12 lc05 lc06 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XLr13 lc06 lc07 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XLr14 lc07 lc08 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XLr15 lc08 lc09 VSS sky130_fd_pr__res_high_po w=0.35 l=76
-XLr16 lc09 lc10 VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XLr07 lcs lc01 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XLr08 lc01 lc02 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XLr09 lc02 lc03 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XLr10 lc03 lc04 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XLr11 lc04 lc05 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XLr12 lc05 lc06 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XLr13 lc06 lc07 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XLr14 lc07 lc08 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XLr15 lc08 lc09 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
+XLr16 lc09 lc10 VBAT sky130_fd_pr__res_high_po w=0.35 l=76
 XLr17 lc10 lc11 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLr18 lc11 lc12 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XLr19 lc12 lc13 VSS sky130_fd_pr__res_high_po w=0.35 l=76

@@ -7,15 +7,19 @@
 * (res_high_po tc1 +514 ppm/C, tc2 +1.22 ppm/C2, tnom 30 C, from the kit's resistor models), so VREF is flat
 * over -40..125 C.
 * R = R0/4: six units of res_high_po W=0.69 L=161.48 in series (R0, about 460 kOhm) in parallel with R0/3 (two
-* units and the centring trim), fed with 8 P + 8 C units (about 7.9 uA, equal to I_RAMP). Cv: about 1 pF of
-* MIM on VREF.
+* units and the centring trim), fed with 8 P + 8 C units (about 7.9 uA, equal to I_RAMP). Cv: about 0.25 pF
+* of MIM on VREF.
 * W=0.69: the kit's MOS corners also move the poly CD, by which a W=0.69 unit reads about -1.6 % at ss and
 * +1.6 % at ff, half as much as a W=0.35 unit; R sets the period, so it spreads that much less over the
 * corners. L=161.48 gives the resistance of lrc_bias's unit (W=0.35 L=76) at tt. VREF, R over lrc_bias's Rb
 * and Rc, moves by the difference: about +1.7 % at ss and -1.7 % at ff.
 * R0/4 and 4 times the current: VREF must be within 1 % of its final value when RDY rises, after a start-up
-* whose overshoot drives it well above its final value; R0*Cv alone is 460 ns, R0*Cv/4 is 115 ns. The low
-* impedance also divides the comparators' kickback on VREF by four.
+* whose overshoot drives it well above its final value. The low impedance also divides the comparators'
+* kickback on VREF by four.
+* Cv 11 x 11 um: R*Cv about 29 ns. I_RAMP follows the lines at once and VREF follows I_VREF through R*Cv, so
+* whenever the bias moves (the start-up's overshoot, a rise of VBAT and its end) VREF/I_RAMP, which sets the
+* period, is off by about R*Cv times the bias's rate of change. With 22 x 22 um (115 ns), the periods just after
+* both rails stopped rising in 4.5 us ran 1.7 % long (ff, 125 C).
 * Cascode Vk: W=6 L=0.6, the same device at the same current as lrc_rampsrc's ramp cascodes, so the units of
 * both mirrors sit at the same Vsd and I_VREF/I_RAMP keeps its TC.
 * RDY is not used here (lrc_bias raises it once a replica of VREF has settled). A pre-RDY clamp on VREF
@@ -57,5 +61,5 @@ XRp2 rp1 rp2 VSS sky130_fd_pr__res_high_po w=0.69 l=161.48
 * code 61 at sf_fast 9.723-9.971 MHz over the samples)
 XRp3 rp2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=41.55
 * bypass
-XCv VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCv VREF VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 .ends lrc_vref

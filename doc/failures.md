@@ -771,3 +771,25 @@ native followers' body at their source it reads 0.85 %; with the followers at W=
 without the hold switches on d 2.70 %; without the lines' wire loads 2.95 %. The native follower's body is
 the substrate, so it can't be lifted; a thick nfet in an isolated p-well would raise d by its threshold and
 take the reference's headroom at VBAT 3.0 V (not tried).
+
+## lrc_bias, lrc_vref: periods long just after the rails stop rising in 4 to 10 us
+Failed: bench vddrise at ff, 125 C, code 0, both rails rising together from 0 in 4.5 us: periods from the
+eighth edge up to 1.682 % off, just after the rails' end; 1.488 % in 5 us, 1.380 % with VBAT alone rising in
+4.5 us and VDD present, and 1.172 % at tt, code 26, in 8 us (`signoff sim bench/dev.toml vddrise --at
+vddmode=0 --at tramp=...` on 7c5ff1d).
+Cause: while VBAT rises the bias currents run high (about 7 % at 0.9 V/us), VREF and I_RAMP alike. When VBAT
+stops, I_RAMP comes back within about 0.25 us, but VREF follows I_VREF through R*Cv (115 ns with Cv at
+22 x 22 um), so VREF/I_RAMP runs up to about 2 % high for a few periods. Within the ramp the offset also
+shortens the periods by up to about 1 %: the mixes of I_VREF and I_RAMP differ, and the comparators run faster.
+The offset has three parts: the core's Mn2c and the VBPL replica's cascode Lqk were gated at VDD, which
+coupled VDD's rise into I_P; the Rpc string's charge from VSS made VBPCL lag; and each line's d node draws its
+capacitance's share of VBAT's rise from the reference.
+Fix: Cv at 11 x 11 um (R*Cv 29 ns); Mn2c and Lqk gated at c1; Rpc, the VBPL replica's source string and the top
+10 units of VBCL's over an n-well on VBAT, so that they push a current in step with VBAT into the replicas'
+sources. Same command: 0.156, 0.754 and 0.638 % in 4.5, 5 and 6 us at ff; 0.797 and 0.658 % with VBAT alone in
+4.5 and 6 us; 0.374 % at tt in 10 us. Cv alone: 0.285 % in 4.5 us but 1.077 % in 5 us (the periods inside
+the ramp 1 % short).
+Not kept: the lines' native followers as thick nfets in an isolated p-well with their body at their source
+(the ramp offset about halved, but the lines started slower at ss, -40 C, and VREF was 0.686 % off at RDY at
+ss, code 63, both rails in 1 us); MIM capacitors from VBAT to the replicas' sources (two new devices re-drew
+the mismatch samples, and code 61 at sf_fast read up to 10.073 MHz over its 8 samples).
