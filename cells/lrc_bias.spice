@@ -421,13 +421,13 @@ XB2n RDY rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3
 * VREF would run high while VBAT rises (about 15 % at 0.37 V/us, against about 3 % with them on VBAT).
 * Cf alone rang at 5 x 5 um, and at 8 x 8 and 9 x 9 um the lines crept for a microsecond after their first
 * approach, so that VREF came within 0.3 % only about 2.5 us after the release at fs, 125 C (bench startup).
-* Each d still sits low by what its other capacitance draws while VBAT rises (the follower's body effect lifts d
-* faster than VBAT). The replicas' source strings make up for it: their units over an n-well on VBAT push a
-* current in step with VBAT's rise into the replica's source, which takes as much off the replica's pull on d
-* (all 6 units of VBPL's, the top 10 of VBCL's). With both rails rising in 10 us (ff, 125 C; lrc_bias,
-* lrc_vref and lrc_rampsrc alone) VREF and I_RAMP run 1.4 and 1.6 % high near the ramp's end; the strings take
-* about 1 % off each. More of VBCL's string over VBAT would take I_C's error below I_P's, and I_RAMP, with more
-* P units than I_VREF, would then run further ahead of VREF.
+* Each d still sits low by what the rest of its load draws while VBAT rises, most of it tied to the native
+* follower, whose body is the substrate. The replicas' source strings make up for it: their units over an
+* n-well on VBAT push a current in step with VBAT's rise into the replica's source, which takes as much off
+* the replica's pull on d (all 6 units of VBPL's, the top 10 of VBCL's). With both rails rising in 10 us (ff,
+* 125 C; lrc_bias, lrc_vref and lrc_rampsrc alone) VREF and I_RAMP run 1.4 and 1.6 % high near the ramp's end;
+* the strings take about 1 % off each. More of VBCL's string over VBAT would take I_C's error below I_P's, and
+* I_RAMP, with more P units than I_VREF, would then run further ahead of VREF.
 * Start: in power-down and until the core conducts (sl or sv high) the line and d are held at VSS, with the
 * reference's source and the follower's drain open, so each start rises from below, where the follower is
 * strong; the long units run above their current until the lines settle, and RDY waits for VREF.

@@ -2,7 +2,7 @@ Design review table
 ===================
 
 Each finding of the design review (F1-F10 from the review of the plan, F11-F16 from the review of the first
-cut, F17-F21 from the review of the revised plan, F22-F28 from the review of the drawn design, F29-F33 from
+cut, F17-F21 from the review of the revised plan, F22-F28 from the review of the drawn design, F29-F34 from
 faults found in the whole macro; F12 is the second review's case) with its failing case, its severity, what
 the design does about it, and the test or run that covers it. Severity: *high* means a row fails or a part
 can't work; *medium* means a margin that a corner, a crossing or mismatch eats, or a check that can pass on a
@@ -35,7 +35,7 @@ parameters given.
      - A PTAT VREF starves the ramp-gated tail at ss, -40 C (comp_delay_ns).
      - high
      - CTAT leg in lrc_bias; VREF flat over temperature; lvt tail sized at ss, -40 C, 1.62 V.
-     - comp (rows comp_delay_ns, comp_delay_mismatch_ns, ss, both ends), on the extracted pair: comp_delay_ns 3.18-3.51 ns: met; comp_delay_mismatch_ns 2.17-4.24 ns over 16 samples at each end (limit 5 ns): met (CI run of 7736c52; 5.005 ns in sample 2 at 125 C on the draws before 2304d52); with both comparators at one code (F30) 1.81-4.30 ns at code 63 and 2.55-3.80 ns at code 0: met. The drawn pair first gave 5.78 ns over mismatch and a stage-2 CMFB margin of 43.9 degrees (CI run of 4b38509); stage 2 got lead capacitors across its CMFB resistors and a tail 1.5 times stage 1's (doc/failures.md)
+     - comp (rows comp_delay_ns, comp_delay_mismatch_ns, ss, both ends), on the extracted pair: comp_delay_ns 3.20-3.53 ns: met; comp_delay_mismatch_ns 2.15-4.29 ns over 16 samples at each end (limit 5 ns): met (CI run of ad15396; 5.005 ns in sample 2 at 125 C on the draws before 2304d52); with both comparators at one code (F30) 1.81-4.30 ns at code 63 and 2.55-3.80 ns at code 0: met. The drawn pair first gave 5.78 ns over mismatch and a stage-2 CMFB margin of 43.9 degrees (CI run of 4b38509); stage 2 got lead capacitors across its CMFB resistors and a tail 1.5 times stage 1's (doc/failures.md)
    * - F3
      - The clamp's knee and its stuck ceiling are one device at two currents (ramp_ceiling_v).
      - high
@@ -45,8 +45,8 @@ parameters given.
    * - F4
      - VREF is a bare high-impedance node shared by two comparators (kickback moves the trip with code).
      - medium
-     - 1 pF of MIM on VREF driven by R0/4 (about 115 kOhm) with about 8 uA.
-     - comp prints kick_code0_mv and kick_code63_mv at ss over 16 samples at each end: -1.92 to +0.90 mV, at most 0.20 % of VREF; the model takes
+     - 0.25 pF of MIM on VREF driven by R0/4 (about 115 kOhm) with about 8 uA (R*Cv 29 ns, F34).
+     - comp prints kick_code0_mv and kick_code63_mv at ss over 16 samples at each end: -5.22 to +4.16 mV, at most about 0.55 % of VREF (CI run of ad15396; -1.92 to +0.90 mV with 1 pF); the model takes
        VREF at the crossings, kickback included, and agrees at codes 0, 32, 63 (F18).
    * - F5
      - Plates of different sizes break the binary weights at the cap corners.
@@ -142,8 +142,8 @@ parameters given.
        the steered ramp source): both crossing mismatch rows met over their 8 samples in the CI run of 6a770f6;
        the draws since the devices added to lrc_bias (F32, F33) missed the slow one in 1 of 8 samples until
        those of 2304d52 (F22).
-     - signoff/lirampclock_crossings.toml, mismatch rows (8 samples, CI run of 7736c52): code 2 at fs_slow
-       10.046-10.226 MHz, code 61 at sf_fast 9.748-9.954 MHz: met
+     - signoff/lirampclock_crossings.toml, mismatch rows (8 samples, CI run of ad15396): code 2 at fs_slow
+       10.064-10.247 MHz, code 61 at sf_fast 9.763-9.970 MHz: met
    * - F17
      - With Doff near 60 the truncating update settles at +2.2 % at the slow end.
      - high
@@ -193,8 +193,8 @@ parameters given.
        lines, put comp_delay_mismatch_ns at 5.588 ns. The period's sigma (section "Period mismatch by source")
        is 0.58-0.65 %, over 0.5 %; pending row period_mismatch_sigma.
      - ``make mismatch`` (doc/mismatch.py, outside CI); rows slow_crossing_code2_mismatch_mhz and
-       fast_crossing_code61_mismatch_mhz of signoff/lirampclock_crossings.toml (8 samples, CI run of 7736c52):
-       code 2 at fs_slow 10.046-10.226 MHz, code 61 at sf_fast 9.748-9.954 MHz: met
+       fast_crossing_code61_mismatch_mhz of signoff/lirampclock_crossings.toml (8 samples, CI run of ad15396):
+       code 2 at fs_slow 10.064-10.247 MHz, code 61 at sf_fast 9.763-9.970 MHz: met
    * - F23
      - DOFF comes from estimated strays, not from the extracted capacitance ratios.
      - high
@@ -210,7 +210,7 @@ parameters given.
        cascode's drain, break before make from lrc_phase's latch; doc/attempts/power_steering_1.md), now with
        the long-unit lines (line drivers 4.6 uW) and the settling detector (about 2.1 uA from VBAT). Its first
        merge was reverted when its new mismatch draws put comp_delay_mismatch_ns at 5.404 ns; the row read
-       5.005 ns on later draws, 4.177 ns on those of 2304d52 and 4.237 ns on those of 7736c52 (F30).
+       5.005 ns on later draws, 4.177 ns on those of 2304d52 and 4.237 ns on those of 7736c52 (F30), 4.287 ns on the same draws with 0.25 pF on VREF (ad15396).
      - power (row power_uw, tt): 173.6 uW (budget 180 uW): met
    * - F25
      - CI at 169 of 187 CPU-minutes before any more block is drawn.
@@ -221,7 +221,7 @@ parameters given.
        (doc/attempts/ci_time_4.md, which has the solver settings tried and not kept). No locked point dropped.
        An iteration of a whole-macro run costs about four times what it did in attempt 3 (the lines' and the
        detector's devices, and a slower machine). Each configuration's and bench's time in section "CI time".
-     - the CI run of 7736c52: 89.1 minutes and 664 CPU-minutes on this machine; that of 88d9d72 91.2 and 681,
+     - the CI run of ad15396: 50.9 minutes and 382 CPU-minutes on this machine; that of 7736c52 89.1 and 664, that of 88d9d72 91.2 and 681,
        that of 077ac68 96.7 and 677 (that design's submission ran past the 120 minutes allowed), against 27
        and 150 (pending row ci_time_budget)
    * - F26
@@ -238,9 +238,9 @@ parameters given.
        4.290 / 4.962 ns at ss, -40 / 125 C, 164.5 uW; not merged, since with the long-unit lines and the
        settling detector comp_delay_mismatch_ns read 5.588 ns (doc/attempts/comp_offset_3.md and .patch). The
        4 mV budget stands in signoff/pending; the 4.5 ns aimed at for the delay over mismatch is met on the
-       draws of 7736c52 only (4.295 ns; 4.696 ns on those of 2304d52).
-     - comp, rows comp_delay_ns and comp_delay_mismatch_ns at ss, both ends (CI run of 7736c52): 3.180-3.509 ns
-       and at most 4.237 ns (sample 11 at 125 C): met
+       draws of 7736c52 only (4.301 ns in the CI run of ad15396, 4.295 ns in that of 7736c52; 4.696 ns on those of 2304d52).
+     - comp, rows comp_delay_ns and comp_delay_mismatch_ns at ss, both ends (CI run of ad15396): 3.204-3.534 ns
+       and at most 4.287 ns (sample 11 at 125 C): met
    * - F27
      - Cascodes moved into a shared mirror cell would put ramp-following nodes on routes between blocks.
      - medium
@@ -269,7 +269,7 @@ parameters given.
      - Both comparators at code 63 over mismatch: 5.96 ns in the macro at ss.
      - high
      - Mnx twice Mnd, x reset; after three attempts 5.18 ns, pending.
-     - comp rows at codes 63, 0 (CI run of 7736c52): 4.295, 3.804 ns
+     - comp rows at codes 63, 0 (CI run of ad15396): 4.301, 3.819 ns
    * - F31
      - Code 61 at 10.06 MHz at ss, res and cap low, -40 C, 1.98 V.
      - high
@@ -279,26 +279,31 @@ parameters given.
      - RDY never rose in some mismatch samples at -40 C.
      - high
      - Detector's sources at four times the area; s read by an inverter with a thick-oxide nfet.
-     - margin rows, mean less 3 sigma: at least 9.75 and 9.29 % (CI run of 7736c52); wakebuf at fs, res and cap high, -40 C: 8 of 8 samples start (7736c52)
+     - margin rows, mean less 3 sigma: at least 9.73 and 9.29 % (CI run of ad15396); wakebuf at fs, res and cap high, -40 C: 8 of 8 samples start (7736c52)
    * - F33
      - VDD rising with PD low started CLK with VREF far off.
      - high
      - sv holds the lines; m2 held low in the start-up; Cf, Rz on VBAT.
-     - vddrise rows (CI, 7736c52): 1 and 3 us met; 10 us 3.52 %, pending
+     - vddrise rows (CI, ad15396): 1 and 3 us met; 8, 10 us 1.73, 1.28 %, pending
+   * - F34
+     - Rails rising in 4-10 us: periods after they stop up to 1.7 % long.
+     - high
+     - Cv 11 x 11 um; Mn2c, Lqk gated at c1; Rpc and replica strings over VBAT.
+     - vddrise_ramp_ff_* rows and tt ramp rows at 8 us (CI run of ad15396)
 
 The run
 -------
 
-The CI run of commit 7736c52: a clean clone with ../shared beside it, ``bash .ci/run`` with an empty HOME,
-89.1 minutes on this 8-core machine (664 CPU-minutes, ``time``'s user and system figures), nothing else
-running (section "CI time"). signoff/lirampclock.toml ended ``SIGNOFF OPEN``: 38 of 39 rows met, the one
-unmet row (vddrise_ramp_vref_at_rdy_pct, F33: VREF 3.52 % off at RDY with both rails rising together in
-10 us) listed in signoff/pending, and 3 of 3 faults caught; signoff/lirampclock_crossings.toml ended
-``SIGNOFF PASS``: 10 of 10 rows; signoff/lrc_comppair.toml ended ``SIGNOFF PASS`` (DRC, LVS, extraction,
-pair_delay_ns, area 10,890 um2, the layout fault). The device added to lrc_bias (XSn8, F33) re-drew the
-mismatch samples: comp_delay_mismatch_ns reads 4.237 ns and comp_delay_code63_mismatch_ns 4.295 ns (4.177
-and 4.696 ns on the draws of 2304d52, 5.005 and 5.034 ns on those of 077ac68), and code 2 at fs_slow over
-mismatch at least 10.046 MHz. The budgets not met stand in signoff/pending.
+The CI run of commit ad15396: a clean clone with ../shared beside it, ``bash .ci/run`` with an empty HOME,
+50.9 minutes on this 8-core machine (382 CPU-minutes, ``time``'s user and system figures), nothing else
+running (section "CI time"). signoff/lirampclock.toml ended ``SIGNOFF OPEN``: 41 of 42 rows met, the one
+unmet row (vddrise_ramp_vref_at_rdy_pct, F33: VREF 1.729 % off at RDY with both rails rising together in
+8 us, 1.279 % in 10 us) listed in signoff/pending, and 3 of 3 faults caught; signoff/lirampclock_crossings.toml
+ended ``SIGNOFF PASS``: 10 of 10 rows; signoff/lrc_comppair.toml ended ``SIGNOFF PASS`` (DRC, LVS, extraction,
+pair_delay_ns, area 10,890 um2, the layout fault). F34's fix added no device, so the mismatch draws are those
+of 7736c52: comp_delay_mismatch_ns reads 4.287 ns and comp_delay_code63_mismatch_ns 4.301 ns (4.237 and 4.295
+ns before, with 1 pF on VREF), and code 2 at fs_slow over mismatch at least 10.064 MHz. The budgets not met
+stand in signoff/pending.
 
 The tables below are the run's T(2) and T(61) at every corner and crossing, and every row's least and
 greatest figure by corner.
@@ -317,170 +322,170 @@ greatest figure by corner.
      - T(61) ns
    * - tt
      - -40, 3.0, 1.62
-     - 13.199
-     - 75.8
-     - 7.246
-     - 138.0
+     - 13.244
+     - 75.5
+     - 7.264
+     - 137.7
    * - tt
      - -40, 3.0, 1.98
-     - 13.444
-     - 74.4
-     - 7.309
-     - 136.8
+     - 13.478
+     - 74.2
+     - 7.321
+     - 136.6
    * - tt
      - -40, 4.1, 1.62
-     - 13.206
-     - 75.7
-     - 7.248
-     - 138.0
+     - 13.254
+     - 75.4
+     - 7.269
+     - 137.6
    * - tt
      - -40, 4.1, 1.98
-     - 13.455
-     - 74.3
-     - 7.313
-     - 136.8
+     - 13.490
+     - 74.1
+     - 7.325
+     - 136.5
    * - tt
      - 125, 3.0, 1.62
-     - 12.849
-     - 77.8
-     - 7.079
-     - 141.3
+     - 12.872
+     - 77.7
+     - 7.087
+     - 141.1
    * - tt
      - 125, 3.0, 1.98
-     - 12.907
-     - 77.5
-     - 7.097
+     - 12.923
+     - 77.4
+     - 7.100
      - 140.9
    * - tt
      - 125, 4.1, 1.62
-     - 12.880
-     - 77.6
-     - 7.093
-     - 141.0
+     - 12.902
+     - 77.5
+     - 7.102
+     - 140.8
    * - tt
      - 125, 4.1, 1.98
-     - 12.943
-     - 77.3
-     - 7.111
+     - 12.954
+     - 77.2
+     - 7.114
      - 140.6
    * - ss
      - -40, 3.0, 1.62
-     - 10.363
-     - 96.5
-     - 5.600
-     - 178.6
+     - 10.393
+     - 96.2
+     - 5.614
+     - 178.1
    * - ss
      - -40, 3.0, 1.98
-     - 10.639
-     - 94.0
-     - 5.675
-     - 176.2
+     - 10.663
+     - 93.8
+     - 5.684
+     - 175.9
    * - ss
      - -40, 4.1, 1.62
-     - 10.368
-     - 96.4
-     - 5.603
-     - 178.5
+     - 10.399
+     - 96.2
+     - 5.616
+     - 178.1
    * - ss
      - -40, 4.1, 1.98
-     - 10.646
-     - 93.9
-     - 5.677
-     - 176.1
+     - 10.671
+     - 93.7
+     - 5.687
+     - 175.8
    * - ss
      - 125, 3.0, 1.62
-     - 10.190
-     - 98.1
-     - 5.507
-     - 181.6
-   * - ss
-     - 125, 3.0, 1.98
-     - 10.263
-     - 97.4
-     - 5.525
-     - 181.0
-   * - ss
-     - 125, 4.1, 1.62
-     - 10.207
-     - 98.0
-     - 5.516
+     - 10.212
+     - 97.9
+     - 5.515
      - 181.3
    * - ss
+     - 125, 3.0, 1.98
+     - 10.274
+     - 97.3
+     - 5.528
+     - 180.9
+   * - ss
+     - 125, 4.1, 1.62
+     - 10.232
+     - 97.7
+     - 5.524
+     - 181.0
+   * - ss
      - 125, 4.1, 1.98
-     - 10.284
-     - 97.2
-     - 5.535
-     - 180.7
+     - 10.297
+     - 97.1
+     - 5.538
+     - 180.6
    * - ff
      - -40, 3.0, 1.62
-     - 17.264
-     - 57.9
-     - 9.668
-     - 103.4
+     - 17.330
+     - 57.7
+     - 9.698
+     - 103.1
    * - ff
      - -40, 3.0, 1.98
-     - 17.475
-     - 57.2
-     - 9.734
-     - 102.7
+     - 17.523
+     - 57.1
+     - 9.753
+     - 102.5
    * - ff
      - -40, 4.1, 1.62
-     - 17.273
-     - 57.9
-     - 9.673
-     - 103.4
+     - 17.337
+     - 57.7
+     - 9.702
+     - 103.1
    * - ff
      - -40, 4.1, 1.98
-     - 17.487
-     - 57.2
-     - 9.740
-     - 102.7
+     - 17.533
+     - 57.0
+     - 9.757
+     - 102.5
    * - ff
      - 125, 3.0, 1.62
-     - 16.671
-     - 60.0
-     - 9.404
-     - 106.3
+     - 16.709
+     - 59.8
+     - 9.417
+     - 106.2
    * - ff
      - 125, 3.0, 1.98
-     - 16.729
-     - 59.8
-     - 9.422
+     - 16.749
+     - 59.7
+     - 9.429
      - 106.1
    * - ff
      - 125, 4.1, 1.62
-     - 16.726
-     - 59.8
-     - 9.425
-     - 106.1
+     - 16.753
+     - 59.7
+     - 9.438
+     - 106.0
    * - ff
      - 125, 4.1, 1.98
-     - 16.783
-     - 59.6
-     - 9.444
-     - 105.9
+     - 16.798
+     - 59.5
+     - 9.451
+     - 105.8
    * - fs_slow
      - its own
-     - 10.145
-     - 98.6
+     - 10.166
+     - 98.4
      - -
      - -
    * - sf_fast
      - its own
      - -
      - -
-     - 9.872
-     - 101.3
+     - 9.888
+     - 101.1
    * - ss_fast
      - its own
      - -
      - -
-     - 9.882
-     - 101.2
+     - 9.903
+     - 101.0
    * - ff_slow
      - its own
-     - 10.181
-     - 98.2
+     - 10.194
+     - 98.1
      - -
      - -
 
@@ -503,38 +508,38 @@ greatest figure by corner.
    * - lirampclock
      - bias_loop_pm_deg
      - ff
-     - 75.76
-     - 77.2
+     - 75.67
+     - 77.7
      - 2
    * - lirampclock
      - bias_loop_pm_deg
      - ss
-     - 77.06
-     - 77.62
+     - 76.81
+     - 77.88
      - 2
    * - lirampclock
      - bias_loop_pm_deg
      - tt
-     - 76.43
-     - 77.43
+     - 76.23
+     - 77.78
      - 2
    * - lirampclock
      - bias_start_us
      - ff
-     - 0.143
-     - 0.4292
+     - 0.099
+     - 0.3851
      - 12
    * - lirampclock
      - bias_start_us
      - ss
-     - 0.1978
-     - 0.8278
+     - 0.1587
+     - 0.7932
      - 12
    * - lirampclock
      - bias_start_us
      - tt
-     - 0.159
-     - 0.5732
+     - 0.105
+     - 0.528
      - 12
    * - lirampclock
      - cal_bench_failures
@@ -545,20 +550,20 @@ greatest figure by corner.
    * - lirampclock
      - cal_err_pct
      - ff
-     - 0.9938
-     - 1.155
+     - 1.245
+     - 1.331
      - 2
    * - lirampclock
      - cal_err_pct
      - ss
-     - 0.6043
-     - 1.223
+     - 0.5773
+     - 1.492
      - 2
    * - lirampclock
      - cal_err_pct
      - tt
-     - 0.8044
-     - 0.8553
+     - 1.075
+     - 1.104
      - 2
    * - lirampclock
      - cal_leakage_nw
@@ -593,62 +598,62 @@ greatest figure by corner.
    * - lirampclock
      - code2_mhz
      - ff
-     - 16.67
-     - 17.49
+     - 16.71
+     - 17.53
      - 8
    * - lirampclock
      - code2_mhz
      - ss
-     - 10.19
-     - 10.65
+     - 10.21
+     - 10.67
      - 8
    * - lirampclock
      - code2_mhz
      - tt
-     - 12.85
-     - 13.46
+     - 12.87
+     - 13.49
      - 8
    * - lirampclock
      - code61_mhz
      - ff
-     - 9.404
-     - 9.74
+     - 9.417
+     - 9.757
      - 8
    * - lirampclock
      - code61_mhz
      - ss
-     - 5.507
-     - 5.677
+     - 5.515
+     - 5.687
      - 8
    * - lirampclock
      - code61_mhz
      - tt
-     - 7.079
-     - 7.313
+     - 7.087
+     - 7.325
      - 8
    * - lirampclock
      - comp_delay_code0_mismatch_ns
      - ss
-     - 2.553
-     - 3.804
+     - 2.563
+     - 3.819
      - 64
    * - lirampclock
      - comp_delay_code63_mismatch_ns
      - ss
-     - 1.806
-     - 4.295
+     - 1.796
+     - 4.301
      - 64
    * - lirampclock
      - comp_delay_mismatch_ns
      - ss
-     - 2.174
-     - 4.237
+     - 2.151
+     - 4.287
      - 64
    * - lirampclock
      - comp_delay_ns
      - ss
-     - 3.18
-     - 3.509
+     - 3.204
+     - 3.534
      - 4
    * - lirampclock
      - flow_hold_slack_ns
@@ -671,26 +676,26 @@ greatest figure by corner.
    * - lirampclock
      - jitter_rms_ps
      - tt
-     - 36.14
-     - 36.14
+     - 38.66
+     - 38.66
      - 1
    * - lirampclock
      - model_agree_pct
      - ff
-     - 0.2019
-     - 0.2019
+     - 0.3329
+     - 0.3329
      - 1
    * - lirampclock
      - model_agree_pct
      - ss
-     - 0.03546
-     - 0.03546
+     - 0.02902
+     - 0.02902
      - 1
    * - lirampclock
      - model_agree_pct
      - tt
-     - 0.297
-     - 0.297
+     - 0.2693
+     - 0.2693
      - 1
    * - lirampclock
      - oscillates
@@ -707,20 +712,20 @@ greatest figure by corner.
    * - lirampclock
      - oscillates
      - tt
-     - 6
+     - 7
      - 14
      - 24
    * - lirampclock
      - pd_current_ua
      - ff
-     - 0.6289
-     - 0.6289
+     - 0.6227
+     - 0.6227
      - 1
    * - lirampclock
      - power_uw
      - tt
-     - 173.6
-     - 173.6
+     - 173.3
+     - 173.3
      - 1
    * - lirampclock
      - poweron_settle_us
@@ -743,50 +748,50 @@ greatest figure by corner.
    * - lirampclock
      - ramp_ceiling_v
      - ff
-     - -2.824e-07
-     - 1.903
+     - -2.404e-07
+     - 1.895
      - 16
    * - lirampclock
      - ramp_ceiling_v
      - ss
-     - -9.673e-07
+     - -8.532e-07
      - 1.806
      - 16
    * - lirampclock
      - ramp_ceiling_v
      - tt
-     - -6.675e-07
-     - 1.852
+     - -3.593e-07
+     - 1.849
      - 16
    * - lirampclock
      - rdy_fall_margin_pct
      - ff
-     - 9.852
-     - 40.96
+     - 9.862
+     - 40.95
      - 4
    * - lirampclock
      - rdy_fall_margin_pct
      - ss
-     - 9.753
-     - 41.31
+     - 9.735
+     - 41.3
      - 4
    * - lirampclock
      - rdy_fall_margin_pct
      - tt
-     - 9.765
-     - 41.16
+     - 9.778
+     - 41.15
      - 4
    * - lirampclock
      - rdy_rise_margin_pct
      - ff
-     - 9.286
-     - 28.76
+     - 9.29
+     - 28.75
      - 4
    * - lirampclock
      - rdy_rise_margin_pct
      - ss
      - 11.23
-     - 31.49
+     - 31.5
      - 4
    * - lirampclock
      - rdy_rise_margin_pct
@@ -797,20 +802,20 @@ greatest figure by corner.
    * - lirampclock
      - temp_drift_pct
      - tt
-     - 2.98
-     - 2.98
+     - 3.085
+     - 3.085
      - 1
    * - lirampclock
      - tt_code2_mhz
      - tt
-     - 13.32
-     - 13.32
+     - 13.35
+     - 13.35
      - 1
    * - lirampclock
      - tt_code61_mhz
      - tt
-     - 7.291
-     - 7.291
+     - 7.303
+     - 7.303
      - 1
    * - lirampclock
      - tt_oscillates
@@ -821,206 +826,224 @@ greatest figure by corner.
    * - lirampclock
      - vbat_shift_pct
      - ff
-     - 0.2602
-     - 0.2602
+     - 0.2748
+     - 0.2748
      - 1
    * - lirampclock
      - vbat_shift_pct
      - ss
-     - 0.03113
-     - 0.03113
+     - 0.04224
+     - 0.04224
      - 1
    * - lirampclock
      - vbat_shift_pct
      - tt
-     - 0.07613
-     - 0.07613
+     - 0.07573
+     - 0.07573
      - 1
    * - lirampclock
      - vddrise_first_edge_us
      - ff
-     - 1.447
-     - 1.52
+     - 1.427
+     - 1.515
      - 4
    * - lirampclock
      - vddrise_first_edge_us
      - ss
-     - 2.214
-     - 2.299
+     - 2.209
+     - 2.293
      - 4
    * - lirampclock
      - vddrise_first_edge_us
      - tt
      - 1.73
-     - 1.781
+     - 1.765
      - 4
    * - lirampclock
      - vddrise_min_pulse_pct
      - ff
-     - 49.56
+     - 49.59
      - 49.76
      - 4
    * - lirampclock
      - vddrise_min_pulse_pct
      - ss
-     - 49.29
-     - 49.65
+     - 49.28
+     - 49.64
      - 4
    * - lirampclock
      - vddrise_min_pulse_pct
      - tt
-     - 49.47
-     - 49.74
+     - 49.49
+     - 49.73
+     - 4
+   * - lirampclock
+     - vddrise_ramp_ff_first_edge_us
+     - ff
+     - -1.646
+     - -0.2406
+     - 4
+   * - lirampclock
+     - vddrise_ramp_ff_min_pulse_pct
+     - ff
+     - 49.13
+     - 49.25
+     - 4
+   * - lirampclock
+     - vddrise_ramp_ff_settle_pct
+     - ff
+     - 0.1564
+     - 0.7966
      - 4
    * - lirampclock
      - vddrise_ramp_first_edge_us
      - tt
-     - -1.328
-     - 1.885
-     - 3
+     - -1.325
+     - 1.869
+     - 4
    * - lirampclock
      - vddrise_ramp_min_pulse_pct
      - tt
      - 49.36
      - 49.64
-     - 3
+     - 4
    * - lirampclock
      - vddrise_ramp_settle_pct
      - tt
-     - 0.06146
-     - 0.8661
-     - 3
+     - 0.06707
+     - 0.3745
+     - 4
    * - lirampclock
      - vddrise_ramp_vref_at_rdy_pct
      - tt
-     - 0.1594
-     - 3.525
-     - 3
+     - 0.161
+     - 1.729
+     - 4
    * - lirampclock
      - vddrise_settle_pct
      - ff
-     - 0.06163
-     - 0.1087
+     - 0.08333
+     - 0.08941
      - 4
    * - lirampclock
      - vddrise_settle_pct
      - ss
-     - 0.02697
-     - 0.05326
+     - 0.02
+     - 0.06897
      - 4
    * - lirampclock
      - vddrise_settle_pct
      - tt
-     - 0.03855
-     - 0.1037
+     - 0.03322
+     - 0.08746
      - 4
    * - lirampclock
      - vddrise_vref_at_rdy_pct
      - ff
-     - 0.3355
-     - 0.3944
+     - 0.1351
+     - 0.3168
      - 4
    * - lirampclock
      - vddrise_vref_at_rdy_pct
      - ss
-     - 0.00263
-     - 0.06139
+     - 0.01067
+     - 0.08945
      - 4
    * - lirampclock
      - vddrise_vref_at_rdy_pct
      - tt
-     - 0.1322
-     - 0.1953
+     - 0.0878
+     - 0.1987
      - 4
    * - lirampclock
      - wake_first_edge_us
      - ff
-     - 1.663
-     - 1.688
+     - 1.649
+     - 1.673
      - 2
    * - lirampclock
      - wake_first_edge_us
      - ss
-     - 2.344
-     - 2.388
+     - 2.34
+     - 2.383
      - 2
    * - lirampclock
      - wake_first_edge_us
      - tt
      - 1.876
-     - 1.91
+     - 1.908
      - 2
    * - lirampclock
      - wake_min_pulse_mismatch_pct
      - tt
-     - 49.1
-     - 49.77
+     - 49.12
+     - 49.76
      - 10
    * - lirampclock
      - wake_min_pulse_pct
      - ff
-     - 49.59
-     - 49.74
+     - 49.58
+     - 49.76
      - 2
    * - lirampclock
      - wake_min_pulse_pct
      - ss
-     - 49.3
+     - 49.31
      - 49.65
      - 2
    * - lirampclock
      - wake_min_pulse_pct
      - tt
-     - 49.5
-     - 49.74
+     - 49.47
+     - 49.73
      - 2
    * - lirampclock
      - wake_settle_pct
      - ff
-     - 0.07418
-     - 0.09835
+     - 0.08333
+     - 0.09746
      - 2
    * - lirampclock
      - wake_settle_pct
      - ss
-     - 0.01583
-     - 0.05408
+     - 0.008001
+     - 0.05502
      - 2
    * - lirampclock
      - wake_settle_pct
      - tt
-     - 0.03495
-     - 0.08075
+     - 0.04561
+     - 0.1095
      - 2
    * - lirampclock_crossings
      - crossing_cal_err_pct
      - fs_slow
-     - 1.112
-     - 1.112
+     - 1.288
+     - 1.288
      - 1
    * - lirampclock_crossings
      - crossing_cal_err_pct
      - sf_fast
-     - 0.8044
-     - 0.8044
+     - 1.02
+     - 1.02
      - 1
    * - lirampclock_crossings
      - fast_crossing_code61_mhz
      - sf_fast
-     - 9.872
-     - 9.872
+     - 9.888
+     - 9.888
      - 1
    * - lirampclock_crossings
      - fast_crossing_code61_mismatch_mhz
      - sf_fast
-     - 9.748
-     - 9.954
+     - 9.763
+     - 9.97
      - 8
    * - lirampclock_crossings
      - ff_crossing_code2_mhz
      - ff_slow
-     - 10.18
-     - 10.18
+     - 10.19
+     - 10.19
      - 1
    * - lirampclock_crossings
      - fs_cold_hi_oscillates
@@ -1037,32 +1060,32 @@ greatest figure by corner.
    * - lirampclock_crossings
      - slow_crossing_code2_mhz
      - fs_slow
-     - 10.14
-     - 10.14
+     - 10.17
+     - 10.17
      - 1
    * - lirampclock_crossings
      - slow_crossing_code2_mismatch_mhz
      - fs_slow
-     - 10.05
-     - 10.23
+     - 10.06
+     - 10.25
      - 8
    * - lirampclock_crossings
      - ss_crossing_code61_mhz
      - ss_fast
-     - 9.882
-     - 9.882
+     - 9.903
+     - 9.903
      - 1
    * - lirampclock_crossings
      - vref_err_at_rdy_pct
      - fs_slow
-     - 0.00813
-     - 0.08445
+     - 0.008004
+     - 0.1236
      - 8
    * - lirampclock_crossings
      - vref_err_at_rdy_pct
      - sf_fast
-     - 0.05202
-     - 0.2382
+     - 0.01029
+     - 0.1538
      - 8
    * - lrc_comppair
      - pair_area_um2
@@ -1442,7 +1465,7 @@ long-unit lines now give (the first table).
 Temperature drift
 -----------------
 
-temp_drift_pct (stretch, at most 2 %) reads 2.980 % at tt, code 32 (CI run of 7736c52; 2.979 % in that of 88d9d72, 2.959 % in that of 077ac68, 2.994 % in that of
+temp_drift_pct (stretch, at most 2 %) reads 3.085 % at tt, code 32 (CI run of ad15396; 2.980 % in that of 7736c52, 2.979 % in that of 88d9d72, 2.959 % in that of 077ac68, 2.994 % in that of
 6a770f6, 2.990 % in that of 99b786f, 2.088 % in that of a90ac15, before the long-unit lines): f falls above
 27 C. Block runs at tt, VBAT
 3.7 V, VDD 1.8 V at -40, 27 and 125 C (``signoff sim bench/dev.toml startup tau --corner tt --at
@@ -1487,16 +1510,16 @@ here.
 CI time
 -------
 
-From the CI run of commit 7736c52 (a clean clone, nothing else running). The three configurations ran side by
-side. The whole CI took 89.1 minutes and 664 CPU-minutes (``time`` of .ci/run), against the 27 minutes and
-150 CPU-minutes aimed at: not met. Earlier runs on this machine: 88d9d72 91.2 and 681, 077ac68 96.7 and 677
-(its submission ran past the 120 minutes allowed), 6a770f6 40.0 and 274, 99b786f 37.0 and 252. Since 077ac68
-comp runs 34 times instead of 98, agree one run a corner instead of three, and the model's block runs go side
-by side (doc/attempts/ci_time_4.md); the three vddrise runs with both rails rising in 0.3, 3 and 10 us came
-with F33's fix. Benches: "span" is the time from the first file written in the
-bench's first run folder to the last in its last, "sum" the sum over its run folders; while the crossing
-configuration ran, its runs shared the cores, so the sums count waiting as well as work and exceed the CPU
-time.
+From the CI run of commit ad15396 (a clean clone, nothing else running). The three configurations ran side by
+side. The whole CI took 50.9 minutes and 382 CPU-minutes (``time`` of .ci/run), against the 27 minutes and
+150 CPU-minutes aimed at: not met. Earlier runs on this machine: 7736c52 89.1 and 664, 88d9d72 91.2 and 681,
+077ac68 96.7 and 677 (its submission ran past the 120 minutes allowed), 6a770f6 40.0 and 274, 99b786f 37.0 and
+252. Every run was faster on this day than on 7736c52's (osc's 123 runs 8,963 s of bench time against
+16,575 s), with five vddrise runs more (F34). Since 077ac68 comp runs 34 times instead of 98, agree one run a
+corner instead of three, and the model's block runs go side by side (doc/attempts/ci_time_4.md). Benches:
+"span" is the time from the first file written in the bench's first run folder to the last in its last, "sum"
+the sum over its run folders; while the crossing configuration ran, its runs shared the cores, so the sums count
+waiting as well as work and exceed the CPU time.
 
 .. generated by doc/citime.py from the run folders
 
@@ -1509,127 +1532,127 @@ time.
      - sum s
    * - lirampclock, adaptive
      - 1
-     - 249
-     - 249
+     - 124
+     - 124
    * - lirampclock, agree
      - 3
-     - 833
-     - 1549
+     - 448
+     - 809
    * - lirampclock, biasloop
      - 6
-     - 144
-     - 285
+     - 78
+     - 141
    * - lirampclock, calbench
      - 1
-     - 32
-     - 32
+     - 27
+     - 27
    * - lirampclock, calibrate
      - 6
-     - 702
-     - 2741
+     - 372
+     - 1637
    * - lirampclock, ceiling
      - 12
-     - 563
-     - 2872
+     - 325
+     - 1659
    * - lirampclock, cmfb
      - 6
-     - 14
-     - 26
+     - 16
+     - 18
    * - lirampclock, comp
      - 34
-     - 621
-     - 4199
+     - 377
+     - 2537
    * - lirampclock, flow
      - 1
-     - 428
-     - 428
+     - 263
+     - 263
    * - lirampclock, noise
      - 1
-     - 483
-     - 483
+     - 246
+     - 246
    * - lirampclock, osc
      - 123
-     - 4182
-     - 16575
+     - 2324
+     - 8963
    * - lirampclock, pd
      - 1
-     - 30
-     - 30
+     - 34
+     - 34
    * - lirampclock, power
      - 1
-     - 505
-     - 505
+     - 320
+     - 320
    * - lirampclock, poweron
      - 6
-     - 116
-     - 269
+     - 68
+     - 142
    * - lirampclock, rdymargin
      - 96
-     - 148
-     - 795
+     - 108
+     - 427
    * - lirampclock, startup
      - 12
-     - 127
-     - 452
+     - 84
+     - 341
    * - lirampclock, supply
      - 3
-     - 373
-     - 805
+     - 185
+     - 406
    * - lirampclock, tempco
      - 1
-     - 353
-     - 353
+     - 172
+     - 172
    * - lirampclock, vddrise
-     - 15
-     - 561
-     - 2703
+     - 20
+     - 406
+     - 2246
    * - lirampclock, wake
      - 16
-     - 642
-     - 2451
+     - 331
+     - 1379
    * - lirampclock_crossings, calibrate
      - 2
-     - 414
-     - 571
+     - 230
+     - 308
    * - lirampclock_crossings, osc
      - 22
-     - 730
-     - 4861
+     - 443
+     - 2893
    * - lirampclock_crossings, startup
      - 16
-     - 390
-     - 1568
+     - 244
+     - 985
    * - lrc_comppair, pair
      - 2
-     - 31
-     - 59
+     - 17
+     - 34
 
-Summed over every bench: 44860 s (747.7 CPU-minutes).
+Summed over every bench: 26111 s (435.2 CPU-minutes).
 
-The macro's configuration sums 37,802 s over its benches. osc's 123 whole-circuit runs (every code, rail and
-temperature end of the oscillation and bracket rows) take 16,575 s of it, comp's 34 runs 4,199 s, and the rows
-added since 6a770f6 (vddrise, rdymargin) 3,498 s. On 2 cores the CI would take about half its CPU-minutes if a
-run cost what it costs here, some 330 minutes, far past the 120 minutes that CI allows. Not run on a 2-core
-machine.
+The macro's configuration sums 21,891 s over its benches. osc's 123 whole-circuit runs (every code, rail and
+temperature end of the oscillation and bracket rows) take 8,963 s of it, comp's 34 runs 2,537 s, and the rows
+added since 6a770f6 (vddrise's 20 runs, rdymargin) 2,673 s. On 2 cores the CI would take about half its
+CPU-minutes if a run cost what it costs here, some 190 minutes, past the 120 minutes that CI allows; on a day
+as slow as 7736c52's, some 330. Not run on a 2-core machine.
 
 Deviations from the plan's budgets
 ----------------------------------
 
-- Comparator part of tau at ss, 1.62 V: 3.18-3.51 ns extracted, 4.24 ns over mismatch (4.30 ns with both
-  comparators at code 63) on the draws of 7736c52, against a budget of 2.5 ns and the 4.5 ns aimed at for the
+- Comparator part of tau at ss, 1.62 V: 3.20-3.53 ns extracted, 4.29 ns over mismatch (4.30 ns with both
+  comparators at code 63) on the draws of 7736c52 (CI run of ad15396), against a budget of 2.5 ns and the 4.5 ns aimed at for the
   delay over mismatch, met on these draws only (4.70 ns on those of 2304d52, 5.03 ns on those of 077ac68); in
   the whole macro one comparator of 8 samples read 5.18 ns on earlier draws (F30, comp_delay_macro_mismatch,
   pending).
 - Period mismatch: sigma 0.58-0.65 % against 0.5 % (F22); the bracket holds in the crossings' 8 samples of
-  the draws of 7736c52 (code 2 at fs_slow at least 10.046 MHz), where it missed in 1 (9.954 MHz) on the
+  the draws of 7736c52 (code 2 at fs_slow at least 10.064 MHz in the CI run of ad15396), where it missed in 1 (9.954 MHz) on the
   draws of 1c1fbe1.
 - Mirror ratio: sigma 0.41 % (sf_lo) and 0.37 % (fs_hi) against 0.35 % (F22).
 - RDY: over the 2.5 us aimed at: bench wakebuf at ss, code 63, 1.62 V, 8 samples, RDY 2.61-2.86 us after the
   release at 125 C, 4.1 V (7736c52); on 2304d52 2.32-2.48 us at 125 C, 3.0 V and 2.23-2.41 us at -40 C,
   3.0 V (rdy_time_budget, pending).
-- VREF while VBAT rises: up to about 1 % high per 0.1 V/us of VBAT's slope, so that with both rails rising
-  together in 10 us RDY comes during the ramp with VREF 3.52 % off (F33; vddrise_ramp_vref_at_rdy_pct,
-  pending).
+- VREF while VBAT rises: about 0.35 % high per 0.1 V/us of VBAT's slope at tt, so that with both rails rising
+  together in 8 and 10 us RDY comes during the ramp with VREF 1.73 and 1.28 % off (F33, F34;
+  vddrise_ramp_vref_at_rdy_pct, pending).
 - VREF at the ramps' crossings (the model's block runs in CI): 1.000 V at tt, 1.025 V at ss, 0.957 V at ff
   and at the crossings 1.046 V (fs_slow) and 0.946 V (sf_fast), outside the budget's 0.95-1.02 V at ss and at
   both crossings: the crossings move R, and the trim that centres the code range there raises R and VREF

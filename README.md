@@ -16,7 +16,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices (cells/), si
  VBAT ──┬──────────────────┬───────────────────┬──────────────────┐            VDD (1.8 V)
  PD ──▶ │ lrc_bias         │ lrc_vref          │ lrc_rampsrc      │
 (VDD)   │ const-Gm (PTAT)  │ I_VREF ─▶ R0/4    │ 1 x I_RAMP,      │
-        │ + Vgs/R (CTAT),  │  + 1 pF MIM,      │ cascode, steered,│
+        │ + Vgs/R (CTAT),  │  + 0.25 pF MIM,   │ cascode, steered,│
         │ start-up, PD, RDY│  (long units)     │ clamp, bleed     │
         └─ gates, IFLA/B, RDY ──┐              RAMPA            RAMPB
                                 ▼                 │                │
@@ -30,7 +30,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices (cells/), si
 | file | block |
 |---|---|
 | cells/lrc_bias.spice | constant-Gm PTAT core and CTAT leg (g5v0d10v5 on VBAT), driven lines of long mirror units, start-up, PD level shifter, clamp gate VCL, floor currents, RDY from a settling detector on a replica of VREF |
-| cells/lrc_vref.spice | I_VREF (PTAT + CTAT mix of long units) into R0/4 of res_high_po with a centring trim, 1 pF MIM |
+| cells/lrc_vref.spice | I_VREF (PTAT + CTAT mix of long units) into R0/4 of res_high_po with a centring trim, 0.25 pF MIM |
 | cells/lrc_rampsrc.spice | one cascoded ramp current (the TC-cancelling mix of long units) steered to the ramp that charges, clamp and bleed |
 | cells/lrc_capdac.spice | 6-bit ramp capacitor from one 4 um x 4 um cap_mim_m3_1 plate, Coff of whole plates and a series step, bit and discharge switches |
 | cells/lrc_comppair.spice | the two adaptively biased comparators (two stages, resistive CMFB, buffer, rail switch); drawn |
@@ -39,10 +39,10 @@ Every block is a hand-written SPICE subcircuit on the kit's devices (cells/), si
 | cells/lirampclock.spice | the top, with estimated route loads between the blocks (benches include it) |
 
 ## Results
-Every figure below is from the CI run of commit 7736c52 (a clean clone, `bash .ci/run` with an empty HOME, 89.1
-minutes and 664 CPU-minutes on 8 cores, nothing else running): `signoff run`, whole, on each configuration.
-signoff/lirampclock.toml ended `SIGNOFF OPEN` (38 of 39 rows met; vddrise_ramp_vref_at_rdy_pct, VREF at RDY
-with both rails rising together in 10 us, is unmet and listed in signoff/pending; 3 of 3 planted faults
+Every figure below is from the CI run of commit ad15396 (a clean clone, `bash .ci/run` with an empty HOME, 50.9
+minutes and 382 CPU-minutes on 8 cores, nothing else running): `signoff run`, whole, on each configuration.
+signoff/lirampclock.toml ended `SIGNOFF OPEN` (41 of 42 rows met; vddrise_ramp_vref_at_rdy_pct, VREF at RDY
+with both rails rising together in 8 and 10 us, is unmet and listed in signoff/pending; 3 of 3 planted faults
 caught);
 signoff/lirampclock_crossings.toml ended `SIGNOFF PASS` (10 of 10 rows);
 signoff/lrc_comppair.toml ended `SIGNOFF PASS` (DRC, LVS, extraction, its row and the layout fault). Only
@@ -56,59 +56,62 @@ table is doc/results.py's output for that run.
 
 | configuration | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|---|
-| lirampclock | tt_code2_mhz | at least 10 MHz | 13.323 MHz | tt code=2 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | tt_code61_mhz | at most 10 MHz | 7.2911 MHz | tt code=61 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | tt_code2_mhz | at least 10 MHz | 13.355 MHz | tt code=2 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | tt_code61_mhz | at most 10 MHz | 7.3033 MHz | tt code=61 | transistors, the pair extracted, other blocks schematic | met |
 | lirampclock | oscillates | at least 3 | 5  | ss code=63 temp=-40 vbat=3.0 vdd=1.62 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | code2_mhz | at least 10 MHz | 10.19 MHz | ss code=2 temp=125 vbat=3.0 vdd=1.62 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | code61_mhz | at most 10 MHz | 9.7403 MHz | ff code=61 temp=-40 vbat=4.1 vdd=1.98 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | ramp_ceiling_v | at most 1.98 V | 1.9026 V | ff temp=125 vbat=4.1 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | vbat_shift_pct | at most 1.5 % | 0.26016 % | ff | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | wake_first_edge_us | at most 3 us | 2.3882 us | ss code=63 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | wake_settle_pct | at most 1 % | 0.098354 % | ff code=0 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | wake_min_pulse_pct | at least 40 % | 49.303 % | ss code=0 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | wake_min_pulse_mismatch_pct | at least 40 % | 49.104 % | tt code=0 sample 6 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | comp_delay_ns | at most 5 ns | 3.509 ns | ss temp=125 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | comp_delay_mismatch_ns | at most 5 ns | 4.237 ns | ss temp=125 sample 11 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | code2_mhz | at least 10 MHz | 10.212 MHz | ss code=2 temp=125 vbat=3.0 vdd=1.62 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | code61_mhz | at most 10 MHz | 9.7573 MHz | ff code=61 temp=-40 vbat=4.1 vdd=1.98 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | ramp_ceiling_v | at most 1.98 V | 1.8951 V | ff temp=125 vbat=4.1 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | vbat_shift_pct | at most 1.5 % | 0.27479 % | ff | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | wake_first_edge_us | at most 3 us | 2.3833 us | ss code=63 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | wake_settle_pct | at most 1 % | 0.10953 % | tt code=0 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | wake_min_pulse_pct | at least 40 % | 49.307 % | ss code=0 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | wake_min_pulse_mismatch_pct | at least 40 % | 49.117 % | tt code=0 sample 6 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | comp_delay_ns | at most 5 ns | 3.534 ns | ss temp=125 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | comp_delay_mismatch_ns | at most 5 ns | 4.287 ns | ss temp=125 sample 11 | transistors, the pair extracted, other blocks schematic | met |
 | lirampclock | cmfb_pm_deg | at least 45 deg | 88.506 deg | ss temp=125 | transistors, the pair extracted (loop opened in it) | met |
-| lirampclock | bias_start_us | at most 1 us | 0.82781 us | ss temp=125 vbat=3.0 | transistors, schematic (bias, VREF and ramp sources) | met |
-| lirampclock | power_uw | at most 200 uW | 173.61 uW | tt | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | pd_current_ua | at most 2 uA | 0.62894 uA | ff | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | cal_err_pct | at most 2 % | 1.223 % | ss temp=-40 | model, parameters from block runs with the pair extracted | met |
-| lirampclock | model_agree_pct | at most 1.5 % | 0.297 % | tt | model against transistors, the pair extracted | met |
+| lirampclock | bias_start_us | at most 1 us | 0.79323 us | ss temp=125 vbat=4.1 | transistors, schematic (bias, VREF and ramp sources) | met |
+| lirampclock | power_uw | at most 200 uW | 173.35 uW | tt | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | pd_current_ua | at most 2 uA | 0.62274 uA | ff | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | cal_err_pct | at most 2 % | 1.492 % | ss temp=-40 | model, parameters from block runs with the pair extracted | met |
+| lirampclock | model_agree_pct | at most 1.5 % | 0.3329 % | ff | model against transistors, the pair extracted | met |
 | lirampclock | cal_bench_failures | at most 0 | 0  | tt | logic: the controller around the model (Icarus, Verilator) | met |
 | lirampclock | cal_reset_unknown | at most 0 | 0  | tt | logic: the controller around the model (Icarus, Verilator) | met |
 | lirampclock | flow_setup_slack_ns | at least 0 ns | 22.871 ns | tt | logic: the routed controller (OpenROAD, sky130_fd_sc_hd) | met |
 | lirampclock | flow_hold_slack_ns | at least 0 ns | 0.124 ns | tt | logic: the routed controller (OpenROAD, sky130_fd_sc_hd) | met |
 | lirampclock | flow_violations | at most 0 | 0  | tt | logic: the routed controller (OpenROAD, sky130_fd_sc_hd) | met |
-| lirampclock | temp_drift_pct | at most 2 % | 2.9798 % | tt | transistors, the pair extracted, other blocks schematic | unmet (stretch) |
+| lirampclock | temp_drift_pct | at most 2 % | 3.0846 % | tt | transistors, the pair extracted, other blocks schematic | unmet (stretch) |
 | lirampclock | adaptive_ratio_pct | at most 40 % | 17.878 % | tt | transistors, the pair extracted (and its fixed-bias copy) | met (stretch) |
-| lirampclock | jitter_rms_ps | no limit | 36.138 ps | tt | transistors, the pair extracted, other blocks schematic | measured (stretch) |
+| lirampclock | jitter_rms_ps | no limit | 38.659 ps | tt | transistors, the pair extracted, other blocks schematic | measured (stretch) |
 | lirampclock | cal_leakage_nw | no limit | 1.81 nW | tt | logic: the routed controller (OpenROAD, sky130_fd_sc_hd) | measured (stretch) |
 | lirampclock | tt_oscillates | at least 3 | 9  | tt code=32 temp=27 vbat=3.7 vdd=1.8 | transistors, the pair extracted, other blocks schematic | met |
 | lirampclock | poweron_settle_us | at most 1 us | 0 us | tt vddmode=0 | transistors, schematic (bias, VREF and ramp sources) | met |
-| lirampclock | vddrise_first_edge_us | at most 3 us | 2.2994 us | ss code=63 vddmode=1 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | vddrise_settle_pct | at most 1 % | 0.10868 % | ff code=0 vddmode=1 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | vddrise_min_pulse_pct | at least 40 % | 49.295 % | ss code=0 vddmode=1 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | vddrise_vref_at_rdy_pct | at most 0.5 % | 0.39438 % | ff code=63 vddmode=1 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | vddrise_ramp_first_edge_us | at most 3 us | 1.8854 us | tt code=26 tramp=3e-07 vddmode=0 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | vddrise_ramp_settle_pct | at most 1 % | 0.8661 % | tt code=26 tramp=1e-05 vddmode=0 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | vddrise_ramp_min_pulse_pct | at least 40 % | 49.364 % | tt code=26 tramp=1e-05 vddmode=0 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | vddrise_ramp_vref_at_rdy_pct | at most 0.5 % | 3.5247 % | tt code=26 tramp=1e-05 vddmode=0 | transistors, the pair extracted, other blocks schematic | unmet |
-| lirampclock | bias_loop_pm_deg | at least 45 deg | 75.755 deg | ff temp=-40 | transistors, schematic (lrc_bias) | met |
-| lirampclock | comp_delay_code63_mismatch_ns | at most 5 ns | 4.295 ns | ss temp=125 sample 2 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | comp_delay_code0_mismatch_ns | at most 5 ns | 3.804 ns | ss temp=-40 sample 13 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock | rdy_fall_margin_pct | at least 5 % | 9.7526 % | ss temp=-40, 3sigma of 16 samples | transistors, schematic (lrc_bias) | met |
-| lirampclock | rdy_rise_margin_pct | at least 5 % | 9.2858 % | ff temp=-40, 3sigma of 16 samples | transistors, schematic (lrc_bias) | met |
-| lirampclock_crossings | slow_crossing_code2_mhz | at least 10 MHz | 10.145 MHz | fs_slow code=2 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock_crossings | slow_crossing_code2_mismatch_mhz | at least 10 MHz | 10.046 MHz | fs_slow code=2 sample 2 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock_crossings | fast_crossing_code61_mhz | at most 10 MHz | 9.8722 MHz | sf_fast code=61 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock_crossings | fast_crossing_code61_mismatch_mhz | at most 10 MHz | 9.9536 MHz | sf_fast code=61 sample 3 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock_crossings | ss_crossing_code61_mhz | at most 10 MHz | 9.8819 MHz | ss_fast code=61 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock_crossings | ff_crossing_code2_mhz | at least 10 MHz | 10.181 MHz | ff_slow code=2 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | vddrise_first_edge_us | at most 3 us | 2.2935 us | ss code=63 vddmode=1 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | vddrise_settle_pct | at most 1 % | 0.08941 % | ff code=0 vddmode=0 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | vddrise_min_pulse_pct | at least 40 % | 49.276 % | ss code=0 vddmode=1 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | vddrise_vref_at_rdy_pct | at most 0.5 % | 0.31679 % | ff code=0 vddmode=0 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | vddrise_ramp_first_edge_us | at most 3 us | 1.8686 us | tt code=26 tramp=3e-07 vddmode=0 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | vddrise_ramp_settle_pct | at most 1 % | 0.37448 % | tt code=26 tramp=1e-05 vddmode=0 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | vddrise_ramp_min_pulse_pct | at least 40 % | 49.364 % | tt code=26 tramp=8e-06 vddmode=0 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | vddrise_ramp_vref_at_rdy_pct | at most 0.5 % | 1.7292 % | tt code=26 tramp=8e-06 vddmode=0 | transistors, the pair extracted, other blocks schematic | unmet |
+| lirampclock | vddrise_ramp_ff_first_edge_us | at most 3 us | -0.24058 us | ff code=0 tramp=4.5e-06 vddmode=0 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | vddrise_ramp_ff_settle_pct | at most 1 % | 0.79663 % | ff code=0 tramp=4.5e-06 vddmode=2 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | vddrise_ramp_ff_min_pulse_pct | at least 40 % | 49.125 % | ff code=0 tramp=5e-06 vddmode=0 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | bias_loop_pm_deg | at least 45 deg | 75.669 deg | ff temp=-40 | transistors, schematic (lrc_bias) | met |
+| lirampclock | comp_delay_code63_mismatch_ns | at most 5 ns | 4.301 ns | ss temp=125 sample 2 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | comp_delay_code0_mismatch_ns | at most 5 ns | 3.819 ns | ss temp=-40 sample 13 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock | rdy_fall_margin_pct | at least 5 % | 9.7349 % | ss temp=-40, 3sigma of 16 samples | transistors, schematic (lrc_bias) | met |
+| lirampclock | rdy_rise_margin_pct | at least 5 % | 9.2904 % | ff temp=-40, 3sigma of 16 samples | transistors, schematic (lrc_bias) | met |
+| lirampclock_crossings | slow_crossing_code2_mhz | at least 10 MHz | 10.166 MHz | fs_slow code=2 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock_crossings | slow_crossing_code2_mismatch_mhz | at least 10 MHz | 10.064 MHz | fs_slow code=2 sample 2 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock_crossings | fast_crossing_code61_mhz | at most 10 MHz | 9.8879 MHz | sf_fast code=61 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock_crossings | fast_crossing_code61_mismatch_mhz | at most 10 MHz | 9.9703 MHz | sf_fast code=61 sample 3 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock_crossings | ss_crossing_code61_mhz | at most 10 MHz | 9.9033 MHz | ss_fast code=61 | transistors, the pair extracted, other blocks schematic | met |
+| lirampclock_crossings | ff_crossing_code2_mhz | at least 10 MHz | 10.194 MHz | ff_slow code=2 | transistors, the pair extracted, other blocks schematic | met |
 | lirampclock_crossings | fs_cold_lo_oscillates | at least 3 | 12  | fs_cold_lo code=32 | transistors, the pair extracted, other blocks schematic | met |
 | lirampclock_crossings | fs_cold_hi_oscillates | at least 3 | 7  | fs_cold_hi code=32 | transistors, the pair extracted, other blocks schematic | met |
-| lirampclock_crossings | vref_err_at_rdy_pct | at most 0.5 % | 0.23821 % | sf_fast sample 6 | transistors, schematic (bias, VREF and ramp sources) | met |
-| lirampclock_crossings | crossing_cal_err_pct | at most 2 % | 1.112 % | fs_slow | model, parameters from block runs with the pair extracted | met |
+| lirampclock_crossings | vref_err_at_rdy_pct | at most 0.5 % | 0.15382 % | sf_fast sample 6 | transistors, schematic (bias, VREF and ramp sources) | met |
+| lirampclock_crossings | crossing_cal_err_pct | at most 2 % | 1.288 % | fs_slow | model, parameters from block runs with the pair extracted | met |
 | lrc_comppair | pair_delay_ns | at most 5 ns | 3.724 ns | ss temp=-40 | the drawn pair alone, extracted | met |
 | lrc_comppair | pair_area_um2 | no limit | 10890 um2 | the bounding box of lrc_comppair | the drawn pair's layout | measured (stretch) |
 

@@ -41,12 +41,12 @@ is
 - Power-down (PD = 1, or VDD absent): bias, mirrors and comparators off, the ramp clamp gate at VSS, both ramps
   discharged, CLK = 0. The macro draws its power-down current from both rails.
 - Wake-up (PD 1 -> 0): the bias starts; RDY (internal) rises once a replica of VREF has stopped moving, so
-  that VREF is within 0.5 % of its running value at RDY (at most 0.344 % in the startup bench at every
-  corner, both temperature ends and both VBAT ends, and at most 0.238 % at the crossings over 8 samples, CI
-  run of 7736c52); until then the ramps stay discharged and the latch reset, so no short pulse leaves the
+  that VREF is within 0.5 % of its running value at RDY (at most 0.412 % in the startup bench at every
+  corner, both temperature ends and both VBAT ends, worst at ff, 125 C, 3.0 V, and at most 0.154 % at the
+  crossings over 8 samples, CI run of ad15396); until then the ramps stay discharged and the latch reset, so no short pulse leaves the
   macro. VREF steps by up to about 3 % at RDY's edge, as the comparators start, and decays with a time constant
   of about 0.2 us. The first CLK edge comes when ramp A first crosses VREF, about 1.8 us after release at typical and
-  at most 2.388 us at the slow corner (CI run of 7736c52); from the eighth edge every period is within 1 % of
+  at most 2.383 us at the slow corner (CI run of ad15396); from the eighth edge every period is within 1 % of
   the settled period. At ss, 125 C, VBAT 4.1 V the start is slowest: the first edge came 2.70-2.95 us after
   the release over 8 samples of bench wakebuf (code 63, 1.62 V, on commit 7736c52; see Not characterised). RDY's
   detector and the start-up are checked over mismatch (see Not characterised for what is not): at fs with res
@@ -55,16 +55,19 @@ is
 - Supply order: you may bring VBAT up first with VDD absent (PD then reads as power-down), or VDD late; no ramp
   node rises above 1.98 V in any state. VDD's rise with PD low ends power-down as the PD pin does: with VBAT
   and VDD rising together from 0 in 1 us, or VDD rising in 1 us with VBAT present, the first edge came
-  1.45-2.30 us after VDD's rise, every period from the eighth edge within 0.109 % of the settled period and no
-  pulse under 49.29 % of it, at tt, ss and ff, codes 0 and 63, with VREF within 0.394 % of its settled value
-  at RDY (bench vddrise, CI run of 7736c52). With both rails rising together in 0.3 or 3 us (tt, code 26) the
-  first edge came 1.89 and 1.23 us after VDD's end, with VREF within 0.185 % at RDY (same run). Over longer
-  joint ramps the clock and RDY start before the rails have ended their rise, and while VBAT rises VREF and the
-  frequency run high, by up to about 1 % per 0.1 V/us of VBAT's slope: with both rails rising in 10 us (0.37
-  V/us at tt) RDY rose 1.38 us before VDD's end with VREF 3.52 % high (missed: signoff/pending), and the periods
-  from the eighth edge were within 0.866 % (same run); 1.53 % at ff and 3.41 % at ss at RDY (`signoff sim
-  bench/dev.toml vddrise --at vddmode=0 --at tramp=10u`, on commit 7736c52). Where RDY must mean a settled
-  VREF, hold PD high until both rails have ended their rise. If VDD is present while VBAT rises (as when VDD
+  1.43-2.29 us after VDD's rise, every period from the eighth edge within 0.089 % of the settled period and no
+  pulse under 49.28 % of it, at tt, ss and ff, codes 0 and 63, with VREF within 0.317 % of its settled value
+  at RDY (bench vddrise, CI run of ad15396). With both rails rising together in 0.3 or 3 us (tt, code 26) the
+  first edge came 1.87 and 1.20 us after VDD's end, with VREF within 0.188 % at RDY (same run). Over longer
+  ramps the clock and RDY start before the rails have ended their rise, and the periods from the eighth edge
+  include some inside the ramp and some just after its end: with both rails rising together in 8 and 10 us
+  (tt, code 26) they were within 0.261 and 0.374 %; at ff, 125 C, code 0, with both rails rising together in
+  4.5 and 5 us within 0.156 and 0.726 %, and with VBAT rising alone in 4.5 and 5 us, VDD present, within 0.797
+  and 0.759 % (same run); at tt, code 0, VBAT alone in 4.5 us, within 0.920 % (`signoff sim
+  signoff/lirampclock.toml vddrise --corner tt`, on commit ad15396). While VBAT rises, VREF runs high by about
+  0.35 % per 0.1 V/us of VBAT's slope at tt, and RDY, when it rises inside the ramp, marks a VREF that far from
+  its settled value: 1.729 % in 8 us and 1.279 % in 10 us at tt (missed: signoff/pending). Where RDY must mean
+  a settled VREF, hold PD high until both rails have ended their rise. If VDD is present while VBAT rises (as when VDD
   comes from a regulator on VBAT) and PD is low, the bias starts by itself as VBAT rises and has settled when
   VBAT reaches its level (VBAT from 0 to its level in 20 us, VDD present or following VBAT 0.2 V below it: bench poweron, row
   poweron_settle_us). CLK then starts before VBAT reaches 3.0 V: in the whole-macro runs of that ramp its
@@ -82,7 +85,7 @@ The wake-up plot is from `make curves` (doc/plot_curves.py: `signoff sim bench/d
 periods from 101.50 ns to 100.55 ns by the eighth edge.
 
 ## Characteristics
-Unless a line says otherwise, every figure is from the CI run of commit 7736c52 (`signoff run` on
+Unless a line says otherwise, every figure is from the CI run of commit ad15396 (`signoff run` on
 signoff/lirampclock.toml, signoff/lirampclock_crossings.toml and signoff/lrc_comppair.toml). "From" says what
 made it: T = transistors with the comparator pair extracted from its layout and the other blocks their
 schematics; S = transistors, schematic only; X = the drawn pair alone, extracted; M = the model with its
@@ -96,45 +99,48 @@ res and cap low and high.
 
 | parameter | conditions | figure | worst at | limit | from |
 |---|---|---|---|---|---|
-| frequency, code 2 | every corner, -40/125 C, both rail ends | 10.190-17.487 MHz | ss, 125 C, 3.0 V, 1.62 V | at least 10 MHz | T |
-| frequency, code 61 | every corner, -40/125 C, both rail ends | 5.508-9.740 MHz | ff, -40 C, 4.1 V, 1.98 V | at most 10 MHz | T |
-| frequency, code 2 | fs_slow; 8 mismatch samples | 10.145; 10.046-10.226 MHz | sample 2 | at least 10 MHz | T |
-| frequency, code 2 | ff_slow | 10.181 MHz | | at least 10 MHz | T |
-| frequency, code 61 | sf_fast; 8 mismatch samples | 9.872; 9.748-9.954 MHz | sample 3 | at most 10 MHz | T |
-| frequency, code 61 | ss_fast | 9.882 MHz | | at most 10 MHz | T |
+| frequency, code 2 | every corner, -40/125 C, both rail ends | 10.212-17.533 MHz | ss, 125 C, 3.0 V, 1.62 V | at least 10 MHz | T |
+| frequency, code 61 | every corner, -40/125 C, both rail ends | 5.515-9.757 MHz | ff, -40 C, 4.1 V, 1.98 V | at most 10 MHz | T |
+| frequency, code 2 | fs_slow; 8 mismatch samples | 10.166; 10.064-10.247 MHz | sample 2 | at least 10 MHz | T |
+| frequency, code 2 | ff_slow | 10.194 MHz | | at least 10 MHz | T |
+| frequency, code 61 | sf_fast; 8 mismatch samples | 9.888; 9.763-9.970 MHz | sample 3 | at most 10 MHz | T |
+| frequency, code 61 | ss_fast | 9.903 MHz | | at most 10 MHz | T |
 | oscillation at fs, -40 C, 4.1 V, 1.98 V | code 32; fs_cold_lo / fs_cold_hi | 12 / 7 full cycles from 3 to 4 us | fs_cold_hi | at least 3 | T |
-| frequency at typical | tt, codes 2 / 26 / 61 | 13.323 / 9.955 / 7.291 MHz | | | T |
+| frequency at typical | tt, codes 2 / 26 / 61 | 13.355 / 9.972 / 7.303 MHz | | | T |
 | oscillation | codes 0, 32, 63, every corner, rail and temperature end | at least 5 full cycles from 3 to 4 us | ss, code 63, -40 C | at least 3 | T |
-| frequency change, VBAT 3.0 to 4.1 V | code 32, each corner | 0.031-0.260 % | ff | at most 1.5 % | T |
-| frequency change, -40 to 125 C | code 32, tt | 2.980 % | | at most 2 % (stretch): **missed** | T |
-| first CLK edge after PD falls | codes 0 and 63, each corner | 1.663-2.388 us | ss, code 63 | at most 3 us | T |
-| period error from the eighth edge | codes 0 and 63, each corner | at most 0.098 % | ff, code 0 | at most 1 % | T |
-| shortest CLK pulse from wake-up | codes 0 and 63, each corner; code 0 over 10 samples at tt | 49.30 %; 49.10 % of the period | ss, code 0; tt sample 6 | at least 40 % | T |
-| first CLK edge after VDD rises with PD low | VDD 0 to its level in 1 us, with VBAT from 0 or VBAT present; codes 0 and 63, each corner | 1.447-2.299 us | ss, code 63, VBAT present | at most 3 us | T |
-| period error from the eighth edge, VDD rising | as above | at most 0.109 % | ff, code 0, VBAT present | at most 1 % | T |
-| shortest CLK pulse, VDD rising | as above | 49.29 % of the period | ss, code 0, VBAT present | at least 40 % | T |
-| VREF at RDY against its settled value, VDD rising | as above | at most 0.394 % | ff, code 63, VBAT present | at most 0.5 % | T |
-| first CLK edge after both rails rise together | VBAT and VDD from 0 in 0.3, 3 and 10 us, PD low; tt, code 26 | 1.885 us, 1.231 us; 1.328 us before VDD's end in 10 us | 0.3 us | at most 3 us | T |
-| period error from the eighth edge, both rails rising together | as above | at most 0.866 % | 10 us (the eighth edge inside the ramp) | at most 1 % | T |
-| shortest CLK pulse, both rails rising together | as above | 49.36 % of the period | 10 us | at least 40 % | T |
-| VREF at RDY against its settled value, both rails rising together | as above | 0.185 %, 0.159 %; 3.525 % in 10 us (RDY during the ramp) | 10 us | at most 0.5 %: **missed** in 10 us | T |
-| RDY detector's margins at rest, mean less 3 sigma | tt, ss, ff, -40/125 C, 16 samples each; falling / rising side | 9.75 / 9.29 % | ss, -40 C / ff, -40 C | at least 5 % | S |
-| comparator delay | ss, 1.62 V, -40/125 C; comparator A at code 0, B at code 63 | 3.18-3.51 ns | 125 C | at most 5 ns | T |
-| comparator delay, mismatch | ss, 1.62 V, -40/125 C, 16 samples at each end; A at code 0, B at code 63 | 2.17-4.24 ns | 125 C, sample 11 | at most 5 ns | T |
-| comparator delay, mismatch, both comparators at code 63 | as above, A and B at code 63 (later in the same runs) | 1.81-4.30 ns | 125 C, sample 2 | at most 5 ns | T |
-| comparator delay, mismatch, both comparators at code 0 | as above, A and B at code 0 (later in the same runs) | 2.55-3.80 ns | -40 C, sample 13 | at most 5 ns | T |
+| frequency change, VBAT 3.0 to 4.1 V | code 32, each corner | 0.042-0.275 % | ff | at most 1.5 % | T |
+| frequency change, -40 to 125 C | code 32, tt | 3.085 % | | at most 2 % (stretch): **missed** | T |
+| first CLK edge after PD falls | codes 0 and 63, each corner | 1.649-2.383 us | ss, code 63 | at most 3 us | T |
+| period error from the eighth edge | codes 0 and 63, each corner | at most 0.110 % | tt, code 0 | at most 1 % | T |
+| shortest CLK pulse from wake-up | codes 0 and 63, each corner; code 0 over 10 samples at tt | 49.31 %; 49.12 % of the period | ss, code 0; tt sample 6 | at least 40 % | T |
+| first CLK edge after VDD rises with PD low | VDD 0 to its level in 1 us, with VBAT from 0 or VBAT present; codes 0 and 63, each corner | 1.427-2.293 us | ss, code 63, VBAT present | at most 3 us | T |
+| period error from the eighth edge, VDD rising | as above | at most 0.089 % | ff, code 0, VBAT from 0 | at most 1 % | T |
+| shortest CLK pulse, VDD rising | as above | 49.28 % of the period | ss, code 0, VBAT present | at least 40 % | T |
+| VREF at RDY against its settled value, VDD rising | as above | at most 0.317 % | ff, code 0, VBAT from 0 | at most 0.5 % | T |
+| first CLK edge after both rails rise together | VBAT and VDD from 0 in 0.3, 3, 8 and 10 us, PD low; tt, code 26 | 1.869 us, 1.198 us; 0.570 and 1.325 us before VDD's end in 8 and 10 us | 0.3 us | at most 3 us | T |
+| period error from the eighth edge, both rails rising together | as above | at most 0.374 % | 10 us (the eighth edge inside the ramp) | at most 1 % | T |
+| shortest CLK pulse, both rails rising together | as above | 49.36 % of the period | 8 us | at least 40 % | T |
+| VREF at RDY against its settled value, both rails rising together | as above | 0.188 %, 0.161 %; 1.729 % in 8 us and 1.279 % in 10 us (RDY during the ramp) | 8 us | at most 0.5 %: **missed** in 8 and 10 us | T |
+| first CLK edge, rails rising in 4.5 and 5 us at ff | VBAT and VDD from 0 together, or VBAT from 0 with VDD present; PD low; ff, 125 C, code 0 | 0.241-1.646 us before the rails' end | 4.5 us, both rails | at most 3 us | T |
+| period error from the eighth edge, rails rising in 4.5 and 5 us at ff | as above | at most 0.797 % | 4.5 us, VBAT alone | at most 1 % | T |
+| shortest CLK pulse, rails rising in 4.5 and 5 us at ff | as above | 49.13 % of the period | 5 us, both rails | at least 40 % | T |
+| RDY detector's margins at rest, mean less 3 sigma | tt, ss, ff, -40/125 C, 16 samples each; falling / rising side | 9.73 / 9.29 % | ss, -40 C / ff, -40 C | at least 5 % | S |
+| comparator delay | ss, 1.62 V, -40/125 C; comparator A at code 0, B at code 63 | 3.20-3.53 ns | 125 C | at most 5 ns | T |
+| comparator delay, mismatch | ss, 1.62 V, -40/125 C, 16 samples at each end; A at code 0, B at code 63 | 2.15-4.29 ns | 125 C, sample 11 | at most 5 ns | T |
+| comparator delay, mismatch, both comparators at code 63 | as above, A and B at code 63 (later in the same runs) | 1.80-4.30 ns | 125 C, sample 2 | at most 5 ns | T |
+| comparator delay, mismatch, both comparators at code 0 | as above, A and B at code 0 (later in the same runs) | 2.56-3.82 ns | -40 C, sample 13 | at most 5 ns | T |
 | comparator delay in the whole macro, both comparators at code 63 | ss, 3.0 V, 1.62 V, PD and CODE from sky130_fd_sc_hd__buf_2 cells, 8 samples at each end, every crossing after RDY (outside CI, on commit 9998159: doc/attempts/comp_delay_2.md) | 2.53-5.18 ns: one comparator of one sample reads 5.09-5.18 ns at 125 C | 125 C, sample 4 | at most 5 ns: **missed** | T |
 | comparator delay, the pair alone | ss, -40/125 C, code-0 and code-63 slopes | 3.381-3.724 ns | -40 C | at most 5 ns | X |
 | CMFB phase margin | every corner, -40/125 C, both stages | 88.5-130.0 deg | ss, 125 C | at least 45 deg | T |
-| bias CTAT loop phase margin | every corner, -40/125 C | 75.8-77.6 deg | ff, -40 C | at least 45 deg | S |
+| bias CTAT loop phase margin | every corner, -40/125 C | 75.7-77.9 deg | ff, -40 C | at least 45 deg | S |
 | bias start-up to 1 % | the core's PTAT and CTAT currents (through Rb and Rc), not VREF: every corner, -40/125 C, VBAT 3.0/4.1 V; after a 0.3 us VBAT ramp, after the PD release and after VDD rises late | at most 0.828 us | ss, 125 C, 3.0 V | at most 1 us | S |
 | bias start-up to 1 % while VBAT rises slowly | the core's PTAT and CTAT currents: every corner; VBAT from 0 in 20 us, PD low, VDD present or following VBAT; from VBAT's end | 0 us | | at most 1 us | S |
-| highest ramp voltage, any state | every corner, -40/125 C, VBAT 3.0/4.1 V | at most 1.903 V | ff, 125 C, 4.1 V | at most 1.98 V | T |
-| total power, both rails | tt, code 26 (9.95 MHz): VBAT 97.7 uW, VDD 75.9 uW | 173.6 uW | | at most 200 uW | T |
-| power-down current, both rails | ff, 125 C, 4.1 V, 1.98 V | 0.629 uA | | at most 2 uA | T |
+| highest ramp voltage, any state | every corner, -40/125 C, VBAT 3.0/4.1 V | at most 1.895 V | ff, 125 C, 4.1 V | at most 1.98 V | T |
+| total power, both rails | tt, code 26 (9.97 MHz): VBAT 97.7 uW, VDD 75.6 uW | 173.3 uW | | at most 200 uW | T |
+| power-down current, both rails | ff, 125 C, 4.1 V, 1.98 V | 0.623 uA | | at most 2 uA | T |
 | adaptive comparator current against a fixed-bias copy of equal delay | tt | 15.7 against 88.0 uA: 17.9 % | | at most 40 % (stretch) | T |
-| model against transistors, period | codes 0, 32, 63, each corner | at most 0.297 % | tt | at most 1.5 % | M, T |
-| calibration error after four windows | every start code, each corner, -40/125 C; fs_slow and sf_fast | at most 1.223 %; 1.112 % and 0.804 % | ss, -40 C | at most 2 % | M, L |
+| model against transistors, period | codes 0, 32, 63, each corner | at most 0.333 % | ff | at most 1.5 % | M, T |
+| calibration error after four windows | every start code, each corner, -40/125 C; fs_slow and sf_fast | at most 1.492 %; 1.288 % and 1.020 % | ss, -40 C | at most 2 % | M, L |
 | controller bench failures; unknown outputs after reset | Icarus and Verilator; Icarus | 0; 0 | | 0; 0 | L |
 | controller setup / hold slack | routed, slow / fast Liberty corner, 5 % derate, 25 MHz | 22.87 / 0.124 ns | | at least 0 | L |
 | controller routing and antenna violations | after the stock flow | 0 | | 0 | L |
@@ -172,9 +178,9 @@ count asynchronously: a window that pd touched is never used for an update and d
 four. Start a calibration with PD low and CLK running (the first edge comes about 1.8 us after release).
 
 Calibration figures: from every start code 0 to 63, with the window's phase against CLK stepped four ways, the
-controller around the model ends within 1.223 % of 10 MHz after at most four windows at every corner and both
-temperature ends (worst ss, -40 C), and within 1.112 % at the slowest crossing and 0.804 % at the fastest
-(calibrate, CI run of 7736c52; the model's parameters from block runs at each corner). The controller's own
+controller around the model ends within 1.492 % of 10 MHz after at most four windows at every corner and both
+temperature ends (worst ss, -40 C), and within 1.288 % at the slowest crossing and 1.020 % at the fastest
+(calibrate, CI run of ad15396; the model's parameters from block runs at each corner). The controller's own
 bench (calbench: every start code at typical, a start inside a window, PD inside the fourth window and
 across a window's fall, start codes 0 to 3 at the slowest crossing, the clamps at 0 and 63) finds 0 failures
 under Icarus and Verilator, and its reset test 0 unknown outputs.
@@ -188,18 +194,17 @@ which the update keeps: done after three windows, +0.85 % from 10 MHz.
 ## Jitter
 ngspice has no periodic noise analysis and its devices are silent in a transient, so jitter is quoted only as
 an estimate from .noise (bench/noise.sp), in two bands:
-- period jitter (white): 36.1 ps rms at tt (row jitter_rms_ps, CI run of 7736c52, bench/noise.sp). The
-  ramp current's noise density read at 10 MHz, near the oscillation frequency (1.10 pA/rtHz), over one ramp
-  gives 21.6 ps a crossing; the comparator's input noise integrated from 10 MHz to 10 GHz, which holds its
-  whole bandwidth (its -3 dB point is 145 MHz), is 285 uV and gives 13.7 ps a crossing; a period holds two
-  independent crossings.
-- long-term wander (flicker and the bias's low-frequency noise): 124 ps rms, quoted apart: the ramp
-  current's density at 100 kHz (4.38 pA/rtHz, 83.5 ps) and the comparator's noise from 1 kHz to 10 MHz
-  (27.4 ps). The bench adds the mirror gates' noise in I_VREF and I_RAMP as independent, though their ratio
+- period jitter (white): 38.7 ps rms at tt (row jitter_rms_ps, CI run of ad15396, bench/noise.sp). The
+  ramp current's noise density read at 10 MHz, near the oscillation frequency (1.08 pA/rtHz), over one ramp
+  gives 21.2 ps a crossing; the comparator's input noise integrated from 10 MHz to 10 GHz, which holds its
+  whole bandwidth (its -3 dB point is 137 MHz), is 360 uV and gives 17.2 ps a crossing; a period holds two independent crossings.
+- long-term wander (flicker and the bias's low-frequency noise): 128 ps rms, quoted apart: the ramp
+  current's density at 100 kHz (4.39 pA/rtHz, 83.6 ps) and the comparator's noise from 1 kHz to 10 MHz
+  (35.2 ps). The bench adds the mirror gates' noise in I_VREF and I_RAMP as independent, though their ratio
   largely cancels it, so both figures are upper bounds.
 
 ## Area
-- The drawn comparator pair, lrc_comppair: 10,890 um2 (its bounding box, from LVS in the CI run of 7736c52).
+- The drawn comparator pair, lrc_comppair: 10,890 um2 (its bounding box, from LVS in the CI run of ad15396).
   ![The comparator pair's layout: two columns mirrored about the VREF spine](img/lrc_comppair_layout.png)
 - The macro, estimated: about 103,600 um2 (0.10 mm2), from `python3 doc/area_estimate.py 10890`: the other
   blocks' devices (16,977 um2 of MIM plates, poly strips and transistors with their margins, 11,289 um2 of it
@@ -243,13 +248,16 @@ The main job (`make`: the wave bench at tt, code 26, transistors, pair extracted
   mismatch was run on commit 6ea9d66, an earlier start-up (4 samples, 2.22-2.37 and 2.31-2.46 us). RDY by 2.5 us, aimed at under the locked 3 us, is not met
   (signoff/pending, rdy_time_budget). The detector's margins at rest are rows
   (rdy_fall_margin_pct, rdy_rise_margin_pct).
-- Both rails rising together in other times than 1 us: run at tt, code 26 in CI (0.3, 3 and 10 us); outside
-  it, on commit 7736c52 (`signoff sim bench/dev.toml vddrise --at vddmode=0 --at tramp=...`), at ss, code 63
-  and ff, code 0 in 3 and 10 us (VREF 0.025 and 0.419 % off at RDY in 3 us), at sf_lo, sf_hi, fs_lo, fs_hi,
-  ss_lo and ff_hi, code 32, in 3 us (first edge 0.75-1.84 us after VDD's end, VREF within 0.242 % at RDY),
-  and over 8 mismatch samples at tt, code 26, in 3 us (first edge 1.13-1.32 us, periods from the eighth edge
-  within 0.125 %, no pulse under 49.27 %, VREF within 0.237 % at RDY); not in 10 us at the crossings or over
-  mismatch, nor with other ramp shapes.
+- The rails rising in other times than 1 us: run in CI at tt, code 26, both rails together in 0.3, 3, 8 and
+  10 us, and at ff, code 0, both rails together or VBAT alone in 4.5 and 5 us. Outside it, on commit ad15396
+  (`signoff sim signoff/lirampclock.toml vddrise --corner ss`, then `--corner ff` and `--corner tt`, each
+  running every row's cases at that corner): at ss all of them (periods from the eighth edge within 0.071 %,
+  VREF at RDY up to 0.798 % in 10 us); at ff, code 26, in 0.3 to 10 us (periods within 0.515 %, VREF at RDY up
+  to 3.288 % in 10 us); at tt, code 0, in 4.5 and 5 us (periods within 0.920 %, VBAT alone in 4.5 us). On
+  commit 7736c52, an earlier bias, both rails in 3 us at sf_lo, sf_hi, fs_lo, fs_hi, ss_lo and ff_hi, code 32
+  (first edge 0.75-1.84 us after VDD's end, VREF within 0.242 % at RDY), and over 8 mismatch samples at tt,
+  code 26 (periods from the eighth edge within 0.125 %). Not run on this design: ramps at the process
+  crossings or over mismatch, other ramp times at ff and ss, and other ramp shapes.
 - Mismatch beyond the fixed-seed samples of the rows above (16 for the comparator delay, 10 for the wake-up
   pulse, 8 at each crossing).
 - The controller's layout is checked by the stock flow only (no LVS of the logic).

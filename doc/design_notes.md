@@ -26,8 +26,9 @@ Each branch runs through two mirror units, so that a one-unit mirror device carr
 current doubles the gm that drives VBP, whose load is the gate of every P mirror unit of the macro (about 40
 units), and the loop settles faster. W/L = 5 a finger keeps the pair in weak inversion at every corner, and
 W = 5, L = 1 keeps the gate load on vbn small: a heavy vbn makes the loop slew after the start-up's overshoot.
-Mn2c, gated at VDD, holds the wide device's Vds near the narrow one's whatever VBAT is, without a bias branch
-of its own that would also need starting.
+Mn2c, gated at c1 (the CTAT leg's Mc2 gate, about 1.5-2.2 V above VSS once the core runs), holds the wide
+device's Vds near the narrow one's whatever VBAT is, without a bias branch of its own that would also need
+starting. Gated at VDD, it coupled VDD's rise into the loop, and I_P ran about 5 % high while both rails rose.
 
 The CTAT leg sets I_C = Vgs(Mc1)/Rc: Mc1 senses vr = I_C*Rc, Mc2 follows it and closes the loop through the
 pfet mirror, and Ccc on c1, the loop's high-impedance node, makes the dominant pole.
@@ -66,8 +67,14 @@ pulled up from VDD, serves a release by PD; sv, on VBAT and pulled up by long pf
 release by VDD's rise, with VBAT or after it, which sl does not survive. Both fall once vbn and c1 rise.
 Each line's loop integrates on its d node, which follows VBAT; its compensation capacitor and the body of the
 resistor in front of it are on VBAT, so that a rising VBAT does not draw their charge from the reference. What
-is left of that draw, most of it through the native followers' body on the substrate, puts VREF up to about 1 %
-high per 0.1 V/us of VBAT's slope while VBAT rises.
+is left of that draw (most of it tied to the native follower, whose body is the substrate: with its body at its
+source, in a diagnostic run, the lines' error about halved) the replica's source string makes up: its units lie over an n-well on VBAT and push a current in step
+with VBAT's rise into the replica's source, which takes as much off the replica's pull on d. VBPL's replica has
+only six units, all over VBAT, and makes up part of its line's draw; VBCL's has 34, and its top ten make up
+about all of it. More would put I_C's error below I_P's, and I_RAMP, with more P units than I_VREF, would run
+further ahead of VREF. Rpc, which sets the long units' cascode gate VBPCL, lies over VBAT too. While VBAT
+rises VREF runs high by about 0.35 % per 0.1 V/us of its slope at typical (VREF 1.279 % off at RDY with both
+rails rising in 10 us, row vddrise_ramp_vref_at_rdy_pct in the CI run of ad15396), and I_RAMP with it.
 
 Clamp gate. The ramp clamp (an nfet from the cascode's drain to the ramp, gate VCL) passes I_RAMP while the
 ramp is below VCL - Vgs(Mcl, I_RAMP). The replica Mkr carries I_KN (one P and one C unit, about 1 uA) through
@@ -96,7 +103,7 @@ a copy of Mc1, trips near Vgs(Mc1):
 
     t_p = C_T*Vgs(Mc1)/(I_P/2),
 
-long enough for VREF (R*Cv about 115 ns) to come within 0.5 %. The margins at rest, a quarter of I0 on each
+long enough for VREF (R*Cv about 29 ns) to come within 0.5 %. The margins at rest, a quarter of I0 on each
 side, are differences of mirrors, which mismatch eats; I0, Ir and Ir2 are each two strings of four C units
 for that reason. x falls once Mt trips, and RDY = !(x | PD) is latched until PD.
 
@@ -104,11 +111,16 @@ for that reason. x falls once Mt trips, and RDY = !(x | PD) is latched until PD.
 
 R is R0 (six units in series, about 460 kOhm) in parallel with R0/3 (two units and a trim piece), about R0/4,
 fed with 8 P and 8 C units (about 8 uA, equal to I_RAMP). VREF must be within 1 % of its final value when RDY
-rises, after a start-up whose overshoot drives it well above that value. With 1 pF on VREF the time constant
-is R0*Cv = 460 ns with R0 alone and 115 ns with R0/4; even from an error as large as VREF itself, reaching 1 %
-takes ln(100), about 4.6 time constants: 0.53 us with R0/4, inside the RDY delay, and 2.1 us with R0. The
-quarter impedance also divides the comparators' kickback on VREF by four; still, VREF steps by up to 3 % at
-RDY's edge, as the comparators start, and decays in about 0.2 us.
+rises, after a start-up whose overshoot drives it well above that value; R0/4 settles four times faster than R0
+on the same Cv. The quarter impedance also divides the comparators' kickback on VREF by four.
+
+Cv, about 0.25 pF (11 x 11 um of MIM), gives R*Cv about 29 ns. I_RAMP follows the bias lines at once, and VREF
+follows I_VREF through R*Cv, so whenever the bias moves, VREF/I_RAMP, which sets the period, is off by about
+R*Cv times the bias's relative rate of change. The bias moves in the start-up's overshoot and whenever VBAT
+rises or stops rising: at 0.9 V/us the currents run some 3 % high, and the lines settle back within about
+0.25 us of VBAT's stop. With 1 pF (115 ns) the periods just after both rails stopped rising in 4.5 us ran
+up to 1.682 % long at ff, 125 C, code 0 (bench vddrise on commit 7c5ff1d); with 0.25 pF and the bias of
+F34, 0.156 % (row vddrise_ramp_ff_settle_pct in the CI run of ad15396).
 
 Centring trim. With t the trim piece in units, R/u = 6*(2 + t)/(8 + t) against 1.5 for R0/4: t of about
 0.24 (18 um) raises R, VREF and the RC part of the period by about 8.6 %, which sets the code range's two ends
