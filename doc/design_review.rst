@@ -256,10 +256,11 @@ parameters given.
        raises RDY; the detector runs on after RDY, so nothing steps the lines then; the pre-RDY clamp of
        lrc_vref is gone, and the clamp's knee sits one unit lower until RDY (the comparators' kick at RDY's
        edge then lifts a stopped ramp to 1.90 V at ff, 125 C, 4.1 V). RDY comes 1.3-2.9 us after the release
-       (2.90 us at worst in 8 samples of bench wakebuf at ss, 125 C, 4.1 V, first edge 2.99 us): within the
-       3 us of the wake row, not within the 2.5 us aimed at in every sample. The model's benches start their periods after 3.0 us.
-     - startup, row vref_err_at_rdy_pct of signoff/lirampclock_crossings.toml: 0.003-0.186 % over 8 samples
-       at each crossing: met; wake_first_edge_us at most 2.450 us (ss, code 63)
+       (2.94 us at worst in 16 samples of bench wakebuf at ss, 125 C, 4.1 V, on 2f35fe9, first edge 3.03 us):
+       not within the 2.5 us aimed at, and the first edge past the wake row's 3 us in 1 of those 16 samples.
+       The model's benches start their periods after 3.0 us.
+     - startup, row vref_err_at_rdy_pct of signoff/lirampclock_crossings.toml: 0.008-0.154 % over 8 samples
+       at each crossing (CI run of ad15396): met; wake_first_edge_us at most 2.383 us (ss, code 63)
    * - F29
      - VBAT rising over 20 us with VDD present and PD low left the bias stuck.
      - high
@@ -1647,8 +1648,8 @@ Deviations from the plan's budgets
   the draws of 7736c52 (code 2 at fs_slow at least 10.064 MHz in the CI run of ad15396), where it missed in 1 (9.954 MHz) on the
   draws of 1c1fbe1.
 - Mirror ratio: sigma 0.41 % (sf_lo) and 0.37 % (fs_hi) against 0.35 % (F22).
-- RDY: over the 2.5 us aimed at: bench wakebuf at ss, code 63, 1.62 V, 8 samples, RDY 2.61-2.86 us after the
-  release at 125 C, 4.1 V (7736c52); on 2304d52 2.32-2.48 us at 125 C, 3.0 V and 2.23-2.41 us at -40 C,
+- RDY: over the 2.5 us aimed at: bench wakebuf at ss, code 63, 1.62 V, 16 samples, RDY 2.57-2.94 us after the
+  release at 125 C, 4.1 V, and the first edge 2.66-3.03 us, past the locked 3 us in sample 14 (2f35fe9); on 2304d52 2.32-2.48 us at 125 C, 3.0 V and 2.23-2.41 us at -40 C,
   3.0 V (rdy_time_budget, pending).
 - VREF while VBAT rises: about 0.35 % high per 0.1 V/us of VBAT's slope at tt, so that with both rails rising
   together in 8 and 10 us RDY comes during the ramp with VREF 1.73 and 1.28 % off (F33, F34;

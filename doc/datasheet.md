@@ -44,11 +44,13 @@ is
   that VREF is within 0.5 % of its running value at RDY (at most 0.412 % in the startup bench at every
   corner, both temperature ends and both VBAT ends, worst at ff, 125 C, 3.0 V, and at most 0.154 % at the
   crossings over 8 samples, CI run of ad15396); until then the ramps stay discharged and the latch reset, so no short pulse leaves the
-  macro. VREF steps by up to about 3 % at RDY's edge, as the comparators start, and decays with a time constant
-  of about 0.2 us. The first CLK edge comes when ramp A first crosses VREF, about 1.8 us after release at typical and
+  macro. VREF steps by up to about 14 % at RDY's edge, as the comparators start, and is back within 1.4 % of its
+  running value 0.1 us later and within 0.5 % after 0.2 us (bench wave at tt, ss and ff, code 26, `signoff sim
+  bench/dev.toml wave`, on commit 2f35fe9). The first CLK edge comes when ramp A first crosses VREF, about 1.8 us after release at typical and
   at most 2.383 us at the slow corner (CI run of ad15396); from the eighth edge every period is within 1 % of
-  the settled period. At ss, 125 C, VBAT 4.1 V the start is slowest: the first edge came 2.70-2.95 us after
-  the release over 8 samples of bench wakebuf (code 63, 1.62 V, on commit 7736c52; see Not characterised). RDY's
+  the settled period. At ss, 125 C, VBAT 4.1 V the start is slowest: over 16 samples of bench wakebuf (code 63,
+  1.62 V, on commit 2f35fe9) the first edge came 2.66-3.03 us after the release, later than 3 us in one sample
+  (sample 14, 3.029 us), which fails the wake row there (see Not characterised). RDY's
   detector and the start-up are checked over mismatch (see Not characterised for what is not): at fs with res
   and cap high, -40 C, VDD 1.98 V, VBAT 4.1 V, where the start-up's node s rests highest, all eight draws of
   bench wakebuf start (first edge 1.88-2.31 us, on commit 7736c52).
@@ -73,8 +75,8 @@ is
   poweron_settle_us). CLK then starts before VBAT reaches 3.0 V: in the whole-macro runs of that ramp its
   first edge came with VBAT at about 1.81 V (ff, 125 C, code 0, VDD following VBAT; 2.08 V with VDD present),
   2.37 V (tt, code 26) and 2.55 V (ss, -40 C, code 63), and over the last 4 us of the run, VBAT at its level,
-  it ran at 17.25, 9.949 and 5.502 MHz with no pulse under 49.57 % of the period (`signoff sim bench/dev.toml
-  poweronclk` at each corner with vddmode 0 and 1, on commit 7736c52). Below 3.0 V its frequency is not
+  it ran at 17.27, 9.974 and 5.518 MHz with no pulse under 49.55 % of the period (`signoff sim bench/dev.toml
+  poweronclk` at each corner with vddmode 0 and 1, on commit 2f35fe9). Below 3.0 V its frequency is not
   characterised; hold PD high until VBAT is in range if the clock must not run there. The model starts CLK
   only once VBAT is above 2.8 V.
 
@@ -238,9 +240,10 @@ The main job (`make`: the wave bench at tt, code 26, transistors, pair extracted
 - Frequency against temperature at other corners than tt, and the temperature drift's stretch row is missed
   (2.98 % at code 32).
 - RDY's time over mismatch beyond these runs of bench wakebuf (the whole macro with PD and the code from
-  sky130_fd_sc_hd__buf_2 cells; `signoff sim bench/dev.toml wakebuf`, 8 samples each): on commit 7736c52,
-  RDY 2.61-2.86 us and the first edge 2.70-2.95 us after the release at ss, 125 C, 4.1 V, 1.62 V, code 63,
-  47 ns inside the 3 us limit in the worst sample; 2.57-2.88 and 2.67-2.97 us at ff with res and cap high,
+  sky130_fd_sc_hd__buf_2 cells; `signoff sim bench/dev.toml wakebuf`): on commit 2f35fe9, 16 samples at ss,
+  125 C, 4.1 V, 1.62 V, code 63: RDY 2.57-2.94 us and the first edge 2.66-3.03 us after the release, later
+  than the 3 us of the wake row in sample 14 (3.029 us; 2.962 us in sample 1), VREF within 0.163 % at RDY. On
+  commit 7736c52, 8 samples each: 2.57-2.88 and 2.67-2.97 us at ff with res and cap high,
   125 C, 4.1 V, 1.98 V, code 63; 1.81-2.24 and 1.88-2.31 us at fs with res and cap high, -40 C, 4.1 V,
   1.98 V, code 32, where the start-up's node s rests highest; VREF within 0.37 % of its settled value at RDY
   in every run. On the earlier lrc_bias of commit 2304d52, at ss, code 63, 1.62 V, 3.0 V: 2.23-2.41 and
