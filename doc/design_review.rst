@@ -46,7 +46,7 @@ parameters given.
      - VREF is a bare high-impedance node shared by two comparators (kickback moves the trip with code).
      - medium
      - 0.25 pF of MIM on VREF driven by R0/4 (about 115 kOhm) with about 8 uA (R*Cv 29 ns, F34).
-     - comp prints kick_code0_mv and kick_code63_mv at ss over 16 samples at each end: -5.22 to +4.16 mV, over the 0.5 % budget at its largest (CI run of ad15396; -1.92 to +0.90 mV with 1 pF; pending, vref_kickback_budget); the model takes
+     - comp prints kick_code0_mv and kick_code63_mv at ss over 16 samples at each end: -5.22 to +4.16 mV, up to 0.527 % of VREF, over the 0.5 % budget in 3 of 32 samples (CI run of ad15396; -1.92 to +0.90 mV with 1 pF; pending, vref_kickback_budget); the model takes
        VREF at the crossings, kickback included, and agrees at codes 0, 32, 63 (F18).
    * - F5
      - Plates of different sizes break the binary weights at the cap corners.
@@ -1649,7 +1649,7 @@ Deviations from the plan's budgets
   draws of 1c1fbe1.
 - Mirror ratio: sigma 0.41 % (sf_lo) and 0.37 % (fs_hi) against 0.35 % (F22).
 - VREF's bypass: 0.25 pF, not the plan's about 1 pF, so that VREF follows the bias as I_RAMP does (F34); the
-  comparators' kick on VREF at the crossing then reaches -5.22 mV at ss, over the 0.5 % of VREF budgeted
+  comparators' kick on VREF at the crossing then reaches -5.22 mV (0.527 %) at ss, over the 0.5 % of VREF budgeted
   (vref_kickback_budget, pending); the model takes it in (model_agree_pct 0.333 %).
 - RDY: over the 2.5 us aimed at: bench wakebuf at ss, code 63, 1.62 V, 16 samples, RDY 2.57-2.94 us after the
   release at 125 C, 4.1 V, and the first edge 2.66-3.03 us, past the locked 3 us in sample 14 (2f35fe9); on 2304d52 2.32-2.48 us at 125 C, 3.0 V and 2.23-2.41 us at -40 C,

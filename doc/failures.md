@@ -788,7 +788,8 @@ Fix: Cv at 11 x 11 um (R*Cv 29 ns); Mn2c and Lqk gated at c1; Rpc, the VBPL repl
 10 units of VBCL's over an n-well on VBAT, so that they push a current in step with VBAT into the replicas'
 sources. Same command: 0.156, 0.754 and 0.638 % in 4.5, 5 and 6 us at ff; 0.797 and 0.658 % with VBAT alone in
 4.5 and 6 us; 0.374 % at tt in 10 us. Cv alone: 0.285 % in 4.5 us but 1.077 % in 5 us (the periods inside
-the ramp 1 % short). VREF at RDY in the joint ramps at tt, 8 and 10 us: 1.729 and 1.279 % (3.52 % in 10 us
+the ramp 1 % short); Cv and the strings over VBAT, with Mn2c and Lqk still gated at VDD: 1.020 % in 5 us.
+VREF at RDY in the joint ramps at tt, 8 and 10 us: 1.729 and 1.279 % (3.52 % in 10 us
 before), still over 0.5 % (vddrise_ramp_vref_at_rdy_pct, pending).
 Not kept: the lines' native followers as thick nfets in an isolated p-well with their body at their source
 (the ramp offset about halved, but the lines started slower at ss, -40 C, and VREF was 0.686 % off at RDY at
