@@ -147,6 +147,10 @@ XRc17 rc16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76
 * ---------------------------------------------------------------- start-up
 * s: pulled up from VDD by two long pfet_01v8 in series (0.4-0.65 uA; the first is off when PD = 1); while
 * s is high the long nfets Ms1..Ms3 pull VBP, VBPC and VBC down until both loops conduct
+* Ms1..Ms3 at L=2: at L=4 the lines were let go 0.53 us after the release at ss, 125 C, VBAT 4.1 V, the
+* slowest start (0.37 us at L=2), and the first edge came up to 3.03 us after it over mismatch. Where s rests
+* part way (fs, -40 C, 1.98 V, below) they still pull VBP and VBC a little: with res and cap high there I_P
+* reads 0.47 % and VREF 0.19 % higher than at L=4 (bench startup)
 * Msx (gate vbn) and Msy (gate vr) then pull s to VSS, and the start-up draws only the string's current;
 * Msr holds s at VSS in power-down
 * Msy senses vr = I_C*Rc, like Mc1 at twice its W/L: s falls only once I_C is near its running value, so a
@@ -202,11 +206,11 @@ XCsp sp VBAT sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XMsp sp s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMsq sp c1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMspd sp PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XMs1 VBP s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XMs2 VBPC s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMs1 VBP s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMs2 VBPC s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * Mvc: a follower from VBAT that keeps VBPC within a threshold of VBP during the start-up; off in operation
 XMvc VBAT VBP VBPC VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
-XMs3 VBC s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMs3 VBC s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
 *
 * ---------------------------------------------------------------- power-down switches
 XSp1 VBP pd_hb VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
@@ -349,10 +353,14 @@ XSn8 m2 sa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2
 XSn7 m pd_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XTv t m2b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 * Mk clamps m a threshold above VSS, so that m swings less than a volt and returns at once when y slows;
-* with Tu it mirrors the excess of Ir over Mm 64 times (W/L 8 against 1/8), so a few nA of it reset C_T.
-* At W=2 Tu emptied C_T only in part when the comparator fired late (ss, -40 C), and RDY came early.
+* with Tu it mirrors the excess of Ir over Mm 96 times (W/L 12 against 1/8), so a few nA of it reset C_T.
+* At W=2 Tu emptied C_T only in part when the comparator fired late (ss, -40 C), and RDY came early. At W=4,
+* with the faster start, C_T charged part way near the overshoot's peak, where y turns and neither side holds
+* it, and the persistence that followed was short (VREF 0.52 % off at RDY in one of 16 samples at fs, res and
+* cap low, 125 C); at W=8 the falling side let go later as y slowed, and the first edge came 0.13 us later at
+* ss, 125 C, VBAT 4.1 V.
 XMk m m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.25 as=0.25 pd=2 ps=2
-XTu t m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XTu t m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
 * persistence: C_T charged by I_T = I_P/2 (two P units in series, cascoded) until Mt, a copy of Mc1, trips a
 * little below Vgs(Mc1); VREF's error when the falling comparator lets C_T go is about 0.2*I0/(I_P + I_C) of
 * its value (some 6 %), which its decay must cut to under 0.5 % before RDY
