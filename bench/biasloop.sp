@@ -61,6 +61,10 @@ Cw_rdy rdy 0 6f
 .control
 set num_threads=1
 save c1 c1g vs#branch @r.xbias.xrc17.rbody[i] @r.xblk.xc.xrc17.rbody[i]
+* where source stepping fails (ff, 125 C) ngspice falls back to a transient of its own; with its default
+* 100 ns steps that transient had not ended after 30 minutes (the start-up's pull-downs at L=2), with 10 ns
+* steps it ends in under a minute
+optran 1 0 1 10n 10u 0
 op
 let ic_ua = @r.xbias.xrc17.rbody[i]*1e6
 echo "ic_ua = $&ic_ua"

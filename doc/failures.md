@@ -795,3 +795,35 @@ Not kept: the lines' native followers as thick nfets in an isolated p-well with 
 (the ramp offset about halved, but the lines started slower at ss, -40 C, and VREF was 0.686 % off at RDY at
 ss, code 63, both rails in 1 us); MIM capacitors from VBAT to the replicas' sources (two new devices re-drew
 the mismatch samples, and code 61 at sf_fast read up to 10.073 MHz over its 8 samples).
+
+## lrc_bias: the first edge past 3 us over mismatch at ss, 125 C, VBAT 4.1 V
+Failed: bench wakebuf at ss, 125 C, VBAT 4.1 V, VDD 1.62 V, code 63 over 16 fixed-seed samples: the first edge
+2.661-3.029 us after the release, past 3 us in sample 14 (`signoff sim bench/dev.toml wakebuf --corner ss --at
+temp=125 --at vbat=4.1 --at vdd=1.62 --at code=63 --samples 16` on 2f35fe9; row
+wake_slow_mismatch_first_edge_us).
+Cause: the start-up let the lines go 0.53 us after the release, and VREF was within 0.5 % from about 1.65 us
+on. The settling detector let C_T go only at about 2.5 us: at VBAT 4.1 V the replica y overshoots to about
+3 V, its fall draws more than I0 through Cy, so Md is cut off and b, the readout's node, takes about 1 us to
+come back; the persistence then adds about 0.45 us. The samples spread by 0.37 us as the falling comparator's
+threshold is met on b's slow return.
+Fix: the start-up's pull-downs Ms1..Ms3 at L=2 (from 4): the lines go at 0.37 us. Alone, they let C_T charge
+part way near y's peak, where neither comparator holds it, in sample 3 at fs, res and cap low, 125 C, 1.62 V,
+3.0 V, and VREF was 0.522 % off at RDY there (0.135 % before); Tu at W=6 (from 4) resets it. Same command:
+2.571-2.949 us; ff with res and cap high, 125 C, 4.1 V, 1.98 V, code 63, 8 samples: 2.615-2.897 us. VREF at RDY
+over 16 samples of bench startup: at ff 0.443 % (0.450 % before), at fs with res and cap low, 125 C, 1.62 V,
+3.0 V 0.426 % (0.449 % before). Where s rests part way (fs, res and cap high, -40 C, 1.98 V, 4.1 V) Ms1..Ms3
+still pull a little: I_P 0.47 % and VREF 0.19 % higher than at L=4.
+Not kept (runs of sample 14 at ss, 125 C, 4.1 V and of samples 3 and 10 at fs, res and cap low, 125 C, then the
+16-sample runs named):
+- Cy at 5, 5.5, 6, 6.5 and 7 um (y's lag shorter): first edge up to 2.755 us at 6.5 um and 2.889 us at 7 um
+  over the 16 samples, but VREF at RDY at fs, res and cap low, 125 C up to 2.61 % (6.5 um) and 2.24 % (7 um),
+  and at fs_hi up to 0.29 % (6.5 um), 0.68 % (6 um), 2.62 % (5.5 um) and 2.85 % (5 um). There the lines
+  undershoot and creep back for some 0.5 us after their first approach, which y's longer lag covers.
+- I0, Ir and Ir2 at four times their current (the same eight units each as four strings of two), with Cy at
+  10.6 or 12.5 um: first edge 2.13-2.40 us (10.6 um), but VREF at RDY up to 0.544 % at fs_hi, 1.52 % at fs, res
+  and cap low, 125 C, and 0.677 % at ss, -40 C; at 12.5 um 6.64 % at fs_hi in one sample. The faster readout
+  follows the lines' creep and let C_T go on it.
+- Ms1..Ms3 at L=2 with Tu at W=4 (above), with Ivn at L=8 as well (VREF 0.551 % off at RDY at ff), or with Tu
+  at W=8 (the first edge 3.004 us in sample 14: the falling side lets go later as y slows).
+- An nfet from VBAT into b, gated by m, in Sn7's place, to hold b up while y falls: the first edge 2.956 us in
+  sample 14, and VREF 2.05 % off at RDY in sample 3 at fs, res and cap low, 125 C.
