@@ -14,9 +14,6 @@ lirampclock biasloop bench
 * printed. An intact lrc_bias with the same loads on its outputs' gates (lrc_vref, lrc_rampsrc) runs beside it:
 * ic_block_ua, its I_C, shows that the opened copy sits at the block's own operating point.
 .option rshunt=1e12
-* Source stepping, not gmin stepping: at ss, 125 C gmin stepping settled on a point that draws 93 mA from VBAT
-* with the PD shifter half way (no state the circuit can hold); source stepping reaches the running point.
-.option gminsteps=0 srcsteps=100
 .nodeset v(vbp)={vbat-1.1} v(vbc)={vbat-1.15} v(vbpc)={vbat-1.45} v(vcl)=2.9
 .nodeset v(bp)={vbat-1.1} v(bc)={vbat-1.15} v(bpc)={vbat-1.45} v(bcl)=2.9
 * the start-up's and the lines' hold nodes at rest: without them the operating point failed at ff, -40 C
@@ -61,10 +58,12 @@ Cw_rdy rdy 0 6f
 .control
 set num_threads=1
 save c1 c1g vs#branch @r.xbias.xrc17.rbody[i] @r.xblk.xc.xrc17.rbody[i]
-* where source stepping fails (ff, 125 C) ngspice falls back to a transient of its own; with its default
-* 100 ns steps that transient had not ended after 30 minutes (the start-up's pull-downs at L=2), with 10 ns
-* steps it ends in under a minute
-optran 1 0 1 10n 10u 0
+* The operating point from a transient alone (optran: no plain iteration, no gmin or source stepping; 10 ns
+* steps over 10 us, the supplies up), started from the nodesets. Gmin stepping settled at ss, 125 C on a point
+* that draws 93 mA from VBAT with the PD shifter half way; source stepping fails at every corner, and the
+* transient that ngspice then runs from its last step had not ended after 30 minutes at ff, 125 C (100 ns
+* steps) and at tt, 125 C (10 ns steps) with the start-up's pull-downs at L=2.
+optran 0 0 0 10n 10u 0
 op
 let ic_ua = @r.xbias.xrc17.rbody[i]*1e6
 echo "ic_ua = $&ic_ua"
