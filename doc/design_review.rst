@@ -2,7 +2,7 @@ Design review table
 ===================
 
 Each finding of the design review (F1-F10 from the review of the plan, F11-F16 from the review of the first
-cut, F17-F21 from the review of the revised plan, F22-F28 from the review of the drawn design, F29-F34 from
+cut, F17-F21 from the review of the revised plan, F22-F28 from the review of the drawn design, F29-F35 from
 faults found in the whole macro; F12 is the second review's case) with its failing case, its severity, what
 the design does about it, and the test or run that covers it. Severity: *high* means a row fails or a part
 can't work; *medium* means a margin that a corner, a crossing or mismatch eats, or a check that can pass on a
@@ -256,8 +256,8 @@ parameters given.
        raises RDY; the detector runs on after RDY, so nothing steps the lines then; the pre-RDY clamp of
        lrc_vref is gone, and the clamp's knee sits one unit lower until RDY (the comparators' kick at RDY's
        edge then lifts a stopped ramp to 1.90 V at ff, 125 C, 4.1 V). RDY comes 1.3-2.9 us after the release
-       (2.94 us at worst in 16 samples of bench wakebuf at ss, 125 C, 4.1 V, on 2f35fe9, first edge 3.03 us):
-       not within the 2.5 us aimed at, and the first edge past the wake row's 3 us in 1 of those 16 samples.
+       (2.86 us at worst in 16 samples of bench wakebuf at ss, 125 C, 4.1 V, first edge 2.95 us, F35): not
+       within the 2.5 us aimed at.
        The model's benches start their periods after 3.0 us.
      - startup, row vref_err_at_rdy_pct of signoff/lirampclock_crossings.toml: 0.008-0.154 % over 8 samples
        at each crossing (CI run of ad15396): met; wake_first_edge_us at most 2.383 us (ss, code 63)
@@ -280,7 +280,7 @@ parameters given.
      - RDY never rose in some mismatch samples at -40 C.
      - high
      - Detector's sources at four times the area; s read by an inverter with a thick-oxide nfet.
-     - margin rows, mean less 3 sigma: at least 9.73 and 9.29 % (CI run of ad15396); wakebuf at fs, res and cap high, -40 C: 8 of 8 samples start (7736c52)
+     - margin rows, mean less 3 sigma: at least 9.73 and 9.29 % (CI run of ad15396); wakebuf at fs, res and cap high, -40 C: 8 of 8 samples start (3747080)
    * - F33
      - VDD rising with PD low started CLK with VREF far off.
      - high
@@ -291,6 +291,11 @@ parameters given.
      - high
      - Cv 11 x 11 um; Mn2c, Lqk gated at c1; Rpc and replica strings over VBAT.
      - vddrise_ramp_ff_* rows and tt ramp rows at 8 us (CI run of ad15396)
+   * - F35
+     - First edge 3.03 us after the release in 1 of 16 samples at ss, 125 C, 4.1 V.
+     - medium
+     - Start-up pull-downs Ms1..Ms3 at L=2; Tu at W=6.
+     - wake_slow_mismatch_first_edge_us: 2.57-2.95 us (CI run of 0bb910f)
 
 The run
 -------

@@ -47,6 +47,12 @@ caught);
 signoff/lirampclock_crossings.toml ended `SIGNOFF PASS` (10 of 10 rows);
 signoff/lrc_comppair.toml ended `SIGNOFF PASS` (DRC, LVS, extraction, its row and the layout fault). Only
 `SIGNOFF PASS` is signed off; the budgets and rows not yet met stand in signoff/pending.
+Since that run the start-up's pull-downs and the settling detector's reset of C_T changed (ec6619b), and the
+row wake_slow_mismatch_first_edge_us was added (16 mismatch samples at ss, 125 C, VBAT 4.1 V). The CI runs of
+ec6619b and 0bb910f were stopped at a bias-loop run that did not end (the bench is mended since, in 3747080)
+and give no whole table; in the run of 0bb910f the new row read 2.571-2.949 us (limit 3 us), the crossings and
+the drawn pair passed, and the rows that the change moves are in doc/datasheet.md, marked 0bb910f. No whole
+CI run of the present commit was made.
 "Worst" is the figure nearest its limit, "where" its corner (tt, ss, ff as the locked limits define them;
 fs_slow, sf_fast, ss_fast, ff_slow, fs_cold_lo and fs_cold_hi the crossings of
 signoff/lirampclock_crossings.toml) and parameters, and "from" what made it: transistors (with the comparator

@@ -41,34 +41,34 @@ is
 - Power-down (PD = 1, or VDD absent): bias, mirrors and comparators off, the ramp clamp gate at VSS, both ramps
   discharged, CLK = 0. The macro draws its power-down current from both rails.
 - Wake-up (PD 1 -> 0): the bias starts; RDY (internal) rises once a replica of VREF has stopped moving, so
-  that VREF is within 0.5 % of its running value at RDY (at most 0.412 % in the startup bench at every
-  corner, both temperature ends and both VBAT ends, worst at ff, 125 C, 3.0 V, and at most 0.154 % at the
-  crossings over 8 samples, CI run of ad15396); until then the ramps stay discharged and the latch reset, so no short pulse leaves the
+  that VREF is within 0.5 % of its running value at RDY (at most 0.376 % in the startup bench at every
+  corner, both temperature ends and both VBAT ends, worst at ff, 125 C, 3.0 V, and at most 0.260 % at the
+  crossings over 8 samples, CI run of 0bb910f); until then the ramps stay discharged and the latch reset, so no short pulse leaves the
   macro. VREF steps by up to about 14 % at RDY's edge, as the comparators start, and is back within 1.4 % of its
   running value 0.1 us later and within 0.5 % after 0.2 us (bench wave at tt, ss and ff, code 26, `signoff sim
   bench/dev.toml wave`, on commit 2f35fe9). The first CLK edge comes when ramp A first crosses VREF, about 1.8 us after release at typical and
-  at most 2.383 us at the slow corner (CI run of ad15396); from the eighth edge every period is within 1 % of
+  at most 2.264 us at the slow corner (CI run of 0bb910f); from the eighth edge every period is within 1 % of
   the settled period. At ss, 125 C, VBAT 4.1 V the start is slowest: over 16 samples of bench wakebuf (code 63,
-  1.62 V, on commit 2f35fe9) the first edge came 2.66-3.03 us after the release, later than 3 us in one sample
-  (sample 14, 3.029 us), which fails the wake row there (see Not characterised). RDY's
-  detector and the start-up are checked over mismatch (see Not characterised for what is not): at fs with res
-  and cap high, -40 C, VDD 1.98 V, VBAT 4.1 V, where the start-up's node s rests highest, all eight draws of
-  bench wakebuf start (first edge 1.88-2.31 us, on commit 7736c52).
+  1.62 V; row wake_slow_mismatch_first_edge_us, CI run of 0bb910f) RDY came 2.48-2.86 us and the first edge
+  2.57-2.95 us after the release, with VREF within 0.168 % at RDY. RDY's detector and the start-up are checked
+  over mismatch (see Not characterised for what is not): at fs with res and cap high, -40 C, VDD 1.98 V, VBAT
+  4.1 V, where the start-up's node s rests highest, all eight draws of bench wakebuf start (first edge 1.83-2.26 us, code 32, `signoff sim bench/dev.toml wakebuf`
+  on commit 3747080).
 - Supply order: you may bring VBAT up first with VDD absent (PD then reads as power-down), or VDD late; no ramp
   node rises above 1.98 V in any state. VDD's rise with PD low ends power-down as the PD pin does: with VBAT
   and VDD rising together from 0 in 1 us, or VDD rising in 1 us with VBAT present, the first edge came
-  1.43-2.29 us after VDD's rise, every period from the eighth edge within 0.089 % of the settled period and no
-  pulse under 49.28 % of it, at tt, ss and ff, codes 0 and 63, with VREF within 0.317 % of its settled value
-  at RDY (bench vddrise, CI run of ad15396). With both rails rising together in 0.3 or 3 us (tt, code 26) the
-  first edge came 1.87 and 1.20 us after VDD's end, with VREF within 0.188 % at RDY (same run). Over longer
+  1.36-2.23 us after VDD's rise, every period from the eighth edge within 0.100 % of the settled period and no
+  pulse under 49.31 % of it, at tt, ss and ff, codes 0 and 63, with VREF within 0.231 % of its settled value
+  at RDY (bench vddrise, CI run of 0bb910f). With both rails rising together in 0.3 or 3 us (tt, code 26) the
+  first edge came 1.83 and 1.10 us after VDD's end, with VREF within 0.125 % at RDY (same run). Over longer
   ramps the clock and RDY start before the rails have ended their rise, and the periods from the eighth edge
   include some inside the ramp and some just after its end: with both rails rising together in 8 and 10 us
-  (tt, code 26) they were within 0.261 and 0.374 %; at ff, 125 C, code 0, with both rails rising together in
-  4.5 and 5 us within 0.156 and 0.726 %, and with VBAT rising alone in 4.5 and 5 us, VDD present, within 0.797
-  and 0.759 % (same run); at tt, code 0, VBAT alone in 4.5 us, within 0.920 % (`signoff sim
-  signoff/lirampclock.toml vddrise --corner tt`, on commit ad15396). While VBAT rises, VREF runs high by about
+  (tt, code 26) they were within 0.493 and 0.444 %; at ff, 125 C, code 0, with both rails rising together in
+  4.5 and 5 us within 0.359 and 0.812 %, and with VBAT rising alone in 4.5 and 5 us, VDD present, within 0.828
+  and 0.775 % (same run); at tt, code 0, VBAT alone in 4.5 us, within 0.875 % (`signoff sim
+  signoff/lirampclock.toml vddrise --corner tt`, on commit ec6619b). While VBAT rises, VREF runs high by about
   0.35 % per 0.1 V/us of VBAT's slope at tt, and RDY, when it rises inside the ramp, marks a VREF that far from
-  its settled value: 1.729 % in 8 us and 1.279 % in 10 us at tt (missed: signoff/pending). Where RDY must mean
+  its settled value: 1.727 % in 8 us and 1.294 % in 10 us at tt (missed: signoff/pending). Where RDY must mean
   a settled VREF, hold PD high until both rails have ended their rise. If VDD is present while VBAT rises (as when VDD
   comes from a regulator on VBAT) and PD is low, the bias starts by itself as VBAT rises and has settled when
   VBAT reaches its level (VBAT from 0 to its level in 20 us, VDD present or following VBAT 0.2 V below it: bench poweron, row
@@ -88,7 +88,11 @@ periods from 101.50 ns to 100.55 ns by the eighth edge.
 
 ## Characteristics
 Unless a line says otherwise, every figure is from the CI run of commit ad15396 (`signoff run` on
-signoff/lirampclock.toml, signoff/lirampclock_crossings.toml and signoff/lrc_comppair.toml). "From" says what
+signoff/lirampclock.toml, signoff/lirampclock_crossings.toml and signoff/lrc_comppair.toml). Figures marked
+0bb910f are from the CI run of that commit, the present start-up and detector; it was stopped when the bias
+loop's run at tt, 125 C found no operating point (mended in the bench since), after every other bench of
+signoff/lirampclock.toml had run and the crossings and the drawn pair had passed. The figures not marked were
+not read again from it. "From" says what
 made it: T = transistors with the comparator pair extracted from its layout and the other blocks their
 schematics; S = transistors, schematic only; X = the drawn pair alone, extracted; M = the model with its
 parameters from block runs at the corner; L = the controller's logic. Corners: tt (27 C, VBAT 3.7 V, VDD
@@ -111,21 +115,21 @@ res and cap low and high.
 | frequency at typical | tt, codes 2 / 26 / 61 | 13.355 / 9.972 / 7.303 MHz | | | T |
 | oscillation | codes 0, 32, 63, every corner, rail and temperature end | at least 5 full cycles from 3 to 4 us | ss, code 63, -40 C | at least 3 | T |
 | frequency change, VBAT 3.0 to 4.1 V | code 32, each corner | 0.042-0.275 % | ff | at most 1.5 % | T |
-| frequency change, -40 to 125 C | code 32, tt | 3.085 % | | at most 2 % (stretch): **missed** | T |
-| first CLK edge after PD falls | codes 0 and 63, each corner | 1.649-2.383 us | ss, code 63 | at most 3 us | T |
-| period error from the eighth edge | codes 0 and 63, each corner | at most 0.110 % | tt, code 0 | at most 1 % | T |
-| shortest CLK pulse from wake-up | codes 0 and 63, each corner; code 0 over 10 samples at tt | 49.31 %; 49.12 % of the period | ss, code 0; tt sample 6 | at least 40 % | T |
-| first CLK edge after VDD rises with PD low | VDD 0 to its level in 1 us, with VBAT from 0 or VBAT present; codes 0 and 63, each corner | 1.427-2.293 us | ss, code 63, VBAT present | at most 3 us | T |
-| period error from the eighth edge, VDD rising | as above | at most 0.089 % | ff, code 0, VBAT from 0 | at most 1 % | T |
-| shortest CLK pulse, VDD rising | as above | 49.28 % of the period | ss, code 0, VBAT present | at least 40 % | T |
-| VREF at RDY against its settled value, VDD rising | as above | at most 0.317 % | ff, code 0, VBAT from 0 | at most 0.5 % | T |
-| first CLK edge after both rails rise together | VBAT and VDD from 0 in 0.3, 3, 8 and 10 us, PD low; tt, code 26 | 1.869 us, 1.198 us; 0.570 and 1.325 us before VDD's end in 8 and 10 us | 0.3 us | at most 3 us | T |
-| period error from the eighth edge, both rails rising together | as above | at most 0.374 % | 10 us (the eighth edge inside the ramp) | at most 1 % | T |
-| shortest CLK pulse, both rails rising together | as above | 49.36 % of the period | 8 us | at least 40 % | T |
-| VREF at RDY against its settled value, both rails rising together | as above | 0.188 %, 0.161 %; 1.729 % in 8 us and 1.279 % in 10 us (RDY during the ramp) | 8 us | at most 0.5 %: **missed** in 8 and 10 us | T |
-| first CLK edge, rails rising in 4.5 and 5 us at ff | VBAT and VDD from 0 together, or VBAT from 0 with VDD present; PD low; ff, 125 C, code 0 | 0.241-1.646 us before the rails' end | 4.5 us, both rails | at most 3 us | T |
-| period error from the eighth edge, rails rising in 4.5 and 5 us at ff | as above | at most 0.797 % | 4.5 us, VBAT alone | at most 1 % | T |
-| shortest CLK pulse, rails rising in 4.5 and 5 us at ff | as above | 49.13 % of the period | 5 us, both rails | at least 40 % | T |
+| frequency change, -40 to 125 C | code 32, tt | 3.127 % (0bb910f) | | at most 2 % (stretch): **missed** | T |
+| first CLK edge after PD falls | codes 0 and 63, each corner | 1.619-2.264 us (0bb910f) | ss, code 63 | at most 3 us | T |
+| period error from the eighth edge | codes 0 and 63, each corner | at most 0.075 % (0bb910f) | tt, code 0 | at most 1 % | T |
+| shortest CLK pulse from wake-up | codes 0 and 63, each corner; code 0 over 10 samples at tt | 49.29 %; 49.11 % of the period (0bb910f) | ss, code 0; tt sample 6 | at least 40 % | T |
+| first CLK edge after VDD rises with PD low | VDD 0 to its level in 1 us, with VBAT from 0 or VBAT present; codes 0 and 63, each corner | 1.361-2.234 us (0bb910f) | ss, code 63, VBAT present | at most 3 us | T |
+| period error from the eighth edge, VDD rising | as above | at most 0.100 % (0bb910f) | ff, code 63, VBAT present | at most 1 % | T |
+| shortest CLK pulse, VDD rising | as above | 49.31 % of the period (0bb910f) | ss, code 0, VBAT from 0 | at least 40 % | T |
+| VREF at RDY against its settled value, VDD rising | as above | at most 0.231 % (0bb910f) | ff, code 63, VBAT from 0 | at most 0.5 % | T |
+| first CLK edge after both rails rise together | VBAT and VDD from 0 in 0.3, 3, 8 and 10 us, PD low; tt, code 26 | 1.834 us, 1.104 us; 0.744 and 1.519 us before VDD's end in 8 and 10 us (0bb910f) | 0.3 us | at most 3 us | T |
+| period error from the eighth edge, both rails rising together | as above | at most 0.493 % (0bb910f) | 8 us (the eighth edge inside the ramp) | at most 1 % | T |
+| shortest CLK pulse, both rails rising together | as above | 49.39 % of the period (0bb910f) | 8 us | at least 40 % | T |
+| VREF at RDY against its settled value, both rails rising together | as above | 0.125 %, 0.108 %; 1.727 % in 8 us and 1.294 % in 10 us (RDY during the ramp; 0bb910f) | 8 us | at most 0.5 %: **missed** in 8 and 10 us | T |
+| first CLK edge, rails rising in 4.5 and 5 us at ff | VBAT and VDD from 0 together, or VBAT from 0 with VDD present; PD low; ff, 125 C, code 0 | 0.357-1.506 us before the rails' end (0bb910f) | 4.5 us, both rails | at most 3 us | T |
+| period error from the eighth edge, rails rising in 4.5 and 5 us at ff | as above | at most 0.828 % (0bb910f) | 4.5 us, VBAT alone | at most 1 % | T |
+| shortest CLK pulse, rails rising in 4.5 and 5 us at ff | as above | 49.19 % of the period (0bb910f) | 4.5 us, both rails | at least 40 % | T |
 | RDY detector's margins at rest, mean less 3 sigma | tt, ss, ff, -40/125 C, 16 samples each; falling / rising side | 9.73 / 9.29 % | ss, -40 C / ff, -40 C | at least 5 % | S |
 | comparator delay | ss, 1.62 V, -40/125 C; comparator A at code 0, B at code 63 | 3.20-3.53 ns | 125 C | at most 5 ns | T |
 | comparator delay, mismatch | ss, 1.62 V, -40/125 C, 16 samples at each end; A at code 0, B at code 63 | 2.15-4.29 ns | 125 C, sample 11 | at most 5 ns | T |
@@ -135,9 +139,9 @@ res and cap low and high.
 | comparator delay, the pair alone | ss, -40/125 C, code-0 and code-63 slopes | 3.381-3.724 ns | -40 C | at most 5 ns | X |
 | CMFB phase margin | every corner, -40/125 C, both stages | 88.5-130.0 deg | ss, 125 C | at least 45 deg | T |
 | bias CTAT loop phase margin | every corner, -40/125 C | 75.7-77.9 deg | ff, -40 C | at least 45 deg | S |
-| bias start-up to 1 % | the core's PTAT and CTAT currents (through Rb and Rc), not VREF: every corner, -40/125 C, VBAT 3.0/4.1 V; after a 0.3 us VBAT ramp, after the PD release and after VDD rises late | at most 0.828 us | ss, 125 C, 3.0 V | at most 1 us | S |
+| bias start-up to 1 % | the core's PTAT and CTAT currents (through Rb and Rc), not VREF: every corner, -40/125 C, VBAT 3.0/4.1 V; after a 0.3 us VBAT ramp, after the PD release and after VDD rises late | at most 0.610 us (0bb910f) | ss, 125 C, 4.1 V | at most 1 us | S |
 | bias start-up to 1 % while VBAT rises slowly | the core's PTAT and CTAT currents: every corner; VBAT from 0 in 20 us, PD low, VDD present or following VBAT; from VBAT's end | 0 us | | at most 1 us | S |
-| highest ramp voltage, any state | every corner, -40/125 C, VBAT 3.0/4.1 V | at most 1.895 V | ff, 125 C, 4.1 V | at most 1.98 V | T |
+| highest ramp voltage, any state | every corner, -40/125 C, VBAT 3.0/4.1 V | at most 1.897 V (0bb910f) | ff, 125 C, 4.1 V | at most 1.98 V | T |
 | total power, both rails | tt, code 26 (9.97 MHz): VBAT 97.7 uW, VDD 75.6 uW | 173.3 uW | | at most 200 uW | T |
 | power-down current, both rails | ff, 125 C, 4.1 V, 1.98 V | 0.623 uA | | at most 2 uA | T |
 | adaptive comparator current against a fixed-bias copy of equal delay | tt | 15.7 against 88.0 uA: 17.9 % | | at most 40 % (stretch) | T |
@@ -238,19 +242,17 @@ The main job (`make`: the wave bench at tt, code 26, transistors, pair extracted
   wire loads, and the macro's area is an estimate.
 - Jitter by transient noise: ngspice's devices are silent in a transient; jitter is a .noise estimate.
 - Frequency against temperature at other corners than tt, and the temperature drift's stretch row is missed
-  (2.98 % at code 32).
+  (3.13 % at code 32, CI run of 0bb910f).
 - RDY's time over mismatch beyond these runs of bench wakebuf (the whole macro with PD and the code from
-  sky130_fd_sc_hd__buf_2 cells; `signoff sim bench/dev.toml wakebuf`): on commit 2f35fe9, 16 samples at ss,
-  125 C, 4.1 V, 1.62 V, code 63: RDY 2.57-2.94 us and the first edge 2.66-3.03 us after the release, later
-  than the 3 us of the wake row in sample 14 (3.029 us; 2.962 us in sample 1), VREF within 0.163 % at RDY. On
-  commit 7736c52, 8 samples each: 2.57-2.88 and 2.67-2.97 us at ff with res and cap high,
-  125 C, 4.1 V, 1.98 V, code 63; 1.81-2.24 and 1.88-2.31 us at fs with res and cap high, -40 C, 4.1 V,
-  1.98 V, code 32, where the start-up's node s rests highest; VREF within 0.37 % of its settled value at RDY
-  in every run. On the earlier lrc_bias of commit 2304d52, at ss, code 63, 1.62 V, 3.0 V: 2.23-2.41 and
-  2.32-2.50 us at -40 C, 2.32-2.48 and 2.42-2.57 us at 125 C. The corner ss, -40 C, 4.1 V, 1.98 V over
-  mismatch was run on commit 6ea9d66, an earlier start-up (4 samples, 2.22-2.37 and 2.31-2.46 us). RDY by 2.5 us, aimed at under the locked 3 us, is not met
-  (signoff/pending, rdy_time_budget). The detector's margins at rest are rows
-  (rdy_fall_margin_pct, rdy_rise_margin_pct).
+  sky130_fd_sc_hd__buf_2 cells; `signoff sim bench/dev.toml wakebuf`): in CI, 16 samples at ss, 125 C, 4.1 V,
+  1.62 V, code 63 (above); on commit ec6619b, the circuit of 0bb910f, 8 samples at ff with res and cap high,
+  125 C, 4.1 V, 1.98 V, code 63: RDY 2.52-2.80 us and the first edge 2.62-2.90 us after the release, VREF within
+  0.106 % at RDY; on 3747080, 8 samples at fs with res and cap high, -40 C, 4.1 V, 1.98 V, code 32, where the
+  start-up's node s rests highest: RDY 1.76-2.19 us and the first edge 1.83-2.26 us, VREF within 0.286 % at RDY. Not run over mismatch on this design: ss at 3.0 V or at -40 C. RDY by 2.5 us and the
+  first edge by 2.7 us, aimed at under the locked 3 us, are not met (signoff/pending, rdy_time_budget). The
+  detector's margins at rest are rows (rdy_fall_margin_pct, rdy_rise_margin_pct). VREF at RDY over 16 samples
+  of bench startup on the same circuit, outside CI: at most 0.443 % at ff and 0.426 % at fs with res and cap
+  low, 125 C, 1.62 V, 3.0 V, the thinnest margins found under the 0.5 % aimed at.
 - The rails rising in other times than 1 us: run in CI at tt, code 26, both rails together in 0.3, 3, 8 and
   10 us, and at ff, code 0, both rails together or VBAT alone in 4.5 and 5 us. Outside it, on commit ad15396
   (`signoff sim signoff/lirampclock.toml vddrise --corner ss`, then `--corner ff` and `--corner tt`, each

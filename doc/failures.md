@@ -827,3 +827,14 @@ Not kept (runs of sample 14 at ss, 125 C, 4.1 V and of samples 3 and 10 at fs, r
   at W=8 (the first edge 3.004 us in sample 14: the falling side lets go later as y slows).
 - An nfet from VBAT into b, gated by m, in Sn7's place, to hold b up while y falls: the first edge 2.956 us in
   sample 14, and VREF 2.05 % off at RDY in sample 3 at fs, res and cap low, 125 C.
+
+## bench biasloop: the operating point not found with the start-up's pull-downs at L=2
+Failed: in the CI run of ec6619b the biasloop run at ff, 125 C had not finished after 30 minutes, and
+bias_loop_pm_deg was not measured.
+Cause: source stepping fails at that corner (it did with L=4 as well), and ngspice falls back to a transient of
+its own in 100 ns steps; with the stronger pull-downs that transient no longer ended.
+Tried: the fallback in 10 ns steps (36 s at ff, 125 C, 77.696 deg; 77.699 deg with L=4): in the CI run of
+0bb910f the run at tt, 125 C then did not end, the transient starting from source stepping's last failed step.
+Fix: the operating point from the transient alone, started from the bench's nodesets (optran 0 0 0 10n 10u 0):
+the six runs end in 30-43 s, 75.651-77.883 deg (`signoff sim signoff/lirampclock.toml biasloop --corner
+tt,ss,ff` on 3747080).
