@@ -90,7 +90,7 @@ periods from 101.50 ns to 100.55 ns by the eighth edge.
 Unless a line says otherwise, every figure is from the CI run of commit ad15396 (`signoff run` on
 signoff/lirampclock.toml, signoff/lirampclock_crossings.toml and signoff/lrc_comppair.toml). Figures marked
 0bb910f are from the CI run of that commit, the present start-up and detector; it was stopped when the bias
-loop's run at tt, 125 C found no operating point (mended in the bench since), after every other bench of
+loop's run at tt, 125 C had spent 14 minutes on its operating point (mended in the bench since), after every other bench of
 signoff/lirampclock.toml had run and the crossings and the drawn pair had passed. The figures not marked were
 not read again from it. "From" says what
 made it: T = transistors with the comparator pair extracted from its layout and the other blocks their
